@@ -1,0 +1,46 @@
+CORNER ?= tt
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+SIGNOFF ?= signoff
+CONFIG = signoff/boxqlock.toml
+
+BENCHES = loop qvco qvco_tune qvco_seq qvco_start bank_caps outbuf_drive divider_speed \
+          refpath_edges detector_gain filter_preset fll_deadzone bias_op
+
+.PHONY: all test check signoff pending clean $(BENCHES)
+
+all: build/loopmeas build/test_wave
+
+build/loopmeas: tools/src/loopmeas.cpp tools/src/wave.cpp tools/src/wave.hpp
+	@mkdir -p build
+	$(CXX) $(CXXFLAGS) -Itools/src tools/src/loopmeas.cpp tools/src/wave.cpp -o $@
+
+build/test_wave: tests/test_wave.cpp tools/src/wave.cpp tools/src/wave.hpp
+	@mkdir -p build
+	$(CXX) $(CXXFLAGS) -Itools/src tests/test_wave.cpp tools/src/wave.cpp -o $@
+
+test: all
+	./build/test_wave
+	./tests/test_loopmeas.sh
+
+# One bench at one corner, e.g. make loop CORNER=ss
+$(BENCHES): all
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j 1
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# Build, unit tests, then the whole sign-off run.
+check: all
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory test || exit 1; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo; echo "sign-off run time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+.subckt bias en ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd vss
+
+* ENABLE
+xinv en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+
+* CONSTANT-GM CORE
+* xn2 is four copies of xn1, so gm(xn1) R is about 0.84 with body effect.
+xn1 x1 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; reference device, 20 uA at 0.2 V overdrive
+xn2a x2 na nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit copies of xn1 for matching
+xn2b x2 na nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2c x2 na nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2d x2 na nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr nr vss vss sky130_fd_pr__res_high_po w=1 l=12 ; 4.3 kohm sets 20 uA, same width as the loop filter R
+xk1 na nc x1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, holds xn1 at the output devices' drain voltage
+xk2 pb nc x2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; four times xk1
+xp1 na pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 1.2 V source-gate at 20 uA leaves xk2 in saturation at 1.71 V
+xp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; matches xp1
+
+* START-UP
+* xsu1 keeps drawing 0.5 uA through xsu2 while the core runs.
+xsu1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up
+xsu2 su na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers xsu1 once na is up
+xsu3 pb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls pb down to kick the core
+xsu4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, holds su low when off
+
+* POWER-DOWN CLAMPS
+xoffp pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static only
+xoffn na enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffc nc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* CASCODE BIAS
+xp3 nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; an eighth of xp1, 3.4 uA
+xnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, puts nc near 1.05 V for 0.3 V on the mirror drains
+
+* OUTPUT MIRRORS
+* Every output copies xn1 and xk1 at 1:1.
+xo1 m1 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with xn1
+xc1 ibias_vco nc m1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xk1, within 1% down to 0.45 V at ss
+xo2 m2 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc2 ibias_obi nc m2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xo3 m3 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc3 ibias_obq nc m3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xo4 m4 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc4 ibias_pump nc m4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xo5 m5 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc5 ibias_fll nc m5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VMID AND VBB
+* vmid is 0.37 vdd from the divider plus 30 uA from xp4 into its 6 kohm.
+* The injected part rises at ss and falls at ff with the resistor corner and
+* temperature, which cancels the divider's 5% supply error.
+xsm tm enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.4 kohm switch, small against xrm1
+xrm1 tm vmid vss sky130_fd_pr__res_high_po w=1 l=49 ; 16.2 kohm, with xrm2 and xrm3 a 6 kohm source for 12 pF
+xrm2 vmid vbb vss sky130_fd_pr__res_high_po w=1 l=27.6 ; 9.3 kohm
+xrm3 vbb vss vss sky130_fd_pr__res_high_po w=2.85 l=1.5 ; 0.31 kohm tap, vbb near 27 mV
+xp4 vmid pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 1.5 times xp1, 30 uA
+
+* VBP
+* vbp = 0.611 vdd. Change the length of xrp2 to move it, 0.9 mV for each um.
+xrp1 vdd vbp vss sky130_fd_pr__res_high_po w=1 l=300 ; 98 kohm, 7 uA in the string
+xrp2 vbp tp vss sky130_fd_pr__res_high_po w=1 l=470 ; 153 kohm
+xsp tp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch in the low end, so vbp goes to vdd when off
+xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to vdd, holds the PMOS gate bias against vdd ripple
+
+* VREF
+* The drop is 0.18 vdd plus 4.3 uA from xc6 into 17.5 kohm, compensated as vmid.
+xrv1 vdd vref vss sky130_fd_pr__res_high_po w=1 l=64.6 ; 21 kohm
+xrv2 vref tv vss sky130_fd_pr__res_high_po w=1 l=297 ; 97 kohm
+xsv tv en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, vref goes to vdd when off
+xo6 m6 na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; narrow, 4.3 uA
+xc6 vref nc m6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter of xc1
+
+.ends bias

@@ -1,0 +1,150 @@
+// Known-answer tests of the loop measurements.
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "wave.hpp"
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& name) {
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAILED: %s\n", name.c_str());
+    }
+}
+
+bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
+
+bool throws(const std::function<void()>& action, const std::string& fragment) {
+    try {
+        action();
+    } catch (const wave::MeasureError& error) {
+        return std::string(error.what()).find(fragment) != std::string::npos;
+    }
+    return false;
+}
+
+const double ps = 1e-12, ns = 1e-9;
+
+// Reference edges every 8 ns; output edges every 250 ps, delayed by delay(t).
+void synthetic(const std::function<double(double)>& delay, std::vector<double>& reference, std::vector<double>& output) {
+    reference.clear();
+    output.clear();
+    for (int k = 0; k < 40; ++k) reference.push_back(1 * ns + k * 8 * ns);
+    for (int k = 0; k < 40 * 32 + 8; ++k) {
+        double t = k * 250 * ps;
+        output.push_back(t + delay(t));
+    }
+}
+
+void test_crossings() {
+    std::vector<double> time, value;
+    for (int k = 0; k <= 10000; ++k) {
+        time.push_back(k * ps);
+        value.push_back(std::sin(2 * M_PI * 1e9 * (k * ps - 0.1 * ns)));
+    }
+    auto rising = wave::crossings(time, value, 0.0, wave::Edge::rising);
+    auto falling = wave::crossings(time, value, 0.0, wave::Edge::falling);
+    check(rising.size() == 10 && near(rising[0], 0.1 * ns, 0.01 * ps) && near(rising[9], 9.1 * ns, 0.01 * ps), "sine rising crossings");
+    check(falling.size() == 10 && near(falling[0], 0.6 * ns, 0.01 * ps), "sine falling crossings differ from rising");
+    auto high = wave::crossings(time, value, 0.5, wave::Edge::rising);
+    check(near(high[1], 1.1 * ns + std::asin(0.5) / (2 * M_PI * 1e9), 0.05 * ps), "crossing at a level off zero");
+}
+
+void test_wrap() {
+    check(near(wave::wrap(130 * ps, 250 * ps), -120 * ps, 1e-3 * ps), "wrap past half a period");
+    check(near(wave::wrap(-130 * ps, 250 * ps), 120 * ps, 1e-3 * ps), "wrap below minus half a period");
+    check(near(wave::wrap(60 * ps, 250 * ps), 60 * ps, 1e-3 * ps), "wrap leaves a small value");
+    check(throws([] { wave::wrap(1, 0); }, "positive"), "wrap refuses a zero period");
+}
+
+void test_lock_figures() {
+    std::vector<double> reference, output;
+
+    // A 100 ps step decaying with 20 ns onto a settled delay of 50 ps. The first
+    // reference edge at 1 ns is read on the output edge of the 1 ns grid point.
+    synthetic([](double t) { return 50 * ps + 100 * ps * std::exp(-t / (20 * ns)); }, reference, output);
+    auto figures = wave::lock_figures(wave::track_phase(reference, output), 10);
+    double first = 100 * std::exp(-1.0 / 20);
+    check(near(figures.start_error * 1e12, first, 0.5), "start error of a decaying step");
+    check(figures.start_error_signed > 0, "start error sign, late output");
+    check(near(figures.settled * 1e12, 50, 0.5), "settled delay");
+    check(figures.hold < 0.01 * ps, "no drift once settled");
+    check(figures.count_min == 32 && figures.count_max == 32, "32 output edges a reference cycle");
+
+    // The same step the other way reads negative. The output edge of the 1 ns
+    // grid point now comes before the reference edge, so the 1.25 ns one is read.
+    synthetic([](double t) { return 50 * ps - 100 * ps * std::exp(-t / (20 * ns)); }, reference, output);
+    figures = wave::lock_figures(wave::track_phase(reference, output), 10);
+    check(near(figures.start_error_signed * 1e12, -100 * std::exp(-1.25 / 20), 0.5), "start error sign, early output");
+
+    // A drift of 0.5 ps a reference cycle reads 5 ps over ten cycles, rising or falling.
+    synthetic([](double t) { return 60 * ps + 0.5 * ps * t / (8 * ns); }, reference, output);
+    double up = wave::lock_figures(wave::track_phase(reference, output), 10).hold;
+    synthetic([](double t) { return 60 * ps - 0.5 * ps * t / (8 * ns); }, reference, output);
+    double down = wave::lock_figures(wave::track_phase(reference, output), 10).hold;
+    check(near(up * 1e12, 5, 0.05) && near(down * 1e12, 5, 0.05), "hold reads a drift in both directions");
+
+    // A worst deviation in the middle of the window is found wherever it lies.
+    synthetic([](double t) { return 60 * ps + (std::fabs(t - 300 * ns) < 4 * ns ? 3 * ps : 0.0); }, reference, output);
+    check(near(wave::lock_figures(wave::track_phase(reference, output), 10).hold * 1e12, 3, 0.05), "hold finds a bump above");
+    synthetic([](double t) { return 60 * ps - (std::fabs(t - 300 * ns) < 4 * ns ? 3 * ps : 0.0); }, reference, output);
+    check(near(wave::lock_figures(wave::track_phase(reference, output), 10).hold * 1e12, 3, 0.05), "hold finds a dip below");
+
+    // A drift through a whole output period stays continuous.
+    synthetic([](double t) { return 200 * ps + 20 * ps * t / (8 * ns); }, reference, output);
+    auto track = wave::track_phase(reference, output);
+    check(near((track.delay[20] - track.delay[10]) * 1e12, 200, 0.5), "unwrapping through a period");
+
+    // A slipped cycle shows in the count.
+    synthetic([](double) { return 10 * ps; }, reference, output);
+    output.erase(output.begin() + 20 * 32 + 5);
+    check(wave::lock_figures(wave::track_phase(reference, output), 30).count_min == 31, "a missing output edge counts 31");
+
+    check(throws([&] { wave::lock_figures(wave::track_phase({1 * ns, 9 * ns}, output), 10); }, "reference edges"),
+          "too few reference edges fail");
+}
+
+void test_power() {
+    std::vector<double> time{0, 1 * ns, 2 * ns}, volts{1.8, 1.8, 1.8}, amps{-0.01, -0.01, -0.03};
+    check(near(wave::supply_power(time, volts, amps, 0, 1 * ns), 0.018, 1e-9), "constant current into the circuit");
+    check(near(wave::supply_power(time, volts, amps, 1 * ns, 2 * ns), 0.036, 1e-9), "ramped current, mean of a ramp");
+    check(near(wave::supply_power(time, volts, amps, 0, 2 * ns), 0.027, 1e-9), "mean over both segments");
+    check(wave::supply_power(time, volts, {0.01, 0.01, 0.01}, 0, 1 * ns) < 0, "current out of the circuit reads negative");
+    check(throws([&] { wave::supply_power(time, volts, amps, 0, 3 * ns); }, "outside"), "window past the end fails");
+}
+
+void test_tables() {
+    auto table = wave::parse_table("time v(ref) v(out)\n0 0 1\n1e-12 0.5 0.7\n", "inline");
+    check(table.column("v(out)").size() == 2 && table.column("v(ref)")[1] == 0.5, "a wrdata table is read");
+    check(throws([] { wave::parse_table("time v(a)\n0 0\n1e-12 0.5x\n", "inline"); }, "not a number"), "garbled number fails");
+    check(throws([] { wave::parse_table("time v(a)\n0 0\n1e-12\n", "inline"); }, "fields"), "short line fails");
+    check(throws([] { wave::parse_table("time v(a)\n", "inline"); }, "no data"), "empty table fails");
+    check(throws([] { wave::parse_table("0 1\n1 2\n", "inline"); }, "column names"), "headerless table fails");
+    check(throws([] { wave::parse_table("time a\n2 0\n1 0\n", "inline"); }, "backwards"), "time running backwards fails");
+    check(throws([] { wave::read_table("tests/cases/no_such_file.table"); }, "can't open"), "missing file fails");
+    check(throws([] { wave::read_table("tests/cases/garbled.table").column("v(out)"); }, "not a number"), "garbled case file fails");
+    check(throws([&] { table.column("v(missing)"); }, "no column"), "missing column fails");
+    auto good = wave::read_table("tests/cases/two_edges.table");
+    auto edges = wave::crossings(good.columns[0], good.column("v(ref)"), 0.9, wave::Edge::rising);
+    check(edges.size() == 2 && near(edges[0], 0.5 * ns, 1e-3 * ps) && near(edges[1], 8.5 * ns, 1e-3 * ps), "case file edges");
+}
+
+}  // namespace
+
+int main() {
+    test_crossings();
+    test_wrap();
+    test_lock_figures();
+    test_power();
+    test_tables();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

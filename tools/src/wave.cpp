@@ -1,0 +1,153 @@
+#include "wave.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <numeric>
+#include <sstream>
+
+namespace wave {
+
+const std::vector<double>& Table::column(const std::string& name) const {
+    for (size_t k = 0; k < names.size(); ++k)
+        if (names[k] == name) return columns[k];
+    throw MeasureError("no column '" + name + "' in the waveform table");
+}
+
+Table read_table(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw MeasureError("can't open waveform table " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_table(text.str(), path);
+}
+
+static bool parse_number(const std::string& word, double& value) {
+    char* end = nullptr;
+    value = std::strtod(word.c_str(), &end);
+    return end && *end == '\0' && std::isfinite(value);
+}
+
+Table parse_table(const std::string& text, const std::string& origin) {
+    std::istringstream lines(text);
+    std::string line;
+    Table table;
+    size_t number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.empty()) continue;
+        if (table.names.empty()) {
+            double unused;
+            if (parse_number(fields[0], unused))
+                throw MeasureError(origin + ": the first line holds numbers, not column names");
+            table.names = fields;
+            table.columns.assign(fields.size(), {});
+            continue;
+        }
+        if (fields.size() != table.names.size())
+            throw MeasureError(origin + ":" + std::to_string(number) + ": " + std::to_string(fields.size()) +
+                               " fields where the header names " + std::to_string(table.names.size()));
+        for (size_t k = 0; k < fields.size(); ++k) {
+            double value;
+            if (!parse_number(fields[k], value))
+                throw MeasureError(origin + ":" + std::to_string(number) + ": '" + fields[k] + "' is not a number");
+            table.columns[k].push_back(value);
+        }
+        auto& time = table.columns[0];
+        if (time.size() > 1 && time.back() < time[time.size() - 2])
+            throw MeasureError(origin + ":" + std::to_string(number) + ": time runs backwards");
+    }
+    if (table.names.empty() || table.columns[0].size() < 2)
+        throw MeasureError(origin + ": the waveform table holds no data");
+    return table;
+}
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge) {
+    if (time.size() != value.size()) throw MeasureError("time and value differ in length");
+    std::vector<double> found;
+    for (size_t k = 1; k < time.size(); ++k) {
+        double a = value[k - 1] - level, b = value[k] - level;
+        bool hit = edge == Edge::rising ? (a < 0 && b >= 0) : (a > 0 && b <= 0);
+        if (!hit) continue;
+        double fraction = a / (a - b);
+        found.push_back(time[k - 1] + fraction * (time[k] - time[k - 1]));
+    }
+    return found;
+}
+
+double wrap(double value, double period) {
+    if (!(period > 0)) throw MeasureError("a period must be positive");
+    double turned = std::fmod(value, period);
+    if (turned > period / 2) turned -= period;
+    if (turned <= -period / 2) turned += period;
+    return turned;
+}
+
+PhaseTrack track_phase(const std::vector<double>& reference_edges, const std::vector<double>& output_edges) {
+    PhaseTrack track;
+    size_t next = 0;
+    for (size_t k = 0; k < reference_edges.size(); ++k) {
+        double edge = reference_edges[k];
+        size_t before = next;
+        while (next < output_edges.size() && output_edges[next] <= edge) ++next;
+        if (next + 1 >= output_edges.size()) break;
+        double delay = output_edges[next] - edge;
+        double period = output_edges[next + 1] - output_edges[next];
+        if (!track.delay.empty()) {
+            double step = wrap(delay - track.delay.back(), period);
+            delay = track.delay.back() + step;
+        }
+        track.reference.push_back(edge);
+        track.delay.push_back(delay);
+        track.period.push_back(period);
+        track.count.push_back(k == 0 ? -1 : static_cast<int>(next - before));
+    }
+    return track;
+}
+
+LockFigures lock_figures(const PhaseTrack& track, int cycles) {
+    if (cycles < 1) throw MeasureError("at least one cycle is needed");
+    size_t edges = static_cast<size_t>(cycles) + 1;
+    if (track.delay.size() < edges + 1)
+        throw MeasureError("only " + std::to_string(track.delay.size()) + " reference edges with an output edge after them; " +
+                           std::to_string(edges + 1) + " are needed");
+    auto first = track.delay.end() - static_cast<long>(edges);
+    LockFigures figures{};
+    figures.settled = std::accumulate(first, track.delay.end(), 0.0) / static_cast<double>(edges);
+    auto [low, high] = std::minmax_element(first, track.delay.end());
+    figures.hold = *high - *low;
+    figures.start_error_signed = wrap(track.delay.front() - figures.settled, track.period.front());
+    figures.start_error = std::fabs(figures.start_error_signed);
+    auto counts = std::vector<int>(track.count.end() - static_cast<long>(cycles), track.count.end());
+    auto [fewest, most] = std::minmax_element(counts.begin(), counts.end());
+    figures.count_min = *fewest;
+    figures.count_max = *most;
+    return figures;
+}
+
+double supply_power(const std::vector<double>& time, const std::vector<double>& volts,
+                    const std::vector<double>& amps, double t0, double t1) {
+    if (time.size() != volts.size() || time.size() != amps.size()) throw MeasureError("supply columns differ in length");
+    if (!(t1 > t0)) throw MeasureError("the power window is empty");
+    if (t0 < time.front() || t1 > time.back()) throw MeasureError("the power window lies outside the waveform");
+    double energy = 0;
+    for (size_t k = 1; k < time.size(); ++k) {
+        double a = std::max(time[k - 1], t0), b = std::min(time[k], t1);
+        if (b <= a) continue;
+        double span = time[k] - time[k - 1];
+        auto at = [&](double t) {
+            double fraction = (t - time[k - 1]) / span;
+            double v = volts[k - 1] + fraction * (volts[k] - volts[k - 1]);
+            double i = amps[k - 1] + fraction * (amps[k] - amps[k - 1]);
+            return -v * i;
+        };
+        energy += 0.5 * (at(a) + at(b)) * (b - a);
+    }
+    return energy / (t1 - t0);
+}
+
+}  // namespace wave

@@ -1,0 +1,59 @@
+// Waveform tables and the timing measurements of the loop benches.
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace wave {
+
+struct Table {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;  // columns[0] is time
+
+    const std::vector<double>& column(const std::string& name) const;
+};
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+enum class Edge { rising, falling };
+
+// ngspice wrdata output with wr_singlescale and wr_vecnames set.
+Table read_table(const std::string& path);
+Table parse_table(const std::string& text, const std::string& origin);
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge);
+
+// For each reference edge, the delay to the next output edge, unwrapped
+// against the previous one so that a slow drift through a whole period stays
+// continuous.
+struct PhaseTrack {
+    std::vector<double> reference;  // reference edge times
+    std::vector<double> delay;      // unwrapped delay to the next output edge
+    std::vector<double> period;     // local output period at that edge
+    std::vector<int> count;         // output edges since the previous reference edge
+};
+
+PhaseTrack track_phase(const std::vector<double>& reference_edges, const std::vector<double>& output_edges);
+
+double wrap(double value, double period);  // into (-period/2, period/2]
+
+struct LockFigures {
+    double start_error;  // magnitude, modulo one period
+    double start_error_signed;
+    double hold;         // max - min over the last cycles
+    double settled;      // mean delay over the last cycles
+    int count_min;
+    int count_max;
+};
+
+LockFigures lock_figures(const PhaseTrack& track, int cycles);
+
+// Mean of -v*i between t0 and t1 (source current flows into its + node).
+double supply_power(const std::vector<double>& time, const std::vector<double>& volts,
+                    const std::vector<double>& amps, double t0, double t1);
+
+}  // namespace wave
