@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/boxqlock.toml
 
 BENCHES = loop qvco qvco_tune qvco_seq qvco_start bank_caps outbuf_drive divider_speed \
-          refpath_edges detector_gain filter_preset fll_deadzone bias_op
+          refpath_edges detector_gain filter_preset fll_deadzone bias_op vctrl_leak
 
 .PHONY: all test check signoff pending clean $(BENCHES)
 

@@ -1,5 +1,6 @@
 divider_speed: divider at 4 GHz, then its highest input frequency
 .include ../ip/divider.spice
+.include ../ip/refpath.spice
 .param vdd=1.8
 .param fin=4e9
 .param edge={min(30p, 0.2/fin)}
@@ -24,10 +25,11 @@ Vclk_probe clk_wire clk 0
 Xdut clk en div4 div32 vdd 0 divider
 
 * DIV4 LOAD
-* Two kit flop clock pins stand in for the refpath pulse logic.
+* The real refpath, running from a 125 MHz reference, with its outputs open.
 Cdiv4_wire div4 0 10f ; wire 100 um
-Xdiv4_load1 div4 0 0 0 vdd_load vdd_load div4_q1 sky130_fd_sc_hd__dfxtp_1
-Xdiv4_load2 div4 0 0 0 vdd_load vdd_load div4_q2 sky130_fd_sc_hd__dfxtp_1
+Vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
+Rref ref_source ref 200
+Xrefpath ref div4 vdd_load smp pulse ref_fll logic_clk vdd_load 0 refpath
 
 * DIV32 LOAD
 Cdiv32_wire div32 0 20f ; wire 200 um
@@ -39,10 +41,9 @@ set num_threads=1
 
 * RUN AT 4 GHZ
 * en rises at 2 ns and the divider is given 8 ns to settle from its random state.
-tran 5p 36n 0 5p
+tran 5p 27n 0 5p
 let supply = mean(v(vdd))
 let half = supply/2
-let period = 250p
 
 * DISABLED
 meas tran q_off1 integ i(Vclk_probe) from=0.75n to=0.875n
@@ -60,15 +61,17 @@ meas tran q_on3 integ i(Vclk_probe) from=10.5n to=10.625n
 meas tran q_on4 integ i(Vclk_probe) from=10.75n to=10.875n
 let clk_cap_ff = 1e15*(q_on1 + q_on2 + q_on3 + q_on4)/(4*supply)
 
-meas tran t4_rise trig v(div4) val=$&half td=10n rise=1 targ v(div4) val=$&half td=10n rise=9
-meas tran t4_high trig v(div4) val=$&half td=10n rise=1 targ v(div4) val=$&half td=10n fall=1
-meas tran t32_rise trig v(div32) val=$&half td=10n rise=1 targ v(div32) val=$&half td=10n rise=3
-meas tran t32_high trig v(div32) val=$&half td=10n rise=1 targ v(div32) val=$&half td=10n fall=1
+meas tran t4_first when v(div4)=$&half rise=1 td=10n
+meas tran t4_fall when v(div4)=$&half fall=1 td=$&t4_first
+meas tran t4_ninth when v(div4)=$&half rise=9 td=10n
+meas tran t32_first when v(div32)=$&half rise=1 td=10n
+meas tran t32_fall when v(div32)=$&half fall=1 td=$&t32_first
+meas tran t32_second when v(div32)=$&half rise=2 td=10n
 meas tran i_run avg i(Vdd) from=10n to=26n
-let div4_period_ns = 1e9*t4_rise/8
-let div4_duty = t4_high/(t4_rise/8)
-let div32_period_ns = 1e9*t32_rise/2
-let div32_duty = t32_high/(t32_rise/2)
+let div4_period_ns = 1e9*(t4_ninth - t4_first)/8
+let div4_duty = 1e9*(t4_fall - t4_first)/div4_period_ns
+let div32_period_ns = 1e9*(t32_second - t32_first)
+let div32_duty = 1e9*(t32_fall - t32_first)/div32_period_ns
 let i_vdd_ma = -1e3*i_run
 let power_mw = supply*i_vdd_ma
 
@@ -76,10 +79,11 @@ print div4_period_ns div4_duty div32_period_ns div32_duty
 print i_vdd_ma power_mw clk_cap_ff clk_cap_off_ff i_off_ua
 
 * SPEED SWEEP
-* Each run counts the div4 and div32 rising edges over 64 input periods after
-* 24 periods of settling, which must be exactly 16 and 2. The first run is at
-* 4.5 GHz and the other seven bisect. Counting edges needs no measure that can
-* fail. Every tran opens a new plot, so the search state is kept in variables.
+* Each run counts the rising edges of every stage output over 32 input periods
+* after 24 periods of settling, which must be exactly 8, 4, 2 and 1. The first
+* run is at 4.5 GHz and the other seven bisect. Counting edges needs no measure
+* that can fail. Every tran opens a new plot, so the search state is kept in
+* variables.
 set half_volts = $&half
 set run = 0
 set low = 0
@@ -90,21 +94,24 @@ repeat 8
   alterparam fin = $&frequency
   reset
   let step = 1/(50*frequency)
-  let stop = 92/frequency
+  let stop = 58/frequency
   tran $&step $&stop 0 $&step
 
   let start = 24/($ghz*1e9)
-  let finish = 88/($ghz*1e9)
+  let finish = 56/($ghz*1e9)
   let count = length(time)
   let inside = (time ge start) and (time lt finish)
   let above4 = v(div4) gt $half_volts
+  let above8 = v(xdut.b_q) gt $half_volts
+  let above16 = v(xdut.c_q) gt $half_volts
   let above32 = v(div32) gt $half_volts
-  let rise4 = (above4[1,count-1] - above4[0,count-2]) gt 0.5
-  let rise32 = (above32[1,count-1] - above32[0,count-2]) gt 0.5
-  let edges4 = mean(rise4*inside[1,count-1])*(count-1)
-  let edges32 = mean(rise32*inside[1,count-1])*(count-1)
-  let ok = (abs(edges4 - 16) lt 0.5) and (abs(edges32 - 2) lt 0.5)
-  echo sweep run $run at $ghz GHz: $&edges4 div4 and $&edges32 div32 edges
+  let window = inside[1,count-1]
+  let edges4 = mean(window*((above4[1,count-1] - above4[0,count-2]) gt 0.5))*(count-1)
+  let edges8 = mean(window*((above8[1,count-1] - above8[0,count-2]) gt 0.5))*(count-1)
+  let edges16 = mean(window*((above16[1,count-1] - above16[0,count-2]) gt 0.5))*(count-1)
+  let edges32 = mean(window*((above32[1,count-1] - above32[0,count-2]) gt 0.5))*(count-1)
+  let ok = (abs(edges4 - 8) lt 0.5) and (abs(edges8 - 4) lt 0.5) and (abs(edges16 - 2) lt 0.5) and (abs(edges32 - 1) lt 0.5)
+  echo sweep run $run at $ghz GHz: $&edges4 $&edges8 $&edges16 $&edges32 edges
 
   let low = $low
   let high = $high

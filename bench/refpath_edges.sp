@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vcopy vcopy 0 {vdd}
 Vcm cm 0 1.4
-Ven en 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+Ven en 0 pwl(0 {vdd} 34n {vdd} 34.1n 0)
 
 * REFERENCE AND DIV4
 * Every copy gets its own 200 ohm source, so the copies never load each other's edges.
@@ -36,13 +36,12 @@ x3 ref3 div3 en smp3 pulse3 ref_fll3 clk3 vcopy 0 refpath
 xsi cm cm smp1 hold_ip hold_in vload 0 sspd
 xsq cm cm smp1 hold_qp hold_qn vload 0 sspd
 cw_smp1 smp1 0 10f ; wire 100 um
-* pulse: the sampling pump's tail switch pair, until its cell exists
-xpn 0 pulse1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpp vload pulse1 vload vload sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_pulse1 pulse1 0 10f ; wire 100 um
+* pulse: the sampling pump's input gate, which is all that sspump puts on it
+xpl pulse1 vload 0 0 vload vload pump_on1 sky130_fd_sc_hd__nand2_4
+cw_pulse1 pulse1 0 5f ; wire 50 um
 * ref_fll: one clock pin of the helper's PFD
 xfl ref_fll1 vload vload 0 0 vload vload fll_q sky130_fd_sc_hd__dfrtp_1
-cw_ref_fll1 ref_fll1 0 20f ; wire 200 um
+cw_ref_fll1 ref_fll1 0 10f ; wire 100 um
 * clk: root buffer of the logic clock tree
 xcl clk1 0 0 vload vload clk_root sky130_fd_sc_hd__clkbuf_8
 cw_clk1 clk1 0 30f ; wire 300 um
@@ -51,30 +50,28 @@ cw_clk1 clk1 0 30f ; wire 300 um
 xs2i cm cm smp2 h2ip h2in vcopy 0 sspd
 xs2q cm cm smp2 h2qp h2qn vcopy 0 sspd
 cw_smp2 smp2 0 10f ; wire 100 um
-xp2n 0 pulse2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2p vcopy pulse2 vcopy vcopy sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_pulse2 pulse2 0 10f ; wire 100 um
+xp2l pulse2 vcopy 0 0 vcopy vcopy pump_on2 sky130_fd_sc_hd__nand2_4
+cw_pulse2 pulse2 0 5f ; wire 50 um
 xs3i cm cm smp3 h3ip h3in vcopy 0 sspd
 xs3q cm cm smp3 h3qp h3qn vcopy 0 sspd
 cw_smp3 smp3 0 10f ; wire 100 um
-xp3n 0 pulse3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3p vcopy pulse3 vcopy vcopy sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_pulse3 pulse3 0 10f ; wire 100 um
+xp3l pulse3 vcopy 0 0 vcopy vcopy pump_on3 sky130_fd_sc_hd__nand2_4
+cw_pulse3 pulse3 0 5f ; wire 50 um
 
 .options method=trap
-.tran 2p 100n 0 5p
+.tran 2p 72n 0 10p
 
 * EDGES, ENABLED
-* The reference edge at 25 ns is measured, after three cycles of settling.
-.meas tran smp_delay_s trig v(ref1) val={vdd/2} rise=1 td=24n targ v(smp1) val={vdd/2} fall=1 td=24n
-.meas tran smp_width_s trig v(smp1) val={vdd/2} rise=1 td=24n targ v(smp1) val={vdd/2} fall=1 td=24n
-.meas tran smp_fall_s trig v(smp1) val={0.9*vdd} fall=1 td=24n targ v(smp1) val={0.1*vdd} fall=1 td=24n
-.meas tran pulse_start_s trig v(smp1) val={vdd/2} fall=1 td=24n targ v(pulse1) val={vdd/2} rise=1 td=24n
-.meas tran pulse_width_s trig v(pulse1) val={vdd/2} rise=1 td=24n targ v(pulse1) val={vdd/2} fall=1 td=24n
-.meas tran div4_period_s trig v(div1) val={vdd/2} rise=1 td=24n targ v(div1) val={vdd/2} rise=2 td=24n
-.meas tran clk_period_s trig v(clk1) val={vdd/2} rise=1 td=24n targ v(clk1) val={vdd/2} rise=2 td=24n
-.meas tran ref_fll_delay_s trig v(ref1) val={vdd/2} rise=1 td=24n targ v(ref_fll1) val={vdd/2} rise=1 td=24n
-.meas tran i_vdd_a avg i(Vdd) from=33n to=49n
+* The reference edge at 17 ns is measured, after two cycles of settling.
+.meas tran smp_delay_s trig v(ref1) val={vdd/2} rise=1 td=16n targ v(smp1) val={vdd/2} fall=1 td=16n
+.meas tran smp_width_s trig v(smp1) val={vdd/2} rise=1 td=16n targ v(smp1) val={vdd/2} fall=1 td=16n
+.meas tran smp_fall_s trig v(smp1) val={0.9*vdd} fall=1 td=16n targ v(smp1) val={0.1*vdd} fall=1 td=16n
+.meas tran pulse_start_s trig v(smp1) val={vdd/2} fall=1 td=16n targ v(pulse1) val={vdd/2} rise=1 td=16n
+.meas tran pulse_width_s trig v(pulse1) val={vdd/2} rise=1 td=16n targ v(pulse1) val={vdd/2} fall=1 td=16n
+.meas tran div4_period_s trig v(div1) val={vdd/2} rise=1 td=16n targ v(div1) val={vdd/2} rise=2 td=16n
+.meas tran clk_period_s trig v(clk1) val={vdd/2} rise=1 td=16n targ v(clk1) val={vdd/2} rise=2 td=16n
+.meas tran ref_fll_delay_s trig v(ref1) val={vdd/2} rise=1 td=16n targ v(ref_fll1) val={vdd/2} rise=1 td=16n
+.meas tran i_vdd_a avg i(Vdd) from=17n to=33n
 
 .meas tran smp_delay_ns param='smp_delay_s*1e9'
 .meas tran smp_width_ns param='smp_width_s*1e9'
@@ -89,10 +86,10 @@ cw_pulse3 pulse3 0 10f ; wire 100 um
 
 * DIV4 PHASE
 * The copies see div4 0.33 ns and 0.66 ns later than x1.
-.meas tran pulse_start_b_s trig v(smp2) val={vdd/2} fall=1 td=24n targ v(pulse2) val={vdd/2} rise=1 td=24n
-.meas tran pulse_width_b_s trig v(pulse2) val={vdd/2} rise=1 td=24n targ v(pulse2) val={vdd/2} fall=1 td=24n
-.meas tran pulse_start_c_s trig v(smp3) val={vdd/2} fall=1 td=24n targ v(pulse3) val={vdd/2} rise=1 td=24n
-.meas tran pulse_width_c_s trig v(pulse3) val={vdd/2} rise=1 td=24n targ v(pulse3) val={vdd/2} fall=1 td=24n
+.meas tran pulse_start_b_s trig v(smp2) val={vdd/2} fall=1 td=16n targ v(pulse2) val={vdd/2} rise=1 td=16n
+.meas tran pulse_width_b_s trig v(pulse2) val={vdd/2} rise=1 td=16n targ v(pulse2) val={vdd/2} fall=1 td=16n
+.meas tran pulse_start_c_s trig v(smp3) val={vdd/2} fall=1 td=16n targ v(pulse3) val={vdd/2} rise=1 td=16n
+.meas tran pulse_width_c_s trig v(pulse3) val={vdd/2} rise=1 td=16n targ v(pulse3) val={vdd/2} fall=1 td=16n
 .meas tran pulse_start_b_ns param='pulse_start_b_s*1e9'
 .meas tran pulse_width_b_ns param='pulse_width_b_s*1e9'
 .meas tran pulse_error_b_ps param='(pulse_width_b_s-div4_period_s)*1e12'
@@ -101,16 +98,15 @@ cw_pulse3 pulse3 0 10f ; wire 100 um
 .meas tran pulse_error_c_ps param='(pulse_width_c_s-div4_period_s)*1e12'
 
 * DISABLED
-* en falls at 60 ns. smp and pulse must stay low and clk must keep running.
-.meas tran smp_off_v max v(smp1) from=64n to=100n
-.meas tran pulse_off_v max v(pulse1) from=64n to=100n
-.meas tran clk_off_period_s trig v(clk1) val={vdd/2} rise=1 td=66n targ v(clk1) val={vdd/2} rise=2 td=66n
-.meas tran i_off_a avg i(Vdd) from=70n to=86n
+* en falls at 34 ns. smp and pulse must stay low and clk must keep running.
+.meas tran smp_off_v max v(smp1) from=37n to=72n
+.meas tran pulse_off_v max v(pulse1) from=37n to=72n
+.meas tran clk_off_period_s trig v(clk1) val={vdd/2} rise=1 td=38n targ v(clk1) val={vdd/2} rise=2 td=38n
+.meas tran i_off_a avg i(Vdd) from=41n to=57n
 .meas tran clk_off_period_ns param='clk_off_period_s*1e9'
 .meas tran i_off_ua param='-i_off_a*1e6'
 
 .control
 set num_threads=1
-run
 .endc
 .end

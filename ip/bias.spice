@@ -56,9 +56,9 @@ xrm3 vbb vss vss sky130_fd_pr__res_high_po w=2.85 l=1.5 ; 0.31 kohm tap, vbb nea
 xp4 vmid pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 1.5 times xp1, 30 uA
 
 * VBP
-* vbp = 0.611 vdd. Change the length of xrp2 to move it, 0.9 mV for each um.
-xrp1 vdd vbp vss sky130_fd_pr__res_high_po w=1 l=300 ; 98 kohm, 7 uA in the string
-xrp2 vbp tp vss sky130_fd_pr__res_high_po w=1 l=470 ; 153 kohm
+* vbp = 0.278 vdd, the 0.5 V that the class-C pair wants at tt.
+xrp1 vdd vbp vss sky130_fd_pr__res_high_po w=1 l=554 ; 181 kohm, 7 uA in the string
+xrp2 vbp tp vss sky130_fd_pr__res_high_po w=1 l=213 ; 70 kohm
 xsp tp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch in the low end, so vbp goes to vdd when off
 xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to vdd, holds the PMOS gate bias against vdd ripple
 

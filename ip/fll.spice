@@ -15,16 +15,21 @@ xrst both_b_late en vss vss vdd vdd reset_b sky130_fd_sc_hd__and2_1
 
 * DEAD-ZONE GATE
 * Pulses shorter than the chain delay never reach the pump, so the helper is
-* quiet once the phase error falls inside its dead zone.
-xup_delay1 up vss vss vdd vdd up_late1 sky130_fd_sc_hd__dlygate4sd3_1
-xup_delay2 up_late1 vss vss vdd vdd up_late2 sky130_fd_sc_hd__dlygate4sd3_1
-xup_delay3 up_late2 vss vss vdd vdd up_late sky130_fd_sc_hd__dlygate4sd1_1
+* quiet once the phase error falls inside its dead zone. The reset path slows
+* more than this chain at ss and -40 C, so the chain carries a fourth cell to
+* keep the zone wider than half a VCO period there.
+xup_delay1 up vss vss vdd vdd up_late1 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.4 ns each at tt
+xup_delay2 up_late1 vss vss vdd vdd up_late2 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.4 ns each at tt
+xup_delay3 up_late2 vss vss vdd vdd up_late3 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.4 ns each at tt
+xup_delay4 up_late3 vss vss vdd vdd up_late sky130_fd_sc_hd__dlygate4sd2_1 $ margin for the slow and cold corner
 xup_gate up up_late vss vss vdd vdd up_pump_b sky130_fd_sc_hd__nand2_1
 xup_inv up_pump_b vss vss vdd vdd up_pump sky130_fd_sc_hd__inv_1
-xdn_delay1 dn vss vss vdd vdd dn_late1 sky130_fd_sc_hd__dlygate4sd3_1
-xdn_delay2 dn_late1 vss vss vdd vdd dn_late2 sky130_fd_sc_hd__dlygate4sd3_1
-xdn_delay3 dn_late2 vss vss vdd vdd dn_late sky130_fd_sc_hd__dlygate4sd1_1
-xdn_gate dn dn_late vss vss vdd vdd dn_pump sky130_fd_sc_hd__and2_1
+xdn_delay1 dn vss vss vdd vdd dn_late1 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.4 ns each at tt
+xdn_delay2 dn_late1 vss vss vdd vdd dn_late2 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.4 ns each at tt
+xdn_delay3 dn_late2 vss vss vdd vdd dn_late3 sky130_fd_sc_hd__dlygate4sd3_1 $ about 0.4 ns each at tt
+xdn_delay4 dn_late3 vss vss vdd vdd dn_late sky130_fd_sc_hd__dlygate4sd2_1 $ margin for the slow and cold corner
+xdn_gate dn dn_late vss vss vdd vdd dn_pump_b sky130_fd_sc_hd__nand2_1
+xdn_inv dn_pump_b vss vss vdd vdd dn_pump sky130_fd_sc_hd__inv_1
 
 * ACTIVITY FLAGS
 xflag_up up_pump vdd clear_b vss vss vdd vdd up_seen sky130_fd_sc_hd__dfrtp_1
@@ -32,28 +37,31 @@ xflag_dn dn_pump vdd clear_b vss vss vdd vdd dn_seen sky130_fd_sc_hd__dfrtp_1
 
 * BIAS MIRROR
 * The diode stays on the port with the helper off, because the bias block
-* sinks its 20 uA regardless. Only the gate line is cut and parked at vdd.
-xrep_up rep_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the up switch
-xdiode_p ibias ibias rep_up vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA, long channel for output resistance
+* sinks its 20 uA regardless. Only the gate lines are cut and parked.
+xdiode_p ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 20 uA, long channel for output resistance
 xpass pgate en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line only, carries no DC
 xpark_p pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
-xrep_mid rep_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the up switch
-xmirror_p ngate pgate rep_mid vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the diode, 20 uA into the nfet diode
-xdiode_n ngate ngate rep_dn vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20 uA, long channel for output resistance
-xrep_dn rep_dn vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the down switch
+xmirror_p ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of the diode, 20 uA into the nfet diode
+xdiode_n ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 20 uA, long channel for output resistance
 xpark_n ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 cw_pgate pgate vss 6f $ wire 40 um
 cw_ngate ngate vss 6f $ wire 40 um
 
 * CHARGE PUMP
-* The switches sit in the sources, away from vctrl, so the output node sees
-* no switch charge and no sharing with a floating drain.
-xsw_up src_up up_pump_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 20 uA
-xsrc_up vctrl pgate src_up vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches the diode
-xsrc_dn vctrl ngate src_dn vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the diode
-xsw_dn src_dn dn_pump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 20 uA
-cw_up_pump up_pump_b vss 4f $ wire 30 um
+* Both sources run all the time and are steered either into vctrl or into a
+* dump switch to the opposite rail. A pfet dump stops near its threshold above
+* vss, and an nfet dump near its threshold below vdd, so the idle drain sits in
+* the middle of the vctrl range and little charge is shared at each edge.
+xsrc_up drain_up pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches the diode
+xsw_up vctrl up_pump_b drain_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for little injection
+xdump_up vss up_pump drain_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up switch
+xsrc_dn drain_dn ngate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ matches the diode
+xsw_dn vctrl dn_pump drain_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, for little injection
+xdump_dn vdd dn_pump_b drain_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the down switch
+cw_up_pump_b up_pump_b vss 4f $ wire 30 um
+cw_up_pump up_pump vss 4f $ wire 30 um
 cw_dn_pump dn_pump vss 4f $ wire 30 um
+cw_dn_pump_b dn_pump_b vss 4f $ wire 30 um
 cw_vctrl vctrl vss 5f $ wire 30 um
 
 .ends fll

@@ -2,74 +2,92 @@
 
 * ENABLE AND PULSE PHASES
 xen en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xnd pulse en vss vss vdd vdd pnb sky130_fd_sc_hd__nand2_1
-xpi pnb vss vss vdd vdd pon sky130_fd_sc_hd__inv_1
-* The always-on pass gate gives ponb the delay of the inverter that makes pon,
-* so the four switches below change state together.
-xtdn ponb vdd pnb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xtdp ponb vss pnb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd pulse en vss vss vdd vdd pnb sky130_fd_sc_hd__nand2_4 ; drives the pass gate into ponb
+xpi pnb vss vss vdd vdd pon sky130_fd_sc_hd__inv_4 ; about 25 fF of switch gates
+* The always-on pass gate gives ponb about the delay of the inverter that
+* makes pon, and the weak cross-coupled pair pulls the two crossings together,
+* so that the switches and their dummies below change state at one instant.
+xtdn ponb vdd pnb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; delay of xpi
+xtdp ponb vss pnb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xxa pon vss vss vdd vdd ponb sky130_fd_sc_hd__inv_1 ; weak against xpi and xnd
+xxb ponb vss vss vdd vdd pon sky130_fd_sc_hd__inv_1
 
 * BIAS INPUT
 xbd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; wide, so the bias sink keeps its headroom
-xbc ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbc ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 * TAIL BIAS
 * nb runs at the current density of the constant-gm reference device (8/2 at
 * 20 uA), so the tails follow that reference.
 xb1 nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the reference device
-xnbc nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnbc nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 * CASCODE BIAS
 xb2 vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; mirror Vgs plus one overdrive
-xcnc vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcnc vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 xb3 vcp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
 xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror Vgs plus one overdrive
+xcpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 * INPUT PAIR
 * Small input devices keep the load on the 50 fF hold capacitors low. The
 * split tails keep the DC drop off the degeneration resistor.
 xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; reference density at 30 uA
 xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=12 ; sets 1/Gm together with the pair
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=8.5 ; sets 1/Gm together with the pair
 xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 
 * PMOS MIRRORS
-xpa1 a1 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc1 g1 vcp a1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc2 g2 vcp a2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgc1 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The header cuts the low-Vt mirrors' off-state leakage into ou at 125 C.
+xph vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 mV at 120 uA
+xpa1 a1 g1 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; wide for headroom at vctrl 1.3 V
+xpc1 g1 vcp a1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; shortest low-Vt pfet
+xpa2 a2 g2 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpc2 g2 vcp a2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xgc1 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 xgc2 g2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DOWN PATH
-xpm1 a3 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcm1 d1 vcp a3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnc1 d1 vcn b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpm1 a3 g1 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xpa1
+xpcm1 d1 vcp a3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xnc1 d1 vcn b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, d1 must settle within the hold time
 xnm1 b1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xno1 b2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks i1
+xdc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
+xno1 b2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of xnm1, sinks i1
 xnco1 od vcn b2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * UP PATH
-xpo2 a4 g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sources i2
-xpco2 ou vcp a4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo2 a4 g2 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xpa2, sources i2
+xpco2 ou vcp a4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* When disabled a4 and da are held low, so the n-well junction leakage of the
+* floating low-Vt stacks goes to vss and not through ou and od into vctrl.
+xa4c a4 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 * OUTPUT STEERING
 * Between pulses each output source runs into its own diode near mid-supply,
 * so neither leaves saturation and neither node moves far from vctrl, even
 * with a large held sample.
-xsun ou pon vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, the pass gates sit near mid-supply
-xsup ou ponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsun ou pon vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt, the pass gates sit near mid-supply
+xsup ou ponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.1 V drop at 50 uA and vctrl 1.3 V
 xsdn od pon vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdp od ponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdp od ponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half-size dummies on vctrl take back the channel charge and the overlap
+* kick of the pass gates at both edges.
+xmn vctrl ponb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of xsun plus xsdn
+xmp vctrl pon vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half of xsup plus xsdp
+
 * The absorbing diodes are switched at their rail ends, where the switches
-* have full gate drive and their charge stays off ou and od.
-xua ou ou ua vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 0.85 V at 30 uA
-xau ua ponb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xda od od da vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.85 V at 30 uA
-xad da pon vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* have full gate drive and their charge stays off ou and od. When disabled
+* the diodes are off as well, so the pass gates stay the only path to vctrl.
+xua ou ou ua vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; 0.86 V at 30 uA, short to keep ou light
+xau ua ponb ue vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 60 mV at 30 uA
+xaue ue en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xda od od da vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.86 V at 30 uA, short to keep od light
+xad da pon de vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 mV at 30 uA
+xade de enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac da enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 .ends sspump

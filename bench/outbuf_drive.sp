@@ -1,0 +1,121 @@
+outbuf_drive: I and Q buffers with samplers, dividers and 100 fF loads
+.include ../ip/outbuf.spice
+.include ../ip/sspd.spice
+.include ../ip/divider.spice
+
+.param amp=0.65 f0=4e9 tap_dc=0.9
+.options method=trap
+
+* SUPPLY AND BIAS
+* The I buffer has its own 0 V meter so that only its current is counted.
+Vdd vdd 0 {vdd}
+Vmeter vdd vdd_i 0
+Ven en 0 {vdd}
+Vref vref 0 {vdd-0.4}
+Ibias_i ibias_i 0 20u
+Ibias_q ibias_q 0 20u
+
+* QVCO TAPS
+* Each tap is a sine through 100 ohm. The Q buffer lags the I buffer by 90 deg.
+Vi_p si_p 0 sin({tap_dc} {amp} {f0} 0 0 0)
+Vi_n si_n 0 sin({tap_dc} {amp} {f0} 0 0 180)
+Vq_p sq_p 0 sin({tap_dc} {amp} {f0} 0 0 -90)
+Vq_n sq_n 0 sin({tap_dc} {amp} {f0} 0 0 90)
+Ri_p si_p i_p 100
+Ri_n si_n i_n 100
+Rq_p sq_p q_p 100
+Rq_n sq_n q_n 100
+
+* BUFFERS
+* The Q buffer's flop samples I on its own edge, where I leads by 90 deg. The
+* I buffer's flop, whose seq_d is tied low in the core, samples Q here, which
+* lags its clock by 90 deg.
+xi i_p i_n ii ii_b cml_p cml_n qq seq_lag en ibias_i vref vdd_i 0 outbuf
+xq q_p q_n qq qq_b cml_q_p cml_q_n ii seq_lead en ibias_q vref vdd 0 outbuf
+
+* LOADS
+* Both CML pairs drive the sampler cell, held in track (its heaviest load).
+* The I buffer clocks the divider and the Q buffer a disabled one, as in the core.
+Vsmp smp_src 0 {vdd}
+Rsmp smp_src smp 200
+xsi cml_p cml_n smp hold_p hold_n vdd 0 sspd
+xsq cml_q_p cml_q_n smp hold_q_p hold_q_n vdd 0 sspd
+Cii ii 0 100f
+Cii_b ii_b 0 100f
+Cqq qq 0 100f
+Cqq_b qq_b 0 100f
+xdiv ii en div4 div32 vdd 0 divider
+xdiv_q qq 0 div4_q div32_q vdd 0 divider
+
+.control
+set num_threads=1
+
+* NOMINAL TAP SWING
+tran 2p 70n 0 5p
+let cml = v(cml_p) - v(cml_n)
+meas tran vdd_v avg v(vdd) from=60n to=70n
+let lo = 0.1 * vdd_v
+let hi = 0.9 * vdd_v
+let half = 0.5 * vdd_v
+meas tran cml_max max cml from=60n to=70n
+meas tran cml_min min cml from=60n to=70n
+meas tran t_zero when cml=0 rise=1 td=65n
+let t_before = t_zero - 2e-12
+let t_after = t_zero + 2e-12
+meas tran v_before find cml at=$&t_before
+meas tran v_after find cml at=$&t_after
+meas tran t_rise_start when v(ii)=$&lo rise=1 td=65n
+meas tran t_rise_end when v(ii)=$&hi rise=1 td=$&t_rise_start
+meas tran t_fall_start when v(ii)=$&hi fall=1 td=65n
+meas tran t_fall_end when v(ii)=$&lo fall=1 td=$&t_fall_start
+meas tran t_up when v(ii)=$&half rise=1 td=65n
+meas tran t_down when v(ii)=$&half fall=1 td=$&t_up
+meas tran t_up_next when v(ii)=$&half rise=2 td=65n
+meas tran i_supply avg i(vmeter) from=60n to=70n
+meas tran seq_high avg v(seq_lead) from=60n to=70n
+meas tran seq_low avg v(seq_lag) from=60n to=70n
+let cml_amp_v = (cml_max - cml_min) / 2
+let slope_v_per_rad = (v_after - v_before) / 4e-12 / (2 * pi * 4e9)
+let out_rise_ps = (t_rise_end - t_rise_start) * 1e12
+let out_fall_ps = (t_fall_end - t_fall_start) * 1e12
+let out_duty = (t_down - t_up) / (t_up_next - t_up)
+let seq_q_lead = seq_high
+let seq_q_lag = seq_low
+let i_vdd_ma = i_supply * 1e3
+let power_mw = i_vdd_ma * vdd_v
+print cml_amp_v slope_v_per_rad out_rise_ps out_fall_ps out_duty seq_q_lead seq_q_lag i_vdd_ma power_mw
+
+* SMALL TAP SWING
+alterparam amp=0.45
+reset
+tran 2p 70n 0 5p
+let cml = v(cml_p) - v(cml_n)
+meas tran cml_max_lo max cml from=60n to=70n
+meas tran cml_min_lo min cml from=60n to=70n
+meas tran t_zero_lo when cml=0 rise=1 td=65n
+let t_before_lo = t_zero_lo - 2e-12
+let t_after_lo = t_zero_lo + 2e-12
+meas tran v_before_lo find cml at=$&t_before_lo
+meas tran v_after_lo find cml at=$&t_after_lo
+let cml_amp_lo_v = (cml_max_lo - cml_min_lo) / 2
+let slope_lo_v_per_rad = (v_after_lo - v_before_lo) / 4e-12 / (2 * pi * 4e9)
+print cml_amp_lo_v slope_lo_v_per_rad
+
+* LARGE TAP SWING
+alterparam amp=0.9
+reset
+tran 2p 70n 0 5p
+let cml = v(cml_p) - v(cml_n)
+meas tran cml_max_hi max cml from=60n to=70n
+meas tran cml_min_hi min cml from=60n to=70n
+meas tran t_zero_hi when cml=0 rise=1 td=65n
+let t_before_hi = t_zero_hi - 2e-12
+let t_after_hi = t_zero_hi + 2e-12
+meas tran v_before_hi find cml at=$&t_before_hi
+meas tran v_after_hi find cml at=$&t_after_hi
+let cml_amp_hi_v = (cml_max_hi - cml_min_hi) / 2
+let slope_hi_v_per_rad = (v_after_hi - v_before_hi) / 4e-12 / (2 * pi * 4e9)
+print cml_amp_hi_v slope_hi_v_per_rad
+.endc
+
+.end

@@ -1,0 +1,103 @@
+qvco quadrature error with its output buffers and samplers
+.include ../ip/qvco_core.spice
+.include ../ip/bank.spice
+.include ../ip/qvco.spice
+.include ../ip/outbuf.spice
+.include ../ip/sspd.spice
+
+.param coil_q=11
+.options method=trap
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Vbp vbp_src 0 0.5
+Rbp vbp_src vbp 1k
+Vbb vbb_src 0 0
+Rbb vbb_src vbb 1k
+Ivco ibias 0 20u
+Ioi ibias_oi 0 20u
+Ioq ibias_oq 0 20u
+Vref vref 0 {vdd-0.4}
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vctrl vctrl_src 0 0.85
+Rctrl vctrl_src vctrl 1k
+
+* BANK CODE 32
+Vhi hi_src 0 {vdd}
+Rhi hi_src hi 1k
+Vlo lo_src 0 0
+Rlo lo_src lo 1k
+
+* SAMPLING CLOCK
+* Held high, so that both samplers track and load the CML outputs all the time. A sampling
+* edge under mismatch stopped the run on a time step too small in the sampler.
+Vsmp smp_src 0 {vdd}
+Rsmp smp_src smp 200
+
+* QVCO AND ITS LOADS
+xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en lo lo lo lo lo hi vdd 0 qvco
+cw_ti_p ti_p 0 10f ; wire 100 um to the buffer
+cw_ti_n ti_n 0 10f ; wire 100 um
+cw_tq_p tq_p 0 10f ; wire 100 um
+cw_tq_n tq_n 0 10f ; wire 100 um
+
+xbuf_i ti_p ti_n i ib cml_ip cml_in q seq_dummy en ibias_oi vref vdd 0 outbuf
+xbuf_q tq_p tq_n q qb cml_qp cml_qn i seq_ok en ibias_oq vref vdd 0 outbuf
+Cl_i i 0 100f
+Cl_ib ib 0 100f
+Cl_q q 0 100f
+Cl_qb qb 0 100f
+xsmp_i cml_ip cml_in smp hold_ip hold_in vdd 0 sspd
+xsmp_q cml_qp cml_qn smp hold_qp hold_qn vdd 0 sspd
+
+* START KICK
+* Differential current pulses, Q a quarter period after I, start the cores in the right sequence.
+Iki ti_n ti_p pulse(0 2m 20p 10p 10p 20p 1)
+Ikq tq_n tq_p pulse(0 2m 82.5p 10p 10p 20p 1)
+
+.control
+set num_threads=1
+tran 5p 36n
+
+* I/Q ERROR AT THE TANKS
+* Mean delay from each rising I crossing to the next rising Q crossing over five cycles. The
+* tanks are used because the taps carry a small DC offset from device mismatch, which the
+* buffers' input coupling removes.
+let vi = v(xvco.i_p) - v(xvco.i_n)
+let vq = v(xvco.q_p) - v(xvco.q_n)
+meas tran ti1 when vi=0 rise=1 from=30n
+meas tran ti2 when vi=0 rise=2 from=30n
+meas tran ti3 when vi=0 rise=3 from=30n
+meas tran ti4 when vi=0 rise=4 from=30n
+meas tran ti5 when vi=0 rise=5 from=30n
+meas tran ti6 when vi=0 rise=6 from=30n
+meas tran tq1 when vq=0 rise=1 from=$&ti1
+meas tran tq2 when vq=0 rise=1 from=$&ti2
+meas tran tq3 when vq=0 rise=1 from=$&ti3
+meas tran tq4 when vq=0 rise=1 from=$&ti4
+meas tran tq5 when vq=0 rise=1 from=$&ti5
+let period = (ti6 - ti1)/5
+let delay = (tq1 + tq2 + tq3 + tq4 + tq5 - ti1 - ti2 - ti3 - ti4 - ti5)/5
+let error = 360*delay/period - 90
+let iq_error_deg = error - 360*(error gt 180)
+let freq_ghz = 1e-9/period
+print iq_error_deg
+print freq_ghz
+
+* I/Q ERROR AT THE BUFFER OUTPUTS
+meas tran vdd_avg avg v(vdd) from=30n to=36n
+let half = vdd_avg/2
+meas tran oi1 when v(i)=$&half rise=1 from=30n
+meas tran oi2 when v(i)=$&half rise=2 from=30n
+meas tran oi3 when v(i)=$&half rise=3 from=30n
+meas tran oi4 when v(i)=$&half rise=4 from=30n
+meas tran oq1 when v(q)=$&half rise=1 from=$&oi1
+meas tran oq2 when v(q)=$&half rise=1 from=$&oi2
+meas tran oq3 when v(q)=$&half rise=1 from=$&oi3
+let out_delay = (oq1 + oq2 + oq3 - oi1 - oi2 - oi3)/3
+let out_error = 360*out_delay/period - 90
+let iq_error_out_deg = out_error - 360*(out_error gt 180)
+print iq_error_out_deg
+.endc
+.end

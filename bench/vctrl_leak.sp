@@ -1,0 +1,25 @@
+vctrl leakage in standby
+.include ../ip/qvco.spice
+
+* STANDBY STATE
+* Bias stays on, pumps and QVCO are off, the preset switch is open.
+Vdd vdd 0 {vdd}
+Von on 0 {vdd}
+Voff off 0 0
+Vhold hold 0 {vdd-0.4}
+xbias on ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd 0 bias
+rob ibias_obi vdd 60k
+roq ibias_obq vdd 60k
+xqvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias_vco off on off on off on off vdd 0 qvco
+xpump hold hold off off ibias_pump vctrl vdd 0 sspump
+xfll off off off off up dn ibias_fll vctrl vdd 0 fll
+xlf vctrl vmid off vdd 0 loopfilter
+
+* FORCED CONTROL VOLTAGE
+Vvc vctrl 0 0.85
+
+.dc Vvc 0.4 1.3 0.05
+.meas dc leak_max_na max par('i(Vvc)*1e9')
+.meas dc leak_min_na min par('i(Vvc)*1e9')
+.meas dc leak_vmid_na find par('i(Vvc)*1e9') at=0.85
+.end
