@@ -25,7 +25,7 @@ test: all
 
 # One bench at one corner, e.g. make loop CORNER=ss
 $(BENCHES): all
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j 1
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out build/signoff/sim.$@.$(CORNER)
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -16,9 +16,9 @@ Ivco ibias 0 20u
 Vctrl vctrl_src 0 0.85
 Rctrl vctrl_src vctrl 1k
 
-* ENABLE AT 1 NS
+* ENABLE AT 1 NS, 0.5 NS EDGE
 * The dc value serves the ac analyses, which need the cores on.
-Ven en_src 0 dc {vdd} pulse(0 {vdd} 1n 50p 50p 1 2)
+Ven en_src 0 dc {vdd} pulse(0 {vdd} 1n 500p 500p 1 2)
 Ren en_src en 1k
 
 * BANK CODE 32
@@ -65,7 +65,8 @@ tran 5p 50n
 let vi = v(ti_p) - v(ti_n)
 meas tran t_enable when v(en)=0.85 rise=1
 meas tran tap_amp_v max vi from=44n to=50n
-meas tran tank_amp_v max v(xvco.i_p,xvco.i_n) from=44n to=50n
+let vt = v(xvco.i_p) - v(xvco.i_n)
+meas tran tank_amp_v max vt from=44n to=50n
 let level = 0.9*tap_amp_v
 meas tran t_start when vi=$&level rise=1
 let startup_ns = (t_start - t_enable)*1e9

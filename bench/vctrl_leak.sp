@@ -22,4 +22,5 @@ Vvc vctrl 0 0.85
 .meas dc leak_max_na max par('i(Vvc)*1e9')
 .meas dc leak_min_na min par('i(Vvc)*1e9')
 .meas dc leak_vmid_na find par('i(Vvc)*1e9') at=0.85
+.meas dc leak_worst_na param='max(abs(leak_max_na), abs(leak_min_na))'
 .end

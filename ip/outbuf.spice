@@ -65,11 +65,11 @@ cw_cml_p cml_p vss 10f ; wire 100 um
 cw_cml_n cml_n vss 10f ; wire 100 um
 
 * GAIN CONTROL
-* vg sets the degeneration. It rests at vss, the lowest gain, and the loop
-* below raises it until the output peak matches three replica units.
+* vg sets the degeneration. It starts high, at the top gain, and the loop
+* below lowers it until the output peak matches three replica units. vg is not
+* pulled down when disabled, because the OTA would then conduct from vdd.
 xrs s_p s_n vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm at the lowest gain
 xdg s_p vg s_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; about 150 ohm fully on, for the top gain
-xvgoff vg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 
 * output common mode, sensed across the pair
 xcm_p cml_p cmx vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 40 kohm, light next to the load
@@ -109,8 +109,9 @@ xca_n in_n a_n sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 xrf_p a1_p a_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm self bias
 xrf_n a1_n a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
 
-* The first inverters share one switch pair, and their outputs are held high
-* when disabled so that both outputs rest low.
+* The first inverters share one switch pair. When disabled their outputs are
+* held apart (out_p low, out_n high), because equal levels would set the
+* cross-coupled pair against stage 2.
 xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; shared switch, four times the inverter pfet
 xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; shared switch, four times the inverter nfet
 xi1p_p a1_p a_p sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; smallest that drives stage 2, to keep the tap load low
@@ -118,7 +119,7 @@ xi1n_p a1_p a_p sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xi1p_n a1_n a_n sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n_n a1_n a_n sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl_p a1_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
-xcl_n a1_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcl_n a1_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CMOS CHAIN
 xi2p_p b_p a1_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 ; trip point lowered to centre the duty cycle

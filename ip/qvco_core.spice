@@ -1,8 +1,12 @@
 .subckt qvco_core ti_p ti_n tq_p tq_n i_p i_n q_p q_n vctrl vbp vbb ibias en vdd vss
 
 * TAIL MIRROR AND ENABLE
+* The enable opens the tail drains and leaves the mirror gate biased. Pulling the gate to vdd
+* instead left 3 pF for ibias to discharge, and the tails took about 100 ns to turn on.
 xmd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA diode
-xoff ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls both tails off
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_enb enb vss 10f ; wire 100 um, to both tail switches
 
 * VARACTOR GATE BIAS
 xrd1 vdd vb2 vss sky130_fd_pr__res_high_po w=1 l=18.5 ; 6 kohm, vb2 = 1.6 V
@@ -15,11 +19,13 @@ cw_ti_p ti_p vss 10f ; wire 100 um, to the q bodies
 cw_ti_n ti_n vss 10f ; wire 100 um
 cw_tq_p tq_p vss 10f ; wire 100 um, to the i bodies
 cw_tq_n tq_n vss 10f ; wire 100 um
-cw_vctrl vctrl vss 20f ; wire 200 um, eight varactor units
+cw_vctrl vctrl vss 20f ; wire 200 um, twelve varactor units
 
 * CORE I
 
 * nmos pair, drains on the taps, gates on the far tank node
+* The gates of both pairs are taken from the tank, which the coil shorts at DC. The taps
+* have no differential DC path, and pairs cross-coupled there latch.
 xmn_ip ti_p i_n vss bd_ip sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96 ; start-up gm of 20 mS at 1.5 mA
 xmn_in ti_n i_p vss bd_in sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96
 
@@ -28,7 +34,7 @@ xdw_ip bd_ip vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40 ;
 xdw_in bd_in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
 
 * class-c pmos pair
-xmp_ip ti_p pg_ip cs_i cs_i sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9 ; 1.5 mA at start-up inside the tail headroom
+xmp_ip ti_p pg_ip cs_i cs_i sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9 ; 1.5 mA at start-up with vbp at 0.5 V
 xmp_in ti_n pg_in cs_i cs_i sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
 xcg_ip i_n pg_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF, 3 x the gate
 xcg_in i_p pg_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
@@ -36,7 +42,8 @@ xrg_ip pg_ip vbp vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm, negligible
 xrg_in pg_in vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * tail
-xmt_i cs_i ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4 ; 3.0 mA, 150 x the diode with its lower vsd
+xmt_i ct_i ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4 ; 3.0 mA, 150 x the diode with its lower vsd
+xst_i cs_i enb ct_i vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2 ; 10 ohm on, 30 mV of the tail headroom
 xct_i cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, holds cs over the conduction pulses
 
 * tap divider and tank
@@ -50,31 +57,31 @@ xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
 
 * body coupling from core Q
-xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; body swing 0.25 V peak
-xrs_ip bx_ip bd_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.2 kohm series, lag against the body
-xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm to vbb
+xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, body swing about 0.25 V peak
+xrs_ip bx_ip bd_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, lag against the body capacitance
+xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm to vbb, short enough to bleed the common-mode kick at enable
 xcb_in tq_n bx_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrs_in bx_in bd_in vss sky130_fd_pr__res_high_po w=2 l=0.3
-xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1 l=5
 
 * varactors, three units a side with gates at 1.3 V, 1.6 V and vdd
 xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF coupling
-xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 20 fF swing a unit, long for matching
+xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 ; Kvco near 50 MHz/V from three units, long for matching
 xrv1_ip vg1_ip vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm gate bias, settles in 5 ns
 xcv2_ip i_p vg2_ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv2_ip vg2_ip vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_ip i_p vg3_ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv3_ip vg3_ip vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv1_in i_n vg1_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv1_in vg1_in vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv2_in i_n vg2_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv2_in vg2_in vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_in i_n vg3_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv3_in vg3_in vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * CORE Q
@@ -96,7 +103,8 @@ xrg_qp pg_qp vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrg_qn pg_qn vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * tail
-xmt_q cs_q ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4
+xmt_q ct_q ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4
+xst_q cs_q enb ct_q vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2
 xct_q cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * tap divider and tank
@@ -112,29 +120,29 @@ xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
 * body coupling from core I
 xcb_qp ti_n bx_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrs_qp bx_qp bd_qp vss sky130_fd_pr__res_high_po w=2 l=0.3
-xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=1 l=5
 xcb_qn ti_p bx_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrs_qn bx_qn bd_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
-xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1 l=5
 
 * varactors, three units a side with gates at 1.3 V, 1.6 V and vdd
 xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv1_qp vg1_qp vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv2_qp q_p vg2_qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv2_qp vg2_qp vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_qp q_p vg3_qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv3_qp vg3_qp vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv1_qn q_n vg1_qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv1_qn vg1_qn vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv2_qn q_n vg2_qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv2_qn vg2_qn vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_qn q_n vg3_qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 xrv3_qn vg3_qn vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 .ends qvco_core

@@ -36,7 +36,7 @@ xcpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * split tails keep the DC drop off the degeneration resistor.
 xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; reference density at 30 uA
 xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=8.5 ; sets 1/Gm together with the pair
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3 ; sets 1/Gm together with the pair, twice the plan's gm for the sampler's 0.56 at 4 GHz
 xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 
