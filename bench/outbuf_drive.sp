@@ -84,6 +84,7 @@ let seq_q_lag = seq_low
 let i_vdd_ma = i_supply * 1e3
 let power_mw = i_vdd_ma * vdd_v
 print cml_amp_v slope_v_per_rad out_rise_ps out_fall_ps out_duty seq_q_lead seq_q_lag i_vdd_ma power_mw
+set slope_nominal = "$&slope_v_per_rad"
 
 * SMALL TAP SWING
 alterparam amp=0.45
@@ -100,6 +101,7 @@ meas tran v_after_lo find cml at=$&t_after_lo
 let cml_amp_lo_v = (cml_max_lo - cml_min_lo) / 2
 let slope_lo_v_per_rad = (v_after_lo - v_before_lo) / 4e-12 / (2 * pi * 4e9)
 print cml_amp_lo_v slope_lo_v_per_rad
+set slope_low = "$&slope_lo_v_per_rad"
 
 * LARGE TAP SWING
 alterparam amp=0.9
@@ -116,6 +118,12 @@ meas tran v_after_hi find cml at=$&t_after_hi
 let cml_amp_hi_v = (cml_max_hi - cml_min_hi) / 2
 let slope_hi_v_per_rad = (v_after_hi - v_before_hi) / 4e-12 / (2 * pi * 4e9)
 print cml_amp_hi_v slope_hi_v_per_rad
+
+* SLOPE AGAINST TAP SWING
+let dev_lo = 100 * abs($slope_low / $slope_nominal - 1)
+let dev_hi = 100 * abs(slope_hi_v_per_rad / $slope_nominal - 1)
+let slope_spread_pct = (dev_lo gt dev_hi) * dev_lo + (dev_lo le dev_hi) * dev_hi
+print slope_spread_pct
 .endc
 
 .end

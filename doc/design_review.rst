@@ -137,7 +137,8 @@ plan are kept here.
      - serious
      - The sequence flop in the Q buffer is clocked by the rising edge of Q
        and samples I: seq_ok is 1 when Q lags I.
-     - ``qvco_seq`` bench prints seq_ok from both starting sequences.
+     - ``qvco_seq`` bench prints seq_ok from both starting sequences (rows
+       sequence_from_lag and sequence_from_lead at tt; ss and ff pending).
    * - S3
      - In LOCKED each count window starts afresh, so a lasting error of up to
        about 15 MHz never trips the two-count loss-of-lock test.
@@ -152,9 +153,11 @@ plan are kept here.
        replica sets the stage but not the oscillator amplitude, so the slope
        follows core current and coil Q beyond the 15% budget.
      - serious
-     - Regulate the real amplitude at the CML output.
-     - ``outbuf_drive`` bench at three input amplitudes; see the status in
-       ``signoff/pending``.
+     - A peak detector on the CML output servos a triode degeneration
+       device of the stage, so the real output amplitude is held to a tap on
+       the replica string.
+     - ``outbuf_drive`` bench at tap swings of 0.45, 0.65 and 0.9 V (row
+       slope_regulation, at most 15%).
    * - S5
      - The search keeps a bit only when the trial is too fast, so it can end
        a whole band step from the target with vctrl 0.38 V from vmid.
@@ -170,4 +173,5 @@ plan are kept here.
      - The total current into vctrl at 125 C, with both pumps, the filter's
        preset switch and the QVCO in their standby states, is measured over
        the lock-voltage range and the worst value goes to the model.
-     - ``vctrl_leak`` bench at ss; the model is pending.
+     - ``vctrl_leak`` bench at ss (row standby_leak, at most 5 nA); the model
+       that uses it is pending.

@@ -1,7 +1,7 @@
 .subckt loopfilter vctrl vmid preset vdd vss
 
 * ZERO
-xr vctrl nz vss sky130_fd_pr__res_high_po w=1 l=39 ; 13 kohm with the heads
+xr vctrl nz vss sky130_fd_pr__res_high_po w=1 l=78 ; 26 kohm with the heads, twice the plan's R for the measured Kvco and K
 xc1 nz vss sky130_fd_pr__cap_mim_m3_1 w=25 l=24 ; 1.2 pF each, ten of them
 xc1b nz vss sky130_fd_pr__cap_mim_m3_1 w=25 l=24
 xc1c nz vss sky130_fd_pr__cap_mim_m3_1 w=25 l=24

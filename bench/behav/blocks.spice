@@ -34,7 +34,7 @@ bp vctrl vss i={gm}*(v(hold_p) - v(hold_n))*0.5*(1 + tanh(40*(v(pulse) - v(vdd)/
 .ends behav_sspump
 
 .subckt behav_loopfilter vctrl vmid preset vdd vss
-r vctrl nz 13k
+r vctrl nz 26k
 c1 nz vss 12p
 c2 vctrl vss 0.3p
 sv vctrl vmid preset vss on

@@ -1,0 +1,7 @@
+# I output stuck high at ss inside the loop
+
+The loop bench at ss stopped in its QVCO fit: the I output never crossed vdd/2 after the start. A longer run of the same fit deck (20 ns, code 32, vctrl 0.85 V) shows the reason. The QVCO oscillates with 0.76 V peak to peak on each tap and the CML stage follows (0.46 V peak to peak a side), but out_p sits at 1.71 V with 96 mV of ripple.
+
+At ss the tap swing is 0.38 V a side, below the 0.45 V that the output buffer's CMOS path was checked at. Its self-biased inverters with the cross-coupled pair on out_p and out_n hold their state at this drive.
+
+Not fixed yet. Either the CMOS path must toggle from 0.35 V a side at ss, or the QVCO must give more swing there. The lock rows at ss stay in `signoff/pending` until then.
