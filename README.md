@@ -16,7 +16,23 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The loop figures come from the specification's two-run form, because the whole transistor loop costs about 10 s of CPU time for each nanosecond simulated, so the settling run would take well over 25 minutes on one thread (the `loop` bench prints its own estimate).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Phase step at the start of the settling run | LOCK_START ps | at least 50 | `loop`, tt, settling run: behavioural QVCO and dividers fitted at tt, the rest of the I path as transistors |
+| Drift over the last ten reference cycles | LOCK_HOLD ps | at most 2 | `loop`, tt, settling run |
+| Supply power of the analog blocks in lock | LOCK_POWER mW | at most 36 | `loop`, tt, whole transistor loop, ten reference cycles |
+| VCO edges a reference cycle, transistor run | LOCK_COUNT | 32 | `loop`, tt, whole transistor loop |
+| I/Q error, 16 mismatch samples | -3.69 to +3.59 deg (sigma 2.29 deg) | within 3 | `qvco`, tt, tank voltages, buffers and samplers loaded (missed) |
+| Sequence reached from either start | seq_ok = 1 from both | 1 | `qvco_seq`, tt |
+| Detector slope against tap swing 0.45 to 0.9 V | 3.8% (ss 13.5%, ff 9.4%) | at most 15% | `outbuf_drive`, each corner |
+| Standby leakage into vctrl, 125 C | 0.66 nA | at most 5 nA | `vctrl_leak`, ss |
+| Kvco at the lock code, vmid | +26 MHz/V (code 33) | plan 50 | `loop`, tt, fit of the transistor QVCO |
+| Sampler and pump charge per radian | 37.5 fC/rad | plan 60 | `detector_gain`, tt |
+| Bands at tt, code 0 to 63 | 3.59 to 4.60 GHz | 3.90 to 4.10 covered | `qvco_tune`, tt, buffer inputs as kit capacitors |
+
+Random jitter, phase noise, loop bandwidth, phase margin, cold start, relock and the reference spur need the loop model, which is not built. The logic, its flow, the layout and the planted faults are not built either. `signoff/pending` lists each of them and every row that is still missed, with its best figure.
 
 ## Commands
 
