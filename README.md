@@ -16,14 +16,14 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The loop figures come from the specification's two-run form, because the whole transistor loop costs about 10 s of CPU time for each nanosecond simulated, so the settling run would take well over 25 minutes on one thread (the `loop` bench prints its own estimate).
+Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The loop figures are from the `loop` bench of the whole sign-off run (`make check`) at tt. The loop figures come from the specification's two-run form, because the whole transistor loop costs 10 to 15 s of CPU time for each nanosecond simulated, so the settling run would take several hours on one thread (the `loop` bench prints its own estimate).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Phase step at the start of the settling run | LOCK_START ps | at least 50 | `loop`, tt, settling run: behavioural QVCO and dividers fitted at tt, the rest of the I path as transistors |
-| Drift over the last ten reference cycles | LOCK_HOLD ps | at most 2 | `loop`, tt, settling run |
-| Supply power of the analog blocks in lock | LOCK_POWER mW | at most 36 | `loop`, tt, whole transistor loop, ten reference cycles |
-| VCO edges a reference cycle, transistor run | LOCK_COUNT | 32 | `loop`, tt, whole transistor loop |
+| Phase step at the start of the settling run | 114.5 ps | at least 50 | `loop`, tt, settling run: behavioural QVCO and dividers fitted at tt, the rest of the I path as transistors |
+| Drift over the last ten reference cycles | 0.33 ps | at most 2 | `loop`, tt, settling run |
+| Supply power of the analog blocks in lock | 27.93 mW | at most 36 | `loop`, tt, whole transistor loop, ten reference cycles |
+| VCO edges a reference cycle, transistor run | 31 to 32, one slip (missed) | 32 | `loop`, tt, whole transistor loop; the fit reads the transistor QVCO some 20 MHz fast (doc/notes/loop-transistor-drift.md) |
 | I/Q error, 16 mismatch samples | -3.69 to +3.59 deg (sigma 2.29 deg) | within 3 | `qvco`, tt, tank voltages, buffers and samplers loaded (missed) |
 | Sequence reached from either start | seq_ok = 1 from both | 1 | `qvco_seq`, tt |
 | Detector slope against tap swing 0.45 to 0.9 V | 3.8% (ss 13.5%, ff 9.4%) | at most 15% | `outbuf_drive`, each corner |
