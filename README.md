@@ -21,7 +21,7 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Phase step at the start of the settling run | 114.5 ps | at least 50 | `loop`, tt, settling run: behavioural QVCO and dividers fitted at tt, the rest of the I path as transistors |
-| Drift over the last ten reference cycles | 0.33 ps | at most 2 | `loop`, tt, settling run |
+| Drift over the last ten reference cycles | 0.33 ps (ff 0.03 ps; ss not run, see pending) | at most 2 | `loop`, tt and ff, settling run |
 | Supply power of the analog blocks in lock | 27.93 mW | at most 36 | `loop`, tt, whole transistor loop, ten reference cycles |
 | VCO edges a reference cycle, transistor run | 31 to 32, one slip (missed) | 32 | `loop`, tt, whole transistor loop; the fit reads the transistor QVCO some 20 MHz fast (doc/notes/loop-transistor-drift.md) |
 | I/Q error, 16 mismatch samples | -3.69 to +3.59 deg (sigma 2.29 deg) | within 3 | `qvco`, tt, tank voltages, buffers and samplers loaded (missed) |
