@@ -9,6 +9,9 @@ BENCHES = loop qvco qvco_tune qvco_seq qvco_start bank_caps outbuf_drive divider
 
 .PHONY: all test check signoff pending clean $(BENCHES)
 
+# Each part's own rules
+include $(sort $(wildcard mk/*.mk))
+
 all: build/loopmeas build/test_wave
 
 build/loopmeas: tools/src/loopmeas.cpp tools/src/wave.cpp tools/src/wave.hpp
