@@ -9,6 +9,8 @@ BENCHES = loop qvco qvco_tune qvco_seq qvco_start bank_caps outbuf_drive divider
 
 .PHONY: all test check signoff pending clean $(BENCHES)
 
+.DEFAULT_GOAL := all
+
 # Each part's own rules
 include $(sort $(wildcard mk/*.mk))
 
