@@ -32,7 +32,7 @@ enum Register : int {
 };
 
 // Event-driven loop around the Verilated ctrl. Time starts at 0 with rst_n
-// asserted, and rst_n is released after two logic clock cycles (32 ns).
+// asserted, and rst_n is released at 36 ns, between clk edges.
 class Loop {
 public:
     Loop(const Params& params, std::uint64_t seed);

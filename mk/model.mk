@@ -1,0 +1,44 @@
+# LOOP MODEL
+# The ctrl comes from rtl/ctrl.sv, or from build/model/stub/ctrl.sv (never
+# committed) until the RTL exists.
+MODEL_CTRL := $(firstword $(wildcard rtl/ctrl.sv) build/model/stub/ctrl.sv)
+MODEL_VDIR := build/model/vctrl
+VERILATOR ?= verilator
+VERILATOR_ROOT ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -isystem $(MODEL_VDIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_SOURCES := model/params.cpp model/loop.cpp model/analysis.cpp
+MODEL_HEADERS := model/params.hpp model/loop.hpp model/analysis.hpp
+MODEL_OBJECTS := $(patsubst model/%.cpp,build/model/%.o,$(MODEL_SOURCES))
+MODEL_LIBS := $(MODEL_VDIR)/libVctrl.a $(MODEL_VDIR)/libverilated.a
+
+.PHONY: model test-model
+
+all: build/boxqlock_model
+test: test-model
+model: build/boxqlock_model
+
+$(MODEL_VDIR)/libVctrl.a: $(MODEL_CTRL)
+	@mkdir -p build/model
+	rm -rf $(MODEL_VDIR)
+	$(VERILATOR) --cc $(MODEL_CTRL) --top-module ctrl -Mdir $(MODEL_VDIR) --build -j 1 -CFLAGS -O2 -Wno-fatal
+$(MODEL_VDIR)/libverilated.a: $(MODEL_VDIR)/libVctrl.a
+
+build/model/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_VDIR)/libVctrl.a
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+# Library for the logic bench: link with $(MODEL_LIBS) and -pthread
+build/model/libboxqlock_model.a: $(MODEL_OBJECTS)
+	rm -f $@
+	ar rcs $@ $^
+
+build/boxqlock_model: build/model/main.o build/model/libboxqlock_model.a $(MODEL_LIBS)
+	$(CXX) $^ -pthread -o $@
+
+build/test_model: build/model/test_model.o build/model/libboxqlock_model.a $(MODEL_LIBS)
+	$(CXX) $^ -pthread -o $@
+
+build/model/test_model.o: tests/model/test_model.cpp $(MODEL_HEADERS) $(MODEL_VDIR)/libVctrl.a
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+test-model: build/test_model build/boxqlock_model
+	./build/test_model tests/cases/model

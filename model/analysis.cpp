@@ -1,0 +1,399 @@
+#include "analysis.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "loop.hpp"
+
+namespace boxqlock {
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+constexpr double kBoltzmann = 1.380649e-23;
+constexpr double kVmid = 0.85;
+constexpr double kWithin = 20e-12;      // settled phase window
+constexpr int kSettledEdges = 100;      // edges averaged for the settled phase
+
+using cplx = std::complex<double>;
+
+double sinc(double x) { return std::fabs(x) < 1e-12 ? 1.0 : std::sin(x) / x; }
+
+}  // namespace
+
+// DETECTOR
+double lock_phase(const Params& p) {
+    // nearest zero crossing to 0 with falling charge, scanned both ways
+    const int steps = 3600;
+    double step = kPi / steps;
+    for (int k = 0; k < steps; ++k) {
+        for (double sign : {1.0, -1.0}) {
+            double a = sign * k * step, b = sign * (k + 1) * step;
+            double lo = std::min(a, b), hi = std::max(a, b);
+            double q_lo = p.det_charge(lo), q_hi = p.det_charge(hi);
+            if (q_lo >= 0 && q_hi <= 0 && q_lo != q_hi) return lo + (hi - lo) * q_lo / (q_lo - q_hi);
+        }
+    }
+    throw std::runtime_error("detector: no falling zero crossing of det_charge_c");
+}
+
+double detector_gain(const Params& p) {
+    double phase = lock_phase(p), h = 1e-3;
+    return -(p.det_charge(phase + h) - p.det_charge(phase - h)) / (2 * h) * p.fref_hz;
+}
+
+double loop_delay(const Params& p) { return 0.5 / p.fref_hz + p.pulse_delay_s; }
+
+// LOOP GAIN
+cplx filter_impedance(const Params& p, double f) {
+    cplx s(0, 2 * kPi * f);
+    double ct = p.c1_f + p.c2_f, cs = p.c1_f * p.c2_f / ct;
+    return (1.0 + s * p.r_ohm * p.c1_f) / (s * ct * (1.0 + s * p.r_ohm * cs));
+}
+
+// L(s) = K_d Z(s) 2 pi Kvco / s, with the hold as e^{-s T/2} sinc(w T/2) and the pulse delay
+cplx open_loop(const Params& p, double kd, double kvco, double f) {
+    double w = 2 * kPi * f, period = 1 / p.fref_hz;
+    cplx s(0, w);
+    cplx delay = std::exp(-s * loop_delay(p)) * sinc(w * period / 2);
+    return kd * filter_impedance(p, f) * 2.0 * kPi * kvco / s * delay;
+}
+
+// Helper: K = I / (2 pi) on div32 phase, the VCO phase divided by N
+cplx helper_open_loop(const Params& p, double current, double kvco, double f) {
+    double w = 2 * kPi * f, period = 1 / p.fref_hz;
+    cplx s(0, w);
+    cplx delay = std::exp(-s * (period / 2)) * sinc(w * period / 2);
+    return current / (2 * kPi) * filter_impedance(p, f) * 2.0 * kPi * kvco / (s * double(p.n)) * delay;
+}
+
+namespace {
+
+template <class Gain>
+bool unity(const Params& p, Gain gain, double& f_unity, double& pm_deg) {
+    double lo = 1e3, hi = p.fref_hz / 2;
+    if (!(std::abs(gain(lo)) > 1) || !(std::abs(gain(hi)) < 1)) return false;
+    for (int k = 0; k < 200; ++k) {
+        double mid = std::sqrt(lo * hi);
+        if (std::abs(gain(mid)) > 1) lo = mid;
+        else hi = mid;
+    }
+    f_unity = std::sqrt(lo * hi);
+    pm_deg = 180.0 + std::arg(gain(f_unity)) * 180.0 / kPi;
+    // arg is in (-180, 180]: a delay past 180 deg would wrap, so unwrap from 1 kHz
+    double phase = std::arg(gain(1e3)), last = phase;
+    for (int k = 1; k <= 2000; ++k) {
+        double f = 1e3 * std::pow(f_unity / 1e3, k / 2000.0);
+        double now = std::arg(gain(f));
+        double jump = now - last;
+        if (jump > kPi) jump -= 2 * kPi;
+        if (jump < -kPi) jump += 2 * kPi;
+        phase += jump;
+        last = now;
+    }
+    pm_deg = 180.0 + phase * 180.0 / kPi;
+    return true;
+}
+
+}  // namespace
+
+bool crossover(const Params& p, double kd, double kvco, double& bw_hz, double& pm_deg) {
+    return unity(p, [&](double f) { return open_loop(p, kd, kvco, f); }, bw_hz, pm_deg);
+}
+
+bool helper_margin(const Params& p, double kvco, double& pm_deg) {
+    double worst = 1e9;
+    for (double current : {std::fabs(p.fll_up_a), std::fabs(p.fll_dn_a)}) {
+        double f_unity = 0, margin = 0;
+        if (!unity(p, [&](double f) { return helper_open_loop(p, current, kvco, f); }, f_unity, margin))
+            return false;
+        worst = std::min(worst, margin);
+    }
+    pm_deg = worst;
+    return true;
+}
+
+// BANDS
+std::vector<Band> usable_bands(const Params& p, double v_low, double v_high) {
+    std::vector<Band> bands;
+    double target = p.f_target();
+    for (int code = 0; code < 64; ++code) {
+        double f_low = p.frequency(code, v_low), f_high = p.frequency(code, v_high);
+        if (!(f_low <= target && target <= f_high)) continue;
+        double lo = v_low, hi = v_high;
+        for (int k = 0; k < 60; ++k) {
+            double mid = 0.5 * (lo + hi);
+            if (p.frequency(code, mid) < target) lo = mid;
+            else hi = mid;
+        }
+        Band band;
+        band.code = code;
+        band.v_lock = 0.5 * (lo + hi);
+        double h = 5e-3;
+        band.kvco = (p.frequency(code, band.v_lock + h) - p.frequency(code, band.v_lock - h)) / (2 * h);
+        bands.push_back(band);
+    }
+    return bands;
+}
+
+BandLoop analyse_band(const Params& p, const Band& band) {
+    BandLoop loop;
+    loop.band = band;
+    if (!crossover(p, detector_gain(p), band.kvco, loop.bw_hz, loop.pm_deg))
+        throw std::runtime_error("code " + std::to_string(band.code) + ": the sampling loop gain does not cross 1");
+    if (!helper_margin(p, band.kvco, loop.fll_pm_deg))
+        throw std::runtime_error("code " + std::to_string(band.code) + ": the helper loop gain does not cross 1");
+    return loop;
+}
+
+Band nominal_band(const Params& p) {
+    auto bands = usable_bands(p);
+    if (bands.empty()) throw std::runtime_error("no band covers N fref within 0.40 to 1.30 V");
+    return *std::min_element(bands.begin(), bands.end(), [](const Band& a, const Band& b) {
+        double da = std::fabs(a.v_lock - kVmid), db = std::fabs(b.v_lock - kVmid);
+        return da != db ? da < db : a.code < b.code;
+    });
+}
+
+// WORST OF A SET
+namespace {
+
+template <class Key>
+const BandLoop& smallest(const std::vector<BandLoop>& loops, Key key) {
+    if (loops.empty()) throw std::runtime_error("no band to judge");
+    const BandLoop* best = &loops.front();
+    for (const auto& loop : loops) {
+        double a = key(loop), b = key(*best);
+        if (a < b || (a == b && loop.band.code < best->band.code)) best = &loop;
+    }
+    return *best;
+}
+
+}  // namespace
+
+const BandLoop& worst_bandwidth(const std::vector<BandLoop>& loops, double low_hz, double high_hz) {
+    return smallest(loops, [&](const BandLoop& loop) {
+        return std::min(std::log(loop.bw_hz / low_hz), std::log(high_hz / loop.bw_hz));
+    });
+}
+
+const BandLoop& worst_phase_margin(const std::vector<BandLoop>& loops) {
+    return smallest(loops, [](const BandLoop& loop) { return loop.pm_deg; });
+}
+
+const BandLoop& worst_helper_margin(const std::vector<BandLoop>& loops) {
+    return smallest(loops, [](const BandLoop& loop) { return loop.fll_pm_deg; });
+}
+
+// NOISE
+// One-sided phase noise densities S (rad^2/Hz) become L = S / 2.
+Jitter integrate_jitter(const Params& p, const Band& band, double f_low, double f_high, int points_per_decade) {
+    double kd = detector_gain(p);
+    double kelvin = p.temp_c + 273.15;
+    double f0 = p.f_target();
+    double duty = p.pulse_s * p.fref_hz;
+    double slope = p.det_slope_v_rad;
+    double ct = p.c1_f + p.c2_f;
+    int count = int(std::ceil(std::log10(f_high / f_low) * points_per_decade));
+
+    Jitter result;
+    for (int k = 0; k <= count; ++k) {
+        NoisePoint point;
+        double f = f_low * std::pow(f_high / f_low, double(k) / count);
+        double w = 2 * kPi * f;
+        cplx gain = open_loop(p, kd, band.kvco, f);
+        double high_pass = std::norm(1.0 / (1.0 + gain));   // |1 - H|^2
+        double low_pass = std::norm(gain / (1.0 + gain));   // |H|^2
+        point.f = f;
+
+        // QVCO from the ISF, with a 1/f^3 part below the flicker corner
+        double free_run = p.isf_rms * p.isf_rms * p.tank_noise_a2_hz / (2 * p.qmax_c * p.qmax_c * w * w);
+        point.qvco = free_run * (1 + p.flicker_corner_hz / f) * high_pass;
+
+        // pump noise while the pulse is on, referred through K_d
+        point.pump = 0.5 * p.pump_noise_a2_hz * duty / (kd * kd) * low_pass;
+
+        // one kT/C sample a reference cycle, white up to fref / 2
+        point.sampler = 0.5 * (2 * p.sampler_noise_v2 / (slope * slope * p.fref_hz)) * low_pass;
+
+        // 4kTR in the R-C1 branch, divided onto vctrl by C2
+        cplx s(0, w);
+        double division = std::norm(p.c1_f / (ct + s * p.r_ohm * p.c1_f * p.c2_f));
+        double s_v = 4 * kBoltzmann * kelvin * p.r_ohm * division;
+        point.filter = 0.5 * s_v * band.kvco * band.kvco / (f * f) * high_pass;
+
+        // tail bias current noise as frequency noise
+        double s_f = p.bias_noise_a2_hz * p.bias_sens_hz_per_a * p.bias_sens_hz_per_a;
+        point.bias = 0.5 * s_f / (f * f) * high_pass;
+
+        // reference floor times N^2
+        point.reference = std::pow(10.0, p.ref_pn_dbc_hz / 10) * p.n * p.n * low_pass;
+        result.table.push_back(point);
+    }
+
+    auto integrate = [&](auto value) {
+        double sum = 0;
+        for (std::size_t k = 1; k < result.table.size(); ++k) {
+            const auto& a = result.table[k - 1];
+            const auto& b = result.table[k];
+            sum += 0.5 * (value(a) + value(b)) * (b.f - a.f);
+        }
+        return std::sqrt(2 * sum) / (2 * kPi * f0);
+    };
+    result.qvco = integrate([](const NoisePoint& x) { return x.qvco; });
+    result.pump = integrate([](const NoisePoint& x) { return x.pump; });
+    result.sampler = integrate([](const NoisePoint& x) { return x.sampler; });
+    result.filter = integrate([](const NoisePoint& x) { return x.filter; });
+    result.bias = integrate([](const NoisePoint& x) { return x.bias; });
+    result.reference = integrate([](const NoisePoint& x) { return x.reference; });
+    result.total = integrate([](const NoisePoint& x) { return x.total(); });
+    return result;
+}
+
+double supply_jitter_pp(const Params& p, const Band& band, double volts, double f_low, double f_high,
+                        int points_per_decade) {
+    double kd = detector_gain(p);
+    double f0 = p.f_target();
+    int count = int(std::ceil(std::log10(f_high / f_low) * points_per_decade));
+    double worst = 0;
+    for (int k = 0; k <= count; ++k) {
+        double f = f_low * std::pow(f_high / f_low, double(k) / count);
+        double deviation = p.pushing_hz_per_v * volts / f;   // rad, free running
+        double closed = deviation * std::abs(1.0 / (1.0 + open_loop(p, kd, band.kvco, f)));
+        worst = std::max(worst, 2 * closed / (2 * kPi * f0));
+    }
+    return worst;
+}
+
+// EVENT RUNS
+namespace {
+
+struct Edge {
+    double t;
+    double error;    // s, NaN when not sampling
+    bool sampling;   // ss_en and QVCO running
+    bool lock;
+};
+
+// Last edge at or after `from` that was outside the window, against the mean of the last edges.
+Settling judge(const std::vector<Edge>& edges, double from, double fref) {
+    Settling result;
+    if (edges.size() < kSettledEdges) {
+        result.why = "too few reference edges";
+        return result;
+    }
+    double sum = 0;
+    for (std::size_t k = edges.size() - kSettledEdges; k < edges.size(); ++k) {
+        const Edge& edge = edges[k];
+        if (!edge.sampling || !edge.lock || std::isnan(edge.error)) {
+            result.why = "not locked over the last " + std::to_string(kSettledEdges) + " reference edges";
+            return result;
+        }
+        sum += edge.error;
+    }
+    double settled = sum / kSettledEdges;
+    double last_out = from;
+    for (const Edge& edge : edges) {
+        if (edge.t < from) continue;
+        bool inside = edge.sampling && !std::isnan(edge.error) && std::fabs(edge.error - settled) <= kWithin;
+        if (!inside) last_out = edge.t + 1 / fref;
+    }
+    if (last_out > edges[edges.size() - kSettledEdges].t) {
+        result.why = "still outside 20 ps at the end of the run";
+        return result;
+    }
+    result.settled = true;
+    result.time_s = last_out - from;
+    result.error_ps = settled * 1e12;
+    return result;
+}
+
+void record(Loop& loop, std::vector<Edge>& edges) {
+    loop.on_reference_edge([&edges](const Loop& l) {
+        CtrlOutputs out = l.outputs();
+        bool sampling = out.ss_en && l.qvco_running();
+        edges.push_back({l.time(), l.phase_error_ps() * 1e-12, sampling, out.lock});
+    });
+}
+
+// Run until lock has been high for hold_s, or the limit.
+bool run_to_lock(Loop& loop, double hold_s, double limit_s) {
+    double step = 0.25e-6, lock_since = -1;
+    while (loop.time() < limit_s) {
+        loop.run_for(step);
+        if (loop.lock()) {
+            if (lock_since < 0) lock_since = loop.time();
+            if (loop.time() - lock_since >= hold_s) return true;
+        } else {
+            lock_since = -1;
+        }
+    }
+    return false;
+}
+
+}  // namespace
+
+Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limit_s) {
+    Loop loop(p, seed);
+    loop.set_band_shift(shift_hz);
+    std::vector<Edge> edges;
+    record(loop, edges);
+    if (!run_to_lock(loop, 2e-6, limit_s)) {
+        Settling result;
+        result.why = "no lock within " + std::to_string(limit_s * 1e6) + " us (bank " +
+                     std::to_string(loop.bank()) + ", status " + std::to_string(loop.outputs().lock) + ")";
+        return result;
+    }
+    return judge(edges, 0.0, p.fref_hz);
+}
+
+Settling relock(const Params& p, unsigned seed, double standby_s) {
+    Loop loop(p, seed);
+    std::vector<Edge> edges;
+    record(loop, edges);
+    Settling result;
+    if (!run_to_lock(loop, 2e-6, 40e-6)) {
+        result.why = "no cold lock before standby";
+        return result;
+    }
+    loop.set_standby(true);
+    loop.run_for(standby_s);
+    loop.set_standby(false);
+    double from = loop.time();
+    edges.clear();
+    if (!run_to_lock(loop, 1.5e-6, from + 10e-6)) {
+        result.why = "no lock within 10 us of leaving standby";
+        return result;
+    }
+    return judge(edges, from, p.fref_hz);
+}
+
+std::vector<double> phase_step(const Params& p, double step_ps, int cycles) {
+    Band band = nominal_band(p);
+    Loop loop(p, 1);
+    CtrlOutputs drive;
+    drive.vco_en = drive.div_en = drive.ss_en = true;
+    drive.bank = band.code;
+    loop.override_logic(drive);
+    loop.start_qvco_locked(band.v_lock);
+
+    // settle well past the integral path's time constant
+    double period = 1 / p.fref_hz;
+    loop.run_for(4000 * period);
+    double settled = loop.phase_error_ps();
+    loop.run_for(period);
+    if (std::fabs(loop.phase_error_ps() - settled) > 0.01)
+        throw std::runtime_error("the locked loop has not settled before the step");
+    settled = loop.phase_error_ps();
+
+    // the next edge is cycle 0
+    loop.shift_phase_ps(step_ps);
+    std::vector<double> errors;
+    loop.on_reference_edge([&](const Loop& l) { errors.push_back(l.phase_error_ps() - settled); });
+    while (int(errors.size()) <= cycles) loop.run_for(period);
+    errors.resize(cycles + 1);
+    return errors;
+}
+
+}  // namespace boxqlock

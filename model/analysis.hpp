@@ -1,0 +1,85 @@
+#pragma once
+
+#include <complex>
+#include <string>
+#include <vector>
+
+#include "params.hpp"
+
+namespace boxqlock {
+
+// LINEAR LOOP
+struct Band {
+    int code = 0;
+    double v_lock = 0;      // V, where f(code, v) = N fref
+    double kvco = 0;        // Hz/V at v_lock
+};
+
+struct BandLoop {
+    Band band;
+    double bw_hz = 0;       // open-loop unity-gain frequency
+    double pm_deg = 0;
+    double fll_pm_deg = 0;  // helper alone, worst of its up and down currents
+};
+
+double lock_phase(const Params& p);                  // rad, zero of the detector with negative slope
+double detector_gain(const Params& p);               // A/rad at lock, K_d = -dq/dphase * fref
+double loop_delay(const Params& p);                  // s, half a reference period plus the pulse delay
+std::complex<double> filter_impedance(const Params& p, double f);
+std::complex<double> open_loop(const Params& p, double kd, double kvco, double f);
+std::complex<double> helper_open_loop(const Params& p, double current, double kvco, double f);
+
+// Unity-gain frequency of a gain falling with f, and the phase margin there.
+// Both return false when |L| does not cross 1 between 1 kHz and fref / 2.
+bool crossover(const Params& p, double kd, double kvco, double& bw_hz, double& pm_deg);
+bool helper_margin(const Params& p, double kvco, double& pm_deg);
+
+std::vector<Band> usable_bands(const Params& p, double v_low = 0.40, double v_high = 1.30);
+BandLoop analyse_band(const Params& p, const Band& band);
+
+// Worst of a set. Bandwidth: the band with the least log margin to the 3 to 8 MHz
+// window, most negative when outside it. Margins: the smallest. Ties go to the lower code.
+const BandLoop& worst_bandwidth(const std::vector<BandLoop>& loops, double low_hz = 3e6, double high_hz = 8e6);
+const BandLoop& worst_phase_margin(const std::vector<BandLoop>& loops);
+const BandLoop& worst_helper_margin(const std::vector<BandLoop>& loops);
+
+// NOISE
+struct NoisePoint {
+    double f = 0;
+    double qvco = 0, pump = 0, sampler = 0, filter = 0, bias = 0, reference = 0;   // L(f), 1/Hz
+    double total() const { return qvco + pump + sampler + filter + bias + reference; }
+};
+
+struct Jitter {
+    double qvco = 0, pump = 0, sampler = 0, filter = 0, bias = 0, reference = 0, total = 0;   // s rms
+    std::vector<NoisePoint> table;
+};
+
+Jitter integrate_jitter(const Params& p, const Band& band, double f_low = 10e3, double f_high = 100e6,
+                        int points_per_decade = 200);
+
+// Peak-to-peak timing from a supply tone of amplitude volts, worst over the sweep.
+double supply_jitter_pp(const Params& p, const Band& band, double volts = 10e-3, double f_low = 100e3,
+                        double f_high = 50e6, int points_per_decade = 50);
+
+// EVENT RUNS
+struct Settling {
+    bool settled = false;
+    double time_s = 0;       // from the reference (cold start: time 0; relock: standby released)
+    double error_ps = 0;     // settled crossing error
+    std::string why;         // when not settled
+};
+
+// Cold start from reset with every band shifted by shift_hz.
+Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limit_s = 40e-6);
+
+// Lock, standby for standby_s, release, and time the return to within 20 ps.
+Settling relock(const Params& p, unsigned seed, double standby_s = 100e-6);
+
+// Locked sampling loop alone at the band nearest vmid; error of the I crossing
+// against its settled value at each reference edge after a step of step_ps.
+std::vector<double> phase_step(const Params& p, double step_ps, int cycles);
+
+Band nominal_band(const Params& p);                    // usable band whose lock voltage is nearest vmid
+
+}  // namespace boxqlock

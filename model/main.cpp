@@ -1,0 +1,170 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "params.hpp"
+
+using namespace boxqlock;
+
+namespace {
+
+int usage() {
+    std::cerr << "usage: boxqlock_model (--params FILE | --nominal CORNER) [--noise-table FILE]\n"
+                 "       boxqlock_model (--params FILE | --nominal CORNER) --step PS --cycles K\n";
+    return 2;
+}
+
+void figure(const char* name, double value, int digits = 3) {
+    std::printf("%s = %.*f\n", name, digits, value);
+}
+
+void write_noise_table(const std::string& path, const Jitter& jitter) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error(path + ": cannot write");
+    out << "# phase noise by source, dBc/Hz; written by boxqlock_model\n";
+    out << "# offset_hz qvco pump sampler filter bias reference total\n";
+    auto db = [](double x) { return 10 * std::log10(std::max(x, 1e-300)); };
+    for (const auto& point : jitter.table) {
+        out << point.f << " " << db(point.qvco) << " " << db(point.pump) << " " << db(point.sampler) << " "
+            << db(point.filter) << " " << db(point.bias) << " " << db(point.reference) << " " << db(point.total())
+            << "\n";
+    }
+    if (!out) throw std::runtime_error(path + ": write failed");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string params_path, nominal, noise_path;
+    double step_ps = NAN;
+    int cycles = -1;
+    for (int k = 1; k < argc; ++k) {
+        std::string arg = argv[k];
+        if (k + 1 >= argc) return usage();
+        std::string value = argv[++k];
+        try {
+            if (arg == "--params") params_path = value;
+            else if (arg == "--nominal") nominal = value;
+            else if (arg == "--noise-table") noise_path = value;
+            else if (arg == "--step") step_ps = std::stod(value);
+            else if (arg == "--cycles") cycles = std::stoi(value);
+            else return usage();
+        } catch (const std::exception&) {
+            return usage();
+        }
+    }
+    if (params_path.empty() == nominal.empty()) return usage();
+    if (std::isnan(step_ps) != (cycles < 0)) return usage();
+
+    try {
+        Params p = params_path.empty() ? nominal_params(nominal) : read_params(params_path);
+
+        // PHASE STEP
+        if (cycles >= 0) {
+            auto errors = phase_step(p, step_ps, cycles);
+            for (int k = 0; k <= cycles; ++k) std::printf("step %d %.4f\n", k, errors[k]);
+            return 0;
+        }
+
+        bool failed = false;
+        std::vector<std::string> notes;
+        if (!nominal.empty()) notes.push_back("nominal first-cut parameters for " + nominal + ", not measured");
+
+        // LOOP GAIN AT THE EXTREME BANDS
+        auto bands = usable_bands(p);
+        if (bands.empty()) throw std::runtime_error("no band covers N fref within 0.40 to 1.30 V");
+        Band low = bands.front(), high = bands.front();
+        for (const auto& band : bands) {
+            if (band.kvco < low.kvco) low = band;
+            if (band.kvco > high.kvco) high = band;
+        }
+        std::vector<BandLoop> loops = {analyse_band(p, low), analyse_band(p, high)};
+        figure("kd_ua_per_rad", detector_gain(p) * 1e6);
+        figure("usable_bands", double(bands.size()), 0);
+        figure("kvco_low_mhz_per_v", low.kvco * 1e-6);
+        figure("kvco_high_mhz_per_v", high.kvco * 1e-6);
+        figure("loop_bw_low_kvco_mhz", loops[0].bw_hz * 1e-6);
+        figure("loop_bw_high_kvco_mhz", loops[1].bw_hz * 1e-6);
+        figure("phase_margin_low_kvco_deg", loops[0].pm_deg, 2);
+        figure("phase_margin_high_kvco_deg", loops[1].pm_deg, 2);
+        const BandLoop& bw = worst_bandwidth(loops);
+        figure("loop_bw_mhz", bw.bw_hz * 1e-6);
+        figure("phase_margin_deg", worst_phase_margin(loops).pm_deg, 2);
+        figure("fll_margin_deg", worst_helper_margin(loops).fll_pm_deg, 2);
+        notes.push_back("loop_bw_mhz is the band with the " +
+                        std::string(&bw == &loops[0] ? "lowest" : "highest") + " Kvco (code " +
+                        std::to_string(bw.band.code) + ", " + std::to_string(bw.band.v_lock).substr(0, 5) +
+                        " V), the one closest to or furthest outside 3 to 8 MHz");
+
+        // JITTER
+        Jitter worst_jitter;
+        for (const auto& loop : loops) {
+            Jitter jitter = integrate_jitter(p, loop.band);
+            if (jitter.total > worst_jitter.total) worst_jitter = jitter;
+        }
+        figure("jitter_ps", worst_jitter.total * 1e12);
+        figure("jitter_qvco_ps", worst_jitter.qvco * 1e12);
+        figure("jitter_pump_ps", worst_jitter.pump * 1e12);
+        figure("jitter_sampler_ps", worst_jitter.sampler * 1e12);
+        figure("jitter_filter_ps", worst_jitter.filter * 1e12);
+        figure("jitter_bias_ps", worst_jitter.bias * 1e12);
+        figure("jitter_ref_ps", worst_jitter.reference * 1e12);
+        if (!noise_path.empty()) write_noise_table(noise_path, worst_jitter);
+        notes.push_back("jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation");
+        notes.push_back("the reference's phase noise floor (" + std::to_string(int(p.ref_pn_dbc_hz)) +
+                        " dBc/Hz at 125 MHz) is an assumption");
+
+        double supply = 0;
+        for (const auto& loop : loops) supply = std::max(supply, supply_jitter_pp(p, loop.band));
+        figure("supply_jitter_pp_ps", supply * 1e12);
+
+        // COLD START: bands shifted through a whole step, eight start phases each
+        Band centre = nominal_band(p);
+        int next_code = centre.code < 63 ? centre.code + 1 : centre.code - 1;
+        double lsb = std::fabs(p.frequency(centre.code, 0.85) - p.frequency(next_code, 0.85));
+        double cold = 0;
+        int cold_runs = 0;
+        for (int k = -2; k <= 2; ++k) {
+            for (unsigned seed = 1; seed <= 8; ++seed) {
+                Settling run = cold_start(p, k * lsb / 4, seed);
+                ++cold_runs;
+                if (!run.settled) {
+                    failed = true;
+                    notes.push_back("cold start, shift " + std::to_string(k) + "/4 step, seed " +
+                                    std::to_string(seed) + ": " + run.why);
+                    continue;
+                }
+                cold = std::max(cold, run.time_s);
+            }
+        }
+        if (!failed) figure("cold_start_us", cold * 1e6);
+
+        // RELOCK: 16 restart phases
+        double relock_worst = 0;
+        bool relock_failed = false;
+        for (unsigned seed = 1; seed <= 16; ++seed) {
+            Settling run = relock(p, seed);
+            if (!run.settled) {
+                relock_failed = true;
+                notes.push_back("relock, seed " + std::to_string(seed) + ": " + run.why);
+                continue;
+            }
+            relock_worst = std::max(relock_worst, run.time_s);
+        }
+        if (!relock_failed) figure("relock_ns", relock_worst * 1e9, 1);
+        failed = failed || relock_failed;
+        notes.push_back("cold start worst of " + std::to_string(cold_runs) +
+                        " runs, relock worst of 16 restart phases after 100 us of standby");
+
+        for (const auto& note : notes) std::printf("note: %s\n", note.c_str());
+        return failed ? 1 : 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "boxqlock_model: %s\n", error.what());
+        return 1;
+    }
+}
