@@ -137,6 +137,16 @@ std::vector<Band> usable_bands(const Params& p, double v_low, double v_high) {
     return bands;
 }
 
+std::pair<Band, Band> extreme_kvco_bands(const std::vector<Band>& bands) {
+    if (bands.empty()) throw std::runtime_error("no band covers N fref within 0.40 to 1.30 V");
+    Band low = bands.front(), high = bands.front();
+    for (const auto& band : bands) {
+        if (band.kvco < low.kvco || (band.kvco == low.kvco && band.code < low.code)) low = band;
+        if (band.kvco > high.kvco || (band.kvco == high.kvco && band.code < high.code)) high = band;
+    }
+    return {low, high};
+}
+
 BandLoop analyse_band(const Params& p, const Band& band) {
     BandLoop loop;
     loop.band = band;

@@ -2,6 +2,7 @@
 
 #include <complex>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "params.hpp"
@@ -35,6 +36,7 @@ bool crossover(const Params& p, double kd, double kvco, double& bw_hz, double& p
 bool helper_margin(const Params& p, double kvco, double& pm_deg);
 
 std::vector<Band> usable_bands(const Params& p, double v_low = 0.40, double v_high = 1.30);
+std::pair<Band, Band> extreme_kvco_bands(const std::vector<Band>& bands);   // lowest, highest; ties to the lower code
 BandLoop analyse_band(const Params& p, const Band& band);
 
 // Worst of a set. Bandwidth: the band with the least log margin to the 3 to 8 MHz

@@ -77,12 +77,7 @@ int main(int argc, char** argv) {
 
         // LOOP GAIN AT THE EXTREME BANDS
         auto bands = usable_bands(p);
-        if (bands.empty()) throw std::runtime_error("no band covers N fref within 0.40 to 1.30 V");
-        Band low = bands.front(), high = bands.front();
-        for (const auto& band : bands) {
-            if (band.kvco < low.kvco) low = band;
-            if (band.kvco > high.kvco) high = band;
-        }
+        auto [low, high] = extreme_kvco_bands(bands);
         std::vector<BandLoop> loops = {analyse_band(p, low), analyse_band(p, high)};
         figure("kd_ua_per_rad", detector_gain(p) * 1e6);
         figure("usable_bands", double(bands.size()), 0);

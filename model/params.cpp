@@ -296,7 +296,7 @@ Params nominal_params(const std::string& corner) {
 
 std::string format_params(const Params& p) {
     std::ostringstream out;
-    out << std::setprecision(10);
+    out << std::setprecision(17);
     auto list = [&](const char* key, const std::vector<double>& values) {
         out << key;
         for (double value : values) out << " " << value;

@@ -1,0 +1,298 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+
+using namespace boxqlock;
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+
+int passed = 0, failed = 0;
+std::string cases;
+
+void check(bool ok, const std::string& name, const std::string& detail = "") {
+    if (ok) ++passed;
+    else ++failed;
+    std::printf("%s %s%s%s\n", ok ? "PASS" : "FAIL", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+}
+
+bool near(double value, double expected, double relative) {
+    return std::fabs(value - expected) <= relative * std::fabs(expected);
+}
+
+std::string number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+Params good() { return read_params(cases + "/good.params"); }
+
+// line (1-based) of the last line of a file that starts with text
+int line_of(const std::string& path, const std::string& text) {
+    std::ifstream in(path);
+    std::string line;
+    int found = -1;
+    for (int k = 1; std::getline(in, line); ++k)
+        if (line.rfind(text, 0) == 0) found = k;
+    return found;
+}
+
+// PARAMETER FILES
+void test_files() {
+    try {
+        Params p = good();
+        check(p.f_code.size() == 4 && p.vctrl_grid_v.size() == 3 && p.n == 32 && p.corner == "tt",
+              "good file parsed");
+        check(near(p.frequency(30, 0.85), 4.0e9, 1e-12) && near(p.kvco(30, 0.85), 50e6, 1e-3),
+              "frequency and Kvco of a flat band", number(p.kvco(30, 0.85)));
+    } catch (const std::exception& error) {
+        check(false, "good file parsed", error.what());
+    }
+
+    struct Bad {
+        const char* file;
+        const char* line_text;   // nullptr: the message names the key instead
+        const char* message;
+    };
+    const Bad bad[] = {
+        {"bad_number.params", "r_ohm 13k", "not a number"},
+        {"missing_key.params", nullptr, "missing key c2_f"},
+        {"unknown_key.params", "pushing_ppm", "unknown key"},
+        {"duplicate_key.params", "leak_a 1e-9", "repeated key"},
+        {"wrong_count.params", "f_code 21", "count differs"},
+        {"nonfinite.params", "c1_f inf", "not finite"},
+        {"missing_code.params", nullptr, "codes 0 and 63"},
+        {"duplicate_code.params", "f_code 21 3.9575e9 4.0e9 4.0475e9", "repeated f_code"},
+        {"phase_order.params", "det_phase_rad", "not ascending"},
+    };
+    for (const auto& entry : bad) {
+        std::string path = cases + "/" + entry.file;
+        std::string name = std::string("garbled file fails: ") + entry.file;
+        try {
+            read_params(path);
+            check(false, name, "accepted");
+        } catch (const ParamError& error) {
+            std::string message = error.what();
+            bool ok = message.find(entry.message) != std::string::npos;
+            if (entry.line_text) {
+                int line = line_of(path, entry.line_text);
+                ok = ok && line > 0 && message.find(":" + std::to_string(line) + ":") != std::string::npos;
+            }
+            check(ok, name, message);
+        }
+    }
+
+    try {
+        read_params(cases + "/no_such_file.params");
+        check(false, "missing file fails", "accepted");
+    } catch (const ParamError& error) {
+        check(true, "missing file fails", error.what());
+    }
+
+    Params nominal = nominal_params("ss");
+    Params again = parse_params(format_params(nominal), "formatted");
+    check(again.c1_f == nominal.c1_f && again.f_code == nominal.f_code && again.det_charge_c == nominal.det_charge_c,
+          "nominal set survives writing and reading");
+    try {
+        nominal_params("nokit");
+        check(false, "unknown nominal corner fails", "accepted");
+    } catch (const ParamError&) {
+        check(true, "unknown nominal corner fails");
+    }
+}
+
+// DETECTOR
+void test_detector() {
+    Params p = good();
+    check(p.det_charge(0.5) < 0 && p.det_charge(-0.5) > 0, "early VCO discharges vctrl");
+    check(near(p.det_charge(1.0 + 2 * kPi), p.det_charge(1.0), 1e-9) && near(p.det_charge(-1.0 - 4 * kPi), 60e-15, 1e-6),
+          "detector periodic in 2 pi");
+    // between 3.0 and -3.0 + 2 pi the table wraps from -180 fC to +180 fC
+    check(std::fabs(p.det_charge(kPi)) < 1e-18 && near(p.det_charge(3.0 + 0.1415926 / 2), -90e-15, 0.01),
+          "detector wraps across the table's gap", number(p.det_charge(kPi)));
+    check(near(detector_gain(p), 60e-15 * 125e6, 1e-6), "K_d = 7.5 uA/rad", number(detector_gain(p)));
+}
+
+// FILTER: constant current against the closed form
+void test_filter() {
+    Params p = good();
+    p.c1_f = 24e-12;
+    p.c2_f = 0.4e-12;
+    p.leak_a = 1e-6;
+    double ct = p.c1_f + p.c2_f, tau = p.r_ohm * p.c1_f * p.c2_f / ct;
+    for (double t : {3e-9, 2e-6}) {
+        Loop loop(p, 1);
+        loop.override_logic(CtrlOutputs{});
+        double v0 = loop.vctrl();
+        loop.run_for(t);
+        double expected = v0 + p.leak_a * t / ct + p.leak_a * p.r_ohm * (p.c1_f / ct) * (p.c1_f / ct) * (1 - std::exp(-t / tau));
+        check(near(loop.vctrl() - v0, expected - v0, 1e-6), "filter step response at " + number(t) + " s",
+              number(loop.vctrl() - v0) + " V against " + number(expected - v0));
+    }
+}
+
+// OPEN LOOP: f_c = K_d R Kvco where Z is R, margin 90 deg less the delay
+void test_crossover() {
+    Params p = good();
+    double kd = detector_gain(p), bw = 0, pm = 0;
+    bool ok = crossover(p, kd, 50e6, bw, pm);
+    double hand = kd * p.r_ohm * 50e6;
+    double hold = std::sin(kPi * hand / p.fref_hz) / (kPi * hand / p.fref_hz);
+    check(ok && near(bw, hand * hold, 0.005), "unity gain = K_d R Kvco",
+          number(bw) + " Hz against " + number(hand * hold));
+    double hand_pm = 90 - 360 * bw * loop_delay(p);
+    check(ok && std::fabs(pm - hand_pm) < 0.2, "margin = 90 deg less the delay", number(pm) + " against " + number(hand_pm));
+
+    Params delayed = p;
+    delayed.pulse_delay_s = 1e-9;
+    crossover(delayed, kd, 50e6, bw, pm);
+    check(std::fabs(pm - (hand_pm - 360 * bw * 1e-9)) < 0.2, "pulse delay costs its phase", number(pm));
+
+    double helper = 0;
+    bool crossed = helper_margin(p, 50e6, helper);
+    check(crossed && helper > 80 && helper < 90, "helper margin on a resistive filter", number(helper));
+}
+
+// WORST PICKED IN BOTH ORDERS
+void test_worst() {
+    BandLoop narrow, wide;
+    narrow.band = {10, 0.60, 40e6};
+    narrow.bw_hz = 3.5e6;
+    narrow.pm_deg = 55;
+    narrow.fll_pm_deg = 70;
+    wide.band = {20, 1.10, 70e6};
+    wide.bw_hz = 7.9e6;
+    wide.pm_deg = 61;
+    wide.fll_pm_deg = 48;
+    for (auto order : {std::vector<BandLoop>{narrow, wide}, std::vector<BandLoop>{wide, narrow}}) {
+        std::string which = order.front().band.code == 10 ? " (narrow first)" : " (wide first)";
+        check(worst_bandwidth(order).band.code == 20, "worst bandwidth nearest a bound" + which);
+        check(worst_phase_margin(order).band.code == 10, "smallest phase margin" + which);
+        check(worst_helper_margin(order).band.code == 20, "smallest helper margin" + which);
+    }
+    BandLoop outside = narrow;
+    outside.band.code = 30;
+    outside.bw_hz = 2.0e6;
+    check(worst_bandwidth({wide, outside}).band.code == 30 && worst_bandwidth({outside, wide}).band.code == 30,
+          "a band outside the window is the worst");
+
+    Params p = nominal_params("tt");
+    auto bands = usable_bands(p);
+    auto reversed = std::vector<Band>(bands.rbegin(), bands.rend());
+    auto a = extreme_kvco_bands(bands), b = extreme_kvco_bands(reversed);
+    check(!bands.empty() && a.first.code == b.first.code && a.second.code == b.second.code &&
+              a.first.kvco < a.second.kvco,
+          "lowest and highest Kvco bands in both orders");
+}
+
+// PHASE STEP: one proportional kick a cycle, ratio 1 - 2 pi Kvco R K_q
+void test_step() {
+    Params p = good();
+    p.c2_f = 0.05e-12;
+    double ratio = 1 - 2 * kPi * 50e6 * p.r_ohm * 60e-15;
+    for (double step : {20.0, -20.0}) {
+        auto errors = phase_step(p, step, 8);
+        bool ok = near(errors[0], step, 0.02);
+        std::string detail;
+        for (int k = 1; k <= 6; ++k) {
+            double measured = errors[k] / errors[k - 1];
+            ok = ok && near(measured, ratio, 0.02);
+            detail += number(measured) + " ";
+        }
+        check(ok, "step of " + number(step) + " ps decays by " + number(ratio) + " a cycle", detail);
+    }
+}
+
+// HELPER SIGN
+// With vctrl held, a VCO 100 MHz slow must give only up pulses once the first
+// edges have passed, and a fast one only down pulses; released, vctrl moves the same way.
+void test_helper() {
+    Params p = good();
+    p.c1_f = 24e-12;
+    p.c2_f = 0.4e-12;
+    for (double shift : {-100e6, 100e6}) {
+        Loop loop(p, 3);
+        CtrlOutputs drive;
+        drive.vco_en = drive.div_en = drive.fll_en = true;
+        loop.override_logic(drive);
+        loop.start_qvco_locked(0.85);
+        loop.set_band_shift(shift);
+        loop.force_vctrl(0.85);
+        loop.run_for(0.5e-6);
+        CtrlOutputs clear = drive;
+        clear.fll_clear = true;
+        loop.override_logic(clear);
+        loop.override_logic(drive);
+        loop.run_for(0.5e-6);
+        bool flags = shift < 0 ? (loop.up_seen() && !loop.dn_seen()) : (loop.dn_seen() && !loop.up_seen());
+        loop.release_vctrl();
+        loop.run_for(40e-9);
+        bool moved = shift < 0 ? loop.vctrl() > 0.851 : loop.vctrl() < 0.849;
+        check(flags && moved, "helper sign for a VCO " + number(shift * 1e-6) + " MHz off",
+              std::string("up ") + (loop.up_seen() ? "1" : "0") + " dn " + (loop.dn_seen() ? "1" : "0") +
+                  " vctrl " + number(loop.vctrl()));
+    }
+}
+
+// NOISE: QVCO far outside the loop against the ISF formula
+void test_noise() {
+    Params p = nominal_params("tt");
+    Band band = nominal_band(p);
+    Jitter jitter = integrate_jitter(p, band);
+    const NoisePoint& last = jitter.table.back();
+    double w = 2 * kPi * last.f;
+    double hand = p.isf_rms * p.isf_rms * p.tank_noise_a2_hz / (2 * p.qmax_c * p.qmax_c * w * w) *
+                  (1 + p.flicker_corner_hz / last.f);
+    check(near(last.f, 100e6, 1e-9) && near(last.qvco, hand, 0.05), "QVCO noise at 100 MHz from the ISF",
+          number(10 * std::log10(last.qvco)) + " dBc/Hz");
+    double in_band = jitter.table.front().reference;
+    double floor = std::pow(10.0, p.ref_pn_dbc_hz / 10) * p.n * p.n;
+    check(near(in_band, floor, 0.02), "reference noise in band is N^2 times its floor",
+          number(10 * std::log10(in_band)) + " dBc/Hz");
+    double sum = std::sqrt(std::pow(jitter.qvco, 2) + std::pow(jitter.pump, 2) + std::pow(jitter.sampler, 2) +
+                           std::pow(jitter.filter, 2) + std::pow(jitter.bias, 2) + std::pow(jitter.reference, 2));
+    check(near(jitter.total, sum, 1e-6), "sources add in power");
+
+    // flat 1e-12 /Hz over 1 MHz: sqrt(2e-6) rad
+    Params flat = p;
+    flat.isf_rms = flat.pump_noise_a2_hz = flat.sampler_noise_v2 = flat.bias_noise_a2_hz = 0;
+    flat.ref_pn_dbc_hz = -120 - 20 * std::log10(32.0);
+    flat.temp_c = -273.15;   // silences R
+    Jitter reference = integrate_jitter(flat, band, 10e3, 100e3);
+    double expected = std::sqrt(2 * 1e-12 * 90e3) / (2 * kPi * 4e9);
+    check(near(reference.total, expected, 0.02), "integration of a flat in-band floor",
+          number(reference.total * 1e15) + " fs against " + number(expected * 1e15));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_model CASES_DIR\n");
+        return 2;
+    }
+    cases = argv[1];
+    std::vector<std::pair<const char*, std::function<void()>>> groups = {
+        {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
+        {"worst", test_worst}, {"step", test_step}, {"helper", test_helper}, {"noise", test_noise},
+    };
+    for (auto& [name, run] : groups) {
+        try {
+            run();
+        } catch (const std::exception& error) {
+            check(false, std::string(name) + " group", error.what());
+        }
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
