@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 #include "loop.hpp"
@@ -351,8 +352,11 @@ Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limi
     record(loop, edges);
     if (!run_to_lock(loop, 2e-6, limit_s)) {
         Settling result;
-        result.why = "no lock within " + std::to_string(limit_s * 1e6) + " us (bank " +
-                     std::to_string(loop.bank()) + ", status " + std::to_string(loop.outputs().lock) + ")";
+        int status = loop.status();
+        char why[96];
+        std::snprintf(why, sizeof why, "no lock within %.0f us (bank %d, status register 0x%02x)", limit_s * 1e6,
+                      loop.bank(), status);
+        result.why = why;
         return result;
     }
     return judge(edges, 0.0, p.fref_hz);
