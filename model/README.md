@@ -1,0 +1,77 @@
+# Loop model
+
+The loop model is an event-driven simulator of the sampling loop, the helper and the filter, built around the Verilated ctrl (rtl/ctrl.sv). It reads one parameter file written at a corner from the block benches, and `build/boxqlock_model` prints the model's rows as `name = value` lines. Other benches link `build/model/libboxqlock_model.a` and drive the loop through `model/loop.hpp`.
+
+## Events
+
+Time advances from event to event:
+
+- reference edges at k / fref, which sample the QVCO and toggle clk (62.5 MHz, made from the reference, so clk stops when the reference is removed);
+- pump pulse starts and ends;
+- div32 edges, at every 16 VCO cycles from the divider's start, which clock the ctrl's counter and the helper's PFD;
+- the helper's dead-zone end, QVCO start and reset release.
+
+The ctrl is evaluated at every clk and div_clk edge and whenever a stimulus changes one of its inputs.
+
+## Equations
+
+Filter. A current i into vctrl charges C2, with R in series with C1 to ground. For constant i over an interval dt the total charge Q = C2 v + C1 v1 grows by i dt, and the difference d = v - v1 relaxes with tau = R C1 C2 / (C1 + C2) toward i R C1 / (C1 + C2). Then
+
+    v  = (Q + C1 d) / (C1 + C2)
+    v1 = (Q - C2 d) / (C1 + C2)
+
+This is exact between events. Both nodes are held at vmid (0.85 V) while preset is asserted, held at the forced voltage under `force_vctrl`, and clipped to 0 and vdd, where the pumps stop.
+
+Oscillator. The I crossing phase is phi (cycles) with dphi/dt = f(code, vctrl) + band shift. f is interpolated as 1/f^2 linearly in code between measured codes, and linearly in vctrl between grid points. Outside the grid it holds the end values. phi is integrated with Simpson's rule over fixed steps of at most 50 ps (a fifth of a VCO period), on the exact filter voltage. A div32 edge inside a step is located by backing up to the crossing.
+
+Sampling detector and pump. At a reference edge the I tap is early by e = phi - round(phi) cycles. The pump delivers the table's charge q(2 pi e), periodic in 2 pi, as a constant current q / pulse_s over a pulse of four VCO periods (1.000 ns in lock), centred pulse_delay_s after the sampling edge. Between the table's last point and its first point one period later the charge is interpolated linearly.
+
+Helper. A tri-state PFD compares ref_fll (the reference) with div32 rising edges. Its pump turns on fll_deadzone_s after the leading edge and stays on until the lagging edge, with fll_up_a or fll_dn_a. up_seen or dn_seen is set when the pump turns on and is cleared while fll_clear is asserted.
+
+Standby and start. leak_a flows into vctrl at all times, so in standby vctrl drifts by leak_a / (C1 + C2). The bias is on from time 0 and ready after bias_settle_s. The QVCO starts qvco_settle_s after vco_en (or after the bias is ready, if later), at a random phase from the seeded generator, and seq_ok then shows its mode.
+
+## Linear analyses
+
+The open-loop gain of the sampled loop is
+
+    L(s) = K_d Z(s) 2 pi Kvco / s * exp(-s T_d) * sinc(w T / 2)
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+with K_d = -dq/dphase * fref at the detector's falling zero, T the reference period and T_d = T / 2 + pulse_delay_s. The zero-order hold supplies the T / 2 and the sinc. The helper's loop uses K = I / (2 pi) on the div32 phase, divided by N, with the hold alone.
+
+Bands are usable when f(code, 0.40 V) <= N fref <= f(code, 1.30 V). The loop is judged at the usable bands with the lowest and the highest Kvco at the lock voltage. `loop_bw_mhz` is the one of the two with the least log margin to 3 and 8 MHz, and the margins are the smaller of the two.
+
+Phase noise by source, with H = L / (1 + L):
+
+| Source | L(f) |
+|---|---|
+| QVCO | isf_rms^2 tank_noise / (2 qmax^2 w^2) (1 + flicker_corner / f) \|1 - H\|^2 |
+| Pump | pump_noise (pulse_s fref) / (2 K_d^2) \|H\|^2 |
+| Sampler | sampler_noise / (det_slope^2 fref) \|H\|^2 |
+| Filter R | 2 k T R \|C1 / (C1 + C2 + s R C1 C2)\|^2 Kvco^2 / f^2 \|1 - H\|^2 |
+| Bias | bias_noise bias_sens^2 / (2 f^2) \|1 - H\|^2 |
+| Reference | 10^(ref_pn / 10) N^2 \|H\|^2 |
+
+Jitter is sqrt(2 * integral of L from 10 kHz to 100 MHz) / (2 pi N fref), integrated on 200 points a decade. It is an estimate from simulated sensitivities and device noise, and the reference floor is an assumption. The QVCO term uses one tank's noise and takes no credit for the coupling of the two cores.
+
+Supply jitter is 2 * pushing * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to peak, the worst over 100 kHz to 50 MHz. The 10 mV is taken as the tone's amplitude.
+
+## Event analyses
+
+| Row | Run |
+|---|---|
+| cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 2 us) |
+| relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule, worst of 16 seeds, each a different restart phase |
+| `--step PS --cycles K` | ctrl outputs overridden (QVCO, divider and sampling pump on, helper off, band nearest vmid), settled for 4000 cycles, I crossing moved PS later; one line `step k error_ps` a reference edge |
+
+A run that does not lock or settle prints no figure for its row, prints a `note:` with the ctrl's status register, and makes the program exit with 1.
+
+## Bench interface
+
+The `Loop` class in `model/loop.hpp` offers stimulus hooks (standby, reference removed, div_clk stopped, QVCO dead, wrong sequence for the next starts, band shift, vctrl forced, count offset, register access) and observers (time, lock, bank, vctrl, phase and frequency error, the ctrl's outputs, status and version). A count offset is modelled as a frequency shift of one count's worth (31.25 MHz for a 128-cycle window unless given), so the QVCO itself moves and the helper sees it as well. A register read takes two clk cycles of simulated time because reg_rdata is registered.
+
+`nominal_params("tt" | "ss" | "ff")` gives the plan's first-cut values (`--nominal CORNER`), for work before measured files exist. They are not measurements.
+
+## Build and tests
+
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files, the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the ISF noise formula and the worst picks in both orders.
