@@ -13,7 +13,7 @@ When the helper is enabled, div32 sits at a random phase against ref_fll, up to 
 Not in the model. The ctrl and helper owners have to choose one of these:
 
 - Start div32 aligned to a reference edge when the helper is enabled, so the phase error is small.
-- Lengthen the rail test. A variant of ctrl built with RailWindows = 7 (the most its 3-bit counter allows), not committed, locked in all 40 cold starts at tt and ff with 20.3 us and 19.0 us worst, and relocked in 276 ns (tt). At ss three of eight seeds still failed at a shift of half a step.
+- Lengthen the rail test. A variant of ctrl built with RailWindows = 7 (the most its 3-bit counter allows), not committed, locked in all 40 cold starts at tt and ff with 20.3 us and 19.0 us worst, and relocked in 276 ns (tt). At ss seven of eight seeds still failed at a shift of half a step.
 - Lower the helper current so that its pulses stay inside the pumps' range, with its margin checked by `fll_margin_deg`.
 
 The rows cold_start and relock stay open until one of these is in.
