@@ -26,7 +26,9 @@ $(MODEL_VDIR)/libverilated.a: $(MODEL_VDIR)/libVctrl.a
 build/model/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_VDIR)/libVctrl.a
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-# Library for the logic bench: link with $(MODEL_LIBS) and -pthread
+# Other benches link $(MODEL_LINK) -pthread and compile with -Imodel
+MODEL_LINK := build/model/libboxqlock_model.a $(MODEL_LIBS)
+
 build/model/libboxqlock_model.a: $(MODEL_OBJECTS)
 	rm -f $@
 	ar rcs $@ $^
@@ -40,5 +42,9 @@ build/test_model: build/model/test_model.o build/model/libboxqlock_model.a $(MOD
 build/model/test_model.o: tests/model/test_model.cpp $(MODEL_HEADERS) $(MODEL_VDIR)/libVctrl.a
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
+# The program must refuse a garbled parameter file and a missing one.
 test-model: build/test_model build/boxqlock_model
 	./build/test_model tests/cases/model
+	! ./build/boxqlock_model --params tests/cases/model/bad_number.params
+	! ./build/boxqlock_model --params tests/cases/model/no_such_file.params
+	./build/boxqlock_model --nominal tt --step 20 --cycles 2 | grep -q '^step 2 '

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an event-driven simulator of the sampling loop, the helper and the filter, built around the Verilated ctrl (rtl/ctrl.sv). It reads one parameter file written at a corner from the block benches, and `build/boxqlock_model` prints the model's rows as `name = value` lines. Other benches link `build/model/libboxqlock_model.a` and drive the loop through `model/loop.hpp`.
+The loop model is an event-driven simulator of the sampling loop, the helper and the filter, built around the Verilated ctrl (rtl/ctrl.sv). It reads one parameter file written at a corner from the block benches, and `build/boxqlock_model` prints the model's rows as `name = value` lines. Other benches compile with `-Imodel`, link `$(MODEL_LINK) -pthread` from mk/model.mk and drive the loop through `model/loop.hpp`.
 
 ## Events
 
@@ -69,6 +69,8 @@ A run that does not lock or settle prints no figure for its row, prints a `note:
 ## Bench interface
 
 The `Loop` class in `model/loop.hpp` offers stimulus hooks (standby, reference removed, div_clk stopped, QVCO dead, wrong sequence for the next starts, band shift, vctrl forced, count offset, register access) and observers (time, lock, bank, vctrl, phase and frequency error, the ctrl's outputs, status and version). A count offset is modelled as a frequency shift of one count's worth (31.25 MHz for a 128-cycle window unless given), so the QVCO itself moves and the helper sees it as well. A register read takes two clk cycles of simulated time because reg_rdata is registered.
+
+A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong mode is not modelled, since the ctrl must restart it before any loop acts.
 
 `nominal_params("tt" | "ss" | "ff")` gives the plan's first-cut values (`--nominal CORNER`), for work before measured files exist. They are not measurements.
 
