@@ -7,16 +7,17 @@ module ctrl #(
   parameter int unsigned RestartOff    = 8,    // QVCO off between two starts
   parameter int unsigned SettleCycles  = 4,    // 8 reference cycles after a code change
 
-  // Search windows in reference cycles and the counts that read too fast
-  parameter int unsigned CoarseWindow  = 128,  // 31.25 MHz a count
-  parameter int unsigned FineWindow    = 512,  // 7.8 MHz a count, last two decisions
+  // Search windows in reference cycles. A count is one edge of div_clk, rising or
+  // falling, so a window of W cycles reads 2 W at 4.000 GHz.
+  parameter int unsigned CoarseWindow  = 64,   // 31.25 MHz a count
+  parameter int unsigned FineWindow    = 256,  // 7.8 MHz a count, last two decisions
   parameter int unsigned CoarseTarget  = 128,
   parameter int unsigned FineTarget    = 511,  // 3.992 GHz, half a band step low
   parameter int unsigned EdgeTolerance = 3,    // counts of a fine window at code 0 or 63
 
   parameter int unsigned AckTimeout    = 4,
   parameter int unsigned FlagWindow    = 16,   // 32 reference cycles
-  parameter int unsigned RailWindows   = 4,
+  parameter int unsigned RailWindows   = 8,    // see the note on the helper's pull-in
   parameter int unsigned MaxSteps      = 2,
   parameter int unsigned MaxHandovers  = 3,
   parameter int unsigned AcqTimeout    = 1024, // 16.4 us from the last helper flag
@@ -48,7 +49,7 @@ module ctrl #(
   output logic       lock
 );
 
-  localparam int unsigned CountWidth = 12;
+  localparam int unsigned CountWidth = 13;
 
   typedef enum logic [3:0] {
     StIdle      = 4'd0,
@@ -94,7 +95,7 @@ module ctrl #(
   logic                  div_rst_meta_q, div_rst_n_q;
   logic                  req_q;
   logic                  req_meta_q, req_sync_q;
-  logic [CountWidth-1:0] div_count_q;
+  logic [CountWidth-1:0] div_count_q, neg_count_q;
   logic [CountWidth-1:0] gray_q;
   logic                  ack_q;
   logic                  beat_q;
@@ -113,21 +114,31 @@ module ctrl #(
     end
   end
 
+  // In lock every rising edge of div_clk falls on a clk edge, so the request is
+  // first taken on the falling edge, half a reference period away from both.
+  always_ff @(negedge div_clk or negedge div_rst_n_q) begin
+    if (!div_rst_n_q) begin
+      req_meta_q  <= 1'b0;
+      neg_count_q <= '0;
+    end else begin
+      req_meta_q  <= req_q;
+      neg_count_q <= neg_count_q + 1'b1;
+    end
+  end
+
   // The counter runs free. A toggle of req_q asks for a snapshot, which is held
   // in Gray code and answered by a toggle of ack_q.
   always_ff @(posedge div_clk or negedge div_rst_n_q) begin
     if (!div_rst_n_q) begin
-      req_meta_q  <= 1'b0;
       req_sync_q  <= 1'b0;
       div_count_q <= '0;
       gray_q      <= '0;
       ack_q       <= 1'b0;
     end else begin
-      req_meta_q  <= req_q;
       req_sync_q  <= req_meta_q;
       div_count_q <= div_count_q + 1'b1;
       if (req_sync_q != ack_q) begin
-        gray_q <= div_count_q ^ (div_count_q >> 1);
+        gray_q <= (div_count_q + neg_count_q) ^ ((div_count_q + neg_count_q) >> 1);
         ack_q  <= req_sync_q;
       end
     end
@@ -340,12 +351,12 @@ module ctrl #(
   // Lock windows in clk cycles and in counts, never shorter than 32 reference cycles
   logic [7:0]  window_units;
   logic [10:0] lock_clk_cycles;
-  logic [12:0] lock_counts;
+  logic [12:0] lock_counts;   // 16 counts a unit of 8 reference cycles
   logic [5:0]  clear_windows;
 
   assign window_units    = (lock_window_q < 8'd4) ? 8'd4 : lock_window_q;
   assign lock_clk_cycles = {1'b0, window_units, 2'b00};
-  assign lock_counts     = {2'b00, window_units, 3'b000};
+  assign lock_counts     = {1'b0, window_units, 4'b0000};
   assign clear_windows   = window_units[7:2];
 
   //////////////////////
@@ -363,7 +374,7 @@ module ctrl #(
   logic          resume_path_q, resume_path_d;
   logic [1:0]    steps_q, steps_d;
   logic [1:0]    handovers_q, handovers_d;
-  logic [2:0]    up_run_q, up_run_d, dn_run_q, dn_run_d;
+  logic [3:0]    up_run_q, up_run_d, dn_run_q, dn_run_d;
   logic [5:0]    clear_run_q, clear_run_d;
   logic          up_acc_q, up_acc_d, dn_acc_q, dn_acc_d;
   logic [10:0]   acq_timer_q, acq_timer_d;
@@ -381,20 +392,20 @@ module ctrl #(
   logic signed [13:0] tol;
 
   assign search_fine   = (bit_q < 3'd2) || (phase_q == PhVerify) || (phase_q == PhCheck);
-  assign search_counts = search_fine ? 13'(FineWindow) : 13'(CoarseWindow);
-  assign too_fast      = search_fine ? ({1'b0, win_count_q} >= 13'(FineTarget))
-                                     : ({1'b0, win_count_q} >= 13'(CoarseTarget));
-  assign plausible     = ({1'b0, win_count_q} > {1'b0, search_counts[12:1]}) &&
-                         ({1'b0, win_count_q} < search_counts + {1'b0, search_counts[12:1]});
-  assign tol           = $signed({6'd0, lock_tol_q});
-  assign lock_error    = $signed({2'b00, win_count_q}) - $signed({1'b0, lock_counts});
+  assign search_counts = search_fine ? 13'(2 * FineWindow) : 13'(2 * CoarseWindow);
+  assign too_fast      = search_fine ? (win_count_q >= 13'(FineTarget))
+                                     : (win_count_q >= 13'(CoarseTarget));
+  assign plausible     = (win_count_q > {1'b0, search_counts[12:1]}) &&
+                         ({1'b0, win_count_q} < {1'b0, search_counts} + {2'b00, search_counts[12:1]});
+  assign tol           = $signed({5'd0, lock_tol_q, 1'b0});
+  assign lock_error    = $signed({1'b0, win_count_q}) - $signed({1'b0, lock_counts});
   assign drift_next    = $signed({{6{drift_q[7]}}, drift_q}) + lock_error;
   assign lock_exact    = (lock_error == 14'sd0);
   assign lock_in_tol   = (lock_error <= tol) && (lock_error >= -tol);
   assign drift_in_tol  = (drift_next <= tol) && (drift_next >= -tol);
 
   logic signed [13:0] edge_error;
-  assign edge_error = $signed({2'b00, win_count_q}) - $signed(14'(FineWindow));
+  assign edge_error = $signed({1'b0, win_count_q}) - $signed(14'(2 * FineWindow));
 
   always_comb begin
     state_d       = state_q;
@@ -430,7 +441,7 @@ module ctrl #(
     win_length    = lock_clk_cycles;
 
     if (win_done_q) begin
-      last_count_d = win_ok_q ? win_count_q[7:0] : 8'h00;
+      last_count_d = win_ok_q ? win_count_q[8:1] : 8'h00;
     end
 
     unique case (state_q)
@@ -574,7 +585,7 @@ module ctrl #(
             up_run_d    = up_acc_q ? up_run_q + 1'b1 : '0;
             dn_run_d    = dn_acc_q ? dn_run_q + 1'b1 : '0;
             // A helper at a rail pumps in every window, so step the code toward it
-            if (up_run_d == 3'(RailWindows) || dn_run_d == 3'(RailWindows)) begin
+            if (up_run_d == 4'(RailWindows) || dn_run_d == 4'(RailWindows)) begin
               up_run_d = '0;
               dn_run_d = '0;
               if (!step_en_q || steps_q == 2'(MaxSteps) ||
