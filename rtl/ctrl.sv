@@ -8,11 +8,12 @@ module ctrl #(
   parameter int unsigned SettleCycles  = 4,    // 8 reference cycles after a code change
 
   // Search windows in reference cycles. A count is one edge of div_clk, rising or
-  // falling, so a window of W cycles reads 2 W at 4.000 GHz.
+  // falling, so a window of W cycles reads 2 W at 4.000 GHz. Lock windows count
+  // rising edges only and report them doubled.
   parameter int unsigned CoarseWindow  = 64,   // 31.25 MHz a count
-  parameter int unsigned FineWindow    = 256,  // 7.8 MHz a count, last two decisions
+  parameter int unsigned FineWindow    = 256,  // 7.8 MHz a count
   parameter int unsigned CoarseTarget  = 128,
-  parameter int unsigned FineTarget    = 511,  // 3.992 GHz, half a band step low
+  parameter int unsigned FineTarget    = 512,  // read fast above 3.996 GHz on average
   parameter int unsigned EdgeTolerance = 3,    // counts of a fine window at code 0 or 63
 
   parameter int unsigned AckTimeout    = 4,
@@ -81,10 +82,10 @@ module ctrl #(
     PhCheck   = 2'd3
   } search_phase_e;
 
-  function automatic logic [CountWidth-1:0] gray_to_bin(logic [CountWidth-1:0] gray);
-    logic [CountWidth-1:0] bin;
-    bin[CountWidth-1] = gray[CountWidth-1];
-    for (int i = CountWidth - 2; i >= 0; i--) bin[i] = bin[i+1] ^ gray[i];
+  function automatic logic [CountWidth-2:0] gray_to_bin(logic [CountWidth-2:0] gray);
+    logic [CountWidth-2:0] bin;
+    bin[CountWidth-2] = gray[CountWidth-2];
+    for (int i = CountWidth - 3; i >= 0; i--) bin[i] = bin[i+1] ^ gray[i];
     return bin;
   endfunction
 
@@ -95,8 +96,8 @@ module ctrl #(
   logic                  div_rst_meta_q, div_rst_n_q;
   logic                  req_q;
   logic                  req_meta_q, req_sync_q;
-  logic [CountWidth-1:0] div_count_q, neg_count_q;
-  logic [CountWidth-1:0] gray_q;
+  logic [CountWidth-2:0] div_count_q;
+  logic [CountWidth-2:0] gray_q;
   logic                  ack_q;
   logic                  beat_q;
   logic                  beat_meta_q, beat_sync_q, beat_last_q;
@@ -117,13 +118,8 @@ module ctrl #(
   // In lock every rising edge of div_clk falls on a clk edge, so the request is
   // first taken on the falling edge, half a reference period away from both.
   always_ff @(negedge div_clk or negedge div_rst_n_q) begin
-    if (!div_rst_n_q) begin
-      req_meta_q  <= 1'b0;
-      neg_count_q <= '0;
-    end else begin
-      req_meta_q  <= req_q;
-      neg_count_q <= neg_count_q + 1'b1;
-    end
+    if (!div_rst_n_q) req_meta_q <= 1'b0;
+    else              req_meta_q <= req_q;
   end
 
   // The counter runs free. A toggle of req_q asks for a snapshot, which is held
@@ -138,7 +134,7 @@ module ctrl #(
       req_sync_q  <= req_meta_q;
       div_count_q <= div_count_q + 1'b1;
       if (req_sync_q != ack_q) begin
-        gray_q <= (div_count_q + neg_count_q) ^ ((div_count_q + neg_count_q) >> 1);
+        gray_q <= div_count_q ^ (div_count_q >> 1);
         ack_q  <= req_sync_q;
       end
     end
@@ -196,6 +192,7 @@ module ctrl #(
   logic [2:0]            snap_wait_q;
   logic                  snap_done_q, snap_ok_q;
   logic [CountWidth-1:0] snap_value_q;
+  logic                  snap_level_q;
 
   // A request made while the last one is still unanswered is not issued, because
   // a second toggle would cancel the first and read a stale count. It times out.
@@ -208,9 +205,13 @@ module ctrl #(
       snap_done_q  <= 1'b0;
       snap_ok_q    <= 1'b0;
       snap_value_q <= '0;
+      snap_level_q <= 1'b0;
     end else begin
       snap_done_q <= 1'b0;
       if (snap_req) begin
+        // Level of div_clk at the request, which places it within half a period.
+        // It is not used before the answer, so a metastable sample has settled.
+        snap_level_q <= div_clk;
         snap_busy_q  <= 1'b1;
         snap_wait_q  <= '0;
         snap_stale_q <= (ack_s != req_q) || snap_busy_q;
@@ -220,7 +221,7 @@ module ctrl #(
           snap_busy_q  <= 1'b0;
           snap_done_q  <= 1'b1;
           snap_ok_q    <= 1'b1;
-          snap_value_q <= gray_to_bin(gray_q);
+          snap_value_q <= {gray_to_bin(gray_q), snap_level_q};
         end else if (snap_wait_q == 3'(AckTimeout - 1)) begin
           snap_busy_q <= 1'b0;
           snap_done_q <= 1'b1;
@@ -245,7 +246,7 @@ module ctrl #(
   logic [CountWidth-1:0] win_prev_q;
   logic                  win_prev_ok_q;
   logic                  win_done_q, win_ok_q;
-  logic [CountWidth-1:0] win_count_q;
+  logic [CountWidth-1:0] win_count_q, win_rising_q;
 
   always_comb begin
     snap_req = 1'b0;
@@ -269,6 +270,7 @@ module ctrl #(
       win_done_q    <= 1'b0;
       win_ok_q      <= 1'b0;
       win_count_q   <= '0;
+      win_rising_q  <= '0;
     end else begin
       win_done_q <= 1'b0;
       if (win_stop) begin
@@ -299,6 +301,7 @@ module ctrl #(
             win_done_q  <= 1'b1;
             win_ok_q    <= snap_ok_q && win_prev_ok_q;
             win_count_q <= snap_value_q - win_prev_q;
+            win_rising_q <= {snap_value_q[CountWidth-1:1] - win_prev_q[CountWidth-1:1], 1'b0};
             if (win_tail_q) begin
               win_run_q  <= 1'b0;
               win_tail_q <= 1'b0;
@@ -369,6 +372,7 @@ module ctrl #(
   logic [10:0]   timer_q, timer_d;
   logic [5:0]    code_q, code_d;
   logic [2:0]    bit_q, bit_d;
+  logic          refine_q, refine_d;
   logic [5:0]    result_q, result_d;
   logic [1:0]    starts_q, starts_d;
   logic          resume_path_q, resume_path_d;
@@ -388,17 +392,19 @@ module ctrl #(
   // Window count against its target, signed
   logic [12:0]        search_counts;
   logic signed [13:0] lock_error, drift_next;
-  logic               search_fine, too_fast, plausible, lock_exact, lock_in_tol, drift_in_tol;
+  logic               search_fine, ambiguous, too_fast, plausible, lock_exact, lock_in_tol, drift_in_tol;
   logic signed [13:0] tol;
 
-  assign search_fine   = (bit_q < 3'd2) || (phase_q == PhVerify) || (phase_q == PhCheck);
+  assign search_fine   = (bit_q < 3'd2) || refine_q || (phase_q == PhVerify) || (phase_q == PhCheck);
+  assign ambiguous     = !search_fine && (win_count_q >= 13'(CoarseTarget - 1)) &&
+                         (win_count_q <= 13'(CoarseTarget));
   assign search_counts = search_fine ? 13'(2 * FineWindow) : 13'(2 * CoarseWindow);
   assign too_fast      = search_fine ? (win_count_q >= 13'(FineTarget))
                                      : (win_count_q >= 13'(CoarseTarget));
   assign plausible     = (win_count_q > {1'b0, search_counts[12:1]}) &&
                          ({1'b0, win_count_q} < {1'b0, search_counts} + {2'b00, search_counts[12:1]});
   assign tol           = $signed({5'd0, lock_tol_q, 1'b0});
-  assign lock_error    = $signed({1'b0, win_count_q}) - $signed({1'b0, lock_counts});
+  assign lock_error    = $signed({1'b0, win_rising_q}) - $signed({1'b0, lock_counts});
   assign drift_next    = $signed({{6{drift_q[7]}}, drift_q}) + lock_error;
   assign lock_exact    = (lock_error == 14'sd0);
   assign lock_in_tol   = (lock_error <= tol) && (lock_error >= -tol);
@@ -414,6 +420,7 @@ module ctrl #(
     timer_d       = (timer_q == '0) ? '0 : timer_q - 1'b1;
     code_d        = code_q;
     bit_d         = bit_q;
+    refine_d      = refine_q;
     result_d      = result_q;
     starts_d      = starts_q;
     resume_path_d = resume_path_q;
@@ -441,7 +448,7 @@ module ctrl #(
     win_length    = lock_clk_cycles;
 
     if (win_done_q) begin
-      last_count_d = win_ok_q ? win_count_q[8:1] : 8'h00;
+      last_count_d = win_ok_q ? win_rising_q[8:1] : 8'h00;
     end
 
     unique case (state_q)
@@ -484,9 +491,10 @@ module ctrl #(
             result_d = manual_band_q;
             state_d  = StAcqHelper;
           end else begin
-            state_d = StSearch;
-            phase_d = PhSettle;
-            bit_d   = 3'd5;
+            state_d  = StSearch;
+            phase_d  = PhSettle;
+            bit_d    = 3'd5;
+            refine_d = 1'b0;
             code_d  = 6'd32;
             timer_d = 11'(SettleCycles - 1);
           end
@@ -523,7 +531,13 @@ module ctrl #(
               if (!win_ok_q || !plausible) begin
                 state_d = StFail;
                 fail_d  = FailClock;
+              end else if (ambiguous) begin
+                // A coarse count next to its target is read again on a fine window
+                refine_d   = 1'b1;
+                win_start  = 1'b1;
+                win_length = 11'(FineWindow / 2);
               end else begin
+                refine_d = 1'b0;
                 if (!too_fast) code_d[bit_q] = 1'b0;
                 if (bit_q == 3'd0) begin
                   if (code_d == 6'd0 || code_d == 6'd63) begin
@@ -793,6 +807,7 @@ module ctrl #(
       timer_q       <= '0;
       code_q        <= 6'd32;
       bit_q         <= 3'd5;
+      refine_q      <= 1'b0;
       result_q      <= '0;
       starts_q      <= '0;
       resume_path_q <= 1'b0;
@@ -822,6 +837,7 @@ module ctrl #(
       timer_q       <= timer_d;
       code_q        <= code_d;
       bit_q         <= bit_d;
+      refine_q      <= refine_d;
       result_q      <= result_d;
       starts_q      <= starts_d;
       resume_path_q <= resume_path_d;

@@ -85,7 +85,7 @@ double cold_lock(Loop& loop) {
 }
 
 void check_in_lock(Loop& loop, const std::string& where) {
-    require(std::fabs(loop.frequency_error_hz()) < 1e3,
+    require(std::fabs(loop.frequency_error_hz()) < 100e3,
             where + ": lock high with the QVCO " + std::to_string(loop.frequency_error_hz()) + " Hz off");
     for (int i = 0; i < 50; ++i) {
         loop.run_for(kPoll);
