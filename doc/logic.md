@@ -1,0 +1,92 @@
+# Control logic
+
+ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts div_clk (div32, 125 MHz in lock) in its own clock domain. After reset it starts the QVCO, searches the bank, hands the loop from the helper to the sampling pump and then watches lock. Every output is a flop, except lock, which is the lock flop gated by a reference watchdog in the div_clk domain.
+
+## Sequence
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| IDLE | 0 | all off | run enable set and no standby |
+| START | 1 | vco_en, div_en, preset | StartWait (20 clk, 320 ns) has passed; seq_ok then decides |
+| SEARCH | 2 | vco_en, div_en, preset | six decisions done |
+| ACQUIRE, helper | 3 | vco_en, div_en, fll_en | the helper's flags stay clear for one lock window |
+| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target |
+| LOCKED | 5 | vco_en, div_en, ss_en, lock | loss of lock or standby |
+| STANDBY | 6 | all off, bank and vctrl kept | standby released |
+| RESUME | 7 | vco_en, div_en | ResumeWait (6 clk, 96 ns) has passed; seq_ok then decides |
+| POWERDOWN | 8 | all off | standby released, then START |
+| FAIL | 9 | vco_en, div_en, preset | start bit, standby or run enable |
+| RESTART | 10 | div_en | RestartOff (8 clk), then START or RESUME again |
+
+The waits are at least twice the slowest settling measured on transistors: bias start 100 ns (bias_op, tt) plus QVCO start 36.5 ns at ss for START, and the QVCO start alone for RESUME, since the bias stays on in standby. A wrong sequence (seq_ok low) restarts the QVCO, and the third wrong start in a row ends in FAIL.
+
+The helper step and the sampling step swap fll_en and ss_en in the same clk cycle. The helper's flags are synchronised, collected over 32-reference-cycle windows and cleared with fll_clear at the end of each. A rail is a flag of one direction in each of eight consecutive windows. The code then steps one toward it (up_seen: a lower code), at most twice. The acquire timer (1024 clk, 16.4 us) restarts at every flag and at every code step, and three failed hand-overs from the sampling step back to the helper also end in FAIL.
+
+Standby from LOCKED drops ss_en and fll_en first and vco_en and div_en one clk cycle later. RESUME enables the sampling pump alone after the QVCO's wait and goes straight to the lock windows. Standby in any other state is a plain power-down that comes back through START.
+
+## Frequency counter
+
+The counter runs free on div_clk. Each window edge is a snapshot: a toggle of a request flop, taken on the falling edge of div_clk and then the rising edge, answered by a Gray-coded copy of the count and a toggle of an acknowledge that is synchronised back in two flops. The answer must arrive within four clk cycles (AckTimeout), otherwise the window is invalid. A request made while the last one is still unanswered is not issued and times out.
+
+In lock every rising edge of div_clk coincides with a clk edge, which is why the request is first taken on the falling edge.
+
+Lock windows are back to back and share their snapshots, so the sum of their counts has one count of error however many windows it spans. Their counts use rising edges only and are exact in lock.
+
+Search windows add the level of div_clk sampled by clk at each request, which places the window's edges within half a div32 period. A count is then one edge, and a window of W reference cycles reads 2 W at 4.000 GHz.
+
+| Window | Reference cycles | Counts at 4.000 GHz | MHz a count | Reads fast at |
+|---|---|---|---|---|
+| Coarse search (first four decisions) | 64 | 128 | 31.25 | 128 |
+| Fine search (last two, and a coarse read of 127 or 128 again) | 256 | 512 | 7.8 | 512 |
+| Lock (register 4 = 16) | 128 | 256 | 15.6 | exactly 256 |
+
+The fine target of 512 reads fast above about 3.996 GHz on average, near half a band step below 4.000 GHz, so the search ends on the code nearest 4.000 GHz at vmid. Too fast means a higher code. A result of code 0 or 63 is read again on a fine window and ends in FAIL when it is more than three counts (23 MHz) off 4.000 GHz. A search count that is not between half and one and a half times its window, or that has no answer, ends in FAIL with cause clock.
+
+We chose the longer fine window over timing div_clk edges in clk cycles, because a period measured with 16 ns steps resolves less than a count of div_clk in the same time. The search takes 6 to 9 us in the model (four coarse windows, two fine ones, and one fine re-read when a coarse count sits next to its target).
+
+## Lock and loss of lock
+
+- LOCKED needs two consecutive lock windows exactly on target with the sampling loop alone.
+- A window off by more than the lock tolerance (register 5, in div32 periods) is a loss of lock and returns to the helper step.
+- The running count of div_clk against the reference over all LOCKED windows must stay within the same tolerance, so a cycle slip every few windows also drops lock.
+- A window with no answer is a loss of lock, so a stopped div_clk never reads as lock.
+- clk stops with the reference. A watchdog in the div_clk domain then drops lock within 15 div_clk cycles.
+
+## Registers
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | control | read/write | 0x0c | 0 start (self-clearing), 1 manual band, 2 run enable, 3 code steps allowed |
+| 1 | manual band | read/write | 0x20 | 5:0 code used when manual band is set |
+| 2 | status | read | 0x00 | 3:0 state, 6:4 fail cause, 7 lock |
+| 3 | last count | read | 0x00 | rising edges of div_clk in the last window, low 8 bits (0 when invalid) |
+| 4 | lock window | read/write | 0x10 | window in units of 8 reference cycles, at least 4 |
+| 5 | lock tolerance | read/write | 0x02 | div32 periods |
+| 6 | search result | read | 0x00 | 5:0 code from the search, 7:6 code steps taken in ACQUIRE |
+| 7 | version | read | 0x10 | constant |
+
+Fail causes are 1 search at code 0 or 63, 2 acquire timeout or hand-overs, 3 three wrong sequences, 4 no divider clock in the search, 5 a rail with no code step left.
+
+## Verification
+
+The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 25 cases and then the Icarus reset test. The model's nominal tt, ss and ff parameter sets are used, not parameters measured at those corners.
+
+| Case | Result (logic bench, model) |
+|---|---|
+| Cold start, tt | lock at 16.6 us on code 26, the code nearest 4.000 GHz |
+| Cold start, ss | lock at 17.6 us on code 14, the nearest |
+| Cold start, ff | missed: lock on code 37, the nearest is 39 (two ACQUIRE code steps after a helper pull-in) |
+| Bands shifted by +1 GHz and by -1 GHz | FAIL with cause search at code 63 and at code 0, lock never high |
+| Band read one count high, one count low | lock after a helper pull-in or code step |
+| Wrong sequence once, three times | lock; FAIL with cause sequence |
+| div_clk stopped in lock, after RESUME; QVCO dead after RESUME | lock falls within 0.6 us, never rises |
+| Standby in START, RESTART, SEARCH, both ACQUIRE steps, FAIL | power-down, lock again through START |
+| Standby from LOCKED, 20 us, RESUME | relock 2.3 us after release, code kept |
+| Reference removed | lock falls within 0.2 us |
+| vctrl at 1.30 V with the QVCO 10 MHz fast | lock falls 8.3 us later and stays low |
+| Helper pull-in from -15 MHz | lock without a code step |
+| Helper pull-in from +15 MHz | missed: the code steps on an ordinary pull-in |
+| Bands moved by 2.5 codes at ACQUIRE | two code steps, lock |
+| Registers, manual band | reset values, writes, lock in 4.7 us from a manual band |
+
+The reset test starts from unknown register contents and reports no unknown output after reset, with clocks idle or running, and in a read of every register.
