@@ -45,5 +45,40 @@ expect "garbled file" 1 "not a number" --table tests/cases/garbled.table --ref "
 expect "garbled number option" 1 "takes a number" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9V
 expect "too short a run" 1 "reference edges" --table tests/cases/two_edges.table --ref "v(ref)" --out "v(out)" --level 0.9
 
+# A step of 80 ps decaying with 20 ns onto 60 ps, read from 8 ns on, and the
+# model's response to it: the same trajectory, one with a bump of a fifth of the
+# first error, and one settling twice as fast.
+step=$(mktemp)
+steps=$(mktemp)
+trap 'rm -f "$table" "$step" "$steps" "$steps".*' EXIT
+awk 'BEGIN {
+    print "time v(ref) v(out)";
+    for (k = 0; k <= 156000; k++) {
+        t = k * 1e-12;
+        d = 60e-12 + 80e-12 * exp(-t / 20e-9);
+        printf "%.12e %g %g\n", t, 0.9 + 0.9 * sin(2 * 3.14159265358979 * 125e6 * t), 0.9 + 0.9 * sin(2 * 3.14159265358979 * 4e9 * (t - d));
+    }
+}' > "$step"
+model_steps() {
+    awk -v tau="$1" -v share="$2" 'BEGIN {
+        for (k = 8; k <= 18; k++) settled += 80 * exp(-(8 + 8 * k) / 20) / 11;
+        bump = share * (80 * exp(-8 / 20) - settled);
+        print "note: phase step from the settling run";
+        for (k = 0; k <= 24; k++) printf "step %d %.6f\n", k, 80 * exp(-(8 + 8 * k) / tau) - settled + (k == 6 ? bump : 0);
+    }'
+}
+model_steps 20 0 > "$steps".same
+model_steps 20 0.2 > "$steps".bump
+model_steps 10 0 > "$steps".fast
+model_steps 20 0 | head -12 > "$steps".short
+expect "model equal to the run" 0 "agreement_pct = 0\.[0-9]+$" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".same
+expect "model off by a fifth of the step in one cycle" 0 "agreement_pct = (19\.[5-9]|20\.[0-4])" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".bump
+expect "model settling twice as fast" 0 "agreement_pct = (2[5-9]|[3-9][0-9])\." --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".fast
+expect "cycles compared" 0 "agreement_cycles = 19" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".same
+expect "model shorter than the run" 1 "cycles of the step response" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".short
+expect "garbled model output" 1 "not a line" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model tests/cases/garbled.steps
+expect "missing model output" 1 "can't open" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model tests/cases/no_such_file.steps
+expect "run with no step" 1 "no phase step" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".same
+
 echo "loopmeas: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -137,6 +137,51 @@ void test_tables() {
     check(edges.size() == 2 && near(edges[0], 0.5 * ns, 1e-3 * ps) && near(edges[1], 8.5 * ns, 1e-3 * ps), "case file edges");
 }
 
+void test_steps() {
+    auto model = wave::parse_steps("note: start 80 ps late\nstep 0 80\nstep 1 60.5\n\nstep 2 40\n", "inline");
+    check(model.size() == 3 && near(model[1], 60.5 * ps, 1e-6 * ps), "step lines read in picoseconds");
+
+    // A decaying step against itself, then against a copy 8 ps off in one cycle.
+    std::vector<double> run;
+    for (int k = 0; k < 60; ++k) run.push_back(80 * ps * std::exp(-k / 12.0));
+    check(near(wave::step_disagreement(run, run), 0, 1e-12), "equal trajectories agree");
+    auto above = run, below = run;
+    above[30] += 8 * ps;
+    below[45] -= 8 * ps;
+    check(near(wave::step_disagreement(above, run) * 100, 10, 1e-6), "model above the run by a tenth of the step");
+    check(near(wave::step_disagreement(below, run) * 100, 10, 1e-6), "model below the run by a tenth of the step");
+    check(near(wave::step_disagreement(run, above) * 100, 10, 1e-6), "run above the model, swapped");
+
+    // A model with twice the loop gain settles twice as fast and reads far off.
+    std::vector<double> fast;
+    for (int k = 0; k < 60; ++k) fast.push_back(80 * ps * std::exp(-k / 6.0));
+    double gap = 0;
+    for (int k = 0; k < 60; ++k) gap = std::max(gap, std::fabs(fast[k] - run[k]));
+    check(near(wave::step_disagreement(fast, run), gap / (80 * ps), 1e-9) && gap > 15 * ps, "a factor of 2 in gain shows");
+
+    // A model of the opposite sign is twice the step off at the start.
+    std::vector<double> flipped;
+    for (double error : run) flipped.push_back(-error);
+    check(near(wave::step_disagreement(flipped, run) * 100, 200, 1e-6), "a swapped sign reads 200 %");
+
+    // The share is of the run's own step, whichever the model starts from.
+    auto larger = run;
+    larger[0] = 100 * ps;
+    check(near(wave::step_disagreement(larger, run) * 100, 25, 1e-6), "share of the run's step");
+    check(near(wave::step_disagreement(run, larger) * 100, 20, 1e-6), "share of the run's step, swapped");
+
+    check(throws([&] { wave::step_disagreement(std::vector<double>(run.begin(), run.begin() + 30), run); }, "cycles"),
+          "a model shorter than the run fails");
+    check(throws([] { wave::step_disagreement({0, 0, 0}, {0.2 * ps, 1 * ps, 0}); }, "no phase step"), "a run with no step fails");
+    check(throws([] { wave::parse_steps("step 0 80\nstep 1 6O\n", "inline"); }, "not a line"), "garbled error fails");
+    check(throws([] { wave::parse_steps("step 0 80\nstep 2 60\n", "inline"); }, "comes next"), "skipped cycle fails");
+    check(throws([] { wave::parse_steps("step 0 80\nloop_bw_mhz = 4\n", "inline"); }, "not a line"), "other output fails");
+    check(throws([] { wave::parse_steps("step 0 80\n", "inline"); }, "fewer than two"), "one cycle fails");
+    check(throws([] { wave::parse_steps("step 0 nan\nstep 1 2\n", "inline"); }, "not a line"), "a nan fails");
+    check(throws([] { wave::read_steps("tests/cases/no_such_file.steps"); }, "can't open"), "missing file fails");
+    check(throws([] { wave::read_steps("tests/cases/garbled.steps"); }, "not a line"), "garbled case file fails");
+}
+
 }  // namespace
 
 int main() {
@@ -145,6 +190,7 @@ int main() {
     test_lock_figures();
     test_power();
     test_tables();
+    test_steps();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

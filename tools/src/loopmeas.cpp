@@ -12,7 +12,7 @@ namespace {
 void usage() {
     std::fprintf(stderr,
                  "usage: loopmeas --table FILE --ref COLUMN --out COLUMN --level VOLTS [--cycles N]\n"
-                 "                [--supply VCOLUMN,ICOLUMN] [--target PS] [--prefix NAME]\n");
+                 "                [--supply VCOLUMN,ICOLUMN] [--target PS] [--model STEPFILE] [--prefix NAME]\n");
 }
 
 double number(const std::string& text, const std::string& option) {
@@ -65,6 +65,13 @@ int main(int argc, char** argv) {
             say("error_first_ps", first * 1e12);
             say("error_last_ps", last * 1e12);
             say("correction_ok", std::fabs(last) < std::fabs(first) ? 1 : 0);
+        }
+        if (option.count("model")) {
+            std::vector<double> errors;
+            for (double delay : track.delay) errors.push_back(delay - figures.settled);
+            double share = wave::step_disagreement(wave::read_steps(option["model"]), errors);
+            say("agreement_pct", share * 100);
+            say("agreement_cycles", static_cast<double>(errors.size()));
         }
         if (option.count("supply")) {
             auto comma = option["supply"].find(',');

@@ -150,4 +150,48 @@ double supply_power(const std::vector<double>& time, const std::vector<double>& 
     return energy / (t1 - t0);
 }
 
+std::vector<double> read_steps(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw MeasureError("can't open step response " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_steps(text.str(), path);
+}
+
+std::vector<double> parse_steps(const std::string& text, const std::string& origin) {
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<double> errors;
+    size_t number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.empty() || fields[0] == "note:") continue;
+        std::string where = origin + ":" + std::to_string(number) + ": ";
+        double cycle, error;
+        if (fields.size() != 3 || fields[0] != "step" || !parse_number(fields[1], cycle) || !parse_number(fields[2], error))
+            throw MeasureError(where + "not a line 'step CYCLE ERROR_PS'");
+        if (cycle != static_cast<double>(errors.size()))
+            throw MeasureError(where + "cycle " + fields[1] + " where " + std::to_string(errors.size()) + " comes next");
+        errors.push_back(error * 1e-12);
+    }
+    if (errors.size() < 2) throw MeasureError(origin + ": the step response holds fewer than two cycles");
+    return errors;
+}
+
+double step_disagreement(const std::vector<double>& model, const std::vector<double>& run) {
+    if (run.size() < 2) throw MeasureError("the run's step response holds fewer than two cycles");
+    if (model.size() < run.size())
+        throw MeasureError("the model gives " + std::to_string(model.size()) + " cycles of the step response, the run " +
+                           std::to_string(run.size()));
+    // A share of a step under 1 ps would only measure the crossings' rounding.
+    double step = std::fabs(run.front());
+    if (!(step >= 1e-12)) throw MeasureError("the run starts with no phase step");
+    double worst = 0;
+    for (size_t k = 0; k < run.size(); ++k) worst = std::max(worst, std::fabs(model[k] - run[k]));
+    return worst / step;
+}
+
 }  // namespace wave

@@ -56,4 +56,13 @@ LockFigures lock_figures(const PhaseTrack& track, int cycles);
 double supply_power(const std::vector<double>& time, const std::vector<double>& volts,
                     const std::vector<double>& amps, double t0, double t1);
 
+// The model's phase-step response, one "step CYCLE ERROR_PS" line a reference
+// cycle from cycle 0 on; "note:" lines are passed over. Errors in seconds.
+std::vector<double> parse_steps(const std::string& text, const std::string& origin);
+std::vector<double> read_steps(const std::string& path);
+
+// Largest difference between the model's and a run's phase error over the
+// run's cycles, as a share of the run's initial step.
+double step_disagreement(const std::vector<double>& model, const std::vector<double>& run);
+
 }  // namespace wave
