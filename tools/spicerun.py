@@ -59,7 +59,7 @@ class Job:
 
 
 class Runner:
-    """Writes each deck into the run folder with the header, the parameters and the cells' netlist.
+    """Writes each deck into its own folder under the run folder, with the header, the parameters and the cells' netlist.
 
     A deck's includes of leaves (ip/CELL.spice whose subcircuit the netlist
     holds) are dropped, other includes become absolute paths, and the deck's
@@ -106,19 +106,25 @@ class Runner:
         text.append(f'.include "{self.netlist}"')
         text += [kit_cell(cell, self.netlist_text) for cell in sorted(cells)]
         text += body
-        path = self.folder / f"{name}.sp"
+        path = self.place(name) / f"{name}.sp"
         path.write_text("\n".join(text) + "\n")
         return path
+
+    def place(self, name):
+        """The folder of a run; files that its deck writes land here."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
 
     def start(self, deck, name, params=None):
         """ngspice in the background; finish() waits for it. At most `jobs` run at once."""
         while len(self.running) >= self.jobs:
             self.finish(self.running[0])
         path = self.write(deck, name, params)
-        log = self.folder / f"{name}.log"
+        log = path.parent / f"{name}.log"
         output = open(log, "w")
         process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT,
-                                   cwd=self.folder)
+                                   cwd=path.parent)
         job = Job(name, process, log, output, time.time())
         self.running.append(job)
         return job

@@ -1,0 +1,66 @@
+loop filter impedance on vctrl and the sampler's hold capacitance
+.include ../../ip/qvco_core.spice
+.include ../../ip/bank.spice
+.include ../../ip/qvco.spice
+.include ../../ip/bias.spice
+.include ../../ip/sspd.spice
+.include ../../ip/sspump.spice
+.include ../../ip/fll.spice
+.include ../../ip/loopfilter.spice
+
+* LOCKED STATE BETWEEN PULSES
+* Preset and helper off, sampling pump on with its pulse low, QVCO on at its
+* operating point at vmid, code 32.
+Vdd vdd 0 {vdd}
+Von on 0 {vdd}
+Voff off 0 0
+xbias on ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid_bias vref vdd 0 bias
+rob ibias_obi vdd 60k
+roq ibias_obq vdd 60k
+cmid vmid_bias 0 12p
+xq ti_p ti_n tq_p tq_n vctrl vbp vbb ibias_vco on off off off off off on vdd 0 qvco
+xpump hold_p hold_n off on ibias_pump vctrl vdd 0 sspump
+xfll off off off off up dn ibias_fll vctrl vdd 0 fll
+Vmid vmid 0 0.85
+xlf vctrl vmid off vdd 0 loopfilter
+cw_vctrl vctrl 0 20f
+
+* The operating point of vctrl comes through 10 Mohm, whose admittance is
+* taken out of the result.
+Vop vop 0 0.85
+Rop vop vctrl 10meg noisy=0
+Iac 0 vctrl dc 0 ac 1
+
+* HOLD NODES
+* The sampler is open (smp low) and its inputs sit at the CML common mode
+* behind the CML load. An ac current into hold_p gives its capacitance.
+Vcm cm 0 {vdd-0.4}
+Rcp cm in_p 670
+Rcn cm in_n 670
+xs in_p in_n off hold_p hold_n vdd 0 sspd
+Rhold cm hold_p 10meg noisy=0
+Rholdn cm hold_n 10meg noisy=0
+Ihold 0 hold_p dc 0 ac 1n
+cw_hold_p hold_p 0 5f
+cw_hold_n hold_n 0 5f
+
+.control
+set num_threads=1
+ac lin 1 100k 100k
+let y_low = 1/v(vctrl) - 1/10meg
+let c_hold = imag(1n/v(hold_p))/(2*pi*100k)
+let g_low = real(y_low)
+let b_low = imag(y_low)
+print g_low b_low c_hold
+ac lin 1 1meg 1meg
+let y_mid = 1/v(vctrl) - 1/10meg
+let g_mid = real(y_mid)
+let b_mid = imag(y_mid)
+print g_mid b_mid
+ac lin 1 1g 1g
+let y_high = 1/v(vctrl) - 1/10meg
+let g_high = real(y_high)
+let b_high = imag(y_high)
+print g_high b_high
+.endc
+.end

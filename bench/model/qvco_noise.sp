@@ -1,0 +1,116 @@
+noise current across the I tank at bias points of the cycle
+.include ../../ip/qvco_core.spice
+.include ../../ip/bank.spice
+.include ../../ip/bias.spice
+
+* The cores and banks are placed without the coils, and each tank node is
+* forced through 1 H from a source, so the devices sit at the voltages of one
+* point of the cycle while the tank stays open above a few kHz. The coils'
+* own loss is added from coil_q where the figure is made. Q is forced a
+* quarter cycle behind I.
+.param tank_amp=1.1
+.param tank_cm=0.9
+.param vctrl_v=0.85
+
+Vdd vdd 0 {vdd}
+Von on 0 {vdd}
+Voff off 0 0
+xbias on ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd 0 bias
+robi ibias_obi vdd 60k
+robq ibias_obq vdd 60k
+rpump ibias_pump vdd 60k
+rfll ibias_fll vdd 60k
+cmid vmid 0 12p
+Vctrl vctrl 0 {vctrl_v}
+xcore ti_p ti_n tq_p tq_n i_p i_n q_p q_n vctrl vbp vbb ibias_vco on vdd 0 qvco_core
+xbank_i i_p i_n off off off off off on vdd 0 bank
+xbank_q q_p q_n off off off off off on vdd 0 bank
+cw_i_p i_p 0 15f
+cw_i_n i_n 0 15f
+cw_q_p q_p 0 15f
+cw_q_n q_n 0 15f
+cw_ti_p ti_p 0 10f
+cw_ti_n ti_n 0 10f
+cw_tq_p tq_p 0 10f
+cw_tq_n tq_n 0 10f
+
+* FORCING
+Vamp amp 0 {tank_amp}
+Ramp amp 0 1k
+Vcm cm 0 {tank_cm}
+Rcm cm 0 1k
+Vfi_p fi_p 0 {tank_cm}
+Vfi_n fi_n 0 {tank_cm}
+Vfq_p fq_p 0 {tank_cm}
+Vfq_n fq_n 0 {tank_cm}
+Lfi_p fi_p i_p 1
+Lfi_n fi_n i_n 1
+Lfq_p fq_p q_p 1
+Lfq_n fq_n q_n 1
+Iin i_n i_p dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let a = v(amp)
+let c = v(cm)
+
+* 22.5 DEG
+let xi = a*cos(pi/8)/2
+let xq = a*sin(pi/8)/2
+let ip = c+xi
+let in = c-xi
+let qp = c+xq
+let qn = c-xq
+alter vfi_p dc = $&ip
+alter vfi_n dc = $&in
+alter vfq_p dc = $&qp
+alter vfq_n dc = $&qn
+noise v(i_p,i_n) Iin dec 5 1k 10g
+wrdata noise1.table inoise_spectrum
+
+* 67.5 DEG
+let xi = a*cos(3*pi/8)/2
+let xq = a*sin(3*pi/8)/2
+let ip = c+xi
+let in = c-xi
+let qp = c+xq
+let qn = c-xq
+alter vfi_p dc = $&ip
+alter vfi_n dc = $&in
+alter vfq_p dc = $&qp
+alter vfq_n dc = $&qn
+noise v(i_p,i_n) Iin dec 5 1k 10g
+wrdata noise2.table inoise_spectrum
+
+* 112.5 DEG
+let xi = a*cos(5*pi/8)/2
+let xq = a*sin(5*pi/8)/2
+let ip = c+xi
+let in = c-xi
+let qp = c+xq
+let qn = c-xq
+alter vfi_p dc = $&ip
+alter vfi_n dc = $&in
+alter vfq_p dc = $&qp
+alter vfq_n dc = $&qn
+noise v(i_p,i_n) Iin dec 5 1k 10g
+wrdata noise3.table inoise_spectrum
+
+* 157.5 DEG
+let xi = a*cos(7*pi/8)/2
+let xq = a*sin(7*pi/8)/2
+let ip = c+xi
+let in = c-xi
+let qp = c+xq
+let qn = c-xq
+alter vfi_p dc = $&ip
+alter vfi_n dc = $&in
+alter vfq_p dc = $&qp
+alter vfq_n dc = $&qn
+noise v(i_p,i_n) Iin dec 5 1k 10g
+wrdata noise4.table inoise_spectrum
+.endc
+.end

@@ -1,0 +1,208 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import model_params as mp  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "params"
+
+
+def settling_sine(f_final, f_extra, tau, stop, step=5e-12):
+    """A sine whose frequency settles exponentially onto f_final."""
+    t = np.arange(0, stop, step)
+    phase = 2 * math.pi * (f_final * t + f_extra * tau * (1 - np.exp(-t / tau)))
+    return t, np.sin(phase)
+
+
+class Tables(unittest.TestCase):
+    def test_frequency_known_answer(self):
+        table = mp.read_table(CASES / "sine.table", ["tap", "tap_q", "tank"])
+        frequency = mp.window_frequency(table["time"], table["tap"], 0.1e-9, 2.9e-9)
+        self.assertAlmostEqual(frequency / 4e9, 1.0, places=5)
+        self.assertAlmostEqual(mp.amplitude(table["time"], table["tank"], 0, 3e-9), 1.1, delta=0.005)
+
+    def test_quadrature_lag(self):
+        table = mp.read_table(CASES / "sine.table", ["tap", "tap_q"])
+        self.assertAlmostEqual(mp.quadrature_lag(table["time"], table["tap"], table["tap_q"], 0, 3e-9), 90, delta=0.5)
+        self.assertAlmostEqual(mp.quadrature_lag(table["time"], table["tap_q"], table["tap"], 0, 3e-9), 270, delta=0.5)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.read_table(CASES / "garbled_wave.table", ["tap"])
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.read_table(CASES / "nowhere.table", ["tap"])
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.read_table(CASES / "sine.table", ["tap", "v(en)"])
+
+
+class Frequency(unittest.TestCase):
+    def test_settling_is_extrapolated(self):
+        t, x = settling_sine(4.0e9, 5e6, 3e-9, 7e-9)
+        last = mp.window_frequency(t, x, 5e-9, 7e-9)
+        settled = mp.settled_frequency(t, x, [(1e-9, 3e-9), (3e-9, 5e-9), (5e-9, 7e-9)])
+        self.assertGreater(last - 4.0e9, 0.5e6)
+        self.assertLess(abs(settled - 4.0e9), 0.3e6)
+
+    def test_too_few_crossings_fail(self):
+        t, x = settling_sine(4.0e9, 0, 1e-9, 1e-9)
+        with self.assertRaises(mp.MeasureError):
+            mp.window_frequency(t, x, 0.9e-9, 1e-9)
+
+    def test_start_time(self):
+        t = np.arange(0, 40e-9, 10e-12)
+        envelope = np.minimum(1.0, 1e-3 * np.exp(np.maximum(t - 1e-9, 0) / 2e-9))
+        x = envelope * np.sin(2 * math.pi * 4e9 * t)
+        enable = np.where(t > 0.2e-9, 1.8, 0.0)
+        expected = 1e-9 + 2e-9 * math.log(0.9e3) - 0.2e-9
+        self.assertAlmostEqual(mp.start_time(t, x, enable, 0.9) / expected, 1.0, delta=0.02)
+        with self.assertRaises(mp.MeasureError):
+            mp.start_time(t, x * 0, enable, 0.9)
+
+
+class ImpulseSensitivity(unittest.TestCase):
+    def kicked(self, gamma, charge=1e-14, qmax=1e-12):
+        period = 250e-12
+        t = np.arange(0, 24e-9, 2.5e-12)
+        kicks = [3e-9 + k * 1.0125e-9 for k in range(20)]
+        phase = 2 * math.pi * t / period
+        for kick in kicks:
+            theta = 2 * math.pi * ((kick / period) % 1.0)
+            phase = phase + np.where(t >= kick, gamma(theta) * charge / qmax, 0.0)
+        return t, np.sin(2 * math.pi * t / period), np.sin(phase), kicks
+
+    def test_known_rms(self):
+        t, reference, x, kicks = self.kicked(lambda theta: math.cos(theta))
+        period, steps = mp.phase_steps(t, x, t, reference, kicks, 0.1e-9)
+        self.assertAlmostEqual(period, 250e-12, delta=1e-15)
+        self.assertAlmostEqual(mp.isf_rms(period, steps, 1e-14, 1e-12), 1 / math.sqrt(2), delta=0.03)
+
+    def test_advance_is_an_earlier_crossing(self):
+        t, reference, x, kicks = self.kicked(lambda theta: 0.5)
+        period, steps = mp.phase_steps(t, x, t, reference, kicks, 0.1e-9)
+        self.assertTrue(all(step < 0 for _, step in steps))
+        self.assertAlmostEqual(mp.isf_rms(period, steps, 1e-14, 1e-12), 0.5, delta=0.01)
+
+    def test_few_kicks_fail(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.isf_rms(250e-12, [(0.1, 1e-15)] * 3, 1e-14, 1e-12)
+
+
+class Detector(unittest.TestCase):
+    def cycles(self, sign):
+        phases = np.linspace(-math.pi, math.pi, 9, endpoint=False)
+        return [dict(phase=p, charge=sign * -30e-15 * math.sin(p), held=0.1 * math.sin(p), delay=1.8e-9)
+                for p in phases]
+
+    def test_lock_and_slope(self):
+        cycles = self.cycles(1)
+        lock = mp.lock_point(cycles)
+        self.assertAlmostEqual(cycles[lock]["phase"], 0.0, delta=0.4)
+        self.assertAlmostEqual(mp.held_slope(cycles, lock), 0.1, delta=0.02)
+
+    def test_swapped_sign_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.lock_point(self.cycles(-1))
+
+
+class Helper(unittest.TestCase):
+    def charges(self, up, down, deadzone, sign=1):
+        leads = np.arange(3, -3.01, -0.75) * 1e-9
+        charge = [sign * (-down * (lead - deadzone) if lead > deadzone else up * (-lead - deadzone) if -lead > deadzone else 0.0)
+                  for lead in leads]
+        return leads, charge
+
+    def test_known_answer(self):
+        up, down, deadzone = mp.helper_pump(*self.charges(20e-6, 25e-6, 0.9e-9))
+        self.assertAlmostEqual(up / 20e-6, 1, places=3)
+        self.assertAlmostEqual(down / 25e-6, 1, places=3)
+        self.assertAlmostEqual(deadzone / 0.9e-9, 1, places=3)
+
+    def test_swapped_sign_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.helper_pump(*self.charges(20e-6, 25e-6, 0.9e-9, sign=-1))
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(mp.worst_leak([1e-10, -3e-10, 2e-10]), -3e-10)
+        self.assertEqual(mp.worst_leak([2e-10, -3e-10, 1e-10][::-1]), -3e-10)
+        self.assertEqual(mp.worst_leak([3e-10, -1e-10]), 3e-10)
+        self.assertEqual(mp.worst_leak([-1e-10, 3e-10]), 3e-10)
+
+    def test_empty_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.worst_leak([])
+
+
+class Filter(unittest.TestCase):
+    def admittance(self, f, r, c1, c2):
+        s = 2j * math.pi * f
+        return s * c2 + 1 / (r + 1 / (s * c1))
+
+    def test_known_answer(self):
+        points = [(f, self.admittance(f, 26e3, 12e-12, 0.47e-12)) for f in (1e9, 1e5, 1e6)]
+        r, c1, c2 = mp.loop_filter(points)
+        self.assertAlmostEqual(r / 26e3, 1, delta=0.01)
+        self.assertAlmostEqual(c1 / 12e-12, 1, delta=0.01)
+        self.assertAlmostEqual(c2 / 0.47e-12, 1, delta=0.01)
+
+    def test_garbled_fails(self):
+        points = [(f, -self.admittance(f, 26e3, 12e-12, 0.47e-12)) for f in (1e5, 1e6, 1e9)]
+        with self.assertRaises(mp.MeasureError):
+            mp.loop_filter(points)
+
+
+class Noise(unittest.TestCase):
+    def test_corner_known_answer(self):
+        frequencies = np.logspace(1, 10, 46)
+        white = 1e-22
+        spectra = [white * (1 + 1e6 / frequencies) * scale for scale in (0.5, 1.5)]
+        level, corner = mp.noise_summary(frequencies, spectra, 4e9, 0.0, 300)
+        self.assertAlmostEqual(level / white, 1, delta=0.01)
+        self.assertAlmostEqual(corner / 1e6, 1, delta=0.1)
+
+    def test_coil_is_added(self):
+        frequencies = np.logspace(1, 10, 46)
+        spectra = [1e-22 * (1 + 1e6 / frequencies)]
+        level, _ = mp.noise_summary(frequencies, spectra, 4e9, 1e-3, 300)
+        self.assertAlmostEqual(level, 1e-22 + 4 * mp.BOLTZMANN * 300 * 1e-3, delta=1e-24)
+
+    def test_white_only_fails(self):
+        frequencies = np.logspace(1, 10, 46)
+        with self.assertRaises(mp.MeasureError):
+            mp.noise_summary(frequencies, [np.full(46, 1e-22)], 4e9, 0.0, 300)
+
+
+class Writing(unittest.TestCase):
+    def test_contract_format(self):
+        params = {"corner": "tt", "vdd_v": 1.8, "vctrl_grid_v": [0.4, 0.85, 1.3],
+                  "f_code": {63: [3.6e9, 3.61e9, 3.62e9], 0: [4.4e9, 4.41e9, 4.42e9]}, "ref_pn_dbc_hz": -150.0}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "model.params"
+            mp.write(path, params)
+            lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+        self.assertEqual(lines[0], "corner tt")
+        self.assertEqual(lines[1], "vdd_v 1.8")
+        self.assertEqual(lines[2], "vctrl_grid_v 0.4 0.85 1.3")
+        self.assertEqual(lines[3], "f_code 0 4.4e+09 4.41e+09 4.42e+09")
+        self.assertEqual(lines[4], "f_code 63 3.6e+09 3.61e+09 3.62e+09")
+        self.assertEqual(lines[5], "ref_pn_dbc_hz -150")
+
+    def test_non_finite_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(mp.MeasureError):
+                mp.write(Path(folder) / "model.params", {"leak_a": float("nan")})
+
+
+if __name__ == "__main__":
+    unittest.main()

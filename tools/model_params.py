@@ -1,0 +1,562 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, written as the loop model's parameter file."""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
+BENCH = ROOT / "bench" / "model"
+FREF = 125e6
+N = 32
+BOLTZMANN = 1.380649e-23
+
+# Codes at both ends, both sides of the MSB carry (the bank's largest step
+# error) and in the middle of each half, where the lower bits' carries are
+# small, so 1/f^2 is close to linear in code between neighbours.
+CODES = (0, 16, 31, 32, 48, 63)
+MIDDLE = 32
+GRID = (0.40, 0.85, 1.30)
+VMID = 0.85
+
+# QVCO runs
+RUN_NS = 7.0
+WINDOWS_NS = ((1.0, 3.0), (3.0, 5.0), (5.0, 7.0))
+SUPPLY_SHIFT = 0.05
+BIAS_STEP = 1e-6
+ISF_MA = 3.0
+ISF_WIDTH = 8e-12  # 2 ps edges around a 6 ps top
+ISF_START = 3e-9 + 5e-12
+ISF_PERIOD = 1.0125e-9
+ISF_NS = 24.5
+ISF_SETTLE = 0.4e-9
+START_NS = 40.0
+START_KICK_MA = 0.05
+
+# Detector run
+DETECTOR_CYCLES = 9
+REF_PERIOD = 8e-9
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# TABLES
+def read_table(path, names):
+    """Columns of an ngspice wrdata file (single scale, vector names), as arrays by name."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 4:
+        raise MeasureError(f"{path} has no data")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has a garbled row")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time is not ascending")
+    return {name: data[:, header.index(name)] for name in ["time", *names]}
+
+
+# WAVEFORMS
+def crossings(t, x, level=0.0, rising=True):
+    """Times at which x crosses level, interpolated linearly between samples."""
+    y = np.asarray(x) - level
+    if rising:
+        index = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    else:
+        index = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    return t[index] - y[index] * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+
+
+def window_frequency(t, x, start, stop):
+    edges = crossings(t, x)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"fewer than three crossings between {start:.3g} and {stop:.3g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def settled_frequency(t, x, windows):
+    """Frequency extrapolated from three equal windows (Aitken's delta squared).
+
+    The class-C gate bias settles with some 14 ns, so the frequency still
+    creeps when the run ends. The extrapolation is used only where the three
+    windows move the same way and the step shrinks; otherwise the last window
+    stands."""
+    f1, f2, f3 = (window_frequency(t, x, start, stop) for start, stop in windows)
+    d1, d2 = f2 - f1, f3 - f2
+    if d1 * d2 > 0 and abs(d2) < abs(d1):
+        return f3 - d2 * d2 / (d2 - d1)
+    return f3
+
+
+def amplitude(t, x, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return (x[inside].max() - x[inside].min()) / 2
+
+
+def quadrature_lag(t, i, q, start, stop):
+    """Degrees by which q's rising crossings follow i's."""
+    edges_i = crossings(t, i)
+    edges_q = crossings(t, q)
+    edges_i = edges_i[(edges_i >= start) & (edges_i <= stop)]
+    if len(edges_i) < 3 or len(edges_q) < 3:
+        raise MeasureError("no quadrature crossings")
+    period = np.mean(np.diff(edges_i))
+    lags = []
+    for edge in edges_i[:-1]:
+        later = edges_q[edges_q > edge]
+        if len(later):
+            lags.append((later[0] - edge) / period * 360)
+    return float(np.median(lags))
+
+
+def start_time(t, x, enable, level):
+    """From the enable's crossing of level to the first peak of x within 10 % of its final amplitude."""
+    begun = crossings(t, enable, level)
+    if not len(begun):
+        raise MeasureError("the enable never rises")
+    final = amplitude(t, x, t[-1] - 2e-9, t[-1])
+    if final < 0.05:
+        raise MeasureError(f"the QVCO does not start ({final:.3g} V at the end of the run)")
+    reached = np.nonzero((t > begun[0]) & (np.abs(x) >= 0.9 * final))[0]
+    if not len(reached) or t[reached[0]] > t[-1] - 2.5e-9:
+        raise MeasureError("the QVCO does not reach 90 % of its amplitude before the run ends")
+    return t[reached[0]] - begun[0]
+
+
+def phase_steps(t, x, t_reference, x_reference, kicks, settle):
+    """Shift of the rising crossings of x against an unkicked run, across each kick.
+
+    Returns, for every kick with a clean segment on each side, the time since
+    the last rising crossing before the kick and the step in crossing time
+    (positive = later)."""
+    edges = crossings(t, x)
+    reference = crossings(t_reference, x_reference)
+    count = min(len(edges), len(reference))
+    if count < 10:
+        raise MeasureError("too few crossings for the impulse sensitivity")
+    edges, reference = edges[:count], reference[:count]
+    if np.max(np.abs(edges[:5] - reference[:5])) > 1e-12:
+        raise MeasureError("the kicked and unkicked runs differ before the first kick")
+    shift = edges - reference
+    period = np.median(np.diff(reference))
+    results = []
+    bounds = [0.0, *kicks, t[-1]]
+    for k, kick in enumerate(kicks):
+        before = (reference > bounds[k] + settle) & (reference < kick)
+        after = (reference > kick + settle) & (reference < bounds[k + 2])
+        if not before.any() or not after.any():
+            continue
+        previous = reference[reference < kick]
+        if not len(previous):
+            continue
+        results.append(((kick - previous[-1]) / period, shift[after].mean() - shift[before].mean()))
+    return period, results
+
+
+def isf_rms(period, steps, charge, qmax):
+    """rms of the normalised ISF from phase steps, Gamma = dphi qmax / dq, weighted over one cycle."""
+    if len(steps) < 8:
+        raise MeasureError(f"only {len(steps)} kicks could be read")
+    phases = np.array([phase for phase, _ in steps]) % 1.0
+    gammas = np.array([-2 * math.pi * step / period * qmax / charge for _, step in steps])
+    order = np.argsort(phases)
+    phases, gammas = phases[order], gammas[order]
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1.0]]))
+    weights = (gaps + np.roll(gaps, 1)) / 2
+    return float(math.sqrt(np.sum(weights * gammas ** 2) / np.sum(weights)))
+
+
+def detector(table, frequency, vdd):
+    """Charge into vctrl, held level and pulse for each reference cycle of the detector run."""
+    t = table["time"]
+    refs = crossings(t, table["v(ref)"], vdd / 2)
+    samples = crossings(t, table["v(smp)"], vdd / 2, rising=False)
+    pulse_on = crossings(t, table["v(pulse)"], vdd / 2)
+    pulse_off = crossings(t, table["v(pulse)"], vdd / 2, rising=False)
+    edges = crossings(t, table["cml"])
+    cycles = []
+    for k in range(1, DETECTOR_CYCLES + 1):
+        if k + 1 >= len(refs):
+            raise MeasureError(f"the detector run has no reference cycle {k}")
+        begin, end = refs[k] - 0.5e-9, refs[k + 1] - 0.5e-9
+        sample = samples[(samples > refs[k]) & (samples < end)]
+        rise = pulse_on[(pulse_on > refs[k]) & (pulse_on < end)]
+        if not len(sample) or not len(rise):
+            raise MeasureError(f"no sampling edge or pulse in reference cycle {k}")
+        fall = pulse_off[pulse_off > rise[0]]
+        if not len(fall) or fall[0] > end:
+            raise MeasureError(f"the pulse of reference cycle {k} does not end")
+        nearest = edges[np.argmin(np.abs(edges - sample[0]))]
+        phase = (2 * math.pi * frequency * (sample[0] - nearest) + math.pi) % (2 * math.pi) - math.pi
+        charge = np.interp(end, t, table["charge"]) - np.interp(begin, t, table["charge"])
+        centre = (rise[0] + fall[0]) / 2
+        held = np.interp(centre, t, table["held"])
+        cycles.append(dict(phase=phase, charge=charge, width=fall[0] - rise[0], delay=centre - sample[0], held=held))
+    cycles.sort(key=lambda cycle: cycle["phase"])
+    return cycles
+
+
+def lock_point(cycles):
+    """Index of the cycle nearest the zero of charge where the charge falls with phase."""
+    phases = [cycle["phase"] for cycle in cycles]
+    charges = [cycle["charge"] for cycle in cycles]
+    for k in range(len(cycles) - 1):
+        if charges[k] >= 0 > charges[k + 1]:
+            zero = phases[k] + charges[k] / (charges[k] - charges[k + 1]) * (phases[k + 1] - phases[k])
+            return min(range(len(cycles)), key=lambda j: abs(phases[j] - zero))
+    raise MeasureError("the detector's charge never falls through zero, so the sign is wrong or the pump is dead")
+
+
+def held_slope(cycles, at):
+    """Held differential volts per radian from a line through the cycles either side of the lock point."""
+    picked = [cycles[j] for j in range(max(0, at - 1), min(len(cycles), at + 2))]
+    phases = np.array([cycle["phase"] for cycle in picked])
+    held = np.array([cycle["held"] for cycle in picked])
+    if len(picked) < 2:
+        raise MeasureError("too few cycles about the lock point")
+    return float(np.polyfit(phases, held, 1)[0])
+
+
+def helper_pump(leads, charges):
+    """Up and down currents and the dead zone from the helper's charge against div32's lead.
+
+    A positive lead (div32 early, oscillator fast) must give a negative charge.
+    Each side is fitted with a line over the leads where the charge is at
+    least a fifth of the largest, away from the dead zone's rounded edge."""
+    leads, charges = np.asarray(leads), np.asarray(charges)
+    largest = np.max(np.abs(charges))
+    if largest == 0:
+        raise MeasureError("the helper gives no charge")
+    down = (leads > 0) & (charges < -0.2 * largest)
+    up = (leads < 0) & (charges > 0.2 * largest)
+    if np.count_nonzero(down) < 2 or np.count_nonzero(up) < 2:
+        raise MeasureError("the helper's charge has the wrong sign or too few points beyond its dead zone")
+    slope_down, offset_down = np.polyfit(leads[down], charges[down], 1)
+    slope_up, offset_up = np.polyfit(-leads[up], charges[up], 1)
+    current_down, current_up = -slope_down, slope_up
+    if current_down <= 0 or current_up <= 0:
+        raise MeasureError("a helper current runs the wrong way")
+    deadzone = (offset_down / slope_down * -1 + -offset_up / slope_up) / 2
+    return current_up, current_down, deadzone
+
+
+def worst_leak(leaks):
+    """The current of largest magnitude, with its sign."""
+    if not leaks:
+        raise MeasureError("no leakage figures")
+    return max(leaks, key=abs)
+
+
+def loop_filter(admittances):
+    """R, C1 and C2 from vctrl's admittance at a low, a middle and a high frequency.
+
+    C2 is read at the high frequency, where the R C1 branch is open. The
+    branch's impedance at the middle frequency then gives R and C1, and the
+    low frequency must see C1 + C2."""
+    (f_low, y_low), (f_mid, y_mid), (f_high, y_high) = sorted(admittances)
+    c2 = y_high.imag / (2 * math.pi * f_high)
+    branch = 1 / (y_mid - 1j * 2 * math.pi * f_mid * c2)
+    r = branch.real
+    c1 = -1 / (2 * math.pi * f_mid * branch.imag)
+    total = y_low.imag / (2 * math.pi * f_low)
+    if not (r > 0 and c1 > 0 and c2 > 0) or abs(total - (c1 + c2)) > 0.1 * total:
+        raise MeasureError(f"the admittance of vctrl is no R-C1 branch beside C2 (R {r:.4g}, C1 {c1:.4g}, "
+                           f"C2 {c2:.4g}, low-frequency C {total:.4g})")
+    return r, c1, c2
+
+
+def noise_summary(frequencies, spectra, f0, coil_conductance, kelvin):
+    """Mean over the cycle's bias points of the noise current density, with the coil's loss added.
+
+    Returns the white density at f0 and the frequency below which the mean
+    density first reaches twice that (the flicker corner)."""
+    mean = np.mean(np.asarray(spectra), axis=0)
+    coil = 4 * BOLTZMANN * kelvin * coil_conductance
+    log_f = np.log(frequencies)
+    white = float(np.exp(np.interp(math.log(f0), log_f, np.log(mean)))) + coil
+    above = mean + coil >= 2 * white
+    below_f0 = frequencies < f0
+    index = np.nonzero(above & below_f0)[0]
+    if not len(index):
+        raise MeasureError("the tank noise never reaches twice its white level, so no flicker corner was found")
+    k = index[-1]
+    if k + 1 >= len(frequencies):
+        raise MeasureError("the flicker corner lies at the end of the sweep")
+    # log-log interpolation between the last point above and the next one
+    y0, y1 = math.log(mean[k] + coil), math.log(mean[k + 1] + coil)
+    level = math.log(2 * white)
+    corner = log_f[k] + (level - y0) / (y1 - y0) * (log_f[k + 1] - log_f[k])
+    return white, float(math.exp(corner))
+
+
+def coil_inductance():
+    text = (ROOT / "ip" / "qvco.spice").read_text()
+    found = re.search(r"(?mi)^li\s+\S+\s+\S+\s+([0-9.]+)n\b", text)
+    if not found:
+        raise MeasureError("ip/qvco.spice has no coil li")
+    return float(found[1]) * 1e-9
+
+
+# RUNS
+def bits(code):
+    return {f"bit{k}": (code >> k) & 1 for k in range(6)}
+
+
+def qvco_table(runner, name):
+    return read_table(runner.place(name) / "qvco.table", ["tap", "tap_q", "tank", "v(en)", "tank_cm"])
+
+
+def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
+    """Runs every block deck through runner at this corner and returns the parameters."""
+    corner = corner or os.environ["SIGNOFF_CORNER"]
+    vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+    temp = float(temp if temp is not None else os.environ["SIGNOFF_TEMP"])
+    coil_q = float(coil_q if coil_q is not None else os.environ["SIGNOFF_COIL_Q"])
+    kelvin = temp + 273.15
+    windows = [(start * 1e-9, stop * 1e-9) for start, stop in WINDOWS_NS]
+    begun = time.time()
+
+    # START EVERY RUN
+    jobs = {}
+
+    def start(deck, name, **params):
+        jobs[name] = runner.start(BENCH / deck, name, params)
+
+    start("qvco_freq.sp", "qvco_reference", vctrl_v=VMID, stop_ns=ISF_NS, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_isf", vctrl_v=VMID, stop_ns=ISF_NS, isf_ma=ISF_MA, **bits(MIDDLE))
+    start("qvco_buffers.sp", "qvco_buffers", vctrl_v=VMID, stop_ns=RUN_NS, **bits(MIDDLE))
+    for code in CODES:
+        for volt in GRID:
+            if (code, volt) != (MIDDLE, VMID):
+                start("qvco_freq.sp", f"qvco_c{code}_v{volt * 100:03.0f}", vctrl_v=volt, stop_ns=RUN_NS, **bits(code))
+    start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_supply_low", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=-SUPPLY_SHIFT, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
+          kick_ns=1.0, step_ps=10, **bits(MIDDLE))
+    start("detector.sp", "detector")
+    start("fll.sp", "fll")
+    start("leak.sp", "leak")
+    start("filter.sp", "filter")
+    start("bias.sp", "bias")
+    start("pump_noise.sp", "pump_noise")
+
+    # QVCO
+    texts = {name: runner.finish(job) for name, job in jobs.items() if name.startswith("qvco")}
+    reference = qvco_table(runner, "qvco_reference")
+    t = reference["time"]
+    f_middle = settled_frequency(t, reference["tap"], windows)
+    lag = quadrature_lag(t, reference["tap"], reference["tap_q"], windows[0][0], t[-1])
+    if not 45 <= lag <= 135:
+        raise MeasureError(f"Q follows I by {lag:.0f} deg at code {MIDDLE}, so the QVCO started in the wrong sequence")
+    buffered = qvco_table(runner, "qvco_buffers")
+    f_buffered = settled_frequency(buffered["time"], buffered["tap"], windows)
+    # The real buffers add capacitance that the kit capacitors leave out. It
+    # is taken as a constant shift of 1/f^2, which is how a fixed capacitance
+    # moves an LC tank.
+    shift = 1 / f_buffered ** 2 - 1 / f_middle ** 2
+
+    def corrected(frequency):
+        return 1 / math.sqrt(1 / frequency ** 2 + shift)
+
+    f_code = {}
+    for code in CODES:
+        row = []
+        for volt in GRID:
+            if (code, volt) == (MIDDLE, VMID):
+                frequency = f_middle
+            else:
+                table = qvco_table(runner, f"qvco_c{code}_v{volt * 100:03.0f}")
+                frequency = settled_frequency(table["time"], table["tap"], windows)
+            row.append(corrected(frequency))
+        f_code[code] = row
+    log(f"note: buffers move 1/f^2 by {shift:.4g} s^2 ({corrected(f_middle) - f_middle:+.4g} Hz at code {MIDDLE})")
+
+    high, low = (qvco_table(runner, name) for name in ("qvco_supply_high", "qvco_supply_low"))
+    pushing = (settled_frequency(high["time"], high["tap"], windows)
+               - settled_frequency(low["time"], low["tap"], windows)) / (2 * SUPPLY_SHIFT)
+    stepped = qvco_table(runner, "qvco_bias_step")
+    bias_sens = (settled_frequency(stepped["time"], stepped["tap"], windows) - f_middle) / BIAS_STEP
+
+    started = qvco_table(runner, "qvco_start")
+    qvco_settle = start_time(started["time"], started["tank"], started["v(en)"], vdd / 2)
+
+    inductance = coil_inductance()
+    tank_amp = amplitude(t, reference["tank"], windows[-1][0], windows[-1][1])
+    tank_cm = float(np.mean(reference["tank_cm"][(t >= windows[-1][0]) & (t <= windows[-1][1])]))
+    qmax = tank_amp / ((2 * math.pi * f_middle) ** 2 * inductance)
+    kicked = qvco_table(runner, "qvco_isf")
+    kicks = []
+    while ISF_START + len(kicks) * ISF_PERIOD < t[-1] - ISF_PERIOD:
+        kicks.append(ISF_START + len(kicks) * ISF_PERIOD)
+    period, steps = phase_steps(kicked["time"], kicked["tank"], t, reference["tank"], kicks, ISF_SETTLE)
+    isf = isf_rms(period, steps, ISF_MA * 1e-3 * ISF_WIDTH, qmax)
+
+    noise_job = runner.start(BENCH / "qvco_noise.sp", "qvco_noise",
+                             dict(tank_amp=tank_amp, tank_cm=tank_cm, vctrl_v=VMID))
+
+    # DETECTOR
+    runner.finish(jobs["detector"])
+    table = read_table(runner.place("detector") / "detector.table", ["v(ref)", "v(smp)", "v(pulse)", "cml", "held", "charge"])
+    cycles = detector(table, 4e9 + 1 / (DETECTOR_CYCLES * REF_PERIOD), vdd)
+    lock = lock_point(cycles)
+    pulse_width = float(np.mean([cycle["width"] for cycle in cycles]))
+    det_slope = held_slope(cycles, lock)
+    if det_slope <= 0:
+        raise MeasureError("the held sample falls with phase, so the sampler's sign is swapped")
+
+    # HELPER
+    runner.finish(jobs["fll"])
+    table = read_table(runner.place("fll") / "fll.table", ["v(ref_fll)", "v(div32)", "charge"])
+    refs = crossings(table["time"], table["v(ref_fll)"], vdd / 2)
+    divs = crossings(table["time"], table["v(div32)"], vdd / 2)
+    leads, charges = [], []
+    for edge in refs:
+        if edge + 4e-9 > table["time"][-1]:
+            break
+        nearest = divs[np.argmin(np.abs(divs - edge))]
+        leads.append(edge - nearest)
+        charges.append(np.interp(edge + 4e-9, table["time"], table["charge"])
+                       - np.interp(edge - 4e-9, table["time"], table["charge"]))
+    fll_up, fll_dn, deadzone = helper_pump(leads, charges)
+
+    # LEAKAGE, FILTER, BIAS, PUMP NOISE
+    found = spicerun.measures(runner.finish(jobs["leak"]))
+    names = [f"leak_v{volt:03d}" for volt in range(40, 131, 10)]
+    leak = worst_leak(spicerun.require(found, names, "leak"))
+
+    found = spicerun.measures(runner.finish(jobs["filter"]))
+    g_low, b_low, g_mid, b_mid, g_high, b_high, c_hold = spicerun.require(
+        found, ["g_low", "b_low", "g_mid", "b_mid", "g_high", "b_high", "c_hold"], "filter")
+    r, c1, c2 = loop_filter([(1e5, complex(g_low, b_low)), (1e6, complex(g_mid, b_mid)), (1e9, complex(g_high, b_high))])
+    if c_hold <= 0:
+        raise MeasureError("the hold capacitance is not positive")
+
+    found = spicerun.measures(runner.finish(jobs["bias"]))
+    bias_settle, bias_noise = spicerun.require(found, ["bias_settle_s", "bias_noise_a2_hz"], "bias")
+    found = spicerun.measures(runner.finish(jobs["pump_noise"]))
+    (pump_noise,) = spicerun.require(found, ["pump_noise_a2_hz"], "pump_noise")
+
+    # TANK NOISE
+    runner.finish(noise_job)
+    spectra, frequencies = [], None
+    for k in range(1, 5):
+        table = read_table(runner.place("qvco_noise") / f"noise{k}.table", ["inoise_spectrum"])
+        frequencies = table["time"]
+        spectra.append(table["inoise_spectrum"] ** 2)
+    coil_conductance = 1 / (coil_q * 2 * math.pi * f_middle * inductance)
+    tank_noise, flicker = noise_summary(frequencies, spectra, f_middle, coil_conductance, kelvin)
+
+    log(f"note: measured in {time.time() - begun:.0f} s, {sum(runner.cpu.values()):.0f} s of ngspice CPU time")
+    return {
+        "corner": corner,
+        "vdd_v": vdd,
+        "temp_c": temp,
+        "fref_hz": FREF,
+        "n": N,
+        "vctrl_grid_v": list(GRID),
+        "f_code": f_code,
+        "det_phase_rad": [cycle["phase"] for cycle in cycles],
+        "det_charge_c": [cycle["charge"] for cycle in cycles],
+        "pulse_s": pulse_width,
+        "pulse_delay_s": cycles[lock]["delay"],
+        "leak_a": leak,
+        "fll_up_a": fll_up,
+        "fll_dn_a": fll_dn,
+        "fll_deadzone_s": deadzone,
+        "r_ohm": r,
+        "c1_f": c1,
+        "c2_f": c2,
+        "bias_settle_s": bias_settle,
+        "qvco_settle_s": qvco_settle,
+        "pushing_hz_per_v": pushing,
+        "isf_rms": isf,
+        "qmax_c": qmax,
+        "tank_noise_a2_hz": tank_noise,
+        "flicker_corner_hz": flicker,
+        "pump_noise_a2_hz": pump_noise,
+        "sampler_noise_v2": 2 * BOLTZMANN * kelvin / c_hold,
+        "det_slope_v_rad": det_slope,
+        "bias_noise_a2_hz": bias_noise,
+        "bias_sens_hz_per_a": bias_sens,
+        "ref_pn_dbc_hz": -150.0,
+    }
+
+
+# PARAMETER FILE
+COMMENTS = {
+    "f_code": "QVCO frequency at each grid voltage; the model interpolates 1/f^2 in code and f in vctrl",
+    "det_phase_rad": "positive phase = VCO early",
+    "tank_noise_a2_hz": "differential, at the carrier, coil loss from coil_q included",
+    "ref_pn_dbc_hz": "an assumption, not a measurement: the reference's floor at 125 MHz",
+}
+
+
+def number(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"non-finite value {value}")
+    return f"{value:.9g}"
+
+
+def write(path, params):
+    lines = []
+    for key, value in params.items():
+        if key in COMMENTS:
+            lines.append(f"# {COMMENTS[key]}")
+        if key == "corner":
+            lines.append(f"corner {value}")
+        elif key == "f_code":
+            for code, row in sorted(value.items()):
+                lines.append(f"f_code {code} " + " ".join(number(f) for f in row))
+        elif isinstance(value, (list, tuple)):
+            lines.append(f"{key} " + " ".join(number(v) for v in value))
+        else:
+            lines.append(f"{key} {number(value)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="measure the loop model's parameters at signoff's corner")
+    parser.add_argument("--out", help="parameter file (default: model.params in SIGNOFF_DIR)")
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    runner = spicerun.Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    try:
+        params = measure(runner)
+    except (MeasureError, spicerun.SpiceError) as error:
+        runner.stop()
+        sys.exit(f"model_params: {error}")
+    out = Path(args.out) if args.out else folder / "model.params"
+    write(out, params)
+    for key, value in params.items():
+        if isinstance(value, float):
+            print(f"{key} = {value:.6g}")
+    for name, seconds in sorted(runner.cpu.items()):
+        print(f"note: {name} took {seconds:.1f} s of CPU time")
+    print(f"cpu_s = {sum(runner.cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()
