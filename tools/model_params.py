@@ -46,7 +46,7 @@ DETECTOR_CYCLES = 9
 REF_PERIOD = 8e-9
 
 
-class MeasureError(RuntimeError):
+class MeasureError(spicerun.SpiceError):
     pass
 
 
