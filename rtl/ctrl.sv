@@ -18,7 +18,9 @@ module ctrl #(
 
   parameter int unsigned AckTimeout    = 4,
   parameter int unsigned FlagWindow    = 16,   // 32 reference cycles
-  parameter int unsigned RailWindows   = 8,    // see the note on the helper's pull-in
+  parameter int unsigned RailWindows   = 4,
+  parameter int unsigned RailSlip      = 2,    // counts, one div32 period
+  parameter int unsigned RailBackstop  = 64,   // flag windows, 16.4 us
   parameter int unsigned MaxSteps      = 2,
   parameter int unsigned MaxHandovers  = 3,
   parameter int unsigned AcqTimeout    = 1024, // 16.4 us from the last helper flag
@@ -378,7 +380,8 @@ module ctrl #(
   logic          resume_path_q, resume_path_d;
   logic [1:0]    steps_q, steps_d;
   logic [1:0]    handovers_q, handovers_d;
-  logic [3:0]    up_run_q, up_run_d, dn_run_q, dn_run_d;
+  logic [6:0]    up_run_q, up_run_d, dn_run_q, dn_run_d;
+  logic [7:0]    slip_q, slip_d;     // signed counts of div_clk against the reference in a flag run
   logic [5:0]    clear_run_q, clear_run_d;
   logic          up_acc_q, up_acc_d, dn_acc_q, dn_acc_d;
   logic [10:0]   acq_timer_q, acq_timer_d;
@@ -413,6 +416,16 @@ module ctrl #(
   logic signed [13:0] edge_error;
   assign edge_error = $signed({1'b0, win_count_q}) - $signed(14'(2 * FineWindow));
 
+  // Helper windows count both edges, so a flag run's sum has one count of error
+  logic signed [13:0] flag_error, slip_next;
+  logic               slip_up, slip_down, up_only, dn_only;
+  assign flag_error = $signed({1'b0, win_count_q}) - $signed(14'(4 * FlagWindow));
+  assign slip_next  = $signed({{6{slip_q[7]}}, slip_q}) + flag_error;
+  assign slip_up    = $signed(slip_q) >= $signed(8'(RailSlip));
+  assign slip_down  = $signed(slip_q) <= -$signed(8'(RailSlip));
+  assign up_only    = up_acc_q && !dn_acc_q;
+  assign dn_only    = dn_acc_q && !up_acc_q;
+
   always_comb begin
     state_d       = state_q;
     fail_d        = fail_q;
@@ -428,6 +441,7 @@ module ctrl #(
     handovers_d   = handovers_q;
     up_run_d      = up_run_q;
     dn_run_d      = dn_run_q;
+    slip_d        = slip_q;
     clear_run_d   = clear_run_q;
     up_acc_d      = up_acc_q;
     dn_acc_d      = dn_acc_q;
@@ -588,6 +602,11 @@ module ctrl #(
         up_acc_d    = up_acc_q || up_s;
         dn_acc_d    = dn_acc_q || dn_s;
         acq_timer_d = acq_timer_q + 1'b1;
+        if (win_done_q && win_ok_q) begin
+          if (slip_next > 14'sd100)       slip_d = 8'sd100;
+          else if (slip_next < -14'sd100) slip_d = -8'sd100;
+          else                            slip_d = slip_next[7:0];
+        end
         if (timer_q == '0) begin
           timer_d     = 11'(FlagWindow - 1);
           fll_clear_d = 1'b1;
@@ -596,25 +615,36 @@ module ctrl #(
           if (up_acc_q || dn_acc_q) begin
             acq_timer_d = '0;
             clear_run_d = '0;
-            up_run_d    = up_acc_q ? up_run_q + 1'b1 : '0;
-            dn_run_d    = dn_acc_q ? dn_run_q + 1'b1 : '0;
-            // A helper at a rail pumps in every window, so step the code toward it
-            if (up_run_d == 4'(RailWindows) || dn_run_d == 4'(RailWindows)) begin
+            up_run_d    = up_only ? up_run_q + 1'b1 : '0;
+            dn_run_d    = dn_only ? dn_run_q + 1'b1 : '0;
+            if (up_run_d <= 7'd1 && dn_run_d <= 7'd1) slip_d = '0;
+
+            // A helper at a rail flags one way while div_clk keeps slipping the
+            // same way. On a pull-in the slip goes against the flags instead.
+            if ((up_run_d >= 7'(RailWindows) && slip_down) ||
+                (dn_run_d >= 7'(RailWindows) && slip_up) ||
+                up_run_d == 7'(RailBackstop) || dn_run_d == 7'(RailBackstop)) begin
               up_run_d = '0;
               dn_run_d = '0;
+              slip_d   = '0;
               if (!step_en_q || steps_q == 2'(MaxSteps) ||
-                  (up_acc_q && code_q == 6'd0) || (!up_acc_q && code_q == 6'd63)) begin
+                  (up_only && code_q == 6'd0) || (dn_only && code_q == 6'd63)) begin
                 state_d = StFail;
                 fail_d  = FailRail;
               end else begin
                 steps_d = steps_q + 1'b1;
-                code_d  = up_acc_q ? code_q - 1'b1 : code_q + 1'b1;
+                code_d  = up_only ? code_q - 1'b1 : code_q + 1'b1;
               end
             end
           end else begin
-            up_run_d    = '0;
-            dn_run_d    = '0;
+            // At a rail the phase error wraps once a div32 period of slip, which
+            // can leave one window without flags. A run ends on the second.
             clear_run_d = clear_run_q + 1'b1;
+            if (clear_run_d >= 6'd2) begin
+              up_run_d = '0;
+              dn_run_d = '0;
+              slip_d   = '0;
+            end
             if (clear_run_d >= clear_windows) begin
               state_d    = StAcqSample;
               fll_en_d   = 1'b0;
@@ -746,18 +776,22 @@ module ctrl #(
       timer_d     = 11'(FlagWindow - 1);
       up_run_d    = '0;
       dn_run_d    = '0;
+      slip_d      = '0;
       up_acc_d    = 1'b0;
       dn_acc_d    = 1'b0;
       clear_run_d = '0;
       acq_timer_d = '0;
+      win_start   = 1'b1;
+      win_repeat  = 1'b1;
+      win_length  = 11'(FlagWindow);
       if (state_q == StSearch || state_q == StStart) begin
         handovers_d = '0;
         steps_d     = '0;
       end
     end
 
-    if (state_d != state_q) win_stop = (state_d != StAcqSample && state_d != StLocked &&
-                                        state_d != StSearch);
+    if (state_d != state_q) win_stop = (state_d != StAcqHelper && state_d != StAcqSample &&
+                                        state_d != StLocked && state_d != StSearch);
 
     // STANDBY, RESTART AND RUN CONTROL
     if (!run_en_q) begin
@@ -815,6 +849,7 @@ module ctrl #(
       handovers_q   <= '0;
       up_run_q      <= '0;
       dn_run_q      <= '0;
+      slip_q        <= '0;
       clear_run_q   <= '0;
       up_acc_q      <= 1'b0;
       dn_acc_q      <= 1'b0;
@@ -845,6 +880,7 @@ module ctrl #(
       handovers_q   <= handovers_d;
       up_run_q      <= up_run_d;
       dn_run_q      <= dn_run_d;
+      slip_q        <= slip_d;
       clear_run_q   <= clear_run_d;
       up_acc_q      <= up_acc_d;
       dn_acc_q      <= dn_acc_d;
