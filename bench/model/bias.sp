@@ -38,7 +38,7 @@ let bias_settle_s = t_on - t_en
 print bias_settle_s i_vco_final
 op
 noise v(ibias_vco) Iin lin 1 1meg 1meg
-let bias_noise_a2_hz = inoise_spectrum[0]^2
+let bias_noise_a2_hz = inoise_spectrum^2
 print bias_noise_a2_hz
 .endc
 .end

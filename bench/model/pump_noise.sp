@@ -23,7 +23,7 @@ Iin 0 vctrl dc 0 ac 1
 set num_threads=1
 op
 noise v(vctrl) Iin lin 1 10meg 10meg
-let pump_noise_a2_hz = inoise_spectrum[0]^2
+let pump_noise_a2_hz = inoise_spectrum^2
 print pump_noise_a2_hz
 .endc
 .end

@@ -54,63 +54,74 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let a = v(amp)
-let c = v(cm)
+let amp_v = v(amp)
+let cm_v = v(cm)
+
+* Each noise run leaves its spectrum in an odd plot (noise1, noise3 and so on)
+* and its totals in the next, so the vectors of op1 are named in full.
 
 * 22.5 DEG
-let xi = a*cos(pi/8)/2
-let xq = a*sin(pi/8)/2
-let ip = c+xi
-let in = c-xi
-let qp = c+xq
-let qn = c-xq
-alter vfi_p dc = $&ip
-alter vfi_n dc = $&in
-alter vfq_p dc = $&qp
-alter vfq_n dc = $&qn
+let op1.xi = op1.amp_v*cos(pi/8)/2
+let op1.xq = op1.amp_v*sin(pi/8)/2
+let op1.ip = op1.cm_v+op1.xi
+let op1.in = op1.cm_v-op1.xi
+let op1.qp = op1.cm_v+op1.xq
+let op1.qn = op1.cm_v-op1.xq
+alter vfi_p dc = $&op1.ip
+alter vfi_n dc = $&op1.in
+alter vfq_p dc = $&op1.qp
+alter vfq_n dc = $&op1.qn
 noise v(i_p,i_n) Iin dec 5 1k 10g
+setplot noise1
 wrdata noise1.table inoise_spectrum
+setplot op1
 
 * 67.5 DEG
-let xi = a*cos(3*pi/8)/2
-let xq = a*sin(3*pi/8)/2
-let ip = c+xi
-let in = c-xi
-let qp = c+xq
-let qn = c-xq
-alter vfi_p dc = $&ip
-alter vfi_n dc = $&in
-alter vfq_p dc = $&qp
-alter vfq_n dc = $&qn
+let op1.xi = op1.amp_v*cos(3*pi/8)/2
+let op1.xq = op1.amp_v*sin(3*pi/8)/2
+let op1.ip = op1.cm_v+op1.xi
+let op1.in = op1.cm_v-op1.xi
+let op1.qp = op1.cm_v+op1.xq
+let op1.qn = op1.cm_v-op1.xq
+alter vfi_p dc = $&op1.ip
+alter vfi_n dc = $&op1.in
+alter vfq_p dc = $&op1.qp
+alter vfq_n dc = $&op1.qn
 noise v(i_p,i_n) Iin dec 5 1k 10g
+setplot noise3
 wrdata noise2.table inoise_spectrum
+setplot op1
 
 * 112.5 DEG
-let xi = a*cos(5*pi/8)/2
-let xq = a*sin(5*pi/8)/2
-let ip = c+xi
-let in = c-xi
-let qp = c+xq
-let qn = c-xq
-alter vfi_p dc = $&ip
-alter vfi_n dc = $&in
-alter vfq_p dc = $&qp
-alter vfq_n dc = $&qn
+let op1.xi = op1.amp_v*cos(5*pi/8)/2
+let op1.xq = op1.amp_v*sin(5*pi/8)/2
+let op1.ip = op1.cm_v+op1.xi
+let op1.in = op1.cm_v-op1.xi
+let op1.qp = op1.cm_v+op1.xq
+let op1.qn = op1.cm_v-op1.xq
+alter vfi_p dc = $&op1.ip
+alter vfi_n dc = $&op1.in
+alter vfq_p dc = $&op1.qp
+alter vfq_n dc = $&op1.qn
 noise v(i_p,i_n) Iin dec 5 1k 10g
+setplot noise5
 wrdata noise3.table inoise_spectrum
+setplot op1
 
 * 157.5 DEG
-let xi = a*cos(7*pi/8)/2
-let xq = a*sin(7*pi/8)/2
-let ip = c+xi
-let in = c-xi
-let qp = c+xq
-let qn = c-xq
-alter vfi_p dc = $&ip
-alter vfi_n dc = $&in
-alter vfq_p dc = $&qp
-alter vfq_n dc = $&qn
+let op1.xi = op1.amp_v*cos(7*pi/8)/2
+let op1.xq = op1.amp_v*sin(7*pi/8)/2
+let op1.ip = op1.cm_v+op1.xi
+let op1.in = op1.cm_v-op1.xi
+let op1.qp = op1.cm_v+op1.xq
+let op1.qn = op1.cm_v-op1.xq
+alter vfi_p dc = $&op1.ip
+alter vfi_n dc = $&op1.in
+alter vfq_p dc = $&op1.qp
+alter vfq_n dc = $&op1.qn
 noise v(i_p,i_n) Iin dec 5 1k 10g
+setplot noise7
 wrdata noise4.table inoise_spectrum
+setplot op1
 .endc
 .end
