@@ -11,6 +11,7 @@ noise current across the I tank at bias points of the cycle
 .param tank_amp=1.1
 .param tank_cm=0.9
 .param vctrl_v=0.85
+.param angle=0.3927
 
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
@@ -35,14 +36,13 @@ cw_tq_p tq_p 0 10f
 cw_tq_n tq_n 0 10f
 
 * FORCING
-Vamp amp 0 {tank_amp}
-Ramp amp 0 1k
-Vcm cm 0 {tank_cm}
-Rcm cm 0 1k
-Vfi_p fi_p 0 {tank_cm}
-Vfi_n fi_n 0 {tank_cm}
-Vfq_p fq_p 0 {tank_cm}
-Vfq_n fq_n 0 {tank_cm}
+* angle is the I tank's phase in the cycle. Q is a quarter cycle behind.
+.param xi={tank_amp*cos(angle)/2}
+.param xq={tank_amp*sin(angle)/2}
+Vfi_p fi_p 0 {tank_cm+xi}
+Vfi_n fi_n 0 {tank_cm-xi}
+Vfq_p fq_p 0 {tank_cm+xq}
+Vfq_n fq_n 0 {tank_cm-xq}
 Lfi_p fi_p i_p 1
 Lfi_n fi_n i_n 1
 Lfq_p fq_p q_p 1
@@ -53,75 +53,35 @@ Iin i_n i_p dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let amp_v = v(amp)
-let cm_v = v(cm)
 
-* Each noise run leaves its spectrum in an odd plot (noise1, noise3 and so on)
-* and its totals in the next, so the vectors of op1 are named in full.
+* Each noise run leaves its spectrum in an odd plot (noise1, noise3 and so
+* on) and its totals in the next one. alterparam needs a reset to reach the
+* sources.
 
 * 22.5 DEG
-let op1.xi = op1.amp_v*cos(pi/8)/2
-let op1.xq = op1.amp_v*sin(pi/8)/2
-let op1.ip = op1.cm_v+op1.xi
-let op1.in = op1.cm_v-op1.xi
-let op1.qp = op1.cm_v+op1.xq
-let op1.qn = op1.cm_v-op1.xq
-alter vfi_p dc = $&op1.ip
-alter vfi_n dc = $&op1.in
-alter vfq_p dc = $&op1.qp
-alter vfq_n dc = $&op1.qn
 noise v(i_p,i_n) Iin dec 5 1k 10g
 setplot noise1
 wrdata noise1.table inoise_spectrum
-setplot op1
 
 * 67.5 DEG
-let op1.xi = op1.amp_v*cos(3*pi/8)/2
-let op1.xq = op1.amp_v*sin(3*pi/8)/2
-let op1.ip = op1.cm_v+op1.xi
-let op1.in = op1.cm_v-op1.xi
-let op1.qp = op1.cm_v+op1.xq
-let op1.qn = op1.cm_v-op1.xq
-alter vfi_p dc = $&op1.ip
-alter vfi_n dc = $&op1.in
-alter vfq_p dc = $&op1.qp
-alter vfq_n dc = $&op1.qn
+alterparam angle=1.178097
+reset
 noise v(i_p,i_n) Iin dec 5 1k 10g
 setplot noise3
 wrdata noise2.table inoise_spectrum
-setplot op1
 
 * 112.5 DEG
-let op1.xi = op1.amp_v*cos(5*pi/8)/2
-let op1.xq = op1.amp_v*sin(5*pi/8)/2
-let op1.ip = op1.cm_v+op1.xi
-let op1.in = op1.cm_v-op1.xi
-let op1.qp = op1.cm_v+op1.xq
-let op1.qn = op1.cm_v-op1.xq
-alter vfi_p dc = $&op1.ip
-alter vfi_n dc = $&op1.in
-alter vfq_p dc = $&op1.qp
-alter vfq_n dc = $&op1.qn
+alterparam angle=1.963495
+reset
 noise v(i_p,i_n) Iin dec 5 1k 10g
 setplot noise5
 wrdata noise3.table inoise_spectrum
-setplot op1
 
 * 157.5 DEG
-let op1.xi = op1.amp_v*cos(7*pi/8)/2
-let op1.xq = op1.amp_v*sin(7*pi/8)/2
-let op1.ip = op1.cm_v+op1.xi
-let op1.in = op1.cm_v-op1.xi
-let op1.qp = op1.cm_v+op1.xq
-let op1.qn = op1.cm_v-op1.xq
-alter vfi_p dc = $&op1.ip
-alter vfi_n dc = $&op1.in
-alter vfq_p dc = $&op1.qp
-alter vfq_n dc = $&op1.qn
+alterparam angle=2.748894
+reset
 noise v(i_p,i_n) Iin dec 5 1k 10g
 setplot noise7
 wrdata noise4.table inoise_spectrum
-setplot op1
 .endc
 .end
