@@ -178,7 +178,7 @@ struct Loop::State {
     void apply(const CtrlOutputs& before, const CtrlOutputs& after) {
         // QVCO
         if (after.vco_en && !before.vco_en && !dead) {
-            start_time = std::max(t, bias_ready) + p.qvco_settle_s;
+            start_time = std::max(t, bias_ready) + start_delay();
         }
         if (!after.vco_en && before.vco_en) stop_qvco();
 
@@ -208,6 +208,12 @@ struct Loop::State {
         }
         if (after.fll_clear) up_flag = dn_flag = false;
         clamp_filter();
+    }
+
+    // A QVCO that rings up from noise is not timed to the reference, so its start
+    // is spread over one reference period. This sets div32's phase against ref_fll.
+    double start_delay() {
+        return p.qvco_settle_s + std::uniform_real_distribution<double>(0.0, 1.0)(random) / p.fref_hz;
     }
 
     void stop_qvco() {
@@ -397,7 +403,7 @@ void Loop::set_qvco_dead(bool dead) {
     state_->dead = dead;
     if (dead) state_->stop_qvco();
     else if (state_->effective().vco_en && !state_->running)
-        state_->start_time = std::max(state_->t, state_->bias_ready) + state_->p.qvco_settle_s;
+        state_->start_time = std::max(state_->t, state_->bias_ready) + state_->start_delay();
 }
 
 void Loop::force_wrong_sequence(int starts) { state_->wrong_starts = starts; }
