@@ -5,7 +5,6 @@ qvco sequence reached from a lagging and from a leading start
 .include ../ip/outbuf.spice
 .include ../ip/sspd.spice
 
-.param coil_q=11
 .param kick_i=20p kick_q=82.5p
 .options method=trap
 

@@ -1,9 +1,9 @@
-qvco start-up, body forward bias and small-signal loop gain
+qvco start-up, body forward bias and small-signal loop gain at the lowest band in use
 .include ../ip/qvco_core.spice
 .include ../ip/bank.spice
 .include ../ip/qvco.spice
 
-.param coil_q=11
+.param code=0 vc=0.4 en_low=0 kick=20u kick_t=2n
 .options method=trap
 
 * SUPPLY AND BIAS
@@ -13,30 +13,38 @@ Rbp vbp_src vbp 1k
 Vbb vbb_src 0 0
 Rbb vbb_src vbb 1k
 Ivco ibias 0 20u
-Vctrl vctrl_src 0 0.85
+Vctrl vctrl_src 0 {vc}
 Rctrl vctrl_src vctrl 1k
 
 * ENABLE AT 1 NS, 0.5 NS EDGE
-* The dc value serves the ac analyses, which need the cores on.
-Ven en_src 0 dc {vdd} pulse(0 {vdd} 1n 500p 500p 1 2)
+* The dc value serves the ac analyses, which need the cores on. en_low = 1 holds the cores on
+* from the operating point for the band search.
+Ven en_src 0 dc {vdd} pulse({en_low*vdd} {vdd} 1n 500p 500p 1 2)
 Ren en_src en 1k
 
-* BANK CODE 32
-Vhi hi_src 0 {vdd}
-Rhi hi_src hi 1k
-Vlo lo_src 0 0
-Rlo lo_src lo 1k
+* BANK CODE
+Vb0 b0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vb1 b1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2 b2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vb3 b3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vb4 b4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vb5 b5_src 0 {vdd*floor(code/32)}
+Rb0 b0_src b0 1k
+Rb1 b1_src b1 1k
+Rb2 b2_src b2 1k
+Rb3 b3_src b3 1k
+Rb4 b4_src b4 1k
+Rb5 b5_src b5 1k
 
 * QVCO
-xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en lo lo lo lo lo hi vdd 0 qvco
+xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en b0 b1 b2 b3 b4 b5 vdd 0 qvco
 cw_ti_p ti_p 0 10f ; wire 100 um to the buffer
 cw_ti_n ti_n 0 10f ; wire 100 um
 cw_tq_p tq_p 0 10f ; wire 100 um
 cw_tq_n tq_n 0 10f ; wire 100 um
 
 * BUFFER INPUT LOADS
-* Each buffer input is stood in for by its own kit capacitors: 30 fF into 50 fF (CML gate) and a
-* share of the first inverter, about 25 fF a side.
+* Kit capacitors stand in for each buffer input: 30 fF into 50 fF (CML gate) and 25 fF of the first inverter.
 xli_p1 ti_p gi_p sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 xli_p2 gi_p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xli_p3 ti_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
@@ -49,19 +57,59 @@ xlq_p3 tq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xlq_n1 tq_n gq_n sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 xlq_n2 gq_n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xlq_n3 tq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* The CML gates take their DC through 100 kohm, which also gives the operating point a path.
+xlb_ip gi_p 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xlb_in gi_n 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xlb_qp gq_p 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+xlb_qn gq_n 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
 
 * START SEED
-* A noiseless core never leaves its balance point, so a 0.4 fC kick, Q a quarter period
-* behind I, stands in for noise. The ac source below is open in the transient.
-Iki ti_n ti_p pulse(0 20u 2n 10p 10p 20p 1)
-Ikq tq_n tq_p pulse(0 20u 2.0625n 10p 10p 20p 1)
+* A noiseless core never leaves its balance point, so a kick, Q a quarter period behind I, stands
+* in for noise: 0.4 fC for the start-up, 40 fC for the band search. The ac source is open in the
+* transients.
+Iki ti_n ti_p pulse(0 {kick} {kick_t} 10p 10p 20p 1)
+Ikq tq_n tq_p pulse(0 {kick} {kick_t+62.5e-12} 10p 10p 20p 1)
 Iac ti_n ti_p dc 0 ac 1
 
 .control
 set num_threads=1
-tran 5p 50n
+
+let y_on = 0
+
+* LOWEST BAND IN USE
+* Binary search at vctrl 0.40 V for the highest code that still reaches 3.90 GHz, that is the
+* lowest code whose band starts at or below it. Code 63 stands if none does.
+alterparam en_low = 1
+alterparam kick = 2m
+alterparam kick_t = 20p
+let low = 0
+let high = 63
+let step = 0
+while low < high
+  let middle = floor((low + high)/2)
+  alterparam code = $&middle
+  reset
+  tran 5p 4.4n
+  let vt = v(xvco.i_p) - v(xvco.i_n)
+  meas tran per_search_$&step trig vt val=0 rise=8 targ vt val=0 rise=16
+  let f_search = 8e-9/per_search_$&step
+  if f_search le 3.9
+    let high = middle
+  else
+    let low = middle + 1
+  end
+  let step = step + 1
+end
+let band_code = low
+print band_code
 
 * START-UP AND AMPLITUDE
+alterparam code = $&band_code
+alterparam en_low = 0
+alterparam kick = 20u
+alterparam kick_t = 2n
+reset
+tran 5p 50n
 let vi = v(ti_p) - v(ti_n)
 meas tran t_enable when v(en)=0.85 rise=1
 meas tran tap_amp_v max vi from=44n to=50n
@@ -96,11 +144,17 @@ print body_dc_ua
 let fosc = freq_ghz*1e9
 set fsim = $&fosc
 ac lin 1 $fsim $fsim
-let y_on = real(1/(v(ti_p) - v(ti_n)))
+let const.y_on = real(1/(v(ti_p) - v(ti_n)))
 alter Ven dc = 0
 ac lin 1 $fsim $fsim
 let y_off = real(1/(v(ti_p) - v(ti_n)))
-let loop_gain = 1 - ac1.y_on/y_off
-print loop_gain
+let gain = 1 - const.y_on/y_off
+* The tank alone must show loss. Anything else means the ac analysis found no tank.
+if y_off gt 0
+  let loop_gain = gain
+  print loop_gain
+else
+  echo "Error: no tank loss at the oscillation frequency, loop gain not measured"
+end
 .endc
 .end

@@ -26,18 +26,18 @@ cw_vctrl vctrl vss 20f ; wire 200 um, twelve varactor units
 * nmos pair, drains on the taps, gates on the far tank node
 * The gates of both pairs are taken from the tank, which the coil shorts at DC. The taps
 * have no differential DC path, and pairs cross-coupled there latch.
-xmn_ip ti_p i_n vss bd_ip sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96 ; start-up gm of 20 mS at 1.5 mA
-xmn_in ti_n i_p vss bd_in sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96
+xmn_ip ti_p i_n vss bd_ip sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9 ; moderate inversion at 1.5 mA, ss start-up gain above 2
+xmn_in ti_n i_p vss bd_in sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
 
 * own p-well of each nmos in the deep n-well
-xdw_ip bd_ip vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40 ; 7 x 14 um well around 12 fingers
-xdw_in bd_in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
+xdw_ip bd_ip vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56 ; 14 x 14 um well around 24 fingers
+xdw_in bd_in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
 
 * class-c pmos pair
-xmp_ip ti_p pg_ip cs_i cs_i sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9 ; 1.5 mA at start-up with vbp at 0.5 V
-xmp_in ti_n pg_in cs_i cs_i sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
-xcg_ip i_n pg_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF, 3 x the gate
-xcg_in i_p pg_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmp_ip ti_p pg_ip cs_i cs_i sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9 ; 1.5 mA at start-up with vbp at 0.5 V, gm for the ss start-up gain
+xmp_in ti_n pg_in cs_i cs_i sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9
+xcg_ip i_n pg_ip sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1.0 pF, 3 x the gate
+xcg_in i_p pg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrg_ip pg_ip vbp vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm, negligible tank loss
 xrg_in pg_in vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 
@@ -47,13 +47,13 @@ xst_i cs_i enb ct_i vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 p
 xct_i cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, holds cs over the conduction pulses
 
 * tap divider and tank
-xc1_ip i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; 1.6 pF, n = 0.84 with c2 and the device load
+xc1_ip i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, n near 0.9 with c2 and the device load
 xc2_ip ti_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
-xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7 ; fixed tank share, 4.000 GHz at mid bank
+xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85 ; fixed tank share, 4.000 GHz at mid bank
 xrt_ip i_p ti_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.5 kohm, low tap offset, sees only (1 - n) of the swing
-xc1_in i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xc1_in i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xc2_in ti_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
+xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
 xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
 
 * body coupling from core Q
@@ -65,40 +65,40 @@ xrs_in bx_in bd_in vss sky130_fd_pr__res_high_po w=2 l=0.3
 xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1 l=5
 
 * varactors, three units a side with gates at 1.3 V, 1.6 V and vdd
-xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF coupling
-xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 ; Kvco near 50 MHz/V from three units, long for matching
+xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF coupling, 10 x the unit
+xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 4 um2 a unit for matching, short for channel Q
 xrv1_ip vg1_ip vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm gate bias, settles in 5 ns
-xcv2_ip i_p vg2_ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv2_ip i_p vg2_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv2_ip vg2_ip vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_ip i_p vg3_ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv3_ip i_p vg3_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv3_ip vg3_ip vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv1_in i_n vg1_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv1_in i_n vg1_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv1_in vg1_in vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv2_in i_n vg2_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv2_in i_n vg2_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv2_in vg2_in vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_in i_n vg3_in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv3_in i_n vg3_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv3_in vg3_in vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * CORE Q
 
 * nmos pair, drains on the taps, gates on the far tank node
-xmn_qp tq_p q_n vss bd_qp sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96
-xmn_qn tq_n q_p vss bd_qn sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96
+xmn_qp tq_p q_n vss bd_qp sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
+xmn_qn tq_n q_p vss bd_qn sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
 
 * own p-well of each nmos in the deep n-well
-xdw_qp bd_qp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
-xdw_qn bd_qn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40
+xdw_qp bd_qp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
+xdw_qn bd_qn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
 
 * class-c pmos pair
-xmp_qp tq_p pg_qp cs_q cs_q sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
-xmp_qn tq_n pg_qn cs_q cs_q sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
-xcg_qp q_n pg_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcg_qn q_p pg_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmp_qp tq_p pg_qp cs_q cs_q sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9
+xmp_qn tq_n pg_qn cs_q cs_q sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9
+xcg_qp q_n pg_qp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcg_qn q_p pg_qn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrg_qp pg_qp vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrg_qn pg_qn vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 
@@ -108,13 +108,13 @@ xst_q cs_q enb ct_q vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 p
 xct_q cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * tap divider and tank
-xc1_qp q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xc1_qp q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xc2_qp tq_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
+xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
 xrt_qp q_p tq_p vss sky130_fd_pr__res_high_po w=2 l=2
-xc1_qn q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xc1_qn q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xc2_qn tq_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
+xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
 xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
 
 * body coupling from core I
@@ -126,23 +126,23 @@ xrs_qn bx_qn bd_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
 xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1 l=5
 
 * varactors, three units a side with gates at 1.3 V, 1.6 V and vdd
-xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv1_qp vg1_qp vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv2_qp q_p vg2_qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv2_qp q_p vg2_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv2_qp vg2_qp vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_qp q_p vg3_qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv3_qp q_p vg3_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv3_qp vg3_qp vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv1_qn q_n vg1_qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv1_qn q_n vg1_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv1_qn vg1_qn vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv2_qn q_n vg2_qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv2_qn q_n vg2_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv2_qn vg2_qn vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_qn q_n vg3_qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+xcv3_qn q_n vg3_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrv3_qn vg3_qn vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 .ends qvco_core
