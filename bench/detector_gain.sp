@@ -1,192 +1,146 @@
-detector and pump gain of the sub-sampling loop
+detector and pump charge per radian around the lock phase
 .include ../ip/sspump.spice
 .include ../ip/sspd.spice
 .include ../ip/bias.spice
+.include ../ip/loopfilter.spice
 
 * The held common mode follows the CML stage, whose loads drop vdd - vref.
 .param vcm={vdd-0.4}
-.param shift={250p/360} ; one degree at 4 GHz
-* The held sample is the input of about 23 ps before smp falls, because the
-* sampler's tracking lag exceeds its switch's opening delay (from this bench
-* at tt). The phases are taken about that instant.
-.param aperture=33
+.param deg={250p/360}
+* The middle phase sits near the tt lock phase, which lags the source by the
+* sampler's tracking delay and the smpb inverter (from this bench at tt).
+.param aperture=-10
 
 Vdd vdd 0 {vdd}
+Vaperture aperture 0 {aperture} ; read by the control block
 Vpul pulse_src 0 pulse(0 {vdd} 2.985n 30p 30p 0.97n 8n) ; 1.000 ns at half swing, every 8 ns
 
-* HELD LEVEL INTO ONE PUMP
-* Each pump gets its own vctrl source, bias sink and 200 ohm pulse driver,
-* so every level and every vctrl value is measured in one transient.
-.subckt held vdd pulse_src level=0 vc=0.85 en=1
-Vhp hold_p 0 {vcm+level/2}
-Vhn hold_n 0 {vcm-level/2}
-Ven en 0 {en*vdd}
-Rpul pulse_src pulse 200
-cw_pul pulse 0 10f ; wire 100 um from refpath
-Ib ibias 0 20u
-Vc vctrl 0 {vc}
-Vsup vdd vdd_pump 0
-xdut hold_p hold_n pulse en ibias vctrl vdd_pump 0 sspump
-.ends held
-
-* PUMP ON THE BIAS BLOCK
-* The 20 uA stand-in holds the tail current fixed over temperature. This pump
-* takes ibias_pump from the constant-gm reference instead, which shows the
-* gain the loop will see at each corner.
-.subckt biased vdd pulse_src level=0
-Vhp hold_p 0 {vcm+level/2}
-Vhn hold_n 0 {vcm-level/2}
-Rpul pulse_src pulse 200
-cw_pul pulse 0 10f ; wire 100 um from refpath
-Vc vctrl 0 0.85
-xbias vdd vdd vdd vdd ibias vdd vbp vbb vmid vref vdd 0 bias
-cw_ib ibias 0 20f ; wire 200 um from bias
-xdut hold_p hold_n pulse vdd ibias vctrl vdd 0 sspump
-.ends biased
+* BIAS
+* Each pump takes one 20 uA output of the bias block at the corner. All five
+* outputs copy the same reference device at 1:1.
+xbias vdd ib1 ib2 ib3 ib4 ib5 vbp vbb vmid vref vdd 0 bias
 
 * SAMPLER AND PUMP
-* The sine's rising zero crossings fall at 2.000 ns in every period. A
-* positive phase moves the sampling edge later, which reads as an early
-* oscillator.
-.subckt chain vdd pulse_src phase=0
+* The CML stage is a 0.3 V differential sine through 300 ohm a side, its output
+* impedance at 4 GHz. Rising zero crossings of (in_p - in_n) fall at 2.000 ns
+* in every period. A positive phase moves the sampling edge later, which reads
+* as an early oscillator.
+.subckt chain vdd pulse_src ibias phase=0
 Vsp sp 0 sin({vcm} 0.15 4g 0 0 0)
 Vsn sn 0 sin({vcm} -0.15 4g 0 0 0)
-Rsp sp in_p 50
-Rsn sn in_n 50
+Rsp sp in_p 300
+Rsn sn in_n 300
 Vqp qp 0 sin({vcm} 0.15 4g 0 0 -90)
 Vqn qn 0 sin({vcm} -0.15 4g 0 0 -90)
-Rqp qp qin_p 50
-Rqn qn qin_n 50
-Vsmp smp_src 0 pulse(0 {vdd} {1.3n-17.5p+(phase+aperture)*shift} 35p 35p 0.665n 8n)
+Rqp qp qin_p 300
+Rqn qn qin_n 300
+cw_ip in_p 0 5f ; wire 50 um from the buffer
+cw_in in_n 0 5f
+cw_qp qin_p 0 5f
+cw_qn qin_n 0 5f
+Vsmp smp_src 0 pulse(0 {vdd} {1.3n-17.5p+(phase+aperture)*deg} 35p 35p 0.665n 8n)
 Rsmp smp_src smp 100
 cw_smp smp 0 10f ; wire 100 um from refpath
 Rpul pulse_src pulse 200
 cw_pul pulse 0 10f ; wire 100 um from refpath
-Ib ibias 0 20u
+cw_ib ibias 0 30f ; wire 300 um from bias
 Vc vctrl 0 0.85
 xs in_p in_n smp hold_p hold_n vdd 0 sspd
 xsq qin_p qin_n smp qhold_p qhold_n vdd 0 sspd ; Q-side dummy sampler on the same smp
 cw_hp hold_p 0 5f ; wire 50 um
-cw_hn hold_n 0 5f ; wire 50 um
+cw_hn hold_n 0 5f
 xdut hold_p hold_n pulse vdd ibias vctrl vdd 0 sspump
 .ends chain
 
-* LEVELS AT VCTRL 0.85 V
-xl1 vdd pulse_src held level=-0.2
-xl2 vdd pulse_src held level=-0.1
-xl3 vdd pulse_src held level=0
-xl4 vdd pulse_src held level=0.1
-xl5 vdd pulse_src held level=0.2
-
-* LEVELS AT THE ENDS OF THE CONTROL RANGE
-xa1 vdd pulse_src held level=-0.2 vc=0.4
-xa2 vdd pulse_src held level=-0.1 vc=0.4
-xa3 vdd pulse_src held level=0 vc=0.4
-xa4 vdd pulse_src held level=0.1 vc=0.4
-xa5 vdd pulse_src held level=0.2 vc=0.4
-xb1 vdd pulse_src held level=-0.2 vc=1.3
-xb2 vdd pulse_src held level=-0.1 vc=1.3
-xb3 vdd pulse_src held level=0 vc=1.3
-xb4 vdd pulse_src held level=0.1 vc=1.3
-xb5 vdd pulse_src held level=0.2 vc=1.3
-
-* LEVELS WITH THE BIAS BLOCK
-xk1 vdd pulse_src biased level=-0.1
-xk2 vdd pulse_src biased level=0.1
-
-* DISABLED
-xoff vdd pulse_src held level=0 en=0
+* LOOP FILTER
+* Its resistor at the corner sets the design value of the charge, because the
+* crossover goes as K R Kvco and the pump's gm follows 1/R by design. The 1 Gohm
+* only gives vctrl a DC level.
+Ilf 0 lf_vctrl dc 0 ac 1
+Rlf lf_vctrl lf_vmid 1g
+Vlf_vmid lf_vmid 0 0.85
+xlf lf_vctrl lf_vmid 0 vdd 0 loopfilter
 
 * PHASES
-xp1 vdd pulse_src chain phase=-30
-xp2 vdd pulse_src chain phase=-15
-xp3 vdd pulse_src chain phase=0
-xp4 vdd pulse_src chain phase=15
-xp5 vdd pulse_src chain phase=30
+xp1 vdd pulse_src ib1 chain phase=-40
+xp2 vdd pulse_src ib2 chain phase=-20
+xp3 vdd pulse_src ib3 chain phase=0
+xp4 vdd pulse_src ib4 chain phase=20
+xp5 vdd pulse_src ib5 chain phase=40
 
 .options method=trap
-.tran 1p 19n 0 4p
+.tran 2p 18.5n 0 4p
 
 .control
 set num_threads=1
 run
 
 * CHARGE INTO VCTRL OVER THE SECOND PERIOD
-meas tran qc_l1 integ i(v.xl1.vc) from=10.5n to=18.5n
-meas tran qc_l2 integ i(v.xl2.vc) from=10.5n to=18.5n
-meas tran qc_l3 integ i(v.xl3.vc) from=10.5n to=18.5n
-meas tran qc_l4 integ i(v.xl4.vc) from=10.5n to=18.5n
-meas tran qc_l5 integ i(v.xl5.vc) from=10.5n to=18.5n
-meas tran qc_a1 integ i(v.xa1.vc) from=10.5n to=18.5n
-meas tran qc_a2 integ i(v.xa2.vc) from=10.5n to=18.5n
-meas tran qc_a3 integ i(v.xa3.vc) from=10.5n to=18.5n
-meas tran qc_a4 integ i(v.xa4.vc) from=10.5n to=18.5n
-meas tran qc_a5 integ i(v.xa5.vc) from=10.5n to=18.5n
-meas tran qc_b1 integ i(v.xb1.vc) from=10.5n to=18.5n
-meas tran qc_b2 integ i(v.xb2.vc) from=10.5n to=18.5n
-meas tran qc_b3 integ i(v.xb3.vc) from=10.5n to=18.5n
-meas tran qc_b4 integ i(v.xb4.vc) from=10.5n to=18.5n
-meas tran qc_b5 integ i(v.xb5.vc) from=10.5n to=18.5n
-meas tran qc_k1 integ i(v.xk1.vc) from=10.5n to=18.5n
-meas tran qc_k2 integ i(v.xk2.vc) from=10.5n to=18.5n
-meas tran qc_p1 integ i(v.xp1.vc) from=10.5n to=18.5n
-meas tran qc_p2 integ i(v.xp2.vc) from=10.5n to=18.5n
-meas tran qc_p3 integ i(v.xp3.vc) from=10.5n to=18.5n
-meas tran qc_p4 integ i(v.xp4.vc) from=10.5n to=18.5n
-meas tran qc_p5 integ i(v.xp5.vc) from=10.5n to=18.5n
-
-* LEAKAGE AND SUPPLY
-* Leakage is averaged from 1 ns after the pulse to the end of the period.
-meas tran il_on avg i(v.xl3.vc) from=13n to=18.5n
-meas tran il_off avg i(v.xoff.vc) from=13n to=18.5n
-meas tran isup avg i(v.xl3.vsup) from=10.5n to=18.5n
-meas tran vsup avg v(vdd) from=10.5n to=18.5n
+meas tran qin_1 integ i(v.xp1.vc) from=10.5n to=18.5n
+meas tran qin_2 integ i(v.xp2.vc) from=10.5n to=18.5n
+meas tran qin_3 integ i(v.xp3.vc) from=10.5n to=18.5n
+meas tran qin_4 integ i(v.xp4.vc) from=10.5n to=18.5n
+meas tran qin_5 integ i(v.xp5.vc) from=10.5n to=18.5n
 
 * FIGURES
-let q_m200_fc = qc_l1*1e15
-let q_m100_fc = qc_l2*1e15
-let q_offset_fc = qc_l3*1e15
-let q_p100_fc = qc_l4*1e15
-let q_p200_fc = qc_l5*1e15
-print q_m200_fc q_m100_fc q_offset_fc q_p100_fc q_p200_fc
+* Charge out of vctrl, so that the loop's own polarity reads positive.
+let q_ph_m40_fc = -qin_1*1e15
+let q_ph_m20_fc = -qin_2*1e15
+let q_ph_0_fc = -qin_3*1e15
+let q_ph_p20_fc = -qin_4*1e15
+let q_ph_p40_fc = -qin_5*1e15
+print q_ph_m40_fc q_ph_m20_fc q_ph_0_fc q_ph_p20_fc q_ph_p40_fc
 
-* Least-squares slope over the five levels, as charge out of vctrl, so a
-* positive figure is the loop's own polarity.
-let q_per_v_fc = -(0.2*(qc_l5-qc_l1)+0.1*(qc_l4-qc_l2))/0.1*1e15
-let q_per_rad_fc = q_per_v_fc*0.3
-let q_per_v_low_fc = -(0.2*(qc_a5-qc_a1)+0.1*(qc_a4-qc_a2))/0.1*1e15
-let q_per_v_high_fc = -(0.2*(qc_b5-qc_b1)+0.1*(qc_b4-qc_b2))/0.1*1e15
-let q_offset_low_fc = qc_a3*1e15
-let q_offset_high_fc = qc_b3*1e15
-print q_per_v_fc q_per_rad_fc q_per_v_low_fc q_per_v_high_fc q_offset_low_fc q_offset_high_fc
+* LOCK PHASE
+* The loop locks where the charge crosses zero rising with phase. Of the
+* crossings in the sweep the one nearest the middle is taken. The charge per
+* radian is the slope there of the parabola through the three phases nearest
+* the crossing, because the pump compresses the outer phases unequally.
+let q = vector(5)
+let q[0] = q_ph_m40_fc
+let q[1] = q_ph_m20_fc
+let q[2] = q_ph_0_fc
+let q[3] = q_ph_p20_fc
+let q[4] = q_ph_p40_fc
+let k = 0
+let found = -1
+let best = 99
+while k lt 4
+  let kn = k + 1
+  let rising = (q[$&k] le 0) & (q[$&kn] gt 0)
+  let distance = abs(k - 1.5)
+  if rising & (distance lt best)
+    let found = k
+    let best = distance
+  end
+  let k = k + 1
+end
+if found lt 0
+  echo "detector_gain: no rising zero crossing of the charge over -40 to +40 deg"
+  quit 1
+end
+let kn = found + 1
+let x_cross = found + q[$&found]/(q[$&found] - q[$&kn])
+let centre = found + (x_cross - found gt 0.5)
+let centre = centre + (centre lt 1) - (centre gt 3)
+let cm = centre - 1
+let cp = centre + 1
+let step = 20*pi/180
+let charge_per_rad_fc = ((q[$&cp] - q[$&cm])/2 + (q[$&cp] - 2*q[$&centre] + q[$&cm])*(x_cross - centre))/step
+let lock_phase_deg = v(aperture)[0] + 20*(x_cross - 2)
 
-* Central difference over +/-0.1 V, against the same from the stand-in.
-let q_per_v_mid_fc = -(qc_l4-qc_l2)/0.2*1e15
-let q_per_v_bias_fc = -(qc_k2-qc_k1)/0.2*1e15
-let q_per_rad_bias_fc = q_per_v_bias_fc*0.3
-print q_per_v_mid_fc q_per_v_bias_fc q_per_rad_bias_fc
-
-let leak_na = il_on*1e9
-let leak_off_na = il_off*1e9
-let i_vdd_ma = isup*1e3
-let power_mw = i_vdd_ma*vsup
-print leak_na leak_off_na i_vdd_ma power_mw
-
-let q_ph_m30_fc = qc_p1*1e15
-let q_ph_m15_fc = qc_p2*1e15
-let q_ph_0_fc = qc_p3*1e15
-let q_ph_p15_fc = qc_p4*1e15
-let q_ph_p30_fc = qc_p5*1e15
-print q_ph_m30_fc q_ph_m15_fc q_ph_0_fc q_ph_p15_fc q_ph_p30_fc
-
-* Least-squares line over the five phases (steps of 15 deg, 0.2618 rad).
-* The chain gain is charge out of vctrl per radian of early oscillator, and
-* chain_offset_deg is where the line crosses zero charge, from the aperture.
-let q_slope = (2*(qc_p5-qc_p1)+(qc_p4-qc_p2))/(10*0.2618)
-let q_mean = (qc_p1+qc_p2+qc_p3+qc_p4+qc_p5)/5
-let q_per_rad_chain_fc = -q_slope*1e15
-let chain_sign = -q_slope/abs(q_slope)
-let chain_offset_deg = -q_mean/q_slope*180/pi
-print q_per_rad_chain_fc chain_sign chain_offset_deg
+* DESIGN VALUE
+* Q_design = 5 MHz / (R * 50 MHz/V * 125 MHz), 61.5 fC/rad at 13 kohm. C2 is
+* read at 300 MHz and taken out at 3 MHz, where the rest is R in series with C1.
+ac dec 1 3meg 300meg
+let y = 1/v(lf_vctrl)
+let c2_f = imag(y[2])/(2*pi*real(frequency[2]))
+let z1 = 1/(y[0] - j(2*pi*real(frequency[0])*c2_f))
+let r_filter_kohm = real(z1)*1e-3
+setplot tran1
+let r_filter_kohm = ac1.r_filter_kohm
+let q_design_fc = 5e6/(r_filter_kohm*1e3*50e6*125e6)*1e15
+let charge_error_pct = 100*(charge_per_rad_fc/q_design_fc - 1)
+print charge_per_rad_fc lock_phase_deg r_filter_kohm q_design_fc charge_error_pct
 .endc
 .end

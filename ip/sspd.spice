@@ -1,18 +1,22 @@
 .subckt sspd in_p in_n smp hold_p hold_n vdd vss
 
 * SAMPLING EDGE
-* The CML common mode sits near 1.4 V, so the switches are PMOS and open on
+* The CML common mode sits near vdd - 0.4 V, so the switches are PMOS and open on
 * the rising edge of smpb, which is the falling edge of smp.
-xinvn smpb smp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sized for a 25 ps edge into two switch gates
-xinvp smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvn smpb smp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 ps edge into two 16 um switch gates
+xinvp smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_smpb smpb vss 2f ; wire 20 um
 
 * SWITCHES
-xswp hold_p smpb in_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 470 ohm on, 23 ps with the hold cap
-xswn hold_n smpb in_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* 400 ohm at ss with 1.3 V on the source. A wider switch adds more drain and gate
+* capacitance than it saves in resistance, and 16 um sits at that optimum.
+xswp hold_p smpb in_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; drain on the hold side, two of five diffusions
+xswn hold_n smpb in_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* HOLD CAPACITORS
-xchp hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, five times the switch charge
-xchn hold_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* HOLD CAPACITANCE
+* There is no separate hold capacitor. The pump's input gates, the switch drain
+* and the wire give about 35 fF a side, which with 300 ohm of CML output
+* impedance puts omega R C at 0.6 at ss and 4 GHz. Every added femtofarad costs
+* gain, and the held charge needs no more than this.
 
 .ends sspd

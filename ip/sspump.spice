@@ -32,11 +32,15 @@ xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xcpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 * INPUT PAIR
-* Small input devices keep the load on the 50 fF hold capacitors low. The
-* split tails keep the DC drop off the degeneration resistor.
+* Q_design = 5 MHz / (13 kohm * 50 MHz/V * 125 MHz) = 61.5 fC/rad. With 0.3 V/rad
+* at the CML stage and about 0.8 of it held, the pump needs Gm tau = 256 fC/V,
+* so Gm = 0.26 mS for the 1.000 ns pulse.
+* Small input devices keep the load on the hold nodes low, because their gates
+* are most of the hold capacitance. The split tails keep the DC drop off the
+* degeneration resistor.
 xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; reference density at 30 uA
 xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3 ; sets 1/Gm together with the pair, twice the plan's gm for the sampler's 0.56 at 4 GHz
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3.6 ; 1.55 kohm, with 2/gm of the pair gives 1/Gm = 3.9 kohm
 xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 
