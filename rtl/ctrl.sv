@@ -375,6 +375,8 @@ module ctrl #(
   logic [5:0]    code_q, code_d;
   logic [2:0]    bit_q, bit_d;
   logic          refine_q, refine_d;
+  logic          long_q, long_d;                // fine decision on two windows
+  logic [12:0]   first_count_q, first_count_d;
   logic [5:0]    result_q, result_d;
   logic [1:0]    starts_q, starts_d;
   logic          resume_path_q, resume_path_d;
@@ -402,8 +404,15 @@ module ctrl #(
   assign ambiguous     = !search_fine && (win_count_q >= 13'(CoarseTarget - 1)) &&
                          (win_count_q <= 13'(CoarseTarget));
   assign search_counts = search_fine ? 13'(2 * FineWindow) : 13'(2 * CoarseWindow);
-  assign too_fast      = search_fine ? (win_count_q >= 13'(FineTarget))
-                                     : (win_count_q >= 13'(CoarseTarget));
+  // A fine count of 511 may come from either side of the code midpoint
+  // (3.9933 GHz), so a second window is added and the sum compared with 1023.
+  logic [13:0] fine_sum;
+  logic        fine_unsure;
+  assign fine_sum      = {1'b0, first_count_q} + {1'b0, win_count_q};
+  assign fine_unsure   = search_fine && !long_q && (win_count_q == 13'(FineTarget - 1));
+  assign too_fast      = !search_fine ? (win_count_q >= 13'(CoarseTarget)) :
+                         long_q       ? (fine_sum >= 14'(2 * FineTarget - 1)) :
+                                        (win_count_q >= 13'(FineTarget));
   assign plausible     = (win_count_q > {1'b0, search_counts[12:1]}) &&
                          ({1'b0, win_count_q} < {1'b0, search_counts} + {2'b00, search_counts[12:1]});
   assign tol           = $signed({5'd0, lock_tol_q, 1'b0});
@@ -434,6 +443,8 @@ module ctrl #(
     code_d        = code_q;
     bit_d         = bit_q;
     refine_d      = refine_q;
+    long_d        = long_q;
+    first_count_d = first_count_q;
     result_d      = result_q;
     starts_d      = starts_q;
     resume_path_d = resume_path_q;
@@ -536,7 +547,9 @@ module ctrl #(
           PhSettle: begin
             if (timer_q == '0) begin
               win_start  = 1'b1;
+              win_repeat = search_fine;
               win_length = search_fine ? 11'(FineWindow / 2) : 11'(CoarseWindow / 2);
+              long_d     = 1'b0;
               phase_d    = PhMeasure;
             end
           end
@@ -549,14 +562,21 @@ module ctrl #(
                 // A coarse count next to its target is read again on a fine window
                 refine_d   = 1'b1;
                 win_start  = 1'b1;
+                win_repeat = 1'b1;
                 win_length = 11'(FineWindow / 2);
+                long_d     = 1'b0;
+              end else if (fine_unsure) begin
+                long_d        = 1'b1;
+                first_count_d = win_count_q;
               end else begin
                 refine_d = 1'b0;
+                long_d   = 1'b0;
                 if (!too_fast) code_d[bit_q] = 1'b0;
                 if (bit_q == 3'd0) begin
                   if (code_d == 6'd0 || code_d == 6'd63) begin
-                    phase_d = PhVerify;
-                    timer_d = 11'(SettleCycles - 1);
+                    phase_d  = PhVerify;
+                    timer_d  = 11'(SettleCycles - 1);
+                    win_stop = 1'b1;
                   end else begin
                     result_d = code_d;
                     state_d  = StAcqHelper;
@@ -564,8 +584,9 @@ module ctrl #(
                 end else begin
                   bit_d  = bit_q - 1'b1;
                   code_d[bit_q - 1'b1] = 1'b1;
-                  phase_d = PhSettle;
-                  timer_d = 11'(SettleCycles - 1);
+                  phase_d  = PhSettle;
+                  timer_d  = 11'(SettleCycles - 1);
+                  win_stop = 1'b1;
                 end
               end
             end
@@ -842,6 +863,8 @@ module ctrl #(
       code_q        <= 6'd32;
       bit_q         <= 3'd5;
       refine_q      <= 1'b0;
+      long_q        <= 1'b0;
+      first_count_q <= '0;
       result_q      <= '0;
       starts_q      <= '0;
       resume_path_q <= 1'b0;
@@ -873,6 +896,8 @@ module ctrl #(
       code_q        <= code_d;
       bit_q         <= bit_d;
       refine_q      <= refine_d;
+      long_q        <= long_d;
+      first_count_q <= first_count_d;
       result_q      <= result_d;
       starts_q      <= starts_d;
       resume_path_q <= resume_path_d;
