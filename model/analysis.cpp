@@ -158,6 +158,15 @@ BandLoop analyse_band(const Params& p, const Band& band) {
     return loop;
 }
 
+int nearest_code(const Params& p, double shift_hz) {
+    int best = 0;
+    for (int code = 1; code < 64; ++code) {
+        double distance = std::fabs(p.frequency(code, kVmid) + shift_hz - p.f_target());
+        if (distance < std::fabs(p.frequency(best, kVmid) + shift_hz - p.f_target())) best = code;
+    }
+    return best;
+}
+
 Band nominal_band(const Params& p) {
     auto bands = usable_bands(p);
     if (bands.empty()) throw std::runtime_error("no band covers N fref within 0.40 to 1.30 V");
@@ -359,7 +368,9 @@ Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limi
         result.why = why;
         return result;
     }
-    return judge(edges, 0.0, p.fref_hz);
+    Settling result = judge(edges, 0.0, p.fref_hz);
+    result.code = loop.bank();
+    return result;
 }
 
 Settling relock(const Params& p, unsigned seed, double standby_s) {

@@ -70,6 +70,7 @@ struct Settling {
     double time_s = 0;       // from the reference (cold start: time 0; relock: standby released)
     double error_ps = 0;     // settled crossing error
     std::string why;         // when not settled
+    int code = -1;           // bank in use at lock
 };
 
 // Cold start from reset with every band shifted by shift_hz.
@@ -83,5 +84,6 @@ Settling relock(const Params& p, unsigned seed, double standby_s = 100e-6);
 std::vector<double> phase_step(const Params& p, double step_ps, int cycles);
 
 Band nominal_band(const Params& p);                    // usable band whose lock voltage is nearest vmid
+int nearest_code(const Params& p, double shift_hz);    // code whose f at vmid is nearest N fref
 
 }  // namespace boxqlock

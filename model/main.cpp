@@ -122,11 +122,12 @@ int main(int argc, char** argv) {
         Band centre = nominal_band(p);
         int next_code = centre.code < 63 ? centre.code + 1 : centre.code - 1;
         double lsb = std::fabs(p.frequency(centre.code, 0.85) - p.frequency(next_code, 0.85));
-        double cold = 0;
-        int cold_runs = 0;
+        double cold = 0, code_extra = 0;
+        int cold_runs = 0, off_nearest = 0;
         for (int k = -2; k <= 2; ++k) {
             for (unsigned seed = 1; seed <= 8; ++seed) {
-                Settling run = cold_start(p, k * lsb / 4, seed);
+                double shift = k * lsb / 4;
+                Settling run = cold_start(p, shift, seed);
                 ++cold_runs;
                 if (!run.settled) {
                     failed = true;
@@ -135,9 +136,22 @@ int main(int argc, char** argv) {
                     continue;
                 }
                 cold = std::max(cold, run.time_s);
+                int nearest = nearest_code(p, shift);
+                if (run.code != nearest) {
+                    ++off_nearest;
+                    double extra = std::fabs(p.frequency(run.code, 0.85) + shift - p.f_target()) -
+                                   std::fabs(p.frequency(nearest, 0.85) + shift - p.f_target());
+                    code_extra = std::max(code_extra, extra);
+                }
             }
         }
         if (!failed) figure("cold_start_us", cold * 1e6);
+        char codes[160];
+        std::snprintf(codes, sizeof codes,
+                      "%d of %d cold starts locked on a neighbour of the nearest code at vmid, at most %.2f MHz "
+                      "further from N fref",
+                      off_nearest, cold_runs, code_extra * 1e-6);
+        notes.push_back(codes);
 
         // RELOCK: 16 restart phases
         double relock_worst = 0;

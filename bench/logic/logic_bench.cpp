@@ -23,6 +23,7 @@ constexpr double kUs = 1e-6;
 constexpr double kPoll = 0.1e-6;
 constexpr double kWindow = 128 / 125e6;     // lock window at reset
 constexpr double kColdStartLimit = 20e-6;   // the specification's cold start
+constexpr double kFineCount = 7.8125e6;     // one count of a fine search window
 constexpr std::uint64_t kSeed = 1;
 
 struct Failure {
@@ -101,7 +102,9 @@ std::string cold_start(const std::string& corner) {
     check_in_lock(loop, "cold start");
     int code = loop.bank();
     int nearest = nearest_code(p, 0);
-    require(std::abs(code - nearest) <= 1, "locked on code " + std::to_string(code) +
+    double extra = std::fabs(p.frequency(code, 0.85) - p.f_target()) -
+                   std::fabs(p.frequency(nearest, 0.85) - p.f_target());
+    require(code == nearest || extra < kFineCount, "locked on code " + std::to_string(code) +
             ", nearest to 4.000 GHz at vmid is " + std::to_string(nearest));
     require(std::fabs(loop.vctrl() - 0.85) < 0.3, "lock voltage " + std::to_string(loop.vctrl()) + " V");
     require(t_lock < kColdStartLimit, "lock at " + us(t_lock));
