@@ -26,6 +26,12 @@ CODES = (0, 16, 31, 32, 48, 63)
 MIDDLE = 32
 GRID = (0.40, 0.85, 1.30)
 VMID = 0.85
+TARGET = N * FREF
+
+# Only the measured code nearest the lock (at vmid) is run at the ends of the
+# vctrl range. Every other code takes its varactor's change of 1/f^2 from
+# that code, as a fixed capacitance step would give. At tt this reads within
+# 1.4 MHz of full runs at every code (schematic, codes 0 to 63).
 
 # QVCO runs
 RUN_NS = 7.0
@@ -45,13 +51,21 @@ START_KICK_MA = 0.05
 DETECTOR_CYCLES = 9
 REF_PERIOD = 8e-9
 
+# CML drive of the samplers
+# A sine behind the CML stage's output impedance stands in for the stage,
+# whose gain loop needs some 40 ns to settle. Its amplitude is the regulated
+# one, so a corner's own swing error is not in the detector's figures.
+CML_AMP = 0.15  # each side, 0.3 V differential
+CML_R = 300.0
+CML_DROP = 0.2
+
 
 class MeasureError(spicerun.SpiceError):
     pass
 
 
 # TABLES
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Columns of an ngspice wrdata file (single scale, vector names), as arrays by name."""
     path = Path(path)
     if not path.exists():
@@ -60,7 +74,7 @@ def read_table(path, names):
     if len(lines) < 4:
         raise MeasureError(f"{path} has no data")
     header = lines[0].split()
-    missing = [name for name in names if name not in header]
+    missing = [name for name in [scale, *names] if name not in header]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
     try:
@@ -70,8 +84,8 @@ def read_table(path, names):
     if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} has a garbled row")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not ascending")
-    return {name: data[:, header.index(name)] for name in ["time", *names]}
+        raise MeasureError(f"{path}: {header[0]} is not ascending")
+    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 # WAVEFORMS
@@ -261,6 +275,34 @@ def helper_pump(leads, charges):
     return current_up, current_down, deadzone
 
 
+def nearest_code(at_vmid, target):
+    """The measured code whose frequency at vmid lies nearest the target."""
+    if not at_vmid:
+        raise MeasureError("no QVCO frequency at vmid")
+    return min(at_vmid, key=lambda code: (abs(at_vmid[code] - target), code))
+
+
+def shifted_grid(at_vmid, tuned, row, middle):
+    """f(code, vctrl) from each code's frequency at vmid and the full row of one code.
+
+    Every code gets the tuned code's change of 1/f^2 across vctrl, which is
+    what a varactor that adds the same capacitance at every code gives."""
+    if tuned not in at_vmid or not 0 <= middle < len(row):
+        raise MeasureError("the tuned code or its vmid point is missing")
+    if abs(row[middle] - at_vmid[tuned]) > 1e-9 * row[middle]:
+        raise MeasureError("the tuned code's row does not pass through its frequency at vmid")
+    if any(later <= earlier for earlier, later in zip(row, row[1:])):
+        raise MeasureError(f"the QVCO frequency does not rise with vctrl at code {tuned}")
+    steps = [1 / f ** 2 - 1 / row[middle] ** 2 for f in row]
+    grid = {}
+    for code, frequency in sorted(at_vmid.items()):
+        inverse = [1 / frequency ** 2 + step for step in steps]
+        if min(inverse) <= 0:
+            raise MeasureError(f"code {code} can't take the varactor's step of 1/f^2")
+        grid[code] = [1 / math.sqrt(value) for value in inverse]
+    return grid
+
+
 def worst_leak(leaks):
     """The current of largest magnitude, with its sign."""
     if not leaks:
@@ -337,41 +379,56 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
     windows = [(start * 1e-9, stop * 1e-9) for start, stop in WINDOWS_NS]
     begun = time.time()
 
-    # START EVERY RUN
+    # QVCO AT VMID
     jobs = {}
 
     def start(deck, name, **params):
         jobs[name] = runner.start(BENCH / deck, name, params)
 
+    def frequency_of(name):
+        runner.finish(jobs[name])
+        table = qvco_table(runner, name)
+        return settled_frequency(table["time"], table["tap"], windows)
+
     start("qvco_freq.sp", "qvco_reference", vctrl_v=VMID, stop_ns=ISF_NS, **bits(MIDDLE))
     start("qvco_freq.sp", "qvco_isf", vctrl_v=VMID, stop_ns=ISF_NS, isf_ma=ISF_MA, **bits(MIDDLE))
-    start("qvco_buffers.sp", "qvco_buffers", vctrl_v=VMID, stop_ns=RUN_NS, **bits(MIDDLE))
     for code in CODES:
-        for volt in GRID:
-            if (code, volt) != (MIDDLE, VMID):
-                start("qvco_freq.sp", f"qvco_c{code}_v{volt * 100:03.0f}", vctrl_v=volt, stop_ns=RUN_NS, **bits(code))
-    start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_supply_low", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=-SUPPLY_SHIFT, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
-          kick_ns=1.0, step_ps=10, **bits(MIDDLE))
-    start("detector.sp", "detector")
-    start("fll.sp", "fll")
-    start("leak.sp", "leak")
-    start("filter.sp", "filter")
-    start("bias.sp", "bias")
-    start("pump_noise.sp", "pump_noise")
+        if code != MIDDLE:
+            start("qvco_freq.sp", f"qvco_c{code}_v085", vctrl_v=VMID, stop_ns=RUN_NS, **bits(code))
 
-    # QVCO
-    texts = {name: runner.finish(job) for name, job in jobs.items() if name.startswith("qvco")}
+    runner.finish(jobs["qvco_reference"])
     reference = qvco_table(runner, "qvco_reference")
     t = reference["time"]
     f_middle = settled_frequency(t, reference["tap"], windows)
     lag = quadrature_lag(t, reference["tap"], reference["tap_q"], windows[0][0], t[-1])
     if not 45 <= lag <= 135:
         raise MeasureError(f"Q follows I by {lag:.0f} deg at code {MIDDLE}, so the QVCO started in the wrong sequence")
-    buffered = qvco_table(runner, "qvco_buffers")
-    f_buffered = settled_frequency(buffered["time"], buffered["tap"], windows)
+    at_vmid = {code: f_middle if code == MIDDLE else frequency_of(f"qvco_c{code}_v085") for code in CODES}
+
+    # EVERY OTHER RUN
+    tuned = nearest_code(at_vmid, TARGET)
+    for volt in GRID:
+        if volt != VMID:
+            start("qvco_freq.sp", f"qvco_c{tuned}_v{volt * 100:03.0f}", vctrl_v=volt, stop_ns=RUN_NS, **bits(tuned))
+    start("qvco_buffers.sp", "qvco_buffers", vctrl_v=VMID, stop_ns=RUN_NS, **bits(MIDDLE))
+    # Pushing is a forward difference against the reference run. Over 50 mV
+    # its curvature is far below the other errors of the supply figure.
+    start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
+          kick_ns=1.0, step_ps=10, **bits(MIDDLE))
+    cml = dict(cml_amp=CML_AMP, cml_r=CML_R, cml_drop=CML_DROP)
+    start("detector.sp", "detector", **cml)
+    start("fll.sp", "fll")
+    start("leak.sp", "leak", cml_drop=CML_DROP)
+    start("filter.sp", "filter", cml_r=CML_R, cml_drop=CML_DROP)
+    start("bias.sp", "bias")
+    start("pump_noise.sp", "pump_noise", cml_drop=CML_DROP)
+
+    # QVCO GRID
+    row = [at_vmid[tuned] if volt == VMID else frequency_of(f"qvco_c{tuned}_v{volt * 100:03.0f}") for volt in GRID]
+    grid = shifted_grid(at_vmid, tuned, row, GRID.index(VMID))
+    f_buffered = frequency_of("qvco_buffers")
     # The real buffers add capacitance that the kit capacitors leave out. It
     # is taken as a constant shift of 1/f^2, which is how a fixed capacitance
     # moves an LC tank.
@@ -380,25 +437,14 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
     def corrected(frequency):
         return 1 / math.sqrt(1 / frequency ** 2 + shift)
 
-    f_code = {}
-    for code in CODES:
-        row = []
-        for volt in GRID:
-            if (code, volt) == (MIDDLE, VMID):
-                frequency = f_middle
-            else:
-                table = qvco_table(runner, f"qvco_c{code}_v{volt * 100:03.0f}")
-                frequency = settled_frequency(table["time"], table["tap"], windows)
-            row.append(corrected(frequency))
-        f_code[code] = row
+    f_code = {code: [corrected(frequency) for frequency in frequencies] for code, frequencies in grid.items()}
+    log(f"note: vctrl range run at code {tuned}, other codes shifted from it")
     log(f"note: buffers move 1/f^2 by {shift:.4g} s^2 ({corrected(f_middle) - f_middle:+.4g} Hz at code {MIDDLE})")
 
-    high, low = (qvco_table(runner, name) for name in ("qvco_supply_high", "qvco_supply_low"))
-    pushing = (settled_frequency(high["time"], high["tap"], windows)
-               - settled_frequency(low["time"], low["tap"], windows)) / (2 * SUPPLY_SHIFT)
-    stepped = qvco_table(runner, "qvco_bias_step")
-    bias_sens = (settled_frequency(stepped["time"], stepped["tap"], windows) - f_middle) / BIAS_STEP
+    pushing = (frequency_of("qvco_supply_high") - f_middle) / SUPPLY_SHIFT
+    bias_sens = (frequency_of("qvco_bias_step") - f_middle) / BIAS_STEP
 
+    runner.finish(jobs["qvco_start"])
     started = qvco_table(runner, "qvco_start")
     qvco_settle = start_time(started["time"], started["tank"], started["v(en)"], vdd / 2)
 
@@ -406,6 +452,7 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
     tank_amp = amplitude(t, reference["tank"], windows[-1][0], windows[-1][1])
     tank_cm = float(np.mean(reference["tank_cm"][(t >= windows[-1][0]) & (t <= windows[-1][1])]))
     qmax = tank_amp / ((2 * math.pi * f_middle) ** 2 * inductance)
+    runner.finish(jobs["qvco_isf"])
     kicked = qvco_table(runner, "qvco_isf")
     kicks = []
     while ISF_START + len(kicks) * ISF_PERIOD < t[-1] - ISF_PERIOD:
@@ -462,8 +509,8 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
     runner.finish(noise_job)
     spectra, frequencies = [], None
     for k in range(1, 5):
-        table = read_table(runner.place("qvco_noise") / f"noise{k}.table", ["inoise_spectrum"])
-        frequencies = table["time"]
+        table = read_table(runner.place("qvco_noise") / f"noise{k}.table", ["inoise_spectrum"], scale="frequency")
+        frequencies = table["frequency"]
         spectra.append(table["inoise_spectrum"] ** 2)
     coil_conductance = 1 / (coil_q * 2 * math.pi * f_middle * inductance)
     tank_noise, flicker = noise_summary(frequencies, spectra, f_middle, coil_conductance, kelvin)

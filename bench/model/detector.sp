@@ -4,15 +4,15 @@ sampler and pump charge against the phase of the I tap
 .include ../../ip/sspump.spice
 .include ../../ip/bias.spice
 
-* The CML stage's regulated output is stood in for by a sine of its
-* differential amplitude behind its load resistance. The sine runs fdelta
-* above 4 GHz, so its phase at the sampling edge walks 40 deg a reference
-* cycle and nine cycles cover the whole circle.
+* The CML stage is stood in for by a sine of its regulated amplitude behind
+* its output impedance. The sine runs fdelta (13.9 MHz) above 4 GHz, so its
+* phase at the sampling edge walks 40 deg a reference cycle and nine cycles
+* cover the whole circle. The run ends just after the tenth reference edge.
 .param cml_amp=0.15
-.param cml_drop=0.4
-.param cml_r=670
+.param cml_drop=0.2
+.param cml_r=300
 .param fdelta={1/(9*8n)}
-.param stop_ns=90
+.param stop_ns=82
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -33,10 +33,13 @@ Iac 0 vctrl dc 0 ac 1
 
 * HOLD NODES
 * The sampler is open (smp low) and its inputs sit at the CML common mode
-* behind the CML load. An ac current into hold_p gives its capacitance.
-Vcm cm 0 {vdd-0.4}
-Rcp cm in_p 670
-Rcn cm in_n 670
+* behind the CML stage's output impedance. An ac current into hold_p gives
+* its capacitance.
+.param cml_r=300
+.param cml_drop=0.2
+Vcm cm 0 {vdd-cml_drop}
+Rcp cm in_p {cml_r}
+Rcn cm in_n {cml_r}
 xs in_p in_n off hold_p hold_n vdd 0 sspd
 Rhold cm hold_p 10meg noisy=0
 Rholdn cm hold_n 10meg noisy=0
@@ -46,21 +49,16 @@ cw_hold_n hold_n 0 5f
 
 .control
 set num_threads=1
-ac lin 1 100k 100k
-let y_low = 1/v(vctrl) - 1/10meg
-let c_hold = imag(1n/v(hold_p))/(2*pi*100k)
-let g_low = real(y_low)
-let b_low = imag(y_low)
-print g_low b_low c_hold
-ac lin 1 1meg 1meg
-let y_mid = 1/v(vctrl) - 1/10meg
-let g_mid = real(y_mid)
-let b_mid = imag(y_mid)
-print g_mid b_mid
-ac lin 1 1g 1g
-let y_high = 1/v(vctrl) - 1/10meg
-let g_high = real(y_high)
-let b_high = imag(y_high)
-print g_high b_high
+* one sweep, so one operating point: 100 kHz, 1 MHz and 1 GHz are points 0, 1 and 4
+ac dec 1 100k 1g
+let y = 1/v(vctrl) - 1/10meg
+let c_hold = imag(1n/v(hold_p)[0])/(2*pi*100k)
+let g_low = real(y[0])
+let b_low = imag(y[0])
+let g_mid = real(y[1])
+let b_mid = imag(y[1])
+let g_high = real(y[4])
+let b_high = imag(y[4])
+print g_low b_low c_hold g_mid b_mid g_high b_high
 .endc
 .end

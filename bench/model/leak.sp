@@ -10,10 +10,12 @@ vctrl leakage in standby over the control range
 * STANDBY
 * The bias stays on. Both pumps, the helper, the preset and the QVCO are off,
 * and the held samples sit at the CML common mode.
+.param cml_drop=0.2
+
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
-Vhold hold 0 {vdd-0.4}
+Vhold hold 0 {vdd-cml_drop}
 xbias on ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd 0 bias
 rob ibias_obi vdd 60k
 roq ibias_obq vdd 60k

@@ -5,9 +5,11 @@ output noise current of the sampling pump with its pulse on
 * The pulse is held high and the held samples sit at the CML common mode, the
 * pump's state at lock in the middle of its pulse. The pump's output current
 * noise is referred to the ac source on vctrl.
+.param cml_drop=0.2
+
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
-Vhold hold 0 {vdd-0.4}
+Vhold hold 0 {vdd-cml_drop}
 xbias on ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd 0 bias
 rvco ibias_vco vdd 60k
 robi ibias_obi vdd 60k

@@ -69,6 +69,66 @@ class Frequency(unittest.TestCase):
             mp.start_time(t, x * 0, enable, 0.9)
 
 
+class Grid(unittest.TestCase):
+    inductance = 1.4e-9
+
+    def frequency(self, capacitance):
+        return 1 / (2 * math.pi * math.sqrt(self.inductance * capacitance))
+
+    def tank(self, bank, varactor):
+        return {code: [self.frequency(1.0e-12 + bank * code + c) for c in varactor] for code in (0, 16, 32, 63)}
+
+    def test_fixed_varactor_step_is_exact(self):
+        varactor = (40e-15, 30e-15, 22e-15)
+        full = self.tank(5e-15, varactor)
+        at_vmid = {code: row[1] for code, row in full.items()}
+        grid = mp.shifted_grid(at_vmid, 32, full[32], 1)
+        for code, row in full.items():
+            for got, want in zip(grid[code], row):
+                self.assertAlmostEqual(got / want, 1, delta=1e-9)
+
+    def test_step_comes_from_the_tuned_code(self):
+        at_vmid = {0: 4.5e9, 32: 4.0e9, 63: 3.6e9}
+        grid = mp.shifted_grid(at_vmid, 32, [3.98e9, 4.0e9, 4.02e9], 1)
+        for got, want in zip(grid[32], [3.98e9, 4.0e9, 4.02e9]):
+            self.assertAlmostEqual(got / want, 1, delta=1e-12)
+        # a fixed capacitance step moves f by nearly (f / f_tuned)^3 times as much
+        self.assertAlmostEqual((grid[0][2] - grid[0][1]) / 20e6, (4.5 / 4.0) ** 3, delta=0.02)
+        self.assertAlmostEqual((grid[63][1] - grid[63][0]) / 20e6, (3.6 / 4.0) ** 3, delta=0.02)
+
+    def test_falling_row_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.shifted_grid({32: 4.0e9, 0: 4.5e9}, 32, [4.02e9, 4.0e9, 3.98e9], 1)
+
+    def test_row_off_its_vmid_point_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.shifted_grid({32: 4.0e9, 0: 4.5e9}, 32, [3.98e9, 4.01e9, 4.02e9], 1)
+
+    def test_missing_tuned_code_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.shifted_grid({0: 4.5e9}, 32, [3.98e9, 4.0e9, 4.02e9], 1)
+
+    def test_nearest_code_both_orders(self):
+        self.assertEqual(mp.nearest_code({31: 4.006e9, 32: 3.995e9}, 4e9), 32)
+        self.assertEqual(mp.nearest_code({32: 3.995e9, 31: 4.006e9}, 4e9), 32)
+        self.assertEqual(mp.nearest_code({31: 4.004e9, 32: 3.999e9, 0: 4.5e9}, 4e9), 32)
+        self.assertEqual(mp.nearest_code({32: 3.998e9, 31: 4.0005e9}, 4e9), 31)
+        with self.assertRaises(mp.MeasureError):
+            mp.nearest_code({}, 4e9)
+
+
+class NoiseTable(unittest.TestCase):
+    def test_frequency_scale(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "noise1.table"
+            path.write_text(" frequency inoise_spectrum\n 1e3 2e-10\n 1e4 1e-10\n 1e5 5e-11\n")
+            table = mp.read_table(path, ["inoise_spectrum"], scale="frequency")
+            self.assertEqual(list(table["frequency"]), [1e3, 1e4, 1e5])
+            self.assertAlmostEqual(table["inoise_spectrum"][1], 1e-10)
+            with self.assertRaises(mp.MeasureError):
+                mp.read_table(path, ["inoise_spectrum"])
+
+
 class ImpulseSensitivity(unittest.TestCase):
     def kicked(self, gamma, charge=1e-14, qmax=1e-12):
         period = 250e-12
