@@ -276,6 +276,31 @@ void test_noise() {
 
 }  // namespace
 
+// SUPPLY: one tone with the loop opened, against hand arithmetic
+void test_supply() {
+    Params p = nominal_params("tt");
+    Band band = nominal_band(p);
+    for (double& charge : p.det_charge_c) charge *= 1e-9;   // loop gain under 1e-6 at 1 MHz
+    p.pushing_hz_per_v = 20e6;
+
+    // 20 MHz/V * 10 mV / 1 MHz = 0.2 rad peak, 2 * 0.2 / (2 pi 4 GHz) = 15.915 ps peak to peak
+    double hand = 2 * 0.2 / (2 * kPi * 4e9);
+    double one = supply_jitter_pp(p, band, 10e-3, 1e6, 1e6);
+    check(near(one, hand, 1e-4), "supply tone of 10 mV at 1 MHz, open loop", number(one * 1e12) + " ps");
+    double two = supply_jitter_pp(p, band, 10e-3, 2e6, 2e6);
+    check(near(two, hand / 2, 1e-4), "supply tone at 2 MHz gives half", number(two * 1e12) + " ps");
+    double sweep = supply_jitter_pp(p, band, 10e-3, 1e6, 2e6);
+    check(near(sweep, hand, 1e-4), "a sweep keeps its worst tone", number(sweep * 1e12) + " ps");
+
+    // With the loop closed, a tone well inside the bandwidth is suppressed by |1 + L|
+    Params closed = nominal_params("tt");
+    closed.pushing_hz_per_v = 20e6;
+    double low = supply_jitter_pp(closed, band, 10e-3, 100e3, 100e3);
+    double gain = std::abs(open_loop(closed, detector_gain(closed), band.kvco, 100e3));
+    check(low < hand * 10 / gain * 1.05 && low > hand * 10 / gain * 0.95 && gain > 100,
+          "tone at 100 kHz suppressed by the loop gain", number(low * 1e12) + " ps, |L| " + number(gain));
+}
+
 int main(int argc, char** argv) {
     if (argc != 2) {
         std::fprintf(stderr, "usage: test_model CASES_DIR\n");
@@ -285,6 +310,7 @@ int main(int argc, char** argv) {
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
         {"worst", test_worst}, {"step", test_step}, {"helper", test_helper}, {"noise", test_noise},
+        {"supply", test_supply},
     };
     for (auto& [name, run] : groups) {
         try {
