@@ -20,7 +20,15 @@ ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts d
 
 The waits are at least twice the slowest settling measured on transistors: bias start 100 ns (bias_op, tt) plus QVCO start 36.5 ns at ss for START, and the QVCO start alone for RESUME, since the bias stays on in standby. A wrong sequence (seq_ok low) restarts the QVCO, and the third wrong start in a row ends in FAIL.
 
-The helper step and the sampling step swap fll_en and ss_en in the same clk cycle. The helper's flags are synchronised, collected over 32-reference-cycle windows and cleared with fll_clear at the end of each. A rail is a flag of one direction in each of eight consecutive windows. The code then steps one toward it (up_seen: a lower code), at most twice. The acquire timer (1024 clk, 16.4 us) restarts at every flag and at every code step, and three failed hand-overs from the sampling step back to the helper also end in FAIL.
+The helper step and the sampling step swap fll_en and ss_en in the same clk cycle. The helper's flags are synchronised, collected over 32-reference-cycle flag windows and cleared with fll_clear at the end of each. The frequency counter runs back-to-back windows of the same length beside them, and their counts against 64 are summed over a run of flag windows into a slip of div_clk against the reference.
+
+A helper at a rail flags one way while div_clk keeps slipping the same way, because the band cannot reach 4.000 GHz. On a pull-in the helper also flags one way for microseconds, but div_clk then moves against the flags, since that is how the phase error is removed. The rail rule uses both:
+
+- A run is a sequence of flag windows with up_seen alone (or dn_seen alone). A window with both flags, a window with the other flag, or two flag-free windows in a row end it. A single flag-free window does not, because at a rail the phase error wraps once a div32 period and can pass the dead zone for one window.
+- The run is a rail when it is at least four windows long and its slip is at least two counts (one div32 period) in the direction of the flags (up_seen with div_clk losing counts, dn_seen with div_clk gaining), or when it reaches 64 windows (16.4 us) whatever the slip.
+- The code then steps one toward the rail (up_seen: a lower code), at most twice, and a third rail ends in FAIL with cause rail.
+
+The acquire timer (1024 clk, 16.4 us) restarts at every flagged window, and three failed hand-overs from the sampling step back to the helper also end in FAIL. A helper count window without an answer adds nothing to the slip.
 
 Standby from LOCKED drops ss_en and fll_en first and vco_en and div_en one clk cycle later. RESUME enables the sampling pump alone after the QVCO's wait and goes straight to the lock windows. Standby in any other state is a plain power-down that comes back through START.
 
@@ -38,11 +46,13 @@ Search windows add the level of div_clk sampled by clk at each request, which pl
 |---|---|---|---|---|
 | Coarse search (first four decisions) | 64 | 128 | 31.25 | 128 |
 | Fine search (last two, and a coarse read of 127 or 128 again) | 256 | 512 | 7.8 | 512 |
+| Fine search after a read of 511, two windows summed | 512 | 1024 | 3.9 | 1023 |
+| Helper slip | 32 | 64 | 62.5 | (summed over a run) |
 | Lock (register 4 = 16) | 128 | 256 | 15.6 | exactly 256 |
 
-The fine target of 512 reads fast above about 3.996 GHz on average, near half a band step below 4.000 GHz, so the search ends on the code nearest 4.000 GHz at vmid. Too fast means a higher code. A result of code 0 or 63 is read again on a fine window and ends in FAIL when it is more than three counts (23 MHz) off 4.000 GHz. A search count that is not between half and one and a half times its window, or that has no answer, ends in FAIL with cause clock.
+Too fast means a higher code. The midpoint between the two codes around 4.000 GHz lies half a band step below it, near 3.9933 GHz, where a fine window reads 511.15 on average. A count is within one of the true value, so a read of 512 or more is taken as fast and 510 or less as slow. A read of 511 can come from either side of the midpoint, so the window runs on for a second 256 cycles and the sum of both is compared with 1023 (fast at 3.9941 GHz on average). The search then ends on the code nearest 4.000 GHz at vmid, or on its neighbour when the two are within about 4 MHz of equally far, which is within one fine count. A result of code 0 or 63 is read again on a fine window and ends in FAIL when it is more than three counts (23 MHz) off 4.000 GHz. A search count that is not between half and one and a half times its window, or that has no answer, ends in FAIL with cause clock.
 
-We chose the longer fine window over timing div_clk edges in clk cycles, because a period measured with 16 ns steps resolves less than a count of div_clk in the same time. The search takes 6 to 9 us in the model (four coarse windows, two fine ones, and one fine re-read when a coarse count sits next to its target).
+We chose the longer fine window over timing div_clk edges in clk cycles, because a period measured with 16 ns steps resolves less than a count of div_clk in the same time. The search takes 6 to 11 us in the model (four coarse windows, two fine ones, a fine re-read when a coarse count sits next to its target, and a second fine window after a read of 511).
 
 ## Lock and loss of lock
 
@@ -69,24 +79,27 @@ Fail causes are 1 search at code 0 or 63, 2 acquire timeout or hand-overs, 3 thr
 
 ## Verification
 
-The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 25 cases and then the Icarus reset test. The model's nominal tt, ss and ff parameter sets are used, not parameters measured at those corners.
+The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 25 cases and then the Icarus reset test. The model's nominal tt, ss and ff parameter sets are used, not parameters measured at those corners, with seed 1 for every case. Every result below is from the model with these sets.
 
 | Case | Result (logic bench, model) |
 |---|---|
-| Cold start, tt | lock at 16.6 us on code 26, the code nearest 4.000 GHz |
-| Cold start, ss | lock at 17.6 us on code 14, the nearest |
-| Cold start, ff | missed: lock on code 37, the nearest is 39 (two ACQUIRE code steps after a helper pull-in) |
+| Cold start, tt | lock at 18.7 us on code 26, the code nearest 4.000 GHz at vmid |
+| Cold start, ss | lock at 14.8 us on code 14, the nearest |
+| Cold start, ff | lock at 17.9 us on code 39, the nearest |
 | Bands shifted by +1 GHz and by -1 GHz | FAIL with cause search at code 63 and at code 0, lock never high |
-| Band read one count high, one count low | lock after a helper pull-in or code step |
+| Band read one count high, one count low | lock at 23.1 us on code 28 without a step, and at 22.4 us on code 25 after one step |
 | Wrong sequence once, three times | lock; FAIL with cause sequence |
-| div_clk stopped in lock, after RESUME; QVCO dead after RESUME | lock falls within 0.6 us, never rises |
-| Standby in START, RESTART, SEARCH, both ACQUIRE steps, FAIL | power-down, lock again through START |
+| div_clk stopped in lock, after RESUME; QVCO dead after RESUME | lock falls within 0.5 us, never rises |
+| Standby in START, RESTART, SEARCH, both ACQUIRE steps, FAIL | power-down, lock again through START within 18.6 us of release |
 | Standby from LOCKED, 20 us, RESUME | relock 2.3 us after release, code kept |
 | Reference removed | lock falls within 0.2 us |
-| vctrl at 1.30 V with the QVCO 10 MHz fast | lock falls 8.3 us later and stays low |
-| Helper pull-in from -15 MHz | lock without a code step |
-| Helper pull-in from +15 MHz | missed: the code steps on an ordinary pull-in |
-| Bands moved by 2.5 codes at ACQUIRE | two code steps, lock |
+| vctrl at 1.30 V with the QVCO 10 MHz fast | lock falls 8.2 us later and stays low |
+| Helper pull-in from +15 MHz and from -15 MHz | lock 8.8 us and 6.5 us after ACQUIRE, no code step |
+| Bands moved by 2.5 codes at ACQUIRE | one code step, lock at 24.0 us |
 | Registers, manual band | reset values, writes, lock in 4.7 us from a manual band |
 
-The reset test starts from unknown register contents and reports no unknown output after reset, with clocks idle or running, and in a read of every register.
+The bench gives failures = 0 of cases = 25. A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us.
+
+Beyond the bench, the rail rule was run in the model on 100 start phases at each corner with the bands moved by +15, -15 and 0 MHz at ACQUIRE. No run stepped the code. Moves of 25 MHz and more, where the band starts to run out of range, stepped it.
+
+The reset test starts from unknown register contents and reports no unknown output after reset, with clocks idle or running, and in a read of every register. A copy of ctrl with the reset of fll_en_q removed gives reset_unknown_outputs = 1. The planted fault tests/faults/logic_no_running_count.patch makes the case with vctrl at 1.30 V fail (failures = 1).

@@ -8,7 +8,7 @@ Time advances from event to event:
 
 - reference edges at k / fref, which sample the QVCO and toggle clk (62.5 MHz, made from the reference, so clk stops when the reference is removed);
 - pump pulse starts and ends;
-- div32 edges, at every 16 VCO cycles from the divider's start, which clock the ctrl's counter and the helper's PFD;
+- div32 edges, at every 16 VCO cycles from the divider's start, which clock the ctrl's counter and the helper's PFD. div32 is low while div_en is low, and its first rising edge comes 16 VCO cycles after div_en rises (or after the QVCO starts, if later). The divider's own delay is not modelled, because a fixed delay only moves div32 against ref_fll as a different start phase would;
 - the helper's dead-zone end, QVCO start and reset release.
 
 The ctrl is evaluated at every clk and div_clk edge and whenever a stimulus changes one of its inputs.
@@ -28,7 +28,7 @@ Sampling detector and pump. At a reference edge the I tap is early by e = phi - 
 
 Helper. A tri-state PFD compares ref_fll (the reference) with div32 rising edges. Its pump turns on fll_deadzone_s after the leading edge and stays on until the lagging edge, with fll_up_a or fll_dn_a. up_seen or dn_seen is set when the pump turns on and is cleared while fll_clear is asserted.
 
-Standby and start. leak_a flows into vctrl at all times, so in standby vctrl drifts by leak_a / (C1 + C2). The bias is on from time 0 and ready after bias_settle_s. The QVCO starts qvco_settle_s after vco_en (or after the bias is ready, if later), at a random phase from the seeded generator, and seq_ok then shows its mode.
+Standby and start. leak_a flows into vctrl at all times, so in standby vctrl drifts by leak_a / (C1 + C2). The bias is on from time 0 and ready after bias_settle_s. The QVCO starts qvco_settle_s plus a random part of one reference period after vco_en (or after the bias is ready, if later), at a random phase, both from the seeded generator, and seq_ok then shows its mode. The random start time stands for a QVCO ringing up from noise, which is not timed to the reference. It sets div32's phase against ref_fll when the helper is enabled, which decides how long the helper's pull-in lasts, so the seeds of a cold start cover that phase.
 
 ## Linear analyses
 
@@ -60,7 +60,7 @@ Supply jitter is 2 * pushing * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to pe
 
 | Row | Run |
 |---|---|
-| cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 2 us) |
+| cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds, each a different div32 phase at ACQUIRE; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 2 us). A note gives how many runs locked on a neighbour of the code nearest N fref at vmid, and how much further from N fref it was |
 | relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule, worst of 16 seeds, each a different restart phase |
 | `--step PS --cycles K` | ctrl outputs overridden (QVCO, divider and sampling pump on, helper off, band nearest vmid), settled for 4000 cycles, I crossing moved PS later; one line `step k error_ps` a reference edge |
 
@@ -76,4 +76,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files, the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the ISF noise formula and the worst picks in both orders.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files, the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|).
