@@ -10,4 +10,4 @@ At ff the search still ended one code high once (code 40 read fast on a coarse w
 
 The ff cold start of the logic bench then ended on code 38 (4.0103 GHz at vmid) where 39 (3.9969 GHz) is nearer. A fine count is within one of its true value, which for code 39 is 511.6, so it read 511 or 512, and 511 was taken as slow. The threshold of 512 sits at 3.996 GHz on average, 2.8 MHz above the midpoint between the codes, and a single read is uncertain over 7.8 MHz around it.
 
-A fine read of 511, the one value that can come from either side of the midpoint, now adds a second 256-cycle window and decides on the sum against 1023. The ff cold start ends on code 39. Over 17 band shifts through a step and 4 seeds at each corner, runs that ended on a neighbour of the nearest code had both codes within about 4 MHz of equally far, and the worst was 10 MHz from 4.000 GHz at vmid (model, nominal sets). The second window costs 2 us when it is taken, and the worst cold start went from 16.1 to 17.8 us (ss).
+A fine read of 511, the one value that can come from either side of the midpoint, now adds a second 256-cycle window and decides on the sum against 1023. The ff cold start ends on code 39. Over 17 band shifts through a step and 4 seeds at each corner, runs that ended on a neighbour of the nearest code had both codes within about 4 MHz of equally far, and the worst was 10 MHz from 4.000 GHz at vmid (model, nominal sets). The second window costs 2 us when it is taken, and the worst cold start of the model went from 16.3 to 17.8 us (ss).
