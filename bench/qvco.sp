@@ -5,7 +5,6 @@ qvco quadrature error with its output buffers and samplers
 .include ../ip/outbuf.spice
 .include ../ip/sspd.spice
 
-.param coil_q=11
 .options method=trap
 
 * SUPPLY AND BIAS
@@ -30,9 +29,9 @@ Vlo lo_src 0 0
 Rlo lo_src lo 1k
 
 * SAMPLING CLOCK
-* Held high, so that both samplers track and load the CML outputs all the time. A sampling
-* edge under mismatch stopped the run on a time step too small in the sampler.
-Vsmp smp_src 0 {vdd}
+* 125 MHz through 200 ohm with 50 ps edges. The samplers track while smp is high
+* and hold from its falling edge.
+Vsmp smp_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 Rsmp smp_src smp 200
 
 * QVCO AND ITS LOADS
@@ -86,17 +85,23 @@ print iq_error_deg
 print freq_ghz
 
 * I/Q ERROR AT THE BUFFER OUTPUTS
+* The same five cycles, from rising i to the next rising q at vdd/2.
 meas tran vdd_avg avg v(vdd) from=30n to=36n
 let half = vdd_avg/2
 meas tran oi1 when v(i)=$&half rise=1 from=30n
 meas tran oi2 when v(i)=$&half rise=2 from=30n
 meas tran oi3 when v(i)=$&half rise=3 from=30n
 meas tran oi4 when v(i)=$&half rise=4 from=30n
+meas tran oi5 when v(i)=$&half rise=5 from=30n
+meas tran oi6 when v(i)=$&half rise=6 from=30n
 meas tran oq1 when v(q)=$&half rise=1 from=$&oi1
 meas tran oq2 when v(q)=$&half rise=1 from=$&oi2
 meas tran oq3 when v(q)=$&half rise=1 from=$&oi3
-let out_delay = (oq1 + oq2 + oq3 - oi1 - oi2 - oi3)/3
-let out_error = 360*out_delay/period - 90
+meas tran oq4 when v(q)=$&half rise=1 from=$&oi4
+meas tran oq5 when v(q)=$&half rise=1 from=$&oi5
+let out_period = (oi6 - oi1)/5
+let out_delay = (oq1 + oq2 + oq3 + oq4 + oq5 - oi1 - oi2 - oi3 - oi4 - oi5)/5
+let out_error = 360*out_delay/out_period - 90
 let iq_error_out_deg = out_error - 360*(out_error gt 180)
 print iq_error_out_deg
 .endc

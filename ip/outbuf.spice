@@ -15,19 +15,27 @@ xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xbnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 
 * SWING REPLICA
-* One eighth of a half circuit. Its load drop is held at vdd - vref by the OTA,
+* One sixteenth of a half circuit. Its load drop is held at vdd - vref by the OTA,
 * which drives the tail gates through a pfet and a diode to keep its output
 * above the OTA's own tail node.
-xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=2 l=2.9 ; eight load units in series
-xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrr4 rr3 rr4 vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrr5 rr4 tap vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrr6 tap rr6 vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrr7 rr6 rr7 vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrr8 rr7 rep vss sky130_fd_pr__res_high_po w=2 l=2.9
-xrin rep vref rs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one finger of the pair
-xrt rs vt vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one finger of a tail
+xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=2 l=2.5 ; 16 units at 1/16 of the current, twice the load drop
+xrr2 rr1 tap vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr3 tap rr3 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr4 rr3 rr4 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr5 rr4 rr5 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr6 rr5 rr6 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr7 rr6 rr7 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr8 rr7 mid vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr9 mid rr9 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr10 rr9 rr10 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr11 rr10 rr11 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr12 rr11 rr12 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr13 rr12 rr13 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr14 rr13 rr14 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr15 rr14 rr15 vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrr16 rr15 rep vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrin rep vref rs vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 ; half a finger of the pair
+xrt rs vt vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; half a finger of a tail
 
 xoin1 oa vref ot vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for a low offset, 10 uA each
 xoin2 ob rep ot vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,28 +53,31 @@ xtoff vt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xvrc vdd vref sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; vref has about 25 kohm source impedance
 
 * CML INPUT ATTENUATOR
-xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; 30 fF, about 0.4 of the tap swing reaches the gate
-xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xcs_p g_p vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; 30 fF shunt, with the pair gate
-xcs_n g_n vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 ; 40 fF, about 0.55 of the tap swing reaches the gate
+xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xcs_p g_p vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74 ; 15 fF shunt, with the pair gate
+xcs_n g_n vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 xrg_p vref g_p vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 50 kohm, corner near 40 MHz
 xrg_n vref g_n vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * CML STAGE
-* The drains cross so that cml_p follows in_p. The sampler's hold capacitors
-* dominate the load, so the stage needs 0.6 mA a side to stay out of limiting.
-xin_p cml_n g_p s_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.18 pd=14.3 ps=17.9 ; 1.5 um fingers, so one finger is the replica
+* The drains cross so that cml_p follows in_p. The load is 300 ohm so that the
+* sampler's hold capacitors see a short RC, and the stage then runs 0.67 mA a
+* side for a 0.2 V drop.
+xin_p cml_n g_p s_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.18 pd=14.3 ps=17.9 ; 1.5 um fingers, the replica is half a finger
 xin_n cml_p g_n s_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=8 ad=1.74 as=2.18 pd=14.3 ps=17.9
 xt_p s_p vt vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9 ; saturated at 0.4 V
 xt_n s_n vt vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.3 ps=32.9
-xrl_p vdd cml_p vss sky130_fd_pr__res_high_po w=2 l=2.9 ; 0.67 kohm, 0.4 V at 0.6 mA
-xrl_n vdd cml_n vss sky130_fd_pr__res_high_po w=2 l=2.9
+xrl_p vdd cml_p vss sky130_fd_pr__res_high_po w=2 l=2.5 ; two 0.6 kohm units, 300 ohm
+xrl_p2 vdd cml_p vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrl_n vdd cml_n vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrl_n2 vdd cml_n vss sky130_fd_pr__res_high_po w=2 l=2.5
 cw_cml_p cml_p vss 10f ; wire 100 um
 cw_cml_n cml_n vss 10f ; wire 100 um
 
 * GAIN CONTROL
 * vg sets the degeneration. It starts high, at the top gain, and the loop
-* below lowers it until the output peak matches three replica units. vg is not
+* below lowers it until the output peak matches six replica units (0.15 V). vg is not
 * pulled down when disabled, because the OTA would then conduct from vdd.
 xrs s_p s_n vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm at the lowest gain
 xdg s_p vg s_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; about 150 ohm fully on, for the top gain
@@ -85,14 +96,16 @@ xfpp vdd cml_p pk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xfpn vdd cml_n pk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfc vdd cmx pc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xft vdd tap pt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfr vdd rep pr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfr vdd mid pr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspk pk nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2.5 uA, one eighth of nb
 xspc pc nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt pt nb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 4 uA
 xspr pr nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, 3 mV droop a cycle
 
-* (pk - pc) against (pt - pr), paired so that each pair sees a small difference
+* (pk - pc) against (pt - pr), paired so that each pair sees a small difference.
+* pr follows the replica's midpoint, which sits at the output common mode, and
+* pt follows the point 0.15 V above it.
 xga1 gd pt ga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, the inputs sit near 0.7 V
 xga2 vg pk ga vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgb1 gd pc gb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,39 +117,52 @@ xglm vg gd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 xgc vg vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 ; 0.1 pF, settles in about 40 ns
 
 * CMOS PATH INPUT
-xca_p in_p a_p sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 ; 40 fF, large next to the inverter gate
-xca_n in_n a_n sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
-xrf_p a1_p a_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm self bias
-xrf_n a1_n a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+* Both paths are taken from one differential preamp on the taps, so the edge
+* follows the zero crossing of the tap difference and not each tap's own level.
+xvms vmt enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, 4 uA
+xrvm1 vmt vm vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm units, vm at two thirds of vdd
+xrvm2 vm vm2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xrvm3 vm2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xcvm vm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, holds vm against the gate kickback
+xca_p in_p a_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, 0.85 of the tap swing reaches the pair
+xca_n in_n a_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xra_p vm a_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm, corner near 10 MHz
+xra_n vm a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
 
-* The first inverters share one switch pair. When disabled their outputs are
-* held apart (out_p low, out_n high), because equal levels would set the
-* cross-coupled pair against stage 2.
-xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; shared switch, four times the inverter pfet
-xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; shared switch, four times the inverter nfet
-xi1p_p a1_p a_p sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; smallest that drives stage 2, to keep the tap load low
-xi1n_p a1_p a_p sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p_n a1_n a_n sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1n_n a1_n a_n sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl_p a1_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
-xcl_n a1_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PREAMP
+xpa_p pd_n a_p ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; 4 mV offset sigma, 0.2 ps at the nominal tap slope
+xpa_n pd_p a_n ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.8 pd=136 ps=170 ; 60 times xbnd, 1.2 mA
+xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.53 kohm, 0.6 V a side switched, 20 ps with its load
+xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=2
+
+* SELF-BIASED INVERTERS
+* Each input sits at its own inverter's trip point, so the first stage adds no
+* offset of its own. It is large so that its output edge is fast, because the
+* next stage's trip point mismatch is divided by that slope.
+xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, three times the inverter gate
+xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm self bias
+xrf_n f_n e_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=55 ps=69 ; shared switch, 1.5 times both inverter pfets
+xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2 ; shared switch, 1.5 times both inverter nfets
+xi1p_p f_p e_p sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; sized for timing sigma, not drive
+xi1n_p f_p e_p sn1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xi1p_n f_n e_n sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+xi1n_n f_n e_n sn1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* disabled, out_p rests low and out_n high
+xcl_p f_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
+xcl_n f_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CMOS CHAIN
-xi2p_p b_p a1_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 ; trip point lowered to centre the duty cycle
-xi2n_p b_p a1_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout of two from stage 1
-xi2p_n b_n a1_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xi2n_n b_n a1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* cross-coupled pair
-xxp_p b_n b_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a third of stage 2, pulls the two sides into antiphase
-xxn_p b_n b_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xxp_n b_p b_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xxn_n b_p b_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-xi3p_p c_p b_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; fanout of about three into the driver
-xi3n_p c_p b_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
-xi3p_n c_n b_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xi3n_n c_n b_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+xi2p_p h_p f_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; half the stage before, a steep edge
+xi2n_p h_p f_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2p_n h_n f_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xi2n_n h_n f_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi3p_p c_p h_p vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=15.2 ps=30.4 ; fanout of about three into the driver
+xi3n_p c_p h_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=15.2 ps=30.4
+xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * DRIVERS
 xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.2 ps=43.8 ; 100 fF in 50 ps
