@@ -16,6 +16,8 @@ constexpr double kBoltzmann = 1.380649e-23;
 constexpr double kVmid = 0.85;
 constexpr double kWithin = 20e-12;      // settled phase window
 constexpr int kSettledEdges = 100;      // edges averaged for the settled phase
+constexpr double kHoldCold = 5e-6;      // lock held before a cold start is judged
+constexpr double kHoldRelock = 4e-6;    // the same after standby
 
 using cplx = std::complex<double>;
 
@@ -279,7 +281,7 @@ double supply_jitter_pp(const Params& p, const Band& band, double volts, double 
     double worst = 0;
     for (int k = 0; k <= count; ++k) {
         double f = f_low * std::pow(f_high / f_low, double(k) / count);
-        double deviation = p.pushing_hz_per_v * volts / f;   // rad, free running
+        double deviation = std::fabs(p.pushing_hz_per_v) * volts / f;   // rad, free running, either sign of pushing
         double closed = deviation * std::abs(1.0 / (1.0 + open_loop(p, kd, band.kvco, f)));
         worst = std::max(worst, 2 * closed / (2 * kPi * f0));
     }
@@ -359,7 +361,8 @@ Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limi
     loop.set_band_shift(shift_hz);
     std::vector<Edge> edges;
     record(loop, edges);
-    if (!run_to_lock(loop, 2e-6, limit_s)) {
+    // Hold lock long enough for a slow loop to settle inside the judged edges
+    if (!run_to_lock(loop, kHoldCold, limit_s)) {
         Settling result;
         int status = loop.status();
         char why[96];
@@ -387,7 +390,7 @@ Settling relock(const Params& p, unsigned seed, double standby_s) {
     loop.set_standby(false);
     double from = loop.time();
     edges.clear();
-    if (!run_to_lock(loop, 1.5e-6, from + 10e-6)) {
+    if (!run_to_lock(loop, kHoldRelock, from + 10e-6)) {
         result.why = "no lock within 10 us of leaving standby";
         return result;
     }

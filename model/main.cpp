@@ -137,10 +137,10 @@ int main(int argc, char** argv) {
                 }
                 cold = std::max(cold, run.time_s);
                 int nearest = nearest_code(p, shift);
-                if (run.code != nearest) {
+                double extra = std::fabs(p.frequency(run.code, 0.85) + shift - p.f_target()) -
+                               std::fabs(p.frequency(nearest, 0.85) + shift - p.f_target());
+                if (run.code != nearest && extra > 0) {
                     ++off_nearest;
-                    double extra = std::fabs(p.frequency(run.code, 0.85) + shift - p.f_target()) -
-                                   std::fabs(p.frequency(nearest, 0.85) + shift - p.f_target());
                     code_extra = std::max(code_extra, extra);
                 }
             }

@@ -289,6 +289,10 @@ void test_supply() {
     check(near(one, hand, 1e-4), "supply tone of 10 mV at 1 MHz, open loop", number(one * 1e12) + " ps");
     double two = supply_jitter_pp(p, band, 10e-3, 2e6, 2e6);
     check(near(two, hand / 2, 1e-4), "supply tone at 2 MHz gives half", number(two * 1e12) + " ps");
+    Params negative = p;
+    negative.pushing_hz_per_v = -20e6;
+    double falling = supply_jitter_pp(negative, band, 10e-3, 1e6, 1e6);
+    check(near(falling, hand, 1e-4), "negative pushing gives the same figure", number(falling * 1e12) + " ps");
     double sweep = supply_jitter_pp(p, band, 10e-3, 1e6, 2e6);
     check(near(sweep, hand, 1e-4), "a sweep keeps its worst tone", number(sweep * 1e12) + " ps");
 

@@ -54,14 +54,14 @@ Phase noise by source, with H = L / (1 + L):
 
 Jitter is sqrt(2 * integral of L from 10 kHz to 100 MHz) / (2 pi N fref), integrated on 200 points a decade. It is an estimate from simulated sensitivities and device noise, and the reference floor is an assumption. The QVCO term uses one tank's noise and takes no credit for the coupling of the two cores.
 
-Supply jitter is 2 * pushing * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to peak, the worst over 100 kHz to 50 MHz. The 10 mV is taken as the tone's amplitude.
+Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to peak, the worst over 100 kHz to 50 MHz. The 10 mV is taken as the tone's amplitude.
 
 ## Event analyses
 
 | Row | Run |
 |---|---|
-| cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds, each a different div32 phase at ACQUIRE; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 2 us). A note gives how many runs locked on a neighbour of the code nearest N fref at vmid, and how much further from N fref it was |
-| relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule, worst of 16 seeds, each a different restart phase |
+| cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds, each a different div32 phase at ACQUIRE; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 5 us). A note gives how many runs locked on a neighbour of the code nearest N fref at vmid, and how much further from N fref it was |
+| relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule with lock held 4 us, worst of 16 seeds, each a different restart phase |
 | `--step PS --cycles K` | ctrl outputs overridden (QVCO, divider and sampling pump on, helper off, band nearest vmid), settled for 4000 cycles, I crossing moved PS later; one line `step k error_ps` a reference edge |
 
 A run that does not lock or settle prints no figure for its row, prints a `note:` with the ctrl's status register, and makes the program exit with 1.
