@@ -38,11 +38,11 @@ xflag_dn dn_pump vdd clear_b vss vss vdd vdd dn_seen sky130_fd_sc_hd__dfrtp_1
 * BIAS MIRROR
 * The diode stays on the port with the helper off, because the bias block
 * sinks its 20 uA regardless. Only the gate lines are cut and parked.
-xdiode_p ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 20 uA, long channel for output resistance
+xdiode_p ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at 2.5 uA a square, 0.27 V overdrive
 xpass pgate en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate line only, carries no DC
 xpark_p pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up only
-xmirror_p ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of the diode, 20 uA into the nfet diode
-xdiode_n ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 20 uA, long channel for output resistance
+xmirror_p ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the diode, 20 uA into the nfet diode
+xdiode_n ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 20 uA
 xpark_n ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down only
 cw_pgate pgate vss 6f $ wire 40 um
 cw_ngate ngate vss 6f $ wire 40 um
@@ -52,12 +52,16 @@ cw_ngate ngate vss 6f $ wire 40 um
 * dump switch to the opposite rail. A pfet dump stops near its threshold above
 * vss, and an nfet dump near its threshold below vdd, so the idle drain sits in
 * the middle of the vctrl range and little charge is shared at each edge.
-xsrc_up drain_up pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches the diode
-xsw_up vctrl up_pump_b drain_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for little injection
-xdump_up vss up_pump drain_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the up switch
-xsrc_dn drain_dn ngate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ matches the diode
-xsw_dn vctrl dn_pump drain_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, for little injection
-xdump_dn vdd dn_pump_b drain_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the down switch
+* The helper's own loop crosses at I R Kvco / (2 pi N). With 0.37 mA, 13 kohm,
+* 50 MHz/V and N = 32 that is 1.2 MHz, 2.1 times the 0.57 MHz zero. At ff the
+* zero rises to 0.77 MHz and I R falls by 14%, which still leaves about 50 deg
+* with the tt Kvco.
+xsrc_up drain_up pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.4 $ 20 copies of the diode, 0.37 mA at vctrl 0.85 V
+xsw_up vctrl up_pump_b drain_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.1 V at 0.37 mA and vctrl 1.3 V
+xdump_up vss up_pump drain_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches the up switch
+xsrc_dn drain_dn ngate vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=20 ad=4.35 as=4.79 pd=35.8 ps=39.4 $ 20 copies of the diode, 0.37 mA at vctrl 0.85 V
+xsw_dn vctrl dn_pump drain_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain_dn falls until it conducts, so it stays small
+xdump_dn vdd dn_pump_b drain_dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the down switch
 cw_up_pump_b up_pump_b vss 4f $ wire 30 um
 cw_up_pump up_pump vss 4f $ wire 30 um
 cw_dn_pump dn_pump vss 4f $ wire 30 um

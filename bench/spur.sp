@@ -1,0 +1,177 @@
+reference spur of the sampler, pump and filter in lock, with the QVCO's gain
+.include ../ip/qvco_core.spice
+.include ../ip/bank.spice
+.include ../ip/qvco.spice
+.include ../ip/sspd.spice
+.include ../ip/sspump.spice
+.include ../ip/loopfilter.spice
+.include ../ip/bias.spice
+
+.param vcm={vdd-0.4}
+.param deg={250p/360}
+* Near the tt lock phase, from detector_gain.
+.param aperture=-10
+.param phase_a=-20 phase_b=0 phase_c=20
+.param hold_r=1 vco_on=1
+
+Vdd vdd 0 {vdd}
+Vaperture aperture 0 {aperture} ; read by the control block
+Vpul pulse_src 0 pulse(0 {vdd} 2.985n 30p 30p 0.97n 8n) ; 1.000 ns at half swing, every 8 ns
+Vpre pre_src 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
+
+* BIAS
+xbias vdd ib_vco ib_a ib_b ib_c ib_fll vbp vbb vmid vref vdd 0 bias
+Rib_fll ib_fll vdd 60k
+cw_ib_vco ib_vco 0 30f ; wire 300 um from bias
+
+* QVCO GAIN
+* Two copies at code 32 sit 0.1 V apart about vmid. The cores are held on from
+* the operating point and kicked, Q a quarter period behind I, so they
+* oscillate within a few cycles.
+Vb_src b_src 0 {vdd}
+Vnb_src nb_src 0 0
+Rb b_src b_hi 1k
+Rnb nb_src b_lo 1k
+Ven en_src 0 {vco_on*vdd}
+Ren en_src vco_en 1k
+Vc_low vc_low 0 0.8
+Vc_high vc_high 0 0.9
+xvco_low tl_ip tl_in tl_qp tl_qn vc_low vbp vbb ib_vco vco_en b_lo b_lo b_lo b_lo b_lo b_hi vdd 0 qvco
+xvco_high th_ip th_in th_qp th_qn vc_high vbp vbb ib_vco vco_en b_lo b_lo b_lo b_lo b_lo b_hi vdd 0 qvco
+Ikl_i tl_in tl_ip pulse(0 {2m*vco_on} 20p 10p 10p 20p 1)
+Ikl_q tl_qn tl_qp pulse(0 {2m*vco_on} 82.5p 10p 10p 20p 1)
+Ikh_i th_in th_ip pulse(0 {2m*vco_on} 20p 10p 10p 20p 1)
+Ikh_q th_qn th_qp pulse(0 {2m*vco_on} 82.5p 10p 10p 20p 1)
+
+* TAP LOADS
+* 30 fF into 50 fF (CML gate) and 25 fF of the first inverter on every tap.
+.subckt tapload tap
+xc1 tap g sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xc2 g 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc3 tap 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xr g 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+cw tap 0 10f ; wire 100 um to the buffer
+.ends tapload
+xll1 tl_ip tapload
+xll2 tl_in tapload
+xll3 tl_qp tapload
+xll4 tl_qn tapload
+xlh1 th_ip tapload
+xlh2 th_in tapload
+xlh3 th_qp tapload
+xlh4 th_qn tapload
+
+* SAMPLER, PUMP AND FILTER
+* As in detector_gain, a 0.3 V differential sine through 300 ohm a side stands
+* in for the CML stage. vctrl is held at vmid through hold_r while the lock
+* phase is found, and left to the filter once hold_r is large.
+.subckt chain vdd pulse_src pre_src ibias phase=0
+Vsp sp 0 sin({vcm} 0.15 4g 0 0 0)
+Vsn sn 0 sin({vcm} -0.15 4g 0 0 0)
+Rsp sp in_p 300
+Rsn sn in_n 300
+Vqp qp 0 sin({vcm} 0.15 4g 0 0 -90)
+Vqn qn 0 sin({vcm} -0.15 4g 0 0 -90)
+Rqp qp qin_p 300
+Rqn qn qin_n 300
+cw_ip in_p 0 5f ; wire 50 um from the buffer
+cw_in in_n 0 5f
+cw_qp qin_p 0 5f
+cw_qn qin_n 0 5f
+Vsmp smp_src 0 pulse(0 {vdd} {1.3n-17.5p+(phase+aperture)*deg} 35p 35p 0.665n 8n)
+Rsmp smp_src smp 100
+cw_smp smp 0 10f ; wire 100 um from refpath
+Rpul pulse_src pulse 200
+cw_pul pulse 0 10f ; wire 100 um from refpath
+Rpre pre_src preset 200
+cw_ib ibias 0 30f ; wire 300 um from bias
+* vmid comes from the same 0.85 V as the hold, so that C1 starts with no
+* charge to give back through R.
+Vhold vhold 0 0.85
+Rhold vctrl vhold {hold_r}
+xs in_p in_n smp hold_p hold_n vdd 0 sspd
+xsq qin_p qin_n smp qhold_p qhold_n vdd 0 sspd ; Q-side dummy sampler on the same smp
+cw_hp hold_p 0 5f ; wire 50 um
+cw_hn hold_n 0 5f
+xdut hold_p hold_n pulse vdd ibias vctrl vdd 0 sspump
+xlf vctrl vhold preset vdd 0 loopfilter
+xvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 0.15 pF, the varactors of both cores and the helper's switches
+cw_vctrl vctrl 0 20f ; wire 200 um, filter to the core
+.ends chain
+
+xa vdd pulse_src pre_src ib_a chain phase={phase_a}
+xb vdd pulse_src pre_src ib_b chain phase={phase_b}
+xc vdd pulse_src pre_src ib_c chain phase={phase_c}
+
+.options method=trap
+
+.control
+set num_threads=1
+
+* KVCO AND LOCK PHASE
+* The same run gives both QVCO periods and the charge of each held chain.
+tran 5p 18.5n
+let vl = v(tl_ip) - v(tl_in)
+let vh = v(th_ip) - v(th_in)
+meas tran per_low trig vl val=0 rise=20 targ vl val=0 rise=60
+meas tran per_high trig vh val=0 rise=20 targ vh val=0 rise=60
+let f_low = 40/per_low
+let f_high = 40/per_high
+let f_mid_ghz = (f_low + f_high)/2e9
+* The tank capacitance at 4.000 GHz is fixed, so Kvco there follows the
+* varactor slope alone and scales as the cube of frequency from this code.
+let kvco_code_mhz_v = (f_high - f_low)/0.1/1e6
+let kvco_mhz_v = kvco_code_mhz_v*(4/f_mid_ghz)^3
+set kvco = $&kvco_mhz_v
+meas tran qin_a integ i(v.xa.vhold) from=10.5n to=18.5n
+meas tran qin_b integ i(v.xb.vhold) from=10.5n to=18.5n
+meas tran qin_c integ i(v.xc.vhold) from=10.5n to=18.5n
+let q_a_fc = -qin_a*1e15
+let q_b_fc = -qin_b*1e15
+let q_c_fc = -qin_c*1e15
+print f_mid_ghz kvco_code_mhz_v kvco_mhz_v q_a_fc q_b_fc q_c_fc
+
+* Zero of the parabola through the three phases, on the rising side.
+let a2 = (q_a_fc - 2*q_b_fc + q_c_fc)/2
+let a1 = (q_c_fc - q_a_fc)/2
+let a0 = q_b_fc
+if (q_a_fc gt 0) | (q_c_fc le 0)
+  echo "spur: the charge does not cross zero between the outer phases"
+  quit 1
+end
+let x_lock = -2*a0/(a1 + sqrt(a1^2 - 4*a2*a0))
+let lock_phase_deg = v(aperture)[0] + 20*x_lock
+print lock_phase_deg
+let phase_lock = 20*x_lock
+
+* LOCK
+* Every chain now runs at the lock phase with vctrl on the filter alone. The
+* preset holds vmid until 4 ns.
+alterparam phase_a = $&phase_lock
+alterparam phase_b = $&phase_lock
+alterparam phase_c = $&phase_lock
+alterparam hold_r = 1e12
+alterparam vco_on = 0
+reset
+tran 5p 58n 0 5p
+
+* 125 MHZ RIPPLE
+* Linear trend out, then one DFT bin over the last five reference periods.
+linearize v(xb.vctrl)
+let n = length(time)
+let first = n - 1 - floor(40n/5p)
+let last = n - 1
+let tw = time[$&first,$&last]
+let vw = v(xb.vctrl)[$&first,$&last]
+let t_mean = mean(tw)
+let v_mean = mean(vw)
+let slope = mean((tw - t_mean)*(vw - v_mean))/mean((tw - t_mean)^2)
+let ripple = vw - v_mean - slope*(tw - t_mean)
+let c125 = 2*mean(ripple*cos(2*pi*125e6*tw))
+let s125 = 2*mean(ripple*sin(2*pi*125e6*tw))
+let v125_mv = sqrt(c125^2 + s125^2)*1e3
+let drift_mv_per_us = slope*1e-3
+let ref_spur_dbc = 20*log10($kvco*1e6*v125_mv*1e-3/(2*125e6))
+print v125_mv drift_mv_per_us ref_spur_dbc
+.endc
+.end
