@@ -44,7 +44,9 @@ ISF_START = 3e-9 + 5e-12
 ISF_PERIOD = 1.0125e-9
 ISF_NS = 24.5
 ISF_SETTLE = 0.4e-9
-START_NS = 40.0
+# At ss the 2 fC kick takes some 41 ns to grow to 90 % of the amplitude.
+# 20 ps steps damp the start (50 ns at tt, none at ss), so the run stays at 10 ps.
+START_NS = 50.0
 START_KICK_MA = 0.05
 
 # Detector run

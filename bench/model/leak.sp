@@ -28,20 +28,19 @@ xlf vctrl vmid off vdd 0 loopfilter
 * i(Vvc) is the current that the blocks push into vctrl.
 Vvc vctrl 0 0.85
 
-.dc Vvc 0.4 1.3 0.1
-.meas dc leak_v040 find i(Vvc) at=0.4
-.meas dc leak_v050 find i(Vvc) at=0.5
-.meas dc leak_v060 find i(Vvc) at=0.6
-.meas dc leak_v070 find i(Vvc) at=0.7
-.meas dc leak_v080 find i(Vvc) at=0.8
-.meas dc leak_v090 find i(Vvc) at=0.9
-.meas dc leak_v100 find i(Vvc) at=1.0
-.meas dc leak_v110 find i(Vvc) at=1.1
-.meas dc leak_v120 find i(Vvc) at=1.2
-.meas dc leak_v130 find i(Vvc) at=1.3
-
 .control
 set num_threads=1
-run
+* The sweep is run from here alone. With a .dc line as well, ngspice ran it twice.
+dc Vvc 0.4 1.3 0.1
+meas dc leak_v040 find i(Vvc) at=0.4
+meas dc leak_v050 find i(Vvc) at=0.5
+meas dc leak_v060 find i(Vvc) at=0.6
+meas dc leak_v070 find i(Vvc) at=0.7
+meas dc leak_v080 find i(Vvc) at=0.8
+meas dc leak_v090 find i(Vvc) at=0.9
+meas dc leak_v100 find i(Vvc) at=1
+meas dc leak_v110 find i(Vvc) at=1.1
+meas dc leak_v120 find i(Vvc) at=1.2
+meas dc leak_v130 find i(Vvc) at=1.3
 .endc
 .end
