@@ -18,3 +18,5 @@ The helper's charge run now uses 50 ps steps, since only charge and input edges 
 ## QVCO start at ss
 
 At ss the start run (enable edge, 2 fC kick at 1 ns, 10 ps steps) had reached only 0.61 V of a 0.93 V tank amplitude when it ended at 40 ns, so measure() stopped. The amplitude grows by about a factor of two every 2 ns at ss. The run now lasts 50 ns. With 20 ps steps the start was damped (49.8 ns at tt against 18.6 ns at 10 ps, and no start at ss), so the step stays at 10 ps.
+
+The 50 ns run still fails at ss with the QVCO core as revised since. The 2 fC kick falls from 1.4 mV to about 0.2 uV within 5 ns, the tank only grows after some 20 ns, with a time constant near 3.3 ns, and it is at 70 uV when the run ends (qvco_start, ss, schematic). The start from a kick then depends on how much of it survives the first 20 ns, so measure() stops at ss with "the QVCO does not start" and writes no parameter file there. This is not fixed. A longer run alone (near 90 ns) would cost about 20 s more CPU time at every corner and still read a start time that depends on the kick's residue.
