@@ -4,6 +4,7 @@ qvco quadrature error with its output buffers and samplers
 .include ../ip/qvco.spice
 .include ../ip/outbuf.spice
 .include ../ip/sspd.spice
+.include ../ip/sspump.spice
 
 .options method=trap
 
@@ -16,6 +17,8 @@ Rbb vbb_src vbb 1k
 Ivco ibias 0 20u
 Ioi ibias_oi 0 20u
 Ioq ibias_oq 0 20u
+Ipi ibias_pi 0 20u
+Ipq ibias_pq 0 20u
 Vref vref 0 {vdd-0.4}
 Ven en_src 0 {vdd}
 Ren en_src en 1k
@@ -49,6 +52,11 @@ Cl_q q 0 100f
 Cl_qb qb 0 100f
 xsmp_i cml_ip cml_in smp hold_ip hold_in vdd 0 sspd
 xsmp_q cml_qp cml_qn smp hold_qp hold_qn vdd 0 sspd
+
+* SAMPLER LOADS
+* Disabled pumps, so that each hold node carries its pump's input gates.
+xpump_i hold_ip hold_in lo lo ibias_pi vctrl vdd 0 sspump
+xpump_q hold_qp hold_qn lo lo ibias_pq vctrl vdd 0 sspump
 
 * START KICK
 * Differential current pulses, Q a quarter period after I, start the cores in the right sequence.

@@ -126,8 +126,8 @@ xrvm3 vm2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
 xcvm vm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, holds vm against the gate kickback
 xca_p in_p a_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, 0.85 of the tap swing reaches the pair
 xca_n in_n a_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xra_p vm a_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm, corner near 10 MHz
-xra_n vm a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xra_p vm a_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 ; 51 kohm, settles in 5 ns while the QVCO starts
+xra_n vm a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 
 * PREAMP
 xpa_p pd_n a_p ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; 4 mV offset sigma, 0.2 ps at the nominal tap slope
@@ -142,8 +142,8 @@ xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=2
 * next stage's trip point mismatch is divided by that slope.
 xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, three times the inverter gate
 xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=20 ; 150 kohm self bias
-xrf_n f_n e_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 ; 51 kohm self bias, 5 ns
+xrf_n f_n e_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=55 ps=69 ; shared switch, 1.5 times both inverter pfets
 xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2 ; shared switch, 1.5 times both inverter nfets
 xi1p_p f_p e_p sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; sized for timing sigma, not drive
