@@ -3,8 +3,8 @@
 * SAMPLING EDGE
 * The CML common mode sits near vdd - 0.4 V, so the switches are PMOS and open on
 * the rising edge of smpb, which is the falling edge of smp.
-xinvn smpb smp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 ps edge into two 16 um switch gates
-xinvp smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinvn smpb smp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the pfet, starts the track phase
+xinvp smpb smp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sets the sampling edge into two 16 um switch gates
 cw_smpb smpb vss 2f ; wire 20 um
 
 * SWITCHES
@@ -17,6 +17,6 @@ xswn hold_n smpb in_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.
 * There is no separate hold capacitor. The pump's input gates, the switch drain
 * and the wire give about 35 fF a side, which with 300 ohm of CML output
 * impedance puts omega R C at 0.6 at ss and 4 GHz. Every added femtofarad costs
-* gain, and the held charge needs no more than this.
+* gain, and kT/C on 35 fF is only 0.4 mV at 125 C.
 
 .ends sspd

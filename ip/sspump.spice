@@ -36,7 +36,7 @@ xcpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * at the CML stage and about 0.8 of it held, the pump needs Gm tau = 256 fC/V,
 * so Gm = 0.26 mS for the 1.000 ns pulse.
 * Small input devices keep the load on the hold nodes low, because their gates
-* are most of the hold capacitance. The split tails keep the DC drop off the
+* are a third of the hold capacitance. The split tails keep the DC drop off the
 * degeneration resistor.
 xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; reference density at 30 uA
 xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -12,4 +12,4 @@ The first mirror used 0.5 um diodes of 4 um (pfet) and 1.5 um (nfet) against sou
 
 These are schematic runs of `fll_deadzone`, with a 20 uA ideal bias sink. The up current drops 18% at 1.30 V at ss, where the source runs out of headroom.
 
-With 0.37 mA the helper's loop crosses near 1.2 MHz at tt (hand arithmetic with 50 MHz/V), with about 61 deg. At ff with the tt Kvco it keeps about 50 deg. With Kvco 25% below tt at ff it falls to about 43 deg, under the 45 deg that the plan asks. Both sources run while the helper is enabled, so it draws 0.74 mA during ACQUIRE against 0.6 mA in the power plan. It is off in lock, where the power row is judged.
+With 0.37 mA the helper's loop crosses near 1.2 MHz at tt (hand arithmetic with 50 MHz/V), with about 61 deg. At ff with the tt Kvco it keeps about 50 deg. With Kvco 25% below tt at ff it falls to about 43 deg, under the 45 deg asked of the helper (boxqlock architecture, Blocks). Both sources run while the helper is enabled, so it draws 0.74 mA during ACQUIRE against 0.6 mA in the power budget (boxqlock architecture, Budgets). It is off in lock, where the power row is judged.
