@@ -41,6 +41,8 @@ cw_tq_n tq_n 0 10f ; wire 100 um
 
 * BUFFER INPUT LOADS
 * Kit capacitors stand in for each buffer input: 30 fF into 50 fF (CML gate) and 25 fF of the first inverter.
+* The real buffers make the run four times longer. At codes 31 and 32 at tt they moved the band
+* edges by at most 3 MHz, within the scatter of the 8-cycle points.
 xli_p1 ti_p gi_p sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 xli_p2 gi_p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xli_p3 ti_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
@@ -70,23 +72,25 @@ set num_threads=1
 
 * EVERY CODE AT 0.40 AND 1.30 V
 * Each point starts from its own operating point, because the varactor gate bias needs about
-* 10 ns to follow a step of vctrl. The period is the mean of eight cycles after 1.3 ns.
+* 10 ns to follow a step of vctrl. The period is the mean of eight cycles from the fifth rising crossing.
 let f_bottom = vector(64)*0
 let f_top = vector(64)*0
+let f_lock_low = 0
+let f_lock_high = 0
 let index = 0
 while index < 64
   alterparam code = $&index
   alterparam vc = 0.4
   reset
-  tran 5p 3.8n
+  tran 5p 4.2n
   let vt = v(xvco.i_p) - v(xvco.i_n)
-  meas tran per_bottom_$&index trig vt val=0 rise=6 targ vt val=0 rise=14
+  meas tran per_bottom_$&index trig vt val=0 rise=5 targ vt val=0 rise=13
   let const.f_bottom[index] = 8e-9/per_bottom_$&index
   alterparam vc = 1.3
   reset
-  tran 5p 3.8n
+  tran 5p 4.2n
   let vt = v(xvco.i_p) - v(xvco.i_n)
-  meas tran per_top_$&index trig vt val=0 rise=6 targ vt val=0 rise=14
+  meas tran per_top_$&index trig vt val=0 rise=5 targ vt val=0 rise=13
   let const.f_top[index] = 8e-9/per_top_$&index
   let index = index + 1
 end
@@ -115,10 +119,41 @@ while index < 63
   let index = index + 1
 end
 
+* KVCO AT THE LOCK CODE
+* The lock code is the band whose centre lies nearest 4.000 GHz. Its gain is taken over
+* 0.75 to 0.95 V, around vmid, with 24 cycles a point, because the 8-cycle points above
+* scatter by about 3 MHz.
+let centre = abs((f_top + f_bottom)/2 - 4)
+let lock_code = 0
+let index = 0
+while index < 64
+  if centre[index] lt centre[lock_code]
+    let lock_code = index
+  end
+  let index = index + 1
+end
+alterparam code = $&lock_code
+alterparam vc = 0.75
+reset
+tran 5p 8n
+let vt = v(xvco.i_p) - v(xvco.i_n)
+meas tran per_lock_low trig vt val=0 rise=5 targ vt val=0 rise=29
+let const.f_lock_low = 24e-9/per_lock_low
+alterparam vc = 0.95
+reset
+tran 5p 8n
+let vt = v(xvco.i_p) - v(xvco.i_n)
+meas tran per_lock_high trig vt val=0 rise=5 targ vt val=0 rise=29
+let const.f_lock_high = 24e-9/per_lock_high
+setplot const
+let kvco_mhz_per_v = (f_lock_high - f_lock_low)*1e3/0.2
+let lock_range_mhz = range[lock_code]*1e3
+
 * A missing point leaves a zero and voids the figures.
 if vecmin(f_bottom) gt 0
   if vecmin(f_top) gt 0
     print f_low_ghz f_high_ghz overlap_min worst_pair range_min_mhz step_max_mhz step_min_mhz
+    print lock_code lock_range_mhz kvco_mhz_per_v
   else
     echo "Error: a band at 1.30 V did not oscillate"
   end

@@ -2,6 +2,8 @@ qvco start-up, body forward bias and small-signal loop gain at the lowest band i
 .include ../ip/qvco_core.spice
 .include ../ip/bank.spice
 .include ../ip/qvco.spice
+.include ../ip/outbuf.spice
+.include ../ip/sspd.spice
 
 .param code=0 vc=0.4 en_low=0 kick=20u kick_t=2n
 .options method=trap
@@ -13,6 +15,9 @@ Rbp vbp_src vbp 1k
 Vbb vbb_src 0 0
 Rbb vbb_src vbb 1k
 Ivco ibias 0 20u
+Ioi ibias_oi 0 20u
+Ioq ibias_oq 0 20u
+Vref vref 0 {vdd-0.4}
 Vctrl vctrl_src 0 {vc}
 Rctrl vctrl_src vctrl 1k
 
@@ -43,25 +48,21 @@ cw_ti_n ti_n 0 10f ; wire 100 um
 cw_tq_p tq_p 0 10f ; wire 100 um
 cw_tq_n tq_n 0 10f ; wire 100 um
 
-* BUFFER INPUT LOADS
-* Kit capacitors stand in for each buffer input: 30 fF into 50 fF (CML gate) and 25 fF of the first inverter.
-xli_p1 ti_p gi_p sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xli_p2 gi_p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xli_p3 ti_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xli_n1 ti_n gi_n sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xli_n2 gi_n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xli_n3 ti_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xlq_p1 tq_p gq_p sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xlq_p2 gq_p 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xlq_p3 tq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xlq_n1 tq_n gq_n sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xlq_n2 gq_n 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xlq_n3 tq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* The CML gates take their DC through 100 kohm, which also gives the operating point a path.
-xlb_ip gi_p 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-xlb_in gi_n 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-xlb_qp gq_p 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-xlb_qn gq_n 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+* OUTPUT BUFFERS
+* The buffers have their own enable, held on, so that the tap load stays the same when the
+* ac analysis turns the cores off. Both samplers track all the time.
+Venb enb_src 0 {vdd}
+Renb enb_src en_buf 1k
+Vsmp smp_src 0 {vdd}
+Rsmp smp_src smp 200
+xbuf_i ti_p ti_n i ib cml_ip cml_in q seq_dummy en_buf ibias_oi vref vdd 0 outbuf
+xbuf_q tq_p tq_n q qb cml_qp cml_qn i seq_ok en_buf ibias_oq vref vdd 0 outbuf
+Cl_i i 0 100f
+Cl_ib ib 0 100f
+Cl_q q 0 100f
+Cl_qb qb 0 100f
+xsmp_i cml_ip cml_in smp hold_ip hold_in vdd 0 sspd
+xsmp_q cml_qp cml_qn smp hold_qp hold_qn vdd 0 sspd
 
 * START SEED
 * A noiseless core never leaves its balance point, so a kick, Q a quarter period behind I, stands
@@ -109,16 +110,16 @@ alterparam en_low = 0
 alterparam kick = 20u
 alterparam kick_t = 2n
 reset
-tran 5p 50n
+tran 5p 80n
 let vi = v(ti_p) - v(ti_n)
 meas tran t_enable when v(en)=0.85 rise=1
-meas tran tap_amp_v max vi from=44n to=50n
+meas tran tap_amp_v max vi from=74n to=80n
 let vt = v(xvco.i_p) - v(xvco.i_n)
-meas tran tank_amp_v max vt from=44n to=50n
+meas tran tank_amp_v max vt from=74n to=80n
 let level = 0.9*tap_amp_v
 meas tran t_start when vi=$&level rise=1
 let startup_ns = (t_start - t_enable)*1e9
-meas tran per_start trig vi val=0 rise=1 from=40n targ vi val=0 rise=13 from=40n
+meas tran per_start trig vi val=0 rise=1 from=70n targ vi val=0 rise=13 from=70n
 let freq_ghz = 12e-9/per_start
 print startup_ns
 print tap_amp_v
@@ -127,16 +128,30 @@ print freq_ghz
 
 * BODY FORWARD BIAS AND CURRENT
 * Sources sit at vss, so the body voltage is the source-body forward bias.
-meas tran bd_ip_max max v(xvco.xcore.bd_ip) from=2n to=50n
-meas tran bd_in_max max v(xvco.xcore.bd_in) from=2n to=50n
-meas tran bd_qp_max max v(xvco.xcore.bd_qp) from=2n to=50n
-meas tran bd_qn_max max v(xvco.xcore.bd_qn) from=2n to=50n
+meas tran bd_ip_max max v(xvco.xcore.bd_ip) from=2n to=80n
+meas tran bd_in_max max v(xvco.xcore.bd_in) from=2n to=80n
+meas tran bd_qp_max max v(xvco.xcore.bd_qp) from=2n to=80n
+meas tran bd_qn_max max v(xvco.xcore.bd_qn) from=2n to=80n
 let top_i = bd_ip_max + (bd_in_max - bd_ip_max)*(bd_in_max gt bd_ip_max)
 let top_q = bd_qp_max + (bd_qn_max - bd_qp_max)*(bd_qn_max gt bd_qp_max)
 let body_fwd_max_v = top_i + (top_q - top_i)*(top_q gt top_i)
-meas tran i_vbb avg i(Vbb) from=44n to=50n
+
+* The PMOS n-wells sit at their sources, so the forward bias is source minus well.
+let nw_ip = v(xvco.xcore.cs_i) - v(xvco.xcore.pb_ip)
+let nw_in = v(xvco.xcore.cs_i) - v(xvco.xcore.pb_in)
+let nw_qp = v(xvco.xcore.cs_q) - v(xvco.xcore.pb_qp)
+let nw_qn = v(xvco.xcore.cs_q) - v(xvco.xcore.pb_qn)
+meas tran nw_ip_max max nw_ip from=2n to=80n
+meas tran nw_in_max max nw_in from=2n to=80n
+meas tran nw_qp_max max nw_qp from=2n to=80n
+meas tran nw_qn_max max nw_qn from=2n to=80n
+let well_i = nw_ip_max + (nw_in_max - nw_ip_max)*(nw_in_max gt nw_ip_max)
+let well_q = nw_qp_max + (nw_qn_max - nw_qp_max)*(nw_qn_max gt nw_qp_max)
+let nwell_fwd_max_v = well_i + (well_q - well_i)*(well_q gt well_i)
+meas tran i_vbb avg i(Vbb) from=74n to=80n
 let body_dc_ua = -i_vbb*1e6/4
 print body_fwd_max_v
+print nwell_fwd_max_v
 print body_dc_ua
 
 * SMALL-SIGNAL LOOP GAIN

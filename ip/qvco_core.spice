@@ -3,15 +3,16 @@
 * TAIL MIRROR AND ENABLE
 * The enable opens the tail drains and leaves the mirror gate biased. Pulling the gate to vdd
 * instead left 3 pF for ibias to discharge, and the tails took about 100 ns to turn on.
+* The switch gates fall slowly, so the step of the taps at turn-on does not kick the bodies.
 xmd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA diode
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, the tails ramp over about 15 ns
 cw_enb enb vss 10f ; wire 100 um, to both tail switches
 
 * VARACTOR GATE BIAS
-xrd1 vdd vb2 vss sky130_fd_pr__res_high_po w=1 l=18.5 ; 6 kohm, vb2 = 1.6 V
-xrd2 vb2 vb1 vss sky130_fd_pr__res_high_po w=1 l=30.8 ; 10 kohm, vb1 = 1.3 V
-xrd3 vb1 dsw vss sky130_fd_pr__res_high_po w=1 l=132
+xrd1 vdd vb2 vss sky130_fd_pr__res_high_po w=1 l=40.4 ; 13 kohm, vb2 = 1.4 V
+xrd2 vb2 vb1 vss sky130_fd_pr__res_high_po w=1 l=40.4 ; 13 kohm, vb1 = 1.0 V
+xrd3 vb1 dsw vss sky130_fd_pr__res_high_po w=1 l=101
 xdsw dsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRING
@@ -26,18 +27,18 @@ cw_vctrl vctrl vss 20f ; wire 200 um, twelve varactor units
 * nmos pair, drains on the taps, gates on the far tank node
 * The gates of both pairs are taken from the tank, which the coil shorts at DC. The taps
 * have no differential DC path, and pairs cross-coupled there latch.
-xmn_ip ti_p i_n vss bd_ip sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9 ; moderate inversion at 1.5 mA, ss start-up gain above 2
-xmn_in ti_n i_p vss bd_in sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
+xmn_ip ti_p i_n vss bd_ip sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6 ; moderate inversion at 1.5 mA, ss start-up gain above 2
+xmn_in ti_n i_p vss bd_in sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
 * own p-well of each nmos in the deep n-well
-xdw_ip bd_ip vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56 ; 14 x 14 um well around 24 fingers
-xdw_in bd_in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
+xdw_ip bd_ip vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64 ; 16 x 16 um well around 32 fingers
+xdw_in bd_in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
 
 * class-c pmos pair
-xmp_ip ti_p pg_ip cs_i cs_i sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9 ; 1.5 mA at start-up with vbp at 0.5 V, gm for the ss start-up gain
-xmp_in ti_n pg_in cs_i cs_i sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9
-xcg_ip i_n pg_ip sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1.0 pF, 3 x the gate
-xcg_in i_p pg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmp_ip ti_p pg_ip cs_i pb_ip sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8 ; 1.5 mA at start-up with vbp at 0.5 V, gm for the ss start-up gain
+xmp_in ti_n pg_in cs_i pb_in sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
+xcg_ip i_n pg_ip sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 3 x the gate
+xcg_in i_p pg_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrg_ip pg_ip vbp vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm, negligible tank loss
 xrg_in pg_in vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 
@@ -47,58 +48,70 @@ xst_i cs_i enb ct_i vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 p
 xct_i cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, holds cs over the conduction pulses
 
 * tap divider and tank
-xc1_ip i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, n near 0.9 with c2 and the device load
+xc1_ip i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6 pF, n near 0.92 with c2 and the device load
 xc2_ip ti_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
-xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85 ; fixed tank share, 4.000 GHz at mid bank
+xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 ; fixed tank share, 4.000 GHz at mid bank
 xrt_ip i_p ti_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.5 kohm, low tap offset, sees only (1 - n) of the swing
-xc1_in i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xc1_in i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xc2_in ti_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
 
-* body coupling from core Q
-xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, body swing about 0.25 V peak
-xrs_ip bx_ip bd_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, lag against the body capacitance
-xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm to vbb, short enough to bleed the common-mode kick at enable
-xcb_in tq_n bx_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrs_in bx_in bd_in vss sky130_fd_pr__res_high_po w=2 l=0.3
-xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1 l=5
+* pmos n-well coupling from core Q
+* Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
+* higher n-well voltage also cuts the current into that tap. The n-well DC is its own source.
+xcn_ip tq_p px_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the start-up gain at ss
+xrn_ip px_ip pb_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, the same lag as the p-wells
+xrw_ip pb_ip cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
+xnw_ip vss pb_ip sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 ; n-well to substrate, 20 x 20 um
+xcn_in tq_n px_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrn_in px_in pb_in vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrw_in pb_in cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5
+xnw_in vss pb_in sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
-* varactors, three units a side with gates at 1.3 V, 1.6 V and vdd
-xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF coupling, 10 x the unit
-xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 4 um2 a unit for matching, short for channel Q
+* body coupling from core Q
+xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, limited by the start-up gain at ss
+xrs_ip bx_ip bd_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, lag against the body capacitance
+xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to vbb, short enough to bleed the common-mode kick at enable
+xcb_in tq_n bx_in sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrs_in bx_in bd_in vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
+
+* varactors, three units a side with gates at 1.0 V, 1.4 V and vdd
+xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF coupling, 10 x the unit
+xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 5 um2 a unit for matching, short for channel Q
 xrv1_ip vg1_ip vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm gate bias, settles in 5 ns
-xcv2_ip i_p vg2_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv2_ip i_p vg2_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv2_ip vg2_ip vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_ip i_p vg3_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv3_ip i_p vg3_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv3_ip vg3_ip vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv1_in i_n vg1_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv1_in i_n vg1_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv1_in vg1_in vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv2_in i_n vg2_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv2_in i_n vg2_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv2_in vg2_in vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_in i_n vg3_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv3_in i_n vg3_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv3_in vg3_in vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * CORE Q
 
 * nmos pair, drains on the taps, gates on the far tank node
-xmn_qp tq_p q_n vss bd_qp sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
-xmn_qn tq_n q_p vss bd_qn sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
+xmn_qp tq_p q_n vss bd_qp sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xmn_qn tq_n q_p vss bd_qn sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
 * own p-well of each nmos in the deep n-well
-xdw_qp bd_qp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
-xdw_qn bd_qn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
+xdw_qp bd_qp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
+xdw_qn bd_qn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
 
 * class-c pmos pair
-xmp_qp tq_p pg_qp cs_q cs_q sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9
-xmp_qn tq_n pg_qn cs_q cs_q sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=200.9 ps=200.9
-xcg_qp q_n pg_qp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcg_qn q_p pg_qn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmp_qp tq_p pg_qp cs_q pb_qp sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
+xmp_qn tq_n pg_qn cs_q pb_qn sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
+xcg_qp q_n pg_qp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcg_qn q_p pg_qn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrg_qp pg_qp vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrg_qn pg_qn vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
 
@@ -108,41 +121,53 @@ xst_q cs_q enb ct_q vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 p
 xct_q cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * tap divider and tank
-xc1_qp q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xc1_qp q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xc2_qp tq_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xrt_qp q_p tq_p vss sky130_fd_pr__res_high_po w=2 l=2
-xc1_qn q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xc1_qn q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xc2_qn tq_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=16.85 l=16.85
+xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
 
-* body coupling from core I
-xcb_qp ti_n bx_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrs_qp bx_qp bd_qp vss sky130_fd_pr__res_high_po w=2 l=0.3
-xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=1 l=5
-xcb_qn ti_p bx_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrs_qn bx_qn bd_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
-xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1 l=5
+* pmos n-well coupling from core I
+* Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
+* higher n-well voltage also cuts the current into that tap. The n-well DC is its own source.
+xcn_qp ti_n px_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the start-up gain at ss
+xrn_qp px_qp pb_qp vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, the same lag as the p-wells
+xrw_qp pb_qp cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
+xnw_qp vss pb_qp sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 ; n-well to substrate, 20 x 20 um
+xcn_qn ti_p px_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrn_qn px_qn pb_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrw_qn pb_qn cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5
+xnw_qn vss pb_qn sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
-* varactors, three units a side with gates at 1.3 V, 1.6 V and vdd
-xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* body coupling from core I
+xcb_qp ti_n bx_qp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrs_qp bx_qp bd_qp vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
+xcb_qn ti_p bx_qn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrs_qn bx_qn bd_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
+
+* varactors, three units a side with gates at 1.0 V, 1.4 V and vdd
+xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv1_qp vg1_qp vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv2_qp q_p vg2_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv2_qp q_p vg2_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv2_qp vg2_qp vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_qp q_p vg3_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv3_qp q_p vg3_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv3_qp vg3_qp vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv1_qn q_n vg1_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv1_qn q_n vg1_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv1_qn vg1_qn vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv2_qn q_n vg2_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv2_qn q_n vg2_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv2_qn vg2_qn vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcv3_qn q_n vg3_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcv3_qn q_n vg3_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrv3_qn vg3_qn vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 .ends qvco_core
