@@ -156,21 +156,26 @@ reset
 tran 5p 58n 0 5p
 
 * 125 MHZ RIPPLE
-* Linear trend out, then one DFT bin over the last five reference periods.
+* The trend is taken from the mean of the first and of the last reference
+* period of the window, which a periodic ripple leaves alone (a least-squares
+* line would lean with the ripple's phase). One DFT bin then reads the ripple
+* over the last five reference periods.
+meas tran v_first avg v(xb.vctrl) from=18n to=26n
+meas tran v_last avg v(xb.vctrl) from=50n to=58n
+let slope = (v_last - v_first)/32n
+set slope_v_s = $&slope
 linearize v(xb.vctrl)
+let drift_mv_per_us = $slope_v_s*1e-3
 let n = length(time)
 let first = n - 1 - floor(40n/5p)
 let last = n - 1
 let tw = time[$&first,$&last]
 let vw = v(xb.vctrl)[$&first,$&last]
 let t_mean = mean(tw)
-let v_mean = mean(vw)
-let slope = mean((tw - t_mean)*(vw - v_mean))/mean((tw - t_mean)^2)
-let ripple = vw - v_mean - slope*(tw - t_mean)
+let ripple = vw - mean(vw) - $slope_v_s*(tw - t_mean)
 let c125 = 2*mean(ripple*cos(2*pi*125e6*tw))
 let s125 = 2*mean(ripple*sin(2*pi*125e6*tw))
 let v125_mv = sqrt(c125^2 + s125^2)*1e3
-let drift_mv_per_us = slope*1e-3
 let ref_spur_dbc = 20*log10($kvco*1e6*v125_mv*1e-3/(2*125e6))
 print v125_mv drift_mv_per_us ref_spur_dbc
 .endc

@@ -1,0 +1,129 @@
+#!/usr/bin/env bash
+# Known answers for the measurement blocks of detector_gain and spur, run on synthetic circuits.
+set -u
+cd "$(dirname "$0")/.."
+passed=0
+failed=0
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
+
+# DECK FROM A CASE AND A BENCH
+# The case's netlist, then the bench's own control block, so the test runs the
+# bench's measurement and not a copy of it.
+deck() {
+    local case=$1 bench=$2 out=$3
+    shift 3
+    {
+        sed '/^\.tran/d' "$case" | sed -n '1,$p'
+        for p in "$@"; do echo ".param $p"; done
+        grep '^\.tran' "$case"
+        sed -n '/^\.control/,/^\.endc/p' "$bench"
+        echo ".end"
+    } > "$out"
+}
+
+figure() {
+    sed -n "s/^$1 = \([-0-9.e+]*\).*/\1/p" "$2" | tail -1
+}
+
+# within NAME LOG FIGURE LOW HIGH
+within() {
+    local value
+    value=$(figure "$3" "$2")
+    if [ -n "$value" ] && awk -v v="$value" -v lo="$4" -v hi="$5" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        echo "FAILED: $1: $3 = '${value}', want $4 to $5"
+    fi
+}
+
+# status NAME WANT ACTUAL
+status() {
+    if [ "$3" -eq "$2" ]; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        echo "FAILED: $1: exit status $3, want $2"
+    fi
+}
+
+run() {
+    (cd "$work" && SPICE_USERINIT_DIR="$work" ngspice -b "$1" > "$2" 2>&1)
+}
+
+DG=bench/detector_gain.sp
+CASES=tests/cases/detector
+
+# SINE OF KNOWN SLOPE
+# 60 fC/rad read with a 20 deg central difference is 2% low.
+deck $CASES/chain_sine.sp $DG "$work/sine.sp"
+run sine.sp "$work/sine.log"
+status "sine" 0 $?
+within "sine" "$work/sine.log" charge_per_rad_fc 58.0 60.5
+within "sine" "$work/sine.log" lock_phase_deg -8.0 -7.0
+within "sine" "$work/sine.log" r_filter_kohm 12.95 13.05
+within "sine" "$work/sine.log" q_design_fc 61.3 61.7
+
+# The lock phase on the other side of the middle
+deck $CASES/chain_sine.sp $DG "$work/sine_late.sp" lock=12
+run sine_late.sp "$work/sine_late.log"
+within "sine, late lock" "$work/sine_late.log" lock_phase_deg 11.5 12.5
+within "sine, late lock" "$work/sine_late.log" charge_per_rad_fc 58.0 60.5
+
+# Swapped sign: only a falling crossing, which the loop can't lock on
+deck $CASES/chain_sine.sp $DG "$work/falling.sp" amp=-60
+run falling.sp "$work/falling.log"
+status "falling crossing" 1 $?
+
+# TWO RISING CROSSINGS, THE NEARER ONE ON EITHER SIDE
+deck $CASES/chain_charges.sp $DG "$work/right.sp" q1=-5 q2=10 q3=-1 q4=4 q5=20
+run right.sp "$work/right.log"
+within "nearer crossing right" "$work/right.log" lock_phase_deg -6.1 -5.9
+deck $CASES/chain_charges.sp $DG "$work/left.sp" q1=-20 q2=-4 q3=1 q4=-10 q5=5
+run left.sp "$work/left.log"
+within "nearer crossing left" "$work/left.log" lock_phase_deg -14.1 -13.9
+
+# NO CROSSING
+deck $CASES/chain_charges.sp $DG "$work/none.sp" q1=5 q2=10 q3=15 q4=20 q5=25
+run none.sp "$work/none.log"
+status "no crossing" 1 $?
+
+SP=bench/spur.sp
+
+# SPUR OF A KNOWN RIPPLE
+# 80 MHz/V and 1 mV at 125 MHz give 20 log10(80e6 * 1e-3 / 250e6) = -69.9 dBc.
+deck $CASES/spur_ripple.sp $SP "$work/spur.sp"
+run spur.sp "$work/spur.log"
+status "spur" 0 $?
+within "spur" "$work/spur.log" kvco_mhz_v 79 81
+within "spur" "$work/spur.log" lock_phase_deg -8.0 -7.0
+within "spur" "$work/spur.log" v125_mv 0.97 1.03
+within "spur" "$work/spur.log" drift_mv_per_us 9 11
+within "spur" "$work/spur.log" ref_spur_dbc -70.2 -69.6
+
+# Twice the ripple, the ramp the other way
+deck $CASES/spur_ripple.sp $SP "$work/spur2.sp" ripple=2m drift=-1e4
+run spur2.sp "$work/spur2.log"
+within "spur, 2 mV" "$work/spur2.log" v125_mv 1.94 2.06
+within "spur, 2 mV" "$work/spur2.log" drift_mv_per_us -11 -9
+
+# A code 10% below 4 GHz: Kvco scales by (4.0 / 3.6)^3
+deck $CASES/spur_ripple.sp $SP "$work/spur_low.sp" f_low=3.596g f_high=3.604g
+run spur_low.sp "$work/spur_low.log"
+within "spur, low code" "$work/spur_low.log" kvco_mhz_v 108.5 110.9
+
+# Falling crossing only
+deck $CASES/spur_ripple.sp $SP "$work/spur_falling.sp" amp=-60
+run spur_falling.sp "$work/spur_falling.log"
+status "spur, falling crossing" 1 $?
+
+# No oscillation on one copy
+deck $CASES/spur_ripple.sp $SP "$work/spur_dead.sp" f_high=0
+run spur_dead.sp "$work/spur_dead.log"
+dead=$?
+if [ $dead -ne 0 ] || grep -q "^Error" "$work/spur_dead.log"; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAILED: spur, dead oscillator: ran clean"; fi
+
+echo "detector measurement: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
