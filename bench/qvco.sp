@@ -92,6 +92,25 @@ let freq_ghz = 1e-9/period
 print iq_error_deg
 print freq_ghz
 
+* I/Q ERROR AT THE TAPS
+* The buffers' own input, the same five cycles.
+let vti = v(ti_p) - v(ti_n)
+let vtq = v(tq_p) - v(tq_n)
+meas tran tti1 when vti=0 rise=1 from=30n
+meas tran tti2 when vti=0 rise=2 from=30n
+meas tran tti3 when vti=0 rise=3 from=30n
+meas tran tti4 when vti=0 rise=4 from=30n
+meas tran tti5 when vti=0 rise=5 from=30n
+meas tran ttq1 when vtq=0 rise=1 from=$&tti1
+meas tran ttq2 when vtq=0 rise=1 from=$&tti2
+meas tran ttq3 when vtq=0 rise=1 from=$&tti3
+meas tran ttq4 when vtq=0 rise=1 from=$&tti4
+meas tran ttq5 when vtq=0 rise=1 from=$&tti5
+let tap_delay = (ttq1 + ttq2 + ttq3 + ttq4 + ttq5 - tti1 - tti2 - tti3 - tti4 - tti5)/5
+let tap_error = 360*tap_delay/period - 90
+let iq_error_tap_deg = tap_error - 360*(tap_error gt 180)
+print iq_error_tap_deg
+
 * I/Q ERROR AT THE BUFFER OUTPUTS
 * The same five cycles, from rising i to the next rising q at vdd/2.
 meas tran vdd_avg avg v(vdd) from=30n to=36n
