@@ -20,7 +20,7 @@ boxqlock QVCO fit inside the loop, pumps disabled
 .param kick=0.3
 .param tref=4.1n
 .param window=13n
-.param tstop=18.7n
+.param tstop=16.2n
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -99,7 +99,7 @@ run
 * FREQUENCY AND TAPS
 meas tran fit_supply find v(vdd) at=$&t_window
 let half = fit_supply/2
-meas tran fit_period trig v(i) val=$&half td=$&t_window rise=1 targ v(i) val=$&half td=$&t_window rise=21
+meas tran fit_period trig v(i) val=$&half td=$&t_window rise=1 targ v(i) val=$&half td=$&t_window rise=13
 meas tran fit_vctrl avg v(vctrl) from=$&t_window to=$&t_stop
 meas tran fit_tap_pp pp v(xtop.ti_p) from=$&t_window to=$&t_stop
 meas tran fit_tap_mid avg v(xtop.ti_p) from=$&t_window to=$&t_stop

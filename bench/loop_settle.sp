@@ -1,6 +1,5 @@
 boxqlock settling from a phase step, fitted behavioural QVCO and dividers
 .include ../ip/outbuf.spice
-.include ../ip/divider.spice
 .include ../ip/refpath.spice
 .include ../ip/sspd.spice
 .include ../ip/sspump.spice

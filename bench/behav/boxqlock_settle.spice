@@ -20,8 +20,9 @@ xpump hold_p hold_n pulse pump_en ibias_pump vctrl vdd vss sspump
 xlf vctrl vmid preset vdd vss loopfilter
 
 * LOADS
-* A disabled divider loads i as the real one does, at no cost in time steps.
-xdivload i vss div4x div32x vdd vss divider
+* The behavioural divider takes no current from i, so the clock gates of the
+* transistor divider stand here as their capacitance.
+cdiv i vss 12f ; two 3 um gates and the compensation device
 rq_p tq_p vss 100k
 rq_n tq_n vss 100k
 rq q vss 100k

@@ -50,6 +50,27 @@ The tests, from a clean clone (builds the measurement tool, runs its unit tests,
 
 The project needs the `signoff` command (with ngspice and the sky130A kit under `$PDK_ROOT`). `signoff run signoff/boxqlock.toml` runs every bench of the specification at the tt, ss and ff corners and holds each figure to the locked limits in `signoff/boxqlock.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names the parts of the specification that are not built yet.
 
+## Closed-loop bench
+
+`tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. With `--mode loop` (bench `loop`) it makes the same measurements and then closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
+
+The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The frequency is read from 13 to 16 ns after the start, the same window in which the transistor run reads its QVCO before the pumps come on. A point at vmid picks the bank code (1/f^2 is linear in the code), and a second point 0.2 V toward the lock voltage gives Kvco and the lock voltage.
+
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. Its CML crossing starts about 85 ps after the sampling instant.
+
+The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage. The QVCO runs 16 ns with the pumps off. The deck's control block then places the first reference edge 30 ps from the predicted lock against the running QVCO, turns the sampling pump on and runs ten reference cycles.
+
+| Figure | Run | Meaning |
+|---|---|---|
+| `start_error_ps` | settling | phase error at the first reference edge, against the settled delay |
+| `hold_ps` | settling | largest change of the delay from a reference edge to the next I edge over the last ten reference cycles |
+| `power_mw` | transistor | supply power over the last ten cycles |
+| `transistor_count_min`, `transistor_count_max` | transistor | I edges in each of the ten reference cycles |
+| `transistor_correction_ok` | transistor | 1 when the error against the settling run's delay is smaller at the last reference edge than at the first |
+| `agreement_pct` | settling and model | see below |
+
+`agreement_pct` compares the model with transistors on a phase step. The model runs its phase-step response (`build/boxqlock_model --params FILE --step PS --cycles K`) from PS, the settling run's signed error at its first reference edge, for as many cycles as the run has. The run's error at each reference edge is the delay to the next I edge minus the settled delay, which is the mean over the last eleven edges. `agreement_pct` is the largest difference between the two trajectories over the whole settling run, as a percentage of the run's error at its first edge.
+
 ## Layout of the tree
 
 | Folder | Contents |
