@@ -161,6 +161,7 @@ linearize v(ii) v(ii_b) v(qq) v(qq_b) v(vdd)
 compose swing_list values 0.40 0.32 0.25 0.20 0.16 0.13 0.10 0.08 0.06 0.05
 let step = time[1] - time[0]
 let half_s = 0.5 * mean(v(vdd))
+echo "toggle search: grid step $&step s"
 let k = 0
 let passing = 1
 let min_toggle = -1
