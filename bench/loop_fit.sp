@@ -20,7 +20,7 @@ boxqlock QVCO fit inside the loop, pumps disabled
 .param kick=0.3
 .param tref=4.1n
 .param window=13n
-.param tstop=16.2n
+.param tstop=16.7n
 
 * SUPPLY
 vdd vdd 0 {vdd}
