@@ -54,9 +54,9 @@ The project needs the `signoff` command (with ngspice and the sky130A kit under 
 
 `tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. With `--mode loop` (bench `loop`) it makes the same measurements and then closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
 
-The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The frequency is read from 13 to 16 ns after the start, the same window in which the transistor run reads its QVCO before the pumps come on. A point at vmid picks the bank code (1/f^2 is linear in the code), and a second point 0.2 V toward the lock voltage gives Kvco and the lock voltage.
+The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The frequency is read over twelve periods from 13 ns after the start, about the window in which the transistor run reads its QVCO before the pumps come on. Points at vmid pick the bank code, starting from the code that the block measurement of the bands puts nearest 4.000 GHz and stepping until the nearest code repeats (1/f^2 is linear in the code). A second point 0.2 V toward the lock voltage gives Kvco and the lock voltage.
 
-The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. Its CML crossing starts about 85 ps after the sampling instant.
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. Its CML crossing starts 70 ps after the sampling instant, about 100 ps from lock, and the run lasts 400 ns.
 
 The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage. The QVCO runs 16 ns with the pumps off. The deck's control block then places the first reference edge 30 ps from the predicted lock against the running QVCO, turns the sampling pump on and runs ten reference cycles.
 
