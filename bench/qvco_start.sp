@@ -10,6 +10,7 @@ qvco start-up, body forward bias and small-signal loop gain at the lowest band i
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
+Vcore vdd vdd_vco 0
 Vbp vbp_src 0 0.5
 Rbp vbp_src vbp 1k
 Vbb vbb_src 0 0
@@ -42,7 +43,7 @@ Rb4 b4_src b4 1k
 Rb5 b5_src b5 1k
 
 * QVCO
-xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en b0 b1 b2 b3 b4 b5 vdd 0 qvco
+xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en b0 b1 b2 b3 b4 b5 vdd_vco 0 qvco
 cw_ti_p ti_p 0 10f ; wire 100 um to the buffer
 cw_ti_n ti_n 0 10f ; wire 100 um
 cw_tq_p tq_p 0 10f ; wire 100 um
@@ -149,10 +150,25 @@ let well_i = nw_ip_max + (nw_in_max - nw_ip_max)*(nw_in_max gt nw_ip_max)
 let well_q = nw_qp_max + (nw_qn_max - nw_qp_max)*(nw_qn_max gt nw_qp_max)
 let nwell_fwd_max_v = well_i + (well_q - well_i)*(well_q gt well_i)
 meas tran i_vbb avg i(Vbb) from=74n to=80n
+meas tran i_core avg i(Vcore) from=74n to=80n
+let qvco_current_ma = i_core*1e3
+
+* VARACTOR OXIDE
+* Largest gate to channel voltage of the three I-side units, vctrl at 0.40 V.
+let ox_1 = v(xvco.xcore.vg1_ip) - v(vctrl)
+let ox_2 = v(xvco.xcore.vg2_ip) - v(vctrl)
+let ox_3 = v(xvco.xcore.vg3_ip) - v(vctrl)
+meas tran ox_1_max max ox_1 from=2n to=80n
+meas tran ox_2_max max ox_2 from=2n to=80n
+meas tran ox_3_max max ox_3 from=2n to=80n
+let ox_top = ox_1_max + (ox_2_max - ox_1_max)*(ox_2_max gt ox_1_max)
+let varactor_oxide_max_v = ox_top + (ox_3_max - ox_top)*(ox_3_max gt ox_top)
+print varactor_oxide_max_v
 let body_dc_ua = -i_vbb*1e6/4
 print body_fwd_max_v
 print nwell_fwd_max_v
 print body_dc_ua
+print qvco_current_ma
 
 * SMALL-SIGNAL LOOP GAIN
 * Conductance across the I taps at the oscillation frequency, cores on and off.
