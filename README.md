@@ -56,7 +56,7 @@ The project needs the `signoff` command (with ngspice and the sky130A kit under 
 
 The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The frequency is read over twelve periods from 13 ns after the start, about the window in which the transistor run reads its QVCO before the pumps come on. Points at vmid pick the bank code, starting from the code that the block measurement of the bands puts nearest 4.000 GHz and stepping until the nearest code repeats (1/f^2 is linear in the code). A second point 0.2 V toward the lock voltage gives Kvco and the lock voltage.
 
-The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. Its CML crossing starts 70 ps after the sampling instant, about 100 ps from lock, and the run lasts 400 ns.
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts 85 to 100 ps from lock and lasts 400 ns.
 
 The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage. The QVCO runs 16 ns with the pumps off. The deck's control block then places the first reference edge 30 ps from the predicted lock against the running QVCO, turns the sampling pump on and runs ten reference cycles.
 
