@@ -16,9 +16,10 @@ The fixed tank capacitor went from 20.7 to 12.6 um to bring the bands back aroun
 
 qvco_start now searches for the lowest band that the corner uses (the highest code that still reaches 3.90 GHz at vctrl 0.40 V) and measures the gain there, with the real output buffers on the taps.
 
-| Corner | Band | Frequency | Loop gain | Tap swing (differential) | Start-up |
-|---|---|---|---|---|---|
-| ss | 25 | 3.900 GHz | 2.10 | 0.81 V | 47 ns |
-| ff | 53 | 3.893 GHz | 3.36 | 0.90 V | 13 ns |
+| Corner | Band | Frequency | Loop gain | Tap swing (differential) | Start-up | QVCO current |
+|---|---|---|---|---|---|---|
+| tt | 37 | 3.894 GHz | 2.63 | 0.88 V | 33 ns | 6.14 mA |
+| ss | 25 | 3.901 GHz | 2.10 | 0.81 V | 47 ns | 6.30 mA |
+| ff | 53 | 3.893 GHz | 3.36 | 0.90 V | 13 ns | 5.74 mA |
 
 The ss margin is thin. More gain would need more current, which the power budget does not have.

@@ -9,6 +9,8 @@ The varactor was then resized from that bench:
 - the coupling capacitor grew from 0.2 to 0.5 pF, so each unit still sees about 90% of the tank swing;
 - with gates at 1.3 V, 1.6 V and vdd, 4 um2 units gave 47 MHz of range but 74 MHz/V at vmid, because the three transitions bunched in the middle of the range. The gates now sit at 1.0 V, 1.4 V and vdd.
 
+The lower gate biases do not clear the oxide limit. qvco_start at vctrl 0.40 V gives a largest gate to channel voltage of 1.91 V at tt and 2.20 V at ff, on the unit biased at vdd, against 1.95 V. Moving that unit down shifts the tuning curve again and is not done yet.
+
 Note that a 4.2 ns transient reads the frequency before the slow bias nodes have settled. The class-C PMOS gates are biased through 28 kohm against 1.8 pF, and at ss code 25 the frequency rose from 3.886 GHz at 30 ns to 3.922 GHz after 45 ns in a debug copy of qvco_start. The bank bench shares this offset between the two ends of a band, so it moves the bands more than their ranges.
 
 Results of the bank bench on the schematic, buffer inputs as kit capacitors:
