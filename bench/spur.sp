@@ -1,4 +1,4 @@
-reference spur of the sampler, pump and filter in lock, with the QVCO's gain
+reference spur of the sampler, pump and filter at the lock phase, with the QVCO's gain
 .include ../ip/qvco_core.spice
 .include ../ip/bank.spice
 .include ../ip/qvco.spice
@@ -12,17 +12,24 @@ reference spur of the sampler, pump and filter in lock, with the QVCO's gain
 * Near the tt lock phase, from detector_gain.
 .param aperture=-10
 .param phase_a=-20 phase_b=0 phase_c=20
-.param hold_r=1 vco_on=1
 
 Vdd vdd 0 {vdd}
 Vaperture aperture 0 {aperture} ; read by the control block
 Vpul pulse_src 0 pulse(0 {vdd} 2.985n 30p 30p 0.97n 8n) ; 1.000 ns at half swing, every 8 ns
-Vpre pre_src 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
 
 * BIAS
 xbias vdd ib_vco ib_a ib_b ib_c ib_fll vbp vbb vmid vref vdd 0 bias
-Rib_fll ib_fll vdd 60k
 cw_ib_vco ib_vco 0 30f ; wire 300 um from bias
+
+* TAP LOAD
+* 30 fF into 50 fF (CML gate) and 25 fF of the first inverter on every tap.
+.subckt tapload tap
+xc1 tap g sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xc2 g 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc3 tap 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xr g 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
+cw tap 0 10f ; wire 100 um to the buffer
+.ends tapload
 
 * QVCO GAIN
 * Two copies at code 32 sit 0.1 V apart about vmid. The cores are held on from
@@ -32,26 +39,17 @@ Vb_src b_src 0 {vdd}
 Vnb_src nb_src 0 0
 Rb b_src b_hi 1k
 Rnb nb_src b_lo 1k
-Ven en_src 0 {vco_on*vdd}
+Ven en_src 0 {vdd}
 Ren en_src vco_en 1k
 Vc_low vc_low 0 0.8
 Vc_high vc_high 0 0.9
 xvco_low tl_ip tl_in tl_qp tl_qn vc_low vbp vbb ib_vco vco_en b_lo b_lo b_lo b_lo b_lo b_hi vdd 0 qvco
 xvco_high th_ip th_in th_qp th_qn vc_high vbp vbb ib_vco vco_en b_lo b_lo b_lo b_lo b_lo b_hi vdd 0 qvco
-Ikl_i tl_in tl_ip pulse(0 {2m*vco_on} 20p 10p 10p 20p 1)
-Ikl_q tl_qn tl_qp pulse(0 {2m*vco_on} 82.5p 10p 10p 20p 1)
-Ikh_i th_in th_ip pulse(0 {2m*vco_on} 20p 10p 10p 20p 1)
-Ikh_q th_qn th_qp pulse(0 {2m*vco_on} 82.5p 10p 10p 20p 1)
+Ikl_i tl_in tl_ip pulse(0 2m 20p 10p 10p 20p 1)
+Ikl_q tl_qn tl_qp pulse(0 2m 82.5p 10p 10p 20p 1)
+Ikh_i th_in th_ip pulse(0 2m 20p 10p 10p 20p 1)
+Ikh_q th_qn th_qp pulse(0 2m 82.5p 10p 10p 20p 1)
 
-* TAP LOADS
-* 30 fF into 50 fF (CML gate) and 25 fF of the first inverter on every tap.
-.subckt tapload tap
-xc1 tap g sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xc2 g 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc3 tap 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xr g 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=17.5
-cw tap 0 10f ; wire 100 um to the buffer
-.ends tapload
 xll1 tl_ip tapload
 xll2 tl_in tapload
 xll3 tl_qp tapload
@@ -61,11 +59,11 @@ xlh2 th_in tapload
 xlh3 th_qp tapload
 xlh4 th_qn tapload
 
-* SAMPLER, PUMP AND FILTER
+* SAMPLER AND PUMP
 * As in detector_gain, a 0.3 V differential sine through 300 ohm a side stands
-* in for the CML stage. vctrl is held at vmid through hold_r while the lock
-* phase is found, and left to the filter once hold_r is large.
-.subckt chain vdd pulse_src pre_src ibias phase=0
+* in for the CML stage. vctrl is held at vmid, so the pump's current repeats
+* exactly from one period to the next.
+.subckt chain vdd pulse_src ibias phase=0
 Vsp sp 0 sin({vcm} 0.15 4g 0 0 0)
 Vsn sn 0 sin({vcm} -0.15 4g 0 0 0)
 Rsp sp in_p 300
@@ -83,25 +81,33 @@ Rsmp smp_src smp 100
 cw_smp smp 0 10f ; wire 100 um from refpath
 Rpul pulse_src pulse 200
 cw_pul pulse 0 10f ; wire 100 um from refpath
-Rpre pre_src preset 200
 cw_ib ibias 0 30f ; wire 300 um from bias
-* vmid comes from the same 0.85 V as the hold, so that C1 starts with no
-* charge to give back through R.
 Vhold vhold 0 0.85
-Rhold vctrl vhold {hold_r}
+Rhold vctrl vhold 1
 xs in_p in_n smp hold_p hold_n vdd 0 sspd
 xsq qin_p qin_n smp qhold_p qhold_n vdd 0 sspd ; Q-side dummy sampler on the same smp
 cw_hp hold_p 0 5f ; wire 50 um
 cw_hn hold_n 0 5f
 xdut hold_p hold_n pulse vdd ibias vctrl vdd 0 sspump
-xlf vctrl vhold preset vdd 0 loopfilter
-xvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 0.15 pF, the varactors of both cores and the helper's switches
-cw_vctrl vctrl 0 20f ; wire 200 um, filter to the core
 .ends chain
 
-xa vdd pulse_src pre_src ib_a chain phase={phase_a}
-xb vdd pulse_src pre_src ib_b chain phase={phase_b}
-xc vdd pulse_src pre_src ib_c chain phase={phase_c}
+* FILTER
+* The loop filter with the rest of the vctrl load and an idle pump. Its
+* impedance at 125 MHz turns the pump's current into the ripple, which is
+* exact while the pump's output current does not depend on the ripple. The
+* 1 Gohm only sets the DC level.
+Izf 0 zf dc 0 ac 1
+Rzf zf zf_dc 1g
+Vzf zf_dc 0 0.85
+Vzf_hold zf_hold 0 {vcm}
+xlf_z zf zf_dc 0 vdd 0 loopfilter
+xvar_z zf 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 0.15 pF, the varactors of both cores and the helper's switches
+cw_zf zf 0 20f ; wire 200 um, filter to the core
+xpump_z zf_hold zf_hold 0 vdd ib_fll zf vdd 0 sspump
+
+xa vdd pulse_src ib_a chain phase={phase_a}
+xb vdd pulse_src ib_b chain phase={phase_b}
+xc vdd pulse_src ib_c chain phase={phase_c}
 
 .options method=trap
 
@@ -142,41 +148,35 @@ end
 let x_lock = -2*a0/(a1 + sqrt(a1^2 - 4*a2*a0))
 let lock_phase_deg = v(aperture)[0] + 20*x_lock
 print lock_phase_deg
-let phase_lock = 20*x_lock
 
-* LOCK
-* Every chain now runs at the lock phase with vctrl on the filter alone. The
-* preset holds vmid until 4 ns.
-alterparam phase_a = $&phase_lock
-alterparam phase_b = $&phase_lock
-alterparam phase_c = $&phase_lock
-alterparam hold_r = 1e12
-alterparam vco_on = 0
-reset
-tran 5p 58n 0 5p
-
-* 125 MHZ RIPPLE
-* The trend is taken from the mean of the first and of the last reference
-* period of the window, which a periodic ripple leaves alone (a least-squares
-* line would lean with the ripple's phase). One DFT bin then reads the ripple
-* over the last five reference periods.
-meas tran v_first avg v(xb.vctrl) from=18n to=26n
-meas tran v_last avg v(xb.vctrl) from=50n to=58n
-let slope = (v_last - v_first)/32n
-set slope_v_s = $&slope
-linearize v(xb.vctrl)
-let drift_mv_per_us = $slope_v_s*1e-3
-let n = length(time)
-let first = n - 1 - floor(40n/5p)
-let last = n - 1
+* 125 MHZ CURRENT AT THE LOCK PHASE
+* One DFT bin of each chain's current over the second period, whose end
+* repeats its start, then the same parabola to the lock phase for both parts.
+linearize i(v.xa.vhold) i(v.xb.vhold) i(v.xc.vhold)
+let first = floor(10.5n/5p + 0.5)
+let last = first + floor(8n/5p + 0.5) - 1
 let tw = time[$&first,$&last]
-let vw = v(xb.vctrl)[$&first,$&last]
-let t_mean = mean(tw)
-let ripple = vw - mean(vw) - $slope_v_s*(tw - t_mean)
-let c125 = 2*mean(ripple*cos(2*pi*125e6*tw))
-let s125 = 2*mean(ripple*sin(2*pi*125e6*tw))
-let v125_mv = sqrt(c125^2 + s125^2)*1e3
+let cw = cos(2*pi*125e6*tw)
+let sw = sin(2*pi*125e6*tw)
+let ca = 2*mean(i(v.xa.vhold)[$&first,$&last]*cw)
+let sa = 2*mean(i(v.xa.vhold)[$&first,$&last]*sw)
+let cb = 2*mean(i(v.xb.vhold)[$&first,$&last]*cw)
+let sb = 2*mean(i(v.xb.vhold)[$&first,$&last]*sw)
+let cc = 2*mean(i(v.xc.vhold)[$&first,$&last]*cw)
+let sc = 2*mean(i(v.xc.vhold)[$&first,$&last]*sw)
+let x = tran1.x_lock
+let c125 = cb + (cc - ca)/2*x + (ca - 2*cb + cc)/2*x^2
+let s125 = sb + (sc - sa)/2*x + (sa - 2*sb + sc)/2*x^2
+let i125_ua = sqrt(c125^2 + s125^2)*1e6
+set i125 = $&i125_ua
+
+* RIPPLE AND SPUR
+* vctrl's impedance at 125 MHz turns that current into the ripple.
+ac dec 1 125meg 1.25g
+let z125_kohm = mag(v(zf))[0]*1e-3
+let v125_mv = $i125*z125_kohm
 let ref_spur_dbc = 20*log10($kvco*1e6*v125_mv*1e-3/(2*125e6))
-print v125_mv drift_mv_per_us ref_spur_dbc
+let i125_ua = $i125
+print i125_ua z125_kohm v125_mv ref_spur_dbc
 .endc
 .end

@@ -99,15 +99,14 @@ run spur.sp "$work/spur.log"
 status "spur" 0 $?
 within "spur" "$work/spur.log" kvco_mhz_v 79 81
 within "spur" "$work/spur.log" lock_phase_deg -8.0 -7.0
-within "spur" "$work/spur.log" v125_mv 0.97 1.03
-within "spur" "$work/spur.log" drift_mv_per_us 9 11
-within "spur" "$work/spur.log" ref_spur_dbc -70.2 -69.6
+within "spur" "$work/spur.log" z125_kohm 3.29 3.31
+within "spur" "$work/spur.log" v125_mv 0.98 1.02
+within "spur" "$work/spur.log" ref_spur_dbc -70.1 -69.7
 
-# Twice the ripple, the ramp the other way
-deck $CASES/spur_ripple.sp $SP "$work/spur2.sp" ripple=2m drift=-1e4
+# Twice the ripple
+deck $CASES/spur_ripple.sp $SP "$work/spur2.sp" ripple=2m
 run spur2.sp "$work/spur2.log"
-within "spur, 2 mV" "$work/spur2.log" v125_mv 1.94 2.06
-within "spur, 2 mV" "$work/spur2.log" drift_mv_per_us -11 -9
+within "spur, 2 mV" "$work/spur2.log" v125_mv 1.96 2.04
 
 # A code 10% below 4 GHz: Kvco scales by (4.0 / 3.6)^3
 deck $CASES/spur_ripple.sp $SP "$work/spur_low.sp" f_low=3.596g f_high=3.604g
