@@ -6,7 +6,7 @@ The hold nodes carry more than the MIM. The pump's input gates, the switch drain
 
 We dropped the MIM and set the switches to 16 um in four fingers, with the inverter that drives them doubled. The ac transfer is now 0.86 at ss, 0.87 at tt and 0.89 at ff (omega R C of 0.60, 0.56 and 0.52).
 
-The transient gain is lower than the ac figure, because the PMOS overdrive at ss is only about 0.3 V and the switch resistance rises over the negative half of the swing. Sampled peaks in a scratch transient were 0.80 of the wave at ss, 0.88 at tt and 0.91 at ff. With the pump trimmed for the middle of that spread, `detector_gain` (schematic) reads:
+The transient gain is lower than the ac figure, because the PMOS overdrive at ss is only about 0.3 V and the switch resistance rises over the negative half of the swing. Sampled peaks in a scratch transient were 0.79 of the wave at ss, 0.88 at tt and 0.91 at ff. With the pump trimmed for the middle of that spread, `detector_gain` (schematic) reads:
 
 | Corner | Charge per radian | Filter R | Against its design value |
 |---|---|---|---|
@@ -14,4 +14,4 @@ The transient gain is lower than the ac figure, because the PMOS overdrive at ss
 | ss | 44.9 fC/rad | 15.53 kohm | -12.8% |
 | ff | 82.9 fC/rad | 10.91 kohm | +13.0% |
 
-The design value is 5 MHz / (R x 50 MHz/V x 125 MHz) with R measured at the corner, because the crossover goes as K R Kvco and the pump's gm follows 1/R by design. Against the tt value of 61.5 fC/rad the raw charge moves by -27% and +35%. The remaining spread is the sampler's, about -9% at ss and +4% at ff against tt. A CML stage whose output impedance follows res_high_po will widen it further, which the bench does not show because its 300 ohm is fixed.
+The design value is 5 MHz / (R x 50 MHz/V x 125 MHz) with R measured at the corner, because the crossover goes as K R Kvco and the pump's gm follows 1/R by design. Against the tt value of 61.5 fC/rad the raw charge moves by -27% and +35%. The remaining spread is the sampler's, about -10% at ss and +4% at ff against tt. A CML stage whose output impedance follows res_high_po will widen it further, which the bench does not show because its 300 ohm is fixed.
