@@ -9,7 +9,9 @@ cw_smpb smpb vss 2f ; wire 20 um
 
 * SWITCHES
 * 400 ohm at ss with 1.3 V on the source. A wider switch adds more drain and gate
-* capacitance than it saves in resistance, and 16 um sits at that optimum.
+* capacitance than it saves in resistance. The ac transfer at ss is within 1%
+* from 12 to 16 um and falls beyond, and the wider end keeps the resistance
+* lower where the input swings down.
 xswp hold_p smpb in_p vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; drain on the hold side, two of five diffusions
 xswn hold_n smpb in_n vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
