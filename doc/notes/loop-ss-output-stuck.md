@@ -5,3 +5,5 @@ The loop bench at ss stopped in its QVCO fit: the I output never crossed vdd/2 a
 At ss the tap swing is 0.38 V a side, below the 0.45 V that the output buffer's CMOS path was checked at. Its self-biased inverters with the cross-coupled pair on out_p and out_n hold their state at this drive.
 
 Not fixed yet. Either the CMOS path must toggle from 0.35 V a side at ss, or the QVCO must give more swing there. The lock rows at ss stay in `signoff/pending` until then.
+
+With the present output buffer (differential preamp ahead of the self-biased inverters), the fit of the loop bench at ss does give I edges. It stops on a different fault instead, the taps that never cross after the start kick (`loop-output-stuck-tt.md`). No ss settling or transistor run has completed yet.
