@@ -10,4 +10,4 @@ We reproduced it in scratch copies of the `qvco` bench at tt with smp pulsed eve
 - abstol = 1e-10 let seed 6 run.
 - the output buffer driven from sine sources into both samplers, with 20 smp edges in each of 16 seeds, ran cleanly with either sampler.
 
-The failure sits at a breakpoint of the ideal smp source, and the node that fails to converge moves between blocks with any small change to the circuit. It follows the source edge and the QVCO and buffer context, not a device or node of the sampler, so the sampler was not changed for it. The cause is not found beyond that, and it is not fixed. `detector_gain` with 16 mismatch samples and real sampling edges on the present sampler is the check on the sampler itself.
+The failure sits at a breakpoint of the ideal smp source, and the node that fails to converge moves between blocks with any small change to the circuit. It follows the source edge and the QVCO and buffer context, not a device or node of the sampler, so the sampler was not changed for it. The cause is not found beyond that, and it is not fixed. `detector_gain` with 16 mismatch samples at tt, which puts real sampling edges on the present sampler and pump, ran every sample. Its charge per radian spread from -11.5% to +15.9% of the design value (sigma 9.2%, schematic), which the loop's bandwidth will carry as well.
