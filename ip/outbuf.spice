@@ -53,10 +53,10 @@ xtoff vt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xvrc vdd vref sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; vref has about 25 kohm source impedance
 
 * CML INPUT ATTENUATOR
-xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 ; 40 fF, about 0.55 of the tap swing reaches the gate
-xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
-xcs_p g_p vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74 ; 15 fF shunt, with the pair gate
-xcs_n g_n vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
+xcc_p in_p g_p sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 35 fF, about half the tap swing reaches the gate
+xcc_n in_n g_n sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xcs_p g_p vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 22 fF shunt, with the pair gate
+xcs_n g_n vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xrg_p vref g_p vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 50 kohm, corner near 40 MHz
 xrg_n vref g_n vss sky130_fd_pr__res_high_po w=0.35 l=50
 
@@ -79,7 +79,7 @@ cw_cml_n cml_n vss 10f ; wire 100 um
 * vg sets the degeneration. It starts high, at the top gain, and the loop
 * below lowers it until the output peak matches six replica units (0.15 V). vg is not
 * pulled down when disabled, because the OTA would then conduct from vdd.
-xrs s_p s_n vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm at the lowest gain
+xrs s_p s_n vss sky130_fd_pr__res_high_po w=1 l=7.5 ; 3 kohm at the lowest gain, keeps the pair linear at 0.9 V taps
 xdg s_p vg s_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; about 150 ohm fully on, for the top gain
 
 * output common mode, sensed across the pair
@@ -137,9 +137,9 @@ xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.53 kohm, 0.6 V a side s
 xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=2
 
 * SELF-BIASED INVERTERS
-* Each input sits at its own inverter's trip point, so the first stage adds no
-* offset of its own. It is large so that its output edge is fast, because the
-* next stage's trip point mismatch is divided by that slope.
+* Each input is biased at its own inverter's trip point, which removes the
+* inverter's DC offset. Its nfet still moves the edge by about 1 ps per 10 mV,
+* because the input edge is slow, so the inverter is large for a low Vt sigma.
 xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, three times the inverter gate
 xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 ; 51 kohm self bias, 5 ns

@@ -40,3 +40,16 @@ A 10 mV offset on one gate at a time (tt, schematic) shows where it comes from. 
 The self-biased inverter removes its DC offset, but its switching instant still moves with its own nfet, because its input edge is slow (about 10 mV/ps). Doubling that nfet and the two following devices gave 0.75 ps instead of 0.83 ps on the same seeds, and moved the duty cycle to 68 %, so it was not kept.
 
 With about 0.7 ps a path, I against Q is about 1.5 deg one sigma, against the 0.6 deg that the budget allows the buffer path. This is not met. A steeper edge into the self-biased inverter (more preamp current, or less capacitance on its drains) is the lever left, at a cost in power, which is already over its share.
+
+## In the qvco bench
+
+The qvco bench at tt (schematic, 16 mismatch samples, sampling edges on smp) now prints the I/Q error at the tanks, at the taps and at i and q. Three samples stopped at a sampling edge. Over the 13 that ran:
+
+| Point | Range | Sigma |
+|---|---|---|
+| tanks | -4.92 to +5.22 deg | 2.92 deg |
+| taps | -5.18 to +5.22 deg | 3.01 deg |
+| i and q | -4.86 to +6.71 deg | 3.17 deg |
+| i and q against the taps | -4.10 to +2.71 deg | 1.67 deg |
+
+The taps follow the tanks within 0.4 deg, so the buffers add about 1.7 deg one sigma, in line with the scratch Monte Carlo. Sample 2 adds -4.1 deg. A rerun of that sample with the buffers' own mismatch switched off (which also changed the QVCO's draw, its tanks reading -1.30 deg) still added +1.0 deg. Part of what the buffers add therefore comes from differences between the I and Q tap waveforms, not from the buffers' devices.
