@@ -10,6 +10,6 @@ The first mirror used 0.5 um diodes of 4 um (pfet) and 1.5 um (nfet) against sou
 | ss | 376 / 371 / 304 uA | 347 / 384 / 393 uA | 0.61, 0.56 ns | 1.44 mW |
 | ff | 372 / 369 / 358 uA | 350 / 371 / 377 uA | 0.69, 0.63 ns | 1.56 mW |
 
-These are schematic runs of `fll_deadzone`, with a 20 uA ideal bias sink. The up current drops 18% at 1.30 V at ss, where the source runs out of headroom.
+These are schematic runs of `fll_deadzone`, with a 20 uA ideal bias sink. The up current drops 18% at 1.30 V at ss, where the source runs out of headroom. At ss and -40 C (outside CI) the dead zone is 0.44 ns up and 0.32 ns down, still wider than half a VCO period.
 
 With 0.37 mA the helper's loop crosses near 1.2 MHz at tt (hand arithmetic with 50 MHz/V), with about 61 deg. At ff with the tt Kvco it keeps about 50 deg. With Kvco 25% below tt at ff it falls to about 43 deg, under the 45 deg asked of the helper (boxqlock architecture, Blocks). Both sources run while the helper is enabled, so it draws 0.74 mA during ACQUIRE against 0.6 mA in the power budget (boxqlock architecture, Budgets). It is off in lock, where the power row is judged.
