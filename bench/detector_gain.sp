@@ -7,8 +7,8 @@ detector and pump charge per radian around the lock phase
 * The held common mode follows the CML stage, whose loads drop vdd - vref.
 .param vcm={vdd-0.4}
 .param deg={250p/360}
-* The middle phase sits near the tt lock phase, which lags the source by the
-* sampler's tracking delay and the smpb inverter (from this bench at tt).
+* The middle phase sits near the tt lock phase of -7.5 deg (from this bench),
+* where the sampler's tracking lag and the smpb inverter's delay nearly cancel.
 .param aperture=-10
 
 Vdd vdd 0 {vdd}
