@@ -10,5 +10,4 @@ With the leaves of the first loop (the cells of the CI run above), tt, outside s
 - the fit read 4.00046 GHz at code 32 and 0.856 V, Kvco 26.8 MHz/V, lock at 0.839 V;
 - the transistor run read 4.000006 GHz with the pumps off, then 32 edges in every one of the ten cycles, with the error against the settling run's delay going from +41.9 ps to +12.3 ps (a correction of the right sign).
 
-At ff, with the same leaves, the fit settled on code 51 (4.0102 GHz at 0.856 V, Kvco 25.5 MHz/V, lock at 0.454 V), and the transistor run read 4.0019 GHz with the pumps off. Its ten cycles kept 32 edges each, but the error against the settling run's delay grew from +68.6 ps to +90.8 ps, so the correction row fails there. The QVCO had not settled at 16 ns: with the pumps off its frequency fell from 4.0160 GHz at 5 ns to 4.0018 GHz at 13 ns and was still falling by about 0.15 MHz/ns at 25 ns, while at tt it held within 0.3 MHz from 12 ns on. The fit reads the same early window, so both runs carry a frequency some 4 MHz above the settled one, which ten cycles can't pull in. `--qvco-ns` moves the fit's window and the start of the pumps later together.
-
+At ff, with the same leaves, the fit settled on code 51 (4.0102 GHz at 0.856 V, Kvco 25.5 MHz/V, lock at 0.454 V), and the transistor run read 4.0019 GHz with the pumps off. Its ten cycles kept 32 edges each, but the error against the settling run's delay grew from +68.6 ps to +90.8 ps, so the correction row fails there. The QVCO had not settled at 16 ns: with the pumps off its frequency fell from 4.0160 GHz at 5 ns to 4.0018 GHz at 13 ns and was still falling by about 0.15 MHz/ns at 25 ns, while at tt it held within 0.3 MHz from 12 ns on. The fit reads the same early window, so both runs carry a frequency some 4 MHz above the settled one, which ten cycles can't pull in. `--qvco-ns` moves the fit's window and the start of the pumps later together. A first try at ff with 40 ns stopped in its fit on the diode fault of `loop-last-step.md`, so the longer start is not shown to help yet.
