@@ -151,9 +151,10 @@ print slope_spread_pct
 
 * TOGGLE SEARCH
 * The tap swing steps down through the list, 3 ns a step (4 ns the first) with
-* a one-period ramp at the start. A step passes when all four outputs reach 10 % and 90 % of
-* vdd, rise once a period and are above vdd/2 for 45 to 55 % of the last 2 ns.
-* The search stops at the first step that fails.
+* a one-period ramp at the start. A step passes when all four outputs reach
+* 10 % and 90 % of vdd, rise 7 to 9 times in the last 2 ns (8 periods) and are
+* above vdd/2 for 45 to 55 % of it. The search stops at the first step that
+* fails, and the run fails if that is the first step.
 alterparam search=1
 reset
 tran 2p 31n 0 5p
