@@ -65,7 +65,7 @@ First round
        dn_seen clear; a flag still set after 2 us steps the code, twice at
        most; ACQUIRE times out into FAIL.
      - Logic cases (a band read one count off, a target outside every band)
-       and the model row cold_start (pending).
+       and the model row cold_start.
    * - 6
      - Varactor mismatch of about 2.3% a side with weak coupling gives an
        I/Q sigma of 4 to 5.5 deg.
@@ -88,14 +88,14 @@ First round
      - The counter stop is acknowledged through a synchroniser with a
        four-cycle timeout; windows that overlap standby or a restart are
        discarded.
-     - Logic cases, div_clk stopped mid-window and after RESUME (pending).
+     - Logic cases, div_clk stopped mid-window and after RESUME.
    * - 9
      - Standby asked during SEARCH keeps a trial code, and RESUME then locks
        at the wrong N.
      - serious
      - Code and vctrl are kept only from LOCKED; standby from any other state
        powers down and exits through START.
-     - Logic cases, standby in every state (pending).
+     - Logic cases, standby in every state.
    * - 10
      - The bench plan costs 102 CPU minutes at tt alone, and the loop bench
        runs at its 30-minute cap.
@@ -129,8 +129,9 @@ plan are kept here.
        amplitude and sequence settling measured on transistors at every
        corner, within the 20 us and 1 us limits; the model takes those
        settling times as parameters.
-     - ``bias_op`` (start-up time) and ``qvco_start`` benches; the waits and
-       the model are pending with the logic.
+     - ``bias_op`` (start-up time) and ``qvco_start`` benches; the START and
+       RESUME waits of ctrl (``doc/logic.md``); the model's cold-start and
+       relock runs, which take both settling times as parameters.
    * - S2
      - A flop clocked by I that samples Q reads 0 in the correct mode (Q lags
        I), so every good start is judged wrong.
@@ -146,8 +147,7 @@ plan are kept here.
      - LOCKED also keeps a running difference of div32 and reference cycles
        across windows, never restarted, and declares loss of lock when it
        moves by more than the synchroniser's uncertainty.
-     - Logic case with vctrl at its limit and the oscillator 10 MHz off
-       (pending with the logic).
+     - Logic case with vctrl at its limit and the oscillator 10 MHz off.
    * - S4
      - A linear CML stage passes the QVCO swing to the detector slope. A
        replica sets the stage but not the oscillator amplitude, so the slope
@@ -164,8 +164,8 @@ plan are kept here.
      - moderate
      - Each count is compared with a target half a band step below
        4.000 GHz, so the search ends on the nearest code.
-     - Model test with the bands shifted through a whole step (pending with
-       the logic).
+     - Logic cases of cold start at each corner (nearest code) and the model
+       row cold_start with the bands shifted through a whole step.
    * - S6
      - The relock row counts only the sampling pump's leakage, not the helper
        pump, the preset switch and the varactors on vctrl.
@@ -173,5 +173,153 @@ plan are kept here.
      - The total current into vctrl at 125 C, with both pumps, the filter's
        preset switch and the QVCO in their standby states, is measured over
        the lock-voltage range and the worst value goes to the model.
-     - ``vctrl_leak`` bench at ss (row standby_leak, at most 5 nA); the model
-       that uses it is pending.
+     - ``vctrl_leak`` bench at 125 C at every corner (row standby_leak, at
+       most 5 nA); the model's row relock uses the corner's figure.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read as a whole: the netlists, the
+benches, the notes and the waveforms of a sign-off run on a clean clone.
+Findings 21 to 24 came from one more reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The 16 mismatch samples read -14.3 to +17.7 deg at the CMOS outputs i
+       and q while the tanks read within 3.7 deg. The receiver samples on i
+       and q.
+     - serious
+     - The CMOS path of outbuf is taken from one differential preamp on the
+       taps, followed by self-biased inverters sized for timing mismatch, and
+       both buffers carry equal loads (sampler and pump on each side).
+     - ``qvco`` bench, 16 samples at tt: rows iq_error (tanks) and
+       iq_error_out (outputs), both open in ``signoff/pending``.
+   * - 12
+     - At ss the tap swing is 0.38 V a side and the I buffer's CMOS output
+       never toggles, so the loop bench stops. The QVCO's start-up loop gain
+       at ss with coil_q 10 is 1.76. The QVCO decks also set coil_q, which a
+       hand run does not override.
+     - serious
+     - The core's tap ratio and pairs were raised for a loop gain of at least
+       2 at the lowest band that ss uses; outbuf toggles from much smaller tap
+       swings; no deck sets a corner parameter.
+     - ``qvco_start`` at ss (row startup_gain_ss); ``outbuf_drive`` at every
+       corner (row toggle_swing, at most 0.25 V); ``loop`` bench at ss.
+   * - 13
+     - The transistor run of the two-run form slips a cycle at tt and drifts
+       at ff, because the fit drives vctrl through 1 kohm and reads the
+       QVCO about 20 MHz fast.
+     - serious
+     - The fit runs the whole top level with the loop filter, pumps, buffers
+       and dividers on vctrl, and the transistor run starts at the voltage that
+       this fit gives.
+     - ``loop`` bench at every corner: rows transistor_count_min,
+       transistor_count_max and transistor_correction_ok.
+   * - 14
+     - Kvco of 26 MHz/V and 37.5 fC/rad put the crossover near 3.2 MHz at
+       tt. The sampler passes about half the wave and loses a third of that
+       at ss, and the band overlap falls to 27% at the 31/32 carry.
+     - serious
+     - The sampler is sized for omega R C near 0.6 at ss, Kvco is back near
+       50 MHz/V with a band range of at least 45 MHz, the filter's pole moved
+       above 30 MHz, and the loop gain is centred by the pump's gm.
+     - ``detector_gain`` at every corner (row detector_charge, within 15%);
+       ``bank`` bench (row band_overlap); model rows loop_bw and
+       phase_margin at the bands with the lowest and highest Kvco.
+   * - 15
+     - With the helper and the sampling pump on together, the sampling loop
+       captures first and holds the helper at a static offset, so its flags
+       never clear. The helper's own loop has about 20 deg of margin.
+     - serious
+     - ACQUIRE runs in two steps: the helper alone until its flags stay clear
+       for a window, then the sampling pump on and the helper off in the same
+       clk cycle. The helper's current (about 0.37 mA) is sized for its own
+       margin on the same filter.
+     - Model figure fll_margin_deg at every corner; logic cases for the
+       hand-over and the helper pull-in; model row cold_start.
+   * - 16
+     - The standby leakage row runs at ss only, but leakage is worst at ff
+       and 125 C (1.32 nA against 0.66 nA at ss).
+     - moderate
+     - ``vctrl_leak`` runs at every corner at 125 C and the model takes the
+       leakage measured at the corner's 125 C run.
+     - Row standby_leak at tt, ss and ff at 125 C; model row relock, which
+       runs at 125 C.
+   * - 17
+     - The varactor gates reach 2.1 to 2.5 V against their channel at ff,
+       and the bank's off switches see 2.4 to 2.5 V from gate to plate,
+       above the 1.95 V that the 1.8 V devices allow.
+     - serious
+     - Not fixed yet. The varactor bias moved to 1.0 V, 1.4 V and vdd, which
+       leaves 2.20 V across the unit at vdd at ff; the bank's off switches are
+       unchanged.
+     - ``qvco_start`` prints the varactor oxide voltage at each corner; the
+       row on every device's oxide is open in ``signoff/pending``.
+   * - 18
+     - The body forward bias reaches 0.409 V at ff and 0.364 V at ff and
+       125 C, against 0.35 V, and the bias block adds some 27 mV of vbb.
+     - serious
+     - The tail enable ramps over about 15 ns. The peak forward bias reads
+       0.223 V at ff with an ideal vbb; the runs at 125 C with the bias block
+       are not made yet.
+     - ``qvco_start`` prints the p-well and n-well forward bias at each
+       corner; the run at ff and 125 C with the bias block is open in
+       ``signoff/pending``.
+   * - 19
+     - The top level is written by the loop bench from a table, and the loop
+       decks are strings in a script that no one can run by hand.
+     - moderate
+     - ``ip/boxqlock.spice`` is hand-written, and the loop's decks are plain
+       ``bench/loop_fit.sp``, ``bench/loop_settle.sp`` and
+       ``bench/loop_transistor.sp``, run with parameters by
+       ``tools/loop_bench`` through ``tools/spicerun.py``.
+     - The ``loop`` and ``model`` benches include ``ip/boxqlock.spice``.
+   * - 20
+     - A whole run took 44.6 minutes and 189 CPU minutes on 8 cores before
+       the model, logic, flow, layout and faults were added. On 2 cores that
+       misses CI's two hours.
+     - serious
+     - A budget of 180 CPU minutes and 30 minutes on 8 cores for the whole
+       run, no bench over 25 minutes, and sweeps beyond that (crossings,
+       ``qvco_seq`` at ss and ff) as make targets.
+     - ``.ci/run`` prints the run's wall and CPU time; ``make crossings`` and
+       ``make sequence_corners`` outside CI, recorded in
+       ``doc/bench_results.md``.
+   * - 21
+     - A search that keeps the last code read too fast ends up to a step
+       above 4.000 GHz, and about a fifth of starts need vctrl under 0.40 V.
+     - serious
+     - Each search count is compared with a target half a band step below
+       4.000 GHz, and the last decisions use half periods of div32 over
+       longer windows, so the search ends on the nearest code.
+     - Logic cases of cold start at each corner (nearest code); model row
+       cold_start over band shifts through a whole step.
+   * - 22
+     - A 2 us rail test fires on an ordinary helper pull-in from 15 MHz, so
+       the code steps twice and ACQUIRE ends in FAIL.
+     - serious
+     - A rail is a run of one-way flags over four 32-cycle windows with
+       div32 slipping the same way; the timeout counts from the last flag.
+     - Logic cases: helper pull-in from +15 and -15 MHz with no code step,
+       and a code step toward a rail.
+   * - 23
+     - omega R C of 0.3 at ss needs a CML load near 150 ohm and about 3 mA a
+       stage, which breaks the 36 mW limit.
+     - serious
+     - omega R C near 0.6 at ss with a 300 ohm CML load at about 1.4 mA a
+       stage.
+     - Row power (``loop`` bench at tt); ``detector_gain`` at every corner.
+   * - 24
+     - The whole I/Q budget went to the tanks. With 0.5 ps an edge in the
+       buffers all 16 output samples pass only about half the time.
+     - serious
+     - Tanks 0.8 deg, buffer path 0.6 deg, outputs 1.0 deg one sigma.
+     - ``qvco`` bench: rows iq_error and iq_error_out over 16 samples.
