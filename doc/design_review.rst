@@ -36,7 +36,7 @@ First round
        phase toward Q-lags-I. The logic reads seq_ok after START and RESUME
        and restarts on a wrong sequence.
      - ``qvco_seq`` bench, started from each sequence; the logic case with
-       seq_ok low belongs to the logic bench (pending).
+       seq_ok low in the logic bench (wrong sequence once and three times).
    * - 3
      - A body bias of 0.25 V plus a 0.4 V body swing forward-biases the
        source-body junction to 0.65 V at 125 C, and the vertical
@@ -55,7 +55,7 @@ First round
        four VCO periods from div4, gm and R both on res_high_po, and C2
        counting the varactors and pumps.
      - ``detector_gain`` bench (charge per radian at every corner); model rows
-       loop_bw and phase_margin (pending).
+       loop_bw and phase_margin.
    * - 5
      - One div32 count in 128 reference cycles is 31 MHz, about one LSB, so
        the search can keep a band whose centre is far off and LOCKED drops
@@ -139,7 +139,8 @@ plan are kept here.
      - The sequence flop in the Q buffer is clocked by the rising edge of Q
        and samples I: seq_ok is 1 when Q lags I.
      - ``qvco_seq`` bench prints seq_ok from both starting sequences (rows
-       sequence_from_lag and sequence_from_lead at tt; ss and ff pending).
+       sequence_from_lag and sequence_from_lead at tt; ss and ff by ``make
+       sequence_corners``).
    * - S3
      - In LOCKED each count window starts afresh, so a lasting error of up to
        about 15 MHz never trips the two-count loss-of-lock test.
