@@ -14,7 +14,10 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(
 BENIGN = re.compile(r"out of range for \^")
 INCLUDE = re.compile(r"""(?i)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
 PARAM = re.compile(r"(?i)^\s*\.param\s+(\w+)\s*=")
-MEASURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+# A .meas line may carry from=, to=, at=, trig= or targ= fields after its value.
+MEASURE = re.compile(r"(?m)^[ \t]*(?!(?:from|to|at|trig|targ)[ \t]*=)(\w+)[ \t]*=[ \t]*"
+                     r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                     r"(?=[ \t]*$|[ \t]+(?:(?:from|to|at|trig|targ)[ \t]*=)|[ \t]*\r?$)")
 
 
 class SpiceError(RuntimeError):
@@ -66,7 +69,8 @@ class Runner:
     own .param lines for names given in params are commented out."""
 
     def __init__(self, folder, header, netlist, jobs=2):
-        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        # Absolute, because each ngspice runs in its own folder
+        self.folder, self.header, self.netlist = (Path(path).resolve() for path in (folder, header, netlist))
         self.jobs = jobs
         self.running = []
         self.cpu = {}

@@ -35,6 +35,11 @@ class Measures(unittest.TestCase):
         found = spicerun.measures((CASES / "benign.log").read_text())
         self.assertEqual(found, {"leak_v040": 1.5e-10, "leak_v130": -2.5e-10, "per": 2.5e-10})
 
+    def test_trailing_fields(self):
+        found = spicerun.measures((CASES / "meas_fields.log").read_text())
+        self.assertEqual(found, {"fit_supply": 1.8, "fit_period": 2.99987e-09, "fit_vctrl": 0.8519936,
+                                 "fit_tap_rise": 1.302471e-08})
+
     def test_garbled_value_is_no_figure(self):
         found = spicerun.measures("f_vco = 4.0e9GHz\nper = nan\nq =\n")
         self.assertEqual(found, {})
@@ -96,6 +101,19 @@ class Runs(unittest.TestCase):
         self.assertIn(f'.include "{ROOT / "ip" / "qvco.spice"}"', lines)
         self.assertLess(lines.index(".param vctrl_v=0.4"), lines.index(f'.include "{CASES / "runner_cells.spice"}"'))
         self.assertIn(".subckt sky130_fd_sc_hd__buf_2", written)
+
+    def test_relative_folder(self):
+        here = os.getcwd()
+        os.chdir(self.folder.name)
+        try:
+            runner = spicerun.Runner("runs", "header.spice", CASES / "runner_cells.spice")
+            with FakeNgspice(CASES / "benign.log"):
+                found = spicerun.measures(runner.run(CASES / "runner_deck.sp", "deck"))
+            written = (Path(self.folder.name) / "runs" / "deck" / "deck.sp").read_text()
+        finally:
+            os.chdir(here)
+        self.assertEqual(found["per"], 2.5e-10)
+        self.assertIn(f'.include "{Path(self.folder.name).resolve() / "header.spice"}"', written)
 
     def test_deck_without_title_fails(self):
         deck = Path(self.folder.name) / "untitled.sp"
