@@ -17,8 +17,8 @@ xp1 na pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58
 xp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; matches xp1
 
 * START-UP
-* xsu1 keeps drawing 0.5 uA through xsu2 while the core runs.
-xsu1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up
+* xsu1 keeps drawing 0.7 uA through xsu2 while the core runs.
+xsu1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 ; weak pull-up, w=0.42 at l=20 has a negative Pclm at ss
 xsu2 su na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers xsu1 once na is up
 xsu3 pb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls pb down to kick the core
 xsu4 su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, holds su low when off
