@@ -4,12 +4,14 @@ detector and pump charge per radian around the lock phase
 .include ../ip/bias.spice
 .include ../ip/loopfilter.spice
 
-* The held common mode follows the CML stage, whose loads drop vdd - vref.
-.param vcm={vdd-0.4}
+* CML common mode
+* The stage's 300 ohm loads carry about 0.67 mA a side, so its outputs sit
+* 0.2 V under vdd. The held nodes sit higher still, because the sampler's
+* switches kick them up as they open, and the pump's gain depends on that level.
+.param vcm={vdd-0.2}
 .param deg={250p/360}
-* The middle phase sits near the tt lock phase of -7.5 deg (from this bench),
-* where the sampler's tracking lag and the smpb inverter's delay nearly cancel.
-.param aperture=-10
+* The middle phase sits near the tt lock phase of -26 deg (from this bench).
+.param aperture=-25
 
 Vdd vdd 0 {vdd}
 Vaperture aperture 0 {aperture} ; read by the control block
