@@ -132,9 +132,9 @@ xra_n vm a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 * PREAMP
 xpa_p pd_n a_p ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; 4 mV offset sigma, 0.2 ps at the nominal tap slope
 xpa_n pd_p a_n ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=8 ad=17.4 as=21.8 pd=136 ps=170 ; 60 times xbnd, 1.2 mA
-xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.53 kohm, 0.6 V a side switched, 20 ps with its load
-xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=2
+xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=92 ps=115 ; 40 times xbnd, 0.8 mA
+xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=3 ; 0.8 kohm, 0.64 V a side switched
+xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=3
 
 * SELF-BIASED INVERTERS
 * Each input is biased at its own inverter's trip point, which removes the
@@ -159,16 +159,16 @@ xi2p_p h_p f_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 p
 xi2n_p h_p f_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2p_n h_n f_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xi2n_n h_n f_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi3p_p c_p h_p vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=15.2 ps=30.4 ; fanout of about three into the driver
-xi3n_p c_p h_p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=15.2 ps=30.4
-xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+xi3p_p c_p h_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; fanout of about 1.5 into the driver
+xi3n_p c_p h_p vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * DRIVERS
-xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.2 ps=43.8 ; 100 fF in 50 ps
-xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.8 ; balances the pfet for equal edges
-xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.2 ps=43.8
-xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.8
+xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; 100 fF in about 70 ps, the load's own C V^2 f sets the power
+xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.8 as=1.6 pd=6.08 ps=12.2 ; balances the pfet for equal edges
+xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.8 as=1.6 pd=6.08 ps=12.2
 
 * SEQUENCE FLOP
 * TSPC on the rising edge of out_p. In either sequence seq_d changes 62 ps
