@@ -18,3 +18,5 @@ The bias block is not the cause. Its enable is held at vdd from the start of tha
 The node that ngspice names is whichever node fails the convergence test first on that tiny step. The deep n-well diode failures in `loop-last-step.md` look like the same effect.
 
 The pull-up change of `bias-pullup-pclm.md` happens to remove the failure in this deck (the run ends exactly on 7 ns), but any small change in the circuit does that, so it is not a fix. The fix belongs in the QVCO deck of the model bench (`bench/model/qvco_freq.sp`). Its stop time should not be an exact multiple of the maximum step, or the deck should run past the stop time and pause there as the loop decks do.
+
+With the new block, the model bench at tt and 125 C completed all of its ngspice runs, `qvco_c0_v085` among them. The loop model then stopped on a cold start with no lock within 40 us (shift 2/4 step, seed 8, bank 27, status 0x85), so that run gave no relock figure.
