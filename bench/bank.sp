@@ -82,13 +82,13 @@ while index < 64
   alterparam code = $&index
   alterparam vc = 0.4
   reset
-  tran 5p 4.2n
+  tran 5p 4.2025n
   let vt = v(xvco.i_p) - v(xvco.i_n)
   meas tran per_bottom_$&index trig vt val=0 rise=5 targ vt val=0 rise=13
   let const.f_bottom[index] = 8e-9/per_bottom_$&index
   alterparam vc = 1.3
   reset
-  tran 5p 4.2n
+  tran 5p 4.2025n
   let vt = v(xvco.i_p) - v(xvco.i_n)
   meas tran per_top_$&index trig vt val=0 rise=5 targ vt val=0 rise=13
   let const.f_top[index] = 8e-9/per_top_$&index
@@ -135,13 +135,13 @@ end
 alterparam code = $&lock_code
 alterparam vc = 0.75
 reset
-tran 5p 8n
+tran 5p 8.0025n
 let vt = v(xvco.i_p) - v(xvco.i_n)
 meas tran per_lock_low trig vt val=0 rise=5 targ vt val=0 rise=29
 let const.f_lock_low = 24e-9/per_lock_low
 alterparam vc = 0.95
 reset
-tran 5p 8n
+tran 5p 8.0025n
 let vt = v(xvco.i_p) - v(xvco.i_n)
 meas tran per_lock_high trig vt val=0 rise=5 targ vt val=0 rise=29
 let const.f_lock_high = 24e-9/per_lock_high

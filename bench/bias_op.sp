@@ -57,7 +57,7 @@ Vr_rep r_rep r_rep1 0
 xrep_r r_rep1 0 0 sky130_fd_pr__res_high_po w=1 l=12
 
 .options method=trap
-.tran 0.1n 2.2u
+.tran 0.1n 2.20005u
 
 .control
 set num_threads=1

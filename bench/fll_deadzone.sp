@@ -57,7 +57,7 @@ Ib_off ib_off 0 20u
 Vc_off vc_off 0 0.85
 xoff ref_off div_off off off up_off dn_off ib_off vc_off vsup 0 fll
 
-.tran 20p 96n
+.tran 20p 96.01n
 
 * CHARGE PER REFERENCE CYCLE
 * Positive charge flows into vctrl. Each window is centred on its ref_fll edge.

@@ -59,7 +59,7 @@ Ikq tq_n tq_p pulse(0 2m {kick_q} 10p 10p 20p 1)
 set num_threads=1
 
 * START WITH Q LAGGING
-tran 5p 56n
+tran 5p 56.0025n
 let vi = v(xvco.i_p) - v(xvco.i_n)
 let vq = v(xvco.q_p) - v(xvco.q_n)
 meas tran lag_ti1 when vi=0 rise=1 from=50n
@@ -82,7 +82,7 @@ print seq_ok_from_lag
 alterparam kick_i=82.5p
 alterparam kick_q=20p
 reset
-tran 5p 56n
+tran 5p 56.0025n
 let vi = v(xvco.i_p) - v(xvco.i_n)
 let vq = v(xvco.q_p) - v(xvco.q_n)
 meas tran lead_ti1 when vi=0 rise=1 from=50n

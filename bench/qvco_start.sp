@@ -91,7 +91,7 @@ while low < high
   let middle = floor((low + high)/2)
   alterparam code = $&middle
   reset
-  tran 5p 4.4n
+  tran 5p 4.4025n
   let vt = v(xvco.i_p) - v(xvco.i_n)
   meas tran per_search_$&step trig vt val=0 rise=8 targ vt val=0 rise=16
   let f_search = 8e-9/per_search_$&step
@@ -111,7 +111,7 @@ alterparam en_low = 0
 alterparam kick = 20u
 alterparam kick_t = 2n
 reset
-tran 5p 80n
+tran 5p 80.0025n
 let vi = v(ti_p) - v(ti_n)
 meas tran t_enable when v(en)=0.85 rise=1
 meas tran tap_amp_v max vi from=74n to=80n

@@ -59,7 +59,7 @@ xp3l pulse3 vcopy 0 0 vcopy vcopy pump_on3 sky130_fd_sc_hd__nand2_4
 cw_pulse3 pulse3 0 5f ; wire 50 um
 
 .options method=trap
-.tran 2p 72n 0 10p
+.tran 2p 72.005n 0 10p
 
 * EDGES, ENABLED
 * The reference edge at 17 ns is measured, after two cycles of settling.

@@ -116,7 +116,7 @@ set num_threads=1
 
 * KVCO AND LOCK PHASE
 * The same run gives both QVCO periods and the charge of each held chain.
-tran 5p 18.5n
+tran 5p 18.5025n
 let vl = v(tl_ip) - v(tl_in)
 let vh = v(th_ip) - v(th_in)
 meas tran per_low trig vl val=0 rise=20 targ vl val=0 rise=60

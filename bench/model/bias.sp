@@ -29,7 +29,7 @@ cw_vref vref 0 30f
 
 .control
 set num_threads=1
-tran 0.5n 600n
+tran 0.5n 600.25n
 meas tran i_vco_final avg i(Vm_vco) from=550n to=600n
 let i_start = 0.9*i_vco_final
 meas tran t_en when v(en)=0.9 rise=1

@@ -63,7 +63,7 @@ cw_vctrl vctrl 0 20f
 * VCTRL HELD AT VMID
 Vctrl vctrl 0 0.85
 
-.tran 10p {stop_ns*1n}
+.tran 10p {stop_ns*1n+5p}
 .save v(smp) v(pulse) v(ref) v(cml_p) v(cml_n) v(hold_p) v(hold_n) i(Vctrl)
 
 .control

@@ -30,7 +30,7 @@ Vctrl vctrl 0 0.85
 
 * Only charge and input edges are read. 50 ps steps read the pump currents
 * and dead zone within 1.2 % of 20 ps steps at tt.
-.tran 50p 88n 0 50p
+.tran 50p 88.025n 0 50p
 
 .control
 set num_threads=1

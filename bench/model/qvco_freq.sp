@@ -102,7 +102,7 @@ Ikq tq_n tq_p pulse(0 {kick_ma*1m} {kick_ns*1n+62.5p} 10p 10p 40p 1)
 * one cycle.
 Iisf xq.i_n xq.i_p pulse(0 {isf_ma*1m} 3n 2p 2p 6p {isf_period_ns*1n})
 
-.tran {step_ps*1p} {stop_ns*1n} 0 {step_ps*1p}
+.tran {step_ps*1p} {stop_ns*1n+step_ps*0.5p} 0 {step_ps*1p}
 .save v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(xq.i_p) v(xq.i_n) v(en)
 
 .control
