@@ -6,8 +6,10 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 
 * BIAS INPUT
 * The switch opens the ibias path when disabled, so the bias block's sink falls
-* into triode and draws nothing while it stays on in standby.
-xbsw ibias enb pb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA at 50 mV drop
+* into triode and draws nothing while it stays on in standby. It is an nfet
+* because pb sits near 0.3 V at 20 uA, and a pfet switch with its gate at 0 V
+* would be cut off there, so the bias block's sink could not pull its current.
+xbsw pb en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA with about 1.5 V of gate drive
 xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for mirror matching
 xboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA copy
@@ -166,9 +168,9 @@ xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9
 
 * DRIVERS
 xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; 100 fF in about 70 ps, the load's own C V^2 f sets the power
-xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.8 as=1.6 pd=6.08 ps=12.2 ; balances the pfet for equal edges
+xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.6 ps=11.6 ; balances the pfet for equal edges, one finger because w=5.5 nf=2 has a negative u0 at -40 C
 xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
-xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 ad=0.8 as=1.6 pd=6.08 ps=12.2
+xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.6 ps=11.6
 
 * SEQUENCE FLOP
 * TSPC on the rising edge of out_p. In either sequence seq_d changes 62 ps
