@@ -17,6 +17,7 @@ boxqlock QVCO fit inside the loop, pumps disabled
 .param vfit=0.85
 .param code=32
 .param tank_mid=0.81
+.param tap_mid=0.36
 .param kick=0.3
 .param tref=4.1n
 .param window=13n
@@ -73,8 +74,13 @@ cl_qb qb 0 100f
 * START
 * vctrl and C1 start at the fit voltage. The I tank starts pulled apart, so
 * the oscillation begins near its full swing and not from numerical noise.
+* The taps start at their running mean, which lies below the tank's. From the
+* tank's mean they would step down by about 0.2 V at the start, and the output
+* buffer's AC-coupled inputs would carry that step into vm, which recovers
+* with about 40 ns.
 .ic v(xtop.xlf.nz)={vfit} v(vctrl)={vfit}
 .ic v(xtop.xqvco.i_p)={tank_mid+kick} v(xtop.xqvco.i_n)={tank_mid-kick}
+.ic v(xtop.ti_p)={tap_mid+0.9*kick} v(xtop.ti_n)={tap_mid-0.9*kick}
 
 * TIMES FOR THE CONTROL BLOCK
 * The control language can't read .param values, so each rides on a source.
@@ -97,9 +103,12 @@ stop when time > $&t_stop
 run
 
 * FREQUENCY AND TAPS
+* The period is read on the taps. The buffer's delay still drifts by a few
+* ps a nanosecond here, which moves the period read on i.
 meas tran fit_supply find v(vdd) at=$&t_window
 let half = fit_supply/2
-meas tran fit_period trig v(i) val=$&half td=$&t_window rise=1 targ v(i) val=$&half td=$&t_window rise=13
+let tap_diff = v(xtop.ti_p) - v(xtop.ti_n)
+meas tran fit_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=0 td=$&t_window rise=13
 meas tran fit_vctrl avg v(vctrl) from=$&t_window to=$&t_stop
 meas tran fit_tap_pp pp v(xtop.ti_p) from=$&t_window to=$&t_stop
 meas tran fit_tap_mid avg v(xtop.ti_p) from=$&t_window to=$&t_stop

@@ -17,6 +17,7 @@ boxqlock closed loop on transistors, started at the lock voltage
 .param vlock=0.85
 .param code=32
 .param tank_mid=0.81
+.param tap_mid=0.36
 .param kick=0.3
 .param ton=16n
 .param target=700p
@@ -78,6 +79,8 @@ cl_qb qb 0 100f
 * the oscillation begins near its full swing and not from numerical noise.
 .ic v(xtop.xlf.nz)={vlock} v(vctrl)={vlock}
 .ic v(xtop.xqvco.i_p)={tank_mid+kick} v(xtop.xqvco.i_n)={tank_mid-kick}
+* the taps at their running mean, as in the fit
+.ic v(xtop.ti_p)={tap_mid+0.9*kick} v(xtop.ti_n)={tap_mid-0.9*kick}
 
 * TIMES FOR THE CONTROL BLOCK
 * The control language can't read .param values, so each rides on a source.
@@ -89,7 +92,7 @@ vtime_offset time_offset 0 {offset}
 vtime_stop time_stop 0 {tstop}
 
 .options klu
-.save v(ref) v(i) v(vctrl) v(vdd) i(vdd)
+.save v(ref) v(i) v(vctrl) v(vdd) i(vdd) v(xtop.ti_p) v(xtop.ti_n)
 .tran 5p {tstop+1n}
 
 .control
@@ -105,7 +108,8 @@ stop when time > $&t_on
 run
 meas tran supply find v(vdd) at=$&t_window
 let half = supply/2
-meas tran pre_period trig v(i) val=$&half td=$&t_window rise=1 targ v(i) val=$&half td=$&t_window rise=9
+let tap_diff = v(xtop.ti_p) - v(xtop.ti_n)
+meas tran pre_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=0 td=$&t_window rise=9
 meas tran pre_last when v(i)=$&half rise=9 td=$&t_window
 meas tran pre_vctrl avg v(vctrl) from=$&t_window to=$&t_on
 
