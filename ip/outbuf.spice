@@ -167,10 +167,10 @@ xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * DRIVERS
-xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; 100 fF in about 70 ps, the load's own C V^2 f sets the power
-xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.6 ps=11.6 ; balances the pfet for equal edges, one finger because w=5.5 nf=2 has a negative u0 at -40 C
-xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
-xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.6 ps=11.6
+xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.4 ; rail to rail at ss with the divider and flop on out_p
+xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; balances the pfet for equal edges, one finger because w=5.5 nf=2 had a negative u0 at -40 C
+xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.4
+xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
 
 * SEQUENCE FLOP
 * TSPC on the rising edge of out_p. In either sequence seq_d changes 62 ps
