@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -305,6 +306,39 @@ void test_supply() {
           "tone at 100 kHz suppressed by the loop gain", number(low * 1e12) + " ps, |L| " + number(gain));
 }
 
+// MEASURED FILES
+// Cold starts over a band step and eight start phases, and relock from 16
+// restart phases, must settle within the specification's 20 us and 1000 ns.
+void test_measured() {
+    for (const char* name : {"measured_tt_27", "measured_tt_125", "measured_tt_27_oldkd"}) {
+        Params p = read_params(cases + "/" + name + ".params");
+        Band centre = nominal_band(p);
+        int next_code = centre.code < 63 ? centre.code + 1 : centre.code - 1;
+        double lsb = std::fabs(p.frequency(centre.code, 0.85) - p.frequency(next_code, 0.85));
+        double cold = 0;
+        std::string why;
+        for (int k = -2; k <= 2; ++k) {
+            for (unsigned seed = 1; seed <= 8; ++seed) {
+                Settling run = cold_start(p, k * lsb / 4, seed);
+                if (!run.settled && why.empty()) why = "shift " + std::to_string(k) + "/4, seed " + std::to_string(seed) + ": " + run.why;
+                if (run.settled) cold = std::max(cold, run.time_s);
+            }
+        }
+        check(why.empty() && cold <= 20e-6, std::string(name) + ": cold start within 20 us",
+              why.empty() ? number(cold * 1e6) + " us" : why);
+
+        double worst = 0;
+        why.clear();
+        for (unsigned seed = 1; seed <= 16; ++seed) {
+            Settling run = relock(p, seed);
+            if (!run.settled && why.empty()) why = "seed " + std::to_string(seed) + ": " + run.why;
+            if (run.settled) worst = std::max(worst, run.time_s);
+        }
+        check(why.empty() && worst <= 1000e-9, std::string(name) + ": relock within 1000 ns",
+              why.empty() ? number(worst * 1e9) + " ns" : why);
+    }
+}
+
 int main(int argc, char** argv) {
     if (argc != 2) {
         std::fprintf(stderr, "usage: test_model CASES_DIR\n");
@@ -314,7 +348,7 @@ int main(int argc, char** argv) {
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
         {"worst", test_worst}, {"step", test_step}, {"helper", test_helper}, {"noise", test_noise},
-        {"supply", test_supply},
+        {"supply", test_supply}, {"measured", test_measured},
     };
     for (auto& [name, run] : groups) {
         try {

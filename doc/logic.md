@@ -103,3 +103,15 @@ The bench gives failures = 0 of cases = 25. A cold start case passes when the co
 Beyond the bench, the rail rule was run in the model on 100 start phases at each corner with the bands moved by +15, -15 and 0 MHz at ACQUIRE. No run stepped the code. Moves of 25 MHz and more, where the band starts to run out of range, stepped it.
 
 The reset test starts from unknown register contents and reports no unknown output after reset, with clocks idle or running, and in a read of every register. A copy of ctrl with the reset of fll_en_q removed gives reset_unknown_outputs = 1. The planted fault tests/faults/logic_no_running_count.patch makes the case with vctrl at 1.30 V fail (failures = 1).
+
+## Measured parameter files
+
+The model was also run on the files that the `model` bench measured at tt, kept in tests/cases/model. The results below are from the model with rtl/ctrl.sv unchanged.
+
+| File | cold_start_us | relock_ns | Cold starts on a neighbour |
+|---|---|---|---|
+| tt, 27 C | 15.77 | 260 | 8 of 40, at most 1.65 MHz further |
+| tt, 27 C, older file, detector gain 3.3 times lower | 15.55 | 292 | 8 of 40, at most 1.48 MHz further |
+| tt, 125 C | none, 4 of 40 runs hold lock too late | 1090 | 20 of 40, at most 21.3 MHz further |
+
+At 125 C the pump's leak holds the helper at the edge of its dead zone with its flags set in every window, so the hand-over waits for the rail backstop, which steps the code (see the note on the helper held by the leak). The misses at 27 C are search reads inside one count of the fine threshold. A summed 512-cycle read is uncertain between 3.9922 and 3.9961 GHz, and the measured band steps (14.8 to 16.8 MHz) put the ideal threshold at 3.9916 to 3.9926 GHz, so a code within about 2 MHz of equally far can go either way. Halving that needs a 1024-cycle read, 4 us more, which the cold-start budget does not have.

@@ -76,4 +76,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files, the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|).
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files, the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file) against 20 us and 1000 ns. The 125 C file fails both, which is listed as open in the note on the helper held by the leak. The test takes about 6 CPU seconds.
