@@ -42,3 +42,14 @@ We estimate the timing sigma of one path from 10 mV gate offsets, one device at 
 | one path | 0.59 | 0.82 |
 
 The self-biased inverter's nfet still dominates. Its input edge is near 7 mV/ps, set by the preamp's load and not by the inverter's own gate (halving the inverter did not change its shift per 10 mV), and the weaker preamp made it slower still. I against Q is then about 1.2 ps, or 1.7 deg one sigma from the devices alone, against 0.6 deg. The buffer path's I/Q budget is not met, and the lever left is a faster edge at the first CMOS stage by a second gain stage, which needs its own current.
+
+## Result
+
+outbuf_drive (schematic) with 20/7 um drivers:
+
+| Corner | Both buffers | Duty | Slope spread | Smallest toggling swing | CML amplitude, rout |
+|---|---|---|---|---|---|
+| tt | 20.8 mW | 0.504 | 4.6 % | 0.06 V | 0.298 V, 275 ohm |
+| ss | 17.8 mW | 0.497 | 13.1 % | 0.13 V | 0.274 V, 330 ohm |
+
+This is under 21 mW at tt but above the 18 mW of the power table. ff was not run with this version.
