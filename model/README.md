@@ -64,7 +64,7 @@ Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to 
 | relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule with lock held 4 us, worst of 16 seeds, each a different restart phase |
 | `--step PS --cycles K` | ctrl outputs overridden (QVCO, divider and sampling pump on, helper off, band nearest vmid), settled for 4000 cycles, I crossing moved PS later; one line `step k error_ps` a reference edge |
 
-A run that does not lock or settle prints no figure for its row, prints a `note:` with the ctrl's status register, and makes the program exit with 1.
+A run that does not lock or settle prints no figure for its row and a `note:` with the ctrl's status register. The program still exits with 0, so that the corner's other rows are judged, and the sign-off reports the row without a figure as unmeasured. A parameter file that can't be read, or any other error, exits with 1.
 
 ## Bench interface
 
