@@ -1,0 +1,51 @@
+import importlib.machinery
+import importlib.util
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+loader = importlib.machinery.SourceFileLoader("loop_bench", str(ROOT / "tools" / "loop_bench"))
+spec = importlib.util.spec_from_loader("loop_bench", loader)
+loop_bench = importlib.util.module_from_spec(spec)
+loader.exec_module(loop_bench)
+
+# Bands of 1/f^2 linear in code, 16 MHz apart near 4 GHz: code 31 at 4.0060 GHz
+STEP = 2 * 16e6 / 4e9 ** 3
+
+
+def band(code):
+    return (4.006e9 ** -2 + (code - 31) * STEP) ** -0.5
+
+
+PARAMS = {"vctrl_grid_v": [0.4, 0.85, 1.3],
+          "f_code": {code: [band(code) - 27e6, band(code), band(code) + 18e6] for code in (0, 16, 31, 48, 63)}}
+
+
+class Bands(unittest.TestCase):
+    def test_interpolates_between_measured_codes(self):
+        at_vmid = loop_bench.bands_at(PARAMS, 0.85)
+        self.assertEqual(sorted(at_vmid), [0, 16, 31, 48, 63])
+        self.assertAlmostEqual(loop_bench.band_frequency(at_vmid, 32) / band(32), 1, places=9)
+        self.assertAlmostEqual(loop_bench.band_frequency(at_vmid, 40) / band(40), 1, places=9)
+
+    def test_nearest_code(self):
+        at_vmid = loop_bench.bands_at(PARAMS, 0.85)
+        self.assertEqual(loop_bench.nearest_code(at_vmid), 31)
+        # The loop reads 0.3 % faster than the block bench, so 4.000 GHz moves up a code
+        self.assertEqual(loop_bench.nearest_code(at_vmid, 1.003), 32)
+        self.assertEqual(loop_bench.nearest_code(at_vmid, 0.995), 30)
+
+    def test_kvco_side(self):
+        above = loop_bench.kvco_from_bands(PARAMS, 32, True)
+        below = loop_bench.kvco_from_bands(PARAMS, 32, False)
+        self.assertAlmostEqual(above / 1e6, 18 / 0.45, places=6)
+        self.assertAlmostEqual(below / 1e6, 27 / 0.45, places=6)
+
+    def test_missing_bands(self):
+        self.assertEqual(loop_bench.bands_at({}, 0.85), {})
+        self.assertEqual(loop_bench.bands_at({"vctrl_grid_v": [0.4], "f_code": {31: [4e9]}}, 0.85), {})
+        self.assertEqual(loop_bench.kvco_from_bands({}, 32, True), loop_bench.KVCO_GUESS)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -2,6 +2,12 @@
 
 The first runs of `bench/loop_fit.sp` at tt (code 32, vctrl 0.85 V) stopped with "Timestep too small" at exactly the stop time of the transient, once at 18.0 ns and once at 18.7 ns. Both times the step collapsed to 6e-24 s in the p-well to deep n-well diode of a coupled NMOS (`xdw_ip`, `xdw_in`). ngspice then marks the whole run aborted, so the runner rejects it although every measurement window had closed.
 
-Every loop deck now declares its transient 1 ns longer than it needs and pauses at the intended stop time with `stop when time > t_stop` in its control block, and the measurements are taken from the control block after the pause. The fits at tt and ff and the settling and transistor runs then completed.
+Every loop deck declares its transient 1 ns longer than it needs and pauses at the intended stop time with `stop when time > t_stop`. That only moved the failure away from the end of the run. A fit at ff with the QVCO given 40 ns failed the same way at 24.1 ns with the leaves of the first loop, and again with the present leaves at 40.1 ns (code 51, vctrl 0.85 V, schematic). Both are edges of the reference pulse, where ngspice cuts the step short.
 
-This only moved the failure away from the end of the run. A fit at ff with the QVCO given 40 ns (`--qvco-ns 40`, leaves of the first loop) failed the same way at 24.1 ns, which is the falling edge of a reference pulse. Every failure so far sits on a breakpoint, where ngspice cuts the step short, and in the same diode, for which the kit prints "IKR too small - model effect disabled" at every start. The cause inside the diode model was not traced, and the fault is open.
+## Cause
+
+The kit's combined library gives this diode a series resistance of 900e-12 per unit area (`rs = {900*1e-12}`), where its ngspice library has 900. With our 256 um2 well that is 3.5 pohm, and ngspice gives the diode an internal node tied to the p-well by 2.8e11 S. The matrix then carries entries some fourteen decades apart at the body node, and Newton fails at the short steps after a breakpoint.
+
+The "IKR too small - model effect disabled" message at every start is a separate and harmless warning. The kit sets `ikr = 0`, and ngspice drops the reverse knee.
+
+The same ff run with a local copy of the diode whose only change was `rs = 0` (no internal node) ran through 40.7 ns. The run with the kit's diode, same deck and parameters, stopped at 40.1 ns in `xdw_ip`. The copy was a test only and is not used in the design.
