@@ -32,10 +32,20 @@ Vlo lo_src 0 0
 Rlo lo_src lo 1k
 
 * SAMPLING CLOCK
-* 125 MHz through 200 ohm with 50 ps edges. The samplers track while smp is high
-* and hold from its falling edge.
-Vsmp smp_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
-Rsmp smp_src smp 200
+* A 125 MHz sine squared up by three inverters, as the reference path squares
+* up its input. The samplers track while smp is high and hold from its falling
+* edge. A pulse source puts breakpoints on every edge, and under mismatch trap
+* integration stopped at them in some samples, so the edges here are made by
+* devices.
+Vsmp smp_src 0 sin({vdd/2} {vdd/2} 125meg)
+Rsmp smp_src smp_in 200
+xsq1n smp_a smp_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsq1p smp_a smp_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsq2n smp_b smp_a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsq2p smp_b smp_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsq3n smp smp_b 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 50 ps into both samplers
+xsq3p smp smp_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+cw_smp smp 0 10f ; wire 100 um to both samplers
 
 * QVCO AND ITS LOADS
 xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en lo lo lo lo lo hi vdd 0 qvco
@@ -58,14 +68,21 @@ xsmp_q cml_qp cml_qn smp hold_qp hold_qn vdd 0 sspd
 xpump_i hold_ip hold_in lo lo ibias_pi vctrl vdd 0 sspump
 xpump_q hold_qp hold_qn lo lo ibias_pq vctrl vdd 0 sspump
 
-* START KICK
-* Differential current pulses, Q a quarter period after I, start the cores in the right sequence.
+* START
+* The run starts from the operating point with each tank and tap held at its
+* common mode in oscillation and each buffer's gain control near its settled
+* level, so the slow bias nodes start close to where they end. The values are
+* those of tt. Differential current pulses, Q a quarter period after I, then
+* start the cores in the right sequence.
+.ic v(xvco.i_p)=0.514 v(xvco.i_n)=0.514 v(xvco.q_p)=0.514 v(xvco.q_n)=0.514
+.ic v(ti_p)=0.51 v(ti_n)=0.51 v(tq_p)=0.51 v(tq_n)=0.51
+.ic v(xbuf_i.vg)=1.2 v(xbuf_q.vg)=1.2
 Iki ti_n ti_p pulse(0 2m 20p 10p 10p 20p 1)
 Ikq tq_n tq_p pulse(0 2m 82.5p 10p 10p 20p 1)
 
 .control
 set num_threads=1
-tran 5p 36n
+tran 5p 21.7n
 
 * I/Q ERROR AT THE TANKS
 * Mean delay from each rising I crossing to the next rising Q crossing over five cycles. The
@@ -73,12 +90,12 @@ tran 5p 36n
 * buffers' input coupling removes.
 let vi = v(xvco.i_p) - v(xvco.i_n)
 let vq = v(xvco.q_p) - v(xvco.q_n)
-meas tran ti1 when vi=0 rise=1 from=30n
-meas tran ti2 when vi=0 rise=2 from=30n
-meas tran ti3 when vi=0 rise=3 from=30n
-meas tran ti4 when vi=0 rise=4 from=30n
-meas tran ti5 when vi=0 rise=5 from=30n
-meas tran ti6 when vi=0 rise=6 from=30n
+meas tran ti1 when vi=0 rise=1 from=20n
+meas tran ti2 when vi=0 rise=2 from=20n
+meas tran ti3 when vi=0 rise=3 from=20n
+meas tran ti4 when vi=0 rise=4 from=20n
+meas tran ti5 when vi=0 rise=5 from=20n
+meas tran ti6 when vi=0 rise=6 from=20n
 meas tran tq1 when vq=0 rise=1 from=$&ti1
 meas tran tq2 when vq=0 rise=1 from=$&ti2
 meas tran tq3 when vq=0 rise=1 from=$&ti3
@@ -96,11 +113,11 @@ print freq_ghz
 * The buffers' own input, the same five cycles.
 let vti = v(ti_p) - v(ti_n)
 let vtq = v(tq_p) - v(tq_n)
-meas tran tti1 when vti=0 rise=1 from=30n
-meas tran tti2 when vti=0 rise=2 from=30n
-meas tran tti3 when vti=0 rise=3 from=30n
-meas tran tti4 when vti=0 rise=4 from=30n
-meas tran tti5 when vti=0 rise=5 from=30n
+meas tran tti1 when vti=0 rise=1 from=20n
+meas tran tti2 when vti=0 rise=2 from=20n
+meas tran tti3 when vti=0 rise=3 from=20n
+meas tran tti4 when vti=0 rise=4 from=20n
+meas tran tti5 when vti=0 rise=5 from=20n
 meas tran ttq1 when vtq=0 rise=1 from=$&tti1
 meas tran ttq2 when vtq=0 rise=1 from=$&tti2
 meas tran ttq3 when vtq=0 rise=1 from=$&tti3
@@ -113,14 +130,14 @@ print iq_error_tap_deg
 
 * I/Q ERROR AT THE BUFFER OUTPUTS
 * The same five cycles, from rising i to the next rising q at vdd/2.
-meas tran vdd_avg avg v(vdd) from=30n to=36n
+meas tran vdd_avg avg v(vdd) from=20n to=21.7n
 let half = vdd_avg/2
-meas tran oi1 when v(i)=$&half rise=1 from=30n
-meas tran oi2 when v(i)=$&half rise=2 from=30n
-meas tran oi3 when v(i)=$&half rise=3 from=30n
-meas tran oi4 when v(i)=$&half rise=4 from=30n
-meas tran oi5 when v(i)=$&half rise=5 from=30n
-meas tran oi6 when v(i)=$&half rise=6 from=30n
+meas tran oi1 when v(i)=$&half rise=1 from=20n
+meas tran oi2 when v(i)=$&half rise=2 from=20n
+meas tran oi3 when v(i)=$&half rise=3 from=20n
+meas tran oi4 when v(i)=$&half rise=4 from=20n
+meas tran oi5 when v(i)=$&half rise=5 from=20n
+meas tran oi6 when v(i)=$&half rise=6 from=20n
 meas tran oq1 when v(q)=$&half rise=1 from=$&oi1
 meas tran oq2 when v(q)=$&half rise=1 from=$&oi2
 meas tran oq3 when v(q)=$&half rise=1 from=$&oi3
