@@ -144,35 +144,47 @@ void test_steps() {
     // A decaying step against itself, then against a copy 8 ps off in one cycle.
     std::vector<double> run;
     for (int k = 0; k < 60; ++k) run.push_back(80 * ps * std::exp(-k / 12.0));
-    check(near(wave::step_disagreement(run, run), 0, 1e-12), "equal trajectories agree");
+    check(near(wave::step_disagreement(run, run, 250 * ps), 0, 1e-12), "equal trajectories agree");
     auto above = run, below = run;
     above[30] += 8 * ps;
     below[45] -= 8 * ps;
-    check(near(wave::step_disagreement(above, run) * 100, 10, 1e-6), "model above the run by a tenth of the step");
-    check(near(wave::step_disagreement(below, run) * 100, 10, 1e-6), "model below the run by a tenth of the step");
-    check(near(wave::step_disagreement(run, above) * 100, 10, 1e-6), "run above the model, swapped");
+    check(near(wave::step_disagreement(above, run, 250 * ps) * 100, 10, 1e-6), "model above the run by a tenth of the step");
+    check(near(wave::step_disagreement(below, run, 250 * ps) * 100, 10, 1e-6), "model below the run by a tenth of the step");
+    check(near(wave::step_disagreement(run, above, 250 * ps) * 100, 10, 1e-6), "run above the model, swapped");
 
     // A model with twice the loop gain settles twice as fast and reads far off.
     std::vector<double> fast;
     for (int k = 0; k < 60; ++k) fast.push_back(80 * ps * std::exp(-k / 6.0));
     double gap = 0;
     for (int k = 0; k < 60; ++k) gap = std::max(gap, std::fabs(fast[k] - run[k]));
-    check(near(wave::step_disagreement(fast, run), gap / (80 * ps), 1e-9) && gap > 15 * ps, "a factor of 2 in gain shows");
+    check(near(wave::step_disagreement(fast, run, 250 * ps), gap / (80 * ps), 1e-9) && gap > 15 * ps, "a factor of 2 in gain shows");
 
-    // A model of the opposite sign is twice the step off at the start.
+    // A model of the opposite sign is twice the step off at the start. At 80 ps the
+    // gap passes half a period, and the cycles after it still read far off.
     std::vector<double> flipped;
     for (double error : run) flipped.push_back(-error);
-    check(near(wave::step_disagreement(flipped, run) * 100, 200, 1e-6), "a swapped sign reads 200 %");
+    check(wave::step_disagreement(flipped, run, 250 * ps) > 1.5, "a swapped sign of 80 ps reads over 150 %");
+    std::vector<double> small, small_flipped;
+    for (int k = 0; k < 60; ++k) small.push_back(50 * ps * std::exp(-k / 12.0));
+    for (double error : small) small_flipped.push_back(-error);
+    check(near(wave::step_disagreement(small_flipped, small, 250 * ps) * 100, 200, 1e-6), "a swapped sign of 50 ps reads 200 %");
+
+    // A model that prints its start one period down agrees with the run.
+    auto wrapped = run;
+    wrapped[0] -= 250 * ps;
+    check(near(wave::step_disagreement(wrapped, run, 250 * ps), 0, 1e-9), "a start one period off is the same phase");
+    wrapped[0] += 25 * ps;
+    check(near(wave::step_disagreement(wrapped, run, 250 * ps) * 100, 31.25, 1e-6), "and its own error still counts");
 
     // The share is of the run's own step, whichever the model starts from.
     auto larger = run;
     larger[0] = 100 * ps;
-    check(near(wave::step_disagreement(larger, run) * 100, 25, 1e-6), "share of the run's step");
-    check(near(wave::step_disagreement(run, larger) * 100, 20, 1e-6), "share of the run's step, swapped");
+    check(near(wave::step_disagreement(larger, run, 250 * ps) * 100, 25, 1e-6), "share of the run's step");
+    check(near(wave::step_disagreement(run, larger, 250 * ps) * 100, 20, 1e-6), "share of the run's step, swapped");
 
-    check(throws([&] { wave::step_disagreement(std::vector<double>(run.begin(), run.begin() + 30), run); }, "cycles"),
+    check(throws([&] { wave::step_disagreement(std::vector<double>(run.begin(), run.begin() + 30), run, 250 * ps); }, "cycles"),
           "a model shorter than the run fails");
-    check(throws([] { wave::step_disagreement({0, 0, 0}, {0.2 * ps, 1 * ps, 0}); }, "no phase step"), "a run with no step fails");
+    check(throws([] { wave::step_disagreement({0, 0, 0}, {0.2 * ps, 1 * ps, 0}, 250 * ps); }, "no phase step"), "a run with no step fails");
     check(throws([] { wave::parse_steps("step 0 80\nstep 1 6O\n", "inline"); }, "not a line"), "garbled error fails");
     check(throws([] { wave::parse_steps("step 0 80\nstep 2 60\n", "inline"); }, "comes next"), "skipped cycle fails");
     check(throws([] { wave::parse_steps("step 0 80\nloop_bw_mhz = 4\n", "inline"); }, "not a line"), "other output fails");

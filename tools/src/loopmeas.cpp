@@ -69,7 +69,7 @@ int main(int argc, char** argv) {
         if (option.count("model")) {
             std::vector<double> errors;
             for (double delay : track.delay) errors.push_back(delay - figures.settled);
-            double share = wave::step_disagreement(wave::read_steps(option["model"]), errors);
+            double share = wave::step_disagreement(wave::read_steps(option["model"]), errors, track.period.back());
             say("agreement_pct", share * 100);
             say("agreement_cycles", static_cast<double>(errors.size()));
         }

@@ -181,7 +181,7 @@ std::vector<double> parse_steps(const std::string& text, const std::string& orig
     return errors;
 }
 
-double step_disagreement(const std::vector<double>& model, const std::vector<double>& run) {
+double step_disagreement(const std::vector<double>& model, const std::vector<double>& run, double period) {
     if (run.size() < 2) throw MeasureError("the run's step response holds fewer than two cycles");
     if (model.size() < run.size())
         throw MeasureError("the model gives " + std::to_string(model.size()) + " cycles of the step response, the run " +
@@ -189,8 +189,9 @@ double step_disagreement(const std::vector<double>& model, const std::vector<dou
     // A share of a step under 1 ps would only measure the crossings' rounding.
     double step = std::fabs(run.front());
     if (!(step >= 1e-12)) throw MeasureError("the run starts with no phase step");
+    // Errors a whole VCO period apart are the same phase, and the model may print its start wrapped.
     double worst = 0;
-    for (size_t k = 0; k < run.size(); ++k) worst = std::max(worst, std::fabs(model[k] - run[k]));
+    for (size_t k = 0; k < run.size(); ++k) worst = std::max(worst, std::fabs(wrap(model[k] - run[k], period)));
     return worst / step;
 }
 

@@ -63,6 +63,6 @@ std::vector<double> read_steps(const std::string& path);
 
 // Largest difference between the model's and a run's phase error over the
 // run's cycles, as a share of the run's initial step.
-double step_disagreement(const std::vector<double>& model, const std::vector<double>& run);
+double step_disagreement(const std::vector<double>& model, const std::vector<double>& run, double period);
 
 }  // namespace wave
