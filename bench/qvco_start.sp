@@ -171,7 +171,12 @@ print body_dc_ua
 print qvco_current_ma
 
 * SMALL-SIGNAL LOOP GAIN
-* Conductance across the I taps at the oscillation frequency, cores on and off.
+* Conductance across the I taps at the oscillation frequency, cores on and off. A core that did
+* not start gives no frequency to measure at, so the gain is not measured either.
+if tap_amp_v lt 0.1
+  echo "Error: the QVCO did not start, loop gain not measured"
+  quit 1
+end
 let fosc = freq_ghz*1e9
 set fsim = $&fosc
 ac lin 1 $fsim $fsim

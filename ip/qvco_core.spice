@@ -15,6 +15,13 @@ xrd2 vb2 vb1 vss sky130_fd_pr__res_high_po w=1 l=40.4 ; 13 kohm, vb1 = 1.0 V
 xrd3 vb1 dsw vss sky130_fd_pr__res_high_po w=1 l=101
 xdsw dsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* PMOS GATE BIAS
+* The gate resistors return to pgb, held at vss while the core is off, so that the PMOS gates land
+* near vbp after the tank common mode steps up by about 0.65 V at enable. Returned to vbp, the
+* gates sat near 0.87 V for tens of nanoseconds, which keeps the PMOS off at ss and -40 C.
+xpsw vbp en pgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no dc current, 0.4 V overdrive at 0.5 V
+xpcl pgb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 kohm, small against the 7 kohm of the four gate resistors
+
 * WIRING
 cw_ti_p ti_p vss 10f ; wire 100 um, to the q bodies
 cw_ti_n ti_n vss 10f ; wire 100 um
@@ -39,8 +46,8 @@ xmp_ip ti_p pg_ip cs_i pb_ip sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 
 xmp_in ti_n pg_in cs_i pb_in sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
 xcg_ip i_n pg_ip sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 3 x the gate
 xcg_in i_p pg_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrg_ip pg_ip vbp vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm, negligible tank loss
-xrg_in pg_in vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrg_ip pg_ip pgb vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm, negligible tank loss
+xrg_in pg_in pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * tail
 xmt_i ct_i ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4 ; 3.0 mA, 150 x the diode with its lower vsd
@@ -112,8 +119,8 @@ xmp_qp tq_p pg_qp cs_q pb_qp sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 
 xmp_qn tq_n pg_qn cs_q pb_qn sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
 xcg_qp q_n pg_qp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg_qn q_p pg_qn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrg_qp pg_qp vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrg_qn pg_qn vbp vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrg_qp pg_qp pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrg_qn pg_qn pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * tail
 xmt_q ct_q ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4
