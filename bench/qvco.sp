@@ -82,7 +82,7 @@ Ikq tq_n tq_p pulse(0 2m 82.5p 10p 10p 20p 1)
 
 .control
 set num_threads=1
-tran 5p 21.7n
+tran 5p 27.7n
 
 * I/Q ERROR AT THE TANKS
 * Mean delay from each rising I crossing to the next rising Q crossing over five cycles. The
@@ -90,12 +90,12 @@ tran 5p 21.7n
 * buffers' input coupling removes.
 let vi = v(xvco.i_p) - v(xvco.i_n)
 let vq = v(xvco.q_p) - v(xvco.q_n)
-meas tran ti1 when vi=0 rise=1 from=20n
-meas tran ti2 when vi=0 rise=2 from=20n
-meas tran ti3 when vi=0 rise=3 from=20n
-meas tran ti4 when vi=0 rise=4 from=20n
-meas tran ti5 when vi=0 rise=5 from=20n
-meas tran ti6 when vi=0 rise=6 from=20n
+meas tran ti1 when vi=0 rise=1 from=26n
+meas tran ti2 when vi=0 rise=2 from=26n
+meas tran ti3 when vi=0 rise=3 from=26n
+meas tran ti4 when vi=0 rise=4 from=26n
+meas tran ti5 when vi=0 rise=5 from=26n
+meas tran ti6 when vi=0 rise=6 from=26n
 meas tran tq1 when vq=0 rise=1 from=$&ti1
 meas tran tq2 when vq=0 rise=1 from=$&ti2
 meas tran tq3 when vq=0 rise=1 from=$&ti3
@@ -113,11 +113,11 @@ print freq_ghz
 * The buffers' own input, the same five cycles.
 let vti = v(ti_p) - v(ti_n)
 let vtq = v(tq_p) - v(tq_n)
-meas tran tti1 when vti=0 rise=1 from=20n
-meas tran tti2 when vti=0 rise=2 from=20n
-meas tran tti3 when vti=0 rise=3 from=20n
-meas tran tti4 when vti=0 rise=4 from=20n
-meas tran tti5 when vti=0 rise=5 from=20n
+meas tran tti1 when vti=0 rise=1 from=26n
+meas tran tti2 when vti=0 rise=2 from=26n
+meas tran tti3 when vti=0 rise=3 from=26n
+meas tran tti4 when vti=0 rise=4 from=26n
+meas tran tti5 when vti=0 rise=5 from=26n
 meas tran ttq1 when vtq=0 rise=1 from=$&tti1
 meas tran ttq2 when vtq=0 rise=1 from=$&tti2
 meas tran ttq3 when vtq=0 rise=1 from=$&tti3
@@ -130,14 +130,14 @@ print iq_error_tap_deg
 
 * I/Q ERROR AT THE BUFFER OUTPUTS
 * The same five cycles, from rising i to the next rising q at vdd/2.
-meas tran vdd_avg avg v(vdd) from=20n to=21.7n
+meas tran vdd_avg avg v(vdd) from=26n to=27.7n
 let half = vdd_avg/2
-meas tran oi1 when v(i)=$&half rise=1 from=20n
-meas tran oi2 when v(i)=$&half rise=2 from=20n
-meas tran oi3 when v(i)=$&half rise=3 from=20n
-meas tran oi4 when v(i)=$&half rise=4 from=20n
-meas tran oi5 when v(i)=$&half rise=5 from=20n
-meas tran oi6 when v(i)=$&half rise=6 from=20n
+meas tran oi1 when v(i)=$&half rise=1 from=26n
+meas tran oi2 when v(i)=$&half rise=2 from=26n
+meas tran oi3 when v(i)=$&half rise=3 from=26n
+meas tran oi4 when v(i)=$&half rise=4 from=26n
+meas tran oi5 when v(i)=$&half rise=5 from=26n
+meas tran oi6 when v(i)=$&half rise=6 from=26n
 meas tran oq1 when v(q)=$&half rise=1 from=$&oi1
 meas tran oq2 when v(q)=$&half rise=1 from=$&oi2
 meas tran oq3 when v(q)=$&half rise=1 from=$&oi3
