@@ -4,7 +4,7 @@ With smp driven from a pulse source (125 MHz, 200 ohm, 50 ps edges), 3 of the 16
 
 ## What the runs showed
 
-We reproduced it in scratch copies of the bench with the start-up file that signoff gives ngspice, one seed a run, on the leaves of the outbuf commit before its power trim. Their draws need not match signoff's samples of the same number. Seed 7 stopped at 29 ns and seed 9 at 25 ns, both at the first point of an smp ramp, while seed 3 ran. A dump of every node of seed 9 from 24.7 ns to the stop shows the step at its 5 ps limit right up to the breakpoint, so the trouble starts before the edge moves anything.
+We reproduced it in scratch copies of the bench, one seed a run, on the leaves of the outbuf commit before its power trim. They had signoff's model header but ngspice's default start-up settings (without ngbehavior=hsa), so their draws are not signoff's samples of the same number. Seed 7 stopped at 29 ns and seed 9 at 25 ns, both at the first point of an smp ramp, while seed 3 ran. A dump of every node of seed 9 from 24.7 ns to the stop shows the step at its 5 ps limit right up to the breakpoint, so the trouble starts before the edge moves anything.
 
 - Seed 9 ran to the end with smp from a sine source, and with gear integration (diagnosis only), all else unchanged.
 - In the dump, the kit's internal body nodes (the body resistance network of each transistor) ring from step to step under trap. The largest ringing is in the buffers' dummy flop, whose nodes dqb and d3 swing down to -0.44 V every cycle. dqb is the drain of xd8 and nothing else, so the falling edge of out_n pulls it below ground through the gate overlap and its drain junction clamps it.
@@ -18,7 +18,7 @@ No single node is at fault. Every forward-biased junction (the dummy flop, the h
 
 ## Fix
 
-The bench now makes smp with devices. A 125 MHz sine through 200 ohm is squared up by three inverters (62 ps rise into both samplers and 10 fF of wire), the way the reference path squares up its input. The edges are real and the pulse source's breakpoints are gone. Seed 9 ran with a two-inverter version of it, with and without the dqb pull-up. With the final drive, all 16 of signoff's samples at tt ran to the end (schematic, 23:33 run on the outbuf of its power trim, figures in "qvco bench: settled start").
+The bench now makes smp with devices. A 125 MHz sine through 200 ohm is squared up by three inverters (62 ps rise into both samplers and 10 fF of wire), the way the reference path squares up its input. The edges are real and the pulse source's breakpoints are gone. Seed 9 ran with a two-inverter version of it, with and without the dqb pull-up. With the final drive, all 16 of signoff's samples at tt ran to the end in two runs (schematic, reading from 20 ns on the outbuf of its power trim, and from 26 ns after the QVCO's gate-bias change, figures in "qvco bench: settled start"). On the first of those leaves, the former bench with its pulse clock still stopped at 25 ns on signoff's sample 3.
 
 The sampler is unchanged. Half-size dummy switches would cancel the hold pedestal, but they add about 5 fF to each hold node in track and move the detector gain, so they wait for a run of `detector_gain`.
 
