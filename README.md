@@ -10,7 +10,7 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
      clk 62.5 MHz        fll <-- div32 <-- divider <-- outbuf I --> I, Ib          |
                    |   up_seen, dn_seen    (div4 to refpath)  ^                     |
                    v       +--------------> vctrl <-----------+---------------------+
-                  ctrl (logic, not built) <-- seq_ok (outbuf Q) |
+                  ctrl (SystemVerilog) <-- seq_ok (outbuf Q)    |
      bank[5:0], enables, preset, standby, lock     qvco: core + 2 banks + 2 coils --> outbuf Q --> Q, Qb
 ```
 
@@ -36,15 +36,22 @@ Random jitter, phase noise, loop bandwidth, phase margin, cold start, relock and
 
 ## Commands
 
-The closed loop at the typical corner, printing its figures:
-
-    make loop CORNER=tt
-
-The tests, from a clean clone (builds the measurement tool, runs its unit tests, then the whole sign-off run, and prints `signoff/pending` and the run's time):
+The tests, from a clean clone: builds the model, the logic and the measurement tools, runs their unit tests, then the whole sign-off run, and prints `signoff/pending` and the run's time. `.ci/run` installs what it needs and calls this.
 
     make check
 
-`make BENCH CORNER=ss` runs any other bench at one corner (`bias_op`, `bank_caps`, `outbuf_drive`, `divider_speed`, `refpath_edges`, `detector_gain`, `filter_preset`, `fll_deadzone`, `qvco`, `qvco_tune`, `qvco_seq`, `qvco_start`, `vctrl_leak`).
+One bench at one corner, printing its figures:
+
+    make loop CORNER=tt
+    make BENCH CORNER=ss
+
+`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `detector_gain`, `vctrl_leak`, and the block benches with no row (`bank_caps`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
+
+Runs outside CI, whose results are recorded in `doc/bench_results.md`:
+
+    make crossings          # each block's shortest bench at the crossings of the ranges (bench/crossings.toml)
+    make sequence_corners   # qvco_seq at ss and ff
+    make plot-runs plots    # the runs behind doc/plots/, then the plots (needs python3-matplotlib)
 
 ## Sign-off
 
@@ -75,9 +82,12 @@ The transistor run (`bench/loop_transistor.sp`) is the whole top level started a
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one hand-written subcircuit a leaf, plus `qvco.spice` (core, banks, coils) and `boxqlock.spice` (the top level, written by `tools/loop_bench --write-top`) |
-| `bench/` | ngspice decks of the block benches; `bench/behav/` holds the behavioural stand-ins of the settling run |
-| `tools/` | `loop_bench`, the loop bench's driver, and `loopmeas`, its C++ measurement of crossings, phase, drift and power |
-| `tests/` | unit tests of the measurement, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the notes on design failures |
+| `ip/` | one hand-written subcircuit a leaf, plus the hand-written levels above: `qvco.spice` (core, banks, coils) and `boxqlock.spice` (the top level) |
+| `rtl/` | `ctrl.sv`, the control logic (`doc/logic.md` describes it) |
+| `model/` | the C++ event-driven loop model around the Verilated ctrl (`model/README.md` gives its equations) |
+| `bench/` | ngspice decks of the block benches and the loop runs; `bench/model/` holds the block measurements for the model, `bench/behav/` the settling run's top level, `bench/logic/` the logic's self-checking bench, `bench/crossings.toml` the crossings |
+| `tools/` | `loop_bench` (the `loop` and `model` benches), `model_params.py` and `spicerun.py` (block measurements and the deck runner), `loopmeas` (C++ measurement of crossings, phase, drift, power and the model comparison), `plots.py` |
+| `tests/` | unit tests of every measurement and of the model, the logic's reset test, the planted faults in `tests/faults/`, and their inputs in `tests/cases/` |
+| `doc/` | the design review table, the block bench results, the plots and the notes on design failures |
 | `signoff/` | the configuration, the locked limits and the list of open items |
+| `mk/` | each part's make rules, included by the Makefile |
