@@ -12,29 +12,28 @@ boxqlock closed loop on transistors, started at the lock voltage
 .include ../ip/qvco.spice
 .include ../ip/boxqlock.spice
 
-* The run is made twice from the same start. The first stops at ton with the
-* pumps off and reads the QVCO's phase and period. The second places the first
-* reference edge (edge) against that phase, and turns the sampling pump on at
-* ton. The run can't be paused at ton and resumed instead: ngspice ends the
-* first part on an iteration limit, and resume then starts the transient over.
+* target is the delay from a reference edge to the next I edge in lock. The
+* first reference edge is placed offset earlier than that against the QVCO.
 .param vlock=0.85
 .param code=32
 .param tank_mid=0.81
 .param tap_mid=0.36
 .param kick=0.3
 .param ton=16n
-.param edge=1
+.param target=700p
+.param offset=30p
 .param tstop={ton+93n}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * REFERENCE
-vref_src ref_src 0 pulse(0 {vdd} {edge} 50p 50p {4n-50p} 8n)
+* Held low until the control block below places its first edge.
+vref_src ref_src 0 pulse(0 {vdd} 1 50p 50p {4n-50p} 8n)
 rref ref_src ref 200
 
 * CONTROL LEVELS
-* Levels through 1 kohm. The sampling pump and its reference path come on at ton.
+* Levels through 1 kohm. The sampling pump is switched on by the control block.
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -55,7 +54,7 @@ rb4 b4_src b4 1k
 rb5 b5_src b5 1k
 von on_src 0 {vdd}
 voff off_src 0 0
-vpump pump_src 0 pwl(0 0 {ton} 0 {ton+50p} {vdd})
+vpump pump_src 0 0
 ron_bias on_src bias_en 1k
 ron_vco on_src vco_en 1k
 ron_div on_src div_en 1k
@@ -88,6 +87,8 @@ cl_qb qb 0 100f
 * ngspice can fail on the last step of a run, so the run is paused at tstop
 * and the transient is declared 1 ns longer.
 vtime_on time_on 0 {ton}
+vtime_target time_target 0 {target}
+vtime_offset time_offset 0 {offset}
 vtime_stop time_stop 0 {tstop}
 
 .options klu
@@ -97,12 +98,14 @@ vtime_stop time_stop 0 {tstop}
 .control
 set num_threads=1
 let t_on = @vtime_on[dc]
+let t_target = @vtime_target[dc]
+let t_offset = @vtime_offset[dc]
 let t_stop = @vtime_stop[dc]
 let t_window = t_on - 3n
-stop when time > $&t_stop
-run
 
-* QVCO BEFORE THE PUMPS
+* QVCO SETTLING, PUMPS OFF
+stop when time > $&t_on
+run
 meas tran supply find v(vdd) at=$&t_window
 let half = supply/2
 let tap_diff = v(xtop.ti_p) - v(xtop.ti_n)
@@ -110,6 +113,21 @@ meas tran pre_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=
 meas tran pre_last when v(i)=$&half rise=9 td=$&t_window
 meas tran pre_vctrl avg v(vctrl) from=$&t_window to=$&t_on
 
+* FIRST REFERENCE EDGE
+* Aim the reference at an I edge at least 3 ns ahead, extrapolated at the
+* measured period, and start the pumps with the edge still in the future.
+let per = pre_period/8
+let aim = pre_last + per*ceil((t_on + 3n - pre_last)/per)
+let edge = aim - t_target - t_offset - 25p
+let pre_frequency = 1/per
+print pre_frequency pre_vctrl edge
+alter @vref_src[pulse] = [ 0 $&supply $&edge 50p 50p 3.95n 8n ]
+alter vpump dc = $&supply
+delete all
+
+* TEN CYCLES IN LOCK
+stop when time > $&t_stop
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata loop_transistor.table v(ref) v(i) v(vctrl) v(vdd) i(vdd)

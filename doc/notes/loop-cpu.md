@@ -11,6 +11,11 @@ The loop bench took 28 to 31 CPU minutes a corner on the present leaves (fit 6.4
 
 ## Where it stands
 
-At tt (schematic, pause-and-resume transistor run) the bench printed: block measurements 3.6 min, fit 6.7 min (three runs), settling run 5.4 min, transistor run 12.3 min, 28.0 CPU minutes in all. The transistor run now needs a first pass up to ton (see `loop-transistor-resume.md`), which adds about 1.2 minutes, so the bench is near 29 CPU minutes a corner and the target of 20 is not met.
+| Run | Block measurements | Fit | Settling run | Transistor run | Total (min) |
+|---|---|---|---|---|---|
+| `build/loop2/sim.loop.tt`, pause and resume | 3.6 | 6.7 (three runs) | 5.4 | 12.3 | 28.0 |
+| `build/loop2/sim.loop.tt2`, transistor run in two passes | 4.7 | 6.0 (three runs) | 4.9 | 14.9 | 30.4 |
+
+The committed bench is the pause-and-resume form of the first row. The target of 20 CPU minutes a corner is not met.
 
 The transistor run costs about 0.13 CPU minutes per simulated nanosecond and needs ton plus twelve reference edges (about 107 ns). Ten cycles on the whole top level at 50 steps a VCO cycle can't fit in 20 minutes with the rest of the bench. The next cuts would be a fit of two runs in every case (Kvco from the bands when the code changes) and a shorter first pass of the transistor run.
