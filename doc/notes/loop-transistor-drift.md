@@ -4,7 +4,7 @@ In the second run of the loop bench (the whole transistor loop for ten reference
 
 The fit drove vctrl from a source through 1 kohm, with the QVCO, its buffers and dividers alone. In the loop vctrl is the filter node with its capacitors, the pumps and the preset switch, and the QVCO starts from its operating point with the rest of the top level. The fit read this QVCO about 20 MHz fast, which the ten cycles can't pull in.
 
-The fit now runs in the loop's own environment (`bench/loop_fit.sp`). It is the whole top level of `ip/boxqlock.spice` with the sampling pump and the helper disabled, vctrl and C1 started at the fit voltage on the filter's own capacitors, and the same start of the QVCO as the transistor run. The transistor run (`bench/loop_transistor.sp`) starts at the lock voltage that this fit gives, corrected by the rise of vctrl that the fit saw at the start (about 6 mV at tt). Its QVCO runs with the pumps off until ton, and the first reference edge is then placed against the running QVCO (see `loop-transistor-resume.md` for why this now takes two runs).
+The fit now runs in the loop's own environment (`bench/loop_fit.sp`). It is the whole top level of `ip/boxqlock.spice` with the sampling pump and the helper disabled, vctrl and C1 started at the fit voltage on the filter's own capacitors, and the same start of the QVCO as the transistor run. The transistor run (`bench/loop_transistor.sp`) starts at the lock voltage that this fit gives, corrected by the rise of vctrl that the fit saw at the start (about 6 mV at tt). Its QVCO runs with the pumps off until ton, and the deck's control block then places the first reference edge against the running QVCO. The present leaves at tt are in `loop-transistor-buffer-drift.md`.
 
 With the leaves of the first loop (the cells of the CI run above), tt, outside signoff with signoff's header and ngspice settings:
 - the fit read 4.00046 GHz at code 32 and 0.856 V, Kvco 26.8 MHz/V, lock at 0.839 V;
