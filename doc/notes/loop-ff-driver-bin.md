@@ -17,4 +17,4 @@ At -40 C the ff parameters give one nfet_01v8 bin at l=0.15 a negative mobility.
 
 ## Fix
 
-The driver nfets are one finger of w=5.5, with the junction areas of one finger. The drive is unchanged and the drain area adds about 1 fF to the 100 fF load. An operating point of the buffer on the bias block at ff then completes.
+The driver nfets were made one finger of w=5.5, with the junction areas of one finger, and an operating point of the buffer on the bias block at ff then completed. Later sizes of the drivers must keep their fingers out of the failing range.

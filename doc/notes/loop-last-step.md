@@ -11,3 +11,7 @@ The kit's combined library gives this diode a series resistance of 900e-12 per u
 The "IKR too small - model effect disabled" message at every start is a separate and harmless warning. The kit sets `ikr = 0`, and ngspice drops the reverse knee.
 
 The same ff run with a local copy of the diode whose only change was `rs = 0` (no internal node) ran through 40.7 ns. The run with the kit's diode, same deck and parameters, stopped at 40.1 ns in `xdw_ip`. The copy was a test only and is not used in the design.
+
+## Not fixed
+
+No kit device for this junction comes without the series resistance in the combined library, and the instance can only set area and perimeter, so the internal node stays. The same ff deck on ngspice's default solver (no `.options klu`) reached only 6.8 ns in 2.5 CPU minutes, about three times slower than KLU, and was stopped, so it is no way out within the bench's CPU budget. The fault is open. At tt the loop runs have not met it with the present leaves; at ff it stops any run that crosses a reference edge near 40 ns.
