@@ -87,11 +87,16 @@ cw_cmlq_n cmlq_n 0 5f
 Iki ti_n ti_p pulse(0 {kick_ma*1m} {kick_ns*1n} 10p 10p 40p 1)
 Ikq tq_n tq_p pulse(0 {kick_ma*1m} {kick_ns*1n+62.5p} 10p 10p 40p 1)
 
-.tran {step_ps*1p} {stop_ns*1n+step_ps*0.5p} 0 {step_ps*1p}
+* ngspice can fail on the last step of a run, so the run is paused at the
+* stop time and the transient is declared 1 ns longer.
+vtime_stop time_stop 0 {stop_ns*1n}
+.tran {step_ps*1p} {stop_ns*1n+1n} 0 {step_ps*1p}
 .save v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(xq.i_p) v(xq.i_n) v(en)
 
 .control
 set num_threads=1
+let t_stop = @vtime_stop[dc]
+stop when time > $&t_stop
 run
 let tap = v(ti_p)-v(ti_n)
 let tap_q = v(tq_p)-v(tq_n)
