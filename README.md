@@ -61,11 +61,11 @@ The project needs the `signoff` command (with ngspice and the sky130A kit under 
 
 `tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. With `--mode loop` (bench `loop`) it makes the same measurements and then closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
 
-The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The frequency is read over twelve periods from 13 ns after the start, about the window in which the transistor run reads its QVCO before the pumps come on. Points at vmid pick the bank code, starting from the code that the block measurement of the bands puts nearest 4.000 GHz and stepping until the nearest code repeats (1/f^2 is linear in the code). A second point 0.2 V toward the lock voltage gives Kvco and the lock voltage.
+The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The QVCO gets 14 ns to start, and the period is then read on the taps over twelve cycles. The first point, at vmid, takes its code from the bands of the block measurement, scaled by what it reads itself, and moves to the nearest code if that differs. A second point at the lock voltage that the bands' Kvco predicts gives the fitted Kvco and the lock voltage, so most fits take two whole-top-level runs.
 
-The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts 85 to 100 ps from lock and lasts 400 ns.
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 100 ps from lock, and lasts 260 ns.
 
-The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage. The QVCO runs 16 ns with the pumps off. The deck's control block then places the first reference edge 30 ps from the predicted lock against the running QVCO, turns the sampling pump on and runs ten reference cycles.
+The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage. The QVCO runs 14 ns with the pumps off. The deck's control block then places the first reference edge 30 ps from the predicted lock against the running QVCO, turns the sampling pump on and runs ten reference cycles.
 
 | Figure | Run | Meaning |
 |---|---|---|
