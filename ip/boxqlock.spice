@@ -22,6 +22,7 @@ xref ref div4 ss_en smp pulse ref_fll clk vdd vss refpath
 xspi cmli_p cmli_n smp hold_p hold_n vdd vss sspd
 xspq cmlq_p cmlq_n smp holdq_p holdq_n vdd vss sspd ; dummy load on the Q buffer
 xpump hold_p hold_n pulse pump_en ibias_pump vctrl vdd vss sspump
+xpumpq holdq_p holdq_n vss vss vdd vmid vdd vss sspump ; disabled dummy, the I pump's gate load on the Q sampler
 xlf vctrl vmid preset vdd vss loopfilter
 
 * FREQUENCY HELPER
