@@ -258,7 +258,7 @@ def helper_pump(leads, charges):
     """Up and down currents and the dead zone from the helper's charge against div32's lead.
 
     A positive lead (div32 early, oscillator fast) must give a negative charge.
-    Each side is fitted with a line over the leads where the charge is at
+    Each side is fitted with a line over those leads where the charge is at
     least a fifth of the largest, away from the dead zone's rounded edge."""
     leads, charges = np.asarray(leads), np.asarray(charges)
     largest = np.max(np.abs(charges))

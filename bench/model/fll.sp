@@ -1,4 +1,4 @@
-helper pump charge against the lead of div32
+helper pump charge against the phase lead or lag of div32
 .include ../../ip/fll.spice
 .include ../../ip/bias.spice
 

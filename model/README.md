@@ -26,7 +26,7 @@ Oscillator. The I crossing phase is phi (cycles) with dphi/dt = f(code, vctrl) +
 
 Sampling detector and pump. At a reference edge the I tap is early by e = phi - round(phi) cycles. The pump delivers the table's charge q(2 pi e), periodic in 2 pi, as a constant current q / pulse_s over a pulse of four VCO periods (1.000 ns in lock), centred pulse_delay_s after the sampling edge. Between the table's last point and its first point one period later the charge is interpolated linearly.
 
-Helper. A tri-state PFD compares ref_fll (the reference) with div32 rising edges. Its pump turns on fll_deadzone_s after the leading edge and stays on until the lagging edge, with fll_up_a or fll_dn_a. up_seen or dn_seen is set when the pump turns on and is cleared while fll_clear is asserted.
+Helper. A tri-state PFD compares ref_fll (the reference) with div32 rising edges. Its pump turns on fll_deadzone_s after the earlier of the two edges and stays on until the later one, with fll_up_a or fll_dn_a. up_seen or dn_seen is set when the pump turns on and is cleared while fll_clear is asserted.
 
 Standby and start. leak_a flows into vctrl at all times, so in standby vctrl drifts by leak_a / (C1 + C2). The bias is on from time 0 and ready after bias_settle_s. The QVCO starts qvco_settle_s plus a random part of one reference period after vco_en (or after the bias is ready, if later), at a random phase, both from the seeded generator, and seq_ok then shows its mode. The random start time stands for a QVCO ringing up from noise, which is not timed to the reference. It sets div32's phase against ref_fll when the helper is enabled, which decides how long the helper's pull-in lasts, so the seeds of a cold start cover that phase.
 
