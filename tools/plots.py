@@ -74,7 +74,10 @@ def lock(path, vdd, out):
     edge_times, delay = np.array(delays).T
     settled = np.mean(delay[-10:])
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    upper.plot(edge_times * 1e9, (delay - settled) * 1e12, marker=".")
+    # The next I edge can be one VCO period away, so the error is taken modulo the period.
+    period = 1 / 4e9
+    error = (delay - settled + period / 2) % period - period / 2
+    upper.plot(edge_times * 1e9, error * 1e12, marker=".")
     upper.set_ylabel("phase error (ps)")
     upper.set_title("Settling run of the loop bench, tt")
     upper.grid(alpha=0.3)

@@ -16,23 +16,43 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The loop figures are from the `loop` bench of the whole sign-off run (`make check`) at tt. The loop figures come from the specification's two-run form, because the whole transistor loop costs 10 to 15 s of CPU time for each nanosecond simulated, so the settling run would take several hours on one thread (the `loop` bench prints its own estimate).
+Every figure below comes from the whole sign-off run of `make check` on a clean clone (the CI run), on the schematic: no block is drawn yet. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Phase step at the start of the settling run | 114.5 ps | at least 50 | `loop`, tt, settling run: behavioural QVCO and dividers fitted at tt, the rest of the I path as transistors |
-| Drift over the last ten reference cycles | 0.33 ps (ff 0.03 ps; ss not run, see pending) | at most 2 | `loop`, tt and ff, settling run |
-| Supply power of the analog blocks in lock | 27.93 mW | at most 36 | `loop`, tt, whole transistor loop, ten reference cycles |
-| VCO edges a reference cycle, transistor run | 31 to 32, one slip (missed) | 32 | `loop`, tt, whole transistor loop; the fit reads the transistor QVCO some 20 MHz fast (doc/notes/loop-transistor-drift.md) |
-| I/Q error, 16 mismatch samples | -3.69 to +3.59 deg (sigma 2.29 deg) | within 3 | `qvco`, tt, tank voltages, buffers and samplers loaded (missed) |
-| Sequence reached from either start | seq_ok = 1 from both | 1 | `qvco_seq`, tt |
-| Detector slope against tap swing 0.45 to 0.9 V | 3.8% (ss 13.5%, ff 9.4%) | at most 15% | `outbuf_drive`, each corner |
-| Standby leakage into vctrl, 125 C | 0.66 nA | at most 5 nA | `vctrl_leak`, ss |
-| Kvco at the lock code, vmid | +26 MHz/V (code 33) | plan 50 | `loop`, tt, fit of the transistor QVCO |
-| Sampler and pump charge per radian | 37.5 fC/rad | plan 60 | `detector_gain`, tt |
-| Bands at tt, code 0 to 63 | 3.59 to 4.60 GHz | 3.90 to 4.10 covered | `qvco_tune`, tt, buffer inputs as kit capacitors |
+| Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| range_low | at most 3.90 GHz | 3.564 | 3.361 | 3.788 | schematic, `bank` (the row asks the extracted bank) |
+| range_high | at least 4.10 GHz | 4.598 | 4.449 | 4.756 | schematic, `bank` |
+| band_overlap | at least 0.30 | 0.54 | 0.56 | 0.63 | schematic, `bank` |
+| iq_error, 16 samples at tt | within 3 deg | -6.18 to +6.41, 7 outside (missed) | | | schematic, `qvco`, at the tanks |
+| iq_error_out (own), 16 samples at tt | within 3 deg | -11.37 to +7.91, 10 outside (missed) | | | schematic, `qvco`, at i and q |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.272 ps | 0.256 | 0.300 | model estimate, `model` |
+| supply_jitter (stretch) | at most 3 ps | 1.46 ps | 0.78 | 3.59 (missed) | model, `model` |
+| ref_spur | at most -40 dBc | -83.5 | -84.6 | -75.2 | schematic, `spur` |
+| loop_bw, worst band | 3 to 8 MHz | 7.47 | 2.57 (missed) | 8.75 (missed) | model, `model` |
+| phase_margin, worst band | at least 50 deg | 51.6 | 61.6 | 48.9 (missed) | model, `model` |
+| cold_start | at most 20 us | 16.0 | no figure, 3 of 40 runs unlocked (missed) | 18.9 | model with the Verilated ctrl, `model` |
+| relock, at 125 C | at most 1000 ns | 462 | no figure (missed) | no figure (missed) | model, `model` at 125 C |
+| power, in lock | at most 36 mW at tt | 33.4 mW | | | schematic, `loop`, whole transistor loop |
+| lock_start | at least 50 ps | 96.7 ps | no run (missed) | timed out (missed) | schematic, `loop`, settling run |
+| lock_tt and lock | at most 2 ps | 1.39 ps | no run (missed) | timed out (missed) | schematic, `loop`, settling run |
+| agreement | at most 20 % | 10.3 % | no run (missed) | timed out (missed) | model against the settling run, `loop` |
+| transistor_count_min, _max (own) | 32 and 32 | 31 and 33 (missed) | no run | timed out | schematic, `loop`, whole transistor loop |
+| transistor_correction_ok (own) | 1 | 0 (missed) | no run | timed out | schematic, `loop`, whole transistor loop |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 25 | | | RTL around the model, `logic` |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, `logic` |
+| setup_slack, hold_slack, route_violations, derate | | not built | | | |
+| standby_leak (own), at 125 C | at most 5 nA | 2.03 | 1.94 | 2.61 | schematic, `vctrl_leak` |
+| detector_charge (own) | within 15 % | +12.2 % | -29.3 % (missed) | +35.1 % (missed) | schematic, `detector_gain` |
+| startup_gain_ss (own) | at least 2 | | 2.09 | | schematic, `qvco_start` |
+| toggle_swing (own) | at most 0.25 V | 0.06 | 0.13 | 0.05 | schematic, `outbuf_drive` |
+| slope_regulation (own) | at most 15 % | 4.6 | 13.1 | 14.0 | schematic, `outbuf_drive` |
+| sequence_from_lag, _lead (own) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | schematic, `qvco_seq` (ss and ff by `make sequence_corners`) |
 
-Random jitter, phase noise, loop bandwidth, phase margin, cold start, relock and the reference spur need the loop model, which is not built. The logic, its flow, the layout and the planted faults are not built either. `signoff/pending` lists each of them and every row that is still missed, with its best figure.
+Other figures of that run: the model's helper loop has 58.7, 65.7 and 51.7 deg of margin at tt, ss and ff; the fit of the transistor QVCO reads code 32 at 3.9968 GHz with Kvco 61.2 MHz/V and a lock voltage of 0.90 V at tt; the output buffers draw 20.9 mW at tt. The detector gain falls sharply at 125 C (doc/notes/detector-gain-temperature.md), which explains the relock misses at ss and ff and the low bandwidth at ss. Of the planted faults, the logic fault is caught; the pump fault can't be judged while loop_bw fails at ss and ff, and the buffer fault is no longer caught. The CI run took 45.4 minutes and 189.5 CPU minutes on 8 cores, over the project's budget of 30 and 180.
+
+![Tuning curves](doc/plots/tuning.png)
+![Lock transient](doc/plots/lock_tt.png)
+![Phase noise by source](doc/plots/phase_noise_tt.png)
 
 ## Commands
 
