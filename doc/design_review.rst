@@ -229,9 +229,11 @@ Findings 21 to 24 came from one more reading of the revised plan.
        tt. The sampler passes about half the wave and loses a third of that
        at ss, and the band overlap falls to 27% at the 31/32 carry.
      - serious
-     - The sampler is sized for omega R C near 0.6 at ss, Kvco is back near
-       50 MHz/V with a band range of at least 45 MHz, the filter's pole moved
-       above 30 MHz, and the loop gain is centred by the pump's gm.
+     - The sampler is sized for omega R C near 0.6 at ss, Kvco is back above
+       50 MHz/V (56 to 62 MHz/V at the lock codes) with a band range of at
+       least 45 MHz, the filter's pole moved above 30 MHz, and the loop gain
+       is centred by the pump's gm. The gain still spreads -29% to +35% over
+       the corners and falls at 125 C (open in ``signoff/pending``).
      - ``detector_gain`` at every corner (row detector_charge, within 15%);
        ``bank`` bench (row band_overlap); model rows loop_bw and
        phase_margin at the bands with the lowest and highest Kvco.
