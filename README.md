@@ -48,7 +48,7 @@ Every figure below comes from the whole sign-off run of `make check` on a clean 
 | slope_regulation (own) | at most 15 % | 4.6 | 13.1 | 14.0 | schematic, `outbuf_drive` |
 | sequence_from_lag, _lead (own) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | schematic, `qvco_seq` (ss and ff by `make sequence_corners`) |
 
-Other figures of that run: the model's helper loop has 58.7, 65.7 and 51.7 deg of margin at tt, ss and ff; the fit of the transistor QVCO reads code 32 at 3.9968 GHz with Kvco 61.2 MHz/V and a lock voltage of 0.90 V at tt; the output buffers draw 20.9 mW at tt. The detector gain falls sharply at 125 C (doc/notes/detector-gain-temperature.md), which explains the relock misses at ss and ff and the low bandwidth at ss. Of the planted faults, the logic fault is caught; the pump fault can't be judged while loop_bw fails at ss and ff, and the buffer fault is no longer caught. The CI run took 45.4 minutes and 189.5 CPU minutes on 8 cores, over the project's budget of 30 and 180.
+Other figures of that run: the model's helper loop has 58.7, 65.7 and 51.7 deg of margin at tt, ss and ff; the fit of the transistor QVCO reads code 32 at 3.9968 GHz with Kvco 61.2 MHz/V and a lock voltage of 0.90 V at tt; the output buffers draw 20.9 mW at tt. The detector gain falls sharply at 125 C (doc/notes/detector-gain-temperature.md), which explains the relock misses at ss and ff and the low bandwidth at ss. Of the planted faults, the logic fault is caught; the pump fault can't be judged while loop_bw fails at ss and ff, and the buffer fault is no longer caught. The CI run took 45.1 minutes and 182.2 CPU minutes on 8 cores, over the project's budget of 30 and 180.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)
