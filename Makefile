@@ -38,13 +38,13 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# Build, unit tests, then the whole sign-off run.
+# Build, unit tests, the open items, then the whole sign-off run, whose verdict ends the log.
 check: all
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory test || exit 1; \
+	echo "signoff/pending:"; cat signoff/pending; echo; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; \
-	echo; echo "sign-off run time: $$(( $$(date +%s) - start )) s"; \
+	echo "sign-off run time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 clean:

@@ -56,7 +56,7 @@ Other figures of that run: the model's helper loop has 58.7, 65.7 and 51.7 deg o
 
 ## Commands
 
-The tests, from a clean clone: builds the model, the logic and the measurement tools, runs their unit tests, then the whole sign-off run, and prints `signoff/pending` and the run's time. `.ci/run` installs what it needs and calls this.
+The tests, from a clean clone: builds the model, the logic and the measurement tools, runs their unit tests, prints `signoff/pending`, then runs the whole sign-off, whose verdict ends the log, and prints the run's time. `.ci/run` installs what it needs and calls this.
 
     make check
 
