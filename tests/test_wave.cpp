@@ -107,6 +107,29 @@ void test_lock_figures() {
     synthetic([](double) { return 10 * ps; }, reference, output);
     output.erase(output.begin() + 20 * 32 + 5);
     check(wave::lock_figures(wave::track_phase(reference, output), 30).count_min == 31, "a missing output edge counts 31");
+    synthetic([](double) { return 10 * ps; }, reference, output);
+    output.insert(output.begin() + 20 * 32 + 5, output[20 * 32 + 5] + 100 * ps);
+    auto extra = wave::lock_figures(wave::track_phase(reference, output), 30);
+    check(extra.count_max == 33 && extra.count_min == 32, "an extra output edge counts 33");
+
+    // Output edges on the reference edges, 3 ps early and late by turns, in
+    // both orders. Cycles counted from the reference edge itself would read
+    // 31 and 33 here without a slip.
+    for (double sign : {1.0, -1.0}) {
+        synthetic([sign](double t) { return sign * (std::fmod(std::floor((t - 1 * ns) / (8 * ns)), 2.0) ? 3 : -3) * ps; },
+                  reference, output);
+        auto wander = wave::lock_figures(wave::track_phase(reference, output), 10);
+        check(wander.count_min == 32 && wander.count_max == 32,
+              sign > 0 ? "an edge wandering on the reference edge counts 32, early first"
+                       : "an edge wandering on the reference edge counts 32, late first");
+    }
+    // A slip still counts in the window half a period away.
+    synthetic([](double t) { return t < 200 * ns ? 0.0 : -250 * ps; }, reference, output);
+    check(wave::lock_figures(wave::track_phase(reference, output), 30).count_max == 33, "a slip a period early counts 33");
+    synthetic([](double t) { return t < 200 * ns ? 0.0 : 250 * ps; }, reference, output);
+    check(wave::lock_figures(wave::track_phase(reference, output), 30).count_min == 31, "a slip a period late counts 31");
+    check(throws([&] { wave::count_edges(wave::track_phase(reference, output), 400 * ns); }, "ends before"),
+          "a count window past the output fails");
 
     check(throws([&] { wave::lock_figures(wave::track_phase({1 * ns, 9 * ns}, output), 10); }, "reference edges"),
           "too few reference edges fail");

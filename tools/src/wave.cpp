@@ -89,10 +89,10 @@ double wrap(double value, double period) {
 
 PhaseTrack track_phase(const std::vector<double>& reference_edges, const std::vector<double>& output_edges) {
     PhaseTrack track;
+    track.output = output_edges;
     size_t next = 0;
     for (size_t k = 0; k < reference_edges.size(); ++k) {
         double edge = reference_edges[k];
-        size_t before = next;
         while (next < output_edges.size() && output_edges[next] <= edge) ++next;
         if (next + 1 >= output_edges.size()) break;
         double delay = output_edges[next] - edge;
@@ -104,9 +104,22 @@ PhaseTrack track_phase(const std::vector<double>& reference_edges, const std::ve
         track.reference.push_back(edge);
         track.delay.push_back(delay);
         track.period.push_back(period);
-        track.count.push_back(k == 0 ? -1 : static_cast<int>(next - before));
     }
     return track;
+}
+
+std::vector<int> count_edges(const PhaseTrack& track, double shift) {
+    std::vector<int> counts;
+    auto after = [&](double t) {
+        return std::upper_bound(track.output.begin(), track.output.end(), t) - track.output.begin();
+    };
+    for (size_t k = 1; k < track.reference.size(); ++k) {
+        double stop = track.reference[k] + shift;
+        if (track.output.empty() || stop > track.output.back())
+            throw MeasureError("the output ends before the count window of reference edge " + std::to_string(k));
+        counts.push_back(static_cast<int>(after(stop) - after(track.reference[k - 1] + shift)));
+    }
+    return counts;
 }
 
 LockFigures lock_figures(const PhaseTrack& track, int cycles) {
@@ -122,7 +135,12 @@ LockFigures lock_figures(const PhaseTrack& track, int cycles) {
     figures.hold = *high - *low;
     figures.start_error_signed = wrap(track.delay.front() - figures.settled, track.period.front());
     figures.start_error = std::fabs(figures.start_error_signed);
-    auto counts = std::vector<int>(track.count.end() - static_cast<long>(cycles), track.count.end());
+    double period = track.period.back();
+    double shift = std::fmod(figures.settled, period);
+    if (shift < 0) shift += period;
+    shift -= period / 2;
+    auto all = count_edges(track, shift);
+    auto counts = std::vector<int>(all.end() - static_cast<long>(cycles), all.end());
     auto [fewest, most] = std::minmax_element(counts.begin(), counts.end());
     figures.count_min = *fewest;
     figures.count_max = *most;

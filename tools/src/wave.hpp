@@ -34,7 +34,7 @@ struct PhaseTrack {
     std::vector<double> reference;  // reference edge times
     std::vector<double> delay;      // unwrapped delay to the next output edge
     std::vector<double> period;     // local output period at that edge
-    std::vector<int> count;         // output edges since the previous reference edge
+    std::vector<double> output;     // every output edge
 };
 
 PhaseTrack track_phase(const std::vector<double>& reference_edges, const std::vector<double>& output_edges);
@@ -50,6 +50,14 @@ struct LockFigures {
     int count_max;
 };
 
+// Output edges in each reference cycle of the track, counted from shift after
+// one reference edge to shift after the next. counts[0] is for the cycle that
+// ends at the track's second reference edge.
+std::vector<int> count_edges(const PhaseTrack& track, double shift);
+
+// The counts of the last cycles come from windows placed half an output period
+// away from the settled delay, so an edge that sits on a reference edge and
+// wanders by a few ps is not read as a slip.
 LockFigures lock_figures(const PhaseTrack& track, int cycles);
 
 // Mean of -v*i between t0 and t1 (source current flows into its + node).
