@@ -6,12 +6,12 @@ detector and pump charge per radian around the lock phase
 
 * CML common mode
 * The stage's 300 ohm loads carry about 0.67 mA a side, so its outputs sit
-* 0.2 V under vdd. The held nodes sit higher still, because the sampler's
-* switches kick them up as they open, and the pump's gain depends on that level.
+* 0.2 V under vdd. The pump's gain depends on that level, because the held
+* nodes drive its input pair directly.
 .param vcm={vdd-0.2}
 .param deg={250p/360}
-* The middle phase sits near the tt lock phase of -26 deg (from this bench).
-.param aperture=-25
+* The middle phase sits near the tt lock phase of -20 deg (from this bench).
+.param aperture=-20
 
 Vdd vdd 0 {vdd}
 Vaperture aperture 0 {aperture} ; read by the control block

@@ -31,26 +31,17 @@ xb3 vcp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror Vgs plus one overdrive
 xcpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
-* INPUT FOLLOWERS
-* The sampler's switches kick the held nodes some 0.45 V above the CML common
-* mode as they open, to about 2.05 V at tt. The followers take the pair's gates
-* down by one Vgs, because at that level the pair's drains (near 1.15 V) would
-* leave it in triode and cut its gm by more than half.
-xf1 vdd hold_p lp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vt, so the pair's tails keep their headroom at ss
-xf2 vdd hold_n ln vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfs1 lp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA, copy of xnb
-xfs2 ln nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * INPUT PAIR
 * Q_design = 5 MHz / (13 kohm * 50 MHz/V * 125 MHz) = 61.5 fC/rad. The held
-* slope is about 0.2 V/rad and the followers pass some 0.85 of it, so the
-* pair needs Gm = 0.36 mS for the 1.000 ns pulse.
+* slope is about 0.2 V/rad, so the pair needs Gm near 0.3 mS for the 1.000 ns
+* pulse. The held nodes sit near the CML common mode, which leaves the pair's
+* drains some 0.5 V above its sources.
 * The split tails keep the DC drop off the degeneration resistor.
-xm1 g1 lp s1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; reference density at 30 uA
-xm2 g2 ln s2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=2.2 ; sets Gm with 2/gm of the pair
-xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
-xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
+xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reference density at 40 uA
+xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3 ; trims Gm, 2/gm of the pair dominates
+xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 40 uA
+xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 40 uA
 
 * PMOS MIRRORS
 * The header cuts the low-Vt mirrors' off-state leakage into ou at 125 C.
