@@ -133,6 +133,14 @@ void test_lock_figures() {
 
     check(throws([&] { wave::lock_figures(wave::track_phase({1 * ns, 9 * ns}, output), 10); }, "reference edges"),
           "too few reference edges fail");
+
+    // Ten cycles need exactly eleven reference edges.
+    synthetic([](double) { return 10 * ps; }, reference, output);
+    std::vector<double> eleven(reference.begin(), reference.begin() + 11), ten(reference.begin(), reference.begin() + 10);
+    auto short_run = wave::lock_figures(wave::track_phase(eleven, output), 10);
+    check(short_run.count_min == 32 && short_run.count_max == 32, "eleven reference edges give ten counts");
+    check(throws([&] { wave::lock_figures(wave::track_phase(ten, output), 10); }, "11 are needed"),
+          "ten reference edges are too few for ten cycles");
 }
 
 void test_power() {

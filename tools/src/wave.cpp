@@ -125,9 +125,9 @@ std::vector<int> count_edges(const PhaseTrack& track, double shift) {
 LockFigures lock_figures(const PhaseTrack& track, int cycles) {
     if (cycles < 1) throw MeasureError("at least one cycle is needed");
     size_t edges = static_cast<size_t>(cycles) + 1;
-    if (track.delay.size() < edges + 1)
+    if (track.delay.size() < edges)
         throw MeasureError("only " + std::to_string(track.delay.size()) + " reference edges with an output edge after them; " +
-                           std::to_string(edges + 1) + " are needed");
+                           std::to_string(edges) + " are needed");
     auto first = track.delay.end() - static_cast<long>(edges);
     LockFigures figures{};
     figures.settled = std::accumulate(first, track.delay.end(), 0.0) / static_cast<double>(edges);
