@@ -68,20 +68,28 @@ xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
 * Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
 * higher n-well voltage also cuts the current into that tap. The n-well DC is its own source.
 xcn_ip tq_p px_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the start-up gain at ss
-xrn_ip px_ip pb_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, the same lag as the p-wells
+xrn_ip_a px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm, the same lag as the p-wells
+xrn_ip_b px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrn_ip_c px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrw_ip pb_ip cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
 xnw_ip vss pb_ip sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 ; n-well to substrate, 20 x 20 um
 xcn_in tq_n px_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrn_in px_in pb_in vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrn_in_a px_in pb_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrn_in_b px_in pb_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrn_in_c px_in pb_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrw_in pb_in cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5
 xnw_in vss pb_in sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * body coupling from core Q
 xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, limited by the start-up gain at ss
-xrs_ip bx_ip bd_ip vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, lag against the body capacitance
+xrs_ip_a bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm, lag against the body capacitance
+xrs_ip_b bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_ip_c bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to vbb, short enough to bleed the common-mode kick at enable
 xcb_in tq_n bx_in sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrs_in bx_in bd_in vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrs_in_a bx_in bd_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_in_b bx_in bd_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_in_c bx_in bd_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
 
 * varactors, three units a side with gates at 1.0 V, 1.4 V and vdd
@@ -141,20 +149,28 @@ xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
 * Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
 * higher n-well voltage also cuts the current into that tap. The n-well DC is its own source.
 xcn_qp ti_n px_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the start-up gain at ss
-xrn_qp px_qp pb_qp vss sky130_fd_pr__res_high_po w=2 l=0.3 ; 0.25 kohm, the same lag as the p-wells
+xrn_qp_a px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm, the same lag as the p-wells
+xrn_qp_b px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrn_qp_c px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrw_qp pb_qp cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
 xnw_qp vss pb_qp sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 ; n-well to substrate, 20 x 20 um
 xcn_qn ti_p px_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrn_qn px_qn pb_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrn_qn_a px_qn pb_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrn_qn_b px_qn pb_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrn_qn_c px_qn pb_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrw_qn pb_qn cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5
 xnw_qn vss pb_qn sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * body coupling from core I
 xcb_qp ti_n bx_qp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrs_qp bx_qp bd_qp vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrs_qp_a bx_qp bd_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_qp_b bx_qp bd_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_qp_c bx_qp bd_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
 xcb_qn ti_p bx_qn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrs_qn bx_qn bd_qn vss sky130_fd_pr__res_high_po w=2 l=0.3
+xrs_qn_a bx_qn bd_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_qn_b bx_qn bd_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
+xrs_qn_c bx_qn bd_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
 
 * varactors, three units a side with gates at 1.0 V, 1.4 V and vdd
