@@ -18,7 +18,7 @@ boxqlock QVCO fit inside the loop, pumps disabled
 .param code=32
 .param tank_mid=0.81
 .param tap_mid=0.36
-.param kick=0.3
+.param kick_ma=10
 .param tref=4.1n
 .param window=13n
 .param tstop=16.7n
@@ -72,15 +72,16 @@ cl_q q 0 100f
 cl_qb qb 0 100f
 
 * START
-* vctrl and C1 start at the fit voltage. The I tank starts pulled apart, so
-* the oscillation begins near its full swing and not from numerical noise.
-* The taps start at their running mean, which lies below the tank's. From the
-* tank's mean they would step down by about 0.2 V at the start, and the output
-* buffer's AC-coupled inputs would carry that step into vm, which recovers
-* with about 40 ns.
+* vctrl and C1 start at the fit voltage, the tanks and taps of both cores at
+* their running means. A charge kick across each pair of taps, Q after I,
+* starts both cores near full swing in the Q-lags-I sequence. Pulling the tank
+* apart with .ic instead charged the class-C gates' coupling capacitors
+* unequally, and at ss their 50 ns recovery held the I taps 0.7 V apart.
 .ic v(xtop.xlf.nz)={vfit} v(vctrl)={vfit}
-.ic v(xtop.xqvco.i_p)={tank_mid+kick} v(xtop.xqvco.i_n)={tank_mid-kick}
-.ic v(xtop.ti_p)={tap_mid+0.9*kick} v(xtop.ti_n)={tap_mid-0.9*kick}
+.ic v(xtop.xqvco.i_p)={tank_mid} v(xtop.xqvco.i_n)={tank_mid} v(xtop.xqvco.q_p)={tank_mid} v(xtop.xqvco.q_n)={tank_mid}
+.ic v(xtop.ti_p)={tap_mid} v(xtop.ti_n)={tap_mid} v(xtop.tq_p)={tap_mid} v(xtop.tq_n)={tap_mid}
+iki xtop.ti_n xtop.ti_p pulse(0 {kick_ma*1m} 100p 10p 10p 40p 1)
+ikq xtop.tq_n xtop.tq_p pulse(0 {kick_ma*1m} 162.5p 10p 10p 40p 1)
 
 * TIMES FOR THE CONTROL BLOCK
 * The control language can't read .param values, so each rides on a source.
@@ -91,7 +92,12 @@ vtime_window time_window 0 {window}
 
 .options klu
 .save v(ref) v(i) v(vctrl) v(vdd) v(xtop.ti_p) v(xtop.ti_n) v(xtop.cmli_p) v(xtop.cmli_n) v(xtop.div4) v(xtop.smp)
-+ v(xtop.xqvco.i_p) v(xtop.xqvco.i_n)
++ v(xtop.xqvco.i_p) v(xtop.xqvco.i_n) v(xtop.xqvco.q_p) v(xtop.xqvco.q_n) v(xtop.tq_p) v(xtop.tq_n)
++ v(xtop.xqvco.xcore.pg_ip) v(xtop.xqvco.xcore.pg_in) v(xtop.xqvco.xcore.pg_qp) v(xtop.xqvco.xcore.pg_qn)
++ v(xtop.xqvco.xcore.cs_i) v(xtop.xqvco.xcore.cs_q) v(xtop.xobi.vg) v(xtop.xobi.pk) v(xtop.xobi.vm) v(xtop.xobi.cmx)
++ v(xtop.xobq.vg) v(xtop.xobq.pk) v(xtop.xobq.vm) v(xtop.xobq.cmx)
++ v(xtop.xobi.a_p) v(xtop.xobi.a_n) v(xtop.xobi.e_p) v(xtop.xobi.e_n) v(xtop.xobi.g_p) v(xtop.xobi.g_n)
++ v(xtop.xobq.a_p) v(xtop.xobq.a_n) v(xtop.xobq.e_p) v(xtop.xobq.e_n) v(xtop.xobq.g_p) v(xtop.xobq.g_n)
 .tran 5p {tstop+1n}
 
 .control
@@ -113,6 +119,43 @@ meas tran fit_vctrl avg v(vctrl) from=$&t_window to=$&t_stop
 meas tran fit_tap_pp pp v(xtop.ti_p) from=$&t_window to=$&t_stop
 meas tran fit_tap_mid avg v(xtop.ti_p) from=$&t_window to=$&t_stop
 meas tran fit_tank_mid avg v(xtop.xqvco.i_p) from=$&t_window to=$&t_stop
+
+* SLOW NODES
+* Their means start the transistor run, so that it needs no long start of its own.
+meas tran fit_ic_tank_ip avg v(xtop.xqvco.i_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_tank_in avg v(xtop.xqvco.i_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_tank_qp avg v(xtop.xqvco.q_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_tank_qn avg v(xtop.xqvco.q_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_tap_ip avg v(xtop.ti_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_tap_in avg v(xtop.ti_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_tap_qp avg v(xtop.tq_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_tap_qn avg v(xtop.tq_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_gate_ip avg v(xtop.xqvco.xcore.pg_ip) from=$&t_window to=$&t_stop
+meas tran fit_ic_gate_in avg v(xtop.xqvco.xcore.pg_in) from=$&t_window to=$&t_stop
+meas tran fit_ic_gate_qp avg v(xtop.xqvco.xcore.pg_qp) from=$&t_window to=$&t_stop
+meas tran fit_ic_gate_qn avg v(xtop.xqvco.xcore.pg_qn) from=$&t_window to=$&t_stop
+meas tran fit_ic_tail_i avg v(xtop.xqvco.xcore.cs_i) from=$&t_window to=$&t_stop
+meas tran fit_ic_tail_q avg v(xtop.xqvco.xcore.cs_q) from=$&t_window to=$&t_stop
+meas tran fit_ic_gain_i avg v(xtop.xobi.vg) from=$&t_window to=$&t_stop
+meas tran fit_ic_peak_i avg v(xtop.xobi.pk) from=$&t_window to=$&t_stop
+meas tran fit_ic_mid_i avg v(xtop.xobi.vm) from=$&t_window to=$&t_stop
+meas tran fit_ic_cm_i avg v(xtop.xobi.cmx) from=$&t_window to=$&t_stop
+meas tran fit_ic_gain_q avg v(xtop.xobq.vg) from=$&t_window to=$&t_stop
+meas tran fit_ic_peak_q avg v(xtop.xobq.pk) from=$&t_window to=$&t_stop
+meas tran fit_ic_mid_q avg v(xtop.xobq.vm) from=$&t_window to=$&t_stop
+meas tran fit_ic_cm_q avg v(xtop.xobq.cmx) from=$&t_window to=$&t_stop
+meas tran fit_ic_pre_ip avg v(xtop.xobi.a_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_pre_in avg v(xtop.xobi.a_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_inv_ip avg v(xtop.xobi.e_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_inv_in avg v(xtop.xobi.e_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_cml_ip avg v(xtop.xobi.g_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_cml_in avg v(xtop.xobi.g_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_pre_qp avg v(xtop.xobq.a_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_pre_qn avg v(xtop.xobq.a_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_inv_qp avg v(xtop.xobq.e_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_inv_qn avg v(xtop.xobq.e_n) from=$&t_window to=$&t_stop
+meas tran fit_ic_cml_qp avg v(xtop.xobq.g_p) from=$&t_window to=$&t_stop
+meas tran fit_ic_cml_qn avg v(xtop.xobq.g_n) from=$&t_window to=$&t_stop
 
 * EDGES
 * Each is the first after the window opens. The driver takes them modulo the VCO period.

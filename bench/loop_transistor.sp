@@ -16,13 +16,45 @@ boxqlock closed loop on transistors, started at the lock voltage
 * first reference edge is placed offset earlier than that against the QVCO.
 .param vlock=0.85
 .param code=32
-.param tank_mid=0.81
-.param tap_mid=0.36
-.param kick=0.3
-.param ton=16n
+.param ton=5n
 .param target=700p
 .param offset=30p
-.param tstop={ton+93n}
+.param tstop={ton+86n}
+.param kick_ma=10
+
+* Slow nodes at the end of the fit at the lock voltage
+.param tank_i=0.6
+.param tank_q=0.6
+.param tap_ip=0.36
+.param tap_in=0.36
+.param tap_qp=0.36
+.param tap_qn=0.36
+.param gate_ip=0.5
+.param gate_in=0.5
+.param gate_qp=0.5
+.param gate_qn=0.5
+.param tail_i=1.2
+.param tail_q=1.2
+.param gain_i=1.2
+.param peak_i=1.0
+.param mid_i=1.2
+.param cm_i=1.5
+.param gain_q=1.2
+.param peak_q=1.0
+.param mid_q=1.2
+.param cm_q=1.5
+.param pre_ip=0.9
+.param pre_in=0.9
+.param inv_ip=0.9
+.param inv_in=0.9
+.param cml_ip=0.9
+.param cml_in=0.9
+.param pre_qp=0.9
+.param pre_qn=0.9
+.param inv_qp=0.9
+.param inv_qn=0.9
+.param cml_qp=0.9
+.param cml_qn=0.9
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -75,12 +107,21 @@ cl_q q 0 100f
 cl_qb qb 0 100f
 
 * START
-* vctrl and C1 start at the lock voltage. The I tank starts pulled apart, so
-* the oscillation begins near its full swing and not from numerical noise.
+* vctrl and C1 start at the lock voltage and every slow node at its mean in
+* the fit, so the QVCO and the buffers begin near their running state. The
+* tanks are kicked as in the fit.
 .ic v(xtop.xlf.nz)={vlock} v(vctrl)={vlock}
-.ic v(xtop.xqvco.i_p)={tank_mid+kick} v(xtop.xqvco.i_n)={tank_mid-kick}
-* the taps at their running mean, as in the fit
-.ic v(xtop.ti_p)={tap_mid+0.9*kick} v(xtop.ti_n)={tap_mid-0.9*kick}
+.ic v(xtop.xqvco.i_p)={tank_i} v(xtop.xqvco.i_n)={tank_i} v(xtop.xqvco.q_p)={tank_q} v(xtop.xqvco.q_n)={tank_q}
+.ic v(xtop.ti_p)={tap_ip} v(xtop.ti_n)={tap_in} v(xtop.tq_p)={tap_qp} v(xtop.tq_n)={tap_qn}
+.ic v(xtop.xqvco.xcore.pg_ip)={gate_ip} v(xtop.xqvco.xcore.pg_in)={gate_in}
+.ic v(xtop.xqvco.xcore.pg_qp)={gate_qp} v(xtop.xqvco.xcore.pg_qn)={gate_qn}
+.ic v(xtop.xqvco.xcore.cs_i)={tail_i} v(xtop.xqvco.xcore.cs_q)={tail_q}
+.ic v(xtop.xobi.vg)={gain_i} v(xtop.xobi.pk)={peak_i} v(xtop.xobi.vm)={mid_i} v(xtop.xobi.cmx)={cm_i}
+.ic v(xtop.xobq.vg)={gain_q} v(xtop.xobq.pk)={peak_q} v(xtop.xobq.vm)={mid_q} v(xtop.xobq.cmx)={cm_q}
+.ic v(xtop.xobi.a_p)={pre_ip} v(xtop.xobi.a_n)={pre_in} v(xtop.xobi.e_p)={inv_ip} v(xtop.xobi.e_n)={inv_in} v(xtop.xobi.g_p)={cml_ip} v(xtop.xobi.g_n)={cml_in}
+.ic v(xtop.xobq.a_p)={pre_qp} v(xtop.xobq.a_n)={pre_qn} v(xtop.xobq.e_p)={inv_qp} v(xtop.xobq.e_n)={inv_qn} v(xtop.xobq.g_p)={cml_qp} v(xtop.xobq.g_n)={cml_qn}
+iki xtop.ti_n xtop.ti_p pulse(0 {kick_ma*1m} 100p 10p 10p 40p 1)
+ikq xtop.tq_n xtop.tq_p pulse(0 {kick_ma*1m} 162.5p 10p 10p 40p 1)
 
 * TIMES FOR THE CONTROL BLOCK
 * The control language can't read .param values, so each rides on a source.
@@ -114,10 +155,10 @@ meas tran pre_last when v(i)=$&half rise=9 td=$&t_window
 meas tran pre_vctrl avg v(vctrl) from=$&t_window to=$&t_on
 
 * FIRST REFERENCE EDGE
-* Aim the reference at an I edge at least 3 ns ahead, extrapolated at the
-* measured period, and start the pumps with the edge still in the future.
+* Aim the reference at an I edge far enough ahead that the reference edge
+* still lies 0.3 ns in the future, extrapolated at the measured period.
 let per = pre_period/8
-let aim = pre_last + per*ceil((t_on + 3n - pre_last)/per)
+let aim = pre_last + per*ceil((t_on + t_target + t_offset + 0.3n - pre_last)/per)
 let edge = aim - t_target - t_offset - 25p
 let pre_frequency = 1/per
 print pre_frequency pre_vctrl edge

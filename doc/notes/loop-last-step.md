@@ -15,3 +15,14 @@ The same ff run with a local copy of the diode whose only change was `rs = 0` (n
 ## Not fixed
 
 No kit device for this junction comes without the series resistance in the combined library, and the instance can only set area and perimeter, so the internal node stays. The same ff deck on ngspice's default solver (no `.options klu`) reached only 6.8 ns in 2.5 CPU minutes, about three times slower than KLU, and was stopped, so it is no way out within the bench's CPU budget. The fault is open. At tt the loop runs have not met it with the present leaves; at ff it stops any run that crosses a reference edge near 40 ns.
+
+## Cost in every loop run
+
+The internal node also slows the runs that do not fail. We ran the first 6 ns of the ss fit deck (code 20, vctrl 0.85 V, schematic, commit 0e3fcda) twice, once with the kit's diode and once with the local copy at `rs = 0`. Both took 5 ps steps, and nothing else differed.
+
+| Diode | Time points | Newton iterations | Transient CPU |
+|---|---|---|---|
+| kit, `rs = 900e-12` | 1245 | 5094 | 41.4 s |
+| copy, `rs = 0` | 1217 | 4106 | 31.7 s |
+
+The diode costs about one Newton iteration in four at every time point and about a quarter of the CPU time of every whole-top-level run. The loop bench's time steps are not stalled at breakpoints; the step stays at its 5 ps limit almost everywhere (3022 points in 14.7 ns for the whole fit run).

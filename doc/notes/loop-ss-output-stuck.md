@@ -15,3 +15,13 @@ The loop bench at ss (schematic, `build/loop2/sim.loop.ss`) picked code 20 from 
 - `div4` has no rising edge after 11 ns, so the reference path would get no pulse and the loop can't close at ss.
 
 Neither is fixed. The tap offset is the QVCO's, and the missing `div4` edge is the divider's or the I output's swing at 1.71 V and 125 C. The fit could read its edges on the tank instead of the taps, but without `div4` the ss runs would still stop.
+
+## Cause of the tap offset
+
+We reran the failing fit deck at ss with its waveforms saved (code 20, vctrl 0.85 V, schematic, commit 0e3fcda). From 3 ns on the I taps averaged 0.29 and 1.00 V, 0.7 V apart, while both I tank nodes sat at 0.65 V and the Q taps at 0.53 and 0.55 V. `i` swung only between 0.4 and 1.74 V, so the divider missed its edges.
+
+The offset came from the deck's start, not from the QVCO. The fit pulled the I tank apart by 0.3 V with `.ic`. Each class-C PMOS gate is coupled to the far tank node through 1.8 pF and returns to `pgb` through 28 kohm, so the start left one gate 0.3 V above its running level and the other 0.3 V below, to recover with about 50 ns. Until then one PMOS carries much more DC current than the other, and that current flows through the tap resistors and the coil and holds the taps apart. At tt the larger swing still crossed, at ss it did not.
+
+## Fix
+
+The fit and transistor decks now start both tanks and both tap pairs at a common level and start the cores with a 10 mA, 40 ps charge kick across each pair of taps, Q 62.5 ps after I, as the QVCO's own benches do. At ss, code 20, the fit then reads 0.81 V peak to peak on the taps around 0.53 V and every edge: 4.0133 GHz at 0.852 V and 4.0230 GHz at 1.002 V (schematic, commit 8496ed7, `build/loopA/scratch/fitss`).
