@@ -69,6 +69,7 @@ struct Loop::State {
     // helper
     Pfd pfd = Pfd::idle;
     double pfd_on = kNever;
+    double flag_at = kNever;                  // a flag flop is clocked once the pulse lasts this long
     bool pfd_pumping = false;
     bool up_flag = false, dn_flag = false;
 
@@ -205,6 +206,7 @@ struct Loop::State {
             pfd = Pfd::idle;
             pfd_pumping = false;
             pfd_on = kNever;
+            flag_at = kNever;
         }
         if (after.fll_clear) up_flag = dn_flag = false;
         clamp_filter();
@@ -247,26 +249,33 @@ struct Loop::State {
 
     // HELPER
     // Tri-state PFD whose pump stays off for the first dead-zone interval of each pulse.
+    // A flag is set only by a pulse as long as its measured threshold, because the
+    // flag flops are clocked by the gated pump drive, which a runt pulse does not swing.
     void pfd_edge(bool from_reference) {
         if (!effective().fll_en) return;
         Pfd lead = from_reference ? Pfd::up : Pfd::down;
         if (pfd == Pfd::idle) {
             pfd = lead;
             pfd_on = t + p.fll_deadzone_s;
+            flag_at = t + (lead == Pfd::up ? p.fll_flag_up_s : p.fll_flag_dn_s);
         } else if (pfd != lead) {
             pfd = Pfd::idle;
             pfd_pumping = false;
             pfd_on = kNever;
+            flag_at = kNever;
         }
     }
 
     void pfd_turn_on() {
         pfd_on = kNever;
-        if (pfd == Pfd::idle) return;
-        pfd_pumping = true;
+        if (pfd != Pfd::idle) pfd_pumping = true;
+    }
+
+    void flag_set() {
+        flag_at = kNever;
+        if (effective().fll_clear || pfd == Pfd::idle) return;
         if (pfd == Pfd::up) up_flag = true;
         else dn_flag = true;
-        if (effective().fll_clear) up_flag = dn_flag = false;
     }
 
     // REFERENCE EDGE
@@ -305,7 +314,7 @@ struct Loop::State {
             // Events not yet taken are never earlier than t, so next == t is a zero-length interval.
             double next = t_end;
             double ref_next = next_reference();
-            for (double candidate : {ref_next, start_time, pfd_on, pulse_end, reset_auto ? kResetRelease : kNever})
+            for (double candidate : {ref_next, start_time, pfd_on, flag_at, pulse_end, reset_auto ? kResetRelease : kNever})
                 if (candidate >= t && candidate < next) next = candidate;
             if (pulse_start > t && pulse_start < next) next = pulse_start;
 
@@ -347,6 +356,7 @@ struct Loop::State {
                 pulse_a = 0;
             }
             if (t >= pfd_on) pfd_turn_on();
+            if (t >= flag_at) flag_set();
             if (reference && t >= ref_next) reference_edge(owner);
         }
     }

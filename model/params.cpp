@@ -100,6 +100,8 @@ Params parse_params(const std::string& text, const std::string& name) {
         {"fll_up_a", {nullptr, &p.fll_up_a, nullptr}},
         {"fll_dn_a", {nullptr, &p.fll_dn_a, nullptr}},
         {"fll_deadzone_s", {nullptr, &p.fll_deadzone_s, nullptr}},
+        {"fll_flag_up_s", {nullptr, &p.fll_flag_up_s, nullptr}},
+        {"fll_flag_dn_s", {nullptr, &p.fll_flag_dn_s, nullptr}},
         {"r_ohm", {nullptr, &p.r_ohm, nullptr}},
         {"c1_f", {nullptr, &p.c1_f, nullptr}},
         {"c2_f", {nullptr, &p.c2_f, nullptr}},
@@ -217,7 +219,8 @@ Params parse_params(const std::string& text, const std::string& name) {
 
     if (p.n <= 0) fail(name, seen["n"], "n must be positive");
     for (auto [key, value] : {std::pair<const char*, double>{"fref_hz", p.fref_hz}, {"pulse_s", p.pulse_s},
-                              {"r_ohm", p.r_ohm}, {"c1_f", p.c1_f}, {"c2_f", p.c2_f}, {"qmax_c", p.qmax_c}})
+                              {"r_ohm", p.r_ohm}, {"c1_f", p.c1_f}, {"c2_f", p.c2_f}, {"qmax_c", p.qmax_c},
+                              {"fll_flag_up_s", p.fll_flag_up_s}, {"fll_flag_dn_s", p.fll_flag_dn_s}})
         if (!(value > 0)) fail(name, seen[key], std::string(key) + " must be positive");
     return p;
 }
@@ -271,6 +274,9 @@ Params nominal_params(const std::string& corner) {
     p.fll_up_a = 0.25e-3;
     p.fll_dn_a = 0.25e-3;
     p.fll_deadzone_s = 0.15e-9;
+    // The plan sets a flag for any pulse that passes the dead zone
+    p.fll_flag_up_s = p.fll_deadzone_s;
+    p.fll_flag_dn_s = p.fll_deadzone_s;
 
     p.r_ohm = 13e3 * passive;
     p.c1_f = 24e-12 * passive;
@@ -314,6 +320,7 @@ std::string format_params(const Params& p) {
     list("det_charge_c", p.det_charge_c);
     out << "pulse_s " << p.pulse_s << "\npulse_delay_s " << p.pulse_delay_s << "\nleak_a " << p.leak_a << "\n";
     out << "fll_up_a " << p.fll_up_a << "\nfll_dn_a " << p.fll_dn_a << "\nfll_deadzone_s " << p.fll_deadzone_s << "\n";
+    out << "fll_flag_up_s " << p.fll_flag_up_s << "\nfll_flag_dn_s " << p.fll_flag_dn_s << "\n";
     out << "r_ohm " << p.r_ohm << "\nc1_f " << p.c1_f << "\nc2_f " << p.c2_f << "\n";
     out << "bias_settle_s " << p.bias_settle_s << "\nqvco_settle_s " << p.qvco_settle_s << "\n";
     out << "pushing_hz_per_v " << p.pushing_hz_per_v << "\n";

@@ -29,6 +29,7 @@ struct Params {
 
     // helper
     double fll_up_a = 0, fll_dn_a = 0, fll_deadzone_s = 0;
+    double fll_flag_up_s = 0, fll_flag_dn_s = 0;   // shortest detector pulse that sets up_seen, dn_seen
 
     // loop filter
     double r_ohm = 0, c1_f = 0, c2_f = 0;

@@ -49,6 +49,15 @@ ISF_SETTLE = 0.4e-9
 START_NS = 50.0
 START_KICK_MA = 0.05
 
+# Helper runs. The charge sweep's last reference cycle ends at 88 ns. The
+# flag copies' first edges come every 5 ns from 10 ns, and each cycle is read
+# 3.8 ns after its first edge.
+FLL_SWEEP_END = 88e-9
+FLAG_FIRST = 10e-9
+FLAG_PERIOD = 5e-9
+FLAG_CYCLES = 30
+FLAG_READ = 3.8e-9
+
 # Detector run
 DETECTOR_CYCLES = 9
 REF_PERIOD = 8e-9
@@ -277,6 +286,56 @@ def helper_pump(leads, charges):
     return current_up, current_down, deadzone
 
 
+def flag_threshold(errors, flags, others):
+    """Timing error from which a helper flag is set, from cycles of rising error.
+
+    The flag must be clear in the first cycle, set in the last and never clear
+    again once set, and the other flag must stay clear throughout. The
+    threshold is taken halfway between the last clear cycle and the first set one."""
+    errors, flags, others = np.asarray(errors, float), np.asarray(flags, bool), np.asarray(others, bool)
+    if len(errors) < 3 or len(flags) != len(errors) or len(others) != len(errors):
+        raise MeasureError("the flag sweep has too few cycles or unequal columns")
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("the flag sweep's timing error does not rise from cycle to cycle")
+    if others.any():
+        raise MeasureError("the flag of the other direction was set, so the detector's sign is swapped")
+    if flags[0]:
+        raise MeasureError(f"the flag is set at {errors[0] * 1e9:.3f} ns, the sweep's smallest error")
+    if not flags[-1]:
+        raise MeasureError(f"the flag is still clear at {errors[-1] * 1e9:.3f} ns, the sweep's largest error")
+    first = int(np.argmax(flags))
+    if not flags[first:].all():
+        raise MeasureError("the flag clears again at a larger error")
+    return float((errors[first - 1] + errors[first]) / 2), first
+
+
+def flag_sweep(table, side, vdd):
+    """Error, flags and charge of each read cycle of one flag copy (side "up" or "dn")."""
+    t = table["time"]
+    early, late = (f"v(ref_{side})", f"v(div_{side})") if side == "up" else (f"v(div_{side})", f"v(ref_{side})")
+    firsts = crossings(t, table[early], vdd / 2)
+    seconds = crossings(t, table[late], vdd / 2)
+    errors, flags, others, charges = [], [], [], []
+    for k in range(1, FLAG_CYCLES):
+        nominal = FLAG_FIRST + k * FLAG_PERIOD
+        first = firsts[np.abs(firsts - nominal) < FLAG_PERIOD / 4]
+        if len(first) != 1:
+            raise MeasureError(f"the {side} flag copy has no first edge in cycle {k}")
+        second = seconds[(seconds > first[0]) & (seconds < first[0] + FLAG_READ)]
+        if not len(second):
+            raise MeasureError(f"the {side} flag copy has no second edge in cycle {k}")
+        read = first[0] + FLAG_READ
+        if read > t[-1]:
+            raise MeasureError(f"the flag run ends before cycle {k} is read")
+        errors.append(second[0] - first[0])
+        own, other = (f"v(up_seen_{side})", f"v(dn_seen_{side})") if side == "up" else \
+            (f"v(dn_seen_{side})", f"v(up_seen_{side})")
+        flags.append(np.interp(read, t, table[own]) > vdd / 2)
+        others.append(np.interp(read, t, table[other]) > vdd / 2)
+        charges.append(np.interp(read, t, table[f"charge_{side}"]) - np.interp(first[0] - 0.5e-9, t, table[f"charge_{side}"]))
+    return errors, flags, others, charges
+
+
 def nearest_code(at_vmid, target):
     """The measured code whose frequency at vmid lies nearest the target."""
     if not at_vmid:
@@ -477,18 +536,27 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
 
     # HELPER
     runner.finish(jobs["fll"])
-    table = read_table(runner.place("fll") / "fll.table", ["v(ref_fll)", "v(div32)", "charge"])
+    flag_columns = [f"{kind}_{side}" for side in ("up", "dn")
+                    for kind in ("v(ref", "v(div", "v(up_seen", "v(dn_seen")]
+    flag_columns = [name + ")" for name in flag_columns] + ["charge_up", "charge_dn"]
+    table = read_table(runner.place("fll") / "fll.table", ["v(ref_fll)", "v(div32)", "charge", *flag_columns])
     refs = crossings(table["time"], table["v(ref_fll)"], vdd / 2)
     divs = crossings(table["time"], table["v(div32)"], vdd / 2)
     leads, charges = [], []
     for edge in refs:
-        if edge + 4e-9 > table["time"][-1]:
+        if edge + 4e-9 > min(table["time"][-1], FLL_SWEEP_END):
             break
         nearest = divs[np.argmin(np.abs(divs - edge))]
         leads.append(edge - nearest)
         charges.append(np.interp(edge + 4e-9, table["time"], table["charge"])
                        - np.interp(edge - 4e-9, table["time"], table["charge"]))
     fll_up, fll_dn, deadzone = helper_pump(leads, charges)
+    flag = {}
+    for side in ("up", "dn"):
+        errors, flags, others, sweep_charges = flag_sweep(table, side, vdd)
+        flag[side], first = flag_threshold(errors, flags, others)
+        log(f"note: {side}_seen set from {flag[side] * 1e9:.3f} ns of timing error, where a cycle pumps "
+            f"{abs(sweep_charges[first]) * 1e15:.3g} fC; {abs(sweep_charges[first - 1]) * 1e15:.3g} fC leaves it clear")
 
     # LEAKAGE, FILTER, BIAS, PUMP NOISE
     found = spicerun.measures(runner.finish(jobs["leak"]))
@@ -534,6 +602,8 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
         "fll_up_a": fll_up,
         "fll_dn_a": fll_dn,
         "fll_deadzone_s": deadzone,
+        "fll_flag_up_s": flag["up"],
+        "fll_flag_dn_s": flag["dn"],
         "r_ohm": r,
         "c1_f": c1,
         "c2_f": c2,

@@ -26,9 +26,6 @@ std::string cases;
 // stays here with its reason until it passes; one that passes while listed
 // fails the run, so that the list is kept exact.
 const std::map<std::string, std::string> listed_misses = {
-    {"measured_tt_125: cold start within 20 us",
-     "the -2 nA pump leak at 125 C holds the helper at its dead-zone edge with a flag set in every window "
-     "(doc/notes/logic-helper-pinned-by-leak.md)"},
     {"measured_tt_125: relock within 1000 ns",
      "the detector gain at 125 C gives a 1.5 MHz loop, and a restart near the detector's unstable zero lingers"},
 };
@@ -100,6 +97,8 @@ void test_files() {
         {"missing_code.params", nullptr, "codes 0 and 63"},
         {"duplicate_code.params", "f_code 21 3.9575e9 4.0e9 4.0475e9", "repeated f_code"},
         {"phase_order.params", "det_phase_rad", "not ascending"},
+        {"missing_flag.params", nullptr, "missing key fll_flag_dn_s"},
+        {"negative_flag.params", "fll_flag_up_s", "fll_flag_up_s must be positive"},
     };
     for (const auto& entry : bad) {
         std::string path = cases + "/" + entry.file;
@@ -270,6 +269,49 @@ void test_helper() {
     }
 }
 
+// HELPER FLAG THRESHOLD
+// div32 is placed a fixed error after (up) or before (down) each reference edge,
+// with vctrl held. A pulse past the dead zone but short of its side's flag
+// threshold pumps without a flag; a longer one sets the flag. The thresholds
+// differ, so a swap of the sides fails.
+void test_helper_flag() {
+    Params p = good();
+    p.fll_deadzone_s = 0.3e-9;
+    p.fll_flag_up_s = 0.8e-9;
+    p.fll_flag_dn_s = 0.5e-9;
+    struct Case {
+        double error_s;   // positive: div32 after the reference edge
+        bool up, dn;
+    };
+    const Case cases_run[] = {{0.65e-9, false, false}, {0.95e-9, true, false}, {-0.65e-9, false, true},
+                              {-0.4e-9, false, false}};
+    for (const auto& run : cases_run) {
+        Loop loop(p, 5);
+        CtrlOutputs drive;
+        drive.vco_en = drive.div_en = true;
+        loop.override_logic(drive);
+        loop.start_qvco_locked(0.85);
+        loop.force_vctrl(0.85);
+        // div32 rises 16 VCO cycles after the start, half a reference period
+        // from the edges, so a shift of 16 cycles puts it on them.
+        double half = 16 / loop.frequency_hz();
+        loop.shift_phase_ps((half + run.error_s) * 1e12);
+
+        // The helper is enabled halfway between reference edges (100 ns is 12.5
+        // periods), so its detector pairs each edge with its nearest div32 edge.
+        loop.run_for(0.1e-6);
+        CtrlOutputs helper = drive;
+        helper.fll_en = helper.fll_clear = true;
+        loop.override_logic(helper);
+        helper.fll_clear = false;
+        loop.override_logic(helper);
+        loop.run_for(0.2e-6);
+        bool ok = loop.up_seen() == run.up && loop.dn_seen() == run.dn;
+        check(ok, "helper flags for a pulse of " + number(run.error_s * 1e9) + " ns",
+              std::string("up ") + (loop.up_seen() ? "1" : "0") + " dn " + (loop.dn_seen() ? "1" : "0"));
+    }
+}
+
 // NOISE: QVCO far outside the loop against the ISF formula
 void test_noise() {
     Params p = nominal_params("tt");
@@ -372,7 +414,8 @@ int main(int argc, char** argv) {
     cases = argv[1];
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
-        {"worst", test_worst}, {"step", test_step}, {"helper", test_helper}, {"noise", test_noise},
+        {"worst", test_worst}, {"step", test_step}, {"helper", test_helper}, {"helper flag", test_helper_flag},
+        {"noise", test_noise},
         {"supply", test_supply}, {"measured", test_measured},
     };
     for (auto& [name, run] : groups) {

@@ -192,6 +192,85 @@ class Helper(unittest.TestCase):
             mp.helper_pump(*self.charges(20e-6, 25e-6, 0.9e-9, sign=-1))
 
 
+class Flags(unittest.TestCase):
+    ERRORS = 0.25e-9 + 0.04e-9 * np.arange(1, 30)
+
+    def sweep(self, threshold):
+        return self.ERRORS, self.ERRORS >= threshold, np.zeros(len(self.ERRORS), bool)
+
+    def test_known_answer(self):
+        threshold, first = mp.flag_threshold(*self.sweep(0.83e-9))
+        self.assertAlmostEqual(threshold / 0.83e-9, 1, places=6)
+        self.assertAlmostEqual(self.ERRORS[first] / 0.85e-9, 1, places=6)
+
+    def table(self, up_threshold, dn_threshold, vdd=1.8):
+        """Flag copies as the deck drives them, with flags that set at the given errors."""
+        t = np.arange(0, 160e-9, 10e-12)
+        table = {"time": t}
+
+        def edges(times):
+            wave = np.zeros_like(t)
+            for edge in times:
+                wave = np.maximum(wave, np.clip((t - edge) / 50e-12, 0, 1) * ((t - edge) < 2.45e-9))
+            return wave * vdd
+
+        firsts = mp.FLAG_FIRST + mp.FLAG_PERIOD * np.arange(mp.FLAG_CYCLES)
+        errors = 0.25e-9 + 0.04e-9 * np.arange(mp.FLAG_CYCLES)
+        for side, threshold in (("up", up_threshold), ("dn", dn_threshold)):
+            early, late = ("ref", "div") if side == "up" else ("div", "ref")
+            table[f"v({early}_{side})"] = edges(firsts)
+            table[f"v({late}_{side})"] = edges(firsts + errors)
+            own = np.zeros_like(t)
+            for first, error in zip(firsts, errors):
+                if error >= threshold:
+                    own[(t >= first + 1.5e-9) & (t < first + 3.9e-9)] = vdd
+            other = "dn" if side == "up" else "up"
+            table[f"v({side}_seen_{side})"] = own
+            table[f"v({other}_seen_{side})"] = np.zeros_like(t)
+            table[f"charge_{side}"] = np.zeros_like(t)
+        return table
+
+    def test_each_side_reads_its_own_copy(self):
+        for up, dn in ((0.83e-9, 0.55e-9), (0.55e-9, 0.83e-9)):
+            table = self.table(up, dn)
+            read_up = mp.flag_threshold(*mp.flag_sweep(table, "up", 1.8)[:3])[0]
+            read_dn = mp.flag_threshold(*mp.flag_sweep(table, "dn", 1.8)[:3])[0]
+            self.assertAlmostEqual(read_up / up, 1, places=3)
+            self.assertAlmostEqual(read_dn / dn, 1, places=3)
+
+    def test_swapped_copy_fails(self):
+        table = self.table(0.83e-9, 0.55e-9)
+        table["v(up_seen_up)"], table["v(dn_seen_up)"] = table["v(dn_seen_up)"], table["v(up_seen_up)"]
+        with self.assertRaises(mp.MeasureError):
+            mp.flag_threshold(*mp.flag_sweep(table, "up", 1.8)[:3])
+
+    def test_set_at_the_start_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.flag_threshold(*self.sweep(0.1e-9))
+
+    def test_never_set_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.flag_threshold(*self.sweep(2e-9))
+
+    def test_clearing_again_fails(self):
+        errors, flags, others = self.sweep(0.83e-9)
+        flags[-3] = False
+        with self.assertRaises(mp.MeasureError):
+            mp.flag_threshold(errors, flags, others)
+
+    def test_other_flag_fails(self):
+        errors, flags, others = self.sweep(0.83e-9)
+        others[5] = True
+        with self.assertRaises(mp.MeasureError):
+            mp.flag_threshold(errors, flags, others)
+
+    def test_missing_edge_fails(self):
+        table = self.table(0.83e-9, 0.55e-9)
+        table["v(div_up)"] = np.zeros_like(table["time"])
+        with self.assertRaises(mp.MeasureError):
+            mp.flag_sweep(table, "up", 1.8)
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(mp.worst_leak([1e-10, -3e-10, 2e-10]), -3e-10)

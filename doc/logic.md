@@ -106,12 +106,14 @@ The reset test starts from unknown register contents and reports no unknown outp
 
 ## Measured parameter files
 
-The model was also run on the files that the `model` bench measured at tt, kept in tests/cases/model. The results below are from the model with rtl/ctrl.sv unchanged.
+The model was also run on the files that the `model` bench measured at tt, kept in tests/cases/model. Their flag thresholds come from a later run of the same helper deck at the same corner and temperature. The results below are from the model with rtl/ctrl.sv unchanged.
 
 | File | cold_start_us | relock_ns | Cold starts on a neighbour |
 |---|---|---|---|
-| tt, 27 C | 15.77 | 260 | 8 of 40, at most 1.65 MHz further |
-| tt, 27 C, older file, detector gain 3.3 times lower | 15.55 | 292 | 8 of 40, at most 1.48 MHz further |
-| tt, 125 C | none, 4 of 40 runs hold lock too late | 1090 | 20 of 40, at most 21.3 MHz further |
+| tt, 27 C | 15.48 | 260 | 8 of 40, at most 1.65 MHz further |
+| tt, 27 C, older file, detector gain 3.3 times lower | 15.44 | 292 | 8 of 40, at most 1.48 MHz further |
+| tt, 125 C | 17.04 | 1094 | 1 of 40, 6.23 MHz further |
 
-At 125 C the pump's leak holds the helper at the edge of its dead zone with its flags set in every window, so the hand-over waits for the rail backstop, which steps the code (see the note on the helper held by the leak). The misses at 27 C are search reads inside one count of the fine threshold. A summed 512-cycle read is uncertain between 3.9922 and 3.9961 GHz, and the measured band steps (14.8 to 16.8 MHz) put the ideal threshold at 3.9916 to 3.9926 GHz, so a code within about 2 MHz of equally far can go either way. Halving that needs a 1024-cycle read, 4 us more, which the cold-start budget does not have.
+At 125 C the sampling pump leaks about -2 nA into vctrl, and the helper settles where its pulses just replace that charge, some 16 aC a cycle. The flags are flops clocked by the gated pump drive, and on transistors they stay clear until the timing error is 0.1 to 0.2 ns past the dead zone, where a cycle pumps 2 to 40 fC. The helper's flags are therefore clear in that state and the hand-over comes as usual (see the note on the helper held by the leak). The model takes the thresholds from the parameter file, while the nominal sets keep the plan's rule of a flag for any pulse past the dead zone.
+
+The 125 C relock misses 1000 ns in this older file, whose detector gain at 125 C is 2.3 uA/rad. The misses at 27 C are search reads inside one count of the fine threshold. A summed 512-cycle read is uncertain between 3.9922 and 3.9961 GHz, and the measured band steps (14.8 to 16.8 MHz) put the ideal threshold at 3.9916 to 3.9926 GHz, so a code within about 2 MHz of equally far can go either way. Halving that needs a 1024-cycle read, 4 us more, which the cold-start budget does not have.

@@ -26,7 +26,7 @@ Oscillator. The I crossing phase is phi (cycles) with dphi/dt = f(code, vctrl) +
 
 Sampling detector and pump. At a reference edge the I tap is early by e = phi - round(phi) cycles. The pump delivers the table's charge q(2 pi e), periodic in 2 pi, as a constant current q / pulse_s over a pulse of four VCO periods (1.000 ns in lock), centred pulse_delay_s after the sampling edge. Between the table's last point and its first point one period later the charge is interpolated linearly.
 
-Helper. A tri-state PFD compares ref_fll (the reference) with div32 rising edges. Its pump turns on fll_deadzone_s after the earlier of the two edges and stays on until the later one, with fll_up_a or fll_dn_a. up_seen or dn_seen is set when the pump turns on and is cleared while fll_clear is asserted.
+Helper. A tri-state PFD compares ref_fll (the reference) with div32 rising edges. Its pump turns on fll_deadzone_s after the earlier of the two edges and stays on until the later one, with fll_up_a or fll_dn_a. up_seen is set when the later edge comes fll_flag_up_s or more after the earlier one (dn_seen with fll_flag_dn_s), and both are cleared while fll_clear is asserted. The flags are flops clocked by the gated pump drive, and a pulse just past the dead zone pumps a little charge without swinging that drive far enough to clock them, so the flag threshold lies above the dead zone (bench/model/fll.sp sweeps the timing error in 40 ps steps and reads both flags).
 
 Standby and start. leak_a flows into vctrl at all times, so in standby vctrl drifts by leak_a / (C1 + C2). The bias is on from time 0 and ready after bias_settle_s. The QVCO starts qvco_settle_s plus a random part of one reference period after vco_en (or after the bias is ready, if later), at a random phase, both from the seeded generator, and seq_ok then shows its mode. The random start time stands for a QVCO ringing up from noise, which is not timed to the reference. It sets div32's phase against ref_fll when the helper is enabled, which decides how long the helper's pull-in lasts, so the seeds of a cold start cover that phase.
 
@@ -72,8 +72,8 @@ The `Loop` class in `model/loop.hpp` offers stimulus hooks (standby, reference r
 
 A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong mode is not modelled, since the ctrl must restart it before any loop acts.
 
-`nominal_params("tt" | "ss" | "ff")` gives the plan's first-cut values (`--nominal CORNER`), for work before measured files exist. They are not measurements.
+`nominal_params("tt" | "ss" | "ff")` gives the plan's first-cut values (`--nominal CORNER`), for work before measured files exist. They are not measurements. Their flag thresholds equal the dead zone, as the plan sets a flag for any pulse past it.
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files, the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file) against 20 us and 1000 ns. The 125 C file fails both, which is listed as open in the note on the helper held by the leak. The test takes about 6 CPU seconds.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.

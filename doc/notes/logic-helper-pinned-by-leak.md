@@ -16,9 +16,28 @@ The ctrl cannot tell this state from a helper at a rail that is a few MHz short.
 
 A hand-over on frequency hold (one-way flags with the helper windows' summed slip within one count over eight windows, 2 us) made the 125 C file lock in all 40 cold starts (worst 17.55 us, one run on a neighbour 6.2 MHz further). The logic bench then failed 5 of 25 cases. The bands read one count high and one count low, the pull-in from +15 MHz and the rail cases were handed over with the QVCO 2 to 10.6 MHz off, and lock rose. The change was withdrawn, and the ctrl is unchanged.
 
-## Open
+## Flag threshold on transistors
 
-- The fll flags are flops clocked by the gated pump drive, which a pulse of a few femtoseconds cannot clock. The model has no measured minimum pulse for the flag, so it keeps the plan's rule. A measured flag threshold (fll_deadzone with short pulses past the blanking) would settle whether the hang is real.
-- If it is real, the ctrl needs a finer frequency check than the div32 counter, or the helper must stop at a flag rate instead of a clear window.
+The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump). A pulse just past the dead zone gives a runt on that drive, which turns the pump switch partly on but does not clock the flop. The model's rule was therefore checked on transistors. bench/model/fll.sp now carries two more fll copies that sweep the timing error between ref_fll and div32 from 0.25 to 1.41 ns in 40 ps steps, one cycle each, and read and clear both flags every cycle. The threshold is taken halfway between the last clear cycle and the first flagged one.
 
-The 125 C relock (1090 ns, seed 5) is a separate miss. The detector gain is 2.3 uA/rad at 125 C against 9.9 uA/rad at 27 C, which gives a 1.5 MHz loop, and a restart near the detector's rising zero lingers about 300 ns before it slips to the lock point.
+| Corner (schematic) | Dead zone, fitted | up_seen from | dn_seen from | Charge of the last clear cycle, up / down |
+|---|---|---|---|---|
+| tt, 27 C | 0.90 ns | 1.07 ns | 1.03 ns | 24 / 3.1 fC |
+| tt, 125 C | 0.93 ns | 1.11 ns | 1.07 ns | 19 / 1.9 fC |
+| ss, 125 C | 0.61 ns | 0.83 ns | 0.79 ns | 38 / 22 fC |
+| ff, -40 C | 0.69 ns | 0.79 ns | 0.75 ns | 25 / 11 fC |
+
+These are scratch runs of the deck on the cells' netlists of the last whole sign-off run. A finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower. Replacing the leak takes 16 aC a cycle (2 nA for 8 ns), at least a hundred times less than a cycle that still leaves the flags clear. The helper therefore settles against the leak with its flags clear, and the hang was an artefact of the model.
+
+## Fix
+
+The parameter file carries the two thresholds (fll_flag_up_s, fll_flag_dn_s), which the model bench measures at every corner. The model sets a flag only when the later edge comes that long after the earlier one. The nominal sets keep the plan's rule (threshold equal to the dead zone), so the logic bench is unchanged, and the ctrl is unchanged.
+
+## Result
+
+| Parameter file | cold_start_us | relock_ns | Cold starts on a neighbour |
+|---|---|---|---|
+| tt, 125 C (tests/cases/model) | 17.04 | 1094 | 1 of 40, 6.2 MHz further |
+| ss, 125 C, last whole sign-off run, thresholds from the scratch run | 15.30 | 372 | 10 of 40, at most 9.8 MHz further |
+
+Every one of the 40 cold starts locks in both files, with no code step. The 125 C relock in the tests/cases/model file (seed 5, detector gain 2.3 uA/rad) is a separate miss, and it stays listed in the model's test.
