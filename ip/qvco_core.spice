@@ -57,11 +57,11 @@ xct_i cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, holds cs over the co
 * tap divider and tank
 xc1_ip i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6 pF, n near 0.92 with c2 and the device load
 xc2_ip ti_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
-xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 ; fixed tank share, 4.000 GHz at mid bank
+xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32 ; fixed tank share, 4.000 GHz at mid bank
 xrt_ip i_p ti_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.5 kohm, low tap offset, sees only (1 - n) of the swing
 xc1_in i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xc2_in ti_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
 xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
 
 * pmos n-well coupling from core Q
@@ -138,11 +138,11 @@ xct_q cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * tap divider and tank
 xc1_qp q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xc2_qp tq_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
 xrt_qp q_p tq_p vss sky130_fd_pr__res_high_po w=2 l=2
 xc1_qn q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xc2_qn tq_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
+xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
 xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
 
 * pmos n-well coupling from core I
