@@ -67,8 +67,11 @@ xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
 * pmos n-well coupling from core Q
 * Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
 * higher n-well voltage also cuts the current into that tap. The n-well DC is its own source.
+* The series resistors of the n-wells and p-wells set the coupling phase, and 1% on one of them
+* moves the I/Q error by about 0.4 deg. Each is three wide units in parallel, because the contact
+* head of a narrow res_high_po carries most of its mismatch.
 xcn_ip tq_p px_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the start-up gain at ss
-xrn_ip_a px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm, the same lag as the p-wells
+xrn_ip_a px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm in all, the same lag as the p-wells
 xrn_ip_b px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_ip_c px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrw_ip pb_ip cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
@@ -82,7 +85,7 @@ xnw_in vss pb_in sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * body coupling from core Q
 xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, limited by the start-up gain at ss
-xrs_ip_a bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm, lag against the body capacitance
+xrs_ip_a bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm in all, lag against the body capacitance
 xrs_ip_b bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_ip_c bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to vbb, short enough to bleed the common-mode kick at enable
@@ -149,7 +152,7 @@ xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
 * Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
 * higher n-well voltage also cuts the current into that tap. The n-well DC is its own source.
 xcn_qp ti_n px_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the start-up gain at ss
-xrn_qp_a px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm, the same lag as the p-wells
+xrn_qp_a px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm in all, the same lag as the p-wells
 xrn_qp_b px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_qp_c px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrw_qp pb_qp cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
