@@ -27,7 +27,7 @@ The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump)
 | ss, 125 C | 0.61 ns | 0.83 ns | 0.79 ns | 38 / 22 fC |
 | ff, -40 C | 0.69 ns | 0.79 ns | 0.75 ns | 25 / 11 fC |
 
-These are scratch runs of the deck on the cells' netlists of the last whole sign-off run. A finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower. Replacing the leak takes 16 aC a cycle (2 nA for 8 ns), at least a hundred times less than a cycle that still leaves the flags clear. The helper therefore settles against the leak with its flags clear, and the hang was an artefact of the model.
+These are scratch runs of the deck on the cells' netlists of the last whole sign-off run. At ff and 125 C the thresholds are 0.91 ns (up) and 0.87 ns (down) against a dead zone of 0.77 ns. The two copies raise the deck's CPU time from about 9 s to 80 to 130 s a corner. A finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower. Replacing the leak takes 16 aC a cycle (2 nA for 8 ns), at least a hundred times less than a cycle that still leaves the flags clear. The helper therefore settles against the leak with its flags clear, and the hang was an artefact of the model.
 
 ## Fix
 
@@ -38,6 +38,10 @@ The parameter file carries the two thresholds (fll_flag_up_s, fll_flag_dn_s), wh
 | Parameter file | cold_start_us | relock_ns | Cold starts on a neighbour |
 |---|---|---|---|
 | tt, 125 C (tests/cases/model) | 17.04 | 1094 | 1 of 40, 6.2 MHz further |
-| ss, 125 C, last whole sign-off run, thresholds from the scratch run | 15.30 | 372 | 10 of 40, at most 9.8 MHz further |
+| ss, 125 C, `model` bench at ss with the flag copies | 15.24 | 316 | 10 of 40, at most 9.77 MHz further |
+| tt, 27 C, last whole sign-off run with the scratch thresholds | 15.42 | 344 | 7 of 40, at most 4.52 MHz further |
+| tt, 125 C, the same | 15.27 | 452 | 6 of 40, at most 2.07 MHz further |
+| ff, -40 C, the same | 18.66 | 266 | 4 of 40, at most 3.07 MHz further |
+| ff, 125 C, the same | none | none | the loop crosses at 0.74 MHz with 0.95 uA/rad, and runs stay outside 20 ps |
 
-Every one of the 40 cold starts locks in both files, with no code step. The 125 C relock in the tests/cases/model file (seed 5, detector gain 2.3 uA/rad) is a separate miss, and it stays listed in the model's test.
+Every one of the 40 cold starts locks with every file but the ff file at 125 C, whose detector gain is the open item of the note on the detector gain's temperature. A trace of the 40 ss runs with the last sign-off run's file showed no code step in ACQUIRE. The ss neighbours are a search matter, not a helper one (see the note on the search resolution). The 125 C relock in the tests/cases/model file (seed 5, detector gain 2.3 uA/rad) is a separate miss, and it stays listed in the model's test.
