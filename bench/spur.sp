@@ -7,10 +7,10 @@ reference spur of the sampler, pump and filter at the lock phase, with the QVCO'
 .include ../ip/loopfilter.spice
 .include ../ip/bias.spice
 
-.param vcm={vdd-0.4}
+.param vcm={vdd-0.2}
 .param deg={250p/360}
 * Near the tt lock phase, from detector_gain.
-.param aperture=-10
+.param aperture=-20
 .param phase_a=-20 phase_b=0 phase_c=20
 
 Vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@ vctrl leakage in standby
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
-Vhold hold 0 {vdd-0.4}
+Vhold hold 0 {vdd-0.2} ; CML common mode
 xbias on ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd 0 bias
 rob ibias_obi vdd 60k
 roq ibias_obq vdd 60k
