@@ -50,13 +50,13 @@ START_NS = 50.0
 START_KICK_MA = 0.05
 
 # Helper runs. The charge sweep's last reference cycle ends at 88 ns. The
-# flag copies' first edges come every 5 ns from 10 ns, and each cycle is read
-# 3.8 ns after its first edge.
+# flag copies' first edges come every 4 ns from 10 ns, and each cycle is read
+# 3.3 ns after its first edge.
 FLL_SWEEP_END = 88e-9
 FLAG_FIRST = 10e-9
-FLAG_PERIOD = 5e-9
-FLAG_CYCLES = 30
-FLAG_READ = 3.8e-9
+FLAG_PERIOD = 4e-9
+FLAG_CYCLES = 26
+FLAG_READ = 3.3e-9
 
 # Detector run
 DETECTOR_CYCLES = 9

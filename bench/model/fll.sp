@@ -31,25 +31,25 @@ Vctrl vctrl 0 0.85
 
 * FLAG THRESHOLD
 * Two more copies find the shortest timing error that sets a flag. In each,
-* the first edge comes every 5 ns from 10 ns on and the second follows it by
-* 0.25 ns plus 40 ps a cycle, up to 1.41 ns. The flags are read 3.8 ns after
-* the first edge and cleared from 3.9 to 4.5 ns, before the next one. A 20 uA
+* the first edge comes every 4 ns from 10 ns on and the second follows it by
+* 0.45 ns plus 40 ps a cycle, up to 1.45 ns. The flags are read 3.3 ns after
+* the first edge and cleared from 3.4 to 3.85 ns, before the next one. A 20 uA
 * sink stands in for the bias block, which has one helper output. The first
 * cycle sets the flags from an unknown state and is not read.
-Vclear_flag_src clear_flag_src 0 pulse(0 {vdd} 13.9n 50p 50p 0.55n 5n)
+Vclear_flag_src clear_flag_src 0 pulse(0 {vdd} 13.4n 50p 50p 0.4n 4n)
 Rclear_flag clear_flag_src clear_flag 200
-Vref_up_src ref_up_src 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
+Vref_up_src ref_up_src 0 pulse(0 {vdd} 10n 50p 50p 1.95n 4n)
 Rref_up ref_up_src ref_up 200
-Vdiv_up_src div_up_src 0 pulse(0 {vdd} 10.25n 50p 50p 2.45n 5.04n)
+Vdiv_up_src div_up_src 0 pulse(0 {vdd} 10.45n 50p 50p 1.95n 4.04n)
 Rdiv_up div_up_src div_up 200
 Ib_up ib_up 0 20u
 Vctrl_up vctrl_up 0 0.85
 xfll_up ref_up div_up en clear_flag up_seen_up dn_seen_up ib_up vctrl_up vdd 0 fll
 xload_up_up 0 up_seen_up 0 0 vdd vdd load_up_up sky130_fd_sc_hd__dfxtp_1
 xload_up_dn 0 dn_seen_up 0 0 vdd vdd load_up_dn sky130_fd_sc_hd__dfxtp_1
-Vdiv_dn_src div_dn_src 0 pulse(0 {vdd} 10n 50p 50p 2.45n 5n)
+Vdiv_dn_src div_dn_src 0 pulse(0 {vdd} 10n 50p 50p 1.95n 4n)
 Rdiv_dn div_dn_src div_dn 200
-Vref_dn_src ref_dn_src 0 pulse(0 {vdd} 10.25n 50p 50p 2.45n 5.04n)
+Vref_dn_src ref_dn_src 0 pulse(0 {vdd} 10.45n 50p 50p 1.95n 4.04n)
 Rref_dn ref_dn_src ref_dn 200
 Ib_dn ib_dn 0 20u
 Vctrl_dn vctrl_dn 0 0.85
@@ -58,8 +58,10 @@ xload_dn_up 0 up_seen_dn 0 0 vdd vdd load_dn_up sky130_fd_sc_hd__dfxtp_1
 xload_dn_dn 0 dn_seen_dn 0 0 vdd vdd load_dn_dn sky130_fd_sc_hd__dfxtp_1
 
 * Only charge, flags and input edges are read. 50 ps steps read the pump
-* currents and dead zone within 1.2 % of 20 ps steps at tt.
-.tran 50p 160.025n 0 50p
+* currents and dead zone within 1.2 % of 20 ps steps at tt, and at ss the
+* currents within 1.6 % and the dead zone within 1 ps of 20 ps steps of the
+* charge sweep alone.
+.tran 50p 114.025n 0 50p
 
 .control
 set num_threads=1

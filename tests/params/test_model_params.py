@@ -193,7 +193,7 @@ class Helper(unittest.TestCase):
 
 
 class Flags(unittest.TestCase):
-    ERRORS = 0.25e-9 + 0.04e-9 * np.arange(1, 30)
+    ERRORS = 0.45e-9 + 0.04e-9 * np.arange(1, 26)
 
     def sweep(self, threshold):
         return self.ERRORS, self.ERRORS >= threshold, np.zeros(len(self.ERRORS), bool)
@@ -205,17 +205,17 @@ class Flags(unittest.TestCase):
 
     def table(self, up_threshold, dn_threshold, vdd=1.8):
         """Flag copies as the deck drives them, with flags that set at the given errors."""
-        t = np.arange(0, 160e-9, 10e-12)
+        t = np.arange(0, 115e-9, 10e-12)
         table = {"time": t}
 
         def edges(times):
             wave = np.zeros_like(t)
             for edge in times:
-                wave = np.maximum(wave, np.clip((t - edge) / 50e-12, 0, 1) * ((t - edge) < 2.45e-9))
+                wave = np.maximum(wave, np.clip((t - edge) / 50e-12, 0, 1) * ((t - edge) < 1.95e-9))
             return wave * vdd
 
         firsts = mp.FLAG_FIRST + mp.FLAG_PERIOD * np.arange(mp.FLAG_CYCLES)
-        errors = 0.25e-9 + 0.04e-9 * np.arange(mp.FLAG_CYCLES)
+        errors = 0.45e-9 + 0.04e-9 * np.arange(mp.FLAG_CYCLES)
         for side, threshold in (("up", up_threshold), ("dn", dn_threshold)):
             early, late = ("ref", "div") if side == "up" else ("div", "ref")
             table[f"v({early}_{side})"] = edges(firsts)
@@ -223,7 +223,7 @@ class Flags(unittest.TestCase):
             own = np.zeros_like(t)
             for first, error in zip(firsts, errors):
                 if error >= threshold:
-                    own[(t >= first + 1.5e-9) & (t < first + 3.9e-9)] = vdd
+                    own[(t >= first + 1.5e-9) & (t < first + 3.4e-9)] = vdd
             other = "dn" if side == "up" else "up"
             table[f"v({side}_seen_{side})"] = own
             table[f"v({other}_seen_{side})"] = np.zeros_like(t)

@@ -18,7 +18,7 @@ A hand-over on frequency hold (one-way flags with the helper windows' summed sli
 
 ## Flag threshold on transistors
 
-The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump). A pulse just past the dead zone gives a runt on that drive, which turns the pump switch partly on but does not clock the flop. The model's rule was therefore checked on transistors. bench/model/fll.sp now carries two more fll copies that sweep the timing error between ref_fll and div32 from 0.25 to 1.41 ns in 40 ps steps, one cycle each, and read and clear both flags every cycle. The threshold is taken halfway between the last clear cycle and the first flagged one.
+The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump). A pulse just past the dead zone gives a runt on that drive, which turns the pump switch partly on but does not clock the flop. The model's rule was therefore checked on transistors. bench/model/fll.sp now carries two more fll copies that sweep the timing error between ref_fll and div32 from 0.49 to 1.45 ns in 40 ps steps, one 4 ns cycle each, and read and clear both flags every cycle. The threshold is taken halfway between the last clear cycle and the first flagged one.
 
 | Corner (schematic) | Dead zone, fitted | up_seen from | dn_seen from | Charge of the last clear cycle, up / down |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump)
 | ss, 125 C | 0.61 ns | 0.83 ns | 0.79 ns | 38 / 22 fC |
 | ff, -40 C | 0.69 ns | 0.79 ns | 0.75 ns | 25 / 11 fC |
 
-These are scratch runs of the deck on the cells' netlists of the last whole sign-off run. At ff and 125 C the thresholds are 0.91 ns (up) and 0.87 ns (down) against a dead zone of 0.77 ns. The two copies raise the deck's CPU time from about 9 s to 80 to 130 s a corner. A finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower. Replacing the leak takes 16 aC a cycle (2 nA for 8 ns), at least a hundred times less than a cycle that still leaves the flags clear. The helper therefore settles against the leak with its flags clear, and the hang was an artefact of the model.
+These are scratch runs of the deck on the cells' netlists of the last whole sign-off run. At ff and 125 C the thresholds are 0.91 ns (up) and 0.87 ns (down) against a dead zone of 0.77 ns. The two copies raise the deck's CPU time from about 9 s to 70 to 120 s a corner. A finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower. Replacing the leak takes 16 aC a cycle (2 nA for 8 ns), at least a hundred times less than a cycle that still leaves the flags clear. The helper therefore settles against the leak with its flags clear, and the hang was an artefact of the model.
 
 ## Fix
 
