@@ -35,17 +35,17 @@ xcpc vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * Q_design = 5 MHz / (13 kohm * 50 MHz/V * 125 MHz) = 61.5 fC/rad. The held
 * slope is about 0.2 V/rad, so the pair needs Gm near 0.3 mS for the 1.000 ns
 * pulse. The held nodes sit near the CML common mode, which leaves the pair's
-* drains some 0.5 V above its sources.
+* drains some 0.45 V above its sources at tt.
 * The split tails keep the DC drop off the degeneration resistor.
-xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reference density at 40 uA
-xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 g1 hold_p s1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; half the reference density, for gm at 30 uA
+xm2 g2 hold_n s2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3 ; trims Gm, 2/gm of the pair dominates
-xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 40 uA
-xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 40 uA
+xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA, the pump's 0.2 mA budget
+xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 uA
 
 * PMOS MIRRORS
 * The header cuts the low-Vt mirrors' off-state leakage into ou at 125 C.
-xph vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 10 mV at 120 uA
+xph vp enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 27 mV at 130 uA
 xpa1 a1 g1 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; wide for headroom at vctrl 1.3 V
 xpc1 g1 vcp a1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; shortest low-Vt pfet
 xpa2 a2 g2 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
