@@ -10,7 +10,8 @@ detector and pump charge per radian around the lock phase
 * nodes drive its input pair directly.
 .param vcm={vdd-0.2}
 .param deg={250p/360}
-* The middle phase sits near the tt lock phase of -20 deg (from this bench).
+* The middle phase lies between the lock phases at ss (-23 deg) and ff (-10 deg),
+* from this bench.
 .param aperture=-20
 
 Vdd vdd 0 {vdd}
