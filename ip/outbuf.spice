@@ -7,13 +7,13 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 * BIAS INPUT
 * The switch opens the ibias path when disabled, so the bias block's sink falls
 * into triode and draws nothing while it stays on in standby. It is an nfet
-* because pb sits near 0.3 V at 20 uA, and a pfet switch with its gate at 0 V
+* because pb sits near 0.6 V at 20 uA, and a pfet switch with its gate at 0 V
 * would be cut off there, so the bias block's sink could not pull its current.
-xbsw pb en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA with about 1.5 V of gate drive
-xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for mirror matching
+xbsw pb en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA with about 1.2 V of gate drive
+xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds ibias at 0.53 V or more, above the 0.45 V that the bias block's cascoded sink needs
 xboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
-xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA copy
-xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xbd for a 20 uA copy
+xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA copy
+xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference for the nfet mirrors
 xbnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 
 * SWING REPLICA
