@@ -9,7 +9,7 @@ Time advances from event to event:
 - reference edges at k / fref, which sample the QVCO and toggle clk (62.5 MHz, made from the reference, so clk stops when the reference is removed);
 - pump pulse starts and ends;
 - div32 edges, at every 16 VCO cycles from the divider's start, which clock the ctrl's counter and the helper's PFD. div32 is low while div_en is low, and its first rising edge comes 16 VCO cycles after div_en rises (or after the QVCO starts, if later). The divider's own delay is not modelled, because a fixed delay only moves div32 against ref_fll as a different start phase would;
-- the helper's dead-zone end, QVCO start and reset release.
+- the helper's dead-zone end and flag threshold, QVCO start and reset release.
 
 The ctrl is evaluated at every clk and div_clk edge and whenever a stimulus changes one of its inputs.
 
