@@ -42,9 +42,9 @@ The parameter file carries the two thresholds (fll_flag_up_s, fll_flag_dn_s), wh
 |---|---|---|---|
 | `model` bench, tt | 15.50 | 300 | 9 of 40, at most 3.64 MHz further |
 | `model` bench, tt at 125 C | 15.24 | 318 | 1 of 40, 4.32 MHz further |
-| `model` bench, ss (125 C) | 15.24 | 316 | 10 of 40, at most 9.77 MHz further |
+| `model` bench, ss (125 C) | 15.02 | 298 | 8 of 40, at most 2.07 MHz further |
 | `model` bench, ff | 17.39 | 322 | 14 of 40, at most 0.35 MHz further |
 | `model` bench, ff at 125 C | 17.19 | 256 | 7 of 40, at most 0.18 MHz further |
 | tests/cases/model, tt at 125 C | 17.04 | 1094 | 1 of 40, 6.2 MHz further |
 
-Every one of the 40 cold starts locks in every run. A trace of the 40 ss runs with the last whole sign-off run's file showed no code step in ACQUIRE. The ss neighbours are a search matter, not a helper one (see the note on the search resolution). The relock of the older tests/cases/model file (seed 5, detector gain 2.3 uA/rad at 125 C) is a separate miss, and it stays listed in the model's test.
+Every one of the 40 cold starts locks in every run. The ss run is the latest, after the sampling pump's and the output buffer's last changes; tt and ff were run just before them. An ss run before them gave 15.24 us and 316 ns. A trace of the 40 ss runs with the last whole sign-off run's file showed no code step in ACQUIRE, and its neighbours are a search matter, not a helper one (see the note on the search resolution). The relock of the older tests/cases/model file (seed 5, detector gain 2.3 uA/rad at 125 C) is a separate miss, and it stays listed in the model's test.
