@@ -73,6 +73,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata loop_settle.table v(ref) v(i) v(vctrl)
+
+* TIME POINTS AND ITERATIONS, FOR THE BENCH'S COST
+rusage tranpoints tranaccept tranrejected traniter trantime
 .endc
 
 .end

@@ -19,7 +19,7 @@ boxqlock closed loop on transistors, started at the lock voltage
 .param ton=5n
 .param target=700p
 .param offset=30p
-.param tstop={ton+86n}
+.param tstop={ton+81.5n}
 .param kick_ma=10
 
 * Slow nodes at the end of the fit at the lock voltage
@@ -65,7 +65,9 @@ vref_src ref_src 0 pulse(0 {vdd} 1 50p 50p {4n-50p} 8n)
 rref ref_src ref 200
 
 * CONTROL LEVELS
-* Levels through 1 kohm. The sampling pump is switched on by the control block.
+* Levels through 1 kohm. The sampler and its pump are on from the start, so
+* their bias has settled when the first reference edge comes. With the
+* reference held low they do nothing.
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -86,12 +88,11 @@ rb4 b4_src b4 1k
 rb5 b5_src b5 1k
 von on_src 0 {vdd}
 voff off_src 0 0
-vpump pump_src 0 0
 ron_bias on_src bias_en 1k
 ron_vco on_src vco_en 1k
 ron_div on_src div_en 1k
-rss pump_src ss_en 1k
-rpump pump_src pump_en 1k
+ron_ss on_src ss_en 1k
+ron_pump on_src pump_en 1k
 roff_fll off_src fll_en 1k
 roff_clear off_src fll_clear 1k
 roff_preset off_src preset 1k
@@ -144,7 +145,7 @@ let t_offset = @vtime_offset[dc]
 let t_stop = @vtime_stop[dc]
 let t_window = t_on - 3n
 
-* QVCO SETTLING, PUMPS OFF
+* QVCO START, REFERENCE HELD LOW
 stop when time > $&t_on
 run
 meas tran supply find v(vdd) at=$&t_window
@@ -163,7 +164,6 @@ let edge = aim - t_target - t_offset - 25p
 let pre_frequency = 1/per
 print pre_frequency pre_vctrl edge
 alter @vref_src[pulse] = [ 0 $&supply $&edge 50p 50p 3.95n 8n ]
-alter vpump dc = $&supply
 delete all
 
 * TEN CYCLES IN LOCK
@@ -172,6 +172,9 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata loop_transistor.table v(ref) v(i) v(vctrl) v(vdd) i(vdd)
+
+* TIME POINTS AND ITERATIONS, FOR THE BENCH'S COST
+rusage tranpoints tranaccept tranrejected traniter trantime
 .endc
 
 .end

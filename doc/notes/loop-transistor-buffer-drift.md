@@ -17,6 +17,10 @@ The loop holds the CML crossing at the sampler, and the errors are read at `i`. 
 
 We first read vctrl from single samples of the written table (0.877 V at 6 ns against the 0.902 V that the pause measured) and took it for a transient that `resume` had started over. vctrl carries a large ripple at the VCO frequency, and the table's own average over 11 to 14 ns is 0.9022 V, equal to the measure. A small RC deck paused and resumed the same way continues correctly. For a while the transistor run was made as two ngspice runs from the same start (the second run of the table above); both runs were identical up to ton, and the pause-and-resume form is kept because it costs one pass less.
 
-## Open
+## Counting
 
-A later ton (the first loop used 16 ns) or reading the errors on the CML crossing would take the buffer's drift out of the figure. Neither was run.
+`loopmeas` counted the I edges between one reference edge and the next, so an I edge that sits within a few ps of a reference edge counts in one cycle or the next as the buffer drifts. It now counts each cycle in a window that starts half a VCO period before the settled delay (taken modulo the period), so the expected edge lies half a period from either end of the window. A real slip still moves the count by one, since the phase then walks a whole period through the window. `tests/test_wave.cpp` checks an edge wandering 3 ps either side of the reference edge (32 in both orders), a missing and an extra edge (31 and 33) and a slip of a period each way.
+
+## Start from the fit
+
+The transistor run no longer starts from rest. The fit deck measures the means of the slow nodes over its window (tank and tap levels of both cores, the class-C gates, the tails, and in both buffers the gain control, its peak, the preamp bias and inputs, the inverter inputs and the CML gates). The transistor run takes those of the fit point nearer the lock voltage as `.ic`, starts the cores with the fit's charge kick, and places its first reference edge 5 ns later. The sampler and its pump are on from the start with the reference held low. In the first such run at ss the pump came on with the first reference edge, and vctrl moved by only 1 to 3 mV a cycle for four cycles before the loop pulled.
