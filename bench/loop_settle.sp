@@ -75,7 +75,7 @@ set wr_vecnames
 wrdata loop_settle.table v(ref) v(i) v(vctrl)
 
 * TIME POINTS AND ITERATIONS, FOR THE BENCH'S COST
-rusage tranpoints tranaccept tranrejected traniter trantime
+rusage tranpoints accept rejected traniter trantime
 .endc
 
 .end

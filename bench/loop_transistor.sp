@@ -174,7 +174,7 @@ set wr_vecnames
 wrdata loop_transistor.table v(ref) v(i) v(vctrl) v(vdd) i(vdd)
 
 * TIME POINTS AND ITERATIONS, FOR THE BENCH'S COST
-rusage tranpoints tranaccept tranrejected traniter trantime
+rusage tranpoints accept rejected traniter trantime
 .endc
 
 .end
