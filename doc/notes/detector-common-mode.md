@@ -26,3 +26,5 @@ Gm alone could not fix it. In scratch copies at tt with the real drive, halving 
 | ff | 99.1 fC/rad | 73.3 fC/rad | +35.1% | -21.4 deg |
 
 ss and ff are still missed, and the spread from ss to ff is wider than with the old pump. At 1.71 V and 125 C the follower and the pair together leave too little headroom for the tails and the pair, which a 2 um standard-Vt follower showed more strongly (27.5 fC/rad at ss). The lasting fix is to take the kick off the held nodes in the sampler (dummy switches or a smaller switch), so that the pump sees the CML common mode. Then the followers can go and the pair's degeneration sets the gain again.
+
+Both were done later. The sampler now has dummy switches and the followers are gone, as described in "Sampler: hold pedestal above vdd".

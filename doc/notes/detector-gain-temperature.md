@@ -7,8 +7,22 @@ The `model` bench measures the sampler and pump's charge against phase at each c
 | tt | 9.94 uA/rad | 2.3 uA/rad |
 | ff | 14.37 uA/rad (-40 C) | 0.95 uA/rad |
 
-With it the model's loop crosses at 1.5 MHz at tt and 0.74 MHz at ff at 125 C, against 3 to 8 MHz, and relock at tt and 125 C takes 1090 ns against 1000. `detector_gain` at 27 C already spread -29% (ss) to +35% (ff) about its design value.
+With it the model's loop crossed at 1.5 MHz at tt and 0.74 MHz at ff at 125 C, against 3 to 8 MHz, and relock at tt and 125 C took 1090 ns against 1000. `detector_gain` at 27 C already spread -29% (ss) to +35% (ff) about its design value.
 
-The likely cause is the sampler's charge injection. Its 16 um PMOS switches kick both hold nodes about 0.47 V up as they open, to some 2.08 V at tt, above vdd (a probe of `detector_gain`). The pump's input followers then start from a level where the input pair and its mirrors have little headroom, and the drain junctions of the switches are forward-biased during the hold. Both get worse as thresholds fall and leakage rises with temperature. This has not been confirmed by a run that removes the kick.
+## Cause
 
-Not fixed. Half-size dummy switches on the hold nodes, driven from the opposite phase, would cancel most of the pedestal and let the pump see the CML common mode again, after which the followers can go and the degeneration alone sets the gain. That changes the detector gain at every corner, so `detector_gain`, the `model` bench and the loop need running again with it.
+The sampler's switches kicked both hold nodes 0.47 V up as they opened, to 2.08 V at tt, above vdd (a probe of `detector_gain`, described in "Sampler: hold pedestal above vdd"). The pump's followers and pair then ran with little headroom, and the switches' drain junctions were forward biased during the hold. Both get worse as thresholds fall and leakage rises with temperature.
+
+## Fix
+
+Half-size dummy switches in the sampler cancel the pedestal, and the pump's pair now sits directly on the held nodes. The same decks now give, on the schematic:
+
+| Corner | K_d at the corner | K_d at 125 C | Design value at 125 C | Error at 125 C |
+|---|---|---|---|---|
+| tt | 7.40 uA/rad | 7.17 uA/rad | 7.26 uA/rad | -1.2 % |
+| ss | 6.52 uA/rad (125 C) | 6.52 uA/rad | 6.44 uA/rad | +1.3 % |
+| ff | 12.07 uA/rad (-40 C) | 9.83 uA/rad | 8.42 uA/rad | +16.7 % |
+
+The design value is 5 MHz / (R x 50 MHz/V) with R of the filter at the same corner and temperature (13.78, 15.52 and 11.87 kohm). The ff row at 125 C is the one outside the band. The model takes K_d as the slope of the straight line between the two points of its 40 deg grid on either side of the lock phase. At ff that segment is the steepest of the whole table (96.5 fC/rad at -40 C, 78.6 fC/rad at 125 C), while `detector_gain` reads 81.2 fC/rad at ff and -40 C with a 20 deg grid and steady phases. The two decks differ in the sampling edge (refpath against a pulse source) and in the phase, which walks 40 deg a cycle in the model's deck. Which of these makes the model's curve steeper at ff has not been run.
+
+The model's rows at 125 C with these figures are in "Sampler: hold pedestal above vdd". Relock at 125 C takes 334 ns at tt, 298 ns at ss and 248 ns at ff.
