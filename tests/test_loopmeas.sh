@@ -45,12 +45,29 @@ expect "garbled file" 1 "not a number" --table tests/cases/garbled.table --ref "
 expect "garbled number option" 1 "takes a number" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9V
 expect "too short a run" 1 "reference edges" --table tests/cases/two_edges.table --ref "v(ref)" --out "v(out)" --level 0.9
 
+# Output edges on the reference edges, 3 ps early and late by turns. The
+# delay switches at a crest of the output in the middle of each reference
+# cycle, where the step makes no crossing of its own.
+wander=$(mktemp)
+trap 'rm -f "$table" "$wander"' EXIT
+awk 'BEGIN {
+    print "time v(ref) v(out)";
+    for (k = 0; k <= 120000; k++) {
+        t = k * 1e-12;
+        cycle = int((t + 4e-9 - 62.5e-12) / 8e-9);
+        d = (cycle % 2 ? 3e-12 : -3e-12);
+        printf "%.12e %g %g\n", t, 0.9 + 0.9 * sin(2 * 3.14159265358979 * 125e6 * t), 0.9 + 0.9 * sin(2 * 3.14159265358979 * 4e9 * (t - d));
+    }
+}' > "$wander"
+expect "edge wandering on the reference edge, fewest" 0 "count_min = 32" --table "$wander" --ref "v(ref)" --out "v(out)" --level 0.9
+expect "edge wandering on the reference edge, most" 0 "count_max = 32" --table "$wander" --ref "v(ref)" --out "v(out)" --level 0.9
+
 # A step of 80 ps decaying with 20 ns onto 60 ps, read from 8 ns on, and the
 # model's response to it: the same trajectory, one with a bump of a fifth of the
 # first error, and one settling twice as fast.
 step=$(mktemp)
 steps=$(mktemp)
-trap 'rm -f "$table" "$step" "$steps" "$steps".*' EXIT
+trap 'rm -f "$table" "$wander" "$step" "$steps" "$steps".*' EXIT
 awk 'BEGIN {
     print "time v(ref) v(out)";
     for (k = 0; k <= 156000; k++) {

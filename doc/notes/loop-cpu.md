@@ -1,21 +1,25 @@
 # Loop bench CPU time
 
-The loop bench took 28 to 31 CPU minutes a corner on the present leaves (fit 6.4, settling run 8.8, transistor run 15.4, block measurements 3.7), against a target of 20. Three corners of it fill half of the whole run's 180.
+The loop bench must finish a corner inside its 25-minute limit on a slower CI machine, so we aim at 12 minutes of wall time and about 15 CPU minutes a corner. The last whole sign-off run took 22.3 minutes and 27.5 CPU minutes at tt (block measurements 5.1, fit 5.8 in three serial runs, settling run 4.5, transistor run 12.1 for 107 ns), and at ff the transistor run was still going when the bench reached 18.3 minutes.
+
+## Where the time goes
+
+Every run of the whole top level costs the same per simulated nanosecond. The steps stay at their 5 ps limit almost everywhere (about 205 time points a nanosecond, a few hundred shorter steps at the reference edges), so the time is real work and not a stall at breakpoints. About a quarter of it is the deep n-well diode's internal node (`loop-last-step.md`), which costs one Newton iteration in four. The block measurements are the model bench's own and were not changed here.
 
 ## What was cut
 
-- The settling run is 260 ns instead of 400 ns. The lock transient settles in about 150 ns, and `hold_ps` and the settled delay need the last eleven reference edges after that.
-- The fit picks its first code from the block measurement of the bands, scaled by its own reading after the first run, and puts its second point at the lock voltage that the bands' Kvco predicts. It needs two whole-top-level runs when the bands pick the right code and three when the loop's QVCO sits a code away, as it did at tt.
-- The QVCO gets 14 ns before the fit's window closes and the pumps come on, down from 16 ns.
-- The time step stays at 5 ps (50 steps a VCO cycle) in every run where a phase or a frequency is read.
+- Both fit points run at once, at vmid and at the lock voltage that the bands predict, on the code that the bands pick. A second pair runs only when the fitted lock voltage lies more than 0.3 V from vmid. At tt and ss the bands read the in-loop QVCO about one band low, and the fit now keeps that code with the lock near 0.65 V instead of spending a third run on the neighbour.
+- The fit runs 11 ns instead of 14 ns (window 8 to 11.7 ns).
+- The transistor run starts from the fit's slow nodes (`loop-transistor-buffer-drift.md`), so it needs 5 ns before its first reference edge instead of 14 ns, and it ends 1.5 ns after its eleventh reference edge. It simulates 86.5 ns instead of 107 ns.
+- `loopmeas` needs eleven reference edges for ten cycles, not twelve.
 
-## Where it stands
+## Results
 
-| Run | Block measurements | Fit | Settling run | Transistor run | Total (min) |
-|---|---|---|---|---|---|
-| `build/loop2/sim.loop.tt`, pause and resume | 3.6 | 6.7 (three runs) | 5.4 | 12.3 | 28.0 |
-| `build/loop2/sim.loop.tt2`, transistor run in two passes | 4.7 | 6.0 (three runs) | 4.9 | 14.9 | 30.4 |
+Schematic, one corner at a time, with up to seven other ngspice processes of other work on the machine's eight cores.
 
-The committed bench is the pause-and-resume form of the first row. The target of 20 CPU minutes a corner is not met.
+| Run | Corner | Block measurements | Fit | Settling run | Transistor run | CPU total (min) | Wall (min) |
+|---|---|---|---|---|---|---|---|
+| `build/loopA/sim.loop.ss`, fit 14 ns, pumps on at the first edge | ss | 5.0 | 4.8 (two at once) | 4.1 | 10.0 (88.6 ns) | 23.9 | 15.9 |
+| `build/loopA/sim.loop.tt` | tt | 5.9 | 4.2 (two at once) | 6.8 | 15.7 (86.5 ns) | 32.6 | 21.6 |
 
-The transistor run costs about 0.13 CPU minutes per simulated nanosecond and needs ton plus twelve reference edges (about 107 ns). Ten cycles on the whole top level at 50 steps a VCO cycle can't fit in 20 minutes with the rest of the bench. The next cuts would be a fit of two runs in every case (Kvco from the bands when the code changes) and a shorter first pass of the transistor run.
+The wall time is the block measurements, one fit pair and the transistor run in series, since the settling run runs beside the transistor run. Neither target is met. The same 260 ns settling deck cost 4.1 CPU minutes at ss and 6.8 at tt, and the last whole sign-off run measured 4.5 at tt, so the machine's load moves every figure here by up to half. The transistor run alone (ten cycles of 8 ns on the whole top level) costs 10 to 16 CPU minutes, so 15 CPU minutes a corner can't be reached while the top level costs what it does. Removing the diode's internal node would take about a quarter off every whole-top-level run.
