@@ -73,22 +73,30 @@ set num_threads=1
 * EVERY CODE AT 0.40 AND 1.30 V
 * Each point starts from its own operating point, because the varactor gate bias needs about
 * 10 ns to follow a step of vctrl. The period is the mean of eight cycles from the fifth rising crossing.
+* After code 0, each run stops 0.35 ns after fourteen periods of the code before, which is at most
+* 26 MHz faster. A run too short for its crossings leaves no figure, so the bench then fails.
 let f_bottom = vector(64)*0
 let f_top = vector(64)*0
 let f_lock_low = 0
 let f_lock_high = 0
 let index = 0
 while index < 64
+  let stop_bottom = 4.2025e-9
+  let stop_top = 4.2025e-9
+  if index > 0
+    let stop_bottom = (floor((0.35e-9 + 14e-9/const.f_bottom[index-1])/5e-12) + 0.5)*5e-12
+    let stop_top = (floor((0.35e-9 + 14e-9/const.f_top[index-1])/5e-12) + 0.5)*5e-12
+  end
   alterparam code = $&index
   alterparam vc = 0.4
   reset
-  tran 5p 4.2025n
+  tran 5p $&stop_bottom
   let vt = v(xvco.i_p) - v(xvco.i_n)
   meas tran per_bottom_$&index trig vt val=0 rise=5 targ vt val=0 rise=13
   let const.f_bottom[index] = 8e-9/per_bottom_$&index
   alterparam vc = 1.3
   reset
-  tran 5p 4.2025n
+  tran 5p $&stop_top
   let vt = v(xvco.i_p) - v(xvco.i_n)
   meas tran per_top_$&index trig vt val=0 rise=5 targ vt val=0 rise=13
   let const.f_top[index] = 8e-9/per_top_$&index
