@@ -23,6 +23,6 @@ Half-size dummy switches in the sampler cancel the pedestal, and the pump's pair
 | ss | 6.52 uA/rad (125 C) | 6.52 uA/rad | 6.44 uA/rad | +1.3 % |
 | ff | 12.07 uA/rad (-40 C) | 9.83 uA/rad | 8.42 uA/rad | +16.7 % |
 
-The design value is 5 MHz / (R x 50 MHz/V) with R of the filter at the same corner and temperature (13.78, 15.52 and 11.87 kohm). The ff row at 125 C is the one outside the band. The model takes K_d as the slope of the straight line between the two points of its 40 deg grid on either side of the lock phase. At ff that segment is the steepest of the whole table (96.5 fC/rad at -40 C, 78.6 fC/rad at 125 C), while `detector_gain` reads 81.2 fC/rad at ff and -40 C with a 20 deg grid and steady phases. The two decks differ in the sampling edge (refpath against a pulse source) and in the phase, which walks 40 deg a cycle in the model's deck. Which of these makes the model's curve steeper at ff has not been run.
+The design value is 5 MHz / (R x 50 MHz/V) with R of the filter at the same corner and temperature (13.78, 15.52 and 11.87 kohm). The ff row at 125 C is the one outside the band. The model takes K_d as the slope of the straight line between the two points of its 40 deg grid on either side of the lock phase. At ff and -40 C that segment is the steepest of the whole table (96.5 fC/rad), while `detector_gain` reads 81.2 fC/rad there with a 20 deg grid and steady phases. Two scratch copies of the model's detector deck at ff and -40 C (schematic) show that the grid, not the circuit, makes the difference. With the sine's phase moved by 20 deg, the segment about the lock phase gives 84 fC/rad, and with the phase walking the other way it gives 80 to 81 fC/rad. The points of the three runs lie on one curve to within about 4 fC. A K_d read from a curve through three or more points, or from a finer grid, should come closer to `detector_gain`, which has not been run in the model.
 
 The model's rows at 125 C with these figures are in "Sampler: hold pedestal above vdd". Relock at 125 C takes 334 ns at tt, 298 ns at ss and 248 ns at ff.
