@@ -28,8 +28,9 @@ xdn hold_n smpd hold_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.
 
 * HOLD CAPACITANCE
 * There is no separate hold capacitor. The pump's input gates, the switch drain,
-* the dummy and the wire give about 40 fF a side, which with 300 ohm of CML
-* output impedance puts omega R C near 0.7 at ss and 4 GHz. Every added
-* femtofarad costs gain, and kT/C on 40 fF is only 0.4 mV at 125 C.
+* the dummy and the wire give 40 to 42 fF a side (model bench, tt to ss), which
+* with the switch and 300 ohm of CML output impedance puts omega R C near 0.7
+* at ss and 4 GHz. Every added femtofarad costs gain, and kT/C on 40 fF is only
+* 0.4 mV at 125 C.
 
 .ends sspd
