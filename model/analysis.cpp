@@ -41,9 +41,68 @@ double lock_phase(const Params& p) {
     throw std::runtime_error("detector: no falling zero crossing of det_charge_c");
 }
 
+// The chord between the two table points either side of lock errs by up to
+// 20 % with where lock falls on the 40 deg grid. The sampled sine makes the
+// charge smooth and periodic, so the slope is read from a least-squares fit of
+// the mean and two harmonics over the whole table instead.
+std::vector<double> detector_fit(const Params& p) {
+    const auto& x = p.det_phase_rad;
+    const auto& y = p.det_charge_c;
+    const int terms = 5;
+    if (x.size() < std::size_t(terms) || y.size() != x.size())
+        throw std::runtime_error("detector: the fit needs at least 5 points with a charge each");
+    double widest = x.front() + 2 * kPi - x.back();
+    for (std::size_t j = 1; j < x.size(); ++j) widest = std::max(widest, x[j] - x[j - 1]);
+    if (!(widest < kPi / 2))
+        throw std::runtime_error("detector: the table leaves a gap of " + std::to_string(widest * 180 / kPi) +
+                                 " deg, too wide for the fit");
+
+    // normal equations, solved by elimination with partial pivoting
+    double a[terms][terms + 1] = {};
+    for (std::size_t j = 0; j < x.size(); ++j) {
+        double basis[terms] = {1, std::cos(x[j]), std::sin(x[j]), std::cos(2 * x[j]), std::sin(2 * x[j])};
+        for (int r = 0; r < terms; ++r) {
+            for (int c = 0; c < terms; ++c) a[r][c] += basis[r] * basis[c];
+            a[r][terms] += basis[r] * y[j];
+        }
+    }
+    for (int c = 0; c < terms; ++c) {
+        int pivot = c;
+        for (int r = c + 1; r < terms; ++r)
+            if (std::fabs(a[r][c]) > std::fabs(a[pivot][c])) pivot = r;
+        if (!(std::fabs(a[pivot][c]) > 1e-9 * x.size())) throw std::runtime_error("detector: the fit is singular");
+        std::swap(a[c], a[pivot]);
+        for (int r = 0; r < terms; ++r) {
+            if (r == c) continue;
+            double factor = a[r][c] / a[c][c];
+            for (int k = c; k <= terms; ++k) a[r][k] -= factor * a[c][k];
+        }
+    }
+    std::vector<double> coefficients(terms);
+    for (int c = 0; c < terms; ++c) coefficients[c] = a[c][terms] / a[c][c];
+    return coefficients;
+}
+
 double detector_gain(const Params& p) {
-    double phase = lock_phase(p), h = 1e-3;
-    return -(p.det_charge(phase + h) - p.det_charge(phase - h)) / (2 * h) * p.fref_hz;
+    std::vector<double> k = detector_fit(p);
+    auto charge = [&](double x) {
+        return k[0] + k[1] * std::cos(x) + k[2] * std::sin(x) + k[3] * std::cos(2 * x) + k[4] * std::sin(2 * x);
+    };
+    auto slope = [&](double x) {
+        return -k[1] * std::sin(x) + k[2] * std::cos(x) - 2 * k[3] * std::sin(2 * x) + 2 * k[4] * std::cos(2 * x);
+    };
+
+    // Newton from the table's own zero; the fit's zero must lie within 30 deg of it
+    double start = lock_phase(p), phase = start;
+    for (int step = 0; step < 50; ++step) {
+        double dq = slope(phase);
+        if (!(dq < 0)) break;
+        phase -= charge(phase) / dq;
+    }
+    if (!(std::fabs(charge(phase)) <= 1e-9 * (std::fabs(k[1]) + std::fabs(k[2])) && slope(phase) < 0 &&
+          std::fabs(phase - start) < kPi / 6))
+        throw std::runtime_error("detector: the fit has no falling zero within 30 deg of the table's");
+    return -slope(phase) * p.fref_hz;
 }
 
 double loop_delay(const Params& p) { return 0.5 / p.fref_hz + p.pulse_delay_s; }

@@ -25,6 +25,7 @@ struct BandLoop {
 
 double lock_phase(const Params& p);                  // rad, zero of the detector with negative slope
 double detector_gain(const Params& p);               // A/rad at lock, K_d = -dq/dphase * fref
+std::vector<double> detector_fit(const Params& p);    // C: mean, cos, sin, cos 2x, sin 2x of the charge
 double loop_delay(const Params& p);                  // s, half a reference period plus the pulse delay
 std::complex<double> filter_impedance(const Params& p, double f);
 std::complex<double> open_loop(const Params& p, double kd, double kvco, double f);

@@ -5,6 +5,7 @@
 #include <functional>
 #include <sstream>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -137,6 +138,17 @@ void test_files() {
 }
 
 // DETECTOR
+// q = -A sin(x - x0) + B sin 2(x - x0) on nine uneven points, whose K_d is (A - 2B) fref at x0
+void sine_detector(Params& p, double amplitude, double lock, double harmonic) {
+    p.det_phase_rad.clear();
+    p.det_charge_c.clear();
+    for (int j = 0; j < 9; ++j) {
+        double x = -kPi + 0.3 + 2 * kPi * j / 9 + 0.05 * std::sin(3.0 * j);
+        p.det_phase_rad.push_back(x);
+        p.det_charge_c.push_back(-amplitude * std::sin(x - lock) + harmonic * std::sin(2 * (x - lock)));
+    }
+}
+
 void test_detector() {
     Params p = good();
     check(p.det_charge(0.5) < 0 && p.det_charge(-0.5) > 0, "early VCO discharges vctrl");
@@ -145,7 +157,39 @@ void test_detector() {
     // between 3.0 and -3.0 + 2 pi the table wraps from -180 fC to +180 fC
     check(std::fabs(p.det_charge(kPi)) < 1e-18 && near(p.det_charge(3.0 + 0.1415926 / 2), -90e-15, 0.01),
           "detector wraps across the table's gap", number(p.det_charge(kPi)));
-    check(near(detector_gain(p), 60e-15 * 125e6, 1e-6), "K_d = 7.5 uA/rad", number(detector_gain(p)));
+
+    // K_d from the fit, with lock on either side of zero and the harmonic either way
+    for (double lock : {0.35, -0.35}) {
+        for (double harmonic : {10e-15, -10e-15}) {
+            Params sine = p;
+            sine_detector(sine, 60e-15, lock, harmonic);
+            double expected = (60e-15 - 2 * harmonic) * 125e6;
+            check(near(detector_gain(sine), expected, 1e-6),
+                  "K_d from the fit, lock at " + number(lock) + " rad, harmonic " + number(harmonic * 1e15) + " fC",
+                  number(detector_gain(sine)) + " A/rad against " + number(expected));
+        }
+    }
+
+    // a gap wider than 90 deg, a rising zero and too few points must fail
+    auto refused = [&](Params bad, const std::string& name) {
+        try {
+            detector_gain(bad);
+            check(false, name, "accepted");
+        } catch (const std::runtime_error&) {
+            check(true, name);
+        }
+    };
+    Params gap = p;
+    gap.det_phase_rad = {-3.0, -2.0, -1.0, 0.0, 1.0};
+    gap.det_charge_c = {50e-15, 30e-15, 20e-15, 0.0, -20e-15};
+    refused(gap, "K_d refuses a table with a 123 deg gap");
+    Params flat = p;
+    sine_detector(flat, 0, 0, 0);
+    refused(flat, "K_d refuses a table without charge");
+    Params short_table = p;
+    short_table.det_phase_rad.resize(4);
+    short_table.det_charge_c.resize(4);
+    refused(short_table, "K_d refuses a table of four points");
 }
 
 // FILTER: constant current against the closed form
@@ -169,6 +213,7 @@ void test_filter() {
 // OPEN LOOP: f_c = K_d R Kvco where Z is R, margin 90 deg less the delay
 void test_crossover() {
     Params p = good();
+    sine_detector(p, 60e-15, 0, 0);
     double kd = detector_gain(p), bw = 0, pm = 0;
     bool ok = crossover(p, kd, 50e6, bw, pm);
     double hand = kd * p.r_ohm * 50e6;

@@ -37,7 +37,9 @@ The open-loop gain of the sampled loop is
     L(s) = K_d Z(s) 2 pi Kvco / s * exp(-s T_d) * sinc(w T / 2)
     Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
-with K_d = -dq/dphase * fref at the detector's falling zero, T the reference period and T_d = T / 2 + pulse_delay_s. The zero-order hold supplies the T / 2 and the sinc. The helper's loop uses K = I / (2 pi) on the div32 phase, divided by N, with the hold alone.
+with K_d = -dq/dphase * fref at the detector's falling zero, T the reference period and T_d = T / 2 + pulse_delay_s. The zero-order hold supplies the T / 2 and the sinc.
+
+K_d is read from a least-squares fit of a mean and two harmonics (cos x, sin x, cos 2x, sin 2x) to the whole charge table, at the fit's falling zero nearest the table's own. The `model` bench's table has nine points 40 deg apart, and the chord between the two points either side of lock misread K_d by up to 19 % against `detector_gain` (ff, -40 C). The fit reads within 3 % of `detector_gain` at tt, ss and ff and 5.5 % at ff and 125 C (schematic). The fit refuses a table with fewer than five points or a gap wider than 90 deg, and a zero that moves more than 30 deg from the table's. The time-domain loop still interpolates the table linearly. The helper's loop uses K = I / (2 pi) on the div32 phase, divided by N, with the hold alone.
 
 Bands are usable when f(code, 0.40 V) <= N fref <= f(code, 1.30 V). The loop is judged at the usable bands with the lowest and the highest Kvco at the lock voltage. `loop_bw_mhz` is the one of the two with the least log margin to 3 and 8 MHz, and the margins are the smaller of the two.
 
@@ -76,4 +78,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
