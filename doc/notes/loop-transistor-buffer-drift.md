@@ -24,3 +24,14 @@ We first read vctrl from single samples of the written table (0.877 V at 6 ns ag
 ## Start from the fit
 
 The transistor run no longer starts from rest. The fit deck measures the means of the slow nodes over its window (tank and tap levels of both cores, the class-C gates, the tails, and in both buffers the gain control, its peak, the preamp bias and inputs, the inverter inputs and the CML gates). The transistor run takes those of the fit point nearer the lock voltage as `.ic`, starts the cores with the fit's charge kick, and places its first reference edge 5 ns later. The sampler and its pump are on from the start with the reference held low. In the first such run at ss the pump came on with the first reference edge, and vctrl moved by only 1 to 3 mV a cycle for four cycles before the loop pulled.
+
+## Results with the settled start
+
+Schematic, errors against each corner's own settling run.
+
+| Run | Corner | Error first (ps) | Error last (ps) | Counts | correction_ok |
+|---|---|---|---|---|---|
+| `build/loopA/sim.loop.ss`, pump on at the first edge | ss | +41.2 | +24.9 | 32, 32 | 1 |
+| `build/loopA/sim.loop.tt` | tt | +50.7 | +7.7 | 32, 32 | 1 |
+
+At tt the delay fell on every cycle, from 213.0 to 170.0 ps against the settling run's 162.3 ps, with the pump pulling vctrl up by 45 mV at the first edge. The buffer's drift no longer hides the correction.
