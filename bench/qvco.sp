@@ -74,9 +74,9 @@ xpump_q hold_qp hold_qn lo lo ibias_pq vctrl vdd 0 sspump
 * level, so the slow bias nodes start close to where they end. The values are
 * those of tt. Differential current pulses, Q a quarter period after I, then
 * start the cores in the right sequence.
-.ic v(xvco.i_p)=0.514 v(xvco.i_n)=0.514 v(xvco.q_p)=0.514 v(xvco.q_n)=0.514
-.ic v(ti_p)=0.51 v(ti_n)=0.51 v(tq_p)=0.51 v(tq_n)=0.51
-.ic v(xbuf_i.vg)=1.2 v(xbuf_q.vg)=1.2
+.ic v(xvco.i_p)=0.516 v(xvco.i_n)=0.516 v(xvco.q_p)=0.516 v(xvco.q_n)=0.516
+.ic v(ti_p)=0.516 v(ti_n)=0.516 v(tq_p)=0.516 v(tq_n)=0.516
+.ic v(xbuf_i.vg)=1.4 v(xbuf_q.vg)=1.4
 Iki ti_n ti_p pulse(0 2m 20p 10p 10p 20p 1)
 Ikq tq_n tq_p pulse(0 2m 82.5p 10p 10p 20p 1)
 

@@ -18,3 +18,5 @@ The last row is the design. The start-up gain at ss sets the limit, so the coupl
 Larger coupling capacitors first stopped qvco_start at ss on a time step too small during the enable. The taps rise by about 0.7 V as the tails turn on, and with 1.15 pF on each p-well the bodies reached 0.32 V of forward bias through the 2 kohm bleed. The bleed resistors on both wells are now 1 kohm, and the enable inverter pulls the tail switch gates down through a weak NMOS, so the tails ramp over about 15 ns.
 
 The qvco bench at tt on this core did not follow the scratch test. Of its 16 fixed-seed samples, 15 read -4.98 to +5.22 deg at the tanks (sigma 2.91 deg, 6 outside 3 deg), against -3.69 to +3.59 deg (sigma 2.29 deg) for the first cut. Sample 3 stopped on a time step too small in the bench's own load and gave no figure. The sensitivity to a tank imbalance halved, so the mismatch that reaches the tanks must have grown by more than that, and we have not found where. On sample 1 (+5.2 deg at 30 ns, +5.8 deg at 84 ns) we zeroed one group of the kit's mismatch parameters at a time: without the MIM mismatch it read +5.5 deg, without the 1.8 V FET thresholds +4.6 deg and without the poly resistors +4.1 deg. The 0.25 kohm series resistors (2 by 0.3 um) are one known part: 2.7% on one of them moves the error by 0.16 deg, so the eight of them give about 0.45 deg. The I/Q row stays open.
+
+The 0.16 deg above did not hold up. One device at a time in the settled qvco bench, 4% on one p-well series resistor moved the error by 1.6 deg and on one n-well series resistor by 2.0 deg, and these resistors turned out to be the source (see "QVCO: I/Q error from the coupling resistors").
