@@ -49,11 +49,11 @@ ISF_SETTLE = 0.4e-9
 START_NS = 50.0
 START_KICK_MA = 0.05
 
-# Helper runs. The charge sweep's last reference cycle ends at 88 ns. The
-# flag copies' first edges come every 4 ns from 10 ns, and each cycle is read
-# 3.3 ns after its first edge.
+# Helper run. The charge sweep's last reference cycle ends at 88 ns. The
+# flag sweeps' first edges come every 4 ns from 96 ns (up) and 200 ns (down),
+# and each cycle is read 3.3 ns after its first edge.
 FLL_SWEEP_END = 88e-9
-FLAG_FIRST = 10e-9
+FLAG_FIRST = {"up": 96e-9, "dn": 200e-9}
 FLAG_PERIOD = 4e-9
 FLAG_CYCLES = 26
 FLAG_READ = 3.3e-9
@@ -310,29 +310,28 @@ def flag_threshold(errors, flags, others):
 
 
 def flag_sweep(table, side, vdd):
-    """Error, flags and charge of each read cycle of one flag copy (side "up" or "dn")."""
+    """Error, flags and charge of each read cycle of one flag sweep (side "up" or "dn")."""
     t = table["time"]
-    early, late = (f"v(ref_{side})", f"v(div_{side})") if side == "up" else (f"v(div_{side})", f"v(ref_{side})")
+    early, late = ("v(ref_fll)", "v(div32)") if side == "up" else ("v(div32)", "v(ref_fll)")
+    own, other = ("v(up_seen)", "v(dn_seen)") if side == "up" else ("v(dn_seen)", "v(up_seen)")
     firsts = crossings(t, table[early], vdd / 2)
     seconds = crossings(t, table[late], vdd / 2)
     errors, flags, others, charges = [], [], [], []
     for k in range(1, FLAG_CYCLES):
-        nominal = FLAG_FIRST + k * FLAG_PERIOD
+        nominal = FLAG_FIRST[side] + k * FLAG_PERIOD
         first = firsts[np.abs(firsts - nominal) < FLAG_PERIOD / 4]
         if len(first) != 1:
-            raise MeasureError(f"the {side} flag copy has no first edge in cycle {k}")
+            raise MeasureError(f"the {side} flag sweep has no first edge in cycle {k}")
         second = seconds[(seconds > first[0]) & (seconds < first[0] + FLAG_READ)]
         if not len(second):
-            raise MeasureError(f"the {side} flag copy has no second edge in cycle {k}")
+            raise MeasureError(f"the {side} flag sweep has no second edge in cycle {k}")
         read = first[0] + FLAG_READ
         if read > t[-1]:
             raise MeasureError(f"the flag run ends before cycle {k} is read")
         errors.append(second[0] - first[0])
-        own, other = (f"v(up_seen_{side})", f"v(dn_seen_{side})") if side == "up" else \
-            (f"v(dn_seen_{side})", f"v(up_seen_{side})")
         flags.append(np.interp(read, t, table[own]) > vdd / 2)
         others.append(np.interp(read, t, table[other]) > vdd / 2)
-        charges.append(np.interp(read, t, table[f"charge_{side}"]) - np.interp(first[0] - 0.5e-9, t, table[f"charge_{side}"]))
+        charges.append(np.interp(read, t, table["charge"]) - np.interp(first[0] - 0.5e-9, t, table["charge"]))
     return errors, flags, others, charges
 
 
@@ -536,10 +535,7 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
 
     # HELPER
     runner.finish(jobs["fll"])
-    flag_columns = [f"{kind}_{side}" for side in ("up", "dn")
-                    for kind in ("v(ref", "v(div", "v(up_seen", "v(dn_seen")]
-    flag_columns = [name + ")" for name in flag_columns] + ["charge_up", "charge_dn"]
-    table = read_table(runner.place("fll") / "fll.table", ["v(ref_fll)", "v(div32)", "charge", *flag_columns])
+    table = read_table(runner.place("fll") / "fll.table", ["v(ref_fll)", "v(div32)", "charge", "v(up_seen)", "v(dn_seen)"])
     refs = crossings(table["time"], table["v(ref_fll)"], vdd / 2)
     divs = crossings(table["time"], table["v(div32)"], vdd / 2)
     leads, charges = [], []

@@ -204,9 +204,8 @@ class Flags(unittest.TestCase):
         self.assertAlmostEqual(self.ERRORS[first] / 0.85e-9, 1, places=6)
 
     def table(self, up_threshold, dn_threshold, vdd=1.8):
-        """Flag copies as the deck drives them, with flags that set at the given errors."""
-        t = np.arange(0, 115e-9, 10e-12)
-        table = {"time": t}
+        """The helper run's flag sweeps as the deck drives them, with flags that set at the given errors."""
+        t = np.arange(0, 305e-9, 10e-12)
 
         def edges(times):
             wave = np.zeros_like(t)
@@ -214,23 +213,21 @@ class Flags(unittest.TestCase):
                 wave = np.maximum(wave, np.clip((t - edge) / 50e-12, 0, 1) * ((t - edge) < 1.95e-9))
             return wave * vdd
 
-        firsts = mp.FLAG_FIRST + mp.FLAG_PERIOD * np.arange(mp.FLAG_CYCLES)
         errors = 0.45e-9 + 0.04e-9 * np.arange(mp.FLAG_CYCLES)
+        ref, div, up_seen, dn_seen = (np.zeros_like(t) for _ in range(4))
         for side, threshold in (("up", up_threshold), ("dn", dn_threshold)):
-            early, late = ("ref", "div") if side == "up" else ("div", "ref")
-            table[f"v({early}_{side})"] = edges(firsts)
-            table[f"v({late}_{side})"] = edges(firsts + errors)
-            own = np.zeros_like(t)
+            firsts = mp.FLAG_FIRST[side] + mp.FLAG_PERIOD * np.arange(mp.FLAG_CYCLES)
+            early, late = (edges(firsts), edges(firsts + errors))
+            ref += early if side == "up" else late
+            div += late if side == "up" else early
+            own = up_seen if side == "up" else dn_seen
             for first, error in zip(firsts, errors):
                 if error >= threshold:
                     own[(t >= first + 1.5e-9) & (t < first + 3.4e-9)] = vdd
-            other = "dn" if side == "up" else "up"
-            table[f"v({side}_seen_{side})"] = own
-            table[f"v({other}_seen_{side})"] = np.zeros_like(t)
-            table[f"charge_{side}"] = np.zeros_like(t)
-        return table
+        return {"time": t, "v(ref_fll)": ref, "v(div32)": div, "v(up_seen)": up_seen, "v(dn_seen)": dn_seen,
+                "charge": np.zeros_like(t)}
 
-    def test_each_side_reads_its_own_copy(self):
+    def test_each_side_reads_its_own_sweep(self):
         for up, dn in ((0.83e-9, 0.55e-9), (0.55e-9, 0.83e-9)):
             table = self.table(up, dn)
             read_up = mp.flag_threshold(*mp.flag_sweep(table, "up", 1.8)[:3])[0]
@@ -238,9 +235,9 @@ class Flags(unittest.TestCase):
             self.assertAlmostEqual(read_up / up, 1, places=3)
             self.assertAlmostEqual(read_dn / dn, 1, places=3)
 
-    def test_swapped_copy_fails(self):
+    def test_swapped_flags_fail(self):
         table = self.table(0.83e-9, 0.55e-9)
-        table["v(up_seen_up)"], table["v(dn_seen_up)"] = table["v(dn_seen_up)"], table["v(up_seen_up)"]
+        table["v(up_seen)"], table["v(dn_seen)"] = table["v(dn_seen)"], table["v(up_seen)"]
         with self.assertRaises(mp.MeasureError):
             mp.flag_threshold(*mp.flag_sweep(table, "up", 1.8)[:3])
 
@@ -266,7 +263,7 @@ class Flags(unittest.TestCase):
 
     def test_missing_edge_fails(self):
         table = self.table(0.83e-9, 0.55e-9)
-        table["v(div_up)"] = np.zeros_like(table["time"])
+        table["v(div32)"] = np.zeros_like(table["time"])
         with self.assertRaises(mp.MeasureError):
             mp.flag_sweep(table, "up", 1.8)
 
