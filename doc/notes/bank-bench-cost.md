@@ -10,12 +10,10 @@ Reading the eight periods from the third rising crossing instead of the fifth, w
 
 Each run of code 1 to 63 now stops 0.35 ns after fourteen periods of the code before it (at the same end of the control range), instead of at 4.2 ns for every code. A code is at most 26 MHz slower than the one before, and the thirteenth crossing falls within thirteen periods of the kick, so the margin is about one period. A run that ends before its crossings leaves no figure and the bench fails.
 
-The 128 frequencies came out identical to the previous bench at tt and ff (bank bench, schematic). The simulated time falls by 8% at tt, 4% at ss and 12% at ff, where the bands are fastest. The tt and ff runs with the change took 6.2 and 6.5 CPU minutes on a machine with a load of 6.5, so the ff corner stays near its budget when the machine is busy.
+The 128 frequencies came out identical to the previous bench at tt, ss and ff (bank bench, schematic). The simulated time falls by 8% at tt, 4% at ss and 12% at ff, where the bands are fastest. The runs with the change took 6.2, 6.2 and 6.5 CPU minutes at tt, ss and ff on a machine with a load near 6.5, so every corner stays near its budget when the machine is busy.
 
 | Corner | range_low (GHz) | range_high (GHz) | band_overlap | Lock code |
 |---|---|---|---|---|
 | tt | 3.563 | 4.595 | 0.588 | 31 |
 | ss | 3.361 | 4.447 | 0.545 | 20 |
 | ff | 3.786 | 4.752 | 0.651 | 46 |
-
-The ss row comes from the run before the change, on the same core.
