@@ -77,8 +77,8 @@ set num_threads=1
 op
 let ibias_obi_v = v(ibias_obi)
 let ibias_obq_v = v(ibias_obq)
-let i_bias_i_ua = i(vbias_i) * 1e6
-let i_bias_q_ua = i(vbias_q) * 1e6
+let i_bias_i_ua = -i(vbias_i) * 1e6
+let i_bias_q_ua = -i(vbias_q) * 1e6
 let vref_drop_v = v(vdd) - v(vref)
 print ibias_obi_v ibias_obq_v i_bias_i_ua i_bias_q_ua vref_drop_v
 
@@ -91,9 +91,10 @@ print cml_rout_ohm
 tran 2p 43n 0 5p
 
 * NOMINAL TAP SWING
-* Read over the last 2 ns (8 periods). The CMOS path's slowest bias node, the
-* 51 kohm self bias, settles in 5 ns, so 10 ns at 0.65 V is enough here. The
-* detector slope, which waits for the gain loop, is read by outbuf_slope.
+* Read over the last 2 ns (8 periods). The CMOS path's bias nodes that follow
+* the swing (the 51 kohm self bias and the preamp inputs) settle in about 5 ns,
+* so 10 ns at 0.65 V is enough here. The detector slope, which waits for the
+* gain loop, is read by outbuf_slope.
 meas tran vdd_v avg v(vdd) from=41n to=43n
 let lo = 0.1 * vdd_v
 let hi = 0.9 * vdd_v

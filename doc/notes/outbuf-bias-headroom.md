@@ -20,4 +20,6 @@ A w=12 l=1 diode reaches about the same voltage, but it puts six times the gate 
 
 outbuf_drive and outbuf_slope now take the buffers' ibias and vref from the bias block, with the wire loads of the top level, and outbuf_drive prints the operating point of both bias inputs (ibias_obi_v, ibias_obq_v, i_bias_i_ua, i_bias_q_ua). bias_op loads its outputs with pfet diodes, not buffers, so none of its figures move.
 
-In the top level the buffers' nb mirrors now carry the bias block's full current, 2.5 % more than before at tt and 10 % more at ss. The preamp tail and the gain loop follow nb, so the buffers' supply current rises with it, by about 0.02 mA a buffer at tt.
+outbuf_drive (schematic) reads ibias_obi at 0.540 V at tt, 0.528 V at ss and 0.570 V at ff, with 20.36, 21.11 and 20.79 uA into each buffer.
+
+In the top level the buffers' nb mirrors now carry the bias block's full current, 2.5 % more than before at tt and 10 % more at ss. The preamp tail and the gain loop follow nb, so the buffers' supply current rises with it. In outbuf_drive at tt one buffer draws 5.84 mA on the bias block's 20.36 uA against 5.81 mA on the old ideal 20 uA.

@@ -26,7 +26,7 @@ With 16/5.5 um drivers outbuf_drive at tt (schematic) gave 19.8 mW for both buff
 
 ## Shorter bench
 
-A version of outbuf_drive that held 0.65, 0.45 and 0.9 V taps in one run (50, 30 and 30 ns) took 3.2 CPU minutes at ss against about 6, but its slope spread at ss read 18.1 % where the separate 70 ns runs read 13.1 %. The gain loop settles within 1 % in about 25 ns at tt and more slowly at ss, so the windows were too short, and the bench keeps its separate runs.
+A version of outbuf_drive that held 0.65, 0.45 and 0.9 V taps in one run (50, 30 and 30 ns) took 3.2 CPU minutes at ss against about 6, but its slope spread at ss read 18.1 % where the separate 70 ns runs read 13.1 %. The gain loop settles within 1 % in about 25 ns at tt and more slowly at ss, so the windows were too short, and the bench keeps its separate runs. The bench was later split, see `outbuf-bench-time.md`.
 
 ## Matching cost
 
