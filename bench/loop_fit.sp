@@ -93,8 +93,7 @@ vtime_window time_window 0 {window}
 .options klu
 .save v(ref) v(i) v(vctrl) v(vdd) v(xtop.ti_p) v(xtop.ti_n) v(xtop.cmli_p) v(xtop.cmli_n) v(xtop.div4) v(xtop.smp)
 + v(xtop.xqvco.i_p) v(xtop.xqvco.i_n) v(xtop.xqvco.q_p) v(xtop.xqvco.q_n) v(xtop.tq_p) v(xtop.tq_n)
-+ v(xtop.xqvco.xcore.pg_ip) v(xtop.xqvco.xcore.pg_in) v(xtop.xqvco.xcore.pg_qp) v(xtop.xqvco.xcore.pg_qn)
-+ v(xtop.xqvco.xcore.cs_i) v(xtop.xqvco.xcore.cs_q) v(xtop.xobi.vg) v(xtop.xobi.pk) v(xtop.xobi.vm) v(xtop.xobi.cmx)
++ v(xtop.xobi.vg) v(xtop.xobi.pk) v(xtop.xobi.vm) v(xtop.xobi.cmx)
 + v(xtop.xobq.vg) v(xtop.xobq.pk) v(xtop.xobq.vm) v(xtop.xobq.cmx)
 + v(xtop.xobi.a_p) v(xtop.xobi.a_n) v(xtop.xobi.e_p) v(xtop.xobi.e_n) v(xtop.xobi.g_p) v(xtop.xobi.g_n)
 + v(xtop.xobq.a_p) v(xtop.xobq.a_n) v(xtop.xobq.e_p) v(xtop.xobq.e_n) v(xtop.xobq.g_p) v(xtop.xobq.g_n)
@@ -130,12 +129,6 @@ meas tran fit_ic_tap_ip avg v(xtop.ti_p) from=$&t_window to=$&t_stop
 meas tran fit_ic_tap_in avg v(xtop.ti_n) from=$&t_window to=$&t_stop
 meas tran fit_ic_tap_qp avg v(xtop.tq_p) from=$&t_window to=$&t_stop
 meas tran fit_ic_tap_qn avg v(xtop.tq_n) from=$&t_window to=$&t_stop
-meas tran fit_ic_gate_ip avg v(xtop.xqvco.xcore.pg_ip) from=$&t_window to=$&t_stop
-meas tran fit_ic_gate_in avg v(xtop.xqvco.xcore.pg_in) from=$&t_window to=$&t_stop
-meas tran fit_ic_gate_qp avg v(xtop.xqvco.xcore.pg_qp) from=$&t_window to=$&t_stop
-meas tran fit_ic_gate_qn avg v(xtop.xqvco.xcore.pg_qn) from=$&t_window to=$&t_stop
-meas tran fit_ic_tail_i avg v(xtop.xqvco.xcore.cs_i) from=$&t_window to=$&t_stop
-meas tran fit_ic_tail_q avg v(xtop.xqvco.xcore.cs_q) from=$&t_window to=$&t_stop
 meas tran fit_ic_gain_i avg v(xtop.xobi.vg) from=$&t_window to=$&t_stop
 meas tran fit_ic_peak_i avg v(xtop.xobi.pk) from=$&t_window to=$&t_stop
 meas tran fit_ic_mid_i avg v(xtop.xobi.vm) from=$&t_window to=$&t_stop

@@ -29,12 +29,6 @@ boxqlock closed loop on transistors, started at the lock voltage
 .param tap_in=0.36
 .param tap_qp=0.36
 .param tap_qn=0.36
-.param gate_ip=0.5
-.param gate_in=0.5
-.param gate_qp=0.5
-.param gate_qn=0.5
-.param tail_i=1.2
-.param tail_q=1.2
 .param gain_i=1.2
 .param peak_i=1.0
 .param mid_i=1.2
@@ -108,15 +102,14 @@ cl_q q 0 100f
 cl_qb qb 0 100f
 
 * START
-* vctrl and C1 start at the lock voltage and every slow node at its mean in
-* the fit, so the QVCO and the buffers begin near their running state. The
-* tanks are kicked as in the fit.
+* vctrl and C1 start at the lock voltage, and the tanks, taps and the buffers'
+* slow nodes at their means in the fit, so the QVCO and the buffers begin near
+* their running state. The tanks are kicked as in the fit. The class-C gates
+* and the tails are left to the operating point. Held at their means they
+* left the ff operating point unsolved, and they settle within the start.
 .ic v(xtop.xlf.nz)={vlock} v(vctrl)={vlock}
 .ic v(xtop.xqvco.i_p)={tank_i} v(xtop.xqvco.i_n)={tank_i} v(xtop.xqvco.q_p)={tank_q} v(xtop.xqvco.q_n)={tank_q}
 .ic v(xtop.ti_p)={tap_ip} v(xtop.ti_n)={tap_in} v(xtop.tq_p)={tap_qp} v(xtop.tq_n)={tap_qn}
-.ic v(xtop.xqvco.xcore.pg_ip)={gate_ip} v(xtop.xqvco.xcore.pg_in)={gate_in}
-.ic v(xtop.xqvco.xcore.pg_qp)={gate_qp} v(xtop.xqvco.xcore.pg_qn)={gate_qn}
-.ic v(xtop.xqvco.xcore.cs_i)={tail_i} v(xtop.xqvco.xcore.cs_q)={tail_q}
 .ic v(xtop.xobi.vg)={gain_i} v(xtop.xobi.pk)={peak_i} v(xtop.xobi.vm)={mid_i} v(xtop.xobi.cmx)={cm_i}
 .ic v(xtop.xobq.vg)={gain_q} v(xtop.xobq.pk)={peak_q} v(xtop.xobq.vm)={mid_q} v(xtop.xobq.cmx)={cm_q}
 .ic v(xtop.xobi.a_p)={pre_ip} v(xtop.xobi.a_n)={pre_in} v(xtop.xobi.e_p)={inv_ip} v(xtop.xobi.e_n)={inv_in} v(xtop.xobi.g_p)={cml_ip} v(xtop.xobi.g_n)={cml_in}
@@ -133,7 +126,9 @@ vtime_target time_target 0 {target}
 vtime_offset time_offset 0 {offset}
 vtime_stop time_stop 0 {tstop}
 
-.options klu
+* A 1 Tohm shunt on every node lets the ff operating point converge from the
+* held start, where gmin and source stepping both failed without it.
+.options klu rshunt=1e12
 .save v(ref) v(i) v(vctrl) v(vdd) i(vdd) v(xtop.ti_p) v(xtop.ti_n)
 .tran 5p {tstop+1n}
 
