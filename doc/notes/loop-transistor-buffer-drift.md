@@ -23,7 +23,7 @@ We first read vctrl from single samples of the written table (0.877 V at 6 ns ag
 
 ## Start from the fit
 
-The transistor run no longer starts from rest. The fit deck measures the means of the slow nodes over its window (tank and tap levels of both cores, the class-C gates, the tails, and in both buffers the gain control, its peak, the preamp bias and inputs, the inverter inputs and the CML gates). The transistor run takes those of the fit point nearer the lock voltage as `.ic`, starts the cores with the fit's charge kick, and places its first reference edge 5 ns later. The sampler and its pump are on from the start with the reference held low. In the first such run at ss the pump came on with the first reference edge, and vctrl moved by only 1 to 3 mV a cycle for four cycles before the loop pulled.
+The transistor run no longer starts from rest. The fit deck measures the means of the slow nodes over its window (tank and tap levels of both cores, and in both buffers the gain control, its peak, the common-mode sense, the preamp bias and inputs, the inverter inputs and the CML gates). The transistor run takes those of the fit point nearer the lock voltage as `.ic`, each pair at its common mean (`loop-ff-operating-point.md`), starts the cores with the fit's charge kick, and places its first reference edge 5 ns later. The sampler and its pump are on from the start with the reference held low. In the first such run at ss the pump came on with the first reference edge, and vctrl moved by only 1 to 3 mV a cycle for four cycles before the loop pulled.
 
 ## Results with the settled start
 
