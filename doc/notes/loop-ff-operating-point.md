@@ -14,4 +14,4 @@ Every whole-top-level deck needs ngspice's gmin stepping for its operating point
 
 Both sides of every pair now start at their common mean, as the fit does for the tanks and taps. Short scratch copies of the failing deck at ff (0.6 ns each) then found the operating point with true gmin stepping, but the bench's own run of the same deck, whose parameters differed only in the seventh digit, failed again (`build/loopA/sim.loop.ff.run2`). The operating point sits on a knife edge at ff.
 
-We then left the class-C gates and the tails to the operating point (the gates' mean is `pgb` in any case, and the tails follow the pair within a fraction of a nanosecond), and gave the deck `rshunt=1e12`, a 1 Tohm resistor from every node to ground. A scratch copy without the gates and tails still failed in gmin and source stepping, and the same copy with the shunt converged in true gmin stepping. The shunt draws 1.9 pA at the supply, far below the kit's junction leakage.
+We then left the class-C gates and the tails to the operating point (the gates' mean is `pgb` in any case, and the tails follow the pair within a fraction of a nanosecond), and gave the deck `rshunt=1e12`, a 1 Tohm resistor from every node to ground. A scratch copy without the gates and tails still failed in gmin and source stepping, and the same copy with the shunt converged in true gmin stepping. Each shunt carries at most 1.9 pA, under 13 nA over the whole top level's nodes, against about 18 mA of supply current.
