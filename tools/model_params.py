@@ -582,6 +582,8 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
     tank_noise, flicker = noise_summary(frequencies, spectra, f_middle, coil_conductance, kelvin)
 
     log(f"note: measured in {time.time() - begun:.0f} s, {sum(runner.cpu.values()):.0f} s of ngspice CPU time")
+    log("note: ngspice CPU time by run: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in
+                                                       sorted(runner.cpu.items(), key=lambda item: -item[1])))
     return {
         "corner": corner,
         "vdd_v": vdd,
