@@ -67,10 +67,11 @@ All on the schematic:
 | Bench | Corner | Figure |
 |---|---|---|
 | qvco, no mismatch | tt | 4.0001 GHz at code 32, tank 0.95 V and taps 0.86 V differential peak, iq_error_deg -0.02 |
+| qvco_start | tt | loop gain 2.66 at band 37, start-up 11.5 ns, body forward bias 0.22 V, n-well 0.19 V, varactor oxide 2.20 V, core current 6.03 mA |
 | qvco_start | ss | loop gain 2.14 at band 25 (2.09 before), start-up 16.4 ns, body forward bias 0.17 V, n-well 0.12 V, varactor oxide 2.03 V, core current 6.27 mA |
 | qvco_start | ff | loop gain 3.39 at band 53, start-up 7.8 ns, body forward bias 0.21 V, n-well 0.21 V, varactor oxide 2.30 V, core current 5.75 mA |
 | qvco_seq | tt | from lag -> +0.00 deg, from lead -> +0.26 deg, seq_ok 1 in both (the lead start read +8.3 deg before) |
 | bank | tt, ss, ff | see "Bank bench: cost a corner", lock codes 31, 20 and 46 as before |
 | model | tt | jitter 0.24 ps with 0.096 ps from the QVCO (an estimate from device noise), loop_bw 3.92 MHz, phase margin 58.2 deg |
 
-The varactor oxide stress at start-up (2.03 V at ss and 2.30 V at ff, above 1.95 V) is not addressed by this change. The ff figure was 2.20 V on an earlier core, on the unit biased at vdd, and the runs between them were not made, so we can't say which change raised it. The highest unit at ff is now the one biased at 1.4 V. Its gate bias comes from the divider that en switches on, so with the 7.8 ns start-up at ff the oscillation may arrive before that gate has fallen from vdd. We have not checked this on a waveform.
+The varactor oxide stress at start-up (2.20 V at tt, 2.03 V at ss and 2.30 V at ff, above 1.95 V) is not addressed by this change. The ff figure was 2.20 V on an earlier core, on the unit biased at vdd, and the runs between them were not made, so we can't say which change raised it. The highest unit at ff is now the one biased at 1.4 V. A scratch copy of qvco_start at ff shows why. When that unit first reaches 2.2 V (9.0 ns, as the core reaches its swing), vb2 stands at 2.00 V and the unit's gate at 2.51 V, against 1.55 V for vb2 late in the run. The tank's common-mode step at enable reaches vb1 and vb2 through the 0.5 pF coupling capacitors and their 10 kohm gate resistors, and the divider holds those nodes only weakly. A stiffer or decoupled divider is the likely fix, and it was not tried.
