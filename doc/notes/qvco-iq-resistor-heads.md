@@ -28,7 +28,6 @@ Each of the eight series resistors is now three res_high_po of 5.73 by 11.94 um 
 
 The sum of all the rows above with the new resistors is 0.39 deg one sigma.
 
-
 ## Results
 
 qvco bench, 16 fixed-seed samples at tt, schematic, with the trimmed core and the bench started from the settled levels of this core (see "qvco bench: cost a sample"):
