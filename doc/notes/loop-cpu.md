@@ -11,6 +11,7 @@ Every run of the whole top level costs the same per simulated nanosecond. The st
 - Both fit points run at once, at vmid and at the lock voltage that the bands predict, on the code that the bands pick. A second pair runs only when the fitted lock voltage lies more than 0.3 V from vmid. At tt and ss the bands read the in-loop QVCO about one band low, and the fit now keeps that code with the lock near 0.65 V instead of spending a third run on the neighbour.
 - The fit runs 11 ns instead of 14 ns (window 8 to 11.7 ns).
 - The transistor run starts from the fit's slow nodes (`loop-transistor-buffer-drift.md`), so it needs 5 ns before its first reference edge instead of 14 ns, and it ends 1.5 ns after its eleventh reference edge. It simulates 86.5 ns instead of 107 ns.
+- The settling run is unchanged at 260 ns. It runs beside the transistor run, so it costs CPU but no wall time. Stopping it once settled would save at most a sixth of it at tt and ss, whose errors settle by about 180 ns.
 - `loopmeas` needs eleven reference edges for ten cycles, not twelve.
 
 ## Results
