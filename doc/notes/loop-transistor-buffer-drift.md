@@ -33,5 +33,6 @@ Schematic, errors against each corner's own settling run.
 |---|---|---|---|---|---|
 | `build/loopA/sim.loop.ss`, pump on at the first edge | ss | +41.2 | +24.9 | 32, 32 | 1 |
 | `build/loopA/sim.loop.tt` | tt | +50.7 | +7.7 | 32, 32 | 1 |
+| `build/loopA/sim.loop.ff`, with the shunt | ff | +54.7 | -3.0 | 32, 32 | 1 |
 
 At tt the delay fell on every cycle, from 213.0 to 170.0 ps against the settling run's 162.3 ps, with the pump pulling vctrl up by 45 mV at the first edge. The buffer's drift no longer hides the correction.
