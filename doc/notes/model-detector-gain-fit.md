@@ -23,3 +23,5 @@ Loop figures from the model with the `model` bench's parameter files of the same
 | ff, 125 C | 9.83 | 9.21 | 6.15 (high) | 5.79 (high) | 55.4 | 56.6 |
 
 `loop_bw_mhz` is the band nearest to or furthest outside the 3 to 8 MHz window, so the band it names can change with a small change of K_d. At tt the low Kvco band moved from 3.92 to 4.12 MHz and the high one from 5.69 to 5.97 MHz. Cold start and relock do not change, because they come from the time-domain loop.
+
+The lower K_d at ff weakens the loop's suppression of supply tones. `supply_jitter_pp_ps` at ff rises from 3.78 ps with the chord to 4.46 ps with the fit (model bench, ff, schematic), against at most 3 ps, so that row was missed before the change and is missed by more now. At tt it falls from 2.05 to 1.95 ps.
