@@ -81,7 +81,10 @@ cw_cml_n cml_n vss 10f ; wire 100 um
 * vg sets the degeneration. It starts high, at the top gain, and the loop
 * below lowers it until the output peak matches six replica units (0.15 V). vg is not
 * pulled down when disabled, because the OTA would then conduct from vdd.
-xrs s_p s_n vss sky130_fd_pr__res_high_po w=1 l=7.5 ; 3 kohm at the lowest gain, keeps the pair linear at 0.9 V taps
+* xrs carries most of the degeneration at large taps. Near its threshold xdg
+* conducts mainly at the crests and sharpens them, which lowered the zero-crossing
+* slope by 16 % at ff with 3 kohm here.
+xrs s_p s_n vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kohm at the lowest gain, so xdg adds little at 0.9 V taps
 xdg s_p vg s_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; about 150 ohm fully on, for the top gain
 
 * output common mode, sensed across the pair
