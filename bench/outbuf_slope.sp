@@ -26,7 +26,7 @@ cw_vref vref 0 20f
 * each later step starts from the loop's state at the swing below. The source
 * has no other corner point, because every breakpoint of the time step moves
 * this slow loop (see doc/notes/outbuf-bench-time.md).
-Vswing swing 0 pwl(0 0 2n 0.45 72n 0.45 72.25n 0.65 122n 0.65 122.25n 0.9 182n 0.9)
+Vswing swing 0 pwl(0 0 2n 0.45 72n 0.45 72.25n 0.65 137n 0.65 137.25n 0.9 197n 0.9)
 Bi_p si_p 0 v = {tap_dc} + v(swing)*sin(2*pi*{f0}*time)
 Bi_n si_n 0 v = {tap_dc} - v(swing)*sin(2*pi*{f0}*time)
 Ri_p si_p i_p 100
@@ -48,7 +48,7 @@ xdiv ii en div4 div32 vdd 0 divider
 
 .control
 set num_threads=1
-tran 2p 182n 0 5p
+tran 2p 197n 0 5p
 let cml = v(cml_p) - v(cml_n)
 let per_rad = 1 / 4e-12 / (2 * pi * 4e9)
 
@@ -73,38 +73,38 @@ meas tran cml_max_lo max cml from=66n to=71n
 meas tran cml_min_lo min cml from=66n to=71n
 let cml_amp_lo_v = (cml_max_lo - cml_min_lo) / 2
 
-meas tran t_zero_mid_early when cml=0 rise=1 td=106n
+meas tran t_zero_mid_early when cml=0 rise=1 td=121n
 let t_before_mid_early = t_zero_mid_early - 2e-12
 let t_after_mid_early = t_zero_mid_early + 2e-12
 meas tran v_before_mid_early find cml at=$&t_before_mid_early
 meas tran v_after_mid_early find cml at=$&t_after_mid_early
 let slope_mid_early_v_per_rad = (v_after_mid_early - v_before_mid_early) * per_rad
 
-meas tran t_zero_mid when cml=0 rise=1 td=121n
+meas tran t_zero_mid when cml=0 rise=1 td=136n
 let t_before_mid = t_zero_mid - 2e-12
 let t_after_mid = t_zero_mid + 2e-12
 meas tran v_before_mid find cml at=$&t_before_mid
 meas tran v_after_mid find cml at=$&t_after_mid
 let slope_mid_v_per_rad = (v_after_mid - v_before_mid) * per_rad
-meas tran cml_max_mid max cml from=116n to=121n
-meas tran cml_min_mid min cml from=116n to=121n
+meas tran cml_max_mid max cml from=131n to=136n
+meas tran cml_min_mid min cml from=131n to=136n
 let cml_amp_mid_v = (cml_max_mid - cml_min_mid) / 2
 
-meas tran t_zero_hi_early when cml=0 rise=1 td=166n
+meas tran t_zero_hi_early when cml=0 rise=1 td=181n
 let t_before_hi_early = t_zero_hi_early - 2e-12
 let t_after_hi_early = t_zero_hi_early + 2e-12
 meas tran v_before_hi_early find cml at=$&t_before_hi_early
 meas tran v_after_hi_early find cml at=$&t_after_hi_early
 let slope_hi_early_v_per_rad = (v_after_hi_early - v_before_hi_early) * per_rad
 
-meas tran t_zero_hi when cml=0 rise=1 td=181n
+meas tran t_zero_hi when cml=0 rise=1 td=196n
 let t_before_hi = t_zero_hi - 2e-12
 let t_after_hi = t_zero_hi + 2e-12
 meas tran v_before_hi find cml at=$&t_before_hi
 meas tran v_after_hi find cml at=$&t_after_hi
 let slope_hi_v_per_rad = (v_after_hi - v_before_hi) * per_rad
-meas tran cml_max_hi max cml from=176n to=181n
-meas tran cml_min_hi min cml from=176n to=181n
+meas tran cml_max_hi max cml from=191n to=196n
+meas tran cml_min_hi min cml from=191n to=196n
 let cml_amp_hi_v = (cml_max_hi - cml_min_hi) / 2
 print cml_amp_lo_v cml_amp_mid_v cml_amp_hi_v
 print slope_lo_v_per_rad slope_mid_v_per_rad slope_hi_v_per_rad

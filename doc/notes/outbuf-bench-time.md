@@ -55,3 +55,7 @@ Runs with `signoff sim`, schematic, one ngspice process each. The machine was sh
 | ff | 0.05 V | 0.05 V | 14.0 % | 16.0 % | 0.313, 0.311, 0.261 V/rad |
 
 The old figures at ss and ff are from the last whole sign-off run on a clean clone. slope_regulation now misses its 15 % at ff, where the slope at 0.9 V falls 16 % below the nominal one. outbuf_drive's other figures at 0.65 V taps are close to the old 65 ns reads: at tt the duty cycle is 0.508 (0.504 before), the edges 77.9 and 68.9 ps (77.7 and 69.0 ps) and both buffers 21.0 mW (20.9 mW, now with the bias block's 20.4 uA instead of 20 uA).
+
+## Later change
+
+outbuf_slope now drives the I buffer alone with steps of 70, 65 and 60 ns and reads each swing twice, and xrs is 2 kohm. The figures above are from the earlier deck and the 3 kohm xrs. See `outbuf-slope-ff.md` for both changes and the new figures.

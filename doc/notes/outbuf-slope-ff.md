@@ -28,6 +28,6 @@ The fix trades margin at ss for ff. At ss the 0.9 V slope is high for the opposi
 
 ## Bench
 
-The Q buffer, its sampler and its disabled divider were removed from outbuf_slope. In scratch runs at ff the I buffer's slope at 0.65 and 0.9 V agreed within 0.001 % with and without them, and they took 62 % of the run time. The steps are now 70, 50 and 60 ns long, and each swing is read twice, 15 ns and 1 ns before its step ends. The bench prints the change between the two reads as settle_lo_pct, settle_mid_pct and settle_hi_pct.
+The Q buffer, its sampler and its disabled divider were removed from outbuf_slope. In scratch runs at ff the I buffer's slope at 0.65 and 0.9 V agreed within 0.001 % with and without them, and they took 62 % of the run time. The steps are now 70, 65 and 60 ns long, and each swing is read twice, 15 ns and 1 ns before its step ends. The bench prints the change between the two reads as settle_lo_pct, settle_mid_pct and settle_hi_pct.
 
 Note that scratch decks must load `set ngbehavior=hsa` as signoff does. Without it the same deck read 0.271 V/rad at 0.65 V and ff instead of 0.311.
