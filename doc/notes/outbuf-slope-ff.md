@@ -31,3 +31,15 @@ The fix trades margin at ss for ff. At ss the 0.9 V slope is high for the opposi
 The Q buffer, its sampler and its disabled divider were removed from outbuf_slope. In scratch runs at ff the I buffer's slope at 0.65 and 0.9 V agreed within 0.001 % with and without them, and they took 62 % of the run time. The steps are now 70, 65 and 60 ns long, and each swing is read twice, 15 ns and 1 ns before its step ends. The bench prints the change between the two reads as settle_lo_pct, settle_mid_pct and settle_hi_pct.
 
 Note that scratch decks must load `set ngbehavior=hsa` as signoff does. Without it the same deck read 0.271 V/rad at 0.65 V and ff instead of 0.311.
+
+## Results
+
+outbuf_slope with `signoff sim`, schematic, one ngspice process, on a machine shared with other runs (CPU time includes signoff's own start-up):
+
+| Corner | Slope at 0.45, 0.65, 0.9 V (V/rad) | slope_regulation | Settling of the three reads | CPU |
+|---|---|---|---|---|
+| tt | 0.292, 0.301, 0.284 | 5.5 % | 0.10, 0.04, 0.06 % | 2.4 min |
+| ss | 0.269, 0.290, 0.328 | 12.8 % | 0.86, 0.13, 0.68 % | 2.0 min |
+| ff | 0.314, 0.310, 0.272 | 12.0 % | 0.001, 0.004, 0.0004 % | 2.8 min |
+
+The ff run costs the most, as before, and is 0.3 CPU minutes above the 2.5 minutes we aimed for. We did not find out which part of the circuit sets the time step there.
