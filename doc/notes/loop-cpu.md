@@ -20,8 +20,9 @@ Schematic, one corner at a time, with up to seven other ngspice processes of oth
 
 | Run | Corner | Block measurements | Fit | Settling run | Transistor run | CPU total (min) | Wall (min) |
 |---|---|---|---|---|---|---|---|
-| `build/loopA/sim.loop.ss`, fit 14 ns, pumps on at the first edge | ss | 5.0 | 4.8 (two at once) | 4.1 | 10.0 (88.6 ns) | 23.9 | 15.9 |
+| `build/loopA/sim.loop.ss.run1`, fit 14 ns, pumps on at the first edge | ss | 5.0 | 4.8 (two at once) | 4.1 | 10.0 (88.6 ns) | 23.9 | 15.9 |
 | `build/loopA/sim.loop.tt` | tt | 5.9 | 4.2 (two at once) | 6.8 | 15.7 (86.5 ns) | 32.6 | 21.6 |
+| `build/loopA/sim.loop.ss` (second run, present bench) | ss | 4.2 | 3.9 (two at once) | 6.5 | 11.8 (86.5 ns) | 26.4 | 16.2 |
 | `build/loopA/sim.loop.ff`, with the shunt | ff | 6.5 | 5.6 (two at once) | 9.7 | 14.2 (86.5 ns) | 36.0 | 20.7 |
 
 The wall time is the block measurements, one fit pair and the transistor run in series, since the settling run runs beside the transistor run. The ff transistor run took 17631 time points and 81213 Newton iterations (4.6 a point), and its settling run 52387 points and 208189 iterations. Neither target is met. The same 260 ns settling deck cost 4.1 CPU minutes at ss and 6.8 at tt, and the last whole sign-off run measured 4.5 at tt, so the machine's load moves every figure here by up to half. The transistor run alone (ten cycles of 8 ns on the whole top level) costs 10 to 16 CPU minutes, so 15 CPU minutes a corner can't be reached while the top level costs what it does. Removing the diode's internal node would take about a quarter off every whole-top-level run.

@@ -31,7 +31,8 @@ Schematic, errors against each corner's own settling run.
 
 | Run | Corner | Error first (ps) | Error last (ps) | Counts | correction_ok |
 |---|---|---|---|---|---|
-| `build/loopA/sim.loop.ss`, pump on at the first edge | ss | +41.2 | +24.9 | 32, 32 | 1 |
+| `build/loopA/sim.loop.ss.run1`, pump on at the first edge | ss | +41.2 | +24.9 | 32, 32 | 1 |
+| `build/loopA/sim.loop.ss`, present bench | ss | +46.6 | -15.9 | 32, 32 | 1 |
 | `build/loopA/sim.loop.tt` | tt | +50.7 | +7.7 | 32, 32 | 1 |
 | `build/loopA/sim.loop.ff`, with the shunt | ff | +54.7 | -3.0 | 32, 32 | 1 |
 
