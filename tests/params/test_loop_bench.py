@@ -46,6 +46,29 @@ class Bands(unittest.TestCase):
         self.assertEqual(loop_bench.bands_at({"vctrl_grid_v": [0.4], "f_code": {31: [4e9]}}, 0.85), {})
         self.assertEqual(loop_bench.kvco_from_bands({}, 32, True), loop_bench.KVCO_GUESS)
 
+class StartLevels(unittest.TestCase):
+    SLOW = {"tank_ip": 0.60, "tank_in": 0.50, "tank_qp": 0.52, "tank_qn": 0.54, "tap_ip": 0.49, "tap_in": 0.51,
+            "gain_i": 1.5, "pre_qp": 1.30, "pre_qn": 1.28}
+
+    def test_pairs_start_at_their_mean(self):
+        levels = loop_bench.start_levels(self.SLOW)
+        self.assertAlmostEqual(levels["tank_i"], 0.55)
+        self.assertAlmostEqual(levels["tank_q"], 0.53)
+        self.assertAlmostEqual(levels["tap_ip"], 0.50)
+        self.assertAlmostEqual(levels["tap_in"], 0.50)
+        self.assertAlmostEqual(levels["pre_qp"], 1.29)
+        self.assertAlmostEqual(levels["pre_qn"], 1.29)
+        self.assertAlmostEqual(levels["gain_i"], 1.5)
+        self.assertNotIn("tank_ip", levels)
+
+    def test_sides_swapped_give_the_same_levels(self):
+        swapped = dict(self.SLOW, tap_ip=0.51, tap_in=0.49, pre_qp=1.28, pre_qn=1.30)
+        self.assertEqual(loop_bench.start_levels(swapped), loop_bench.start_levels(self.SLOW))
+
+    def test_missing_tank_fails(self):
+        with self.assertRaises(KeyError):
+            loop_bench.start_levels({"tank_ip": 0.6, "tap_ip": 0.5, "tap_in": 0.5})
+
 
 if __name__ == "__main__":
     unittest.main()
