@@ -29,7 +29,7 @@ The bias block's QVCO current spans 13.7 to 32.6 uA over the crossings, against 
 
 ## Sequence at ss and ff
 
-`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt).
+`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The table below was made on the core before its coupling resistors were widened for matching; it has not been run again since.
 
 | Corner | seq_ok from a lagging start | seq_ok from a leading start | I/Q error after each |
 |---|---|---|---|
