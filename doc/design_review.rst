@@ -157,7 +157,7 @@ plan are kept here.
      - A peak detector on the CML output servos a triode degeneration
        device of the stage, so the real output amplitude is held to a tap on
        the replica string.
-     - ``outbuf_drive`` bench at tap swings of 0.45, 0.65 and 0.9 V (row
+     - ``outbuf_slope`` bench at tap swings of 0.45, 0.65 and 0.9 V (row
        slope_regulation, at most 15%).
    * - S5
      - The search keeps a bit only when the trial is too fast, so it can end
@@ -202,7 +202,9 @@ Findings 21 to 24 came from one more reading of the revised plan.
        taps, followed by self-biased inverters sized for timing mismatch, and
        both buffers carry equal loads (sampler and pump on each side).
      - ``qvco`` bench, 16 samples at tt: rows iq_error (tanks) and
-       iq_error_out (outputs), both open in ``signoff/pending``.
+       iq_error_out (outputs). The tanks' error came from the contact heads
+       of the short coupling resistors, now three wide resistors each;
+       iq_error_out is open in ``signoff/pending``.
    * - 12
      - At ss the tap swing is 0.38 V a side and the I buffer's CMOS output
        never toggles, so the loop bench stops. The QVCO's start-up loop gain
@@ -232,8 +234,9 @@ Findings 21 to 24 came from one more reading of the revised plan.
      - The sampler is sized for omega R C near 0.6 at ss, Kvco is back above
        50 MHz/V (56 to 62 MHz/V at the lock codes) with a band range of at
        least 45 MHz, the filter's pole moved above 30 MHz, and the loop gain
-       is centred by the pump's gm. The gain still spreads -29% to +35% over
-       the corners and falls at 125 C (open in ``signoff/pending``).
+       is centred by the pump's gm. Half-size dummy switches cancel the
+       sampler's hold pedestal, and the pump's pair sits on the held nodes
+       without followers, so the gain holds over the corners and at 125 C.
      - ``detector_gain`` at every corner (row detector_charge, within 15%);
        ``bank`` bench (row band_overlap); model rows loop_bw and
        phase_margin at the bands with the lowest and highest Kvco.
@@ -247,7 +250,8 @@ Findings 21 to 24 came from one more reading of the revised plan.
        clk cycle. The helper's current (about 0.37 mA) is sized for its own
        margin on the same filter.
      - Model figure fll_margin_deg at every corner; logic cases for the
-       hand-over and the helper pull-in; model row cold_start.
+       hand-over and the helper pull-in; model row cold_start, with the
+       flags' timing thresholds measured on the transistor helper.
    * - 16
      - The standby leakage row runs at ss only, but leakage is worst at ff
        and 125 C (1.32 nA against 0.66 nA at ss).
@@ -295,7 +299,9 @@ Findings 21 to 24 came from one more reading of the revised plan.
        ``qvco_seq`` at ss and ff) as make targets.
      - ``.ci/run`` prints the run's wall and CPU time; ``make crossings`` and
        ``make sequence_corners`` outside CI, recorded in
-       ``doc/bench_results.md``.
+       ``doc/bench_results.md``. The budget is not met yet: the loop bench's
+       whole-top-level runs cost 7 to 11 CPU seconds a simulated ns (open
+       in ``signoff/pending``).
    * - 21
      - A search that keeps the last code read too fast ends up to a step
        above 4.000 GHz, and about a fifth of starts need vctrl under 0.40 V.

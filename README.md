@@ -65,7 +65,7 @@ One bench at one corner, printing its figures:
     make loop CORNER=tt
     make BENCH CORNER=ss
 
-`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `detector_gain`, `vctrl_leak`, and the block benches with no row (`bank_caps`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
+`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, and the block benches with no row (`bank_caps`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 
@@ -81,18 +81,18 @@ The project needs the `signoff` command (with ngspice and the sky130A kit under 
 
 `tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. With `--mode loop` (bench `loop`) it makes the same measurements and then closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
 
-The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. The QVCO gets 14 ns to start, and the period is then read on the taps over twelve cycles. The first point, at vmid, takes its code from the bands of the block measurement, scaled by what it reads itself, and moves to the nearest code if that differs. A second point at the lock voltage that the bands' Kvco predicts gives the fitted Kvco and the lock voltage, so most fits take two whole-top-level runs.
+The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. Both cores start from a short charge kick across their taps, Q a quarter period after I, as in the QVCO benches, and the period is read on the taps over twelve cycles up to 11 ns. Two points run at once at the code that the block measurement's bands pick: vmid, and the lock voltage that the bands' Kvco predicts. They give the fitted Kvco and lock voltage. Only when that lock voltage lies more than 0.3 V from vmid does a second pair run at the nearest code.
 
 The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 100 ps from lock, and lasts 260 ns.
 
-The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage. The QVCO runs 14 ns with the pumps off. The deck's control block then places the first reference edge 30 ps from the predicted lock against the running QVCO, turns the sampling pump on and runs ten reference cycles.
+The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage, with the tanks, taps and buffer nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. The sampler and pump are on from the start with the reference held low. After 5 ns the deck's control block places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
 
 | Figure | Run | Meaning |
 |---|---|---|
 | `start_error_ps` | settling | phase error at the first reference edge, against the settled delay |
 | `hold_ps` | settling | largest change of the delay from a reference edge to the next I edge over the last ten reference cycles |
 | `power_mw` | transistor | supply power over the last ten cycles |
-| `transistor_count_min`, `transistor_count_max` | transistor | I edges in each of the ten reference cycles |
+| `transistor_count_min`, `transistor_count_max` | transistor | I edges in each of the ten reference cycles, counted in windows that start half a VCO period from the settled delay, so that an edge near a reference edge is not read as a slip |
 | `transistor_correction_ok` | transistor | 1 when the error against the settling run's delay is smaller at the last reference edge than at the first |
 | `agreement_pct` | settling and model | see below |
 

@@ -18,7 +18,7 @@ A hand-over on frequency hold (one-way flags with the helper windows' summed sli
 
 ## Flag threshold on transistors
 
-The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump). A pulse just past the dead zone gives a runt on that drive, which turns the pump switch partly on but does not clock the flop. The model's rule was therefore checked on transistors. bench/model/fll.sp now carries two more fll copies that sweep the timing error between ref_fll and div32 from 0.49 to 1.45 ns in 40 ps steps, one 4 ns cycle each, and read and clear both flags every cycle. The threshold is taken halfway between the last clear cycle and the first flagged one.
+The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump). A pulse just past the dead zone gives a runt on that drive, which turns the pump switch partly on but does not clock the flop. The model's rule was therefore checked on transistors. bench/model/fll.sp sweeps the timing error between ref_fll and div32 from 0.49 to 1.45 ns in 40 ps steps, one 4 ns cycle each, and reads and clears both flags every cycle. The sweep first ran on two more fll copies in the deck; it now runs on the deck's one helper after its charge sweep (doc/notes/params-helper-flag-cost.md). The threshold is taken halfway between the last clear cycle and the first flagged one.
 
 | Corner | Dead zone, fitted | up_seen from | dn_seen from | Charge of the last clear cycle, up / down |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The fll flags are dfrtp flops clocked by the gated pump drive (up_pump, dn_pump)
 | ff, -40 C | 0.68 ns | 0.79 ns | 0.75 ns | 25 / 0.0002 fC |
 | ff, 125 C | 0.75 ns | 0.91 ns | 0.87 ns | 26 / 7.9 fC |
 
-These are the `model` bench's runs at tt, ss and ff (schematic, each corner also at 125 C). A sweep step is 40 ps, and a finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower, so a threshold is known to about 30 ps. A scratch run of the first version of the sweep on the last whole sign-off run's cells read 40 ps less at tt and 27 C and the same elsewhere. The two copies raise the deck's CPU time from about 9 s to 70 to 120 s a corner.
+These are the `model` bench's runs at tt, ss and ff (schematic, each corner also at 125 C). A sweep step is 40 ps, and a finer scratch sweep at ss (10 ps of error a cycle, 10 ps time steps) put both thresholds 15 ps lower, so a threshold is known to about 30 ps. A scratch run of the first version of the sweep on the last whole sign-off run's cells read 40 ps less at tt and 27 C and the same elsewhere. The table comes from the two-copy deck. The one-copy deck reads the tt thresholds one step (40 ps) lower, at 1.07 and 1.03 ns, and the same step at ss; runs of the copies alone at 10, 20 and 50 ps steps agree with it. It costs 44 to 70 s a corner against 70 to 120 s for the two copies.
 
 The pump leaks out of vctrl at every corner (-37 pA at 27 C, -1.9 to -2.6 nA at 125 C), so the helper settles on its up side. Replacing 2.6 nA takes 21 aC a cycle, some nine hundred times less than the up cycle that still leaves up_seen clear. The helper therefore settles against the leak with its flags clear, and the hang was an artefact of the model. On the down side at ff and -40 C the flag comes with the first charge, which would matter only for a leak into vctrl.
 
