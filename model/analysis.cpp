@@ -480,6 +480,16 @@ std::vector<double> phase_step(const Params& p, double step_ps, int cycles) {
     loop.on_reference_edge([&](const Loop& l) { errors.push_back(l.phase_error_ps() - settled); });
     while (int(errors.size()) <= cycles) loop.run_for(period);
     errors.resize(cycles + 1);
+
+    // The loop reads its error within half a VCO period of the sampling
+    // instant, so a step that carries the edge past that window is unwrapped
+    // here against the step and then cycle by cycle.
+    double vco_period_ps = 1e12 / (p.n * p.fref_hz);
+    double previous = step_ps;
+    for (double& error : errors) {
+        error += std::round((previous - error) / vco_period_ps) * vco_period_ps;
+        previous = error;
+    }
     return errors;
 }
 

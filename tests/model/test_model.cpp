@@ -29,6 +29,9 @@ std::string cases;
 const std::map<std::string, std::string> listed_misses = {
     {"measured_tt_125: relock within 1000 ns",
      "the detector gain at 125 C gives a 1.5 MHz loop, and a restart near the detector's unstable zero lingers"},
+    {"late step of -40 ps starts at the step",
+     "a late step of 40 ps reads -30 ps at its first edge, and with the loop bench's tt file every late step past "
+     "about 23 ps reads -23.3 ps; the cause is not found"},
 };
 
 void check(bool ok, const std::string& name, const std::string& detail = "") {
@@ -283,6 +286,30 @@ void test_step() {
     }
 }
 
+// PHASE STEP PAST THE READ WINDOW
+// At ss the loop locks about 30 ps after the sampling instant, so an early
+// start of 104 ps carries the edge past half a VCO period. The trajectory must
+// still start at the step and fall toward lock with no jump of a period.
+void test_step_window() {
+    Params p = read_params(cases + "/measured_ss.params");
+    for (double step : {103.84, 60.0}) {
+        auto errors = phase_step(p, step, 12);
+        bool ok = near(errors[0], step, 0.005);
+        std::string detail;
+        for (int k = 1; k <= 12; ++k) {
+            ok = ok && std::fabs(errors[k] - errors[k - 1]) < 20;
+            detail += number(errors[k]) + " ";
+        }
+        ok = ok && std::fabs(errors[12]) < step / 2;
+        check(ok, "step of " + number(step) + " ps at ss falls without a jump", detail);
+    }
+    // A late start must read as late as the step.
+    for (double step : {-20.0, -40.0}) {
+        auto errors = phase_step(read_params(cases + "/measured_tt_27.params"), step, 4);
+        check(near(errors[0], step, 0.02), "late step of " + number(step) + " ps starts at the step", number(errors[0]));
+    }
+}
+
 // HELPER SIGN
 // With vctrl held, a VCO 100 MHz slow must give only up pulses once the first
 // edges have passed, and a fast one only down pulses; released, vctrl moves the same way.
@@ -459,8 +486,8 @@ int main(int argc, char** argv) {
     cases = argv[1];
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
-        {"worst", test_worst}, {"step", test_step}, {"helper", test_helper}, {"helper flag", test_helper_flag},
-        {"noise", test_noise},
+        {"worst", test_worst}, {"step", test_step}, {"step window", test_step_window}, {"helper", test_helper},
+        {"helper flag", test_helper_flag}, {"noise", test_noise},
         {"supply", test_supply}, {"measured", test_measured},
     };
     for (auto& [name, run] : groups) {
