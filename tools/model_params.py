@@ -429,8 +429,11 @@ def qvco_table(runner, name):
     return read_table(runner.place(name) / "qvco.table", ["tap", "tap_q", "tank", "v(en)", "tank_cm"])
 
 
-def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
-    """Runs every block deck through runner at this corner and returns the parameters."""
+def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, bands_ready=None):
+    """Runs every block deck through runner at this corner and returns the parameters.
+
+    bands_ready, if given, is called with the band table (vctrl_grid_v and
+    f_code) as soon as it is known, before the other blocks are measured."""
     corner = corner or os.environ["SIGNOFF_CORNER"]
     vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
     temp = float(temp if temp is not None else os.environ["SIGNOFF_TEMP"])
@@ -451,7 +454,6 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
         return settled_frequency(table["time"], table["tap"], windows)
 
     start("qvco_freq.sp", "qvco_reference", vctrl_v=VMID, stop_ns=ISF_NS, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_isf", vctrl_v=VMID, stop_ns=ISF_NS, isf_ma=ISF_MA, **bits(MIDDLE))
     for code in CODES:
         if code != MIDDLE:
             start("qvco_freq.sp", f"qvco_c{code}_v085", vctrl_v=VMID, stop_ns=RUN_NS, **bits(code))
@@ -465,25 +467,12 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
         raise MeasureError(f"Q follows I by {lag:.0f} deg at code {MIDDLE}, so the QVCO started in the wrong sequence")
     at_vmid = {code: f_middle if code == MIDDLE else frequency_of(f"qvco_c{code}_v085") for code in CODES}
 
-    # EVERY OTHER RUN
+    # VCTRL RANGE AND BUFFER LOAD
     tuned = nearest_code(at_vmid, TARGET)
     for volt in GRID:
         if volt != VMID:
             start("qvco_freq.sp", f"qvco_c{tuned}_v{volt * 100:03.0f}", vctrl_v=volt, stop_ns=RUN_NS, **bits(tuned))
     start("qvco_buffers.sp", "qvco_buffers", vctrl_v=VMID, stop_ns=RUN_NS, **bits(MIDDLE))
-    # Pushing is a forward difference against the reference run. Over 50 mV
-    # its curvature is far below the other errors of the supply figure.
-    start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
-          kick_ns=1.0, step_ps=10, **bits(MIDDLE))
-    cml = dict(cml_amp=CML_AMP, cml_r=CML_R, cml_drop=CML_DROP)
-    start("detector.sp", "detector", **cml)
-    start("fll.sp", "fll")
-    start("leak.sp", "leak", cml_drop=CML_DROP)
-    start("filter.sp", "filter", cml_r=CML_R, cml_drop=CML_DROP)
-    start("bias.sp", "bias")
-    start("pump_noise.sp", "pump_noise", cml_drop=CML_DROP)
 
     # QVCO GRID
     row = [at_vmid[tuned] if volt == VMID else frequency_of(f"qvco_c{tuned}_v{volt * 100:03.0f}") for volt in GRID]
@@ -500,6 +489,24 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print):
     f_code = {code: [corrected(frequency) for frequency in frequencies] for code, frequencies in grid.items()}
     log(f"note: vctrl range run at code {tuned}, other codes shifted from it")
     log(f"note: buffers move 1/f^2 by {shift:.4g} s^2 ({corrected(f_middle) - f_middle:+.4g} Hz at code {MIDDLE})")
+    if bands_ready:
+        bands_ready({"vctrl_grid_v": list(GRID), "f_code": f_code})
+
+    # EVERY BLOCK BUT THE BANDS
+    start("qvco_freq.sp", "qvco_isf", vctrl_v=VMID, stop_ns=ISF_NS, isf_ma=ISF_MA, **bits(MIDDLE))
+    # Pushing is a forward difference against the reference run. Over 50 mV
+    # its curvature is far below the other errors of the supply figure.
+    start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
+    start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
+          kick_ns=1.0, step_ps=10, **bits(MIDDLE))
+    cml = dict(cml_amp=CML_AMP, cml_r=CML_R, cml_drop=CML_DROP)
+    start("detector.sp", "detector", **cml)
+    start("fll.sp", "fll")
+    start("leak.sp", "leak", cml_drop=CML_DROP)
+    start("filter.sp", "filter", cml_r=CML_R, cml_drop=CML_DROP)
+    start("bias.sp", "bias")
+    start("pump_noise.sp", "pump_noise", cml_drop=CML_DROP)
 
     pushing = (frequency_of("qvco_supply_high") - f_middle) / SUPPLY_SHIFT
     bias_sens = (frequency_of("qvco_bias_step") - f_middle) / BIAS_STEP
