@@ -16,7 +16,7 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `make check` on a clean clone of commit ce28784 (the CI run), on the schematic: no block is drawn yet. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
+Every figure below comes from the whole sign-off runs of `make check` on clean clones of commits ce28784 and 4f721b5 (the CI runs), which gave identical figures, on the schematic: no block is drawn yet. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below comes from the whole sign-off run of `make check` on a clean 
 | slope_regulation (own) | at most 15 % | 5.5 | 12.8 | 12.0 | schematic, `outbuf_slope` |
 | sequence_from_lag, _lead (own) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | schematic, `qvco_seq` (ss and ff by `make sequence_corners`, on the core before its coupling resistors were widened) |
 
-Other figures of that run: the sampler and pump give 7.80, 6.06 and 10.15 uA/rad in the model at tt, ss and ff; the model's helper loop has 58.6, 65.6 and 51.7 deg of margin; the fit of the transistor QVCO reads code 31 at 4.0124 GHz at vmid with Kvco 67.5 MHz/V and a lock voltage of 0.67 V at tt. All three planted faults are caught: the logic fault by logic_bench (one failure), the buffer's coupling fault by toggle_swing (0.40 V at ss), and the pump's tail fault by loop_bw (8.60 MHz at ff). The CI run took 39.2 minutes and 198.0 CPU minutes on 8 cores, over the project's budget of 30 and 180. The plots below come from the same run's `bank` folders, and from a `loop` run at tt outside CI on a later commit whose loop figures are identical.
+Other figures of that run: the sampler and pump give 7.80, 6.06 and 10.15 uA/rad in the model at tt, ss and ff; the model's helper loop has 58.6, 65.6 and 51.7 deg of margin; the fit of the transistor QVCO reads code 31 at 4.0124 GHz at vmid with Kvco 67.5 MHz/V and a lock voltage of 0.67 V at tt. All three planted faults are caught: the logic fault by logic_bench (one failure), the buffer's coupling fault by toggle_swing (0.40 V at ss), and the pump's tail fault by loop_bw (8.60 MHz at ff). The CI runs took 39.2 and 38.9 minutes and 198.0 and 191.0 CPU minutes on 8 cores, over the project's budget of 30 and 180. The plots below come from the first run's `bank` folders, and from a `loop` run at tt outside CI on a later commit whose loop figures are identical.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)
