@@ -588,9 +588,11 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
     coil_conductance = 1 / (coil_q * 2 * math.pi * f_middle * inductance)
     tank_noise, flicker = noise_summary(frequencies, spectra, f_middle, coil_conductance, kelvin)
 
-    log(f"note: measured in {time.time() - begun:.0f} s, {sum(runner.cpu.values()):.0f} s of ngspice CPU time")
+    # The loop bench's fit shares the runner, so only these runs count here.
+    own = {name: runner.cpu[name] for name in [*jobs, noise_job.name]}
+    log(f"note: measured in {time.time() - begun:.0f} s, {sum(own.values()):.0f} s of ngspice CPU time")
     log("note: ngspice CPU time by run: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in
-                                                       sorted(runner.cpu.items(), key=lambda item: -item[1])))
+                                                       sorted(own.items(), key=lambda item: -item[1])))
     return {
         "corner": corner,
         "vdd_v": vdd,
