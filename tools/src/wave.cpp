@@ -135,10 +135,8 @@ LockFigures lock_figures(const PhaseTrack& track, int cycles) {
     figures.hold = *high - *low;
     figures.start_error_signed = wrap(track.delay.front() - figures.settled, track.period.front());
     figures.start_error = std::fabs(figures.start_error_signed);
-    double period = track.period.back();
-    double shift = std::fmod(figures.settled, period);
-    if (shift < 0) shift += period;
-    shift -= period / 2;
+    // Count windows start half a period away from the settled output edge
+    double shift = wrap(figures.settled - track.period.back() / 2, track.period.back());
     auto all = count_edges(track, shift);
     auto counts = std::vector<int>(all.end() - static_cast<long>(cycles), all.end());
     auto [fewest, most] = std::minmax_element(counts.begin(), counts.end());
