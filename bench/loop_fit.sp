@@ -95,9 +95,11 @@ vtime_window time_window 0 {window}
 + v(xtop.xqvco.i_p) v(xtop.xqvco.i_n) v(xtop.xqvco.q_p) v(xtop.xqvco.q_n) v(xtop.tq_p) v(xtop.tq_n)
 + v(xtop.xobi.vg) v(xtop.xobi.pk) v(xtop.xobi.vm) v(xtop.xobi.cmx)
 + v(xtop.xobq.vg) v(xtop.xobq.pk) v(xtop.xobq.vm) v(xtop.xobq.cmx)
-+ v(xtop.xobi.a_p) v(xtop.xobi.a_n) v(xtop.xobi.e_p) v(xtop.xobi.e_n) v(xtop.xobi.g_p) v(xtop.xobi.g_n)
-+ v(xtop.xobq.a_p) v(xtop.xobq.a_n) v(xtop.xobq.e_p) v(xtop.xobq.e_n) v(xtop.xobq.g_p) v(xtop.xobq.g_n)
-.tran 5p {tstop+1n}
+* 10 ps steps, 25 a VCO period. Trapezoidal steps run an LC tank slow by
+* (omega h)^2/12, about 21 MHz at 10 ps against 5 MHz at the 5 ps of the block
+* benches; the fit and the transistor run share the step, so the transistor
+* run starts at the lock voltage of its own numerics, at 0.6 of the CPU time.
+.tran 10p {tstop+1n} 0 10p
 
 .control
 set num_threads=1
@@ -137,18 +139,6 @@ meas tran fit_ic_gain_q avg v(xtop.xobq.vg) from=$&t_window to=$&t_stop
 meas tran fit_ic_peak_q avg v(xtop.xobq.pk) from=$&t_window to=$&t_stop
 meas tran fit_ic_mid_q avg v(xtop.xobq.vm) from=$&t_window to=$&t_stop
 meas tran fit_ic_cm_q avg v(xtop.xobq.cmx) from=$&t_window to=$&t_stop
-meas tran fit_ic_pre_ip avg v(xtop.xobi.a_p) from=$&t_window to=$&t_stop
-meas tran fit_ic_pre_in avg v(xtop.xobi.a_n) from=$&t_window to=$&t_stop
-meas tran fit_ic_inv_ip avg v(xtop.xobi.e_p) from=$&t_window to=$&t_stop
-meas tran fit_ic_inv_in avg v(xtop.xobi.e_n) from=$&t_window to=$&t_stop
-meas tran fit_ic_cml_ip avg v(xtop.xobi.g_p) from=$&t_window to=$&t_stop
-meas tran fit_ic_cml_in avg v(xtop.xobi.g_n) from=$&t_window to=$&t_stop
-meas tran fit_ic_pre_qp avg v(xtop.xobq.a_p) from=$&t_window to=$&t_stop
-meas tran fit_ic_pre_qn avg v(xtop.xobq.a_n) from=$&t_window to=$&t_stop
-meas tran fit_ic_inv_qp avg v(xtop.xobq.e_p) from=$&t_window to=$&t_stop
-meas tran fit_ic_inv_qn avg v(xtop.xobq.e_n) from=$&t_window to=$&t_stop
-meas tran fit_ic_cml_qp avg v(xtop.xobq.g_p) from=$&t_window to=$&t_stop
-meas tran fit_ic_cml_qn avg v(xtop.xobq.g_n) from=$&t_window to=$&t_stop
 
 * EDGES
 * Each is the first after the window opens. The driver takes them modulo the VCO period.

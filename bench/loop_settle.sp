@@ -63,7 +63,12 @@ vtime_stop time_stop 0 {tstop}
 
 .options klu
 .save v(ref) v(i) v(vctrl)
-.tran 5p {tstop+1n}
+* 10 ps steps, 25 a VCO period. The behavioural QVCO's phase is an integral,
+* which trapezoidal steps follow without a tank's frequency error. Against 5 ps
+* steps on the same decks at tt, ss and ff, start_error_ps moved by 0.3, 1.0
+* and 6.7 ps and hold_ps by 0.06, 0.04 and 0.67 ps (ff lower), at a third of
+* the CPU time.
+.tran 10p {tstop+1n} 0 10p
 
 .control
 set num_threads=1

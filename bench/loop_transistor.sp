@@ -37,18 +37,6 @@ boxqlock closed loop on transistors, started at the lock voltage
 .param peak_q=1.0
 .param mid_q=1.2
 .param cm_q=1.5
-.param pre_ip=0.9
-.param pre_in=0.9
-.param inv_ip=0.9
-.param inv_in=0.9
-.param cml_ip=0.9
-.param cml_in=0.9
-.param pre_qp=0.9
-.param pre_qn=0.9
-.param inv_qp=0.9
-.param inv_qn=0.9
-.param cml_qp=0.9
-.param cml_qn=0.9
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -103,17 +91,16 @@ cl_qb qb 0 100f
 
 * START
 * vctrl and C1 start at the lock voltage, and the tanks, taps and the buffers'
-* slow nodes at their means in the fit, so the QVCO and the buffers begin near
-* their running state. The tanks are kicked as in the fit. The class-C gates
-* and the tails are left to the operating point. Held at their means they
-* left the ff operating point unsolved, and they settle within the start.
+* gain control at their means in the fit, so the QVCO and the buffers begin
+* near their running state. The tanks are kicked as in the fit. The class-C
+* gates, the tails and the buffers' pair inputs are left to the operating
+* point. Held at their means they left the ff operating point unsolved, and
+* they settle within the start.
 .ic v(xtop.xlf.nz)={vlock} v(vctrl)={vlock}
 .ic v(xtop.xqvco.i_p)={tank_i} v(xtop.xqvco.i_n)={tank_i} v(xtop.xqvco.q_p)={tank_q} v(xtop.xqvco.q_n)={tank_q}
 .ic v(xtop.ti_p)={tap_ip} v(xtop.ti_n)={tap_in} v(xtop.tq_p)={tap_qp} v(xtop.tq_n)={tap_qn}
 .ic v(xtop.xobi.vg)={gain_i} v(xtop.xobi.pk)={peak_i} v(xtop.xobi.vm)={mid_i} v(xtop.xobi.cmx)={cm_i}
 .ic v(xtop.xobq.vg)={gain_q} v(xtop.xobq.pk)={peak_q} v(xtop.xobq.vm)={mid_q} v(xtop.xobq.cmx)={cm_q}
-.ic v(xtop.xobi.a_p)={pre_ip} v(xtop.xobi.a_n)={pre_in} v(xtop.xobi.e_p)={inv_ip} v(xtop.xobi.e_n)={inv_in} v(xtop.xobi.g_p)={cml_ip} v(xtop.xobi.g_n)={cml_in}
-.ic v(xtop.xobq.a_p)={pre_qp} v(xtop.xobq.a_n)={pre_qn} v(xtop.xobq.e_p)={inv_qp} v(xtop.xobq.e_n)={inv_qn} v(xtop.xobq.g_p)={cml_qp} v(xtop.xobq.g_n)={cml_qn}
 iki xtop.ti_n xtop.ti_p pulse(0 {kick_ma*1m} 100p 10p 10p 40p 1)
 ikq xtop.tq_n xtop.tq_p pulse(0 {kick_ma*1m} 162.5p 10p 10p 40p 1)
 
@@ -130,7 +117,11 @@ vtime_stop time_stop 0 {tstop}
 * held start, where gmin and source stepping both failed without it.
 .options klu rshunt=1e12
 .save v(ref) v(i) v(vctrl) v(vdd) i(vdd) v(xtop.ti_p) v(xtop.ti_n)
-.tran 5p {tstop+1n}
+* 10 ps steps, 25 a VCO period. Trapezoidal steps run an LC tank slow by
+* (omega h)^2/12, about 21 MHz at 10 ps against 5 MHz at the 5 ps of the block
+* benches; the fit and the transistor run share the step, so the transistor
+* run starts at the lock voltage of its own numerics, at 0.6 of the CPU time.
+.tran 10p {tstop+1n} 0 10p
 
 .control
 set num_threads=1

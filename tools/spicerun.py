@@ -123,7 +123,7 @@ class Runner:
     def start(self, deck, name, params=None):
         """ngspice in the background; finish() waits for it. At most `jobs` run at once."""
         while len(self.running) >= self.jobs:
-            self.finish(self.running[0])
+            self.reap_any()
         path = self.write(deck, name, params)
         log = path.parent / f"{name}.log"
         output = open(log, "w")
@@ -133,14 +133,26 @@ class Runner:
         self.running.append(job)
         return job
 
+    def reap(self, job, flags=0):
+        """Waits for one job (or only looks, with os.WNOHANG); True once it has ended."""
+        pid, status, usage = os.wait4(job.process.pid, flags)
+        if pid == 0:
+            return False
+        job.process.returncode = os.waitstatus_to_exitcode(status)
+        job.output.close()
+        self.running.remove(job)
+        self.cpu[job.name] = usage.ru_utime + usage.ru_stime
+        self.seconds[job.name] = time.time() - job.begun
+        return True
+
+    def reap_any(self):
+        """Waits until any running job ends, so that a long run holds one place and no more."""
+        while not any(self.reap(job, os.WNOHANG) for job in list(self.running)):
+            time.sleep(0.2)
+
     def finish(self, job):
         if job in self.running:
-            _, status, usage = os.wait4(job.process.pid, 0)
-            job.process.returncode = os.waitstatus_to_exitcode(status)
-            job.output.close()
-            self.running.remove(job)
-            self.cpu[job.name] = usage.ru_utime + usage.ru_stime
-            self.seconds[job.name] = time.time() - job.begun
+            self.reap(job)
         text = job.log.read_text(errors="replace")
         check_log(text, job.process.returncode, f"{job.name} (see {job.log})")
         return text

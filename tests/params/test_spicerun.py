@@ -1,6 +1,7 @@
 import os
 import sys
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 
@@ -89,6 +90,33 @@ class Runs(unittest.TestCase):
             self.assertLessEqual(len(self.runner.running), 2)
             texts = [self.runner.finish(job) for job in jobs]
         self.assertTrue(all("leak_v040" in text for text in texts))
+
+    def test_long_job_holds_one_place(self):
+        # The held deck runs until the test releases it; with two places, the
+        # third start must wait for the short deck and leave the held one running.
+        release = Path(self.folder.name) / "release"
+        program = Path(self.folder.name) / "bin" / "ngspice"
+        program.parent.mkdir()
+        program.write_text(f"#!/bin/sh\ncase \"$2\" in *held*) while [ ! -f '{release}' ]; do sleep 0.05; done;; esac\n"
+                           f"cat '{CASES / 'benign.log'}'\n")
+        program.chmod(0o755)
+        path = os.environ["PATH"]
+        os.environ["PATH"] = str(program.parent) + os.pathsep + path
+        guard = threading.Timer(20, release.touch)
+        guard.start()
+        try:
+            held = self.runner.start(CASES / "runner_deck.sp", "held")
+            short = [self.runner.start(CASES / "runner_deck.sp", f"short{k}") for k in range(2)]
+            self.assertIsNone(held.process.poll())
+            self.assertNotIn(short[0], self.runner.running)
+            self.assertIn(held, self.runner.running)
+            release.touch()
+            texts = [self.runner.finish(job) for job in [held, *short]]
+        finally:
+            guard.cancel()
+            os.environ["PATH"] = path
+        self.assertTrue(all("leak_v040" in text for text in texts))
+        self.assertEqual(set(self.runner.cpu), {"held", "short0", "short1"})
 
     def test_deck_rewrite(self):
         written = self.runner.write(CASES / "runner_deck.sp", "deck", {"vctrl_v": 0.4}).read_text()

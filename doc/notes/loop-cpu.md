@@ -26,3 +26,23 @@ Schematic, one corner at a time, with up to seven other ngspice processes of oth
 | `build/loopA/sim.loop.ff`, with the shunt | ff | 6.5 | 5.6 (two at once) | 9.7 | 14.2 (86.5 ns) | 36.0 | 20.7 |
 
 The wall time is the block measurements, one fit pair and the transistor run in series, since the settling run runs beside the transistor run. The ff transistor run took 17631 time points and 81213 Newton iterations (4.6 a point), and its settling run 52387 points and 208189 iterations. Neither target is met. The same 260 ns settling deck cost 4.1 CPU minutes at ss and 6.8 at tt, and the last whole sign-off run measured 4.5 at tt, so the machine's load moves every figure here by up to half. The transistor run alone (ten cycles of 8 ns on the whole top level) costs 10 to 16 CPU minutes, so 15 CPU minutes a corner can't be reached while the top level costs what it does. Removing the diode's internal node would take about a quarter off every whole-top-level run.
+
+## Steps of 10 ps and an earlier start
+
+The CI run of 4f721b5 still took 20.4, 18.2 and 20.0 minutes of wall time and 28.2, 25.3 and 30.7 CPU minutes at tt, ss and ff, and the loop benches set the end of the whole run. The transistor run alone was 16 minutes of wall time at tt (17762 time points for 87.5 ns, 4.7 Newton iterations a point, 883 s of transient).
+
+We ran the first 26 ns of that tt transistor deck (schematic, no other load) with different step limits:
+
+| Step limit | Time points after the pause | Iterations | Transient CPU | QVCO before the pumps |
+|---|---|---|---|---|
+| 5 ps | 5259 | 27406 | 218 s | 4.0088 GHz |
+| 10 ps | 2654 | 14881 | 121 s | 3.9933 GHz |
+| 20 ps | 2527 (701 rejected) | 14351 | 114 s | 3.9722 GHz |
+| 10 ps, `abstol=1e-10` | 2604 | 13350 | 107 s | 3.9933 GHz |
+| 10 ps, the deep n-well diodes removed | 2545 | 11404 | 92 s | 3.9968 GHz |
+
+Trapezoidal steps slow a tank by about (omega h)^2/12, 21 MHz at 10 ps and 5 MHz at 5 ps, which matches the 15.5 MHz between the first two rows. The fit and the transistor run now both step at 10 ps, so the transistor run starts at the lock voltage of its own numerics (0.89 V at tt against 0.67 V at 5 ps). 20 ps gains little and rejects a quarter of its steps. `abstol` and the diodes were not changed.
+
+The settling run's behavioural QVCO integrates its phase, which trapezoidal steps follow without that error, so it steps at 10 ps too. On CI's own settling decks at 5 and 10 ps, start_error_ps moved by 0.3, 1.0 and 6.7 ps and hold_ps by 0.06, 0.04 and 0.67 ps at tt, ss and ff, at a third of the CPU time. The qvco bench keeps 5 ps: two of its mismatch samples at 10 ps moved the tanks' I/Q error by 1.0 and 1.3 deg.
+
+The fit needs only the bands, and the settling and transistor runs need only the fit. The bench now runs the fit as soon as the bands are measured and starts both runs at once; the rest of the block measurements follow beside them. The deck runner used to wait for its oldest run when all its places were taken, which would have held the block measurements behind the transistor run; it now waits for whichever run ends first (`tests/params/test_spicerun.py`).

@@ -15,3 +15,9 @@ Every whole-top-level deck needs ngspice's gmin stepping for its operating point
 Both sides of every pair now start at their common mean, as the fit does for the tanks and taps. Short scratch copies of the failing deck at ff (0.6 ns each) then found the operating point with true gmin stepping, but the bench's own run of the same deck, whose parameters differed only in the seventh digit, failed again (`build/loopA/sim.loop.ff.run2`). The operating point sits on a knife edge at ff.
 
 We then left the class-C gates and the tails to the operating point (the gates' mean is `pgb` in any case, and the tails follow the pair within a fraction of a nanosecond), and gave the deck `rshunt=1e12`, a 1 Tohm resistor from every node to ground. A scratch copy without the gates and tails still failed in gmin and source stepping, and the same copy with the shunt converged in true gmin stepping. Each shunt carries at most 1.9 pA, under 13 nA over the whole top level's nodes, against about 18 mA of supply current.
+
+## Again with the fit at 10 ps
+
+With the fit at 10 ps steps the ff lock voltage moved to 1.005 V, and the transistor run at ff (`build/sim.loop.ff`, schematic, code 46) again found no operating point: dynamic and true gmin stepping, source stepping and the transient operating point all failed, with the deep n-well diode `xdw_ip` named at the last. Scratch copies of that deck, run to 5.5 ns without the bench's `.spiceinit`, showed where it comes from. With every buffer node held, the operating point needed source stepping and converged in one copy and not in another whose lock voltage differed by 5 mV. Holding only the buffers' pair inputs (preamp, inverters, CML gates) also needed source stepping. Holding only their gain control, peak, mid-level and common-mode nodes, or no buffer node at all, converged in true gmin stepping.
+
+The pair inputs are no longer held. Their operating point lies within 3 to 15 mV of the fit's means (1.285 against 1.296 V at the preamp, 1.485 against 1.500 V at the CML gates, at ff), and they settle within the 5 ns before the first reference edge. The fit no longer measures them. The bench's own run at ff then converged in true gmin stepping.
