@@ -4,37 +4,53 @@ These are block figures from the schematic that the README's results table does 
 
 ## Crossings of the ranges
 
-`make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). These runs were made once on the schematic, before the last changes to the sampler and with the QVCO's class-C gate bias as it was before its cold-start fix (noted below).
+`make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). Every figure below is from one `make crossings` run on the schematic at commit d127a27, with the sampler's dummy switches, the pump's 30 uA tails, the output buffer's w=4 l=0.5 bias diode, 2 kohm degeneration and peak-detector slope regulation, and the QVCO core's wide coupling resistors.
 
 | Bench | ss_cold | ff_hot_low | tt, slow passives | tt, fast passives |
 |---|---|---|---|---|
-| `qvco_start`: band, start-up, loop gain | no start within 80 ns (missed, then mended, see below) | code 48, 15.4 ns, 2.20 | code 27, 37.0 ns, 2.50 | code 50, 29.2 ns, 2.79 |
-| `qvco_start`: varactor oxide, body forward bias | | 1.88 V, 0.170 V | 1.92 V, 0.223 V | 1.91 V, 0.202 V |
-| `outbuf_drive`: smallest toggling tap swing, slope spread, power | no swing toggles (missed) | 0.05 V, 7.4%, 20.3 mW | 0.06 V, 3.6%, 20.1 mW | 0.08 V, 6.0%, 21.6 mW |
+| `qvco_start`: band, start-up, loop gain | code 28, 35.4 ns, 2.21 | code 48, 12.4 ns, 2.16 | code 27, 11.9 ns, 2.53 | code 50, 11.8 ns, 2.82 |
+| `qvco_start`: tap amplitude, core current | 0.80 V, 5.64 mA | 0.77 V, 6.13 mA | 0.82 V, 6.03 mA | 0.89 V, 6.04 mA |
+| `qvco_start`: varactor oxide, body and n-well forward bias | 1.89 V, 0.234 V, 0.280 V | 1.85 V, 0.143 V, 0.135 V | 2.22 V, 0.219 V, 0.207 V | 2.17 V, 0.207 V, 0.175 V |
+| `outbuf_drive`: smallest toggling tap swing | none, run failed | 0.05 V | 0.06 V | 0.08 V |
+| `outbuf_drive`: duty, rise and fall at 0.65 V taps | not measured | 0.538, 76 and 78 ps | 0.502, 78 and 69 ps | 0.516, 78 and 69 ps |
+| `outbuf_drive`: both buffers' power | not measured | 22.4 mW | 19.6 mW | 23.2 mW |
+| `outbuf_drive`: CML output resistance, bias input, bias current | 303 ohm, 0.402 V, 13.7 uA | 248 ohm, 0.498 V, 32.5 uA | 311 ohm, 0.571 V, 16.6 uA | 237 ohm, 0.493 V, 26.5 uA |
 | `divider_speed`: fmax, div4 duty | 5.14 GHz, 0.44 | 7.49 GHz, 0.45 | 6.96 GHz, 0.45 | 6.96 GHz, 0.45 |
 | `refpath_edges`: pump pulse width, its error | 1.008 ns, +8.3 ps | 0.990 ns, -10.2 ps | 0.998 ns, -1.6 ps | 0.998 ns, -1.6 ps |
+| `detector_gain`: charge per radian against design, error | 57.2 against 56.2 fC, +1.9 % | 66.2 against 67.2 fC, -1.6 % | 54.0 against 54.0 fC, +0.04 % | 70.4 against 72.1 fC, -2.3 % |
+| `detector_gain`: lock phase | -14.2 deg | -25.0 deg | -14.8 deg | -16.0 deg |
 | `filter_preset`: R, C1, zero | 14.2 kohm, 24.6 pF, 0.45 MHz | 11.9 kohm, 19.3 pF, 0.69 MHz | 14.8 kohm, 24.6 pF, 0.44 MHz | 11.1 kohm, 19.3 pF, 0.74 MHz |
 | `fll_deadzone`: dead zone, up and down current | 0.38 ns, 345 and 384 uA | 0.91 ns, 370 and 375 uA | 0.92 ns, 369 and 386 uA | 0.92 ns, 369 and 386 uA |
-| `bias_op`: QVCO bias current, vbp, vmid | 13.7 uA, 0.480 V, 0.764 V | 32.6 uA, 0.481 V, 0.898 V | 16.6 uA, 0.505 V, 0.833 V | 26.5 uA, 0.506 V, 0.865 V |
+| `bias_op`: QVCO bias current, vbp, vmid, start-up | 13.7 uA, 0.480 V, 0.764 V, 111 ns | 32.6 uA, 0.481 V, 0.898 V, 66 ns | 16.6 uA, 0.505 V, 0.833 V, 74 ns | 26.5 uA, 0.506 V, 0.865 V, 72 ns |
+| `bias_op`: supply current in standby | 0.04 nA | 802 nA | 0.93 nA | 0.93 nA |
 | `vctrl_leak`: worst standby leakage into vctrl | 0.04 nA | 3.21 nA | 0.04 nA | 0.04 nA |
 
-The divider, reference path and helper contain no kit resistors or capacitors that the passives corner moves, so their two tt columns are equal. `detector_gain` was not run at the crossings, because the sampler was still being changed.
+The divider, reference path and helper contain no kit resistors or capacitors that the passives corner moves, so their two tt columns are equal.
 
-Two blocks failed at ss_cold:
+Against the sign-off rows, the crossings give the following:
 
-- The QVCO did not start within 80 ns (tap swing 15 nV at 80 ns). At enable the tank's common mode rises by about 0.65 V and the PMOS gate capacitors carry that step onto the class-C gates, which then sit near 0.85 V for tens of ns, and at -40 C the PMOS pair stays almost off. The gate resistors now return to a node that is held at vss while the core is off and switched to vbp when it runs (`doc/notes/qvco-start-cold.md`). After the fix `qvco_start` at ss_cold starts in 32.4 ns with a loop gain of 2.17, and at ss in 16.5 ns with 2.09 (row startup_gain_ss). The fix raised the varactor's peak oxide voltage at ss to 2.02 V during the start-up overshoot, which is open with finding 17.
-- The output buffer does not toggle at ss_cold. Every stage up to the driver input swings rail to rail, but the 20/7 um drivers reach only 1.47 V with a duty of 0.38. Wider drivers (30/10 um) toggled at ss_cold from 0.32 V down to 0.20 V but raised the smallest toggling swing at ss to 0.32 V, over the 0.25 V row, so they were not kept (`doc/notes/outbuf-drive-cold.md`). This crossing stays open in `signoff/pending`.
+- toggle_swing (at most 0.25 V) holds at ff_hot_low and both tt crossings, and fails at ss_cold, where no swing toggles.
+- detector_charge (-15 to +15 %) holds at all four, within -2.3 to +1.9 %.
+- The QVCO's loop gain is at least 2 at all four (2.16 at ff_hot_low is the lowest), although the row startup_gain_ss is judged at ss alone.
+- standby_leak (at most 5 nA, judged at 125 C) reads 3.21 nA at ff_hot_low and 0.04 nA elsewhere.
+- slope_regulation comes from `outbuf_slope`, which is not among the crossing benches, so it was not read here.
 
-The bias block's QVCO current spans 13.7 to 32.6 uA over the crossings, against 20 uA at tt, because the constant-gm reference sets its current by a res_high_po resistor and the device's mobility.
+`outbuf_drive` at ss_cold exited with "no tap swing in the list toggles the outputs". Every step of the search failed on duty or on rail-to-rail swing (0.40 V at a duty of 0.20 to 0.24, 0.32 V at 0.41 to 0.42, 0.25 V at 0.27), and at the nominal 0.65 V taps ii never reached 90 % of vdd, so the edge times and the power were not measured. Scratch reruns of the same deck show the duty error starting at the first self-biased inverter, whose output swings only 0.12 to 1.27 V at -40 C. The preamp ahead of it swings 0.65 V a side on the bias block's 13.7 uA. On an ideal 20 uA bias the 0.32 and 0.25 V steps pass at a duty of 0.47 to 0.49, but the first step, read 2 ns after the swing ramp, still fails, and at 0.65 V taps the 20/7 um driver still stops short of 90 % of vdd (`doc/notes/crossings-outbuf_drive-ss_cold.md`). The crossing stays open.
+
+The bias input of the output buffer sits at 0.402 V at ss_cold, below the 0.45 V of headroom that the bias block's cascoded sink was sized for, but each buffer still draws 13.73 uA, which is what `bias_op` reads from the bias block's other outputs at that crossing, so no loss of current was seen.
+
+The varactor's peak oxide voltage during start-up reaches 2.22 V with the slow passives and 2.17 V with the fast passives at tt, above its 1.95 V rating. This is the open design-review finding on the varactor oxide, not a new fault. The bodies' forward bias is largest at ss_cold (0.234 V on the bodies, 0.280 V on the n-wells).
+
+The bias block's QVCO current spans 13.7 to 32.6 uA over the crossings, against 20 uA at tt, because the constant-gm reference sets its current by a res_high_po resistor and the device's mobility. Its supply current in standby rises to 802 nA at ff_hot_low, against 0.93 nA at tt.
 
 ## Sequence at ss and ff
 
-`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The table below was made on the core before its coupling resistors were widened for matching; it has not been run again since.
+`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The figures below are from one run on the schematic at commit d127a27, with the wide coupling resistors.
 
 | Corner | seq_ok from a lagging start | seq_ok from a leading start | I/Q error after each |
 |---|---|---|---|
-| ss | 1 | 1 | -0.002 and +0.216 deg |
-| ff | 1 | 1 | +0.009 and +0.187 deg |
+| ss | 1 | 1 | -0.005 and -0.341 deg |
+| ff | 1 | 1 | +0.015 and +0.142 deg |
 
 ## Block figures at the sign-off corners
 

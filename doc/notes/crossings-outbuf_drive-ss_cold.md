@@ -1,0 +1,61 @@
+# outbuf_drive at ss_cold: no swing toggles
+
+`make crossings` at commit d127a27 (schematic, ss, 1.71 V, -40 C, res and cap high) stopped `outbuf_drive` with "no tap swing in the list toggles the outputs". The buffer now takes its bias from the bias block, has the w=4 l=0.5 bias diode and the 2 kohm degeneration, and still has the 20/7 um drivers. At ff_hot_low and both tt crossings it toggles from 0.05 to 0.08 V taps.
+
+## What was seen
+
+The toggle search failed at every step, on all four outputs:
+
+| Tap swing | Duty | Rail to rail |
+|---|---|---|
+| 0.40 V | 0.20 to 0.24 | no |
+| 0.32 V | 0.41 to 0.42 | yes |
+| 0.25 V | 0.27 | yes |
+| 0.20 V | 0.08 to 0.10 | no |
+| 0.16 V and below | 0 | no |
+
+At 0.65 V taps ii never reached 90 % of vdd, so out_rise_ps, out_fall_ps and out_duty were not measured. Its duty at vdd/2, from t_up, t_down and t_up_next in the log, was 0.32. The operating point was normal: ibias_obi at 0.402 V with 13.73 uA into each buffer (the bias block gives the same current to its other outputs in `bias_op` at ss_cold) and a CML output resistance of 303 ohm.
+
+## Where the duty goes
+
+We reran the generated deck by hand with the I buffer's CMOS path saved, once at -40 C and once at 125 C with everything else equal (that is the ss sign-off corner, where the bench passes). The duty is the fraction of time above vdd/2.
+
+| Node | -40 C, 0.32 V taps (5 to 7 ns) | -40 C, 0.65 V taps (41 to 43 ns) | 125 C, 0.65 V taps (41 to 43 ns) |
+|---|---|---|---|
+| preamp outputs, each side | 1.17 to 1.70 V | 1.07 to 1.72 V | 0.85 to 1.71 V |
+| preamp difference, duty | 0.50 | 0.50 | 0.50 |
+| first inverter input e_p | 0.49 to 0.92 V | 0.40 to 0.94 V | 0.41 to 1.10 V |
+| first inverter output f_p | 0.22 to 1.17 V, 0.43 | 0.12 to 1.27 V, 0.45 | 0.03 to 1.66 V, 0.49 |
+| second inverter h_p | 0.03 to 1.62 V, 0.42 | 0.01 to 1.67 V, 0.38 | -0.02 to 1.80 V, 0.49 |
+| driver input c_p | -0.03 to 1.75 V, 0.50 | -0.05 to 1.78 V, 0.56 | -0.03 to 1.78 V, 0.51 |
+| output ii | -0.03 to 1.70 V, 0.43 | -0.04 to 1.36 V, 0.34 | 0.08 to 1.63 V, 0.52 |
+
+The preamp's difference is centred at both temperatures. At -40 C the first self-biased inverter no longer reaches the rails and leaves the chain at a duty near 0.43, the next stages move it further, and the 20/7 um driver, with a short low phase at its input, can't lift ii to the top within the cycle.
+
+## Likely cause
+
+The preamp swing is 0.65 V a side at -40 C against 0.86 V at 125 C. Its tail is 40 copies of the buffer's bias, and at ss_cold the bias block gives 13.7 uA (31 % below 20 uA), so the coupled swing on e_p is about 0.54 V. With that swing and the slow edge it makes, the first inverter does not switch fully inside a half period.
+
+To check this we reran the same deck at ss_cold with each buffer's bias input on an ideal 20 uA sink in place of the bias block (scratch, schematic):
+
+| Tap swing | Duty, bias block (13.7 uA) | Duty, ideal 20 uA |
+|---|---|---|
+| 0.40 V (first step) | 0.20 to 0.24 | 0.34 to 0.37, not rail to rail on ii and qq |
+| 0.32 V | 0.41 to 0.42 | 0.48 to 0.49 |
+| 0.25 V | 0.27 | 0.47 to 0.48 |
+| 0.20 V | 0.08 to 0.10 | 0.44 to 0.45 |
+| 0.16 V | 0 | 0.25 to 0.28 |
+| 0.65 V (ii, at vdd/2) | 0.32 | 0.41 |
+
+With 20 uA the 0.32 and 0.25 V steps pass, so the bias current accounts for most of the loss at small swings. Two faults remain with it. The first step still fails, because it starts 2 ns after the swing ramp, before the self-biased nodes settle (as in `outbuf-drive-cold.md`). At 0.65 V taps ii still stops short of 90 % of vdd, which is the driver shortfall found there. The bench would still fail at ss_cold with a 20 uA bias.
+
+## Proposed fix
+
+No fix was tried here. The tables point to these changes:
+
+- Hold the preamp swing over temperature, for example a larger preamp tail ratio or load so that 13.7 uA still gives about 0.8 V a side. This raises the buffers' power at ff_hot_low, where the bias is 32.5 uA and both buffers already draw 22.4 mW.
+- Make the first inverter stage switch fully from a smaller input, for example a smaller first inverter ahead of the 16/8 um one, so that the chain's duty no longer depends on the preamp's swing.
+- Give the drivers more pull-up at -40 C without moving the duty at 125 C. The wider drivers of `outbuf-drive-cold.md` lost toggle_swing at ss, so this needs duty correction or a stronger third inverter as well.
+- Start the search's first step after the self-biased nodes settle, which is a change to the bench.
+
+Any of them must be rerun at tt, ss and ff for toggle_swing and the buffers' power, and at the four crossings.
