@@ -18,7 +18,7 @@ At 0.65 V taps ii never reached 90 % of vdd, so out_rise_ps, out_fall_ps and out
 
 ## Where the duty goes
 
-We reran the generated deck by hand with the I buffer's CMOS path saved, once at -40 C and once at 125 C with everything else equal (that is the ss sign-off corner, where the bench passes). The duty is the fraction of time above vdd/2.
+We reran the generated deck by hand with the I buffer's CMOS path saved, once at -40 C and once at 125 C with everything else equal, which are the ss sign-off corner's conditions (ss was not rerun here). The duty is the fraction of time above vdd/2.
 
 | Node | -40 C, 0.32 V taps (5 to 7 ns) | -40 C, 0.65 V taps (41 to 43 ns) | 125 C, 0.65 V taps (41 to 43 ns) |
 |---|---|---|---|
