@@ -24,12 +24,15 @@ BOLTZMANN = 1.380649e-23
 # small, so 1/f^2 is close to linear in code between neighbours.
 CODES = (0, 16, 31, 32, 48, 63)
 MIDDLE = 32
-GRID = (0.40, 0.85, 1.30)
+# Five points, because the varactor's slope falls from about 64 to 34 MHz/V
+# across the range. Three points gave the band locked at 0.94 V at ss the
+# 0.85 to 1.30 V average, 42 MHz/V, where five give 52 MHz/V.
+GRID = (0.40, 0.625, 0.85, 1.075, 1.30)
 VMID = 0.85
 TARGET = N * FREF
 
-# Only the measured code nearest the lock (at vmid) is run at the ends of the
-# vctrl range. Every other code takes its varactor's change of 1/f^2 from
+# Only the measured code nearest the lock (at vmid) is run across the vctrl
+# range. Every other code takes its varactor's change of 1/f^2 from
 # that code, as a fixed capacitance step would give. At tt this reads within
 # 1.4 MHz of full runs at every code (schematic, codes 0 to 63).
 
