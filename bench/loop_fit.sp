@@ -90,7 +90,8 @@ ikq xtop.tq_n xtop.tq_p pulse(0 {kick_ma*1m} 162.5p 10p 10p 40p 1)
 vtime_stop time_stop 0 {tstop}
 vtime_window time_window 0 {window}
 
-.options klu
+* abstol as in the transistor run, whose numerics the fit shares
+.options klu abstol=1e-10
 .save v(ref) v(i) v(vctrl) v(vdd) v(xtop.ti_p) v(xtop.ti_n) v(xtop.cmli_p) v(xtop.cmli_n) v(xtop.div4) v(xtop.smp)
 + v(xtop.xqvco.i_p) v(xtop.xqvco.i_n) v(xtop.xqvco.q_p) v(xtop.xqvco.q_n) v(xtop.tq_p) v(xtop.tq_n)
 + v(xtop.xobi.vg) v(xtop.xobi.pk) v(xtop.xobi.vm) v(xtop.xobi.cmx)

@@ -65,8 +65,8 @@ vtime_stop time_stop 0 {tstop}
 .save v(ref) v(i) v(vctrl)
 * 10 ps steps, 25 a VCO period. The behavioural QVCO's phase is an integral,
 * which trapezoidal steps follow without a tank's frequency error. Against 5 ps
-* steps on the same decks at tt, ss and ff, start_error_ps moved by 0.3, 1.0
-* and 6.7 ps and hold_ps by 0.06, 0.04 and 0.67 ps (ff lower), at a third of
+* steps on the same decks at tt, ss and ff, start_error_ps moved by 1.1, 0.6
+* and 0.5 ps and hold_ps by 0.06, 0.01 and 0.63 ps (ff lower), at a third of
 * the CPU time.
 .tran 10p {tstop+1n} 0 10p
 

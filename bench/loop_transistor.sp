@@ -115,7 +115,10 @@ vtime_stop time_stop 0 {tstop}
 
 * A 1 Tohm shunt on every node lets the ff operating point converge from the
 * held start, where gmin and source stepping both failed without it.
-.options klu rshunt=1e12
+* Currents converge to 0.1 nA instead of 1 pA, while voltages still converge
+* to 1 uV. At tt that took a tenth of the Newton iterations off the transistor
+* run and left the QVCO's frequency the same to seven digits.
+.options klu rshunt=1e12 abstol=1e-10
 .save v(ref) v(i) v(vctrl) v(vdd) i(vdd) v(xtop.ti_p) v(xtop.ti_n)
 * 10 ps steps, 25 a VCO period. Trapezoidal steps run an LC tank slow by
 * (omega h)^2/12, about 21 MHz at 10 ps against 5 MHz at the 5 ps of the block

@@ -82,7 +82,10 @@ Ikq tq_n tq_p pulse(0 2m 82.5p 10p 10p 20p 1)
 
 .control
 set num_threads=1
-tran 5p 27.7n
+* 10 ps steps slow both tanks alike, so the phase between them holds. Over
+* the 16 samples at tt the tanks moved by at most 0.06 deg and the outputs by
+* at most 0.31 deg against 5 ps steps.
+tran 10p 27.7n
 
 * I/Q ERROR AT THE TANKS
 * Mean delay from each rising I crossing to the next rising Q crossing over five cycles. The

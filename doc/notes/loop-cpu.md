@@ -31,7 +31,7 @@ The wall time is the block measurements, one fit pair and the transistor run in 
 
 The CI run of 4f721b5 still took 20.4, 18.2 and 20.0 minutes of wall time and 28.2, 25.3 and 30.7 CPU minutes at tt, ss and ff, and the loop benches set the end of the whole run. The transistor run alone was 16 minutes of wall time at tt (17762 time points for 87.5 ns, 4.7 Newton iterations a point, 883 s of transient).
 
-We ran the first 26 ns of that tt transistor deck (schematic, no other load) with different step limits:
+We ran the first 26 ns of that tt transistor deck by hand (schematic, no other load, without signoff's `.spiceinit`) with different step limits:
 
 | Step limit | Time points after the pause | Iterations | Transient CPU | QVCO before the pumps |
 |---|---|---|---|---|
@@ -41,8 +41,18 @@ We ran the first 26 ns of that tt transistor deck (schematic, no other load) wit
 | 10 ps, `abstol=1e-10` | 2604 | 13350 | 107 s | 3.9933 GHz |
 | 10 ps, the deep n-well diodes removed | 2545 | 11404 | 92 s | 3.9968 GHz |
 
-Trapezoidal steps slow a tank by about (omega h)^2/12, 21 MHz at 10 ps and 5 MHz at 5 ps, which matches the 15.5 MHz between the first two rows. The fit and the transistor run now both step at 10 ps, so the transistor run starts at the lock voltage of its own numerics (0.89 V at tt against 0.67 V at 5 ps). 20 ps gains little and rejects a quarter of its steps. `abstol` and the diodes were not changed.
+Trapezoidal steps slow a tank by about (omega h)^2/12, 21 MHz at 10 ps and 5 MHz at 5 ps, which matches the 15.5 MHz between the first two rows. The fit and the transistor run now both step at 10 ps, so the transistor run starts at the lock voltage of its own numerics (0.89 V at tt against 0.67 V at 5 ps). 20 ps gains little and rejects a quarter of its steps. The diodes are the kit's and stay. `abstol` was left at its default at first and is now 1e-10 in the fit and the transistor run (below).
 
-The settling run's behavioural QVCO integrates its phase, which trapezoidal steps follow without that error, so it steps at 10 ps too. On CI's own settling decks at 5 and 10 ps, start_error_ps moved by 0.3, 1.0 and 6.7 ps and hold_ps by 0.06, 0.04 and 0.67 ps at tt, ss and ff, at a third of the CPU time. The qvco bench keeps 5 ps: two of its mismatch samples at 10 ps moved the tanks' I/Q error by 1.0 and 1.3 deg.
-
+The settling run's behavioural QVCO integrates its phase, which trapezoidal steps follow without that error, so it steps at 10 ps too. The settling decks of the CI run of 4f721b5, run again by hand at 10 ps with signoff's `.spiceinit`, moved start_error_ps by 1.1, 0.6 and 0.5 ps and hold_ps by 0.06, 0.01 and 0.63 ps (ff lower) at tt, ss and ff, at a third of the CPU time. 
 The fit needs only the bands, and the settling and transistor runs need only the fit. The bench now runs the fit as soon as the bands are measured and starts both runs at once; the rest of the block measurements follow beside them. The deck runner used to wait for its oldest run when all its places were taken, which would have held the block measurements behind the transistor run; it now waits for whichever run ends first (`tests/params/test_spicerun.py`).
+
+## The whole run of b186ad2
+
+With those changes the whole sign-off run on a clean clone took 33.4 minutes of wall time and 213.6 CPU minutes (spec 1680 s, faults 281 s). The loop bench took 23.0, 21.1 and 28.0 CPU minutes at tt, ss and ff, its transistor run 7.1, 6.4 and 9.4. The wall time did not fall, for two reasons:
+
+- The loop benches started 8.5, 8.8 and 10.3 minutes into the run, after the bank, the 16 qvco samples, six model runs and the spur bench, which the specification's rows put ahead of them.
+- The machine carried 12 to 18 runnable processes on its eight cores for most of the run (the model bench at three decks a run, six runs at once, beside three loop benches at three each). Under that load the ff bench needed 6 minutes from its start to its transistor run, and the transistor run got about 60 % of a core. The same decks cost 40 to 100 % more CPU time than on a quiet machine (the ff detector run 60 s against 43 s, a QVCO code 12.5 s against 6.4 s), which is most of the rise from 191 CPU minutes.
+
+So the qvco bench now steps at 10 ps (`qvco-bench-cost.md`), the model bench takes a third deck only on an idle core, and the loop bench runs its bands, fit and transistor run at a niceness 5 below the rest of the sign-off run where the machine permits it (CI runs as root), while its settling run and the rest of its block measurements run at the normal niceness.
+
+The fit and the transistor run also take `abstol=1e-10` (currents converged to 0.1 nA, voltages still to 1 uV), which took a tenth of the Newton iterations off the tt deck above with the QVCO's frequency unchanged to seven digits, and `.ci/run` builds the tools in parallel before `make check`.
