@@ -81,11 +81,13 @@ The project needs the `signoff` command (with ngspice and the sky130A kit under 
 
 `tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. With `--mode loop` (bench `loop`) it makes the same measurements and then closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
 
-The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. Both cores start from a short charge kick across their taps, Q a quarter period after I, as in the QVCO benches, and the period is read on the taps over twelve cycles up to 11 ns. Two points run at once at the code that the block measurement's bands pick: vmid, and the lock voltage that the bands' Kvco predicts. They give the fitted Kvco and lock voltage. Only when that lock voltage lies more than 0.3 V from vmid does a second pair run at the nearest code.
+The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. Both cores start from a short charge kick across their taps, Q a quarter period after I, as in the QVCO benches, and the period is read on the taps over twelve cycles up to 11 ns. Two points run at once at the code that the block measurement's bands pick: vmid, and the lock voltage that the bands' Kvco predicts. They give the fitted Kvco and lock voltage. Only when that lock voltage lies more than 0.3 V from vmid does a second pair run at the nearest code. The fit starts as soon as the bands are measured, and both runs below start as soon as it ends, beside the rest of the block measurements.
 
-The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 100 ps from lock, and lasts 260 ns.
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 70 to 100 ps from lock, and lasts 420 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
 
-The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage, with the tanks, taps and buffer nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. The sampler and pump are on from the start with the reference held low. After 5 ns the deck's control block places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
+The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage, with the tanks, taps and the buffers' gain-control nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. The sampler and pump are on from the start with the reference held low. After 5 ns the deck's control block places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
+
+The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO period. Trapezoidal steps slow a transistor tank by about 21 MHz there, against 5 MHz at the 5 ps of the block benches, and the fit and the transistor run share that error, so the transistor run starts at the lock voltage of its own numerics (`doc/notes/loop-cpu.md`). The bands, the fit and the transistor run set the end of the whole sign-off run, so where the machine permits it (as root) they run at a niceness 5 below the other work, and the settling run and the other block measurements give it back.
 
 | Figure | Run | Meaning |
 |---|---|---|
