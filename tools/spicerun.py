@@ -68,13 +68,10 @@ class Runner:
     holds) are dropped, other includes become absolute paths, and the deck's
     own .param lines for names given in params are commented out."""
 
-    def __init__(self, folder, header, netlist, jobs=2, spare_cores_only=False, fewest=1):
+    def __init__(self, folder, header, netlist, jobs=2):
         # Absolute, because each ngspice runs in its own folder
         self.folder, self.header, self.netlist = (Path(path).resolve() for path in (folder, header, netlist))
         self.jobs = jobs
-        self.spare_cores_only, self.fewest = spare_cores_only, fewest
-        self.niceness = 0  # added to each later run's niceness
-        self.loadavg = Path("/proc/loadavg")
         self.running = []
         self.cpu = {}
         self.seconds = {}
@@ -123,29 +120,15 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         return folder
 
-    def places(self):
-        """How many runs may go at once: `jobs`, or with spare_cores_only as many as the machine has idle cores for, and at least `fewest`."""
-        if not self.spare_cores_only:
-            return self.jobs
-        # Without the kernel's count of runnable tasks the runner keeps to `jobs`.
-        try:
-            runnable = int(self.loadavg.read_text().split()[3].split("/")[0])
-        except (OSError, IndexError, ValueError):
-            return self.jobs
-        # The count includes this process and the runs of our own that are busy
-        others = max(0, runnable - 1 - len(self.running))
-        return max(self.fewest, 1, min(self.jobs, (os.cpu_count() or 1) - others))
-
     def start(self, deck, name, params=None):
-        """ngspice in the background; finish() waits for it. At most places() run at once."""
-        while len(self.running) >= self.places():
+        """ngspice in the background; finish() waits for it. At most `jobs` run at once."""
+        while len(self.running) >= self.jobs:
             self.reap_any()
         path = self.write(deck, name, params)
         log = path.parent / f"{name}.log"
         output = open(log, "w")
-        niceness = self.niceness
         process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT,
-                                   cwd=path.parent, preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+                                   cwd=path.parent)
         job = Job(name, process, log, output, time.time())
         self.running.append(job)
         return job

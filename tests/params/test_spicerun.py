@@ -118,48 +118,6 @@ class Runs(unittest.TestCase):
         self.assertTrue(all("leak_v040" in text for text in texts))
         self.assertEqual(set(self.runner.cpu), {"held", "short0", "short1"})
 
-    def spare(self, runnable, jobs=3):
-        self.runner.spare_cores_only, self.runner.jobs = True, jobs
-        self.runner.loadavg = Path(self.folder.name) / "loadavg"
-        self.runner.loadavg.write_text(f"1.00 1.00 1.00 {runnable}/200 4242\n")
-        return self.runner.places()
-
-    def test_busy_machine_takes_one_place(self):
-        self.assertEqual(self.spare((os.cpu_count() or 1) + 4), 1)
-
-    def test_idle_machine_takes_every_place(self):
-        self.assertEqual(self.spare(1), max(1, min(3, os.cpu_count() or 1)))
-
-    def test_busy_machine_keeps_the_fewest(self):
-        self.runner.fewest = 2
-        self.assertEqual(self.spare((os.cpu_count() or 1) + 4), 2)
-
-    def test_garbled_load_keeps_jobs(self):
-        self.spare(1, jobs=2)
-        self.runner.loadavg.write_text("1.00 1.00 1.00 many\n")
-        self.assertEqual(self.runner.places(), 2)
-
-    def test_fixed_places_ignore_load(self):
-        self.spare((os.cpu_count() or 1) + 4)
-        self.runner.spare_cores_only = False
-        self.assertEqual(self.runner.places(), 3)
-
-    def test_niceness_of_later_runs(self):
-        program = Path(self.folder.name) / "bin" / "ngspice"
-        program.parent.mkdir()
-        program.write_text("#!/bin/sh\necho \"niceness = $(nice)\"\n")
-        program.chmod(0o755)
-        path = os.environ["PATH"]
-        os.environ["PATH"] = str(program.parent) + os.pathsep + path
-        try:
-            first = spicerun.measures(self.runner.run(CASES / "runner_deck.sp", "first"))
-            self.runner.niceness = 3
-            later = spicerun.measures(self.runner.run(CASES / "runner_deck.sp", "later"))
-        finally:
-            os.environ["PATH"] = path
-        self.assertEqual(first["niceness"], os.nice(0))
-        self.assertEqual(later["niceness"], min(19, os.nice(0) + 3))
-
     def test_deck_rewrite(self):
         written = self.runner.write(CASES / "runner_deck.sp", "deck", {"vctrl_v": 0.4}).read_text()
         lines = written.splitlines()

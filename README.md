@@ -87,7 +87,7 @@ The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle
 
 The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage, with the tanks, taps and the buffers' gain-control nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. The sampler and pump are on from the start with the reference held low. After 5 ns the deck's control block places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
 
-The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO period. Trapezoidal steps slow a transistor tank by about 21 MHz there, against 5 MHz at the 5 ps of the block benches, and the fit and the transistor run share that error, so the transistor run starts at the lock voltage of its own numerics (`doc/notes/loop-cpu.md`). The bands, the fit and the transistor run set the end of the whole sign-off run, so where the machine permits it (as root) they run at a niceness 5 below the other work, and the settling run and the other block measurements give it back.
+The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO period. Trapezoidal steps slow a transistor tank by about 21 MHz there, against 5 MHz at the 5 ps of the block benches, and the fit and the transistor run share that error, so the transistor run starts at the lock voltage of its own numerics (`doc/notes/loop-cpu.md`).
 
 | Figure | Run | Meaning |
 |---|---|---|

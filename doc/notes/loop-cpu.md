@@ -53,6 +53,11 @@ With those changes the whole sign-off run on a clean clone took 33.4 minutes of 
 - The loop benches started 8.5, 8.8 and 10.3 minutes into the run, after the bank, the 16 qvco samples, six model runs and the spur bench, which the specification's rows put ahead of them.
 - The machine carried 12 to 18 runnable processes on its eight cores for most of the run (the model bench at three decks a run, six runs at once, beside three loop benches at three each). Under that load the ff bench needed 6 minutes from its start to its transistor run, and the transistor run got about 60 % of a core. The same decks cost 40 to 100 % more CPU time than on a quiet machine (the ff detector run 60 s against 43 s, a QVCO code 12.5 s against 6.4 s), which is most of the rise from 191 CPU minutes.
 
-So the qvco bench now steps at 10 ps (`qvco-bench-cost.md`), the model bench takes a third deck only on an idle core, and the loop bench runs its bands, fit and transistor run at a niceness 5 below the rest of the sign-off run where the machine permits it (CI runs as root), while its settling run and the rest of its block measurements run at the normal niceness.
+So the qvco bench now steps at 10 ps (`qvco-bench-cost.md`). We also tried two changes of scheduling in a whole run on a clean clone of 580c9e7, and took both out again:
+
+- The model bench took its third deck only when the machine had an idle core, so it ran two decks at a time through the rows.
+- The loop bench ran its bands, fit and transistor run at a niceness 5 below the rest of the run (CI runs as root).
+
+The loop benches started 7.6, 8.7 and 9.2 minutes into that run, and the ff transistor run got nearly a whole core. But the four model runs that started 6.6 to 7.1 minutes in were starved by the loop benches' runs and stopped at about 10 minutes, the bench's limit, with no figure, and the settling runs at the normal niceness were still going 12 minutes after their start. We stopped that run by hand 22 minutes in. A run shorter than 30 minutes would need less work in total, not another order: the rows ahead of the loop bench (bank, 16 qvco samples, six model runs, spur) cost some 75 CPU minutes, so the loop benches can't start before about 9 minutes on eight cores, and the ff bench's own chain of bands, fit and transistor run takes 13 minutes on a quiet machine.
 
 The fit and the transistor run also take `abstol=1e-10` (currents converged to 0.1 nA, voltages still to 1 uV), which took a tenth of the Newton iterations off the tt deck above with the QVCO's frequency unchanged to seven digits, and `.ci/run` builds the tools in parallel before `make check`.
