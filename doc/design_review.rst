@@ -232,14 +232,16 @@ Findings 21 to 24 came from one more reading of the revised plan.
        at ss, and the band overlap falls to 27% at the 31/32 carry.
      - serious
      - The sampler is sized for omega R C near 0.6 at ss, Kvco is back above
-       50 MHz/V (56 to 62 MHz/V at the lock codes) with a band range of at
-       least 45 MHz, the filter's pole moved above 30 MHz, and the loop gain
+       50 MHz/V near vmid (62 to 68 MHz/V in the loop bench's fits), the
+       filter's pole moved above 30 MHz, and the loop gain
        is centred by the pump's gm. Half-size dummy switches cancel the
        sampler's hold pedestal, and the pump's pair sits on the held nodes
        without followers, so the gain holds over the corners and at 125 C.
      - ``detector_gain`` at every corner (row detector_charge, within 15%);
        ``bank`` bench (row band_overlap); model rows loop_bw and
-       phase_margin at the bands with the lowest and highest Kvco.
+       phase_margin at the bands with the lowest and highest Kvco. The
+       varactor's range of at least 45 MHz a band is not met (28 to 52 MHz)
+       and is open in ``signoff/pending``.
    * - 15
      - With the helper and the sampling pump on together, the sampling loop
        captures first and holds the helper at a static offset, so its flags
@@ -249,9 +251,9 @@ Findings 21 to 24 came from one more reading of the revised plan.
        for a window, then the sampling pump on and the helper off in the same
        clk cycle. The helper's current (about 0.37 mA) is sized for its own
        margin on the same filter.
-     - Model figure fll_margin_deg at every corner; logic cases for the
-       hand-over and the helper pull-in; model row cold_start, with the
-       flags' timing thresholds measured on the transistor helper.
+     - Own row fll_margin (model, at least 45 deg) at every corner; logic
+       cases for the hand-over and the helper pull-in; model row cold_start,
+       with the flags' timing thresholds measured on the transistor helper.
    * - 16
      - The standby leakage row runs at ss only, but leakage is worst at ff
        and 125 C (1.32 nA against 0.66 nA at ss).
@@ -299,9 +301,10 @@ Findings 21 to 24 came from one more reading of the revised plan.
        ``qvco_seq`` at ss and ff) as make targets.
      - ``.ci/run`` prints the run's wall and CPU time; ``make crossings`` and
        ``make sequence_corners`` outside CI, recorded in
-       ``doc/bench_results.md``. The budget is not met yet: the loop bench's
-       whole-top-level runs cost 7 to 11 CPU seconds a simulated ns (open
-       in ``signoff/pending``).
+       ``doc/bench_results.md``. The whole run of dd7a1c4 on a clean clone
+       took 25.3 minutes and 171.1 CPU minutes on 8 cores, with the loop's
+       fit, settling and transistor runs and the qvco bench at 10 ps steps
+       (``doc/notes/loop-cpu.md``).
    * - 21
      - A search that keeps the last code read too fast ends up to a step
        above 4.000 GHz, and about a fifth of starts need vctrl under 0.40 V.

@@ -16,28 +16,29 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-Every figure below comes from the whole sign-off runs of `make check` on clean clones of commits ce28784 and 4f721b5 (the CI runs), which gave identical figures, on the schematic: no block is drawn yet. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
+Every figure below comes from the whole sign-off run of `make check` on a clean clone of commit dd7a1c4 (the CI run), on the schematic: no block is drawn yet. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | range_low | at most 3.90 GHz | 3.563 | 3.361 | 3.786 | schematic, `bank` (the row asks the extracted bank) |
 | range_high | at least 4.10 GHz | 4.595 | 4.447 | 4.752 | schematic, `bank` |
 | band_overlap | at least 0.30 | 0.588 | 0.545 | 0.651 | schematic, `bank` |
-| iq_error, 16 samples at tt | within 3 deg | -1.06 to +1.06 | | | schematic, `qvco`, at the tanks |
-| iq_error_out (own), 16 samples at tt | within 3 deg | -3.79 to +7.41, 5 outside (missed) | | | schematic, `qvco`, at i and q |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.244 ps | 0.257 | 0.258 | model estimate, `model` |
-| supply_jitter (stretch) | at most 3 ps | 1.95 ps | 0.64 | 4.46 (missed) | model, `model` |
+| iq_error, 16 samples at tt | within 3 deg | -1.05 to +1.09 | | | schematic, `qvco`, at the tanks |
+| iq_error_out (own), 16 samples at tt | within 3 deg | -3.72 to +7.49, 5 outside (missed) | | | schematic, `qvco`, at i and q |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.247 ps | | | model estimate, `model` |
+| supply_jitter (stretch) | at most 3 ps | 2.45 ps | 0.53 | 5.01 (missed) | model, `model` |
 | ref_spur | at most -40 dBc | -81.2 | -83.6 | -74.4 | schematic, `spur` |
-| loop_bw, worst band | 3 to 8 MHz | 5.97 | 3.75 | 6.34 | model, `model` |
-| phase_margin, worst band | at least 50 deg | 57.2 | 53.9 | 56.8 | model, `model` |
-| cold_start | at most 20 us | 15.7 | 15.0 | 18.7 | model with the Verilated ctrl, `model` |
-| relock, at 125 C | at most 1000 ns | 334 | 298 | 248 | model, `model` at 125 C |
-| power, in lock | at most 36 mW at tt | 33.5 mW | | | schematic, `loop`, whole transistor loop |
-| lock_start | at least 50 ps | 76.5 ps | 103.8 | 84.1 | schematic, `loop`, settling run |
-| lock_tt and lock | at most 2 ps | 1.33 ps | 0.67 | 1.90 | schematic, `loop`, settling run |
-| agreement | at most 20 % | 14.2 % | 50.4 (missed) | 22.2 (missed) | model against the settling run, `loop` |
+| loop_bw, worst band | 3 to 8 MHz | 3.29 | 5.78 | 6.55 | model, `model` |
+| phase_margin, worst band | at least 50 deg | 56.5 | 53.5 | 56.2 | model, `model` |
+| fll_margin (own), the helper's loop | at least 45 deg | 54.7 | 67.4 | 49.6 | model, `model` (not a row in that run; the same figures, judged by `signoff sim` at ff) |
+| cold_start | at most 20 us | 15.8 | 15.0 | 17.5 | model with the Verilated ctrl, `model` |
+| relock, at 125 C | at most 1000 ns | 342 | 282 | 232 | model, `model` at 125 C |
+| power, in lock | at most 36 mW at tt | 33.6 mW | | | schematic, `loop`, whole transistor loop |
+| lock_start | at least 50 ps | 70.7 ps | 96.0 | 78.7 | schematic, `loop`, settling run |
+| lock_tt and lock | at most 2 ps | 0.80 ps | 0.73 | 1.00 | schematic, `loop`, settling run |
+| agreement | at most 20 % | 6.5 % | 32.5 (missed) | 6.8 | model against the settling run, `loop` |
 | transistor_count_min, _max (own) | 32 and 32 | 32 and 32 | 32 and 32 | 32 and 32 | schematic, `loop`, whole transistor loop |
-| transistor_correction_ok (own) | 1 | 1 (+52.0 to -11.7 ps) | 1 (+46.6 to -15.9) | 1 (+54.7 to -3.0) | schematic, `loop`, whole transistor loop |
+| transistor_correction_ok (own) | 1 | 1 (+46.4 to -16.1 ps) | 1 (+39.8 to -22.1) | 1 (+49.3 to -9.2) | schematic, `loop`, whole transistor loop |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 25 | | | RTL around the model, `logic` |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, `logic` |
 | setup_slack, hold_slack, route_violations, derate | | not built | | | |
@@ -46,9 +47,9 @@ Every figure below comes from the whole sign-off runs of `make check` on clean c
 | startup_gain_ss (own) | at least 2 | | 2.14 | | schematic, `qvco_start` |
 | toggle_swing (own) | at most 0.25 V | 0.06 | 0.13 | 0.05 | schematic, `outbuf_drive` |
 | slope_regulation (own) | at most 15 % | 5.5 | 12.8 | 12.0 | schematic, `outbuf_slope` |
-| sequence_from_lag, _lead (own) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | schematic, `qvco_seq` (ss and ff by `make sequence_corners`, on the core before its coupling resistors were widened) |
+| sequence_from_lag, _lead (own) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | schematic, `qvco_seq` (ss and ff by `make sequence_corners` on d127a27, the present core) |
 
-Other figures of that run: the sampler and pump give 7.80, 6.06 and 10.15 uA/rad in the model at tt, ss and ff; the model's helper loop has 58.6, 65.6 and 51.7 deg of margin; the fit of the transistor QVCO reads code 31 at 4.0124 GHz at vmid with Kvco 67.5 MHz/V and a lock voltage of 0.67 V at tt. All three planted faults are caught: the logic fault by logic_bench (one failure), the buffer's coupling fault by toggle_swing (0.40 V at ss), and the pump's tail fault by loop_bw (8.60 MHz at ff). The CI runs took 39.2 and 38.9 minutes and 198.0 and 191.0 CPU minutes on 8 cores, over the project's budget of 30 and 180. The plots below come from the first run's `bank` folders, and from a `loop` run at tt outside CI on a later commit whose loop figures are identical.
+Other figures of that run: the sampler and pump give 7.80, 6.06 and 10.15 uA/rad in the model at tt, ss and ff; the model's bands have Kvco from 33.2 to 64.6 MHz/V at tt at their lock voltages; the fit of the transistor QVCO reads code 31 at 3.9970 GHz at vmid with Kvco 67.5 MHz/V and a lock voltage of 0.89 V at tt, with the 10 ps steps of the loop's runs. All three planted faults are caught: the logic fault by logic_bench (one failure), the buffer's coupling fault by toggle_swing (0.40 V at ss), and the pump's tail fault by loop_bw (8.87 MHz at ff). The CI run took 25.3 minutes and 171.1 CPU minutes on 8 cores (spec 1334 s, planted faults 155 s), within the project's budget of 30 and 180. The plots below come from an earlier run's `bank` folders, and from a `loop` run at tt outside CI on an earlier commit, with 5 ps steps.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)

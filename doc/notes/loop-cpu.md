@@ -61,3 +61,7 @@ So the qvco bench now steps at 10 ps (`qvco-bench-cost.md`). We also tried two c
 The loop benches started 7.6, 8.7 and 9.2 minutes into that run, and the ff transistor run got nearly a whole core. But the four model runs that started 6.6 to 7.1 minutes in were starved by the loop benches' runs and stopped at about 10 minutes, the bench's limit, with no figure, and the settling runs at the normal niceness were still going 12 minutes after their start. We stopped that run by hand 22 minutes in. A run shorter than 30 minutes would need less work in total, not another order: the rows ahead of the loop bench (bank, 16 qvco samples, six model runs, spur) cost some 75 CPU minutes, so the loop benches can't start before about 9 minutes on eight cores, and the ff bench's own chain of bands, fit and transistor run takes 13 minutes on a quiet machine.
 
 The fit and the transistor run also take `abstol=1e-10` (currents converged to 0.1 nA, voltages still to 1 uV), which took a tenth of the Newton iterations off the tt deck above with the QVCO's frequency unchanged to seven digits, and `.ci/run` builds the tools in parallel before `make check`.
+
+## The whole run of dd7a1c4
+
+The whole sign-off run on a clean clone of dd7a1c4 took 25.3 minutes of wall time and 171.1 CPU minutes on 8 cores (spec 1334 s, planted faults 155 s), within 30 and 180. The loop benches started 7.6, 7.8 and 8.3 minutes into the spec check, ran for 12.4, 11.7 and 14.0 minutes, and took 18.4, 17.3 and 20.9 CPU minutes at tt, ss and ff. At ff the block measurements took 5.6, the fit 3.9, the settling run 4.8 and the transistor run 6.5 CPU minutes, and the transistor run 8.2 minutes of wall time. The machine's speed moves these figures: the same decks ran 40 to 100 % slower in CPU time during the run of b186ad2, so the loop bench's 20 CPU minutes at ff is still missed by a little and stays open.

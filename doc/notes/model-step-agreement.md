@@ -22,7 +22,7 @@ All on the schematic, each against the same settling runs of the loop bench.
 | fit and settling run at 10 ps steps (`loop-cpu.md`), `build/sim.loop.*` | 6.3 % (420 ns) | 42.2 % (420 ns) | 15.6 % (260 ns) |
 | five-point vctrl grid in the block measurement, same runs | 6.4 % | 35.1 % | 9.1 % |
 
-The second row changed the numerics of the runs rather than the model. The third is the model's own fix, and the block measurements now use five points (0.40, 0.625, 0.85, 1.075 and 1.30 V). It moves the model's rows too: at tt the band with the lowest Kvco now reads 33.2 MHz/V near the top of the range, so loop_bw falls from 5.97 to 3.29 MHz (at least 3); at ss the worst band is the fastest one and reads 5.78 MHz; at ff 6.55 MHz. The planted pump fault still reads 8.87 MHz at ff.
+In the whole sign-off run of dd7a1c4, with all three, agreement read 6.5, 32.5 and 6.8 %. The second row changed the numerics of the runs rather than the model. The third is the model's own fix, and the block measurements now use five points (0.40, 0.625, 0.85, 1.075 and 1.30 V). It moves the model's rows too: at tt the band with the lowest Kvco now reads 33.2 MHz/V near the top of the range, so loop_bw falls from 5.97 to 3.29 MHz (at least 3); at ss the worst band is the fastest one and reads 5.78 MHz; at ff 6.55 MHz. The planted pump fault still reads 8.87 MHz at ff.
 
 As a probe, and not as a fix, the ss detector table was scaled by 1.5, 2 and 3 with the three-point grid: agreement read 29.4, 21.9 and 30.4 %.
 
