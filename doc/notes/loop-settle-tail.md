@@ -8,4 +8,4 @@ The loop had not settled. After the phase step the delay overshoots by about 4 p
 
 ## Fix
 
-The settling run now lasts 420 ns. A scratch copy of the same ff deck run to 420 ns settled at 144.9 to 145.2 ps over its last ten cycles (0.3 ps), after the tail had peaked about 4 ps low near 130 ns. The bench's own runs at 420 ns read hold_ps 0.79 ps at tt, 0.65 ps at ss and 1.00 ps at ff (`build/sim.loop.tt`, `build/sim.loop.ss`, `build/sim.loop.ff3`). At 10 ps steps the longer run costs about 2 CPU minutes more a corner and runs beside the transistor run, which still sets the bench's wall time.
+The settling run now lasts 420 ns. A scratch copy of the same ff deck, run by hand to 420 ns without signoff's `.spiceinit`, settled at 144.9 to 145.2 ps over its last ten cycles (0.3 ps), after the tail had peaked about 4 ps low near 130 ns. The bench's own runs at 420 ns read hold_ps 0.79 ps at tt, 0.65 ps at ss and 1.00 ps at ff (`build/sim.loop.tt`, `build/sim.loop.ss`, `build/sim.loop.ff3`). At 10 ps steps the longer run costs about 2 CPU minutes more a corner and runs beside the transistor run, which still sets the bench's wall time.
