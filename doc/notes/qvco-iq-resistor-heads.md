@@ -69,7 +69,7 @@ All on the schematic:
 | qvco_start | tt | loop gain 2.66 at band 37, start-up 11.5 ns, body forward bias 0.22 V, n-well 0.19 V, varactor oxide 2.20 V, core current 6.03 mA |
 | qvco_start | ss | loop gain 2.14 at band 25 (2.09 before), start-up 16.4 ns, body forward bias 0.17 V, n-well 0.12 V, varactor oxide 2.03 V, core current 6.27 mA |
 | qvco_start | ff | loop gain 3.39 at band 53, start-up 7.8 ns, body forward bias 0.21 V, n-well 0.21 V, varactor oxide 2.30 V, core current 5.75 mA |
-| qvco_seq | tt | from a lagging start +0.00 deg, from a leading start +0.26 deg, seq_ok 1 in both (the leading start read +8.3 deg before) |
+| qvco_seq | tt | from a start with Q behind I +0.00 deg, from a start with Q ahead of I +0.26 deg, seq_ok 1 in both (the start with Q ahead read +8.3 deg before) |
 | bank | tt, ss, ff | see "Bank bench: cost a corner", lock codes 31, 20 and 46 as before |
 | model | tt | jitter 0.24 ps with 0.096 ps from the QVCO (an estimate from device noise), loop_bw 3.92 MHz, phase margin 58.2 deg |
 
