@@ -96,10 +96,7 @@ vtime_window time_window 0 {window}
 + v(xtop.xqvco.i_p) v(xtop.xqvco.i_n) v(xtop.xqvco.q_p) v(xtop.xqvco.q_n) v(xtop.tq_p) v(xtop.tq_n)
 + v(xtop.xobi.vg) v(xtop.xobi.pk) v(xtop.xobi.vm) v(xtop.xobi.cmx)
 + v(xtop.xobq.vg) v(xtop.xobq.pk) v(xtop.xobq.vm) v(xtop.xobq.cmx)
-* 10 ps steps, 25 a VCO period. Trapezoidal steps run an LC tank slow by
-* (omega h)^2/12, about 21 MHz at 10 ps against 5 MHz at the 5 ps of the block
-* benches; the fit and the transistor run share the step, so the transistor
-* run starts at the lock voltage of its own numerics, at 0.6 of the CPU time.
+* 10 ps steps, as in the transistor run, whose lock voltage the fit gives
 .tran 10p {tstop+1n} 0 10p
 
 .control
