@@ -38,13 +38,30 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# Build, unit tests, the open items, then the whole sign-off run, whose verdict ends the log.
+# Build, unit tests, the open items, then the sign-off runs. The drawn blocks' configurations run
+# beside the top level's, which is the longest; every verdict is printed again at the end.
+DRAWN_CONFIGS = $(wildcard signoff/qvco_core.toml signoff/bank.toml)
+
 check: all
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory test || exit 1; \
 	echo "signoff/pending:"; cat signoff/pending; echo; \
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	mkdir -p build/check; pids=""; \
+	for config in $(DRAWN_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	{ $(SIGNOFF) run $(CONFIG); echo $$? > build/check/boxqlock.status; } | tee build/check/boxqlock.log; \
+	status=$$(cat build/check/boxqlock.status); \
+	verdicts="boxqlock: $$(tail -n 1 build/check/boxqlock.log)"; \
+	for entry in $$pids; do \
+	    pid=$${entry%%:*}; name=$${entry#*:}; \
+	    wait $$pid; drawn=$$?; [ $$drawn -le $$status ] || status=$$drawn; \
+	    echo; echo "signoff run signoff/$$name.toml (exit $$drawn):"; cat build/check/$$name.log; \
+	    verdicts="$$verdicts\n$$name: $$(tail -n 1 build/check/$$name.log)"; \
+	done; \
 	echo "sign-off run time: $$(( $$(date +%s) - start )) s"; \
+	printf '%b\n' "$$verdicts"; \
 	exit $$status
 
 clean:
