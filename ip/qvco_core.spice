@@ -22,13 +22,6 @@ xdsw dsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xpsw vbp en pgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no dc current, 0.4 V overdrive at 0.5 V
 xpcl pgb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 kohm, small against the 7 kohm of the four gate resistors
 
-* WIRING
-cw_ti_p ti_p vss 10f ; wire 100 um, to the q bodies
-cw_ti_n ti_n vss 10f ; wire 100 um
-cw_tq_p tq_p vss 10f ; wire 100 um, to the i bodies
-cw_tq_n tq_n vss 10f ; wire 100 um
-cw_vctrl vctrl vss 20f ; wire 200 um, twelve varactor units
-
 * CORE I
 
 * nmos pair, drains on the taps, gates on the far tank node
@@ -37,9 +30,6 @@ cw_vctrl vctrl vss 20f ; wire 200 um, twelve varactor units
 xmn_ip ti_p i_n vss bd_ip sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6 ; moderate inversion at 1.5 mA, ss start-up gain above 2
 xmn_in ti_n i_p vss bd_in sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
-* own p-well of each nmos in the deep n-well
-xdw_ip bd_ip vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64 ; 16 x 16 um well around 32 fingers
-xdw_in bd_in vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
 
 * class-c pmos pair
 xmp_ip ti_p pg_ip cs_i pb_ip sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8 ; 1.5 mA at start-up with vbp at 0.5 V, gm for the ss start-up gain
@@ -52,17 +42,24 @@ xrg_in pg_in pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 * tail
 xmt_i ct_i ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4 ; 3.0 mA, 150 x the diode with its lower vsd
 xst_i cs_i enb ct_i vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2 ; 10 ohm on, 30 mV of the tail headroom
-xct_i cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, holds cs over the conduction pulses
+xct_i_a cs_i vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87 ; 2 pF as two 21.87 um units, 31 um is over the generator's 30 um
+xct_i_b cs_i vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
 
 * tap divider and tank
-xc1_ip i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6 pF, n near 0.92 with c2 and the device load
+xc1_ip_a i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41 ; 6 pF as four 27.41 um units, the generator's largest is 30 um
+xc1_ip_b i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_ip_c i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_ip_d i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_ip ti_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
 xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32 ; fixed tank share, 4.000 GHz at mid bank
-xrt_ip i_p ti_p vss sky130_fd_pr__res_high_po w=2 l=2 ; 0.5 kohm, low tap offset, sees only (1 - n) of the swing
-xc1_in i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrt_ip i_p ti_p vss sky130_fd_pr__res_high_po w=2.85 l=3.36 ; 0.5 kohm, low tap offset, sees only (1 - n) of the swing, at the kit's 2.85 um width
+xc1_in_a i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_in_b i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_in_c i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_in_d i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_in ti_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
-xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2 l=2
+xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2.85 l=3.36
 
 * pmos n-well coupling from core Q
 * Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
@@ -74,26 +71,24 @@ xcn_ip tq_p px_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the 
 xrn_ip_a px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm in all, the same lag as the p-wells
 xrn_ip_b px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_ip_c px_ip pb_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrw_ip pb_ip cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
-xnw_ip vss pb_ip sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 ; n-well to substrate, 20 x 20 um
+xrw_ip pb_ip cs_i vss sky130_fd_pr__res_high_po w=1.41 l=3.98 ; 1.2 kohm to the source, bleeds the kick at enable, at the kit's 1.41 um width
 xcn_in tq_n px_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrn_in_a px_in pb_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_in_b px_in pb_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_in_c px_in pb_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrw_in pb_in cs_i vss sky130_fd_pr__res_high_po w=1 l=2.5
-xnw_in vss pb_in sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+xrw_in pb_in cs_i vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 
 * body coupling from core Q
 xcb_ip tq_p bx_ip sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, limited by the start-up gain at ss
 xrs_ip_a bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm in all, lag against the body capacitance
 xrs_ip_b bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_ip_c bx_ip bd_ip vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to vbb, short enough to bleed the common-mode kick at enable
+xrb_ip bd_ip vbb vss sky130_fd_pr__res_high_po w=1.41 l=3.98 ; 1.2 kohm to vbb, short enough to bleed the common-mode kick at enable, at the kit's 1.41 um width
 xcb_in tq_n bx_in sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrs_in_a bx_in bd_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_in_b bx_in bd_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_in_c bx_in bd_in vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
+xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 
 * varactors, three units a side with gates at 1.0 V, 1.4 V and vdd
 xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF coupling, 10 x the unit
@@ -121,9 +116,6 @@ xrv3_in vg3_in vdd vss sky130_fd_pr__res_high_po w=0.35 l=10
 xmn_qp tq_p q_n vss bd_qp sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 xmn_qn tq_n q_p vss bd_qn sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
-* own p-well of each nmos in the deep n-well
-xdw_qp bd_qp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
-xdw_qn bd_qn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=256 perim=64
 
 * class-c pmos pair
 xmp_qp tq_p pg_qp cs_q pb_qp sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=267.8 ps=267.8
@@ -136,17 +128,24 @@ xrg_qn pg_qn pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 * tail
 xmt_q ct_q ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4
 xst_q cs_q enb ct_q vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2
-xct_q cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xct_q_a cs_q vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+xct_q_b cs_q vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
 
 * tap divider and tank
-xc1_qp q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xc1_qp_a q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_qp_b q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_qp_c q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_qp_d q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_qp tq_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
-xrt_qp q_p tq_p vss sky130_fd_pr__res_high_po w=2 l=2
-xc1_qn q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xrt_qp q_p tq_p vss sky130_fd_pr__res_high_po w=2.85 l=3.36
+xc1_qn_a q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_qn_b q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_qn_c q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
+xc1_qn_d q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_qn tq_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
-xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2 l=2
+xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2.85 l=3.36
 
 * pmos n-well coupling from core I
 * Each PMOS sits in its own n-well, driven in phase with the NMOS body of the same drain, since a
@@ -155,26 +154,24 @@ xcn_qp ti_n px_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, limited by the 
 xrn_qp_a px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94 ; 0.25 kohm in all, the same lag as the p-wells
 xrn_qp_b px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_qp_c px_qp pb_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrw_qp pb_qp cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5 ; 1 kohm to the source, bleeds the kick at enable
-xnw_qp vss pb_qp sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80 ; n-well to substrate, 20 x 20 um
+xrw_qp pb_qp cs_q vss sky130_fd_pr__res_high_po w=1.41 l=3.98 ; 1.2 kohm to the source, bleeds the kick at enable, at the kit's 1.41 um width
 xcn_qn ti_p px_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrn_qn_a px_qn pb_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_qn_b px_qn pb_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrn_qn_c px_qn pb_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrw_qn pb_qn cs_q vss sky130_fd_pr__res_high_po w=1 l=2.5
-xnw_qn vss pb_qn sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+xrw_qn pb_qn cs_q vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 
 * body coupling from core I
 xcb_qp ti_n bx_qp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrs_qp_a bx_qp bd_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_qp_b bx_qp bd_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_qp_c bx_qp bd_qp vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
+xrb_qp bd_qp vbb vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 xcb_qn ti_p bx_qn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrs_qn_a bx_qn bd_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_qn_b bx_qn bd_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
 xrs_qn_c bx_qn bd_qn vss sky130_fd_pr__res_high_po w=5.73 l=11.94
-xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1 l=2.5
+xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 
 * varactors, three units a side with gates at 1.0 V, 1.4 V and vdd
 xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
