@@ -4,6 +4,12 @@
 Cwp p vss 6f   $ wire 60 um
 Cwn n vss 6f   $ wire 60 um
 
+* OFF-PLATE LEVEL
+* An off plate swings about 0.45 V each way about its DC level at ff. Held at vdd, that put 2.4 V on
+* the off switches' gate oxide, so the plates are held a pfet threshold below vdd (1.1 V at tt).
+Xhold hold hold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ diode, sources a bit 5 turn-off with 0.16 V of droop
+Xrl hold vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.5   $ 100 kohm, 10 uA sets the level and the recovery after a turn-off
+
 * BIT 0
 * The MIM bottom plate (c1) faces the tank, so its substrate capacitance stays out of the step.
 Xcp0_0 plate_p0 p sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28   $ 8.5 fF step, enlarged for the fixed resistor and junction load of a lone unit
@@ -12,11 +18,10 @@ Xsw0a plate_p0 b0 plate_n0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 Xsw0b plate_n0 b0 plate_p0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ mirrored half, equal junctions on both plates
 Xpd0p plate_p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, discharges the plate at turn-on
 Xpd0n plate_n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbp0 bias0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, drives the two resistors only
+Xbp0 bias0 b0 hold hold sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 um for the 1.1 V of drive it gets from hold
 Xbn0 bias0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* An off bit holds its plates at vdd, so the switch stays off and its junctions reverse-biased at full swing.
-* xhigh_po keeps these runs short at 2 kohm/sq.
-Xr0p plate_p0 bias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=84   $ 619 kohm, about 20 ns to vdd and a Q of 65 at code 0
+* An off bit holds its plates at hold through xhigh_po, which keeps these runs short at 2 kohm/sq.
+Xr0p plate_p0 bias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=84   $ 619 kohm, about 20 ns to hold and a Q of 65 at code 0
 Xr0n plate_n0 bias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=84
 
 * BIT 1
@@ -28,7 +33,7 @@ Xsw1a plate_p1 b1 plate_n1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 
 Xsw1b plate_n1 b1 plate_p1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16   $ mirrored half, equal junctions on both plates
 Xpd1p plate_p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as bit 0
 Xpd1n plate_n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbp1 bias1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as bit 0
+Xbp1 bias1 b1 hold hold sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit 0
 Xbn1 bias1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr1p plate_p1 bias1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42   $ 310 kohm, same time constant as bit 0
 Xr1n plate_n1 bias1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42
@@ -46,7 +51,7 @@ Xsw2a plate_p2 b2 plate_n2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 
 Xsw2b plate_n2 b2 plate_p2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74   $ mirrored half, equal junctions on both plates
 Xpd2p plate_p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as bit 0
 Xpd2n plate_n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbp2 bias2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as bit 0
+Xbp2 bias2 b2 hold hold sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit 0
 Xbn2 bias2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr2p plate_p2 bias2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21   $ 155 kohm, same time constant as bit 0
 Xr2n plate_n2 bias2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=21
@@ -74,7 +79,7 @@ Xsw3a plate_p3 b3 plate_n3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 
 Xsw3b plate_n3 b3 plate_p3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9   $ mirrored half, equal junctions on both plates
 Xpd3p plate_p3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ scaled with the plate, turn-on within 5 ns
 Xpd3n plate_n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xbp3 bias3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ under a tenth of the resistors, so it does not slow the turn-off
+Xbp3 bias3 b3 hold hold sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ under a tenth of the resistors at 1.1 V of drive, so it does not slow the turn-off
 Xbn3 bias3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xr3p plate_p3 bias3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.5   $ 77 kohm, same time constant as bit 0
 Xr3n plate_n3 bias3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.5
@@ -118,7 +123,7 @@ Xsw4a plate_p4 b4 plate_n4 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.9
 Xsw4b plate_n4 b4 plate_p4 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22   $ mirrored half, equal junctions on both plates
 Xpd4p plate_p4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ scaled with the plate
 Xpd4n plate_n4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbp4 bias4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ scaled with the resistors
+Xbp4 bias4 b4 hold hold sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ scaled with the resistors
 Xbn4 bias4 b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xr4p plate_p4 bias4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.25   $ 38 kohm, same time constant as bit 0
 Xr4n plate_n4 bias4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=5.25
@@ -194,7 +199,7 @@ Xsw5a plate_p5 b5 plate_n5 vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.
 Xsw5b plate_n5 b5 plate_p5 vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86   $ mirrored half, equal junctions on both plates
 Xpd5p plate_p5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ scaled with the plate
 Xpd5n plate_n5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbp5 bias5 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ scaled with the resistors
+Xbp5 bias5 b5 hold hold sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ scaled with the resistors
 Xbn5 bias5 b5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xr5p plate_p5 bias5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.625   $ 19 kohm, same time constant as bit 0
 Xr5n plate_n5 bias5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.625
