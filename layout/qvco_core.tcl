@@ -78,9 +78,9 @@ proc device {name args} {
 # CHANNEL
 # Each net has one metal2 track. Risers are metal3 (metal4 from MIM top plates) and end on their
 # track with a via, and a track spans only its own risers.
-set track_base 62.0
+set track_base 68.0
 set track_pitch 1.6
-set track_names {vss vdd vctrl vbb pgb vb1 vb2 enb ibias en vbp dsw ti_p ti_n tq_p tq_n
+set track_names {vss vdd vctrl vbb pgb vb1 vb2 vb3 dtop enb ibias en vbp ti_p ti_n tq_p tq_n
     tank_p tank_n cs bd bx pb px pg vg1 vg2 vg3}
 set index 0
 foreach name $track_names {
@@ -264,6 +264,11 @@ proc mim {size nx ny u y top_net bottom_net} {
     place $cell $u $y
     riser $top_net [expr {$u + $tx1 + 3.0}] [expr {$y + $ty1 + 1.0}] metal4
     riser $bottom_net [expr {$u + $bx2 - 1.0}] [expr {$y + $by1 + 0.5}]
+    if {$nx == 2} {
+        # the generator joins an array's rows but not its columns
+        riser $top_net [expr {$u + $tx2 - $size + 3.4}] [expr {$y + $ty1 + 1.0}] metal4
+        riser $bottom_net [expr {$u - 1.6}] [expr {$y + $by1 + 0.5}]
+    }
 }
 
 # HALF CORE
@@ -311,19 +316,19 @@ proc half {core side} {
     res sky130_fd_pr__res_high_po_1p41 1.41 3.98 1 138 40 bd_$s vbb 3
     res sky130_fd_pr__res_high_po_0p35 0.35 10 1 145 40 vg1_$s vb1 2.5
     res sky130_fd_pr__res_high_po_0p35 0.35 10 1 150 40 vg2_$s vb2 2.5
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 156 40 vg3_$s vdd 2.5
+    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 156 40 vg3_$s vb3 2.5
     res sky130_fd_pr__res_high_po_5p73 5.73 11.94 3 170 40 px_$s pb_$s 11
     res sky130_fd_pr__res_high_po_5p73 5.73 11.94 3 195 40 bx_$s bd_$s 11
 
     # MIMs
-    mim 27.41 2 2 44 141 $tank $tap
-    mim 12.32 1 1 84 141 $tank vss
-    mim 7 1 1 97 141 $tap vss
-    mim 30 1 1 121 141 $tank_other pg_$s
-    mim 14 1 1 148 141 $coupling px_$s
-    mim 12 1 1 166 141 $coupling bx_$s
+    mim 27.41 2 2 44 147 $tank $tap
+    mim 12.32 1 1 84 147 $tank vss
+    mim 7 1 1 97 147 $tap vss
+    mim 30 1 1 121 147 $tank_other pg_$s
+    mim 14 1 1 148 147 $coupling px_$s
+    mim 12 1 1 166 147 $coupling bx_$s
     foreach k {1 2 3} {
-        mim 15.5 1 1 [expr {166 + 19 * $k}] 141 $tank vg${k}_$s
+        mim 15.5 1 1 [expr {166 + 19 * $k}] 147 $tank vg${k}_$s
     }
 }
 
@@ -341,7 +346,7 @@ proc core {c} {
     riser cs_$c 24 [dict get $e strap_d]
     riser vdd -6 [dict get $e ring_top]
 
-    mim 21.87 1 2 0 141 cs_$c vss
+    mim 21.87 1 2 0 147 cs_$c vss
 }
 
 # CENTRE
@@ -372,10 +377,15 @@ proc centre {} {
     riser pgb 20.5 30
     riser enb [dict get $d spine_u] [dict get $d spine_y]
 
-    set d [mos nfet_01v8 1 0.15 1 28 30 source_u 25.5 drain_u 30.5 body_tie -1]
-    riser vss 25.5 30
-    riser dsw 30.5 30
-    riser en [dict get $d spine_u] [dict get $d spine_y]
+    # varactor gate bias string, switched at its top
+    set d [mos pfet_01v8 4 0.15 1 28 30 source_u 25.5 drain_u 30.5 body_tie -1]
+    riser vdd 25.5 [dict get $d strap_s]
+    riser dtop 30.5 [dict get $d strap_d]
+    riser enb [dict get $d spine_u] [dict get $d spine_y]
+    res sky130_fd_pr__res_high_po_0p69 0.69 29.83 1 35 40 dtop vb3 2.5
+    res sky130_fd_pr__res_high_po_1p41 1.41 6.61 1 41 40 vb3 vb2 3
+    res sky130_fd_pr__res_high_po_1p41 1.41 6.61 1 -41 40 vb2 vb1 -3
+    res sky130_fd_pr__res_high_po_0p35 0.35 41.53 1 -5 42 vb1 vss 2.5
 }
 
 # DEEP N-WELL
