@@ -80,7 +80,7 @@ proc device {name args} {
 # track with a via, and a track spans only its own risers.
 set track_base 68.0
 set track_pitch 1.6
-set track_names {vss vdd vctrl vbb pgb vb1 vb2 vb3 dtop enb ibias en vbp ti_p ti_n tq_p tq_n
+set track_names {vss vdd vctrl vbb pgb vb dtop enb ibias en vbp ti_p ti_n tq_p tq_n
     tank_p tank_n cs bd bx pb px pg vg1 vg2 vg3}
 set index 0
 foreach name $track_names {
@@ -314,9 +314,9 @@ proc half {core side} {
     res sky130_fd_pr__res_high_po_2p85 2.85 3.36 1 123 40 $tank $tap 4
     res sky130_fd_pr__res_high_po_1p41 1.41 3.98 1 131 40 pb_$s $cs 3
     res sky130_fd_pr__res_high_po_1p41 1.41 3.98 1 138 40 bd_$s vbb 3
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 145 40 vg1_$s vb1 2.5
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 150 40 vg2_$s vb2 2.5
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 156 40 vg3_$s vb3 2.5
+    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 145 40 vg1_$s vb 2.5
+    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 150 40 vg2_$s vb 2.5
+    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 156 40 vg3_$s vb 2.5
     res sky130_fd_pr__res_high_po_5p73 5.73 11.94 3 170 40 px_$s pb_$s 11
     res sky130_fd_pr__res_high_po_5p73 5.73 11.94 3 195 40 bx_$s bd_$s 11
 
@@ -377,15 +377,13 @@ proc centre {} {
     riser pgb 20.5 30
     riser enb [dict get $d spine_u] [dict get $d spine_y]
 
-    # varactor gate bias string, switched at its top
-    set d [mos pfet_01v8 4 0.15 1 28 30 source_u 25.5 drain_u 30.5 body_tie -1]
-    riser vdd 25.5 [dict get $d strap_s]
-    riser dtop 30.5 [dict get $d strap_d]
+    # varactor gate bias divider, switched at its top
+    set d [mos pfet_01v8 8 0.15 2 28 30 source_u 25 drain_u 31 body_tie -1]
+    riser vdd 25 [dict get $d strap_s]
+    riser dtop 31 [dict get $d strap_d]
     riser enb [dict get $d spine_u] [dict get $d spine_y]
-    res sky130_fd_pr__res_high_po_0p69 0.69 29.83 1 35 40 dtop vb3 2.5
-    res sky130_fd_pr__res_high_po_1p41 1.41 6.61 1 41 40 vb3 vb2 3
-    res sky130_fd_pr__res_high_po_1p41 1.41 6.61 1 -41 40 vb2 vb1 -3
-    res sky130_fd_pr__res_high_po_0p35 0.35 41.53 1 -5 42 vb1 vss 2.5
+    res sky130_fd_pr__res_high_po_0p69 0.69 10.38 1 36 40 dtop vb 2.5
+    res sky130_fd_pr__res_high_po_0p69 0.69 30.31 1 -5 40 vb vss 2.5
 }
 
 # DEEP N-WELL
