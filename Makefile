@@ -27,6 +27,7 @@ build/test_wave: tests/test_wave.cpp tools/src/wave.cpp tools/src/wave.hpp
 test: all
 	./build/test_wave
 	./tests/test_loopmeas.sh
+	./tests/test_bank_dnl.sh
 
 # One bench at one corner, e.g. make loop CORNER=ss
 $(BENCHES): all
