@@ -1,6 +1,3 @@
-# Magic script for qvco_core: kit device generators, hand-placed, wired on a channel of metal2 tracks
-# between the device row and the MIM row. Run from the output folder with the kit's magicrc.
-
 # The cell is drawn afresh, since a saved one refers to generated cells of an earlier run.
 file delete -force qvco_core.mag
 load qvco_core
@@ -71,8 +68,7 @@ proc place {cell u y} {
 }
 
 proc device {name args} {
-    set cell [magic::gencell_makecell sky130::$name {*}$args]
-    return $cell
+    return [magic::gencell_makecell sky130::$name {*}$args]
 }
 
 # CHANNEL
@@ -130,7 +126,6 @@ proc draw_tracks {} {
             via23 $x $yt
             if {$layer eq "metal4"} {
                 via34 $x $yt
-                centred 0 0 0 0
                 rect metal3 [expr {$x - 0.35}] [expr {$yt - 0.35}] [expr {$x + 0.35}] [expr {$yt + 0.35}]
             }
         }
@@ -229,13 +224,12 @@ proc mos {type w l nf u y args} {
         rect metal2 $from [expr {$strap_y(0) - 0.25}] [expr {$out + 0.2 * $tie}] [expr {$strap_y(0) + 0.25}]
     }
     return [dict create spine_u $gu spine_y $spine_bottom ring_top $ring_top \
-        ring [list [expr {$u + $rx1}] [expr {$y + $ry1}] [expr {$u + $rx2}] [expr {$y + $ry2}]] \
         strap_s $strap_y(0) strap_d $strap_y(1)]
 }
 
 # RESISTOR
 # Vertical, top head riser straight up, bottom head jogged on metal2 to a riser beside the body.
-proc res {name w l nx u y top_net bottom_net side} {
+proc res {name l nx u y top_net bottom_net side} {
     set cell [device $name l $l nx $nx]
     lassign [lbox $cell xpolycontact] hx1 hy1 hx2 hy2
     place $cell $u $y
@@ -310,15 +304,15 @@ proc half {core side} {
     riser vctrl 111 28.75
 
     # resistors
-    res sky130_fd_pr__res_high_po_0p35 0.35 30 1 116 40 pg_$s pgb 2.5
-    res sky130_fd_pr__res_high_po_2p85 2.85 3.36 1 123 40 $tank $tap 4
-    res sky130_fd_pr__res_high_po_1p41 1.41 3.98 1 131 40 pb_$s $cs 3
-    res sky130_fd_pr__res_high_po_1p41 1.41 3.98 1 138 40 bd_$s vbb 3
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 145 40 vg1_$s vb 2.5
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 150 40 vg2_$s vb 2.5
-    res sky130_fd_pr__res_high_po_0p35 0.35 10 1 156 40 vg3_$s vb 2.5
-    res sky130_fd_pr__res_high_po_5p73 5.73 11.94 3 170 40 px_$s pb_$s 11
-    res sky130_fd_pr__res_high_po_5p73 5.73 11.94 3 195 40 bx_$s bd_$s 11
+    res sky130_fd_pr__res_high_po_0p35 30 1 116 40 pg_$s pgb 2.5
+    res sky130_fd_pr__res_high_po_2p85 3.36 1 123 40 $tank $tap 4
+    res sky130_fd_pr__res_high_po_1p41 3.98 1 131 40 pb_$s $cs 3
+    res sky130_fd_pr__res_high_po_1p41 3.98 1 138 40 bd_$s vbb 3
+    res sky130_fd_pr__res_high_po_0p35 10 1 145 40 vg1_$s vb 2.5
+    res sky130_fd_pr__res_high_po_0p35 10 1 150 40 vg2_$s vb 2.5
+    res sky130_fd_pr__res_high_po_0p35 10 1 156 40 vg3_$s vb 2.5
+    res sky130_fd_pr__res_high_po_5p73 11.94 3 170 40 px_$s pb_$s 11
+    res sky130_fd_pr__res_high_po_5p73 11.94 3 195 40 bx_$s bd_$s 11
 
     # MIMs
     mim 27.41 2 2 44 147 $tank $tap
@@ -382,8 +376,8 @@ proc centre {} {
     riser vdd 25 [dict get $d strap_s]
     riser dtop 31 [dict get $d strap_d]
     riser enb [dict get $d spine_u] [dict get $d spine_y]
-    res sky130_fd_pr__res_high_po_0p69 0.69 10.38 1 36 40 dtop vb 2.5
-    res sky130_fd_pr__res_high_po_0p69 0.69 30.31 1 -5 40 vb vss 2.5
+    res sky130_fd_pr__res_high_po_0p69 10.38 1 36 40 dtop vb 2.5
+    res sky130_fd_pr__res_high_po_0p69 30.31 1 -5 40 vb vss 2.5
 }
 
 # DEEP N-WELL
@@ -463,6 +457,11 @@ foreach a $spans {
             incr shorts
         }
     }
+}
+
+# No GDS is written over a short, so make stops here.
+if {$shorts > 0} {
+    quit -noprompt
 }
 
 set label_x [draw_tracks]
