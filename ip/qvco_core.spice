@@ -12,12 +12,13 @@ cw_enb enb vss 10f ; wire 100 um, to both tail switches
 * VARACTOR GATE BIAS
 * The divider is switched at its top, so the gates sit at vss while the core is off and rise
 * with the tank at enable. Held at vdd while off, they were kicked above 1.95 V by the tank's
-* common-mode step. The gates swing 0.55 V above the tap at ff with coil_q 12, so the tap is 0.72 vdd.
+* common-mode step. The gates swing up to 0.57 V above the tap at ff with coil_q 12, so the tap
+* is 0.70 vdd.
 * All three units share it, because the swing spreads each unit over most of the control range
 * and a unit biased lower only loses capacitance at 0.40 V.
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 0.15 kohm, 1% of the divider
-xrd1 dtop vb vss sky130_fd_pr__res_high_po w=1 l=15.5 ; 5.4 kohm
-xrd2 vb vss vss sky130_fd_pr__res_high_po w=1 l=44.4 ; 14.6 kohm, vb = 0.72 vdd, 4 kohm source for the twelve gates' 6 pF
+xrd1 dtop vb vss sky130_fd_pr__res_high_po w=1 l=17 ; 5.9 kohm
+xrd2 vb vss vss sky130_fd_pr__res_high_po w=1 l=42.9 ; 14.1 kohm, vb = 0.70 vdd, 4 kohm source for the twelve gates' 6 pF
 
 * PMOS GATE BIAS
 * The gate resistors return to pgb, held at vss while the core is off, so that the PMOS gates land
