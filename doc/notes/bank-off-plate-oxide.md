@@ -18,8 +18,8 @@ The bleed draws 10 uA a bank.
 | ff | 1.11 |
 
 These come from a scratch .op and transient of the bank alone with the tank nodes at 0.9 V (schematic).
-The same QVCO transient at ff now reads at most 1.43 V across an off device's oxide, and the off plates stay above 0.57 V.
-The largest oxide voltage in the bank is now on the on switches, 1.90 V from a gate at vdd to a plate that dips 13 mV below ground.
+The same QVCO transient at ff, rerun on the schematic as matched to the layout, reads at most 1.45 V across an off device's oxide, and the off plates stay above 0.58 V.
+The largest oxide voltage in the bank is now on the on switches, 1.90 V from a gate at vdd to a plate that dips 14 mV below ground.
 
 Turn-off is slower than before.
 With b5 falling at tt, plate_p5 reaches 89% of its final level 64 ns later (the 8 reference cycles that the logic waits after a code change), where it used to reach 95% of vdd in 59 ns.
@@ -32,3 +32,15 @@ The bank bench after the change (signoff sim at each corner, schematic) still me
 | tt | 3.569 | 4.564 | 0.523 |
 | ss | 3.374 | 4.431 | 0.520 |
 | ff | 3.801 | 4.752 | 0.635 |
+
+After the layout match (wire loads out, units re-trimmed on the extracted steps) the same bench, run on the QVCO core of 811c009, reads:
+
+| corner | f_low_ghz | f_high_ghz | overlap_min |
+|---|---|---|---|
+| tt | 3.583 | 4.600 | 0.569 |
+| ss | 3.371 | 4.455 | 0.399 |
+| ff | 3.798 | 4.772 | 0.589 |
+
+The ss overlap is now set by pair 29, because the schematic's small bits carry the extra area meant for the layout's wiring.
+An earlier ss run of the same schematic, on a QVCO core then being changed, read -0.557 from one point (code 52 at 1.30 V) that came out 50 MHz low, and the same code gave 3.541 GHz in a rerun of the sequence.
+
