@@ -41,6 +41,6 @@ After the layout match (wire loads out, units re-trimmed on the extracted steps)
 | ss | 3.371 | 4.455 | 0.399 |
 | ff | 3.798 | 4.772 | 0.589 |
 
-The ss overlap is now set by pair 29, because the schematic's small bits carry the extra area meant for the layout's wiring.
+The least ss overlap is now at pair 29, down from 0.520 before the match. The schematic's small bits now carry area meant for the layout's wiring, which may explain it, but this was not traced.
 An earlier ss run of the same schematic, on a QVCO core then being changed, read -0.557 from one point (code 52 at 1.30 V) that came out 50 MHz low, and the same code gave 3.541 GHz in a rerun of the sequence.
 
