@@ -4,23 +4,34 @@ qvco start-up, body forward bias and small-signal loop gain at the lowest band i
 .include ../ip/qvco.spice
 .include ../ip/outbuf.spice
 .include ../ip/sspd.spice
+.include ../ip/bias.spice
 
 .param code=0 vc=0.4 en_low=0 kick=20u kick_t=2n
 .options method=trap
 
-* SUPPLY AND BIAS
+* SUPPLY
 Vdd vdd 0 {vdd}
 Vcore vdd vdd_vco 0
-Vbp vbp_src 0 0.5
-Rbp vbp_src vbp 1k
-Vbb vbb_src 0 0
-Rbb vbb_src vbb 1k
-Ivco ibias 0 20u
-Ioi ibias_oi 0 20u
-Ioq ibias_oq 0 20u
-Vref vref 0 {vdd-0.4}
 Vctrl vctrl_src 0 {vc}
 Rctrl vctrl_src vctrl 1k
+
+* BIAS
+* The bias block is on from the operating point, as in the top level, where it is enabled before
+* the QVCO. vbb is its own tap, so the body forward bias includes the current that the bodies
+* push into it, which Vbb reads. The pump and helper currents return to vdd.
+Vbias_en bias_en_src 0 {vdd}
+Rbias_en bias_en_src bias_en 1k
+xbias bias_en ibias ibias_oi ibias_oq ibias_pump ibias_fll vbp vbb vmid vref vdd 0 bias
+Vpump vdd ibias_pump 0
+Vfll vdd ibias_fll 0
+cw_ibias ibias 0 30f ; 300 um bias runs
+cw_ibias_oi ibias_oi 0 30f
+cw_ibias_oq ibias_oq 0 30f
+cw_vbp vbp 0 10f
+cw_vbb vbb 0 10f
+Vbb vbb_core vbb 0
+cw_vmid vmid 0 10f
+cw_vref vref 0 20f
 
 * ENABLE AT 1 NS, 0.5 NS EDGE
 * The dc value serves the ac analyses, which need the cores on. en_low = 1 holds the cores on
@@ -43,7 +54,7 @@ Rb4 b4_src b4 1k
 Rb5 b5_src b5 1k
 
 * QVCO
-xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en b0 b1 b2 b3 b4 b5 vdd_vco 0 qvco
+xvco ti_p ti_n tq_p tq_n vctrl vbp vbb_core ibias en b0 b1 b2 b3 b4 b5 vdd_vco 0 qvco
 cw_ti_p ti_p 0 10f ; wire 100 um to the buffer
 cw_ti_n ti_n 0 10f ; wire 100 um
 cw_tq_p tq_p 0 10f ; wire 100 um
@@ -154,15 +165,29 @@ meas tran i_core avg i(Vcore) from=74n to=80n
 let qvco_current_ma = i_core*1e3
 
 * VARACTOR OXIDE
-* Largest gate to channel voltage of the three I-side units, vctrl at 0.40 V.
-let ox_1 = v(xvco.xcore.vg1_ip) - v(vctrl)
-let ox_2 = v(xvco.xcore.vg2_ip) - v(vctrl)
-let ox_3 = v(xvco.xcore.vg3_ip) - v(vctrl)
-meas tran ox_1_max max ox_1 from=2n to=80n
-meas tran ox_2_max max ox_2 from=2n to=80n
-meas tran ox_3_max max ox_3 from=2n to=80n
-let ox_top = ox_1_max + (ox_2_max - ox_1_max)*(ox_2_max gt ox_1_max)
-let varactor_oxide_max_v = ox_top + (ox_3_max - ox_top)*(ox_3_max gt ox_top)
+* Largest gate to channel or gate to body voltage of the twelve units, vctrl at 0.40 V. Each
+* reading starts at -1, so that a missing net or a failed measure stops the run.
+let varactor_oxide_max_v = -1
+foreach unit vg1_ip vg2_ip vg3_ip vg1_in vg2_in vg3_in vg1_qp vg2_qp vg3_qp vg1_qn vg2_qn vg3_qn
+  let ox = time*0 - 1
+  let ox = abs(v(xvco.xcore.$unit) - v(vctrl))
+  let ox_body = time*0 - 1
+  let ox_body = abs(v(xvco.xcore.$unit))
+  let ox_max = -1
+  let ox_body_max = -1
+  meas tran ox_max max ox from=2n to=80n
+  meas tran ox_body_max max ox_body from=2n to=80n
+  if ox_max lt 0 or ox_body_max lt 0
+    echo "Error: no oxide reading of $unit"
+    quit 1
+  end
+  if ox_max gt varactor_oxide_max_v
+    let varactor_oxide_max_v = ox_max
+  end
+  if ox_body_max gt varactor_oxide_max_v
+    let varactor_oxide_max_v = ox_body_max
+  end
+end
 print varactor_oxide_max_v
 let body_dc_ua = -i_vbb*1e6/4
 print body_fwd_max_v
