@@ -6,7 +6,7 @@ Each varactor unit is an nfet_01v8 with drain and source on vctrl and its body a
 
 The first bias put the three units of each side at 1.0 V, 1.4 V and vdd. The divider was switched at its bottom, so while the core was off all three gates sat at vdd and the tank sat low. At enable the tank's common mode stepped up by about 0.65 V and kicked the gates. qvco_start read 2.20 V at tt, 2.03 V at ss and 2.30 V at ff during start-up (schematic), and the unit biased at 1.4 V reached 2.00 V at ff.
 
-The steady state was no better. The gates swing up to 0.57 V above their tap at ff with coil_q 12, so the unit at vdd reached about 2.4 V against its body. The gate to body voltage is what limits the bias. vctrl is at least 0.40 V, so at the gate's peak the gate to channel voltage is the smaller of the two.
+The steady state was no better. The gates swing up to 0.57 V above their tap at ff with coil_q 12, and a 5 ns scratch run at ff read 2.33 V from gate to body on the unit at vdd before its gate had settled. The gate to body voltage is what limits the bias. vctrl is at least 0.40 V, so at the gate's peak the gate to channel voltage is the smaller of the two.
 
 ## Fix
 
