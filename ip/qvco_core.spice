@@ -7,7 +7,6 @@
 xmd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA diode
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, the tails ramp over about 15 ns
-cw_enb enb vss 10f ; wire 100 um, to both tail switches
 
 * VARACTOR GATE BIAS
 * The divider is switched at its top, so the gates sit at vss while the core is off and rise
@@ -17,8 +16,8 @@ cw_enb enb vss 10f ; wire 100 um, to both tail switches
 * All three units share it, because the swing spreads each unit over most of the control range
 * and a unit biased lower only loses capacitance at 0.40 V.
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 0.15 kohm, 1% of the divider
-xrd1 dtop vb vss sky130_fd_pr__res_high_po w=1 l=17 ; 5.9 kohm
-xrd2 vb vss vss sky130_fd_pr__res_high_po w=1 l=42.9 ; 14.1 kohm, vb = 0.70 vdd, 4 kohm source for the twelve gates' 6 pF
+xrd1 dtop vb vss sky130_fd_pr__res_high_po w=0.69 l=11.41 ; 5.9 kohm, at the kit's 0.69 um width
+xrd2 vb vss vss sky130_fd_pr__res_high_po w=0.69 l=29.28 ; 14.3 kohm, vb = 0.70 vdd, 4 kohm source for the twelve gates' 6 pF, at the kit's 0.69 um width
 
 * PMOS GATE BIAS
 * The gate resistors return to pgb, held at vss while the core is off, so that the PMOS gates land
