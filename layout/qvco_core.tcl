@@ -376,8 +376,8 @@ proc centre {} {
     riser vdd 25 [dict get $d strap_s]
     riser dtop 31 [dict get $d strap_d]
     riser enb [dict get $d spine_u] [dict get $d spine_y]
-    res sky130_fd_pr__res_high_po_0p69 10.38 1 36 40 dtop vb 2.5
-    res sky130_fd_pr__res_high_po_0p69 30.31 1 -5 40 vb vss 2.5
+    res sky130_fd_pr__res_high_po_0p69 11.41 1 36 40 dtop vb 2.5
+    res sky130_fd_pr__res_high_po_0p69 29.28 1 -5 40 vb vss 2.5
 }
 
 # DEEP N-WELL
