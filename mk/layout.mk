@@ -15,6 +15,17 @@ build/layout/%.gds: layout/%.tcl
 	    { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
+# MERGED EXTRACTION
+# The top level simulates each drawn block from signoff's own extraction with the fingers of every
+# MOS device merged into one instance with nf; signoff matches it against the schematic again.
+.PHONY: merged
+
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml ip/%.spice tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { cat build/layout/$*.extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
+
 # LAYOUT PLOTS
 # A small PNG of each drawn block for the docs, captioned with the GDS it was drawn from.
 LAYOUT_PLOTS = bank qvco_core
@@ -26,3 +37,10 @@ layout-plots: $(LAYOUT_PLOTS:%=doc/plots/layout_%.png)
 doc/plots/layout_%.png: build/layout/%.gds tools/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plots: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) tools/layout_png.py $< $@
+
+.PHONY: test-merge
+
+test: test-merge
+
+test-merge:
+	./tests/test_merge_fingers.sh
