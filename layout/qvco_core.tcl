@@ -78,10 +78,16 @@ set track_base 68.0
 set track_pitch 1.6
 set track_names {vss vdd vctrl vbb pgb vb dtop enb ibias en vbp ti_p ti_n tq_p tq_n
     tank_p tank_n cs bd bx pb px pg vg1 vg2 vg3}
-set index 0
+# The taps sit 4 um from any other track, so that none couples more to its neighbours than another.
+set y $track_base
+set previous {}
 foreach name $track_names {
-    set track_y($name) [expr {$track_base + $index * $track_pitch}]
-    incr index
+    if {$previous ne ""} {
+        set wide [expr {[string match t?_? $name] || [string match t?_? $previous]}]
+        set y [expr {$y + ($wide ? 4.0 : $track_pitch)}]
+    }
+    set track_y($name) $y
+    set previous $name
 }
 set risers {}
 
@@ -115,12 +121,17 @@ proc draw_tracks {} {
         lappend xs($net) $x
         lappend kinds($net) $layer
     }
+    # The four tap tracks share one span, so that every tap carries the same track capacitance.
+    set taps {ti_p ti_n tq_p tq_n}
+    set all {}
+    foreach net $taps {lappend all {*}$xs($net)}
     foreach net [array names xs] {
         set yt [ty $net]
         set width 0.6
         if {$net eq "vdd" || $net eq "vss"} {set width 1.0}
-        set lo [tcl::mathfunc::min {*}$xs($net)]
-        set hi [tcl::mathfunc::max {*}$xs($net)]
+        set span [expr {$net in $taps ? $all : $xs($net)}]
+        set lo [tcl::mathfunc::min {*}$span]
+        set hi [tcl::mathfunc::max {*}$span]
         rect metal2 [expr {$lo - 0.5}] [expr {$yt - $width / 2}] [expr {$hi + 0.5}] [expr {$yt + $width / 2}]
         foreach x $xs($net) layer $kinds($net) {
             via23 $x $yt
@@ -315,14 +326,14 @@ proc half {core side} {
     res sky130_fd_pr__res_high_po_5p73 11.94 3 195 40 bx_$s bd_$s 11
 
     # MIMs
-    mim 27.41 2 2 44 147 $tank $tap
-    mim 12.32 1 1 84 147 $tank vss
-    mim 7 1 1 97 147 $tap vss
-    mim 30 1 1 121 147 $tank_other pg_$s
-    mim 14 1 1 148 147 $coupling px_$s
-    mim 12 1 1 166 147 $coupling bx_$s
+    mim 27.41 2 2 44 162 $tank $tap
+    mim 12.32 1 1 84 162 $tank vss
+    mim 7 1 1 97 162 $tap vss
+    mim 30 1 1 121 162 $tank_other pg_$s
+    mim 14 1 1 148 162 $coupling px_$s
+    mim 12 1 1 166 162 $coupling bx_$s
     foreach k {1 2 3} {
-        mim 15.5 1 1 [expr {166 + 19 * $k}] 147 $tank vg${k}_$s
+        mim 15.5 1 1 [expr {166 + 19 * $k}] 162 $tank vg${k}_$s
     }
 }
 
@@ -340,7 +351,7 @@ proc core {c} {
     riser cs_$c 24 [dict get $e strap_d]
     riser vdd -6 [dict get $e ring_top]
 
-    mim 21.87 1 2 0 147 cs_$c vss
+    mim 21.87 1 2 0 162 cs_$c vss
 }
 
 # CENTRE
@@ -428,6 +439,30 @@ set ox 0
 set mx 1
 centre
 deep_well $xc
+
+# TAP SHIELDS
+# A vss line on each side of every tap track gives the four taps the same neighbours and keeps
+# them from coupling to each other. The lines are tied to the vss track at both ends.
+set tap_xs {}
+foreach entry $risers {
+    lassign $entry net x
+    if {$net in {ti_p ti_n tq_p tq_n}} {lappend tap_xs $x}
+}
+set tap_lo [expr {[tcl::mathfunc::min {*}$tap_xs] - 0.5}]
+set tap_hi [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.5}]
+set shield_ys {}
+foreach net {ti_p ti_n tq_p tq_n} {
+    lappend shield_ys [expr {$track_y($net) - 2.0}]
+}
+lappend shield_ys [expr {$track_y(tq_n) + 2.0}]
+foreach y $shield_ys {
+    rect metal2 [expr {$tap_lo - 2.0}] [expr {$y - 0.3}] [expr {$tap_hi + 2.0}] [expr {$y + 0.3}]
+}
+foreach x [list [expr {$tap_lo - 1.7}] [expr {$tap_hi + 1.7}]] {
+    set top [tcl::mathfunc::max {*}$shield_ys]
+    riser vss $x $top
+    foreach y $shield_ys {via23 $x $y}
+}
 
 # RISER CHECK
 # Two risers of different nets on one layer closer than 0.9 um with overlapping spans are a short.
