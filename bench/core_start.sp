@@ -66,8 +66,10 @@ Iac ti_n ti_p dc 0 ac 1
 .control
 set num_threads=1
 
-* Made before the first analysis, so it lives in the const plot across the ac runs.
+* Made before the first analysis, so they live in the const plot. y_on carries across the ac
+* runs, and core_period stays 0 if its measure fails.
 let y_on = 0
+let core_period = 0
 
 * OSCILLATION FREQUENCY
 * The core starts near 25 ns at ss, and its frequency holds to 0.1% from 40 ns on.
@@ -79,6 +81,10 @@ if core_amp lt 0.1
   quit 1
 end
 meas tran core_period trig vi val=0 rise=1 from=40n targ vi val=0 rise=16 from=40n
+if core_period le 0
+  echo "Error: no oscillation period, loop gain not measured"
+  quit 1
+end
 let fosc = 15/core_period
 let core_ghz = fosc*1e-9
 print core_amp
