@@ -10,10 +10,12 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 * because pb sits near 0.6 V at 20 uA, and a pfet switch with its gate at 0 V
 * would be cut off there, so the bias block's sink could not pull its current.
 xbsw pb en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA with about 1.2 V of gate drive
-xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds ibias at 0.53 V or more, above the 0.45 V that the bias block's cascoded sink needs
+* The preamp's delay moves by about 0.3 ps per 1 % of its tail current, so
+* the three mirror devices are long and wide for a Vt sigma under 1 mV.
+xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 ; holds ibias near 0.55 V, above the 0.45 V that the bias block's cascoded sink needs
 xboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
-xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA copy
-xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reference for the nfet mirrors
+xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 ; 20 uA copy
+xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; reference for the nfet mirrors, the same mirror currents as 2/1 within 0.3 %
 xbnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 
 * SWING REPLICA
@@ -143,8 +145,10 @@ xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=3
 
 * SELF-BIASED INVERTERS
 * Each input is biased at its own inverter's trip point, which removes the
-* inverter's DC offset. Its nfet still moves the edge by about 1 ps per 10 mV,
-* because the input edge is slow, so the inverter is large for a low Vt sigma.
+* inverter's DC offset. Its nfet still moves the rising out_p edge by about
+* 1.2 ps per 10 mV, because the input edge is slow. A 16/0.3 nfet halved that
+* share at tt, but it and a 16/0.15 nfet moved the duty at ss to 0.56 and 0.59,
+* outside the toggle search's limits.
 xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, three times the inverter gate
 xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 ; 51 kohm self bias, 5 ns
@@ -179,14 +183,27 @@ xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=1
 * TSPC on the rising edge of out_p. In either sequence seq_d changes 62 ps
 * from the clock edge, so every stage must settle inside that. The nfets are lvt
 * (the kit has no pfet_01v8_lvt at 0.15 um).
-xf1 f1 seq_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; setup under 40 ps
-xf2 fx out_p f1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xf3 fx seq_d vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; lvt, minimum
-xf4 fy out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge
+* Clock and data each pass two small inverters. Driven directly, the flop's
+* input load on the other buffer's out_p depended on its own clock phase and
+* delayed q by 0.8 ps more than i. Both paths take about 80 ps at tt (clock
+* 83 to 86 ps, data 76 ps), so the sampling instant moves by only about 8 ps
+* against the data.
+xsdp1 sd1 seq_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; small load on the other out_p
+xsdn1 sd1 seq_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdp2 sd sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; drives xf1 and xf3
+xsdn2 sd sd1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xckp1 ck1 out_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; same as xsdp1
+xckn1 ck1 out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xckp2 ck ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four clock gates, about 1.5 times the data load
+xckn2 ck ck1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1 f1 sd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; setup under 40 ps
+xf2 fx ck f1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xf3 fx sd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; lvt, minimum
+xf4 fy ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge
 xf5 fy fx f2 vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; lvt evaluate
-xf6 f2 out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xf6 f2 ck vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xf7 fqb fy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; charges fqb inside the clock high phase
-xf8 fqb out_p f3 vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xf8 fqb ck f3 vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xf9 f3 fy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xfop seq_q fqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the wire to the logic
 xfon seq_q fqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -195,16 +212,16 @@ xfon seq_q fqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xfrst fqb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 cw_seq_q seq_q vss 20f ; wire 200 um
 
-* dummy flop clock load on out_n, for equal edges on out_p and out_n
-xd2 dx out_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same sizes as the flop clock devices
-xd3 dx vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xd4 dy out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd6 d2 out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xd5 dy dx d2 vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-* dqb needs its pull-up as in the real flop. Alone on xd8 it floated and was
-* pumped to -0.44 V every cycle, forward-biasing the drain junction.
-xd7 dqb dy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xf7
-xd8 dqb out_n d3 vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xd9 d3 dy vss vss sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+* DUMMY LOADS ON OUT_N
+* Copies of the clock and data inputs, so that out_n carries what out_p carries
+* when it also drives the other buffer's seq_d. The second stages are gate loads only.
+xdkp1 dk1 out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; copy of xckp1
+xdkn1 dk1 out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdkp2 vdd dk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkn2 vss dk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xddp1 dd1 out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; copy of xsdp1
+xddn1 dd1 out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xddp2 vdd dd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xddn2 vss dd1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
 .ends outbuf

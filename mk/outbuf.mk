@@ -1,0 +1,7 @@
+# OUTPUT BUFFER MEASUREMENTS
+.PHONY: test-outbuf
+
+test: test-outbuf
+
+test-outbuf:
+	./tests/test_outbuf_iq_measure.sh
