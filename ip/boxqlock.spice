@@ -9,7 +9,8 @@ xqvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias_vco vco_en b0 b1 b2 b3 b4 b5 vdd v
 
 * OUTPUT BUFFERS
 * The Q buffer's flop samples Q on the I output, so seq_ok is high when Q lags I.
-xobi ti_p ti_n i ib cmli_p cmli_n vss seqi vco_en ibias_obi vref vdd vss outbuf
+* The I buffer's flop samples q, unused, so that i and q carry equal loads.
+xobi ti_p ti_n i ib cmli_p cmli_n q seqi vco_en ibias_obi vref vdd vss outbuf
 xobq tq_p tq_n q qb cmlq_p cmlq_n i seq_ok vco_en ibias_obq vref vdd vss outbuf
 
 * DIVIDERS

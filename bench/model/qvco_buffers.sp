@@ -70,7 +70,7 @@ cw_tq_p tq_p 0 10f
 cw_tq_n tq_n 0 10f
 
 * OUTPUT BUFFERS
-xobi ti_p ti_n i ib cmli_p cmli_n 0 seqi en ibias_obi vref vdd 0 outbuf
+xobi ti_p ti_n i ib cmli_p cmli_n q seqi en ibias_obi vref vdd 0 outbuf
 xobq tq_p tq_n q qb cmlq_p cmlq_n i seq_ok en ibias_obq vref vdd 0 outbuf
 cl_i i 0 100f
 cl_ib ib 0 100f
