@@ -8,12 +8,12 @@ core_start: small-signal loop gain of the drawn qvco core with its coils and the
 * One MIM on each tank node holds twice the bank's differential capacitance at 3.9 GHz. The code
 * is the band_code of qvco_start on the schematic at each corner, and the capacitance that of the
 * bank's schematic at that code, both from signoff sim. coil_q tells the corner.
-*   tt  code 37  470 fF  21.52 um
-*   ss  code 25  426 fF  19.31 um
-*   ff  code 54  516 fF  23.99 um
-* Each side is sized with the corner's own MIM capacitance and agrees with the bank within 0.2%.
-* The bank's loss (Q of 62 at tt, 38 at ss and 120 at ff) is left out.
-.param bank_side = {coil_q == 10 ? 19.31 : (coil_q == 12 ? 23.99 : 21.52)}
+*   tt  code 38  475 fF  21.64 um
+*   ss  code 25  422 fF  19.23 um
+*   ff  code 54  513 fF  23.94 um
+* Each side is sized with the corner's own MIM capacitance and agrees with the bank within 0.3%.
+* The bank's loss (Q of 65 at tt, 40 at ss and 133 at ff) is left out.
+.param bank_side = {coil_q == 10 ? 19.23 : (coil_q == 12 ? 23.94 : 21.64)}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
