@@ -4,15 +4,15 @@ The drawn core meets core_startup, but it oscillates about 10% lower than its sc
 
 | Corner | Schematic (GHz) | Extracted (GHz) | startup_gain, schematic | startup_gain, extracted |
 |---|---|---|---|---|
-| tt | 3.955 | 3.583 | 2.88 | 2.71 |
-| ss | 3.956 | 3.577 | 2.34 | 2.20 |
-| ff | 3.943 | 3.579 | 3.58 | 3.35 |
+| tt | 3.947 | 3.576 | 2.88 | 2.70 |
+| ss | 3.962 | 3.581 | 2.34 | 2.20 |
+| ff | 3.947 | 3.581 | 3.59 | 3.35 |
 
 The extracted figures are from `signoff run signoff/qvco_core.toml`, the schematic ones from `signoff sim signoff/qvco_core.toml core_start --schematic` at each corner.
 
 ## Where the capacitance is
 
-The extracted netlist adds about 530 fF to each tank node and 520 to 570 fF to each tap (all nets that the node touches). We removed groups of capacitors from a copy of an extracted tt run of core_start and ran the copy again with signoff's .spiceinit. That run was made on an earlier layout, before the varactor divider's last change and the tap shields (3.601 GHz):
+The extracted netlist adds about 530 fF to each tank node and 520 to 570 fF to each tap (all nets that the node touches). We removed groups of capacitors from a copy of an extracted tt run of core_start and ran the copy again with signoff's .spiceinit. That run was made on an earlier layout and bank stand-in, before the varactor divider's last change and the tap shields (3.601 GHz):
 
 | Capacitors removed | Frequency (GHz) | startup_gain |
 |---|---|---|
@@ -31,6 +31,6 @@ The real load is spread out:
 
 ## Consequence
 
-The lowest band that each corner uses will move once the top level simulates the extracted core. The 10% in frequency is about 22% of the tank's capacitance, or 0.5 pF on each tank node at tt. That is more than the fixed tank capacitor (0.31 pF at 12.32 um). In bank codes it is about 30 (16.8 fF a side per code), which tt (code 37) and ff (code 54) still have below their present band, but ss (code 25) does not. This is an estimate from the frequency ratio, and no top-level run with the extracted core was made.
+The lowest band that each corner uses will move once the top level simulates the extracted core. The 10% in frequency is about 22% of the tank's capacitance, or 0.5 pF on each tank node at tt. That is more than the fixed tank capacitor (0.31 pF at 12.32 um). In bank codes it is about 30 (16.8 fF a side per code), which tt (code 38) and ff (code 54) still have below their present band, but ss (code 25) does not. This is an estimate from the frequency ratio, and no top-level run with the extracted core was made.
 
 The retune (a smaller fixed or tap capacitor, less varactor coupling, or shorter tap tracks) was not tried, because it moves the start-up gain and the tuning range that the top level holds.

@@ -20,4 +20,4 @@ Each coupling net runs on its own metal2 track from its core to the other core's
 - The four tap tracks share one span, the union of their risers.
 - They sit 4 um from any other track, with a vss line on each side of every tap track, tied to the vss track at both ends.
 
-The taps now differ by 4 fF, with 199 to 201 fF each to vss and nothing between taps. Each tap gained about 30 fF. The extracted start-up gain at ss went from 2.21 to 2.20 and the frequency at tt from 3.603 to 3.583 GHz (`signoff run signoff/qvco_core.toml`, both runs).
+The taps now differ by 4 fF, with 199 to 201 fF each to vss and nothing between taps. Each tap gained about 30 fF. The extracted start-up gain at ss went from 2.21 to 2.20 and the frequency at tt from 3.603 to 3.583 GHz (`signoff run signoff/qvco_core.toml` before and after, with the bank stand-in of tt code 37).
