@@ -12,7 +12,7 @@ The extracted figures are from `signoff run signoff/qvco_core.toml`, the schemat
 
 ## Where the capacitance is
 
-The extracted netlist adds about 530 fF to each tank node and 520 to 570 fF to each tap (all nets that the node touches). We removed groups of capacitors from a copy of an extracted tt run of core_start and ran the copy again with signoff's .spiceinit. That run was made on an earlier layout and bank stand-in, before the varactor divider's last change and the tap shields (3.601 GHz):
+In the extracted netlist each tank node carries about 530 fF and each tap about 575 fF of wiring capacitance (all nets that the node touches). We removed groups of capacitors from a copy of an extracted tt run of core_start and ran the copy again with signoff's .spiceinit. That run was made on an earlier layout and bank stand-in, before the varactor divider's last change and the tap shields (3.601 GHz):
 
 | Capacitors removed | Frequency (GHz) | startup_gain |
 |---|---|---|
