@@ -105,20 +105,20 @@ proc strip {x outer index} { return [expr {$x - $outer + 0.48 * $index}] }
 # The switch is one odd-finger device (two for bit 5), so its outer strips are one on each plate.
 # A snake extracts 1.2 um plus 0.13 um a bend longer than its segments, taken off the segments.
 set bits {
-    {3.37 1 1   3 4.0    1  0.42  1 1  0.42  7 11.72}
-    {3.25 1 2   3 8.0    1  0.42  1 1  0.42  5 8.06}
-    {3.20 1 4   7 6.855  1  0.42  1 1  0.42  3 6.51}
-    {3.16 2 4  15 6.4    1  0.5   2 2  0.5   1 10.5}
+    {3.48 1 1   3 4.0    1  0.42  1 1  0.42  7 11.72}
+    {3.32 1 2   3 8.0    1  0.42  1 1  0.42  5 8.06}
+    {3.23 1 4   7 6.855  1  0.42  1 1  0.42  3 6.51}
+    {3.17 2 4  15 6.4    1  0.5   2 2  0.5   1 10.5}
     {3.14 4 4  31 6.195  1  1     4 2  1     1 5.25}
-    {3.14 8 4  31 6.195  2  2     4 4  2     1 2.625}
+    {3.13 8 4  31 6.195  2  2     4 4  2     1 2.625}
 }
 
 set stack_x 11.6       ;# plate vias from metal2 to metal4
 set resistor_x 12.2    ;# inner edge of the resistors
 set inverter_x 22.0    ;# bias inverter, pfet on the p side and nfet on the n side
 set trunk_x 23.1       ;# hold (p side) and vss (n side) on metal3
-set array_x 23.8       ;# inner edge of the capacitor arrays
-set widest [expr {8 * (3.14 + 1.86) + 7 * 1.2}]
+set array_x 23.8       ;# inner edge of the bit 5 array
+set widest [expr {8 * ([lindex $bits 5 0] + 1.86) + 7 * 1.2}]
 set rail_x [expr {$array_x + $widest + 0.8}]
 
 # HOLD DIODE AND BLEED
@@ -178,10 +178,10 @@ foreach bit {0 1 2 3 4 5} {
 
     set y_bias [expr {$y0 + 0.7}]
     set y_guard [expr {$y0 + 1.53}]
-    set y_plate [expr {$y0 + $row_h - 0.7}]
-    set array_top [expr {$y_plate - 0.6}]
+    set y_tank [expr {$y0 + $row_h - 0.7}]
+    set array_top [expr {$y_tank - 0.6}]
     set array_bottom [expr {$array_top - $array_h}]
-    set y_tank [expr {$array_bottom - 0.6}]
+    set y_plate [expr {$array_bottom - 0.6}]
 
     # SWITCHES
     set switch_y [list [expr {$y_guard + 0.67 + $finger_h}]]
@@ -229,14 +229,16 @@ foreach bit {0 1 2 3 4 5} {
 
         # plate vias and the riser to the plate bar
         set buses [expr {$s < 0 ? [list [lindex $plate_y 0] [lindex $plate_y 2]] : [list [lindex $plate_y 1] [lindex $plate_y 3]]}]
-        set lowest 1e9
+        set lowest $y_plate
+        set highest $y_plate
         foreach y $buses {
             if {$y eq ""} { continue }
             via2 [expr {$s * $stack_x}] $y
             via3 [expr {$s * $stack_x}] $y
             set lowest [expr {min($lowest, $y)}]
+            set highest [expr {max($highest, $y)}]
         }
-        rect metal4 [expr {$s * ($stack_x - 0.3)}] [expr {$lowest - 0.3}] [expr {$s * ($stack_x + 0.3)}] [expr {$y_plate + 0.3}]
+        rect metal4 [expr {$s * ($stack_x - 0.3)}] [expr {$lowest - 0.3}] [expr {$s * ($stack_x + 0.3)}] [expr {$highest + 0.3}]
 
         # plate resistor; its outer end meets the bias rail and its inner end the plate bar
         set centre_x [expr {$s * ($resistor_x + $resistor_w / 2)}]
@@ -257,23 +259,27 @@ foreach bit {0 1 2 3 4 5} {
         via1 $plate_x $y
         via2 $plate_x $y
         via3 $plate_x $y
-        rect metal4 [expr {$plate_x - 0.3}] [expr {$y - 0.3}] [expr {$plate_x + 0.3}] $y_plate
+        rect metal4 [expr {$plate_x - 0.3}] [expr {min($y, $y_plate) - 0.3}] [expr {$plate_x + 0.3}] [expr {max($y, $y_plate) + 0.3}]
 
-        # capacitor array, tank bar below and plate bar above
-        set centre_x [expr {$s * ($array_x + $array_w / 2)}]
+        # capacitor array against the tank rail, tank bar above and plate bar below
+        # The array sits at the outer edge so that the tank bar spans only its own units. The plate
+        # bar takes the length instead, where it loads an off bit only in series with its MIMs.
+        # The MIM top plates face the tank and the metal3 bottom plates the switch, so the bottom
+        # plates' substrate capacitance is shorted by an on bit and in series with an off one.
+        set far_edge [expr {$rail_x - 0.8}]
+        set centre_x [expr {$s * ($far_edge - $array_w / 2)}]
         place array_$side$bit sky130_fd_pr__cap_mim_m3_1 $centre_x [expr {($array_top + $array_bottom) / 2}] \
             [expr {$s > 0 ? "sideways" : ""}] w $cap_w l $cap_w nx $nx ny $ny
-        set far_edge [expr {$array_x + $array_w}]
-        rect metal4 [expr {$s * $far_edge}] [expr {$y_plate - 0.3}] [expr {$s * ($stack_x - 0.3)}] [expr {$y_plate + 0.3}]
-        rect metal4 [expr {$s * $rail_x}] [expr {$y_tank - 0.3}] [expr {$s * $array_x}] [expr {$y_tank + 0.3}]
+        rect metal4 [expr {$s * ($far_edge - $cap_w - 1.36)}] [expr {$y_plate - 0.3}] [expr {$s * ($stack_x - 0.3)}] [expr {$y_plate + 0.3}]
+        rect metal4 [expr {$s * $rail_x}] [expr {$y_tank - 0.3}] [expr {$s * ($far_edge - $array_w)}] [expr {$y_tank + 0.3}]
         for {set column 0} {$column < $nx} {incr column} {
             set unit_edge [expr {$far_edge - $column * $pitch_x}]
             set top_plate [expr {$unit_edge - 0.2 - $cap_w / 2}]
             set bottom_plate [expr {$unit_edge - $cap_w - 1.86}]
             set reach [expr {$ny == 1 ? ($array_top + $array_bottom) / 2 : $array_top}]
-            rect metal4 [expr {$s * ($top_plate - 0.26)}] $reach [expr {$s * ($top_plate + 0.26)}] $y_plate
+            rect metal4 [expr {$s * ($top_plate - 0.26)}] $reach [expr {$s * ($top_plate + 0.26)}] $y_tank
             set reach [expr {$ny == 1 ? ($array_top + $array_bottom) / 2 : $array_bottom}]
-            rect metal4 [expr {$s * ($bottom_plate + 0.02)}] $y_tank [expr {$s * ($bottom_plate + 0.5)}] $reach
+            rect metal4 [expr {$s * ($bottom_plate + 0.02)}] $y_plate [expr {$s * ($bottom_plate + 0.5)}] $reach
         }
         tag plate_$side$bit metal4 [expr {$s * ($stack_x + 2.0)}] $y_plate
     }
