@@ -44,3 +44,10 @@ test: test-merge
 
 test-merge:
 	./tests/test_merge_fingers.sh
+
+.PHONY: test-core-start
+
+test: test-core-start
+
+test-core-start:
+	./tests/test_core_start.sh
