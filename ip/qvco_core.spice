@@ -55,14 +55,12 @@ xc1_ip_b i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_ip_c i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_ip_d i_p ti_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_ip ti_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
-xcf_ip i_p vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32 ; fixed tank share, 4.000 GHz at mid bank
 xrt_ip i_p ti_p vss sky130_fd_pr__res_high_po w=2.85 l=3.36 ; 0.5 kohm, low tap offset, sees only (1 - n) of the swing, at the kit's 2.85 um width
 xc1_in_a i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_in_b i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_in_c i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_in_d i_n ti_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_in ti_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_in i_n vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
 xrt_in i_n ti_n vss sky130_fd_pr__res_high_po w=2.85 l=3.36
 
 * pmos n-well coupling from core Q
@@ -141,14 +139,12 @@ xc1_qp_b q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_qp_c q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_qp_d q_p tq_p sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_qp tq_p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qp q_p vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
 xrt_qp q_p tq_p vss sky130_fd_pr__res_high_po w=2.85 l=3.36
 xc1_qn_a q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_qn_b q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_qn_c q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc1_qn_d q_n tq_n sky130_fd_pr__cap_mim_m3_1 w=27.41 l=27.41
 xc2_qn tq_n vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcf_qn q_n vss sky130_fd_pr__cap_mim_m3_1 w=12.32 l=12.32
 xrt_qn q_n tq_n vss sky130_fd_pr__res_high_po w=2.85 l=3.36
 
 * pmos n-well coupling from core I

@@ -76,15 +76,22 @@ proc device {name args} {
 # track with a via, and a track spans only its own risers.
 set track_base 68.0
 set track_pitch 1.6
-set track_names {vss vdd vctrl vbb pgb vb dtop enb ibias en vbp ti_p ti_n tq_p tq_n
-    tank_p tank_n cs bd bx pb px pg vg1 vg2 vg3}
-# The taps sit 4 um from any other track, so that none couples more to its neighbours than another.
+set coupling_nets {px_ip px_in px_qp px_qn bx_ip bx_in bx_qp bx_qn}
+set track_names [list vss vdd vctrl vbb pgb vb dtop enb ibias en vbp tap \
+    tank_p tank_n cs bd pb pg vg1 vg2 vg3 {*}$coupling_nets]
+# The tap track sits 4 um from its neighbours, and the coupling tracks 4 um from the rest and
+# 2.4 um apart, so that no tap or coupling net picks up much from the others.
 set y $track_base
 set previous {}
 foreach name $track_names {
     if {$previous ne ""} {
-        set wide [expr {[string match t?_? $name] || [string match t?_? $previous]}]
-        set y [expr {$y + ($wide ? 4.0 : $track_pitch)}]
+        set step $track_pitch
+        if {$name in $coupling_nets && $previous in $coupling_nets} {
+            set step 2.4
+        } elseif {$name eq "tap" || $previous eq "tap" || $name in $coupling_nets} {
+            set step 4.0
+        }
+        set y [expr {$y + $step}]
     }
     set track_y($name) $y
     set previous $name
@@ -112,7 +119,7 @@ proc riser {net u y {layer metal3}} {
 }
 
 proc draw_tracks {} {
-    global risers track_y ox mx
+    global risers track_y ox mx coupling_nets
     set ox 0
     set mx 1
     foreach entry $risers {
@@ -121,15 +128,15 @@ proc draw_tracks {} {
         lappend xs($net) $x
         lappend kinds($net) $layer
     }
-    # The four tap tracks share one span, so that every tap carries the same track capacitance.
-    set taps {ti_p ti_n tq_p tq_n}
+    # The eight coupling tracks cross the block on one common span, so that every coupling net
+    # carries the same track capacitance whatever the distance between its two cores.
     set all {}
-    foreach net $taps {lappend all {*}$xs($net)}
+    foreach net $coupling_nets {lappend all {*}$xs($net)}
     foreach net [array names xs] {
         set yt [ty $net]
         set width 0.6
         if {$net eq "vdd" || $net eq "vss"} {set width 1.0}
-        set span [expr {$net in $taps ? $all : $xs($net)}]
+        set span [expr {$net in $coupling_nets ? $all : $xs($net)}]
         set lo [tcl::mathfunc::min {*}$span]
         set hi [tcl::mathfunc::max {*}$span]
         rect metal2 [expr {$lo - 0.5}] [expr {$yt - $width / 2}] [expr {$hi + 0.5}] [expr {$yt + $width / 2}]
@@ -285,13 +292,13 @@ proc half {core side} {
     set tank ${core}_${side}
     set tank_other ${core}_${other}
     set tap t${core}_${side}
+    # The half's tap drives the body and n-well of the half it couples to. Its coupling capacitors
+    # sit here beside the tap, so the long track to that half hangs on their far plates.
     set far [expr {$core eq "i" ? "q" : "i"}]
-    set coupling t${far}_${side}
-    if {$core eq "q"} {
-        set coupling t${far}_${other}
-    }
+    set driven ${far}[expr {$core eq "i" ? $other : $side}]
     set cs cs_${core}
-    foreach net {bd bx pb px pg vg1 vg2 vg3} {set track_class(${net}_$s) $net}
+    set track_class($tap) tap
+    foreach net {bd pb pg vg1 vg2 vg3} {set track_class(${net}_$s) $net}
 
     # coupled nmos, own p-well in the deep n-well
     set n [mos nfet_01v8 5 0.15 32 45 8 source_u 34 drain_u 56 body_u 40]
@@ -327,11 +334,10 @@ proc half {core side} {
 
     # MIMs
     mim 27.41 2 2 44 162 $tank $tap
-    mim 12.32 1 1 84 162 $tank vss
     mim 7 1 1 97 162 $tap vss
     mim 30 1 1 121 162 $tank_other pg_$s
-    mim 14 1 1 148 162 $coupling px_$s
-    mim 12 1 1 166 162 $coupling bx_$s
+    mim 14 1 1 148 162 $tap px_$driven
+    mim 12 1 1 166 162 $tap bx_$driven
     foreach k {1 2 3} {
         mim 15.5 1 1 [expr {166 + 19 * $k}] 162 $tank vg${k}_$s
     }
@@ -347,6 +353,7 @@ proc core {c} {
     set e [mos pfet_01v8 5 0.15 40 0 46 source_u -31 drain_u 24 body_u -6]
     rect metal3 -31.2 [dict get $t strap_d] -30.8 [dict get $e strap_s]
     lappend ::risers [list ct_$c [X -31] none [dict get $t strap_d] [dict get $e strap_s]]
+    set ::ct_label($c) [list [X -31] [expr {([dict get $t strap_d] + [dict get $e strap_s]) / 2.0}]]
     riser enb 0 [dict get $e spine_y]
     riser cs_$c 24 [dict get $e strap_d]
     riser vdd -6 [dict get $e ring_top]
@@ -440,30 +447,6 @@ set mx 1
 centre
 deep_well $xc
 
-# TAP SHIELDS
-# A vss line on each side of every tap track gives the four taps the same neighbours and keeps
-# them from coupling to each other. The lines are tied to the vss track at both ends.
-set tap_xs {}
-foreach entry $risers {
-    lassign $entry net x
-    if {$net in {ti_p ti_n tq_p tq_n}} {lappend tap_xs $x}
-}
-set tap_lo [expr {[tcl::mathfunc::min {*}$tap_xs] - 0.5}]
-set tap_hi [expr {[tcl::mathfunc::max {*}$tap_xs] + 0.5}]
-set shield_ys {}
-foreach net {ti_p ti_n tq_p tq_n} {
-    lappend shield_ys [expr {$track_y($net) - 2.0}]
-}
-lappend shield_ys [expr {$track_y(tq_n) + 2.0}]
-foreach y $shield_ys {
-    rect metal2 [expr {$tap_lo - 2.0}] [expr {$y - 0.3}] [expr {$tap_hi + 2.0}] [expr {$y + 0.3}]
-}
-foreach x [list [expr {$tap_lo - 1.7}] [expr {$tap_hi + 1.7}]] {
-    set top [tcl::mathfunc::max {*}$shield_ys]
-    riser vss $x $top
-    foreach y $shield_ys {via23 $x $y}
-}
-
 # RISER CHECK
 # Two risers of different nets on one layer closer than 0.9 um with overlapping spans are a short.
 set spans {}
@@ -511,6 +494,21 @@ foreach net $ports {
     label $net c metal2
     port make $index
     incr index
+}
+
+# INNER NET LABELS
+# netgen cannot tell the symmetric units apart, so every inner net is named on its own track
+# and the benches can probe it in the extracted core.
+foreach {net x} $label_x {
+    if {$net in $ports} continue
+    set y [ty $net]
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $net c metal2
+}
+foreach c {i q} {
+    lassign $ct_label($c) x y
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label ct_$c c metal3
 }
 
 select top cell
