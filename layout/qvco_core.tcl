@@ -76,25 +76,24 @@ proc device {name args} {
 # track with a via, and a track spans only its own risers.
 set track_base 68.0
 set track_pitch 1.6
-set coupling_nets {px_ip px_in px_qp px_qn bx_ip bx_in bx_qp bx_qn}
-set track_names [list vss vdd vctrl vbb pgb vb dtop enb ibias en vbp tap \
-    tank_p tank_n cs bd pb pg vg1 vg2 vg3 {*}$coupling_nets]
-# The tap track sits 4 um from its neighbours, and the coupling tracks 4 um from the rest and
-# 2.4 um apart, so that no tap or coupling net picks up much from the others.
-set y $track_base
-set previous {}
+set coupling_nets {px_ip bx_ip px_qp bx_qp px_in bx_in px_qn bx_qn}
+# A gap of 4 um (marked -) stands between tracks that swing against each other. Each coupling pair
+# (px and bx of one half) is driven by one tap, so it sits at the pitch, and neighbouring pairs are
+# a quarter period apart. The tank and tap tracks are nearest the MIM row, where most of their
+# risers come from.
+set track_names [list vss vdd vctrl vbb pgb vb dtop enb ibias en vbp - \
+    px_ip bx_ip - px_qp bx_qp - px_in bx_in - px_qn bx_qn - \
+    cs bd pb pg vg1 vg2 vg3 tank_p - tank_n - tap]
+set y [expr {$track_base - $track_pitch}]
+set step $track_pitch
 foreach name $track_names {
-    if {$previous ne ""} {
-        set step $track_pitch
-        if {$name in $coupling_nets && $previous in $coupling_nets} {
-            set step 2.4
-        } elseif {$name eq "tap" || $previous eq "tap" || $name in $coupling_nets} {
-            set step 4.0
-        }
-        set y [expr {$y + $step}]
+    if {$name eq "-"} {
+        set step 4.0
+        continue
     }
+    set y [expr {$y + $step}]
     set track_y($name) $y
-    set previous $name
+    set step $track_pitch
 }
 set risers {}
 
