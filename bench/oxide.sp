@@ -71,10 +71,10 @@ set gate = ( )
 set other = ( )
 set group = ( )
 
-* 1 varactors, gate against the channel (vctrl) and the body
+* 1 varactors, gate against the channel (vctrl) and the body (vvb)
 foreach unit vg1_ip vg2_ip vg3_ip vg1_in vg2_in vg3_in vg1_qp vg2_qp vg3_qp vg1_qn vg2_qn vg3_qn
   set gate = ( $gate xvco.xcore.$unit xvco.xcore.$unit )
-  set other = ( $other vctrl vss )
+  set other = ( $other vctrl xvco.xcore.vvb )
   set group = ( $group 1 1 )
 end
 

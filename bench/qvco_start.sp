@@ -172,7 +172,7 @@ foreach unit vg1_ip vg2_ip vg3_ip vg1_in vg2_in vg3_in vg1_qp vg2_qp vg3_qp vg1_
   let ox = time*0 - 1
   let ox = abs(v(xvco.xcore.$unit) - v(vctrl))
   let ox_body = time*0 - 1
-  let ox_body = abs(v(xvco.xcore.$unit))
+  let ox_body = abs(v(xvco.xcore.$unit) - v(xvco.xcore.vvb))
   let ox_max = -1
   let ox_body_max = -1
   meas tran ox_max max ox from=2n to=80n

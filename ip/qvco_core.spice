@@ -11,13 +11,16 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 * VARACTOR GATE BIAS
 * The divider is switched at its top, so the gates sit at vss while the core is off and rise
 * with the tank at enable. Held at vdd while off, they were kicked above 1.95 V by the tank's
-* common-mode step. The gates swing up to 0.57 V above the tap at ff with coil_q 12, so the tap
-* is 0.70 vdd.
-* All three units share it, because the swing spreads each unit over most of the control range
-* and a unit biased lower only loses capacitance at 0.40 V.
+* common-mode step.
+* The varactors sit in p-wells of their own in the deep n-well, held at vvb, because a gate
+* swinging 0.57 V above its tap can't be held under 1.95 V against a body at vss and still
+* tune the top of the control range. The three taps spread the units over it.
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 0.15 kohm, 1% of the divider
-xrd1 dtop vb vss sky130_fd_pr__res_high_po w=0.69 l=11.41 ; 5.9 kohm, at the kit's 0.69 um width
-xrd2 vb vss vss sky130_fd_pr__res_high_po w=0.69 l=29.28 ; 14.3 kohm, vb = 0.70 vdd, 4 kohm source for the twelve gates' 6 pF, at the kit's 0.69 um width
+xrd1 dtop vb3 vss sky130_fd_pr__res_high_po w=0.69 l=3.1 ; 1.6 kohm, vb3 = 0.92 vdd
+xrd2 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.69 l=6.6 ; 3.4 kohm, vb2 = 0.75 vdd
+xrd3 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.69 l=7.74 ; 4.0 kohm, vb1 = 0.55 vdd
+xrd4 vb1 vvb vss sky130_fd_pr__res_high_po w=0.69 l=12.8 ; 6.6 kohm, vvb = 0.22 vdd, at vctrl's lowest 0.40 V, so the wells stay off
+xrd5 vvb vss vss sky130_fd_pr__res_high_po w=0.69 l=8.5 ; 4.4 kohm
 
 * PMOS GATE BIAS
 * The gate resistors return to pgb, held at vss while the core is off, so that the PMOS gates land
@@ -94,23 +97,23 @@ xrb_in bd_in vbb vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 
 * varactors, three units a side, gates at vb
 xcv1_ip i_p vg1_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF coupling, 10 x the unit
-xmv1_ip vctrl vg1_ip vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 5 um2 a unit for matching, short for channel Q
-xrv1_ip vg1_ip vb vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm gate bias, settles in 5 ns
+xmv1_ip vctrl vg1_ip vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 5 um2 a unit for matching, short for channel Q
+xrv1_ip vg1_ip vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm gate bias, settles in 5 ns
 xcv2_ip i_p vg2_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv2_ip vctrl vg2_ip vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv2_ip vg2_ip vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv2_ip vctrl vg2_ip vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv2_ip vg2_ip vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_ip i_p vg3_ip sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv3_ip vctrl vg3_ip vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv3_ip vg3_ip vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv3_ip vctrl vg3_ip vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv3_ip vg3_ip vb3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv1_in i_n vg1_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv1_in vctrl vg1_in vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv1_in vg1_in vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv1_in vctrl vg1_in vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv1_in vg1_in vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv2_in i_n vg2_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv2_in vctrl vg2_in vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv2_in vg2_in vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv2_in vctrl vg2_in vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv2_in vg2_in vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_in i_n vg3_in sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv3_in vctrl vg3_in vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv3_in vg3_in vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv3_in vctrl vg3_in vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv3_in vg3_in vb3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * CORE Q
 
@@ -175,22 +178,22 @@ xrb_qn bd_qn vbb vss sky130_fd_pr__res_high_po w=1.41 l=3.98
 
 * varactors, three units a side, gates at vb
 xcv1_qp q_p vg1_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv1_qp vctrl vg1_qp vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv1_qp vg1_qp vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv1_qp vctrl vg1_qp vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv1_qp vg1_qp vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv2_qp q_p vg2_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv2_qp vctrl vg2_qp vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv2_qp vg2_qp vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv2_qp vctrl vg2_qp vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv2_qp vg2_qp vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_qp q_p vg3_qp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv3_qp vctrl vg3_qp vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv3_qp vg3_qp vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv3_qp vctrl vg3_qp vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv3_qp vg3_qp vb3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv1_qn q_n vg1_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv1_qn vctrl vg1_qn vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv1_qn vg1_qn vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv1_qn vctrl vg1_qn vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv1_qn vg1_qn vb1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv2_qn q_n vg2_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv2_qn vctrl vg2_qn vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv2_qn vg2_qn vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv2_qn vctrl vg2_qn vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv2_qn vg2_qn vb2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcv3_qn q_n vg3_qn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xmv3_qn vctrl vg3_qn vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrv3_qn vg3_qn vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmv3_qn vctrl vg3_qn vctrl vvb sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrv3_qn vg3_qn vb3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 .ends qvco_core
