@@ -268,10 +268,16 @@ proc res {name l nx u y top_net bottom_net side} {
 # MIM
 # Top plate on metal4 leaves 3 um in from the plate's left edge, the bottom plate on metal3
 # 1 um in from its right edge, both straight down to the channel.
+# The first MIM placed sets the row's bottom edge, and every other MIM stands on it, so that the
+# small plates' risers are as short as the tap capacitor's.
+set mim_row_bottom ""
 proc mim {size nx ny u y top_net bottom_net} {
+    global mim_row_bottom
     set cell [device sky130_fd_pr__cap_mim_m3_1 w $size l $size nx $nx ny $ny]
     lassign [lbox $cell mimcapcontact] tx1 ty1 tx2 ty2
     lassign [lbox $cell metal3] bx1 by1 bx2 by2
+    if {$mim_row_bottom eq ""} {set mim_row_bottom [expr {$y + $by1}]}
+    set y [expr {$mim_row_bottom - $by1}]
     place $cell $u $y
     riser $top_net [expr {$u + $tx1 + 3.0}] [expr {$y + $ty1 + 1.0}] metal4
     riser $bottom_net [expr {$u + $bx2 - 1.0}] [expr {$y + $by1 + 0.5}]
