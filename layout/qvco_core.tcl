@@ -328,7 +328,7 @@ proc half {core side} {
 
     # resistors
     res sky130_fd_pr__res_high_po_0p35 30 1 116 40 pg_$s pgb 2.5
-    res sky130_fd_pr__res_high_po_2p85 3.36 1 123 40 $tank $tap 4
+    res sky130_fd_pr__res_high_po_2p85 3.36 1 123 40 $tank $tap 5.5
     res sky130_fd_pr__res_high_po_1p41 3.98 1 131 40 pb_$s $cs 3
     res sky130_fd_pr__res_high_po_1p41 3.98 1 138 40 bd_$s vbb 3
     res sky130_fd_pr__res_high_po_0p35 10 1 145 40 vg1_$s vb 2.5
@@ -339,13 +339,13 @@ proc half {core side} {
 
     # MIMs
     mim 27.41 2 2 44 162 $tank $tap
-    mim 7 1 1 97 162 $tap vss
-    mim 30 1 1 121 162 $tank_other pg_$s
-    mim 14 1 1 148 162 $tap px_$driven
-    mim 12 1 1 166 162 $tap bx_$driven
+    mim 30 1 1 93.5 162 $tank_other pg_$s
     foreach k {1 2 3} {
-        mim 15.5 1 1 [expr {166 + 19 * $k}] 162 $tank vg${k}_$s
+        mim 15.5 1 1 [expr {100.25 + 19 * $k}] 162 $tank vg${k}_$s
     }
+    mim 7 1 1 172.5 162 $tap vss
+    mim 14 1 1 187 162 $tap px_$driven
+    mim 12 1 1 204 162 $tap bx_$driven
 }
 
 # CORE
