@@ -16,10 +16,10 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 * swinging 0.57 V above its tap can't be held under 1.95 V against a body at vss and still
 * tune the top of the control range. The three taps spread the units over it.
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 0.15 kohm, 1% of the divider
-xrd1 dtop vb3 vss sky130_fd_pr__res_high_po w=0.69 l=3.1 ; 1.6 kohm, vb3 = 0.92 vdd
-xrd2 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.69 l=6.6 ; 3.4 kohm, vb2 = 0.75 vdd
-xrd3 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.69 l=7.74 ; 4.0 kohm, vb1 = 0.55 vdd
-xrd4 vb1 vvb vss sky130_fd_pr__res_high_po w=0.69 l=12.8 ; 6.6 kohm, vvb = 0.22 vdd, at vctrl's lowest 0.40 V, so the wells stay off
+xrd1 dtop vb3 vss sky130_fd_pr__res_high_po w=0.69 l=1.55 ; 0.8 kohm, vb3 = 0.96 vdd
+xrd2 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.69 l=6.2 ; 3.2 kohm, vb2 = 0.80 vdd
+xrd3 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.69 l=7.0 ; 3.6 kohm, vb1 = 0.62 vdd
+xrd4 vb1 vvb vss sky130_fd_pr__res_high_po w=0.69 l=15.5 ; 8 kohm, vvb = 0.22 vdd, at vctrl's lowest 0.40 V, so the wells stay off
 xrd5 vvb vss vss sky130_fd_pr__res_high_po w=0.69 l=8.5 ; 4.4 kohm
 
 * PMOS GATE BIAS
