@@ -37,3 +37,17 @@ The peak of the oxide bench is on the bank's on switches at code 63 at every cor
 The bank bench at tt reads 3.583 to 4.600 GHz with a least overlap of 0.569 and a narrowest band of 34.0 MHz. A scratch run of the same bench with the former bias on the same bank read 0.606 and 37.0 MHz. The tuning curve flattens above about 1.1 V, because a unit whose gate stays under 1.95 V can no longer invert with its channel at 1.1 V or more. Settled runs of 120 ns at tt (scratch, tap at 0.72 vdd) gave monotonic curves over 0.40 to 1.30 V at codes 31 and 63, with ranges of 64 and 47 MHz and slopes of 11 and 6 MHz/V between 1.15 and 1.30 V.
 
 At ff with 125 C, which is not one of the specification's corners, the bias block gives the core 10.3 mA against 6.1 mA at -40 C (qvco_start). The oxide bench run there by hand (`--at temp=125`) reads 1.971 V on the varactors and 1.964 V on the bank's off switches, both at code 0, so the margin at the ff corner depends on its -40 C.
+
+## One tap against the loop
+
+The single tap held the oxide but broke the loop. At tt the model's bands read 102, 74, 23 and 3 MHz/V over the four steps of the vctrl grid at code 32, so Kvco at the bands' lock points ran from 23 to 104 MHz/V, and the loop bench at tt (schematic, `signoff sim ... loop --corner tt`) read loop_bw 2.36 MHz and a phase margin of 48.8 deg at the band of highest Kvco, several cold starts and relocks that did not settle, and agreement 32.7 %.
+
+The gate to body voltage is the limit because the body sits at vss while vctrl is at least 0.40 V. Two further attempts moved the body (each a scratch worktree run of the schematic with the bias block):
+
+| Attempt | oxide_peak_v, ff | band_overlap, tt | Kvco at tt (MHz/V) | loop_bw at tt (MHz) |
+|---|---|---|---|---|
+| body on vctrl, taps 0.53, 0.72, 0.90 vdd | 2.208 V (bench still read body at vss) | -0.082 | | |
+| body at 0.22 vdd in own p-wells, taps 0.55, 0.75, 0.92 vdd | 1.906 V | 0.369 | 23.2 to 74.8 | 2.34 |
+| body at 0.22 vdd in own p-wells, taps 0.62, 0.80, 0.96 vdd | 1.909 V | | 56.5 to 75.9 | 5.45 to 7.19 |
+
+With the body on vctrl the units lost the body effect that spreads their curve, and the bands no longer overlapped. With the body at 0.22 vdd (0.40 V at tt) the gate may sit 0.4 V higher for the same oxide, so the units invert up to the top of the control range again. The last row is the design: the model bench at tt reads phase margin 55.4 deg, cold_start 15.0 us, relock 230 ns at 125 C and supply_jitter 2.70 ps. The varactors sit in p-wells of their own inside the deep n-well, held at vvb from the divider, and the well at vctrl's lowest 0.40 V carries no forward current.
