@@ -40,7 +40,7 @@ At ff with 125 C, which is not one of the specification's corners, the bias bloc
 
 ## One tap against the loop
 
-The single tap held the oxide but broke the loop. At tt the model's bands read 102, 74, 23 and 3 MHz/V over the four steps of the vctrl grid at code 32, so Kvco at the bands' lock points ran from 23 to 104 MHz/V, and the loop bench at tt (schematic, `signoff sim ... loop --corner tt`) read loop_bw 2.36 MHz and a phase margin of 48.8 deg at the band of highest Kvco, several cold starts and relocks that did not settle, and agreement 32.7 %.
+The single tap held the oxide but broke the loop. At tt the model's bands read 102, 74, 23 and 3 MHz/V over the four steps of the vctrl grid at code 32, so Kvco at the bands' lock points ran from 23 to 104 MHz/V. The model, run on the parameters that a loop bench at tt measured (schematic, `signoff sim ... loop --corner tt`), read loop_bw 2.36 MHz, a phase margin of 48.8 deg at the band of highest Kvco, and several cold starts and relocks that did not settle. The same loop bench read agreement 32.7 %.
 
 The gate to body voltage is the limit because the body sits at vss while vctrl is at least 0.40 V. Two further attempts moved the body (each a scratch worktree run of the schematic with the bias block):
 
