@@ -328,7 +328,7 @@ proc half {core side} {
 
     # resistors
     res sky130_fd_pr__res_high_po_0p35 30 1 116 40 pg_$s pgb 2.5
-    res sky130_fd_pr__res_high_po_2p85 3.36 1 123 40 $tank $tap 5.5
+    res sky130_fd_pr__res_high_po_2p85 3.36 1 123 40 $tank $tap 5.5 ;# clear of the vg1 riser
     res sky130_fd_pr__res_high_po_1p41 3.98 1 131 40 pb_$s $cs 3
     res sky130_fd_pr__res_high_po_1p41 3.98 1 138 40 bd_$s vbb 3
     res sky130_fd_pr__res_high_po_0p35 10 1 145 40 vg1_$s vb 2.5
