@@ -81,7 +81,7 @@ set coupling_nets {px_ip bx_ip px_qp bx_qp px_in bx_in px_qn bx_qn}
 # (px and bx of one half) is driven by one tap, so it sits at the pitch, and neighbouring pairs are
 # a quarter period apart. The tank and tap tracks are nearest the MIM row, where most of their
 # risers come from.
-set track_names [list vss vdd vctrl vbb pgb vb dtop enb ibias en vbp - \
+set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias en vbp - \
     px_ip bx_ip - px_qp bx_qp - px_in bx_in - px_qn bx_qn - \
     cs bd pb pg vg1 vg2 vg3 tank_p - tank_n - tap]
 set y [expr {$track_base - $track_pitch}]
@@ -288,6 +288,24 @@ proc mim {size nx ny u y top_net bottom_net} {
     }
 }
 
+# VARACTOR WELL
+# Deep n-well with the kit's n-well ring, tied to vdd at one point of its top edge. The ring's
+# inner edge bounds one p-well island for the units of a half, held at vvb by their own rings.
+proc varactor_well {u1 y1 u2 y2 tap_u} {
+    set x1 [X $u1]
+    set x2 [X $u2]
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::deep_nwell_draw
+    set yt [expr {$y2 + 0.03}]
+    centred $tap_u $yt 0.6 0.17
+    paint mcon
+    centred $tap_u $yt 0.8 0.4
+    paint metal1
+    via13 $tap_u $yt
+    riser vdd $tap_u $yt
+}
+
 # HALF CORE
 # Local nets carry the half's suffix (ip, in, qp, qn). Core nets (tank, tap, tail source) are passed in.
 proc half {core side} {
@@ -319,21 +337,24 @@ proc half {core side} {
     riser $tap 60 [dict get $p strap_d]
     riser pb_$s 70 [dict get $p ring_top]
 
-    # varactors, channel and ends on vctrl
+    # varactors, channel and ends on vctrl, bodies on vvb
     foreach k {1 2 3} {
-        set v [mos nfet_01v8 5 0.5 2 [expr {88 + 5 * $k}] 30 source_u 111 drain_u 111]
+        set u [expr {93 + 5 * $k}]
+        set v [mos nfet_01v8 5 0.5 2 $u 30 source_u 111 drain_u 111 body_u [expr {$u - 1.2}]]
         riser vg${k}_$s [dict get $v spine_u] [dict get $v spine_y]
+        riser vvb [expr {$u - 1.2}] [dict get $v ring_top]
     }
     riser vctrl 111 28.75
+    varactor_well 94.9 24.9 111.1 35.1 95.5
 
     # resistors
     res sky130_fd_pr__res_high_po_0p35 30 1 116 40 pg_$s pgb 2.5
     res sky130_fd_pr__res_high_po_2p85 3.36 1 123 40 $tank $tap 5.5 ;# clear of the vg1 riser
     res sky130_fd_pr__res_high_po_1p41 3.98 1 131 40 pb_$s $cs 3
     res sky130_fd_pr__res_high_po_1p41 3.98 1 138 40 bd_$s vbb 3
-    res sky130_fd_pr__res_high_po_0p35 10 1 145 40 vg1_$s vb 2.5
-    res sky130_fd_pr__res_high_po_0p35 10 1 150 40 vg2_$s vb 2.5
-    res sky130_fd_pr__res_high_po_0p35 10 1 156 40 vg3_$s vb 2.5
+    res sky130_fd_pr__res_high_po_0p35 10 1 145 40 vg1_$s vb1 2.5
+    res sky130_fd_pr__res_high_po_0p35 10 1 150 40 vg2_$s vb2 2.5
+    res sky130_fd_pr__res_high_po_0p35 10 1 156 40 vg3_$s vb3 2.5
     res sky130_fd_pr__res_high_po_5p73 11.94 3 170 40 px_$s pb_$s 11
     res sky130_fd_pr__res_high_po_5p73 11.94 3 195 40 bx_$s bd_$s 11
 
@@ -399,8 +420,11 @@ proc centre {} {
     riser vdd 25 [dict get $d strap_s]
     riser dtop 31 [dict get $d strap_d]
     riser enb [dict get $d spine_u] [dict get $d spine_y]
-    res sky130_fd_pr__res_high_po_0p69 11.41 1 36 40 dtop vb 2.5
-    res sky130_fd_pr__res_high_po_0p69 29.28 1 -5 40 vb vss 2.5
+    res sky130_fd_pr__res_high_po_0p69 3.1 1 36 40 dtop vb3 2.5
+    res sky130_fd_pr__res_high_po_0p69 6.6 1 42 40 vb3 vb2 2.5
+    res sky130_fd_pr__res_high_po_0p69 7.74 1 -5 40 vb2 vb1 2.5
+    res sky130_fd_pr__res_high_po_0p69 12.8 1 -47 40 vb1 vvb 2.5
+    res sky130_fd_pr__res_high_po_0p69 8.5 1 -42 40 vvb vss 2.5
 }
 
 # DEEP N-WELL
