@@ -74,7 +74,7 @@ proc device {name args} {
 # CHANNEL
 # Each net has one metal2 track. Risers are metal3 (metal4 from MIM top plates) and end on their
 # track with a via, and a track spans only its own risers.
-set track_base 68.0
+set track_base 63.2 ;# keeps the top track 4.5 um under the MIM row
 set track_pitch 1.6
 set coupling_nets {px_ip bx_ip px_qp bx_qp px_in bx_in px_qn bx_qn}
 # A gap of 4 um (marked -) stands between tracks that swing against each other. Each coupling pair
@@ -339,13 +339,13 @@ proc half {core side} {
 
     # varactors, channel and ends on vctrl, bodies on vvb
     foreach k {1 2 3} {
-        set u [expr {93 + 5 * $k}]
+        set u [expr {91 + 5 * $k}]
         set v [mos nfet_01v8 5 0.5 2 $u 30 source_u 111 drain_u 111 body_u [expr {$u - 1.2}]]
         riser vg${k}_$s [dict get $v spine_u] [dict get $v spine_y]
         riser vvb [expr {$u - 1.2}] [dict get $v ring_top]
     }
     riser vctrl 111 28.75
-    varactor_well 94.9 24.9 111.1 35.1 95.5
+    varactor_well 92.9 24.9 109.1 35.1 93.5
 
     # resistors
     res sky130_fd_pr__res_high_po_0p35 30 1 116 40 pg_$s pgb 2.5
