@@ -338,6 +338,8 @@ proc half {core side} {
     riser pb_$s 70 [dict get $p ring_top]
 
     # varactors, channel and ends on vctrl, bodies on vvb
+    # The units stand clear of the PMOS n-well by the deep n-well's 4.5 um (nwell.7), and the third
+    # gate and the well's vdd tap stay off the pg coupler's riser at 108.4.
     foreach k {1 2 3} {
         set u [expr {91 + 5 * $k}]
         set v [mos nfet_01v8 5 0.5 2 $u 30 source_u 111 drain_u 111 body_u [expr {$u - 1.2}]]
@@ -420,10 +422,10 @@ proc centre {} {
     riser vdd 25 [dict get $d strap_s]
     riser dtop 31 [dict get $d strap_d]
     riser enb [dict get $d spine_u] [dict get $d spine_y]
-    res sky130_fd_pr__res_high_po_0p69 3.1 1 36 40 dtop vb3 2.5
-    res sky130_fd_pr__res_high_po_0p69 6.6 1 42 40 vb3 vb2 2.5
-    res sky130_fd_pr__res_high_po_0p69 7.74 1 -5 40 vb2 vb1 2.5
-    res sky130_fd_pr__res_high_po_0p69 12.8 1 -47 40 vb1 vvb 2.5
+    res sky130_fd_pr__res_high_po_0p69 1.55 1 36 40 dtop vb3 2.5
+    res sky130_fd_pr__res_high_po_0p69 6.2 1 42 40 vb3 vb2 2.5
+    res sky130_fd_pr__res_high_po_0p69 7.0 1 -5 40 vb2 vb1 2.5
+    res sky130_fd_pr__res_high_po_0p69 15.5 1 -47 40 vb1 vvb 2.5
     res sky130_fd_pr__res_high_po_0p69 8.5 1 -42 40 vvb vss 2.5
 }
 
