@@ -21,3 +21,7 @@ Each coupling net runs on its own metal2 track from its core to the other core's
 - They sit 4 um from any other track, with a vss line on each side of every tap track, tied to the vss track at both ends.
 
 The taps now differ by 4 fF, with 199 to 201 fF each to vss and nothing between taps. Each tap gained about 30 fF. The extracted start-up gain at ss went from 2.21 to 2.20 and the frequency at tt from 3.603 to 3.583 GHz (`signoff run signoff/qvco_core.toml` before and after, with the bank stand-in of tt code 37).
+
+## Later change
+
+The tap tracks and their shields were taken out when the coupling capacitors moved next to the taps that drive them (see "QVCO core: frequency of the extracted core", section Changes). Each tap track now spans only its own half, the four halves are mirror images, and the long tracks are the eight coupling nets on one common span. In the extraction of that layout the taps differ by 2.2 fF (217.4 to 219.6 fF besides the c1 overlap) and the coupling nets by 2.7 fF (134.8 to 137.5 fF), from `signoff extract` of the core.
