@@ -20,6 +20,8 @@ build/layout/%.gds: layout/%.tcl
 # MOS device merged into one instance with nf; signoff matches it against the schematic again.
 .PHONY: merged
 
+all: merged
+
 merged: $(LAYOUTS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/layout/%.gds signoff/%.toml ip/%.spice tools/merge_fingers.py
