@@ -38,11 +38,11 @@ The fixed tank capacitors (xcf_*, 0.31 pF a node) were taken out of the schemati
 3. Every MIM stands on the bottom edge of the tap capacitor instead of sharing its centre line, which shortens the risers of the small plates.
 4. The MIM row is reordered to c1, cg, the three varactor couplers, c2, cn and cb, so the varactor couplers sit over their gate resistors and next to c1. The tank and gate tracks are shorter, and the tap track is slightly longer.
 
-Every inner net is now labelled on its own track (ct_i and ct_q on their metal3 link), so that build/merged/qvco_core.spice names all nets and the benches can probe xcore.vg1_ip and the like on the extracted core. The merged netlist of step 4 has no net_* name left.
+Every inner net is now labelled on its own track (ct_i and ct_q on their metal3 link), so that build/merged/qvco_core.spice names all nets and the benches can probe xcore.vg1_ip and the like on the extracted core. The merged netlist of the present layout has no net_* name left.
 
 ## Results
 
-core_start on the extracted core at tt after each step (`signoff sim ... core_start --corner tt -j 1`, extracted netlist):
+core_start on the extracted core at tt after each step (`signoff sim ... core_start --corner tt -j 1`, extracted netlist). Step 4 was run from a copy of the core's configuration that points at the schematic it was drawn from, because the varactor bias had changed in the schematic meanwhile.
 
 | Layout | Frequency (GHz) | startup_gain |
 |---|---|---|
@@ -52,17 +52,15 @@ core_start on the extracted core at tt after each step (`signoff sim ... core_st
 | step 3 | 3.850 | 3.09 |
 | step 4 | 3.857 | 3.11 |
 
-After step 4, at each corner (extracted from `signoff run` of the core's configuration, schematic from `signoff sim ... core_start --schematic`, both without the fixed tank capacitors):
+The steps were measured against the schematic with a single varactor gate tap at 0.70 vdd. The layout now also draws the varactors in p-wells of their own on vvb with three gate taps (see "QVCO core: varactor p-wells"), and on that layout and schematic the core reads as follows (extracted from `signoff run signoff/qvco_core.toml`, which passes, schematic from `signoff sim ... core_start --schematic`, both without the fixed tank capacitors):
 
 | Corner | Schematic (GHz) | Extracted (GHz) | Difference | startup_gain, schematic | startup_gain, extracted |
 |---|---|---|---|---|---|
-| tt | 4.239 | 3.857 | -9.0% | 3.02 | 3.11 |
-| ss | 4.306 | 3.895 | -9.5% | 2.49 | 2.56 |
-| ff | 4.197 | 3.834 | -8.6% | 3.73 | 3.81 |
+| tt | 4.216 | 3.834 | -9.1% | 3.01 | 3.08 |
+| ss | 4.281 | 3.873 | -9.5% | 2.48 | 2.54 |
+| ff | 4.178 | 3.814 | -8.7% | 3.72 | 3.79 |
 
-These runs used the schematic with the single varactor gate tap at 0.70 vdd. The schematic has since moved the varactors into p-wells of their own on vvb with three gate taps, which the layout of step 4 does not yet draw, so `signoff run signoff/qvco_core.toml` fails LVS until it does. The figures above come from a scratch copy of the core's configuration that points at the schematic the layout was drawn from.
-
-The extracted frequency rose by 7.9% at tt, but the schematic rose by 7.4% with the fixed capacitors gone, so the difference is still about 9%. The aim of 3% was not reached.
+Over the four steps the extracted frequency at tt rose by 7.9%, but the schematic rose by 7.4% with the fixed capacitors gone, so the difference is still about 9%. The aim of 3% was not reached.
 
 ## What is left
 
@@ -76,7 +74,7 @@ We removed groups of capacitors from a copy of the extracted tt run of step 1 (3
 | every capacitor on the twelve varactor gate nets | 3.852 | 3.20 |
 | every capacitor on the four PMOS gate nets | 3.841 | 3.24 |
 
-In the extraction of step 4 each tap has about 219 fF besides the c1 overlap (121 fF to vss, mostly the c1 bottom plates and the risers, and 41 fF to cs), each tank node 490 fF with 48 fF of it to vss, and each coupling net 135 to 138 fF. The four taps agree within 2.2 fF. px_ip, the lowest coupling track, carries 2.7 fF more than the other coupling nets, and its effect on the I/Q error was not simulated.
+In the extraction of the present layout each tap has 218 to 220 fF besides the c1 overlap (121 fF to vss, mostly the c1 bottom plates and the risers, and 41 fF to cs), each tank node 490 fF with 48 fF of it to vss, and each coupling net 129 to 138 fF. px_ip, the lowest coupling track, carries 1.8 to 3.0 fF more than the other px nets, and its effect on the I/Q error was not simulated.
 
 The next cuts need a new floorplan rather than new tracks:
 - The coupling tracks span about 930 um, because the outer halves' coupling resistors and capacitors sit at the far ends of the block. Moving them next to each core's tail would shorten the common span by about a third.
@@ -85,11 +83,11 @@ The next cuts need a new floorplan rather than new tracks:
 
 ## Tuning range on both extracted blocks
 
-The bank bench was run on the extracted core of step 4 and the extracted bank together (`signoff sim ... bank -j 1`, with both blocks from build/merged/ and the rest of the QVCO from its schematic). It used the same scratch configuration as above, so the core carries the single varactor gate tap at 0.70 vdd.
+The bank bench was run on the present layout with both drawn blocks from build/merged/ and the rest of the QVCO from its schematic (`signoff sim signoff/zz_ext.toml bank --corner C -j 1`, after `make merged`):
 
 | Corner | range_low (GHz) | range_high (GHz) | band_overlap |
 |---|---|---|---|
-| tt | 3.453 | 4.226 | 0.43 |
-| ss | 3.278 | 4.124 | 0.53 |
+| tt | 3.434 | 4.210 | 0.37 |
+| ss | 3.266 | 4.111 | 0.55 |
 
-Every row is met, but range_high at ss is only 0.6% above its limit of 4.10 GHz. The varactors' new bias changes the tuning at both ends of the control range, so these rows must be run again once the layout draws it.
+Every row is met, but range_high at ss is only 11 MHz above its limit of 4.10 GHz, and ff was not run. The range has moved down as a whole (range_low at ss is 630 MHz below its limit), so a smaller bank or less varactor coupling could trade low margin for high margin, which we did not try.

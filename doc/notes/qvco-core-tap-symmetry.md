@@ -24,4 +24,4 @@ The taps now differ by 4 fF, with 199 to 201 fF each to vss and nothing between 
 
 ## Later change
 
-The tap tracks and their shields were taken out when the coupling capacitors moved next to the taps that drive them (see "QVCO core: frequency of the extracted core", section Changes). Each tap track now spans only its own half, the four halves are mirror images, and the long tracks are the eight coupling nets on one common span. In the extraction of that layout the taps differ by 2.2 fF (217.4 to 219.6 fF besides the c1 overlap) and the coupling nets by 2.7 fF (134.8 to 137.5 fF), from `signoff extract` of the core.
+The tap tracks and their shields were taken out when the coupling capacitors moved next to the taps that drive them (see "QVCO core: frequency of the extracted core", section Changes). Each tap track now spans only its own half, the four halves are mirror images, and the long tracks are the eight coupling nets on one common span. In the extraction of that layout the taps differ by 2.0 fF (218.4 to 220.4 fF besides the c1 overlap), the px nets by 3.0 fF (134.8 to 137.8 fF) and the bx nets by 1.1 fF (129.0 to 130.1 fF), from `signoff extract` of the core with the varactor p-wells drawn.
