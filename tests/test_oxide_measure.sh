@@ -65,25 +65,26 @@ run() {
 }
 
 # VARACTOR GATE HIGHEST
-# 1.0 V + 0.9 V sin against vss is 1.9 V, at both codes, so code 0 keeps it. The plate reads
-# 1.2 V at code 63 only, and vdd against the 0.5 V nets 1.3 V.
+# 1.0 V + 0.9 V sin against the varactors' p-well at 0.2 V is 1.7 V (1.9 V against vss), at both
+# codes, so code 0 keeps it. The plate reads 1.2 V at code 63 only, and vdd against the 0.5 V
+# nets 1.3 V.
 deck "$work/varactor.sp"
 run varactor.sp "$work/varactor.log"
 status "varactor highest" 0 $?
-within "varactor highest" "$work/varactor.log" oxide_peak_v 1.88 1.91
-within "varactor highest" "$work/varactor.log" oxide_varactor_v 1.88 1.91
+within "varactor highest" "$work/varactor.log" oxide_peak_v 1.69 1.71
+within "varactor highest" "$work/varactor.log" oxide_varactor_v 1.69 1.71
 within "varactor highest" "$work/varactor.log" oxide_peak_group 1 1
 within "varactor highest" "$work/varactor.log" oxide_peak_code 0 0
 within "varactor highest" "$work/varactor.log" oxide_bank_switch_v 1.18 1.21
 within "varactor highest" "$work/varactor.log" oxide_switch_v 1.29 1.31
 
 # BANK PLATE HIGHEST
-# The same readings the other way round: the plate 1.6 V at code 63 over the gate's 1.5 V.
+# The same readings the other way round: the plate 1.6 V at code 63 over the gate's 1.3 V.
 deck "$work/plate.sp" vg_amp=0.5 plate_amp=1.6
 run plate.sp "$work/plate.log"
 status "plate highest" 0 $?
 within "plate highest" "$work/plate.log" oxide_peak_v 1.58 1.61
-within "plate highest" "$work/plate.log" oxide_varactor_v 1.49 1.51
+within "plate highest" "$work/plate.log" oxide_varactor_v 1.29 1.31
 within "plate highest" "$work/plate.log" oxide_peak_group 6 6
 within "plate highest" "$work/plate.log" oxide_peak_code 63 63
 
@@ -94,7 +95,7 @@ within "pmos gate below its source" "$work/below.log" oxide_pmos_v 1.74 1.76
 deck "$work/above.sp" pg_dc=1.75 cs_dc=0
 run above.sp "$work/above.log"
 within "pmos gate above its source" "$work/above.log" oxide_pmos_v 1.74 1.76
-within "pmos gate above its source" "$work/above.log" oxide_peak_v 1.88 1.91
+within "pmos gate above its source" "$work/above.log" oxide_peak_v 1.74 1.76
 
 # PEAK STILL MOVING
 # 0.5 mV/ns on the varactor gate moves the peak 10 mV in the last 20 ns.
@@ -134,16 +135,17 @@ start_deck() {
     } > "$out"
 }
 
-# Gate to body 1.9 V on the last unit, then on the first
+# Gate to body 1.7 V on the last unit, then on the first (1.9 V against vss)
 start_deck "$work/start_last.sp" "$START_STUB"
 run start_last.sp "$work/start_last.log"
 status "start-up, last unit" 0 $?
-within "start-up, last unit" "$work/start_last.log" varactor_oxide_max_v 1.88 1.91
+within "start-up, last unit" "$work/start_last.log" varactor_oxide_max_v 1.69 1.71
 start_deck "$work/start_first.sp" "$START_STUB" high_unit=0
 run start_first.sp "$work/start_first.log"
-within "start-up, first unit" "$work/start_first.log" varactor_oxide_max_v 1.88 1.91
+within "start-up, first unit" "$work/start_first.log" varactor_oxide_max_v 1.69 1.71
 
-# Gate to channel above gate to body: a gate at -1.3 V against vctrl at 0.40 V
+# Gate to channel above gate to body: a gate at -1.3 V is 1.7 V from vctrl at 0.40 V and 1.5 V
+# from the p-well
 start_deck "$work/start_channel.sp" "$START_STUB" high_amp=0.5 low_unit=5 low_dc=-1.3
 run start_channel.sp "$work/start_channel.log"
 within "start-up, gate below vctrl" "$work/start_channel.log" varactor_oxide_max_v 1.69 1.71

@@ -1,9 +1,11 @@
 qvco_start varactor oxide reading on a stub core of known gate voltages
 * Every varactor gate sits at 0.8 V, except that gate high_unit swings high_amp about high_dc
-* and gate low_unit sits at low_dc. vctrl is at 0.40 V as in qvco_start.
+* and gate low_unit sits at low_dc. vctrl is at 0.40 V as in qvco_start, the varactors' p-well
+* (vvb) at 0.2 V.
 .param high_dc=1.0 high_amp=0.9 low_dc=0.8
 Vctrl vctrl 0 0.4
 .subckt core high=0 low=0
+Vvvb vvb 0 0.2
 Bvg1_ip vg1_ip 0 V = 0.8 + (high == 0)*(high_dc - 0.8 + high_amp*sin(6.2831853e9*4*time)) + (low == 0)*(low_dc - 0.8)
 Bvg2_ip vg2_ip 0 V = 0.8 + (high == 1)*(high_dc - 0.8 + high_amp*sin(6.2831853e9*4*time)) + (low == 1)*(low_dc - 0.8)
 Bvg3_ip vg3_ip 0 V = 0.8 + (high == 2)*(high_dc - 0.8 + high_amp*sin(6.2831853e9*4*time)) + (low == 2)*(low_dc - 0.8)

@@ -24,6 +24,7 @@ Vb4 b4 0 0.5
 Vb5 b5 0 0.5
 
 .subckt core
+Vvvb vvb 0 0.2
 Vvg1_ip vg1_ip 0 0.5
 Vvg2_ip vg2_ip 0 0.5
 Vvg3_ip vg3_ip 0 0.5
