@@ -89,5 +89,6 @@ The bank bench was run on the present layout with both drawn blocks from build/m
 |---|---|---|---|
 | tt | 3.434 | 4.210 | 0.37 |
 | ss | 3.266 | 4.111 | 0.55 |
+| ff | 3.616 | 4.321 | 0.72 |
 
-Every row is met, but range_high at ss is only 11 MHz above its limit of 4.10 GHz, and ff was not run. The range has moved down as a whole (range_low at ss is 630 MHz below its limit), so a smaller bank or less varactor coupling could trade low margin for high margin, which we did not try.
+Every row is met, but range_high at ss is only 11 MHz above its limit of 4.10 GHz. The range has moved down as a whole (range_low at ss is 630 MHz below its limit), so a smaller bank or less varactor coupling could trade low margin for high margin, which we did not try.
