@@ -70,6 +70,8 @@ One bench at one corner, printing its figures:
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 
+    make layout merged      # the drawn blocks' GDS from their scripts, and their merged extraction (part of make all)
+    make layout-plots       # doc/plots/layout_*.png from the GDS (needs PYTHON_EXE with the klayout module)
     make crossings          # each block's shortest bench at the crossings of the ranges (bench/crossings.toml)
     make sequence_corners   # qvco_seq at ss and ff
     make plot-runs plots    # the runs behind doc/plots/, then the plots (needs python3-matplotlib)
@@ -77,6 +79,20 @@ Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 ## Sign-off
 
 The project needs the `signoff` command (with ngspice and the sky130A kit under `$PDK_ROOT`). `signoff run signoff/boxqlock.toml` runs every bench of the specification at the tt, ss and ff corners and holds each figure to the locked limits in `signoff/boxqlock.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also names the parts of the specification that are not built yet.
+
+## Drawn blocks
+
+The QVCO core and the bank are drawn by `layout/qvco_core.tcl` and `layout/bank.tcl`, short Magic Tcl scripts that place the kit's device generators and wire them with explicit paths. `make layout` builds `build/layout/CELL.gds` and `.mag` from them; neither is committed. Each has a configuration of kind analog, `signoff/qvco_core.toml` and `signoff/bank.toml`, which runs DRC in the kit's KLayout deck and Magic's full rules, LVS against `ip/CELL.spice`, a capacitance-only extraction, and one row on the drawn block alone: `core_start` (the extracted core with its coils and kit MIMs standing for the bank at the corner's lowest band, startup_gain at least 2) and `bank_steps` (every code's differential capacitance at 4 GHz, dnl_lsb at most 0.5). `make check` runs both beside the top level's sign-off.
+
+| Block | Size | Drawing |
+|---|---|---|
+| qvco_core | 177,900 um2, 931.9 x 190.9 um | one half core drawn once and placed four times, mirrored, so I and Q and both sides of every pair are mirror images; each coupled NMOS in its own p-well and the varactors in p-wells held at vvb, inside deep n-well; each class-C PMOS in its own n-well |
+| bank | 20,730 um2, 149.8 x 138.3 um | the p half mirrored into the n half; MIM units with their top plates on the tank |
+
+The top level simulates each drawn block from `build/merged/CELL.spice`, which `make merged` writes from signoff's own extraction (`signoff extract`) with every MOS device's fingers merged into one instance with nf (`tools/merge_fingers.py`). Magic extracts one kit device a finger, 567 in the core and 154 in the bank, and the bank bench on that netlist ran several times slower. signoff matches the merged netlist against the schematic again in every run. The extracted core oscillates about 9 % below its schematic, from the taps' and tanks' wiring and the MIM bottom plates (`doc/notes/qvco-core-extracted-frequency.md`), so the core's fixed tank capacitors were taken out and the bands are judged on the extracted blocks only.
+
+![QVCO core layout](doc/plots/layout_qvco_core.png)
+![Bank layout](doc/plots/layout_bank.png)
 
 ## Closed-loop bench
 
@@ -105,6 +121,7 @@ The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO p
 
 | Folder | Contents |
 |---|---|
+| `layout/` | the Magic Tcl scripts of the two drawn blocks |
 | `ip/` | one hand-written subcircuit a leaf, plus the hand-written levels above: `qvco.spice` (core, banks, coils) and `boxqlock.spice` (the top level) |
 | `rtl/` | `ctrl.sv`, the control logic (`doc/logic.md` describes it) |
 | `model/` | the C++ event-driven loop model around the Verilated ctrl (`model/README.md` gives its equations) |
