@@ -2,11 +2,7 @@
 # Known answers for the measurement blocks of detector_gain and spur, run on synthetic circuits.
 set -u
 cd "$(dirname "$0")/.."
-passed=0
-failed=0
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
+. tests/deck_checks.sh
 
 # DECK FROM A CASE AND A BENCH
 # The case's netlist, then the bench's own control block, so the test runs the
@@ -21,36 +17,6 @@ deck() {
         sed -n '/^\.control/,/^\.endc/p' "$bench"
         echo ".end"
     } > "$out"
-}
-
-figure() {
-    sed -n "s/^$1 = \([-0-9.e+]*\).*/\1/p" "$2" | tail -1
-}
-
-# within NAME LOG FIGURE LOW HIGH
-within() {
-    local value
-    value=$(figure "$3" "$2")
-    if [ -n "$value" ] && awk -v v="$value" -v lo="$4" -v hi="$5" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: $3 = '${value}', want $4 to $5"
-    fi
-}
-
-# status NAME WANT ACTUAL
-status() {
-    if [ "$3" -eq "$2" ]; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: exit status $3, want $2"
-    fi
-}
-
-run() {
-    (cd "$work" && SPICE_USERINIT_DIR="$work" ngspice -b "$1" > "$2" 2>&1)
 }
 
 DG=bench/detector_gain.sp

@@ -2,11 +2,7 @@
 # Known answers for the measurement block of outbuf_iq, run on ideal pulse sources.
 set -u
 cd "$(dirname "$0")/.."
-passed=0
-failed=0
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
+. tests/deck_checks.sh
 
 BENCH=bench/outbuf_iq.sp
 CASES=tests/cases/outbuf_iq
@@ -16,40 +12,14 @@ deck() {
     { cat "$1"; sed -n '/^\.control/,/^\.endc/p' "$BENCH"; echo ".end"; } > "$2"
 }
 
-figure() {
-    sed -n "s/^$1 *= *\([-0-9.e+]*\)$/\1/p" "$2" | tail -1
-}
-
-# within NAME LOG FIGURE LOW HIGH
-within() {
-    local value
-    value=$(figure "$3" "$2")
-    if [ -n "$value" ] && awk -v v="$value" -v lo="$4" -v hi="$5" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: $3 = '${value}', want $4 to $5"
-    fi
-}
-
-# absent NAME LOG FIGURE
-absent() {
-    if [ -z "$(figure "$3" "$2")" ]; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: $3 was printed, want none"
-    fi
-}
-
-run() {
+run_case() {
     deck "$CASES/$1.sp" "$work/$1.sp"
-    (cd "$work" && SPICE_USERINIT_DIR="$work" ngspice -b "$1.sp" > "$1.log" 2>&1)
+    run "$1.sp" "$1.log"
 }
 
 # Q LATE
 # q rises 72.5 ps after i (+14.4 deg), qb 57.5 ps after ib (-7.2 deg).
-run quadrature_late
+run_case quadrature_late
 log=$work/quadrature_late.log
 within "q late" "$log" iq_error_out_deg 14.3 14.5
 within "q late" "$log" iq_error_outb_deg -7.3 -7.1
@@ -64,7 +34,7 @@ within "q late" "$log" seq_dummy_v -0.01 0.01
 
 # Q EARLY
 # The same with the signs swapped.
-run quadrature_early
+run_case quadrature_early
 log=$work/quadrature_early.log
 within "q early" "$log" iq_error_out_deg -14.5 -14.3
 within "q early" "$log" iq_error_outb_deg 7.1 7.3
@@ -72,7 +42,7 @@ within "q early" "$log" delay_q_ps 99.5 100.5
 
 # Q STUCK
 # No rising q, so no error may be printed.
-run q_stuck
+run_case q_stuck
 log=$work/q_stuck.log
 absent "q stuck" "$log" iq_error_out_deg
 if grep -qi "failed" "$log"; then

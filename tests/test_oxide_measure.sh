@@ -2,11 +2,7 @@
 # Known answers for the oxide deck's measurement, run on a stub QVCO of known voltages.
 set -u
 cd "$(dirname "$0")/.."
-passed=0
-failed=0
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
+. tests/deck_checks.sh
 
 STUB=tests/cases/oxide/stub.sp
 BENCH=bench/oxide.sp
@@ -22,46 +18,6 @@ deck() {
         sed -n '/^\.control/,/^\.endc/p' "$BENCH"
         echo ".end"
     } > "$out"
-}
-
-figure() {
-    sed -n "s/^$1 = \([-0-9.e+]*\).*/\1/p" "$2" | tail -1
-}
-
-# within NAME LOG FIGURE LOW HIGH
-within() {
-    local value
-    value=$(figure "$3" "$2")
-    if [ -n "$value" ] && awk -v v="$value" -v lo="$4" -v hi="$5" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: $3 = '${value}', want $4 to $5"
-    fi
-}
-
-# status NAME WANT ACTUAL
-status() {
-    if [ "$3" -eq "$2" ]; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: exit status $3, want $2"
-    fi
-}
-
-# absent NAME LOG FIGURE
-absent() {
-    if [ -z "$(figure "$3" "$2")" ]; then
-        passed=$((passed + 1))
-    else
-        failed=$((failed + 1))
-        echo "FAILED: $1: $3 printed"
-    fi
-}
-
-run() {
-    (cd "$work" && SPICE_USERINIT_DIR="$work" timeout 300 ngspice -b "$1" > "$2" 2>&1)
 }
 
 # VARACTOR GATE HIGHEST
