@@ -267,21 +267,23 @@ Findings 21 to 24 came from one more reading of the revised plan.
        and the bank's off switches see 2.4 to 2.5 V from gate to plate,
        above the 1.95 V that the 1.8 V devices allow.
      - serious
-     - Not fixed yet. The varactor bias moved to 1.0 V, 1.4 V and vdd, which
-       leaves 2.20 V across the unit at vdd at ff; the bank's off switches are
-       unchanged.
-     - ``qvco_start`` prints the varactor oxide voltage at each corner; the
-       row on every device's oxide is open in ``signoff/pending``.
+     - The varactors sit in p-wells of their own inside deep n-well, held at
+       0.22 vdd, with their gates on taps at 0.62, 0.80 and 0.96 vdd from a
+       divider switched at its top, so the gates start from vss at enable.
+       The bank's off plates are held a pfet threshold below vdd. The oxide
+       bench reads 1.816, 1.725 and 1.905 V at tt, ss and ff on the drawn
+       blocks extracted, with the bank's on switches at code 63 setting the
+       peak.
+     - Own row oxide_peak_v (``oxide`` bench) at every corner, and the
+       start-up reading of ``qvco_start``.
    * - 18
      - The body forward bias reaches 0.409 V at ff and 0.364 V at ff and
        125 C, against 0.35 V, and the bias block adds some 27 mV of vbb.
      - serious
-     - The tail enable ramps over about 15 ns. The peak forward bias reads
-       0.223 V at ff with an ideal vbb; the runs at 125 C with the bias block
-       are not made yet.
-     - ``qvco_start`` prints the p-well and n-well forward bias at each
-       corner; the run at ff and 125 C with the bias block is open in
-       ``signoff/pending``.
+     - The tail enable ramps over about 15 ns, and ``qvco_start`` takes vbb
+       from the bias block. The peak forward bias reads 0.190, 0.164 and
+       0.241 V at tt, ss and ff at 125 C on the drawn core extracted.
+     - Own row body_forward_bias, ``qvco_start`` at every corner at 125 C.
    * - 19
      - The top level is written by the loop bench from a table, and the loop
        decks are strings in a script that no one can run by hand.
