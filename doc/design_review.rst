@@ -240,8 +240,10 @@ Findings 21 to 24 came from one more reading of the revised plan.
      - ``detector_gain`` at every corner (row detector_charge, within 15%);
        ``bank`` bench (row band_overlap); model rows loop_bw and
        phase_margin at the bands with the lowest and highest Kvco. The
-       varactor's range of at least 45 MHz a band is not met (28 to 52 MHz)
-       and is open in ``signoff/pending``.
+       varactor's range of at least 45 MHz a band is not met (24 to 64 MHz
+       on the drawn blocks extracted), and loop_bw misses at ss (2.36 MHz at
+       a band locking on the flat top of the varactor curve); both are open
+       in ``signoff/pending``.
    * - 15
      - With the helper and the sampling pump on together, the sampling loop
        captures first and holds the helper at a static offset, so its flags
