@@ -21,3 +21,7 @@ We then left the class-C gates and the tails to the operating point (the gates' 
 With the fit at 10 ps steps the ff lock voltage moved to 1.005 V, and the transistor run at ff (`build/sim.loop.ff`, schematic, code 46) again found no operating point: dynamic and true gmin stepping, source stepping and the transient operating point all failed, with the deep n-well diode `xdw_ip` named at the last. Scratch copies of that deck, run to 5.5 ns without the bench's `.spiceinit`, showed where it comes from. With every buffer node held, the operating point needed source stepping and converged in one copy and not in another whose lock voltage differed by 5 mV. Holding only the buffers' pair inputs (preamp, inverters, CML gates) also needed source stepping. Holding only their gain control, peak, mid-level and common-mode nodes, or no buffer node at all, converged in true gmin stepping.
 
 The pair inputs are no longer held. Their operating point lies within 3 to 15 mV of the fit's means (1.285 against 1.296 V at the preamp, 1.485 against 1.500 V at the CML gates, at ff), and they settle within the 5 ns before the first reference edge. The fit no longer measures them. The bench's own run at ff then converged in true gmin stepping.
+
+## Again with the drawn blocks extracted
+
+With the QVCO core and the bank simulated from their merged extraction, the transistor run at ff (code 25, fitted lock at 1.064 V) again found no operating point: gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point. The loop bench had not finished after its 25 minutes, in the whole run of 5e19e80 and in the CI run of 2866226, with the transistor run at more than 12 CPU minutes, against 6.5 in the CI run of dd7a1c4. Its settling run had finished (start error 77.5 ps, hold 0.87 ps, agreement 9.9 %). The cause is not found. The new nodes of the drawn core (the varactors' p-well vvb and the three gate taps) and about 1,000 parasitic capacitors are the changes since the last converged run. lock_start, lock, the transistor counts and the correction at ff stand open in `signoff/pending`.
