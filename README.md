@@ -16,40 +16,47 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `make check` on a clean clone of commit dd7a1c4 (the CI run), on the schematic: no block is drawn yet. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
+Every figure below comes from the whole sign-off run of `make check` on a clean clone of commit 2866226 (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
+
+That run ended SIGNOFF FAIL: at ff the loop bench had not finished after its 25 minutes, where its whole transistor run found no operating point with the drawn blocks extracted and was still running (`doc/notes/loop-ff-operating-point.md`), so its rows had no figure there. `signoff/pending` now lists them. The drawn blocks' own configurations both ended SIGNOFF PASS. The CI run took 39.5 minutes and 223.9 CPU minutes on 8 cores, over the project's budget of 30 and 180.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.563 | 3.361 | 3.786 | schematic, `bank` (the row asks the extracted bank) |
-| range_high | at least 4.10 GHz | 4.595 | 4.447 | 4.752 | schematic, `bank` |
-| band_overlap | at least 0.30 | 0.588 | 0.545 | 0.651 | schematic, `bank` |
-| iq_error, 16 samples at tt | within 3 deg | -1.05 to +1.09 | | | schematic, `qvco`, at the tanks |
-| iq_error_out (own), 16 samples at tt | within 3 deg | -3.72 to +7.49, 5 outside (missed) | | | schematic, `qvco`, at i and q |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.247 ps | | | model estimate, `model` |
-| supply_jitter (stretch) | at most 3 ps | 2.45 ps | 0.53 | 5.01 (missed) | model, `model` |
-| ref_spur | at most -40 dBc | -81.2 | -83.6 | -74.4 | schematic, `spur` |
-| loop_bw, worst band | 3 to 8 MHz | 3.29 | 5.78 | 6.55 | model, `model` |
-| phase_margin, worst band | at least 50 deg | 56.5 | 53.5 | 56.2 | model, `model` |
-| fll_margin (own), the helper's loop | at least 45 deg | 54.7 | 67.4 | 49.6 | model, `model` (not a row in that run; the same figures, judged by `signoff sim` at ff) |
-| cold_start | at most 20 us | 15.8 | 15.0 | 17.5 | model with the Verilated ctrl, `model` |
-| relock, at 125 C | at most 1000 ns | 342 | 282 | 232 | model, `model` at 125 C |
-| power, in lock | at most 36 mW at tt | 33.6 mW | | | schematic, `loop`, whole transistor loop |
-| lock_start | at least 50 ps | 70.7 ps | 96.0 | 78.7 | schematic, `loop`, settling run |
-| lock_tt and lock | at most 2 ps | 0.80 ps | 0.73 | 1.00 | schematic, `loop`, settling run |
-| agreement | at most 20 % | 6.5 % | 32.5 (missed) | 6.8 | model against the settling run, `loop` |
-| transistor_count_min, _max (own) | 32 and 32 | 32 and 32 | 32 and 32 | 32 and 32 | schematic, `loop`, whole transistor loop |
-| transistor_correction_ok (own) | 1 | 1 (+46.4 to -16.1 ps) | 1 (+39.8 to -22.1) | 1 (+49.3 to -9.2) | schematic, `loop`, whole transistor loop |
+| range_low | at most 3.90 GHz | 3.434 | 3.266 | 3.616 | extracted, `bank` |
+| range_high | at least 4.10 GHz | 4.210 | 4.111 | 4.321 | extracted, `bank` |
+| band_overlap | at least 0.30 | 0.366 | 0.546 | 0.721 | extracted, `bank` |
+| iq_error, 16 samples at tt | within 3 deg | -2.17 to -0.28 | | | extracted, `qvco`, at the tanks |
+| iq_sigma (own), 16 samples at tt | at most 1 deg | 0.64 | | | extracted, `qvco` |
+| iq_error_out (own), 16 samples at tt | within 3 deg | -2.81 to +1.40 | | | extracted, `qvco`, at i and q |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.251 ps | | | model estimate, extracted, `model` |
+| supply_jitter (stretch) | at most 3 ps | 1.99 ps | 2.25 | 7.47 (missed) | model, extracted, `model` |
+| ref_spur | at most -40 dBc | -79.5 | -82.6 | -72.5 | extracted, `spur` |
+| loop_bw, worst band | 3 to 8 MHz | 6.23 | 2.36 (missed) | 7.00 | model, extracted, `model` |
+| phase_margin, worst band | at least 50 deg | 53.9 | 51.4 | 52.2 | model, extracted, `model` |
+| fll_margin (own), the helper's loop | at least 45 deg | 60.2 | 58.2 | 46.4 | model, extracted, `model` |
+| cold_start | at most 20 us | 17.1 | 16.7 | 18.4 | model with the Verilated ctrl, extracted, `model` |
+| relock, at 125 C | at most 1000 ns | 282 | 318 | 254 | model, extracted, `model` at 125 C |
+| power, in lock | at most 36 mW at tt | 34.25 mW | | | extracted, `loop`, whole transistor loop |
+| lock_start | at least 50 ps | 71.6 ps | 98.7 | no figure (bench time-out) | extracted, `loop`, settling run |
+| lock_tt and lock | at most 2 ps | 0.62 ps | 0.58 | no figure (bench time-out) | extracted, `loop`, settling run |
+| agreement | at most 20 % | 8.6 % | 36.9 (missed) | no figure (bench time-out) | model against the settling run, extracted, `loop` |
+| transistor_count_min, _max (own) | 32 and 32 | 32 and 32 | 32 and 32 | no figure (bench time-out) | extracted, `loop`, whole transistor loop |
+| transistor_correction_ok (own) | 1 | 1 (+46.5 to -40.1 ps) | 0 (+41.9 to -52.7, missed) | no figure (bench time-out) | extracted, `loop`, whole transistor loop |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 25 | | | RTL around the model, `logic` |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, `logic` |
 | setup_slack, hold_slack, route_violations, derate | | not built | | | |
-| standby_leak (own), at 125 C | at most 5 nA | 2.03 | 1.94 | 2.61 | schematic, `vctrl_leak` |
+| oxide_peak_v (own) | at most 1.95 V | 1.816 | 1.725 | 1.905 | extracted, `oxide` |
+| body_forward_bias (own), at 125 C | at most 0.35 V | 0.190 | 0.164 | 0.241 | extracted, `qvco_start` at 125 C |
+| standby_leak (own), at 125 C | at most 5 nA | 3.93 | 3.85 | 4.51 | extracted, `vctrl_leak` |
 | detector_charge (own) | within 15 % | -0.9 % | -8.3 % | +10.7 % | schematic, `detector_gain` |
-| startup_gain_ss (own) | at least 2 | | 2.14 | | schematic, `qvco_start` |
-| toggle_swing (own) | at most 0.25 V | 0.06 | 0.13 | 0.05 | schematic, `outbuf_drive` |
-| slope_regulation (own) | at most 15 % | 5.5 | 12.8 | 12.0 | schematic, `outbuf_slope` |
-| sequence_from_lag, _lead (own) | 1 | 1 and 1 | 1 and 1 | 1 and 1 | schematic, `qvco_seq` (ss and ff by `make sequence_corners` on d127a27, the present core) |
+| startup_gain_ss (own) | at least 2 | | 2.49 | | extracted, `qvco_start` |
+| toggle_swing (own) | at most 0.25 V | 0.06 | 0.10 | 0.05 | schematic, `outbuf_drive` |
+| slope_regulation (own) | at most 15 % | 5.5 | 12.8 | 11.9 | schematic, `outbuf_slope` |
+| sequence_from_lag, _lead (own) | 1 | 1 and 1 | | | extracted, `qvco_seq` at tt (ss and ff run outside CI and were not run again on the drawn blocks) |
+| core_startup (qvco_core) | at least 2 | 3.08 | 2.54 | 3.79 | extracted core alone, `core_start` in `signoff/qvco_core.toml` |
+| bank_steps (bank) | dnl_lsb at most 0.5 | 0.047 | 0.027 | 0.134 | extracted bank alone, `bank_steps` in `signoff/bank.toml` |
 
-Other figures of that run: the sampler and pump give 7.80, 6.06 and 10.15 uA/rad in the model at tt, ss and ff; the model's bands have Kvco from 33.2 to 64.6 MHz/V at tt at their lock voltages; the fit of the transistor QVCO reads code 31 at 3.9970 GHz at vmid with Kvco 67.5 MHz/V and a lock voltage of 0.89 V at tt, with the 10 ps steps of the loop's runs. All three planted faults are caught: the logic fault by logic_bench (one failure), the buffer's coupling fault by toggle_swing (0.40 V at ss), and the pump's tail fault by loop_bw (8.87 MHz at ff). The CI run took 25.3 minutes and 171.1 CPU minutes on 8 cores (spec 1334 s, planted faults 155 s), within the project's budget of 30 and 180. The plots below come from an earlier run's `bank` folders, and from a `loop` run at tt outside CI on an earlier commit, with 5 ps steps.
+Other figures of that run: the model's bands have Kvco from 50.4 to 67.1 MHz/V at tt at their lock voltages (26.0 to 67.3 at ss); the fit of the transistor QVCO reads code 13 with Kvco 71.2 MHz/V and a lock voltage of 0.81 V at tt. The logic fault is caught by logic_bench and the buffer's coupling fault by toggle_swing; the pump's tail fault can't be judged while loop_bw misses at ss, and the bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The plots below come from an earlier run's `bank` folders, and from a `loop` run at tt outside CI on an earlier commit, with 5 ps steps, both on the schematic.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)
