@@ -1,9 +1,6 @@
 core_start: small-signal loop gain of the drawn qvco core with its coils and the lowest band as fixed MIMs
 .include ../ip/qvco_core.spice
 
-.param coil_q=11
-.options method=trap
-
 * BANK AT THE LOWEST BAND
 * One MIM on each tank node holds twice the bank's differential capacitance at 3.9 GHz. The code
 * is the band_code of qvco_start on the schematic at each corner, and the capacitance that of the
