@@ -73,7 +73,7 @@ One bench at one corner, printing its figures:
     make loop CORNER=tt
     make BENCH CORNER=ss
 
-`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, and the block benches with no row (`bank_caps`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
+`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, `oxide`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 
