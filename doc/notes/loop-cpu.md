@@ -65,3 +65,7 @@ The fit and the transistor run also take `abstol=1e-10` (currents converged to 0
 ## The whole run of dd7a1c4
 
 The whole sign-off run on a clean clone of dd7a1c4 took 25.3 minutes of wall time and 171.1 CPU minutes on 8 cores (spec 1334 s, planted faults 155 s), within 30 and 180. The loop benches started 7.6, 7.8 and 8.3 minutes into the spec check, ran for 12.4, 11.7 and 14.0 minutes, and took 18.4, 17.3 and 20.9 CPU minutes at tt, ss and ff. At ff the block measurements took 5.6, the fit 3.9, the settling run 4.8 and the transistor run 6.5 CPU minutes, and the transistor run 8.2 minutes of wall time. The machine's speed moves these figures: the same decks ran 40 to 100 % slower in CPU time during the run of b186ad2, so the loop bench's 20 CPU minutes at ff is still missed by a little and stays open.
+
+## With the drawn blocks extracted
+
+The CI run of 2866226 on a clean clone, with the QVCO core and the bank from their merged extraction, the oxide bench, qvco_start at 125 C and the drawn blocks' own configurations added, took 39.5 minutes of wall time and 223.9 CPU minutes on 8 cores, against 30 and 180. The loop bench took 24.8 CPU minutes at tt and 23.1 at ss, and at ff it reached its 25-minute limit while its transistor run was still looking for an operating point (doc/notes/loop-ff-operating-point.md). The budget is open in `signoff/pending` as ci_budget.
