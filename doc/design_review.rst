@@ -241,7 +241,7 @@ Findings 21 to 24 came from one more reading of the revised plan.
        ``bank`` bench (row band_overlap); model rows loop_bw and
        phase_margin at the bands with the lowest and highest Kvco. The
        varactor's range of at least 45 MHz a band is not met (24 to 64 MHz
-       on the drawn blocks extracted), and loop_bw misses at ss (2.36 MHz at
+       on the drawn blocks extracted, CI run of 2866226), and loop_bw misses at ss (2.36 MHz at
        a band locking on the flat top of the varactor curve); both are open
        in ``signoff/pending``.
    * - 15
@@ -274,7 +274,7 @@ Findings 21 to 24 came from one more reading of the revised plan.
        divider switched at its top, so the gates start from vss at enable.
        The bank's off plates are held a pfet threshold below vdd. The oxide
        bench reads 1.816, 1.725 and 1.905 V at tt, ss and ff on the drawn
-       blocks extracted, with the bank's on switches at code 63 setting the
+       blocks extracted (CI run of 2866226), with the bank's on switches at code 63 setting the
        peak.
      - Own row oxide_peak_v (``oxide`` bench) at every corner, and the
        start-up reading of ``qvco_start``.
@@ -284,7 +284,8 @@ Findings 21 to 24 came from one more reading of the revised plan.
      - serious
      - The tail enable ramps over about 15 ns, and ``qvco_start`` takes vbb
        from the bias block. The peak forward bias reads 0.190, 0.164 and
-       0.241 V at tt, ss and ff at 125 C on the drawn core extracted.
+       0.241 V at tt, ss and ff at 125 C on the drawn core extracted (CI
+       run of 2866226).
      - Own row body_forward_bias, ``qvco_start`` at every corner at 125 C.
    * - 19
      - The top level is written by the loop bench from a table, and the loop
