@@ -39,27 +39,31 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# Build, unit tests, the open items, then the sign-off runs. The drawn blocks' configurations run
-# beside the top level's, which is the longest; every verdict is printed again at the end.
+# Build, unit tests, the open items, then the sign-off runs. The drawn blocks' configurations are
+# short and run first, one after the other, on every core. The top level then runs SIGNOFF_JOBS
+# benches at once, and the loop and model benches run BENCH_JOBS decks each, so that the
+# simulations running at once stay near the number of cores. Every verdict is printed again at
+# the end with the run's wall time.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+BENCH_JOBS ?= 2
+export BENCH_JOBS
 DRAWN_CONFIGS = $(wildcard signoff/qvco_core.toml signoff/bank.toml)
 
 check: all
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory test || exit 1; \
 	echo "signoff/pending:"; cat signoff/pending; echo; \
-	mkdir -p build/check; pids=""; \
-	for config in $(DRAWN_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    $(SIGNOFF) run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	{ $(SIGNOFF) run $(CONFIG); echo $$? > build/check/boxqlock.status; } | tee build/check/boxqlock.log; \
-	status=$$(cat build/check/boxqlock.status); \
-	verdicts="boxqlock: $$(tail -n 1 build/check/boxqlock.log)"; \
-	for entry in $$pids; do \
-	    pid=$${entry%%:*}; name=$${entry#*:}; \
-	    wait $$pid; drawn=$$?; [ $$drawn -le $$status ] || status=$$drawn; \
-	    echo; echo "signoff run signoff/$$name.toml (exit $$drawn):"; cat build/check/$$name.log; \
-	    verdicts="$$verdicts\n$$name: $$(tail -n 1 build/check/$$name.log)"; \
+	mkdir -p build/check; status=0; verdicts=""; \
+	for config in $(DRAWN_CONFIGS) $(CONFIG); do \
+	    name=$$(basename $$config .toml); jobs=$(CORES); \
+	    [ $$config != $(CONFIG) ] || jobs=$(SIGNOFF_JOBS); \
+	    echo "signoff run $$config -j $$jobs (BENCH_JOBS=$(BENCH_JOBS)):"; \
+	    begun=$$(date +%s); \
+	    { $(SIGNOFF) run $$config -j $$jobs; echo $$? > build/check/$$name.status; } | tee build/check/$$name.log; \
+	    done_status=$$(cat build/check/$$name.status); [ $$done_status -le $$status ] || status=$$done_status; \
+	    verdicts="$$verdicts\n$$name: $$(tail -n 1 build/check/$$name.log) ($$(( $$(date +%s) - begun )) s, exit $$done_status)"; \
+	    echo; \
 	done; \
 	echo "sign-off run time: $$(( $$(date +%s) - start )) s"; \
 	printf '%b\n' "$$verdicts"; \

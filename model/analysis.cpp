@@ -267,9 +267,16 @@ const BandLoop& worst_helper_margin(const std::vector<BandLoop>& loops) {
     return smallest(loops, [](const BandLoop& loop) { return loop.fll_pm_deg; });
 }
 
+// A parameter file written for the phase step or the relock leaves out the
+// groups that those runs don't need, so an analysis that needs one refuses it.
+static void need(bool present, const char* group, const char* analysis) {
+    if (!present) throw std::runtime_error(std::string(analysis) + " needs the parameter file's " + group);
+}
+
 // NOISE
 // One-sided phase noise densities S (rad^2/Hz) become L = S / 2.
 Jitter integrate_jitter(const Params& p, const Band& band, double f_low, double f_high, int points_per_decade) {
+    need(p.has_noise, "noise and supply sensitivities", "the jitter");
     double kd = detector_gain(p);
     double kelvin = p.temp_c + 273.15;
     double f0 = p.f_target();
@@ -334,6 +341,7 @@ Jitter integrate_jitter(const Params& p, const Band& band, double f_low, double 
 
 double supply_jitter_pp(const Params& p, const Band& band, double volts, double f_low, double f_high,
                         int points_per_decade) {
+    need(p.has_noise, "noise and supply sensitivities", "the supply jitter");
     double kd = detector_gain(p);
     double f0 = p.f_target();
     int count = int(std::ceil(std::log10(f_high / f_low) * points_per_decade));
@@ -416,6 +424,7 @@ bool run_to_lock(Loop& loop, double hold_s, double limit_s) {
 }  // namespace
 
 Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limit_s) {
+    need(p.has_start, "helper and start-up times", "a cold start");
     Loop loop(p, seed);
     loop.set_band_shift(shift_hz);
     std::vector<Edge> edges;
@@ -436,6 +445,7 @@ Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limi
 }
 
 Settling relock(const Params& p, unsigned seed, double standby_s) {
+    need(p.has_start, "helper and start-up times", "a relock");
     Loop loop(p, seed);
     std::vector<Edge> edges;
     record(loop, edges);

@@ -97,26 +97,32 @@ int main(int argc, char** argv) {
                         " V), the one closest to or furthest outside 3 to 8 MHz");
 
         // JITTER
-        Jitter worst_jitter;
-        for (const auto& loop : loops) {
-            Jitter jitter = integrate_jitter(p, loop.band);
-            if (jitter.total > worst_jitter.total) worst_jitter = jitter;
-        }
-        figure("jitter_ps", worst_jitter.total * 1e12);
-        figure("jitter_qvco_ps", worst_jitter.qvco * 1e12);
-        figure("jitter_pump_ps", worst_jitter.pump * 1e12);
-        figure("jitter_sampler_ps", worst_jitter.sampler * 1e12);
-        figure("jitter_filter_ps", worst_jitter.filter * 1e12);
-        figure("jitter_bias_ps", worst_jitter.bias * 1e12);
-        figure("jitter_ref_ps", worst_jitter.reference * 1e12);
-        if (!noise_path.empty()) write_noise_table(noise_path, worst_jitter);
-        notes.push_back("jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation");
-        notes.push_back("the reference's phase noise floor (" + std::to_string(int(p.ref_pn_dbc_hz)) +
-                        " dBc/Hz at 125 MHz) is an assumption");
+        // The relock's file at an extra temperature carries no noise, and no
+        // row reads the jitter there.
+        if (p.has_noise) {
+            Jitter worst_jitter;
+            for (const auto& loop : loops) {
+                Jitter jitter = integrate_jitter(p, loop.band);
+                if (jitter.total > worst_jitter.total) worst_jitter = jitter;
+            }
+            figure("jitter_ps", worst_jitter.total * 1e12);
+            figure("jitter_qvco_ps", worst_jitter.qvco * 1e12);
+            figure("jitter_pump_ps", worst_jitter.pump * 1e12);
+            figure("jitter_sampler_ps", worst_jitter.sampler * 1e12);
+            figure("jitter_filter_ps", worst_jitter.filter * 1e12);
+            figure("jitter_bias_ps", worst_jitter.bias * 1e12);
+            figure("jitter_ref_ps", worst_jitter.reference * 1e12);
+            if (!noise_path.empty()) write_noise_table(noise_path, worst_jitter);
+            notes.push_back("jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation");
+            notes.push_back("the reference's phase noise floor (" + std::to_string(int(p.ref_pn_dbc_hz)) +
+                            " dBc/Hz at 125 MHz) is an assumption");
 
-        double supply = 0;
-        for (const auto& loop : loops) supply = std::max(supply, supply_jitter_pp(p, loop.band));
-        figure("supply_jitter_pp_ps", supply * 1e12);
+            double supply = 0;
+            for (const auto& loop : loops) supply = std::max(supply, supply_jitter_pp(p, loop.band));
+            figure("supply_jitter_pp_ps", supply * 1e12);
+        } else {
+            notes.push_back("no jitter or supply jitter: the parameter file has no noise or supply sensitivities");
+        }
 
         // COLD START: bands shifted through a whole step, eight start phases each
         Band centre = nominal_band(p);

@@ -190,8 +190,22 @@ Params parse_params(const std::string& text, const std::string& name) {
     }
 
     // COMPLETENESS
-    for (const auto& [key, entry] : scalars)
-        if (!seen.count(key)) fail(name, line, "missing key " + key);
+    // Each optional group is there whole or not at all.
+    const std::set<std::string> start_keys = {"fll_up_a", "fll_dn_a", "fll_deadzone_s", "fll_flag_up_s",
+                                              "fll_flag_dn_s", "bias_settle_s", "qvco_settle_s"};
+    const std::set<std::string> noise_keys = {"pushing_hz_per_v", "isf_rms", "qmax_c", "tank_noise_a2_hz",
+                                              "flicker_corner_hz", "pump_noise_a2_hz", "sampler_noise_v2",
+                                              "det_slope_v_rad", "bias_noise_a2_hz", "bias_sens_hz_per_a",
+                                              "ref_pn_dbc_hz"};
+    auto present = [&](const std::set<std::string>& keys) {
+        return std::any_of(keys.begin(), keys.end(), [&](const std::string& key) { return seen.count(key) > 0; });
+    };
+    p.has_start = present(start_keys);
+    p.has_noise = present(noise_keys);
+    for (const auto& [key, entry] : scalars) {
+        bool optional = (!p.has_start && start_keys.count(key)) || (!p.has_noise && noise_keys.count(key));
+        if (!seen.count(key) && !optional) fail(name, line, "missing key " + key);
+    }
     if (!seen.count("corner")) fail(name, line, "missing key corner");
     if (!seen.count("f_code")) fail(name, line, "missing key f_code");
 
@@ -218,9 +232,14 @@ Params parse_params(const std::string& text, const std::string& name) {
         fail(name, det_charge_line, "det_charge_c: count differs from det_phase_rad");
 
     if (p.n <= 0) fail(name, seen["n"], "n must be positive");
-    for (auto [key, value] : {std::pair<const char*, double>{"fref_hz", p.fref_hz}, {"pulse_s", p.pulse_s},
-                              {"r_ohm", p.r_ohm}, {"c1_f", p.c1_f}, {"c2_f", p.c2_f}, {"qmax_c", p.qmax_c},
-                              {"fll_flag_up_s", p.fll_flag_up_s}, {"fll_flag_dn_s", p.fll_flag_dn_s}})
+    std::vector<std::pair<const char*, double>> positive = {
+        {"fref_hz", p.fref_hz}, {"pulse_s", p.pulse_s}, {"r_ohm", p.r_ohm}, {"c1_f", p.c1_f}, {"c2_f", p.c2_f}};
+    if (p.has_noise) positive.push_back({"qmax_c", p.qmax_c});
+    if (p.has_start) {
+        positive.push_back({"fll_flag_up_s", p.fll_flag_up_s});
+        positive.push_back({"fll_flag_dn_s", p.fll_flag_dn_s});
+    }
+    for (auto [key, value] : positive)
         if (!(value > 0)) fail(name, seen[key], std::string(key) + " must be positive");
     return p;
 }
@@ -319,10 +338,13 @@ std::string format_params(const Params& p) {
     list("det_phase_rad", p.det_phase_rad);
     list("det_charge_c", p.det_charge_c);
     out << "pulse_s " << p.pulse_s << "\npulse_delay_s " << p.pulse_delay_s << "\nleak_a " << p.leak_a << "\n";
-    out << "fll_up_a " << p.fll_up_a << "\nfll_dn_a " << p.fll_dn_a << "\nfll_deadzone_s " << p.fll_deadzone_s << "\n";
-    out << "fll_flag_up_s " << p.fll_flag_up_s << "\nfll_flag_dn_s " << p.fll_flag_dn_s << "\n";
     out << "r_ohm " << p.r_ohm << "\nc1_f " << p.c1_f << "\nc2_f " << p.c2_f << "\n";
-    out << "bias_settle_s " << p.bias_settle_s << "\nqvco_settle_s " << p.qvco_settle_s << "\n";
+    if (p.has_start) {
+        out << "fll_up_a " << p.fll_up_a << "\nfll_dn_a " << p.fll_dn_a << "\nfll_deadzone_s " << p.fll_deadzone_s << "\n";
+        out << "fll_flag_up_s " << p.fll_flag_up_s << "\nfll_flag_dn_s " << p.fll_flag_dn_s << "\n";
+        out << "bias_settle_s " << p.bias_settle_s << "\nqvco_settle_s " << p.qvco_settle_s << "\n";
+    }
+    if (!p.has_noise) return out.str();
     out << "pushing_hz_per_v " << p.pushing_hz_per_v << "\n";
     out << "isf_rms " << p.isf_rms << "\nqmax_c " << p.qmax_c << "\ntank_noise_a2_hz " << p.tank_noise_a2_hz << "\n";
     out << "flicker_corner_hz " << p.flicker_corner_hz << "\npump_noise_a2_hz " << p.pump_noise_a2_hz << "\n";

@@ -43,6 +43,11 @@ struct Params {
     double bias_noise_a2_hz = 0, bias_sens_hz_per_a = 0;
     double ref_pn_dbc_hz = 0;
 
+    // A file may leave out a whole group: the helper and start-up times, which
+    // only cold starts and relocks use, or the noise and supply sensitivities,
+    // which only the jitter rows use.
+    bool has_start = true, has_noise = true;
+
     double f_target() const { return n * fref_hz; }
 
     // f interpolated as 1/f^2 linearly in code, linearly in vctrl on the grid,

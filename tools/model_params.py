@@ -432,11 +432,25 @@ def qvco_table(runner, name):
     return read_table(runner.place(name) / "qvco.table", ["tap", "tap_q", "tank", "v(en)", "tank_cm"])
 
 
-def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, bands_ready=None):
-    """Runs every block deck through runner at this corner and returns the parameters.
+# What each use of the parameters needs. The phase step runs the sampling
+# loop alone, so it needs the bands, the detector, the filter and the
+# leakage. The relock needs the helper and the start-up times as well, but no
+# noise and no supply or bias sensitivity.
+SCOPES = {
+    "all": {"helper", "start", "noise"},
+    "relock": {"helper", "start"},
+    "step": set(),
+}
+
+
+def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, bands_ready=None, scope="all"):
+    """Runs the block decks that scope needs through runner at this corner and returns the parameters.
 
     bands_ready, if given, is called with the band table (vctrl_grid_v and
     f_code) as soon as it is known, before the other blocks are measured."""
+    if scope not in SCOPES:
+        raise MeasureError(f"unknown measurement scope {scope!r}")
+    needs = SCOPES[scope]
     corner = corner or os.environ["SIGNOFF_CORNER"]
     vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
     temp = float(temp if temp is not None else os.environ["SIGNOFF_TEMP"])
@@ -456,7 +470,9 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
         table = qvco_table(runner, name)
         return settled_frequency(table["time"], table["tap"], windows)
 
-    start("qvco_freq.sp", "qvco_reference", vctrl_v=VMID, stop_ns=ISF_NS, **bits(MIDDLE))
+    # The ISF's kicked run is compared with this one, so it runs as long.
+    start("qvco_freq.sp", "qvco_reference", vctrl_v=VMID, stop_ns=ISF_NS if "noise" in needs else RUN_NS,
+          **bits(MIDDLE))
     for code in CODES:
         if code != MIDDLE:
             start("qvco_freq.sp", f"qvco_c{code}_v085", vctrl_v=VMID, stop_ns=RUN_NS, **bits(code))
@@ -496,78 +512,73 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
         bands_ready({"vctrl_grid_v": list(GRID), "f_code": f_code})
 
     # EVERY BLOCK BUT THE BANDS
-    start("qvco_freq.sp", "qvco_isf", vctrl_v=VMID, stop_ns=ISF_NS, isf_ma=ISF_MA, **bits(MIDDLE))
-    # Pushing is a forward difference against the reference run. Over 50 mV
-    # its curvature is far below the other errors of the supply figure.
-    start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
-    start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
-          kick_ns=1.0, step_ps=10, **bits(MIDDLE))
+    if "noise" in needs:
+        start("qvco_freq.sp", "qvco_isf", vctrl_v=VMID, stop_ns=ISF_NS, isf_ma=ISF_MA, **bits(MIDDLE))
+        # Pushing is a forward difference against the reference run. Over 50 mV
+        # its curvature is far below the other errors of the supply figure.
+        start("qvco_freq.sp", "qvco_supply_high", vctrl_v=VMID, stop_ns=RUN_NS, supply_shift=SUPPLY_SHIFT,
+              **bits(MIDDLE))
+        start("qvco_freq.sp", "qvco_bias_step", vctrl_v=VMID, stop_ns=RUN_NS, bias_step=BIAS_STEP, **bits(MIDDLE))
+    if "start" in needs:
+        start("qvco_freq.sp", "qvco_start", vctrl_v=VMID, stop_ns=START_NS, en_at_op=0, kick_ma=START_KICK_MA,
+              kick_ns=1.0, step_ps=10, **bits(MIDDLE))
     cml = dict(cml_amp=CML_AMP, cml_r=CML_R, cml_drop=CML_DROP)
     start("detector.sp", "detector", **cml)
-    start("fll.sp", "fll")
+    if "helper" in needs:
+        start("fll.sp", "fll")
     start("leak.sp", "leak", cml_drop=CML_DROP)
     start("filter.sp", "filter", cml_r=CML_R, cml_drop=CML_DROP)
-    start("bias.sp", "bias")
-    start("pump_noise.sp", "pump_noise", cml_drop=CML_DROP)
+    if "start" in needs:
+        start("bias.sp", "bias")
+    if "noise" in needs:
+        start("pump_noise.sp", "pump_noise", cml_drop=CML_DROP)
 
-    pushing = (frequency_of("qvco_supply_high") - f_middle) / SUPPLY_SHIFT
-    bias_sens = (frequency_of("qvco_bias_step") - f_middle) / BIAS_STEP
-
-    runner.finish(jobs["qvco_start"])
-    started = qvco_table(runner, "qvco_start")
-    qvco_settle = start_time(started["time"], started["tank"], started["v(en)"], vdd / 2)
-
+    params = {"corner": corner, "vdd_v": vdd, "temp_c": temp, "fref_hz": FREF, "n": N,
+              "vctrl_grid_v": list(GRID), "f_code": f_code}
     inductance = coil_inductance()
-    tank_amp = amplitude(t, reference["tank"], windows[-1][0], windows[-1][1])
-    tank_cm = float(np.mean(reference["tank_cm"][(t >= windows[-1][0]) & (t <= windows[-1][1])]))
-    qmax = tank_amp / ((2 * math.pi * f_middle) ** 2 * inductance)
-    runner.finish(jobs["qvco_isf"])
-    kicked = qvco_table(runner, "qvco_isf")
-    kicks = []
-    while ISF_START + len(kicks) * ISF_PERIOD < t[-1] - ISF_PERIOD:
-        kicks.append(ISF_START + len(kicks) * ISF_PERIOD)
-    period, steps = phase_steps(kicked["time"], kicked["tank"], t, reference["tank"], kicks, ISF_SETTLE)
-    isf = isf_rms(period, steps, ISF_MA * 1e-3 * ISF_WIDTH, qmax)
+    noise_job = None
+    if "noise" in needs:
+        params["pushing_hz_per_v"] = (frequency_of("qvco_supply_high") - f_middle) / SUPPLY_SHIFT
+        bias_sens = (frequency_of("qvco_bias_step") - f_middle) / BIAS_STEP
 
-    noise_job = runner.start(BENCH / "qvco_noise.sp", "qvco_noise",
-                             dict(tank_amp=tank_amp, tank_cm=tank_cm, vctrl_v=VMID))
+        tank_amp = amplitude(t, reference["tank"], windows[-1][0], windows[-1][1])
+        tank_cm = float(np.mean(reference["tank_cm"][(t >= windows[-1][0]) & (t <= windows[-1][1])]))
+        qmax = tank_amp / ((2 * math.pi * f_middle) ** 2 * inductance)
+        runner.finish(jobs["qvco_isf"])
+        kicked = qvco_table(runner, "qvco_isf")
+        kicks = []
+        while ISF_START + len(kicks) * ISF_PERIOD < t[-1] - ISF_PERIOD:
+            kicks.append(ISF_START + len(kicks) * ISF_PERIOD)
+        period, steps = phase_steps(kicked["time"], kicked["tank"], t, reference["tank"], kicks, ISF_SETTLE)
+        isf = isf_rms(period, steps, ISF_MA * 1e-3 * ISF_WIDTH, qmax)
+
+        noise_job = runner.start(BENCH / "qvco_noise.sp", "qvco_noise",
+                                 dict(tank_amp=tank_amp, tank_cm=tank_cm, vctrl_v=VMID))
+
+    if "start" in needs:
+        runner.finish(jobs["qvco_start"])
+        started = qvco_table(runner, "qvco_start")
+        qvco_settle = start_time(started["time"], started["tank"], started["v(en)"], vdd / 2)
 
     # DETECTOR
     runner.finish(jobs["detector"])
     table = read_table(runner.place("detector") / "detector.table", ["v(ref)", "v(smp)", "v(pulse)", "cml", "held", "charge"])
     cycles = detector(table, 4e9 + 1 / (DETECTOR_CYCLES * REF_PERIOD), vdd)
     lock = lock_point(cycles)
-    pulse_width = float(np.mean([cycle["width"] for cycle in cycles]))
     det_slope = held_slope(cycles, lock)
     if det_slope <= 0:
         raise MeasureError("the held sample falls with phase, so the sampler's sign is swapped")
+    params.update({
+        "det_phase_rad": [cycle["phase"] for cycle in cycles],
+        "det_charge_c": [cycle["charge"] for cycle in cycles],
+        "pulse_s": float(np.mean([cycle["width"] for cycle in cycles])),
+        "pulse_delay_s": cycles[lock]["delay"],
+    })
 
-    # HELPER
-    runner.finish(jobs["fll"])
-    table = read_table(runner.place("fll") / "fll.table", ["v(ref_fll)", "v(div32)", "charge", "v(up_seen)", "v(dn_seen)"])
-    refs = crossings(table["time"], table["v(ref_fll)"], vdd / 2)
-    divs = crossings(table["time"], table["v(div32)"], vdd / 2)
-    leads, charges = [], []
-    for edge in refs:
-        if edge + 4e-9 > min(table["time"][-1], FLL_SWEEP_END):
-            break
-        nearest = divs[np.argmin(np.abs(divs - edge))]
-        leads.append(edge - nearest)
-        charges.append(np.interp(edge + 4e-9, table["time"], table["charge"])
-                       - np.interp(edge - 4e-9, table["time"], table["charge"]))
-    fll_up, fll_dn, deadzone = helper_pump(leads, charges)
-    flag = {}
-    for side in ("up", "dn"):
-        errors, flags, others, sweep_charges = flag_sweep(table, side, vdd)
-        flag[side], first = flag_threshold(errors, flags, others)
-        log(f"note: {side}_seen set from {flag[side] * 1e9:.3f} ns of timing error, where a cycle pumps "
-            f"{abs(sweep_charges[first]) * 1e15:.3g} fC; {abs(sweep_charges[first - 1]) * 1e15:.3g} fC leaves it clear")
-
-    # LEAKAGE, FILTER, BIAS, PUMP NOISE
+    # LEAKAGE AND FILTER
     found = spicerun.measures(runner.finish(jobs["leak"]))
     names = [f"leak_v{volt:03d}" for volt in range(40, 131, 10)]
-    leak = worst_leak(spicerun.require(found, names, "leak"))
+    params["leak_a"] = worst_leak(spicerun.require(found, names, "leak"))
 
     found = spicerun.measures(runner.finish(jobs["filter"]))
     g_low, b_low, g_mid, b_mid, g_high, b_high, c_hold = spicerun.require(
@@ -575,62 +586,70 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
     r, c1, c2 = loop_filter([(1e5, complex(g_low, b_low)), (1e6, complex(g_mid, b_mid)), (1e9, complex(g_high, b_high))])
     if c_hold <= 0:
         raise MeasureError("the hold capacitance is not positive")
+    params.update({"r_ohm": r, "c1_f": c1, "c2_f": c2})
 
-    found = spicerun.measures(runner.finish(jobs["bias"]))
-    bias_settle, bias_noise = spicerun.require(found, ["bias_settle_s", "bias_noise_a2_hz"], "bias")
-    found = spicerun.measures(runner.finish(jobs["pump_noise"]))
-    (pump_noise,) = spicerun.require(found, ["pump_noise_a2_hz"], "pump_noise")
+    # HELPER
+    if "helper" in needs:
+        runner.finish(jobs["fll"])
+        table = read_table(runner.place("fll") / "fll.table",
+                           ["v(ref_fll)", "v(div32)", "charge", "v(up_seen)", "v(dn_seen)"])
+        refs = crossings(table["time"], table["v(ref_fll)"], vdd / 2)
+        divs = crossings(table["time"], table["v(div32)"], vdd / 2)
+        leads, charges = [], []
+        for edge in refs:
+            if edge + 4e-9 > min(table["time"][-1], FLL_SWEEP_END):
+                break
+            nearest = divs[np.argmin(np.abs(divs - edge))]
+            leads.append(edge - nearest)
+            charges.append(np.interp(edge + 4e-9, table["time"], table["charge"])
+                           - np.interp(edge - 4e-9, table["time"], table["charge"]))
+        fll_up, fll_dn, deadzone = helper_pump(leads, charges)
+        flag = {}
+        for side in ("up", "dn"):
+            errors, flags, others, sweep_charges = flag_sweep(table, side, vdd)
+            flag[side], first = flag_threshold(errors, flags, others)
+            log(f"note: {side}_seen set from {flag[side] * 1e9:.3f} ns of timing error, where a cycle pumps "
+                f"{abs(sweep_charges[first]) * 1e15:.3g} fC; {abs(sweep_charges[first - 1]) * 1e15:.3g} fC leaves it clear")
+        params.update({"fll_up_a": fll_up, "fll_dn_a": fll_dn, "fll_deadzone_s": deadzone,
+                       "fll_flag_up_s": flag["up"], "fll_flag_dn_s": flag["dn"]})
 
-    # TANK NOISE
-    runner.finish(noise_job)
-    spectra, frequencies = [], None
-    for k in range(1, 5):
-        table = read_table(runner.place("qvco_noise") / f"noise{k}.table", ["inoise_spectrum"], scale="frequency")
-        frequencies = table["frequency"]
-        spectra.append(table["inoise_spectrum"] ** 2)
-    coil_conductance = 1 / (coil_q * 2 * math.pi * f_middle * inductance)
-    tank_noise, flicker = noise_summary(frequencies, spectra, f_middle, coil_conductance, kelvin)
+    # BIAS AND START-UP
+    if "start" in needs:
+        found = spicerun.measures(runner.finish(jobs["bias"]))
+        bias_settle, bias_noise = spicerun.require(found, ["bias_settle_s", "bias_noise_a2_hz"], "bias")
+        params.update({"bias_settle_s": bias_settle, "qvco_settle_s": qvco_settle})
+
+    # NOISE
+    if "noise" in needs:
+        found = spicerun.measures(runner.finish(jobs["pump_noise"]))
+        (pump_noise,) = spicerun.require(found, ["pump_noise_a2_hz"], "pump_noise")
+        runner.finish(noise_job)
+        spectra, frequencies = [], None
+        for k in range(1, 5):
+            table = read_table(runner.place("qvco_noise") / f"noise{k}.table", ["inoise_spectrum"], scale="frequency")
+            frequencies = table["frequency"]
+            spectra.append(table["inoise_spectrum"] ** 2)
+        coil_conductance = 1 / (coil_q * 2 * math.pi * f_middle * inductance)
+        tank_noise, flicker = noise_summary(frequencies, spectra, f_middle, coil_conductance, kelvin)
+        params.update({
+            "isf_rms": isf,
+            "qmax_c": qmax,
+            "tank_noise_a2_hz": tank_noise,
+            "flicker_corner_hz": flicker,
+            "pump_noise_a2_hz": pump_noise,
+            "sampler_noise_v2": 2 * BOLTZMANN * kelvin / c_hold,
+            "det_slope_v_rad": det_slope,
+            "bias_noise_a2_hz": bias_noise,
+            "bias_sens_hz_per_a": bias_sens,
+            "ref_pn_dbc_hz": -150.0,
+        })
 
     # The loop bench's fit shares the runner, so only these runs count here.
-    own = {name: runner.cpu[name] for name in [*jobs, noise_job.name]}
-    log(f"note: measured in {time.time() - begun:.0f} s, {sum(own.values()):.0f} s of ngspice CPU time")
+    own = {name: runner.cpu[name] for name in [*jobs, *([noise_job.name] if noise_job else [])]}
+    log(f"note: measured ({scope}) in {time.time() - begun:.0f} s, {sum(own.values()):.0f} s of ngspice CPU time")
     log("note: ngspice CPU time by run: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in
                                                        sorted(own.items(), key=lambda item: -item[1])))
-    return {
-        "corner": corner,
-        "vdd_v": vdd,
-        "temp_c": temp,
-        "fref_hz": FREF,
-        "n": N,
-        "vctrl_grid_v": list(GRID),
-        "f_code": f_code,
-        "det_phase_rad": [cycle["phase"] for cycle in cycles],
-        "det_charge_c": [cycle["charge"] for cycle in cycles],
-        "pulse_s": pulse_width,
-        "pulse_delay_s": cycles[lock]["delay"],
-        "leak_a": leak,
-        "fll_up_a": fll_up,
-        "fll_dn_a": fll_dn,
-        "fll_deadzone_s": deadzone,
-        "fll_flag_up_s": flag["up"],
-        "fll_flag_dn_s": flag["dn"],
-        "r_ohm": r,
-        "c1_f": c1,
-        "c2_f": c2,
-        "bias_settle_s": bias_settle,
-        "qvco_settle_s": qvco_settle,
-        "pushing_hz_per_v": pushing,
-        "isf_rms": isf,
-        "qmax_c": qmax,
-        "tank_noise_a2_hz": tank_noise,
-        "flicker_corner_hz": flicker,
-        "pump_noise_a2_hz": pump_noise,
-        "sampler_noise_v2": 2 * BOLTZMANN * kelvin / c_hold,
-        "det_slope_v_rad": det_slope,
-        "bias_noise_a2_hz": bias_noise,
-        "bias_sens_hz_per_a": bias_sens,
-        "ref_pn_dbc_hz": -150.0,
-    }
+    return params
 
 
 # PARAMETER FILE

@@ -478,6 +478,52 @@ void test_measured() {
     }
 }
 
+// OPTIONAL GROUPS
+// The phase step's file has no helper, start-up or noise group, and the
+// relock's file no noise group. Each analysis that needs a group refuses a
+// file without it, and a group that is there in part is refused.
+void test_groups() {
+    Params step = read_params(cases + "/step_only.params");
+    check(!step.has_start && !step.has_noise, "step file has neither optional group");
+    auto errors = phase_step(step, 20, 3);
+    auto full_errors = phase_step(good(), 20, 3);
+    check(errors == full_errors && std::fabs(errors[3]) < std::fabs(errors[0]),
+          "the step runs alike without the optional groups", number(errors[0]) + " to " + number(errors[3]) + " ps");
+    Params relock_file = read_params(cases + "/relock_only.params");
+    check(relock_file.has_start && !relock_file.has_noise, "relock file has the start group alone");
+    Params full = good();
+    check(full.has_start && full.has_noise, "good file has both groups");
+    Band band = nominal_band(nominal_params("tt"));
+    struct Refusal {
+        const char* name;
+        std::function<void()> run;
+    };
+    std::vector<Refusal> refusals = {
+        {"jitter without noise", [&] { integrate_jitter(relock_file, band); }},
+        {"supply jitter without noise", [&] { supply_jitter_pp(relock_file, band); }},
+        {"cold start without start group", [&] { cold_start(step, 0, 1); }},
+        {"relock without start group", [&] { relock(step, 1); }},
+    };
+    for (const auto& refusal : refusals) {
+        try {
+            refusal.run();
+            check(false, std::string(refusal.name) + " fails", "accepted");
+        } catch (const std::runtime_error& error) {
+            check(std::string(error.what()).find("needs the parameter file's") != std::string::npos,
+                  std::string(refusal.name) + " fails", error.what());
+        }
+    }
+    try {
+        read_params(cases + "/missing_noise_key.params");
+        check(false, "a noise group in part fails", "accepted");
+    } catch (const ParamError& error) {
+        check(std::string(error.what()).find("missing key isf_rms") != std::string::npos, "a noise group in part fails",
+              error.what());
+    }
+    Params again = parse_params(format_params(relock_file), "formatted");
+    check(again.has_start && !again.has_noise && again.c1_f == relock_file.c1_f, "format keeps the groups it has");
+}
+
 int main(int argc, char** argv) {
     if (argc != 2) {
         std::fprintf(stderr, "usage: test_model CASES_DIR\n");
@@ -488,7 +534,7 @@ int main(int argc, char** argv) {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
         {"worst", test_worst}, {"step", test_step}, {"step window", test_step_window}, {"helper", test_helper},
         {"helper flag", test_helper_flag}, {"noise", test_noise},
-        {"supply", test_supply}, {"measured", test_measured},
+        {"supply", test_supply}, {"measured", test_measured}, {"groups", test_groups},
     };
     for (auto& [name, run] : groups) {
         try {

@@ -72,3 +72,13 @@ class StartLevels(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ExtraTemperaturePoint(unittest.TestCase):
+    def test_only_the_corner_at_another_temperature(self):
+        self.assertTrue(loop_bench.extra_temperature_point("/x/spec/model/tt_temp_125", "tt"))
+        self.assertTrue(loop_bench.extra_temperature_point("/x/spec/model/ff_temp_-40", "ff"))
+        self.assertFalse(loop_bench.extra_temperature_point("/x/spec/model/tt", "tt"))
+        self.assertFalse(loop_bench.extra_temperature_point("/x/spec/model/ss_temp_125", "tt"))
+        self.assertFalse(loop_bench.extra_temperature_point("/x/spec/model/tt_sample_3", "tt"))
+        self.assertFalse(loop_bench.extra_temperature_point("/x/spec/model/tt_temp_125x", "tt"))

@@ -342,3 +342,41 @@ class Writing(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Scope(unittest.TestCase):
+    class Stop(Exception):
+        pass
+
+    class Runner:
+        """Records the decks started and stops the measurement at the first result it waits for."""
+        def __init__(self):
+            self.started = {}
+
+        def start(self, deck, name, params):
+            self.started[name] = params
+            return name
+
+        def finish(self, job):
+            raise Scope.Stop()
+
+    def started(self, scope):
+        runner = self.Runner()
+        with self.assertRaises(self.Stop):
+            mp.measure(runner, corner="tt", vdd=1.8, temp=27, coil_q=11, log=lambda text: None, scope=scope)
+        return runner.started
+
+    def test_reference_runs_as_long_as_the_isf_only_when_noise_is_measured(self):
+        self.assertEqual(self.started("all")["qvco_reference"]["stop_ns"], mp.ISF_NS)
+        self.assertEqual(self.started("relock")["qvco_reference"]["stop_ns"], mp.RUN_NS)
+        self.assertEqual(self.started("step")["qvco_reference"]["stop_ns"], mp.RUN_NS)
+        self.assertLess(mp.RUN_NS, mp.ISF_NS)
+
+    def test_groups(self):
+        self.assertEqual(mp.SCOPES["all"], {"helper", "start", "noise"})
+        self.assertNotIn("noise", mp.SCOPES["relock"])
+        self.assertEqual(mp.SCOPES["step"], set())
+
+    def test_unknown_scope_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            mp.measure(self.Runner(), corner="tt", vdd=1.8, temp=27, coil_q=11, scope="jitter")
