@@ -63,7 +63,7 @@ roff_preset off_src preset 1k
 
 * IP
 xtop ref i ib q qb b0 b1 b2 b3 b4 b5 bias_en vco_en div_en ss_en pump_en fll_en fll_clear preset
-+ up_seen dn_seen seq_ok div32 clk vctrl vdd 0 boxqlock
++ up_seen dn_seen seq_ok vctrl_high vctrl_low div32 clk vctrl vdd 0 boxqlock
 
 * OUTPUT LOADS
 cl_i i 0 100f

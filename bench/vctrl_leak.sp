@@ -2,7 +2,7 @@ vctrl leakage in standby
 .include ../ip/qvco.spice
 
 * STANDBY STATE
-* Bias stays on, pumps and QVCO are off, the preset switch is open.
+* Bias stays on, pumps, QVCO and window comparator are off, the preset switch is open.
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
@@ -14,6 +14,7 @@ xqvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias_vco off on off on off on off vdd 0
 xpump hold hold off off ibias_pump vctrl vdd 0 sspump
 xfll off off off off up dn ibias_fll vctrl vdd 0 fll
 xlf vctrl vmid off vdd 0 loopfilter
+xwin vctrl vmid off high low vdd 0 vctrl_window
 
 * FORCED CONTROL VOLTAGE
 Vvc vctrl 0 0.85

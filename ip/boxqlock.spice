@@ -1,5 +1,5 @@
 .subckt boxqlock ref i ib q qb b0 b1 b2 b3 b4 b5 bias_en vco_en div_en ss_en pump_en fll_en fll_clear preset
-+ up_seen dn_seen seq_ok div32 clk vctrl vdd vss
++ up_seen dn_seen seq_ok vctrl_high vctrl_low div32 clk vctrl vdd vss
 
 * BIAS
 xbias bias_en ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd vss bias
@@ -25,6 +25,10 @@ xspq cmlq_p cmlq_n smp holdq_p holdq_n vdd vss sspd ; dummy load on the Q buffer
 xpump hold_p hold_n pulse pump_en ibias_pump vctrl vdd vss sspump
 xpumpq holdq_p holdq_n vss vss vdd vmid vdd vss sspump ; disabled dummy, the I pump's gate load on the Q sampler
 xlf vctrl vmid preset vdd vss loopfilter
+
+* LOCK-VOLTAGE WINDOW
+* On with the QVCO, for the logic's band step after the helper settles
+xwin vctrl vmid vco_en vctrl_high vctrl_low vdd vss vctrl_window
 
 * FREQUENCY HELPER
 xfll ref_fll div32 fll_en fll_clear up_seen dn_seen ibias_fll vctrl vdd vss fll

@@ -199,6 +199,49 @@ std::vector<Band> usable_bands(const Params& p, double v_low, double v_high) {
     return bands;
 }
 
+std::pair<double, double> settling_range(const Params& p) {
+    double low = p.window_low_v() - kWindowTolerance, high = p.window_high_v() + kWindowTolerance;
+    const auto& grid = p.vctrl_grid_v;
+    if (grid.empty() || !(low < high) || low < grid.front() || high > grid.back())
+        throw std::runtime_error("the settling range " + std::to_string(low) + " to " + std::to_string(high) +
+                                 " V leaves the measured vctrl grid");
+    return {low, high};
+}
+
+std::vector<Band> settling_bands(const Params& p, double v_low, double v_high) {
+    if (!(v_low < v_high)) throw std::runtime_error("settling range: the low end is not below the high end");
+    std::vector<double> points = {v_low};
+    for (double v : p.vctrl_grid_v)
+        if (v > v_low && v < v_high) points.push_back(v);
+    points.push_back(v_high);
+
+    std::vector<Band> bands;
+    double target = p.f_target();
+    for (int code = 0; code < 64; ++code) {
+        if (!(p.frequency(code, v_low) <= target && target <= p.frequency(code, v_high))) continue;
+        for (std::size_t k = 1; k < points.size(); ++k) {
+            double a = points[k - 1], b = points[k];
+            Band band;
+            band.code = code;
+            band.kvco = (p.frequency(code, b) - p.frequency(code, a)) / (b - a);
+            band.v_lock = k == 1 ? a : 0.5 * (a + b);
+            bands.push_back(band);
+            if (k + 1 == points.size()) {
+                band.v_lock = b;
+                bands.push_back(band);
+            }
+        }
+    }
+    return bands;
+}
+
+int band_count(const std::vector<Band>& bands) {
+    std::vector<int> codes;
+    for (const auto& band : bands)
+        if (std::find(codes.begin(), codes.end(), band.code) == codes.end()) codes.push_back(band.code);
+    return int(codes.size());
+}
+
 std::pair<Band, Band> extreme_kvco_bands(const std::vector<Band>& bands) {
     if (bands.empty()) throw std::runtime_error("no band covers N fref within 0.40 to 1.30 V");
     Band low = bands.front(), high = bands.front();

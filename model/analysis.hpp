@@ -37,6 +37,18 @@ bool crossover(const Params& p, double kd, double kvco, double& bw_hz, double& p
 bool helper_margin(const Params& p, double kvco, double& pm_deg);
 
 std::vector<Band> usable_bands(const Params& p, double v_low = 0.40, double v_high = 1.30);
+
+// SETTLING RANGE
+// The lock-voltage window that the ctrl enforces, widened on each side by the
+// comparator's trip tolerance. Throws when it leaves the measured vctrl grid.
+constexpr double kWindowTolerance = 0.02;   // V, the vctrl_window bench's limit on each trip point
+std::pair<double, double> settling_range(const Params& p);
+
+// Every code whose band reaches N fref within [v_low, v_high], judged at both
+// ends and on every grid segment between: one Band a point, v_lock the voltage
+// judged (an end, or a segment's middle) and kvco the slope of f there.
+std::vector<Band> settling_bands(const Params& p, double v_low, double v_high);
+int band_count(const std::vector<Band>& bands);   // distinct codes
 std::pair<Band, Band> extreme_kvco_bands(const std::vector<Band>& bands);   // lowest, highest; ties to the lower code
 BandLoop analyse_band(const Params& p, const Band& band);
 

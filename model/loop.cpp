@@ -158,6 +158,10 @@ struct Loop::State {
         ctrl->up_seen = up_flag;
         ctrl->dn_seen = dn_flag;
         ctrl->seq_ok = seq_level;
+        // window comparator, enabled with the QVCO
+        bool window_on = effective().vco_en;
+        ctrl->vctrl_high = window_on && vctrl_now() > p.window_high_v();
+        ctrl->vctrl_low = window_on && vctrl_now() < p.window_low_v();
         ctrl->clk = clk;
         ctrl->div_clk = div_level;
         context->time(static_cast<std::uint64_t>(t * 1e12));

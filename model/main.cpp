@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -75,26 +76,43 @@ int main(int argc, char** argv) {
         std::vector<std::string> notes;
         if (!nominal.empty()) notes.push_back("nominal first-cut parameters for " + nominal + ", not measured");
 
-        // LOOP GAIN AT THE EXTREME BANDS
-        auto bands = usable_bands(p);
-        auto [low, high] = extreme_kvco_bands(bands);
-        std::vector<BandLoop> loops = {analyse_band(p, low), analyse_band(p, high)};
+        // LOOP GAIN OVER THE SETTLING RANGE
+        // The ctrl steps the band until the helper settles inside the window, so
+        // the loop can settle on every band that reaches N fref there, anywhere
+        // between the window's trip points.
+        auto [v_low, v_high] = settling_range(p);
+        auto bands = settling_bands(p, v_low, v_high);
+        if (bands.empty()) throw std::runtime_error("no band reaches N fref within the settling range");
+        std::vector<BandLoop> loops;
+        for (const auto& band : bands) loops.push_back(analyse_band(p, band));
+        auto by_kvco = [](const BandLoop& a, const BandLoop& b) { return a.band.kvco < b.band.kvco; };
+        const BandLoop& low = *std::min_element(loops.begin(), loops.end(), by_kvco);
+        const BandLoop& high = *std::max_element(loops.begin(), loops.end(), by_kvco);
         figure("kd_ua_per_rad", detector_gain(p) * 1e6);
-        figure("usable_bands", double(bands.size()), 0);
-        figure("kvco_low_mhz_per_v", low.kvco * 1e-6);
-        figure("kvco_high_mhz_per_v", high.kvco * 1e-6);
-        figure("loop_bw_low_kvco_mhz", loops[0].bw_hz * 1e-6);
-        figure("loop_bw_high_kvco_mhz", loops[1].bw_hz * 1e-6);
-        figure("phase_margin_low_kvco_deg", loops[0].pm_deg, 2);
-        figure("phase_margin_high_kvco_deg", loops[1].pm_deg, 2);
+        figure("settling_low_v", v_low);
+        figure("settling_high_v", v_high);
+        figure("settling_bands", double(band_count(bands)), 0);
+        figure("kvco_low_mhz_per_v", low.band.kvco * 1e-6);
+        figure("kvco_high_mhz_per_v", high.band.kvco * 1e-6);
+        figure("loop_bw_low_kvco_mhz", low.bw_hz * 1e-6);
+        figure("loop_bw_high_kvco_mhz", high.bw_hz * 1e-6);
+        figure("phase_margin_low_kvco_deg", low.pm_deg, 2);
+        figure("phase_margin_high_kvco_deg", high.pm_deg, 2);
         const BandLoop& bw = worst_bandwidth(loops);
+        const BandLoop& pm = worst_phase_margin(loops);
         figure("loop_bw_mhz", bw.bw_hz * 1e-6);
-        figure("phase_margin_deg", worst_phase_margin(loops).pm_deg, 2);
+        figure("phase_margin_deg", pm.pm_deg, 2);
         figure("fll_margin_deg", worst_helper_margin(loops).fll_pm_deg, 2);
-        notes.push_back("loop_bw_mhz is the band with the " +
-                        std::string(&bw == &loops[0] ? "lowest" : "highest") + " Kvco (code " +
-                        std::to_string(bw.band.code) + ", " + std::to_string(bw.band.v_lock).substr(0, 5) +
-                        " V), the one closest to or furthest outside 3 to 8 MHz");
+        auto where = [](const BandLoop& loop) {
+            char text[96];
+            std::snprintf(text, sizeof text, "code %d at %.3f V, %.1f MHz/V", loop.band.code, loop.band.v_lock,
+                          loop.band.kvco * 1e-6);
+            return std::string(text);
+        };
+        notes.push_back("bands judged at both ends of the settling range and on every grid segment between, " +
+                        std::to_string(loops.size()) + " points");
+        notes.push_back("loop_bw_mhz is " + where(bw) + ", the one closest to or furthest outside 3 to 8 MHz");
+        notes.push_back("phase_margin_deg is " + where(pm));
 
         // JITTER
         Jitter worst_jitter;

@@ -12,6 +12,11 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// Lock-voltage window of ip/vctrl_window.spice, whose string hangs on vmid
+constexpr double kWindowVmid = 0.85;
+constexpr double kWindowHighFraction = 0.18;   // of vdd - vmid, above vmid
+constexpr double kWindowLowFraction = 0.60;    // of vmid
+
 struct Params {
     std::string corner;
     double vdd_v = 0, temp_c = 0, fref_hz = 0;
@@ -44,6 +49,10 @@ struct Params {
     double ref_pn_dbc_hz = 0;
 
     double f_target() const { return n * fref_hz; }
+
+    // trip points of vctrl_window
+    double window_low_v() const { return kWindowLowFraction * kWindowVmid; }
+    double window_high_v() const { return kWindowVmid + kWindowHighFraction * (vdd_v - kWindowVmid); }
 
     // f interpolated as 1/f^2 linearly in code, linearly in vctrl on the grid,
     // held at the end values outside the grid

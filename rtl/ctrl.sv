@@ -22,6 +22,8 @@ module ctrl #(
   parameter int unsigned RailSlip      = 2,    // counts, one div32 period
   parameter int unsigned RailBackstop  = 64,   // flag windows, 16.4 us
   parameter int unsigned MaxSteps      = 2,
+  parameter int unsigned WindowSteps   = 2,    // code steps that bring vctrl into the window
+  parameter int unsigned PresetWait    = 24,   // 384 ns of preset after a window step
   parameter int unsigned MaxHandovers  = 3,
   parameter int unsigned AcqTimeout    = 1024, // 16.4 us from the last helper flag
   parameter int unsigned MaxStarts     = 3,
@@ -36,6 +38,8 @@ module ctrl #(
   input  logic       dn_seen,
   input  logic       seq_ok,
   input  logic       standby,
+  input  logic       vctrl_high,    // vctrl above the lock-voltage window
+  input  logic       vctrl_low,     // vctrl below it
 
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -55,17 +59,18 @@ module ctrl #(
   localparam int unsigned CountWidth = 13;
 
   typedef enum logic [3:0] {
-    StIdle      = 4'd0,
-    StStart     = 4'd1,
-    StSearch    = 4'd2,
-    StAcqHelper = 4'd3,
-    StAcqSample = 4'd4,
-    StLocked    = 4'd5,
-    StStandby   = 4'd6,
-    StResume    = 4'd7,
-    StPowerDown = 4'd8,
-    StFail      = 4'd9,
-    StRestart   = 4'd10
+    StIdle       = 4'd0,
+    StStart      = 4'd1,
+    StSearch     = 4'd2,
+    StAcqHelper  = 4'd3,
+    StAcqSample  = 4'd4,
+    StLocked     = 4'd5,
+    StStandby    = 4'd6,
+    StResume     = 4'd7,
+    StPowerDown  = 4'd8,
+    StFail       = 4'd9,
+    StRestart    = 4'd10,
+    StWindowStep = 4'd11
   } state_e;
 
   typedef enum logic [2:0] {
@@ -170,20 +175,20 @@ module ctrl #(
   // INPUT SYNCHRONISERS
   //////////////////////
 
-  logic [4:0] in_meta_q, in_sync_q;
-  logic       standby_s, seq_ok_s, up_s, dn_s, ack_s;
+  logic [6:0] in_meta_q, in_sync_q;
+  logic       standby_s, seq_ok_s, up_s, dn_s, ack_s, high_s, low_s;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       in_meta_q <= '0;
       in_sync_q <= '0;
     end else begin
-      in_meta_q <= {ack_q, dn_seen, up_seen, seq_ok, standby};
+      in_meta_q <= {vctrl_low, vctrl_high, ack_q, dn_seen, up_seen, seq_ok, standby};
       in_sync_q <= in_meta_q;
     end
   end
 
-  assign {ack_s, dn_s, up_s, seq_ok_s, standby_s} = in_sync_q;
+  assign {low_s, high_s, ack_s, dn_s, up_s, seq_ok_s, standby_s} = in_sync_q;
 
   //////////////////////
   // SNAPSHOT HANDSHAKE
@@ -381,6 +386,7 @@ module ctrl #(
   logic [1:0]    starts_q, starts_d;
   logic          resume_path_q, resume_path_d;
   logic [1:0]    steps_q, steps_d;
+  logic [1:0]    window_steps_q, window_steps_d;
   logic [1:0]    handovers_q, handovers_d;
   logic [6:0]    up_run_q, up_run_d, dn_run_q, dn_run_d;
   logic [7:0]    slip_q, slip_d;     // signed counts of div_clk against the reference in a flag run
@@ -435,6 +441,11 @@ module ctrl #(
   assign up_only    = up_acc_q && !dn_acc_q;
   assign dn_only    = dn_acc_q && !up_acc_q;
 
+  // A window step is taken toward the window while steps are left and the bank has a code that way
+  logic window_step;
+  assign window_step = step_en_q && window_steps_q != 2'(WindowSteps) &&
+                       ((high_s && code_q != 6'd0) || (low_s && code_q != 6'd63));
+
   always_comb begin
     state_d       = state_q;
     fail_d        = fail_q;
@@ -449,6 +460,7 @@ module ctrl #(
     starts_d      = starts_q;
     resume_path_d = resume_path_q;
     steps_d       = steps_q;
+    window_steps_d = window_steps_q;
     handovers_d   = handovers_q;
     up_run_d      = up_run_q;
     dn_run_d      = dn_run_q;
@@ -682,6 +694,14 @@ module ctrl #(
         end
       end
 
+      // WINDOW STEP, vctrl preset on the new code
+      StWindowStep: begin
+        ss_en_d  = 1'b0;
+        fll_en_d = 1'b0;
+        preset_d = 1'b1;
+        if (timer_q == '0) state_d = StAcqHelper;
+      end
+
       // ACQUIRE, SAMPLING LOOP ALONE
       StAcqSample: begin
         acq_timer_d = acq_timer_q + 1'b1;
@@ -694,6 +714,17 @@ module ctrl #(
               handovers_d = handovers_q + 1'b1;
               state_d     = StAcqHelper;
             end
+          end else if (lock_exact && window_step) begin
+            // The sampling loop holds the lock voltage once a window reads exact,
+            // where the helper's dead zone left it up to some 50 mV off. Outside
+            // the window the code steps toward it and the helper starts again
+            // from vmid.
+            state_d        = StWindowStep;
+            window_steps_d = window_steps_q + 1'b1;
+            code_d         = high_s ? code_q - 1'b1 : code_q + 1'b1;
+            ss_en_d        = 1'b0;
+            preset_d       = 1'b1;
+            timer_d        = 11'(PresetWait - 1);
           end else if (lock_exact) begin
             exact_d = exact_q + 1'b1;
             if (exact_q == 2'd1) begin
@@ -806,8 +837,9 @@ module ctrl #(
       win_repeat  = 1'b1;
       win_length  = 11'(FlagWindow);
       if (state_q == StSearch || state_q == StStart) begin
-        handovers_d = '0;
-        steps_d     = '0;
+        handovers_d    = '0;
+        steps_d        = '0;
+        window_steps_d = '0;
       end
     end
 
@@ -869,6 +901,7 @@ module ctrl #(
       starts_q      <= '0;
       resume_path_q <= 1'b0;
       steps_q       <= '0;
+      window_steps_q <= '0;
       handovers_q   <= '0;
       up_run_q      <= '0;
       dn_run_q      <= '0;
@@ -902,6 +935,7 @@ module ctrl #(
       starts_q      <= starts_d;
       resume_path_q <= resume_path_d;
       steps_q       <= steps_d;
+      window_steps_q <= window_steps_d;
       handovers_q   <= handovers_d;
       up_run_q      <= up_run_d;
       dn_run_q      <= dn_run_d;
@@ -932,7 +966,7 @@ module ctrl #(
 
   always_comb begin
     unique case (reg_addr)
-      3'd0:    rdata_d = {4'd0, step_en_q, run_en_q, manual_q, 1'b0};
+      3'd0:    rdata_d = {window_steps_q, low_s, high_s, step_en_q, run_en_q, manual_q, 1'b0};
       3'd1:    rdata_d = {2'd0, manual_band_q};
       3'd2:    rdata_d = {lock, fail_q, state_q};
       3'd3:    rdata_d = last_count_q;

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <functional>
 #include <sstream>
@@ -78,6 +79,19 @@ int nearest_code(const Params& p, double shift_hz) {
             std::fabs(p.frequency(best, 0.85) + shift_hz - p.f_target()))
             best = code;
     return best;
+}
+
+std::string volts(double v) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f V", v);
+    return text;
+}
+
+int window_steps_of(Loop& loop) { return (loop.reg_read(boxqlock::kRegControl) >> 6) & 3; }
+
+bool in_window(const Loop& loop) {
+    const Params& p = loop.params();
+    return loop.vctrl() >= p.window_low_v() && loop.vctrl() <= p.window_high_v();
 }
 
 double cold_lock(Loop& loop) {
@@ -268,7 +282,9 @@ std::string vctrl_rail_offset() {
 }
 
 // The search leaves the code right for the unshifted bands; the bands then move
-// 15 MHz, so the helper pulls in without a code step.
+// 15 MHz, so the helper pulls in without a rail step. The new lock voltage lies
+// about 0.29 V from the old one, which may leave the window, so a window step
+// is allowed and must bring vctrl inside it.
 std::string helper_pull_in(double offset_hz) {
     Params p = boxqlock::nominal_params("tt");
     Loop loop(p, kSeed);
@@ -278,11 +294,58 @@ std::string helper_pull_in(double offset_hz) {
     double t_acquire = loop.time();
     require(run_until(loop, [&] { return loop.lock(); }, 150), "no lock within 15 us of ACQUIRE");
     double t_lock = loop.time() - t_acquire;
-    int steps = (loop.reg_read(boxqlock::kRegSearchResult) >> 6) & 3;
-    require(loop.bank() == code && steps == 0, "code stepped from " + std::to_string(code) + " to " +
-            std::to_string(loop.bank()) + " on an ordinary pull-in");
+    int rail_steps = (loop.reg_read(boxqlock::kRegSearchResult) >> 6) & 3;
+    int window_steps = window_steps_of(loop);
+    require(rail_steps == 0, "the rail rule stepped the code on an ordinary pull-in");
+    require(std::abs(loop.bank() - code) == window_steps && window_steps <= 1,
+            "code " + std::to_string(code) + " to " + std::to_string(loop.bank()) + " with " +
+                std::to_string(window_steps) + " window steps");
+    require(in_window(loop), "lock at " + volts(loop.vctrl()) + ", outside the window");
     check_in_lock(loop, "after the pull-in");
-    return "locked " + us(t_lock) + " after ACQUIRE on code " + std::to_string(code);
+    return "locked " + us(t_lock) + " after ACQUIRE on code " + std::to_string(loop.bank()) + " (" +
+           std::to_string(window_steps) + " window step), vctrl " + volts(loop.vctrl());
+}
+
+// After the search the bands move so that the helper settles at v_lock on the
+// searched code. Outside the window the code steps toward it.
+std::string window_step(double v_lock, int expected_steps) {
+    Params p = boxqlock::nominal_params("tt");
+    Loop loop(p, kSeed);
+    require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
+    int code = loop.bank();
+    loop.set_band_shift(p.f_target() - p.frequency(code, v_lock));
+    double t_acquire = loop.time();
+    require(run_until(loop, [&] { return loop.lock(); }, 200), "no lock within 20 us of ACQUIRE");
+    double t_lock = loop.time() - t_acquire;
+    int window_steps = window_steps_of(loop);
+    int rail_steps = (loop.reg_read(boxqlock::kRegSearchResult) >> 6) & 3;
+    int moved = loop.bank() - code;
+    int toward = v_lock > p.window_high_v() ? -expected_steps : expected_steps;
+    require(rail_steps == 0, "a rail step");
+    require(window_steps == expected_steps && moved == toward,
+            "code " + std::to_string(code) + " to " + std::to_string(loop.bank()) + " with " +
+                std::to_string(window_steps) + " window steps, expected " + std::to_string(expected_steps));
+    require(in_window(loop), "lock at " + volts(loop.vctrl()) + ", outside the window");
+    check_in_lock(loop, "after the window");
+    return "helper settled at " + volts(v_lock) + " on code " + std::to_string(code) + ", locked " + us(t_lock) +
+           " after ACQUIRE on code " + std::to_string(loop.bank()) + " at " + volts(loop.vctrl());
+}
+
+// With code steps disabled the ctrl locks where the helper settled
+std::string window_without_steps() {
+    Params p = boxqlock::nominal_params("tt");
+    Loop loop(p, kSeed);
+    loop.run_for(0.1 * kUs);
+    loop.reg_write(boxqlock::kRegControl, 0x04);
+    require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
+    int code = loop.bank();
+    double v_lock = p.window_high_v() + 0.08;
+    loop.set_band_shift(p.f_target() - p.frequency(code, v_lock));
+    require(run_until(loop, [&] { return loop.lock(); }, 200), "no lock within 20 us of ACQUIRE");
+    require(loop.bank() == code && window_steps_of(loop) == 0, "the code stepped with steps disabled");
+    check_in_lock(loop, "outside the window");
+    require((loop.reg_read(boxqlock::kRegControl) & 0x30) == 0x10, "control register does not show vctrl high");
+    return "locked on code " + std::to_string(code) + " at " + volts(loop.vctrl()) + ", above the window";
 }
 
 // A band two codes off at vmid makes the helper rail, and ACQUIRE steps the code
@@ -360,6 +423,12 @@ int main() {
         {"helper_pull_in_15mhz", [] { return helper_pull_in(15e6); }},
         {"helper_pull_in_minus_15mhz", [] { return helper_pull_in(-15e6); }},
         {"rail_steps_code", [] { return rail_steps_code(); }},
+        {"window_above_steps_down", [] { return window_step(1.12, 1); }},
+        {"window_below_steps_up", [] { return window_step(0.44, 1); }},
+        {"window_high_edge_inside", [] { return window_step(boxqlock::nominal_params("tt").window_high_v() - 0.005, 0); }},
+        {"window_high_edge_outside", [] { return window_step(boxqlock::nominal_params("tt").window_high_v() + 0.005, 1); }},
+        {"window_low_edge_outside", [] { return window_step(boxqlock::nominal_params("tt").window_low_v() - 0.005, 1); }},
+        {"window_without_code_steps", [] { return window_without_steps(); }},
         {"registers_and_manual_band", [] { return registers(); }},
     };
 

@@ -7,10 +7,11 @@ loop filter impedance on vctrl and the sampler's hold capacitance
 .include ../../ip/sspump.spice
 .include ../../ip/fll.spice
 .include ../../ip/loopfilter.spice
+.include ../../ip/vctrl_window.spice
 
 * LOCKED STATE BETWEEN PULSES
-* Preset and helper off, sampling pump on with its pulse low, QVCO on at its
-* operating point at vmid, code 32.
+* Preset and helper off, sampling pump on with its pulse low, QVCO and window
+* comparator on, vctrl at vmid, code 32.
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
@@ -23,6 +24,7 @@ xpump hold_p hold_n off on ibias_pump vctrl vdd 0 sspump
 xfll off off off off up dn ibias_fll vctrl vdd 0 fll
 Vmid vmid 0 0.85
 xlf vctrl vmid off vdd 0 loopfilter
+xwin vctrl vmid on high low vdd 0 vctrl_window
 cw_vctrl vctrl 0 20f
 
 * The operating point of vctrl comes through 10 Mohm, whose admittance is

@@ -6,10 +6,11 @@ vctrl leakage in standby over the control range
 .include ../../ip/sspump.spice
 .include ../../ip/fll.spice
 .include ../../ip/loopfilter.spice
+.include ../../ip/vctrl_window.spice
 
 * STANDBY
-* The bias stays on. Both pumps, the helper, the preset and the QVCO are off,
-* and the held samples sit at the CML common mode.
+* The bias stays on. Both pumps, the helper, the preset, the QVCO and the window
+* comparator are off, and the held samples sit at the CML common mode.
 .param cml_drop=0.2
 
 Vdd vdd 0 {vdd}
@@ -23,6 +24,7 @@ xq ti_p ti_n tq_p tq_n vctrl vbp vbb ibias_vco off on off on off on off vdd 0 qv
 xpump hold hold off off ibias_pump vctrl vdd 0 sspump
 xfll off off off off up dn ibias_fll vctrl vdd 0 fll
 xlf vctrl vmid off vdd 0 loopfilter
+xwin vctrl vmid off high low vdd 0 vctrl_window
 
 * FORCED CONTROL VOLTAGE
 * i(Vvc) is the current that the blocks push into vctrl.

@@ -3,7 +3,7 @@
 module reset_tb;
 
   logic       clk, rst_n, div_clk;
-  logic       up_seen, dn_seen, seq_ok, standby;
+  logic       up_seen, dn_seen, seq_ok, standby, vctrl_high, vctrl_low;
   logic [2:0] reg_addr;
   logic [7:0] reg_wdata;
   logic       reg_we;
@@ -46,6 +46,8 @@ module reset_tb;
     seq_ok = 1'b1;
     up_seen = 1'b0;
     dn_seen = 1'b0;
+    vctrl_high = 1'b0;
+    vctrl_low = 1'b0;
     reg_we = 1'b0;
     reg_wdata = 8'h00;
     reg_addr = 3'd0;
