@@ -268,6 +268,91 @@ void test_worst() {
           "lowest and highest Kvco bands in both orders");
 }
 
+// SETTLING RANGE
+// One band whose varactor slope is 44.4, 66.7, 44.4 and 22.2 MHz/V over the
+// four grid segments; the settling range at 1.8 V is 0.49 to 1.041 V.
+void test_settling_bands() {
+    Params p = good();
+    p.vdd_v = 1.8;
+    p.vctrl_grid_v = {0.4, 0.625, 0.85, 1.075, 1.3};
+    std::vector<double> row = {3.98e9, 3.99e9, 4.005e9, 4.015e9, 4.02e9};
+    p.f_code.clear();
+    p.f_code[0] = row;
+    for (double& f : row) f -= 0.945e9;
+    p.f_code[63] = row;
+
+    auto [low, high] = settling_range(p);
+    check(near(low, 0.49, 1e-9) && near(high, 1.041, 1e-9), "settling range at 1.8 V",
+          number(low) + " to " + number(high));
+    auto bands = settling_bands(p, low, high);
+    std::vector<std::pair<double, double>> expected = {{0.49, 44.44e6}, {0.7375, 66.67e6}, {0.9455, 44.44e6},
+                                                       {1.041, 44.44e6}};
+    bool ok = bands.size() == expected.size() && band_count(bands) == 1;
+    for (std::size_t k = 0; ok && k < bands.size(); ++k)
+        ok = bands[k].code == 0 && near(bands[k].v_lock, expected[k].first, 1e-6) &&
+             near(bands[k].kvco, expected[k].second, 1e-3);
+    std::string detail;
+    for (const auto& band : bands)
+        detail += " code " + std::to_string(band.code) + " " + number(band.v_lock) + " V " + number(band.kvco * 1e-6);
+    check(ok, "one band judged at both ends and on the segment between, not on the flat top", detail);
+
+    // a band that reaches N fref only above the range is not judged
+    Params shifted = p;
+    for (auto& [code, f] : shifted.f_code)
+        for (double& value : f) value -= 15e6;
+    check(settling_bands(shifted, low, high).empty(), "a band that reaches N fref only at 1.3 V is left out");
+
+    Params short_grid = p;
+    short_grid.vctrl_grid_v = {0.55, 0.85, 1.3};
+    for (auto& [code, f] : short_grid.f_code) f = {f[1], f[2], f[4]};
+    bool thrown = false;
+    try {
+        settling_range(short_grid);
+    } catch (const std::exception&) {
+        thrown = true;
+    }
+    check(thrown, "a settling range outside the measured grid fails");
+    thrown = false;
+    try {
+        settling_bands(p, high, low);
+    } catch (const std::exception&) {
+        thrown = true;
+    }
+    check(thrown, "an inverted settling range fails");
+}
+
+// WINDOW STEP ON A MEASURED FILE
+// After the search the bands move so that the sampling loop would settle at
+// v_lock on the searched code; outside the window the ctrl steps the code.
+void test_window_step() {
+    Params p = read_params(cases + "/measured_ss_extracted.params");
+    struct Case {
+        const char* name;
+        double v_lock;
+        int step;
+    };
+    for (Case run : {Case{"above the window", p.window_high_v() + 0.06, -1},
+                     Case{"at the high edge, inside", p.window_high_v() - 0.01, 0},
+                     Case{"below the window", p.window_low_v() - 0.04, +1}}) {
+        Loop loop(p, 3);
+        bool searched = false;
+        for (int k = 0; k < 1000 && !searched; ++k) searched = (loop.status() & 0x0f) == 3;
+        int code = loop.bank();
+        loop.set_band_shift(p.f_target() - p.frequency(code, run.v_lock));
+        bool locked = false;
+        for (int k = 0; k < 400 && !locked; ++k) {
+            loop.run_for(0.1e-6);
+            locked = loop.lock();
+        }
+        int steps = (loop.reg_read(kRegControl) >> 6) & 3;
+        bool inside = loop.vctrl() >= p.window_low_v() && loop.vctrl() <= p.window_high_v();
+        check(searched && locked && loop.bank() == code + run.step && steps == std::abs(run.step) && inside,
+              std::string("measured ss file, lock ") + run.name,
+              "code " + std::to_string(code) + " to " + std::to_string(loop.bank()) + ", " +
+                  std::to_string(steps) + " window steps, vctrl " + number(loop.vctrl()) + " V");
+    }
+}
+
 // PHASE STEP: one proportional kick a cycle, ratio 1 - 2 pi Kvco R K_q
 void test_step() {
     Params p = good();
@@ -486,7 +571,8 @@ int main(int argc, char** argv) {
     cases = argv[1];
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
-        {"worst", test_worst}, {"step", test_step}, {"step window", test_step_window}, {"helper", test_helper},
+        {"worst", test_worst}, {"settling bands", test_settling_bands}, {"window step", test_window_step},
+        {"step", test_step}, {"step window", test_step_window}, {"helper", test_helper},
         {"helper flag", test_helper_flag}, {"noise", test_noise},
         {"supply", test_supply}, {"measured", test_measured},
     };

@@ -1,6 +1,6 @@
 # Control logic
 
-ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts div_clk (div32, 125 MHz in lock) in its own clock domain. After reset it starts the QVCO, searches the bank, hands the loop from the helper to the sampling pump and then watches lock. Every output is a flop, except lock, which is the lock flop gated by a reference watchdog in the div_clk domain.
+ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts div_clk (div32, 125 MHz in lock) in its own clock domain. After reset it starts the QVCO, searches the bank, hands the loop from the helper to the sampling pump, keeps the lock voltage inside a window on vctrl and then watches lock. Every output is a flop, except lock, which is the lock flop gated by a reference watchdog in the div_clk domain.
 
 ## Sequence
 
@@ -10,13 +10,14 @@ ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts d
 | START | 1 | vco_en, div_en, preset | StartWait (20 clk, 320 ns) has passed; seq_ok then decides |
 | SEARCH | 2 | vco_en, div_en, preset | six decisions done |
 | ACQUIRE, helper | 3 | vco_en, div_en, fll_en | the helper's flags stay clear for one lock window |
-| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target |
+| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target, or one with vctrl outside the window |
 | LOCKED | 5 | vco_en, div_en, ss_en, lock | loss of lock or standby |
 | STANDBY | 6 | all off, bank and vctrl kept | standby released |
 | RESUME | 7 | vco_en, div_en | ResumeWait (6 clk, 96 ns) has passed; seq_ok then decides |
 | POWERDOWN | 8 | all off | standby released, then START |
 | FAIL | 9 | vco_en, div_en, preset | start bit, standby or run enable |
 | RESTART | 10 | div_en | RestartOff (8 clk), then START or RESUME again |
+| WINDOW STEP | 11 | vco_en, div_en, preset | PresetWait (24 clk, 384 ns), then ACQUIRE with the helper |
 
 The waits are at least twice the slowest settling measured on transistors: bias start 100 ns (bias_op, tt) plus QVCO start 36.5 ns at ss for START, and the QVCO start alone for RESUME, since the bias stays on in standby. A wrong sequence (seq_ok low) restarts the QVCO, and the third wrong start in a row ends in FAIL.
 
@@ -29,6 +30,26 @@ A helper at a rail flags one way while div_clk keeps slipping the same way, beca
 - The code then steps one toward the rail (up_seen: a lower code), at most twice, and a third rail ends in FAIL with cause rail.
 
 The acquire timer (1024 clk, 16.4 us) restarts at every flagged window, and three failed hand-overs from the sampling step back to the helper also end in FAIL. A helper count window without an answer adds nothing to the slip.
+
+## Lock-voltage window
+
+Kvco falls from about 65 to 26 MHz/V on the flat top of the varactor curve above about 1.1 V, and the loop bandwidth falls with it. The comparator block vctrl_window (ip/vctrl_window.spice) therefore tells the ctrl whether vctrl lies above or below a window, and the ctrl steps the band until the loop settles inside it.
+
+| Edge | Design | tt | ss | ff |
+|---|---|---|---|---|
+| vctrl_high | vmid + 0.18 (vdd - vmid) | 1.018 V | 1.010 V | 1.041 V |
+| vctrl_low | 0.60 vmid | 0.510 V | 0.516 V | 0.514 V |
+
+The trip points are from the `vctrl_window` bench on the schematic with the bias block (commit 7a879f5, runs in /work/runs/wt_window/window_CORNER), on a 10 mV/us ramp. Each lies within 6 mV of the edge that the model uses, against the 20 mV by which the model widens the settling range (rows window_high_error and window_low_error). The comparator's mismatch was not simulated.
+
+The edges come from a resistor string hung on vmid, which the bias block holds near 0.85 V at every corner. The comparator is on with vco_en and its inputs are synchronised like the helper's flags.
+
+- The check is made in the sampling step on a lock window that reads exactly on target. The sampling loop then holds the lock voltage, while the helper's dead zone leaves vctrl up to some 50 mV from it.
+- vctrl above the window steps the code one lower (a faster band), below it one higher. WINDOW STEP presets vctrl to vmid and the helper then pulls the new band in from there.
+- At most two window steps are taken (WindowSteps). With none left, with code steps disabled (register 0 bit 3) or at code 0 or 63, the ctrl locks where the loop settled.
+- The window is checked during acquisition only. A drift of vctrl out of the window in LOCKED does not drop lock.
+
+A band step moves the lock voltage by 12.5 to 18 MHz over about 60 MHz/V, some 0.3 V, and the window spans about 30 MHz of every band at ss, so a step lands inside it.
 
 Standby from LOCKED drops ss_en and fll_en first and vco_en and div_en one clk cycle later. RESUME enables the sampling pump alone after the QVCO's wait and goes straight to the lock windows. Standby in any other state is a plain power-down that comes back through START.
 
@@ -66,20 +87,20 @@ We chose the longer fine window over timing div_clk edges in clk cycles, because
 
 | Address | Name | Access | Reset | Bits |
 |---|---|---|---|---|
-| 0 | control | read/write | 0x0c | 0 start (self-clearing), 1 manual band, 2 run enable, 3 code steps allowed |
+| 0 | control | read/write | 0x0c | 0 start (self-clearing), 1 manual band, 2 run enable, 3 code steps allowed; read only: 4 vctrl_high, 5 vctrl_low (synchronised), 7:6 window steps taken |
 | 1 | manual band | read/write | 0x20 | 5:0 code used when manual band is set |
 | 2 | status | read | 0x00 | 3:0 state, 6:4 fail cause, 7 lock |
 | 3 | last count | read | 0x00 | rising edges of div_clk in the last window, low 8 bits (0 when invalid) |
 | 4 | lock window | read/write | 0x10 | window in units of 8 reference cycles, at least 4 |
 | 5 | lock tolerance | read/write | 0x02 | div32 periods |
-| 6 | search result | read | 0x00 | 5:0 code from the search, 7:6 code steps taken in ACQUIRE |
+| 6 | search result | read | 0x00 | 5:0 code from the search, 7:6 rail steps taken in ACQUIRE |
 | 7 | version | read | 0x10 | constant |
 
 Fail causes are 1 search at code 0 or 63, 2 acquire timeout or hand-overs, 3 three wrong sequences, 4 no divider clock in the search, 5 a rail with no code step left.
 
 ## Verification
 
-The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 25 cases and then the Icarus reset test. The model's nominal tt, ss and ff parameter sets are used, not parameters measured at those corners, with seed 1 for every case. Every result below is from the model with these sets.
+The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 31 cases and then the Icarus reset test. The model's nominal tt, ss and ff parameter sets are used, not parameters measured at those corners, with seed 1 for every case. Every result below is from the model with these sets.
 
 | Case | Result (logic bench, model) |
 |---|---|
@@ -87,20 +108,26 @@ The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Ve
 | Cold start, ss | lock at 14.8 us on code 14, the nearest |
 | Cold start, ff | lock at 17.9 us on code 39, the nearest |
 | Bands shifted by +1 GHz and by -1 GHz | FAIL with cause search at code 63 and at code 0, lock never high |
-| Band read one count high, one count low | lock at 23.1 us on code 28 without a step, and at 22.4 us on code 25 after one step |
+| Band read one count high, one count low | lock at 32.5 us on code 26 after two window steps from code 28, and at 22.5 us on code 25 after one rail step |
 | Wrong sequence once, three times | lock; FAIL with cause sequence |
 | div_clk stopped in lock, after RESUME; QVCO dead after RESUME | lock falls within 0.5 us, never rises |
 | Standby in START, RESTART, SEARCH, both ACQUIRE steps, FAIL | power-down, lock again through START within 18.6 us of release |
 | Standby from LOCKED, 20 us, RESUME | relock 2.3 us after release, code kept |
 | Reference removed | lock falls within 0.2 us |
 | vctrl at 1.30 V with the QVCO 10 MHz fast | lock falls 8.2 us later and stays low |
-| Helper pull-in from +15 MHz and from -15 MHz | lock 8.8 us and 6.5 us after ACQUIRE, no code step |
-| Bands moved by 2.5 codes at ACQUIRE | one code step, lock at 24.0 us |
+| Helper pull-in from +15 MHz and from -15 MHz | no rail step; the lock voltage leaves the window and one window step brings it to 0.784 and 0.797 V, lock 12.4 us and 10.1 us after ACQUIRE |
+| Bands moved by 2.5 codes at ACQUIRE | one rail step and one window step, lock at 30.1 us on code 24 |
+| Lock at 1.12 V and at 0.44 V on the searched code | one window step down and one up, lock 10.6 us and 15.4 us after ACQUIRE at 0.837 and 0.719 V |
+| Lock 5 mV inside the upper edge | no step, lock 6.5 us after ACQUIRE at 1.016 V |
+| Lock 5 mV outside the upper and the lower edge | one window step each, lock 12.1 us and 12.4 us after ACQUIRE at 0.744 and 0.785 V |
+| Lock at 1.10 V with code steps disabled | no step, lock on the searched code above the window, register 0 shows vctrl_high |
 | Registers, manual band | reset values, writes, lock in 4.7 us from a manual band |
 
-The bench gives failures = 0 of cases = 25. A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us.
+The bench gives failures = 0 of cases = 31. A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us, and the window cases 20 us from ACQUIRE. A window case passes when the code moved by the expected window steps, with no rail step, and lock holds with vctrl inside the window.
 
-Beyond the bench, the rail rule was run in the model on 100 start phases at each corner with the bands moved by +15, -15 and 0 MHz at ACQUIRE. No run stepped the code. Moves of 25 MHz and more, where the band starts to run out of range, stepped it.
+The helper pull-in cases were written for the rail rule alone and asked for no code step at all. A move of 15 MHz puts the lock voltage about 0.29 V from where the search left it, outside the window, so they now ask for no rail step and allow one window step that brings vctrl inside.
+
+Beyond the bench, with the ctrl before the lock-voltage window, the rail rule was run in the model on 100 start phases at each corner with the bands moved by +15, -15 and 0 MHz at ACQUIRE. No run stepped the code. Moves of 25 MHz and more, where the band starts to run out of range, stepped it.
 
 The reset test starts from unknown register contents and reports no unknown output after reset, with clocks idle or running, and in a read of every register. A copy of ctrl with the reset of fll_en_q removed gives reset_unknown_outputs = 1. The planted fault tests/faults/logic_no_running_count.patch makes the case with vctrl at 1.30 V fail (failures = 1).
 

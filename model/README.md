@@ -11,7 +11,7 @@ Time advances from event to event:
 - div32 edges, at every 16 VCO cycles from the divider's start, which clock the ctrl's counter and the helper's PFD. div32 is low while div_en is low, and its first rising edge comes 16 VCO cycles after div_en rises (or after the QVCO starts, if later). The divider's own delay is not modelled, because a fixed delay only moves div32 against ref_fll as a different start phase would;
 - the helper's dead-zone end and flag threshold, QVCO start and reset release.
 
-The ctrl is evaluated at every clk and div_clk edge and whenever a stimulus changes one of its inputs.
+The ctrl is evaluated at every clk and div_clk edge and whenever a stimulus changes one of its inputs. Its window inputs vctrl_high and vctrl_low are vctrl against the window's edges at that moment, both low while vco_en is low.
 
 ## Equations
 
@@ -41,7 +41,12 @@ with K_d = -dq/dphase * fref at the detector's falling zero, T the reference per
 
 K_d is read from a least-squares fit of a mean and two harmonics (cos x, sin x, cos 2x, sin 2x) to the whole charge table, at the fit's falling zero nearest the table's own. The `model` bench's table has nine points 40 deg apart, and the chord between the two points either side of lock misread K_d by up to 19 % against `detector_gain` (ff, -40 C). The fit reads within 3 % of `detector_gain` at tt, ss and ff and 5.5 % at ff and 125 C (schematic). The fit refuses a table with fewer than five points or a gap wider than 90 deg, and a zero that moves more than 30 deg from the table's. The time-domain loop still interpolates the table linearly. The helper's loop uses K = I / (2 pi) on the div32 phase, divided by N, with the hold alone.
 
-Bands are usable when f(code, 0.40 V) <= N fref <= f(code, 1.30 V). The loop is judged at the usable bands with the lowest and the highest Kvco at the lock voltage. `loop_bw_mhz` is the one of the two with the least log margin to 3 and 8 MHz, and the margins are the smaller of the two.
+The ctrl steps the band until the sampling loop settles inside the lock-voltage window of vctrl_window (doc/logic.md), so the loop can settle anywhere in that window on any band that reaches N fref there. The settling range is the window widened by 20 mV on each side, the tolerance that the rows window_high_error and window_low_error hold the comparator's trip points to:
+
+    v_low  = 0.60 vmid - 20 mV
+    v_high = vmid + 0.18 (vdd - vmid) + 20 mV,   vmid = 0.85 V
+
+Every code with f(code, v_low) <= N fref <= f(code, v_high) is judged at both ends of the range and on every grid segment between, with Kvco the slope of f inside the range at each point (f is linear in vctrl between grid points, so these are all the slopes that the loop can meet). `loop_bw_mhz` is the point with the least log margin to 3 and 8 MHz, `phase_margin_deg` and `fll_margin_deg` the smallest over all points, and a note names the code, voltage and Kvco of each worst. Jitter and supply jitter are the worst over the same points. A settling range that leaves the measured vctrl grid is an error.
 
 Phase noise by source, with H = L / (1 + L):
 
@@ -78,4 +83,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the worst picks in both orders, the settling range on a band whose slope falls on the flat top (judged at 0.49, 0.7375, 0.9455 and 1.041 V with 44.4, 66.7, 44.4 and 44.4 MHz/V at 1.8 V, a band that reaches N fref only above the range left out, a range outside the grid and an inverted range refused), the window step on the measured ss file (a lock 60 mV above the window steps the code down, 10 mV inside the upper edge it stays, 40 mV below the window it steps up, each ending inside the window), and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds; the ss file with the drawn blocks extracted serves the window step alone) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
