@@ -51,3 +51,15 @@ The phase margin at ss has 0.73 deg to spare. It is set by the steepest step of 
 ## First placement of the check
 
 The window was first checked when the helper's flags had stayed clear for a window, before the sampling pump took over. A lock 5 mV outside the upper edge then did not step (logic bench). The helper's dead zone lets vctrl rest up to about 12 mV from the lock voltage with the nominal parameters, and some 50 mV with the measured 0.64 ns dead zone at ss. The check was moved to the sampling step, on its first lock window that reads exactly on target, where the sampling loop holds the lock voltage. This costs one lock window (1 us) on the starts that step.
+
+## The pump's tail fault
+
+With loop_bw missed at ss the planted fault tests/faults/sspump_tail_length.patch could not be judged. With the window, a scratch copy with the patch applied (model bench, runs in /work/runs/wt_window/fault) reads:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| kd_ua_per_rad, design and fault | 7.80, 9.93 | 6.06, 6.38 | 10.15, 14.16 |
+| loop_bw_mhz, design and fault | 6.26, 7.74 | 5.73, 5.99 | 7.03, 9.42 (missed) |
+| phase_margin_deg, design and fault | 53.30, 47.28 (missed) | 50.73, 49.43 (missed) | 51.69, 42.88 (missed) |
+
+The fault moves the detector gain most at ff (+39 %, against +27 % at tt and +5 % at ss), where loop_bw leaves the window, so the fault entry stays on loop_bw. The phase margin misses at every corner as well.
