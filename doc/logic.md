@@ -31,9 +31,11 @@ A helper at a rail flags one way while div_clk keeps slipping the same way, beca
 
 The acquire timer (1024 clk, 16.4 us) restarts at every flagged window, and three failed hand-overs from the sampling step back to the helper also end in FAIL. A helper count window without an answer adds nothing to the slip.
 
+Standby from LOCKED drops ss_en and fll_en first and vco_en and div_en one clk cycle later. RESUME enables the sampling pump alone after the QVCO's wait and goes straight to the lock windows. Standby in any other state is a plain power-down that comes back through START.
+
 ## Lock-voltage window
 
-Kvco falls from about 65 to 26 MHz/V on the flat top of the varactor curve above about 1.1 V, and the loop bandwidth falls with it. The comparator block vctrl_window (ip/vctrl_window.spice) therefore tells the ctrl whether vctrl lies above or below a window, and the ctrl steps the band until the loop settles inside it.
+At ss Kvco falls from about 65 to 26 MHz/V on the flat top of the varactor curve above about 1.1 V, and the loop bandwidth falls with it. The comparator block vctrl_window (ip/vctrl_window.spice) therefore tells the ctrl whether vctrl lies above or below a window, and the ctrl steps the band until the loop settles inside it.
 
 | Edge | Design | tt | ss | ff |
 |---|---|---|---|---|
@@ -47,11 +49,9 @@ The edges come from a resistor string hung on vmid, which the bias block holds n
 - The check is made in the sampling step on a lock window that reads exactly on target. The sampling loop then holds the lock voltage, while the helper's dead zone leaves vctrl up to some 50 mV from it.
 - vctrl above the window steps the code one lower (a faster band), below it one higher. WINDOW STEP presets vctrl to vmid and the helper then pulls the new band in from there.
 - At most two window steps are taken (WindowSteps). With none left, with code steps disabled (register 0 bit 3) or at code 0 or 63, the ctrl locks where the loop settled.
-- The window is checked during acquisition only. A drift of vctrl out of the window in LOCKED does not drop lock.
+- The window is checked in the sampling step only, after the helper and after RESUME. A drift of vctrl out of the window in LOCKED does not drop lock.
 
 A band step moves the lock voltage by 12.5 to 18 MHz over about 60 MHz/V, some 0.3 V, and the window spans about 30 MHz of every band at ss, so a step lands inside it.
-
-Standby from LOCKED drops ss_en and fll_en first and vco_en and div_en one clk cycle later. RESUME enables the sampling pump alone after the QVCO's wait and goes straight to the lock windows. Standby in any other state is a plain power-down that comes back through START.
 
 ## Frequency counter
 
