@@ -46,7 +46,7 @@ Model bench with the window, drawn QVCO and bank extracted, the other blocks sch
 
 Runs in /work/runs/wt_window/model_tt_window, model_ss_window and model_ff_window. Against the bench before the window (model_ss_base) the ss bandwidth went from 2.36 to 4.44 MHz at its lowest point, and the ss phase margin from 51.37 to 50.73 deg, of which 0.33 deg is the comparator's load and the rest the judging of the interior grid step (68.1 MHz/V against 67.3 at the band's own lock voltage).
 
-The loop bench at tt, with the comparator in the top level (run /work/runs/wt_window/loop_tt, same design files), read power_mw 34.27 against 34.25 in the CI run of 2866226 (the comparator draws at most 17.7 uA at tt on its own bench, at a trip point), agreement 8.74 %, 32 edges in every reference cycle of the transistor run and transistor_correction_ok 1.
+The loop bench at tt, with the comparator in the top level (run /work/runs/wt_window/loop_tt, same design files), read power_mw 34.27 against 34.25 in the CI run of 2866226 (the comparator draws at most 17.7 uA at tt on its own bench, at a trip point), agreement 8.74 %, 32 edges in every reference cycle of the transistor run and transistor_correction_ok 1. At ss (run loop_ss) it read agreement 37.16 % and transistor_correction_ok 0 (+41.9 to -53.0 ps), as the CI run did (36.9 %, +41.9 to -52.7 ps). Those misses come from the settling run's load on vctrl and the transistor run's start offset, which the window does not change.
 
 The phase margin at ss has 0.73 deg to spare. It is set by the steepest step of the curve (0.625 to 0.850 V), where the loop settles most often, so the window cannot raise it.
 
