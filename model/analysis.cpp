@@ -305,7 +305,7 @@ Jitter integrate_jitter(const Params& p, const Band& band, double f_low, double 
         point.filter = 0.5 * s_v * band.kvco * band.kvco / (f * f) * high_pass;
 
         // tail bias current noise as frequency noise
-        double s_f = p.bias_noise_a2_hz * p.bias_sens_hz_per_a * p.bias_sens_hz_per_a;
+        double s_f = p.bias_noise(f) * p.bias_sens_hz_per_a * p.bias_sens_hz_per_a;
         point.bias = 0.5 * s_f / (f * f) * high_pass;
 
         // reference floor times N^2

@@ -108,6 +108,7 @@ int main(int argc, char** argv) {
         figure("jitter_sampler_ps", worst_jitter.sampler * 1e12);
         figure("jitter_filter_ps", worst_jitter.filter * 1e12);
         figure("jitter_bias_ps", worst_jitter.bias * 1e12);
+        figure("bias_line_ua", p.bias_line_a * 1e6, 2);
         figure("jitter_ref_ps", worst_jitter.reference * 1e12);
         if (!noise_path.empty()) write_noise_table(noise_path, worst_jitter);
         notes.push_back("jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation");

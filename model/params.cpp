@@ -83,6 +83,20 @@ double Params::det_gain() const {
     return -(det_charge(h) - det_charge(-h)) / (2 * h);
 }
 
+// BIAS NOISE
+double Params::bias_noise(double f) const {
+    const auto& x = bias_noise_f_hz;
+    const auto& y = bias_noise_a2_hz;
+    if (x.size() < 2 || y.size() != x.size()) throw ParamError("bias noise: no spectrum");
+    if (!(f >= x.front() * (1 - 1e-9) && f <= x.back() * (1 + 1e-9)))
+        throw ParamError("bias noise: " + std::to_string(f) + " Hz lies outside the measured spectrum");
+    f = std::clamp(f, x.front(), x.back());
+    auto upper = std::upper_bound(x.begin(), x.end(), f);
+    std::size_t j = std::min(static_cast<std::size_t>(upper - x.begin()), x.size() - 1);
+    double w = std::log(f / x[j - 1]) / std::log(x[j] / x[j - 1]);
+    return std::exp(std::log(y[j - 1]) + w * (std::log(y[j]) - std::log(y[j - 1])));
+}
+
 // PARSER
 Params parse_params(const std::string& text, const std::string& name) {
     Params p;
@@ -115,7 +129,9 @@ Params parse_params(const std::string& text, const std::string& name) {
         {"pump_noise_a2_hz", {nullptr, &p.pump_noise_a2_hz, nullptr}},
         {"sampler_noise_v2", {nullptr, &p.sampler_noise_v2, nullptr}},
         {"det_slope_v_rad", {nullptr, &p.det_slope_v_rad, nullptr}},
-        {"bias_noise_a2_hz", {nullptr, &p.bias_noise_a2_hz, nullptr}},
+        {"bias_noise_f_hz", {&p.bias_noise_f_hz, nullptr, nullptr}},
+        {"bias_noise_a2_hz", {&p.bias_noise_a2_hz, nullptr, nullptr}},
+        {"bias_line_a", {nullptr, &p.bias_line_a, nullptr}},
         {"bias_sens_hz_per_a", {nullptr, &p.bias_sens_hz_per_a, nullptr}},
         {"ref_pn_dbc_hz", {nullptr, &p.ref_pn_dbc_hz, nullptr}},
     };
@@ -217,10 +233,25 @@ Params parse_params(const std::string& text, const std::string& name) {
     if (p.det_charge_c.size() != phase.size())
         fail(name, det_charge_line, "det_charge_c: count differs from det_phase_rad");
 
+    // The bias spectrum must cover the whole jitter band, since it is never extrapolated.
+    const auto& noise_f = p.bias_noise_f_hz;
+    int noise_f_line = seen["bias_noise_f_hz"], noise_line = seen["bias_noise_a2_hz"];
+    if (noise_f.size() < 2) fail(name, noise_f_line, "bias_noise_f_hz needs at least 2 points");
+    for (std::size_t j = 0; j < noise_f.size(); ++j)
+        if (!(noise_f[j] > 0) || (j > 0 && !(noise_f[j] > noise_f[j - 1])))
+            fail(name, noise_f_line, "bias_noise_f_hz not positive and ascending");
+    if (noise_f.front() > 10e3 || noise_f.back() < 100e6)
+        fail(name, noise_f_line, "bias_noise_f_hz must span 10 kHz to 100 MHz");
+    if (p.bias_noise_a2_hz.size() != noise_f.size())
+        fail(name, noise_line, "bias_noise_a2_hz: count differs from bias_noise_f_hz");
+    for (double value : p.bias_noise_a2_hz)
+        if (!(value > 0)) fail(name, noise_line, "bias_noise_a2_hz: density not positive");
+
     if (p.n <= 0) fail(name, seen["n"], "n must be positive");
     for (auto [key, value] : {std::pair<const char*, double>{"fref_hz", p.fref_hz}, {"pulse_s", p.pulse_s},
                               {"r_ohm", p.r_ohm}, {"c1_f", p.c1_f}, {"c2_f", p.c2_f}, {"qmax_c", p.qmax_c},
-                              {"fll_flag_up_s", p.fll_flag_up_s}, {"fll_flag_dn_s", p.fll_flag_dn_s}})
+                              {"fll_flag_up_s", p.fll_flag_up_s}, {"fll_flag_dn_s", p.fll_flag_dn_s},
+                              {"bias_line_a", p.bias_line_a}})
         if (!(value > 0)) fail(name, seen[key], std::string(key) + " must be positive");
     return p;
 }
@@ -294,7 +325,9 @@ Params nominal_params(const std::string& corner) {
     p.pump_noise_a2_hz = 1e-23 * kelvin / 300.15;
     p.sampler_noise_v2 = 8.3e-8 * kelvin / 300.15;
     p.det_slope_v_rad = 0.3 * detector;
-    p.bias_noise_a2_hz = 1e-22;
+    p.bias_noise_f_hz = {10e3, 100e6};
+    p.bias_noise_a2_hz = {1e-22, 1e-22};
+    p.bias_line_a = 20e-6;
     p.bias_sens_hz_per_a = 1e10;
     p.ref_pn_dbc_hz = -150;
     return p;
@@ -327,7 +360,9 @@ std::string format_params(const Params& p) {
     out << "isf_rms " << p.isf_rms << "\nqmax_c " << p.qmax_c << "\ntank_noise_a2_hz " << p.tank_noise_a2_hz << "\n";
     out << "flicker_corner_hz " << p.flicker_corner_hz << "\npump_noise_a2_hz " << p.pump_noise_a2_hz << "\n";
     out << "sampler_noise_v2 " << p.sampler_noise_v2 << "\ndet_slope_v_rad " << p.det_slope_v_rad << "\n";
-    out << "bias_noise_a2_hz " << p.bias_noise_a2_hz << "\nbias_sens_hz_per_a " << p.bias_sens_hz_per_a << "\n";
+    list("bias_noise_f_hz", p.bias_noise_f_hz);
+    list("bias_noise_a2_hz", p.bias_noise_a2_hz);
+    out << "bias_line_a " << p.bias_line_a << "\nbias_sens_hz_per_a " << p.bias_sens_hz_per_a << "\n";
     out << "ref_pn_dbc_hz " << p.ref_pn_dbc_hz << "  # an assumption, not a measurement\n";
     return out.str();
 }

@@ -40,7 +40,9 @@ struct Params {
     // noise
     double isf_rms = 0, qmax_c = 0, tank_noise_a2_hz = 0, flicker_corner_hz = 0;
     double pump_noise_a2_hz = 0, sampler_noise_v2 = 0, det_slope_v_rad = 0;
-    double bias_noise_a2_hz = 0, bias_sens_hz_per_a = 0;
+    std::vector<double> bias_noise_f_hz, bias_noise_a2_hz;   // QVCO bias line, over at least 10 kHz to 100 MHz
+    double bias_line_a = 0;                                  // line current at the noise run's operating point
+    double bias_sens_hz_per_a = 0;
     double ref_pn_dbc_hz = 0;
 
     double f_target() const { return n * fref_hz; }
@@ -51,6 +53,7 @@ struct Params {
     double kvco(int code, double vctrl) const;     // Hz/V, slope of the grid segment
     double det_charge(double phase_rad) const;     // periodic in 2 pi
     double det_gain() const;                       // -dq/dphase at 0, C/rad
+    double bias_noise(double f) const;             // A^2/Hz, log-log between points, throws outside them
 };
 
 // Throws ParamError naming the file and line.

@@ -65,6 +65,13 @@ FLAG_READ = 3.3e-9
 DETECTOR_CYCLES = 9
 REF_PERIOD = 8e-9
 
+# Bias line of the QVCO. The noise run's operating point must carry the
+# design current: bias_op reads 20.4, 21.1 and 20.8 uA at tt, ss and ff,
+# and a line that is switched off carries about a picoampere.
+BIAS_LINE_A = 20e-6
+BIAS_LINE_TOLERANCE = 0.25
+JITTER_BAND_HZ = (10e3, 100e6)
+
 # CML drive of the samplers
 # A sine behind the CML stage's output impedance stands in for the stage,
 # whose gain loop needs some 40 ns to settle. Its amplitude is the regulated
@@ -415,6 +422,28 @@ def noise_summary(frequencies, spectra, f0, coil_conductance, kelvin):
     return white, float(math.exp(corner))
 
 
+def bias_line(found):
+    """The QVCO line's current at the noise run's operating point, held to its design value."""
+    (current,) = spicerun.require(found, ["bias_line_a"], "bias")
+    if not abs(current - BIAS_LINE_A) <= BIAS_LINE_TOLERANCE * BIAS_LINE_A:
+        raise MeasureError(f"the QVCO's bias line carries {current * 1e6:.4g} uA at the noise run's operating point, "
+                           f"not {BIAS_LINE_A * 1e6:.0f} uA within {BIAS_LINE_TOLERANCE:.0%}, so its noise is not "
+                           "the running block's")
+    return current
+
+
+def bias_spectrum(table):
+    """Frequencies and A^2/Hz of the line's noise current, which must cover the jitter band."""
+    frequencies, density = table["frequency"], table["inoise_spectrum"] ** 2
+    low, high = JITTER_BAND_HZ
+    if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the bias noise spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
+                           f"short of {low:.4g} to {high:.4g} Hz")
+    if not np.all(density > 0):
+        raise MeasureError("the bias noise has a point without noise")
+    return [float(f) for f in frequencies], [float(value) for value in density]
+
+
 def coil_inductance():
     text = (ROOT / "ip" / "qvco.spice").read_text()
     found = re.search(r"(?mi)^li\s+\S+\s+\S+\s+([0-9.]+)n\b", text)
@@ -577,7 +606,10 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
         raise MeasureError("the hold capacitance is not positive")
 
     found = spicerun.measures(runner.finish(jobs["bias"]))
-    bias_settle, bias_noise = spicerun.require(found, ["bias_settle_s", "bias_noise_a2_hz"], "bias")
+    (bias_settle,) = spicerun.require(found, ["bias_settle_s"], "bias")
+    line = bias_line(found)
+    noise_f, bias_noise = bias_spectrum(read_table(runner.place("bias") / "bias_noise.table", ["inoise_spectrum"],
+                                                   scale="frequency"))
     found = spicerun.measures(runner.finish(jobs["pump_noise"]))
     (pump_noise,) = spicerun.require(found, ["pump_noise_a2_hz"], "pump_noise")
 
@@ -627,7 +659,9 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
         "pump_noise_a2_hz": pump_noise,
         "sampler_noise_v2": 2 * BOLTZMANN * kelvin / c_hold,
         "det_slope_v_rad": det_slope,
+        "bias_noise_f_hz": noise_f,
         "bias_noise_a2_hz": bias_noise,
+        "bias_line_a": line,
         "bias_sens_hz_per_a": bias_sens,
         "ref_pn_dbc_hz": -150.0,
     }
@@ -638,6 +672,7 @@ COMMENTS = {
     "f_code": "QVCO frequency at each grid voltage; the model interpolates 1/f^2 in code and f in vctrl",
     "det_phase_rad": "positive phase = VCO early",
     "tank_noise_a2_hz": "differential, at the carrier, coil loss from coil_q included",
+    "bias_noise_f_hz": "noise current of the QVCO's bias line, with the bias on at bias_line_a",
     "ref_pn_dbc_hz": "an assumption, not a measurement: the reference's floor at 125 MHz",
 }
 

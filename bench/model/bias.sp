@@ -4,8 +4,9 @@ bias start and the noise of the QVCO's tail bias
 Vdd vdd 0 {vdd}
 
 * ENABLE
-* en rises at 20 ns from a kit buffer, so the operating point is the power-down state.
-Ven en_src 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
+* en rises at 20 ns from a kit buffer in the transient, which starts in the
+* power-down state. op and noise take the dc value, so the bias is on there.
+Ven en_src 0 dc {vdd} pulse(0 {vdd} 20n 100p 100p 10u 20u)
 xdrv en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 cw_en en 0 10f
 
@@ -36,9 +37,18 @@ meas tran t_en when v(en)=0.9 rise=1
 meas tran t_on when i(Vm_vco)=$&i_start rise=1
 let bias_settle_s = t_on - t_en
 print bias_settle_s i_vco_final
+
+* LINE CURRENT AT THE NOISE RUN'S OPERATING POINT
 op
-noise v(ibias_vco) Iin lin 1 1meg 1meg
-let bias_noise_a2_hz = inoise_spectrum^2
-print bias_noise_a2_hz
+let bias_line_a = i(Vm_vco)
+let en_op_v = v(en)
+print bias_line_a en_op_v
+
+* SPECTRUM
+set wr_singlescale
+set wr_vecnames
+noise v(ibias_vco) Iin dec 10 10k 100meg
+setplot noise1
+wrdata bias_noise.table inoise_spectrum
 .endc
 .end

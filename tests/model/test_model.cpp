@@ -103,6 +103,13 @@ void test_files() {
         {"phase_order.params", "det_phase_rad", "not ascending"},
         {"missing_flag.params", nullptr, "missing key fll_flag_dn_s"},
         {"negative_flag.params", "fll_flag_up_s", "fll_flag_up_s must be positive"},
+        {"bias_short.params", "bias_noise_f_hz", "must span 10 kHz to 100 MHz"},
+        {"bias_count.params", "bias_noise_a2_hz", "count differs from bias_noise_f_hz"},
+        {"bias_missing.params", nullptr, "missing key bias_noise_a2_hz"},
+        {"bias_order.params", "bias_noise_f_hz", "not positive and ascending"},
+        {"bias_garbled.params", "bias_noise_a2_hz", "not a number"},
+        {"bias_no_line.params", nullptr, "missing key bias_line_a"},
+        {"bias_zero_density.params", "bias_noise_a2_hz", "density not positive"},
     };
     for (const auto& entry : bad) {
         std::string path = cases + "/" + entry.file;
@@ -405,13 +412,87 @@ void test_noise() {
 
     // flat 1e-12 /Hz over 1 MHz: sqrt(2e-6) rad
     Params flat = p;
-    flat.isf_rms = flat.pump_noise_a2_hz = flat.sampler_noise_v2 = flat.bias_noise_a2_hz = 0;
+    flat.isf_rms = flat.pump_noise_a2_hz = flat.sampler_noise_v2 = flat.bias_sens_hz_per_a = 0;
     flat.ref_pn_dbc_hz = -120 - 20 * std::log10(32.0);
     flat.temp_c = -273.15;   // silences R
     Jitter reference = integrate_jitter(flat, band, 10e3, 100e3);
     double expected = std::sqrt(2 * 1e-12 * 90e3) / (2 * kPi * 4e9);
     check(near(reference.total, expected, 0.02), "integration of a flat in-band floor",
           number(reference.total * 1e15) + " fs against " + number(expected * 1e15));
+}
+
+// BIAS NOISE: spectra against closed forms with the loop opened
+// 1/2 S K^2 / f^2 integrates to S K^2 (1/f1 - 1/f2) / 2, and 1/2 S1 f1M K^2 / f^3
+// to S1 f1M K^2 (1/f1^2 - 1/f2^2) / 4; the jitter is sqrt(2 sum) / (2 pi f0).
+void test_bias_noise() {
+    Params p = nominal_params("tt");
+    Band band = nominal_band(p);
+    Params open = p;
+    for (double& charge : open.det_charge_c) charge *= 1e-9;
+    open.isf_rms = open.pump_noise_a2_hz = open.sampler_noise_v2 = 0;
+    open.ref_pn_dbc_hz = -400;
+    open.temp_c = -273.15;
+    open.bias_sens_hz_per_a = -3e12;
+    double k2 = open.bias_sens_hz_per_a * open.bias_sens_hz_per_a;
+    double f0 = open.f_target();
+    const double f1 = 10e3, f2 = 100e6;
+
+    std::vector<double> decades;
+    for (double f = 10e3; f <= 100e6 * 1.001; f *= std::sqrt(10.0)) decades.push_back(f);
+    decades.back() = 100e6;
+
+    Params white = open;
+    white.bias_noise_f_hz = decades;
+    white.bias_noise_a2_hz.assign(decades.size(), 2e-23);
+    double hand = std::sqrt(2e-23 * k2 * (1 / f1 - 1 / f2)) / (2 * kPi * f0);
+    double got = integrate_jitter(white, band).bias;
+    check(near(got, hand, 1e-3), "flat bias spectrum, open loop, against its closed form",
+          number(got * 1e12) + " ps against " + number(hand * 1e12));
+
+    Params quadruple = white;
+    for (double& density : quadruple.bias_noise_a2_hz) density *= 4;
+    double twice = integrate_jitter(quadruple, band).bias;
+    check(near(twice, 2 * got, 1e-9), "four times the bias density doubles its jitter", number(twice * 1e12) + " ps");
+
+    Params flicker = open;
+    flicker.bias_noise_f_hz = decades;
+    flicker.bias_noise_a2_hz.clear();
+    for (double f : decades) flicker.bias_noise_a2_hz.push_back(2e-23 * 1e6 / f);
+    hand = std::sqrt(2e-23 * 1e6 * k2 * (1 / (f1 * f1) - 1 / (f2 * f2)) / 2) / (2 * kPi * f0);
+    got = integrate_jitter(flicker, band).bias;
+    check(near(got, hand, 1e-3), "1/f bias spectrum, open loop, against its closed form",
+          number(got * 1e12) + " ps against " + number(hand * 1e12));
+
+    // Closed loop: a flat spectrum of many points gives the white point of two
+    // points, which is the model's former single figure, integrated by hand here.
+    Params closed = p;
+    closed.bias_noise_f_hz = decades;
+    closed.bias_noise_a2_hz.assign(decades.size(), 2e-23);
+    closed.bias_sens_hz_per_a = -3e12;
+    Params two_points = closed;
+    two_points.bias_noise_f_hz = {10e3, 100e6};
+    two_points.bias_noise_a2_hz = {2e-23, 2e-23};
+    Jitter many = integrate_jitter(closed, band), few = integrate_jitter(two_points, band);
+    double kd = detector_gain(closed), sum = 0;
+    for (std::size_t k = 1; k < many.table.size(); ++k) {
+        auto term = [&](double f) {
+            double high_pass = std::norm(1.0 / (1.0 + open_loop(closed, kd, band.kvco, f)));
+            return 0.5 * 2e-23 * k2 / (f * f) * high_pass;
+        };
+        double a = many.table[k - 1].f, b = many.table[k].f;
+        sum += 0.5 * (term(a) + term(b)) * (b - a);
+    }
+    double white_point = std::sqrt(2 * sum) / (2 * kPi * f0);
+    check(near(many.bias, white_point, 1e-9) && near(few.bias, white_point, 1e-9),
+          "flat bias spectrum, closed loop, gives the white point's result",
+          number(many.bias * 1e12) + " and " + number(few.bias * 1e12) + " ps against " + number(white_point * 1e12));
+
+    try {
+        integrate_jitter(closed, band, 1e3, 100e6);
+        check(false, "bias spectrum is not extrapolated below its first point", "accepted");
+    } catch (const ParamError& error) {
+        check(true, "bias spectrum is not extrapolated below its first point", error.what());
+    }
 }
 
 }  // namespace
@@ -487,7 +568,7 @@ int main(int argc, char** argv) {
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
         {"worst", test_worst}, {"step", test_step}, {"step window", test_step_window}, {"helper", test_helper},
-        {"helper flag", test_helper_flag}, {"noise", test_noise},
+        {"helper flag", test_helper_flag}, {"noise", test_noise}, {"bias noise", test_bias_noise},
         {"supply", test_supply}, {"measured", test_measured},
     };
     for (auto& [name, run] : groups) {
