@@ -14,8 +14,9 @@ xb en ibias_vco ibias_obi ibias_obq ibias_pump ibias_fll vbp vbb vmid vref vdd 0
 
 * CONSUMER LOADS
 * Each consumer's input is a diode-connected pfet_01v8 from vdd. The 0 V sources read the currents.
+* The QVCO's is the narrowest, so its line sits lowest, near 0.47 V at tt.
 Vm_vco vdd s_vco 0
-xl_vco ibias_vco ibias_vco s_vco vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl_vco ibias_vco ibias_vco s_vco vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the QVCO's own diode
 cw_vco ibias_vco 0 40f ; wire 400 um to the QVCO
 Vm_obi vdd s_obi 0
 xl_obi ibias_obi ibias_obi s_obi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,6 +79,7 @@ meas tran i_supply_a avg i(Vdd) from=1.9u to=2.1u
 meas tran i_rep_hi_a avg i(Vd_hi) from=1.9u to=2.1u
 meas tran i_rep_lo_a avg i(Vd_lo) from=1.9u to=2.1u
 meas tran v_rep_r avg v(r_rep) from=1.9u to=2.1u
+meas tran v_line avg v(ibias_vco) from=1.9u to=2.1u
 meas tran i_rep_r_a avg i(Vr_rep) from=1.9u to=2.1u
 
 * START-UP AND PRESET
@@ -86,6 +88,14 @@ let v_settled = v_vmid - 5m
 meas tran t_en_s when v(en)=0.9 rise=1
 meas tran t_on_s when i(Vm_vco)=$&i_start rise=1
 meas tran t_preset_s when v(vmid)=$&v_settled rise=1
+
+* QVCO LINE SETTLING
+* The line's filter is shorted only during the start pulse, so the current must be
+* within 1 % by its end and stay there.
+let i_error = abs(i(Vm_vco) - i_vco_a)/i_vco_a
+meas tran t_settled_s when i_error=0.01 fall=last
+meas tran i_vco_min_a min i(Vm_vco) from=0.6u to=2.1u
+meas tran i_vco_max_a max i(Vm_vco) from=0.6u to=2.1u
 
 * POWER-DOWN
 meas tran i_vco_off_a avg i(Vm_vco) from=20n to=90n
@@ -110,6 +120,8 @@ let i_vdd_ma = -i_supply_a*1e3
 let power_mw = i_vdd_ma*v(vdd)[0]
 let t_start_ns = (t_on_s - t_en_s)*1e9
 let t_vmid_ns = (t_preset_s - t_en_s)*1e9
+let t_settled_ns = (t_settled_s - t_en_s)*1e9
+let i_vco_drift_pct = (i_vco_max_a - i_vco_min_a)/i_vco_a*100
 let i_vco_off_pa = i_vco_off_a*1e12
 let i_vdd_off_na = -i_supply_off_a*1e9
 echo "i_vco_ua = $&i_vco_ua"
@@ -128,6 +140,9 @@ echo "i_vdd_ma = $&i_vdd_ma"
 echo "power_mw = $&power_mw"
 echo "t_start_ns = $&t_start_ns"
 echo "t_vmid_ns = $&t_vmid_ns"
+echo "t_settled_ns = $&t_settled_ns"
+echo "i_vco_drift_pct = $&i_vco_drift_pct"
+echo "v_line = $&v_line"
 echo "i_vco_off_pa = $&i_vco_off_pa"
 echo "i_vdd_off_na = $&i_vdd_off_na"
 .endc

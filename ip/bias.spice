@@ -32,10 +32,39 @@ xoffc nc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xp3 nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; an eighth of xp1, 3.4 uA
 xnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, puts nc near 1.05 V for 0.3 V on the mirror drains
 
+* QVCO LINE
+* The QVCO mirrors this line 150 times into its tails, so the core's noise is kept off it.
+* A leg of its own at four times the current sets gq, and the output's gate gf follows
+* gq through a 50 kHz low-pass. fast shorts the filter resistor during start-up.
+* The line sits near 0.5 V on the QVCO's PMOS diode, which leaves no room for a cascode.
+xq5a gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; four copies of xp1, 80 uA
+xq5b gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xq5c gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xq5d gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xnqa gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit copies of xoq
+xnqb gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnqc gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnqd gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoffq gq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static only
+
+xrfa gq rf1 vss sky130_fd_pr__res_high_po w=0.35 l=440 ; four segments, 1.6 Mohm with xcf for 50 kHz
+xrfb rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=440
+xrfc rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=440
+xrfd rf3 gf vss sky130_fd_pr__res_high_po w=0.35 l=440
+xcfa gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 2 pF as two units of 1 pF
+xcfb gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsf gq fast gf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5 kohm on, 0.2 mV of charge left on gf
+
+xoq ibias_vco gf vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA at 0.28 V overdrive, half the gm of xn1
+
+* START PULSE
+* fast is high from the enable's rise until the delayed enable ed crosses the gate's threshold.
+xrd en ed vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 380 kohm, with xcd about 250 ns
+xcd ed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+xfast enb ed vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
+
 * OUTPUT MIRRORS
-* Every output copies xn1 and xk1 at 1:1.
-xo1 m1 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with xn1
-xc1 ibias_vco nc m1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xk1, within 1% down to 0.45 V at ss
+* Every other output copies xn1 and xk1 at 1:1.
 xo2 m2 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2 ibias_obi nc m2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo3 m3 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

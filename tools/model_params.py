@@ -65,11 +65,12 @@ FLAG_READ = 3.3e-9
 DETECTOR_CYCLES = 9
 REF_PERIOD = 8e-9
 
-# Bias line of the QVCO. The noise run's operating point must carry the
-# design current: bias_op reads 20.4, 21.1 and 20.8 uA at tt, ss and ff,
-# and a line that is switched off carries about a picoampere.
+# The QVCO's bias line must carry its 20 uA at the noise run's operating
+# point, within a factor of two. The constant-gm reference itself spans
+# 13.7 to 32.6 uA over the corners and temperatures, and a line that is
+# switched off carries about a picoampere.
 BIAS_LINE_A = 20e-6
-BIAS_LINE_TOLERANCE = 0.25
+BIAS_LINE_FACTOR = 2.0
 JITTER_BAND_HZ = (10e3, 100e6)
 
 # CML drive of the samplers
@@ -425,10 +426,10 @@ def noise_summary(frequencies, spectra, f0, coil_conductance, kelvin):
 def bias_line(found):
     """The QVCO line's current at the noise run's operating point, held to its design value."""
     (current,) = spicerun.require(found, ["bias_line_a"], "bias")
-    if not abs(current - BIAS_LINE_A) <= BIAS_LINE_TOLERANCE * BIAS_LINE_A:
+    if not BIAS_LINE_A / BIAS_LINE_FACTOR <= current <= BIAS_LINE_A * BIAS_LINE_FACTOR:
         raise MeasureError(f"the QVCO's bias line carries {current * 1e6:.4g} uA at the noise run's operating point, "
-                           f"not {BIAS_LINE_A * 1e6:.0f} uA within {BIAS_LINE_TOLERANCE:.0%}, so its noise is not "
-                           "the running block's")
+                           f"outside {BIAS_LINE_A / BIAS_LINE_FACTOR * 1e6:.0f} to {BIAS_LINE_A * BIAS_LINE_FACTOR * 1e6:.0f} "
+                           "uA, so its noise is not the running block's")
     return current
 
 
