@@ -41,10 +41,10 @@ xq5a gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.5
 xq5b gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xq5c gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xq5d gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xnqa gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit copies of xoq
-xnqb gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnqc gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnqd gq gq vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnqa gq gq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; unit copies of xoq
+xnqb gq gq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnqc gq gq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnqd gq gq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xoffq gq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static only
 
 xrfa gq rf1 vss sky130_fd_pr__res_high_po w=0.35 l=440 ; four segments, 1.6 Mohm with xcf for 50 kHz
@@ -55,7 +55,7 @@ xcfa gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 2 pF as two units of 1 pF
 xcfb gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsf gq fast gf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5 kohm on, 0.2 mV of charge left on gf
 
-xoq ibias_vco gf vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA at 0.28 V overdrive, half the gm of xn1
+xoq ibias_vco gf vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA at 0.25 V overdrive, long for its flicker and output resistance
 
 * START PULSE
 * fast is high from the enable's rise until the delayed enable ed crosses the gate's threshold.

@@ -319,6 +319,61 @@ class Noise(unittest.TestCase):
             mp.noise_summary(frequencies, [np.full(46, 1e-22)], 4e9, 0.0, 300)
 
 
+class BiasNoise(unittest.TestCase):
+    """The bias deck's log and spectrum at tt, and the same deck with its enable held low."""
+
+    def found(self, name):
+        return mp.spicerun.measures((CASES / name).read_text())
+
+    def test_line_known_answer(self):
+        self.assertAlmostEqual(mp.bias_line(self.found("bias_on.log")) / 20.04458e-6, 1, delta=1e-6)
+
+    def test_switched_off_line_fails(self):
+        found = self.found("bias_off.log")
+        self.assertLess(found["bias_line_a"], 1e-9)
+        with self.assertRaises(mp.MeasureError):
+            mp.bias_line(found)
+
+    def test_window_both_sides(self):
+        for current in (9.9e-6, 40.1e-6, -20e-6):
+            with self.assertRaises(mp.MeasureError):
+                mp.bias_line({"bias_line_a": current})
+        for current in (10.1e-6, 39.9e-6):
+            self.assertEqual(mp.bias_line({"bias_line_a": current}), current)
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(mp.spicerun.SpiceError):
+            mp.bias_line(self.found("bias_garbled.log"))
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(mp.spicerun.SpiceError):
+            mp.bias_line({"bias_settle_s": 6e-8})
+
+    def spectrum(self, name):
+        return mp.bias_spectrum(mp.read_table(CASES / name, ["inoise_spectrum"], scale="frequency"))
+
+    def test_spectrum_known_answer(self):
+        frequencies, density = self.spectrum("bias_noise.table")
+        self.assertEqual(len(frequencies), 41)
+        self.assertAlmostEqual(frequencies[0], 1e4)
+        self.assertAlmostEqual(frequencies[-1] / 1e8, 1, places=9)
+        # 3.37697602e-12 A/rtHz at 1 MHz in the table
+        self.assertAlmostEqual(density[20] / 3.37697602e-12 ** 2, 1, delta=1e-6)
+        self.assertGreater(density[0], 10 * density[-1])
+
+    def test_short_spectrum_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            self.spectrum("bias_noise_short.table")
+
+    def test_garbled_spectrum_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            self.spectrum("bias_noise_garbled.table")
+
+    def test_missing_spectrum_fails(self):
+        with self.assertRaises(mp.MeasureError):
+            self.spectrum("nowhere.table")
+
+
 class Writing(unittest.TestCase):
     def test_contract_format(self):
         params = {"corner": "tt", "vdd_v": 1.8, "vctrl_grid_v": [0.4, 0.85, 1.3],
