@@ -35,7 +35,7 @@ xnc nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * QVCO LINE
 * The QVCO mirrors this line 150 times into its tails, so the core's noise is kept off it.
 * A leg of its own at four times the current sets gq, and the output's gate gf follows
-* gq through a 50 kHz low-pass. fast shorts the filter resistor during start-up.
+* gq through a 30 kHz low-pass. fast shorts the filter resistor during start-up.
 * The line sits near 0.5 V on the QVCO's PMOS diode, which leaves no room for a cascode.
 xq5a gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; four copies of xp1, 80 uA
 xq5b gq pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -47,19 +47,19 @@ xnqc gq gq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=
 xnqd gq gq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xoffq gq enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static only
 
-xrfa gq rf1 vss sky130_fd_pr__res_high_po w=0.35 l=440 ; four segments, 1.6 Mohm with xcf for 50 kHz
+xrfa gq rf1 vss sky130_fd_pr__res_high_po w=0.35 l=440 ; four segments, 1.75 Mohm, 30 kHz with xcf and the gate of xoq
 xrfb rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=440
 xrfc rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=440
 xrfd rf3 gf vss sky130_fd_pr__res_high_po w=0.35 l=440
 xcfa gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 2 pF as two units of 1 pF
 xcfb gf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xsf gq fast gf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5 kohm on, 0.2 mV of charge left on gf
+xsf gq fast gf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, leaves 0.2 mV on gf when the pulse ends
 
 xoq ibias_vco gf vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA at 0.25 V overdrive, long for its flicker and output resistance
 
 * START PULSE
 * fast is high from the enable's rise until the delayed enable ed crosses the gate's threshold.
-xrd en ed vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 380 kohm, with xcd about 250 ns
+xrd en ed vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm, with xcd a pulse of about 230 ns
 xcd ed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 xfast enb ed vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
 

@@ -1,10 +1,13 @@
 # PLOTS
 # The PNGs in doc/plots/ come from the runs that `make plot-runs` leaves in build/signoff/
 # (the bank bench at three corners, the loop bench at tt) and from the model's noise table.
+# NOISE_PARAMS may name the parameter file of another run at tt, and NOISE_RUN is printed on the plot.
 PLOT_PYTHON = /usr/bin/python3
 RUNS = build/signoff
+NOISE_PARAMS = $(RUNS)/sim.loop.tt/spec/loop/tt/model.params
+NOISE_RUN = the loop bench at tt
 
-.PHONY: plots plot-runs
+.PHONY: plots plot-runs plot-noise
 
 plot-runs: all
 	$(MAKE) --no-print-directory bank CORNER=tt
@@ -12,12 +15,15 @@ plot-runs: all
 	$(MAKE) --no-print-directory bank CORNER=ff
 	$(MAKE) --no-print-directory loop CORNER=tt
 
-plots: build/boxqlock_model
+plots: build/boxqlock_model plot-noise
 	@mkdir -p build/plots doc/plots
 	$(PLOT_PYTHON) tools/plots.py tuning --run tt $(RUNS)/sim.bank.tt/spec/bank/tt \
 	    --run ss $(RUNS)/sim.bank.ss/spec/bank/ss --run ff $(RUNS)/sim.bank.ff/spec/bank/ff --out doc/plots/tuning.png
 	$(PLOT_PYTHON) tools/plots.py lock --table $(RUNS)/sim.loop.tt/spec/loop/tt/settle/loop_settle.table \
 	    --out doc/plots/lock_tt.png
-	./build/boxqlock_model --params $(RUNS)/sim.loop.tt/spec/loop/tt/model.params \
-	    --noise-table build/plots/noise_tt.txt > build/plots/model_tt.txt
-	$(PLOT_PYTHON) tools/plots.py noise --table build/plots/noise_tt.txt --out doc/plots/phase_noise_tt.png
+
+plot-noise: build/boxqlock_model
+	@mkdir -p build/plots doc/plots
+	./build/boxqlock_model --params $(NOISE_PARAMS) --noise-table build/plots/noise_tt.txt > build/plots/model_tt.txt
+	$(PLOT_PYTHON) tools/plots.py noise --table build/plots/noise_tt.txt --run "$(NOISE_RUN)" \
+	    --out doc/plots/phase_noise_tt.png

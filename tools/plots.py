@@ -89,7 +89,7 @@ def lock(path, vdd, out):
 
 
 # PHASE NOISE BY SOURCE
-def noise(path, out):
+def noise(path, out, run):
     lines = Path(path).read_text().splitlines()
     header = next((line for line in lines if line.startswith("# offset_hz")), None)
     if header is None:
@@ -105,7 +105,7 @@ def noise(path, out):
     axes.set_ylim(-180, -80)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
-    finish(figure, out, "the model's noise table (estimate from simulated sensitivities and device noise)")
+    finish(figure, out, f"the model's noise table of {run}, an estimate from device noise")
 
 
 def main():
@@ -120,6 +120,7 @@ def main():
     one.add_argument("--out", required=True)
     one = sub.add_parser("noise")
     one.add_argument("--table", required=True)
+    one.add_argument("--run", required=True, help="the run whose parameter file made the table, named in the footer")
     one.add_argument("--out", required=True)
     args = parser.parse_args()
     if args.plot == "tuning":
@@ -127,7 +128,7 @@ def main():
     elif args.plot == "lock":
         lock(args.table, args.vdd, args.out)
     else:
-        noise(args.table, args.out)
+        noise(args.table, args.out, args.run)
 
 
 if __name__ == "__main__":

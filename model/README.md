@@ -51,8 +51,10 @@ Phase noise by source, with H = L / (1 + L):
 | Pump | pump_noise (pulse_s fref) / (2 K_d^2) \|H\|^2 |
 | Sampler | sampler_noise / (det_slope^2 fref) \|H\|^2 |
 | Filter R | 2 k T R \|C1 / (C1 + C2 + s R C1 C2)\|^2 Kvco^2 / f^2 \|1 - H\|^2 |
-| Bias | bias_noise bias_sens^2 / (2 f^2) \|1 - H\|^2 |
+| Bias | bias_noise(f) bias_sens^2 / (2 f^2) \|1 - H\|^2 |
 | Reference | 10^(ref_pn / 10) N^2 \|H\|^2 |
+
+The bias term is the noise current of the QVCO's bias line, which the QVCO mirrors into its tails, times the measured sensitivity of the frequency to that current. bias_noise(f) is the spectrum that the `model` bench measures on the line (`bias_noise_f_hz`, `bias_noise_a2_hz`), flicker included, interpolated log-log between its points. It is never extrapolated, so the file must cover 10 kHz to 100 MHz. `bias_line_a` is the line current at the operating point of that measurement, and the model prints it as `bias_line_ua`. The block measurement refuses a line outside 10 to 40 uA, which catches a bias taken while switched off. bias_sens is a DC figure, and the bench loads the line with the QVCO's diode and its wire but not the gates of the tails, so the line's own pole is not credited and the term is high at the upper offsets.
 
 Jitter is sqrt(2 * integral of L from 10 kHz to 100 MHz) / (2 pi N fref), integrated on 200 points a decade. It is an estimate from simulated sensitivities and device noise, and the reference floor is an assumption. The QVCO term uses one tank's noise and takes no credit for the coupling of the two cores.
 
@@ -78,4 +80,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them, and a bias spectrum that is missing, short of 100 MHz, out of order, garbled, of unequal length or with a zero point, or has no line current), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the bias term against its closed forms with the loop opened (a flat spectrum and a 1/f one, and four times the density doubling the jitter), a flat spectrum of many points against the former single white point with the loop closed, the refusal to extrapolate the bias spectrum, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds; their bias noise was taken with the bias off and stands as a flat spectrum at that reading) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
