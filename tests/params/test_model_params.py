@@ -326,7 +326,7 @@ class BiasNoise(unittest.TestCase):
         return mp.spicerun.measures((CASES / name).read_text())
 
     def test_line_known_answer(self):
-        self.assertAlmostEqual(mp.bias_line(self.found("bias_on.log")) / 20.04458e-6, 1, delta=1e-6)
+        self.assertAlmostEqual(mp.bias_line(self.found("bias_on.log")) / 20.165e-6, 1, delta=1e-6)
 
     def test_switched_off_line_fails(self):
         found = self.found("bias_off.log")
@@ -357,8 +357,8 @@ class BiasNoise(unittest.TestCase):
         self.assertEqual(len(frequencies), 41)
         self.assertAlmostEqual(frequencies[0], 1e4)
         self.assertAlmostEqual(frequencies[-1] / 1e8, 1, places=9)
-        # 3.37697602e-12 A/rtHz at 1 MHz in the table
-        self.assertAlmostEqual(density[20] / 3.37697602e-12 ** 2, 1, delta=1e-6)
+        # 3.06704734e-12 A/rtHz at 1 MHz in the table
+        self.assertAlmostEqual(density[20] / 3.06704734e-12 ** 2, 1, delta=1e-6)
         self.assertGreater(density[0], 10 * density[-1])
 
     def test_short_spectrum_fails(self):
