@@ -104,7 +104,9 @@ while low < high
   reset
   tran 5p 4.4025n
   let vt = v(xvco.i_p) - v(xvco.i_n)
-  meas tran per_search_$&step trig vt val=0 rise=8 targ vt val=0 rise=16
+  * vt starts at zero, so the kick at 20 ps may or may not count as a rise. Crossings are
+  * counted from 0.1 ns, which leaves room for eight periods down to 3.6 GHz.
+  meas tran per_search_$&step trig vt val=0 td=0.1n rise=7 targ vt val=0 td=0.1n rise=15
   let f_search = 8e-9/per_search_$&step
   if f_search le 3.9
     let high = middle
