@@ -61,4 +61,13 @@ bias_op through signoff on 9130006 (schematic), with the QVCO line now loaded by
 | i_vco_off_pa | 1.38 | 1.55 | 117.7 | 204.4 | 0.79 | 0.81 |
 | i_vdd_off_na | 0.93 | 0.95 | 15.0 | 15.1 | 0.27 | 0.29 |
 
-The start at ss, 111 ns, still leaves the ctrl's START wait of 320 ns more than twice the bias start plus the QVCO's 36.5 ns. The supply pushing at tt went from -11.3 to -12.3 MHz/V, which moved supply_jitter at tt from 1.99 to 2.17 ps.
+The start at ss, 111 ns, still leaves the ctrl's START wait of 320 ns more than twice the bias start plus the QVCO's 36.5 ns. In the ss parameter file of the model bench, a bias_settle_s from 60 to 150 ns gives a cold start of 15.5 to 17.4 us with no trend, because the settle moves the QVCO's start phase against the reference. The supply pushing at tt went from -11.3 to -12.3 MHz/V, which moved supply_jitter at tt from 1.99 to 2.17 ps.
+
+The benches whose blocks take the line read as before, through signoff on 9130006 (oxide, vctrl_leak) and 3473d7f (qvco_start, whose search was mended in `qvco-start-search-kick.md`), extracted QVCO core and bank:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| oxide_peak_v (oxide) | 1.816 V | 1.725 V | 1.905 V |
+| standby_leak at 125 C (vctrl_leak) | 3.93 nA | 3.85 nA | 4.51 nA |
+| startup loop gain (qvco_start) | 2.94 | 2.48 | 3.71 |
+| body_forward_bias at 125 C (qvco_start) | 0.189 V | 0.164 V | 0.240 V |
