@@ -63,7 +63,7 @@ bias_op through signoff on 9130006 (schematic), with the QVCO line now loaded by
 
 The start at ss, 111 ns, still leaves the ctrl's START wait of 320 ns more than twice the bias start plus the QVCO's 36.5 ns. In the ss parameter file of the model bench, a bias_settle_s from 60 to 150 ns gives a cold start of 15.5 to 17.4 us with no trend, because the settle moves the QVCO's start phase against the reference. The supply pushing at tt went from -11.3 to -12.3 MHz/V, which moved supply_jitter at tt from 1.99 to 2.17 ps.
 
-The benches whose blocks take the line read as before, through signoff on 9130006 (oxide, vctrl_leak) and 3473d7f (qvco_start, whose search was mended in `qvco-start-search-kick.md`), extracted QVCO core and bank:
+The benches whose blocks take the line read as before, through signoff with the block of 9130006 (oxide on 9708457, vctrl_leak on abdc1d3, qvco_start on 3473d7f, whose search was mended in `qvco-start-search-kick.md`), extracted QVCO core and bank:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
