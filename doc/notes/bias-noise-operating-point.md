@@ -26,7 +26,7 @@ The QVCO output now has a leg of its own (`ip/bias.spice`, QVCO LINE):
 - A pass device shorts the resistor while `fast` is high. `fast` comes from a nor2 of enb and the enable delayed by 400 kohm and 1 pF, a pulse of about 230 ns from the enable's rise, so gf charges with gq at start-up.
 - The line sits near 0.47 V on the QVCO's PMOS diode, so the output has no cascode. At tt the line moves 2.1 uA/V with vdd, against 2.5 uA/V with the output at l=4 and 1.6 uA/V with the old cascoded output (scratch operating points at 1.80 and 1.85 V).
 
-Every figure below is from the model bench on commit 9130006 (model, extracted QVCO core and bank, run folders `model_tt_v3`, `model_ss_v3`, `model_ff_v3`). The relock figures are the bench's 125 C runs.
+Every figure below is from the model bench on commit 9130006 (model, extracted QVCO core and bank). The relock figures are the bench's 125 C runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The bench loads the line with the diode and its wire but not the tails' gates, s
 
 ## Costs
 
-bias_op through signoff on 9130006 (schematic), with the QVCO line now loaded by a diode of the QVCO's own size (w=2 l=0.5, w=4 before):
+bias_op through signoff (schematic), before on 7d4347a and after on 9130006, with the QVCO line now loaded by a diode of the QVCO's own size (w=2 l=0.5, w=4 before):
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
