@@ -64,7 +64,7 @@ xoq ibias_vco gf vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.
 xrun runb gq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, far stronger than xrunl once gq is up
 xrunl runb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak load, about 1 uA while the core runs
 xup enb runb vss vss vdd vdd up sky130_fd_sc_hd__nor2_1
-xrd up ed vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm, with xcd a pulse of about 230 ns
+xrd up ed vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm, with xcd the pulse ends about 250 ns after gq is up
 xcd ed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 xfast enb ed vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
 

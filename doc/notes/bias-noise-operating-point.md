@@ -23,7 +23,8 @@ The QVCO output now has a leg of its own (`ip/bias.spice`, QVCO LINE):
 
 - xq5a to xq5d copy xp1 four times into four diode units xnqa to xnqd, so gq sits at 80 uA.
 - The output xoq, one unit (w=16 l=8), takes its gate gf from gq through 1.75 Mohm of res_high_po and 2 pF of MIM, a pole near 30 kHz with the gate of xoq.
-- A pass device shorts the resistor while `fast` is high. `fast` comes from a nor2 of enb and the enable delayed by 400 kohm and 1 pF, a pulse of about 230 ns from the enable's rise, so gf charges with gq at start-up.
+- A pass device shorts the resistor while `fast` is high, so gf charges with gq at start-up. `fast` is a nor2 of enb and ed, which follows the leg's turn-on through 400 kohm and 1 pF, so the pulse ends about 250 ns after gq comes up.
+- The pulse was first timed from the enable itself. A scratch run at tt with the enable tied to a supply that ramps over 1 us then ended the pulse before the core started at 1.4 V, and the line took the filter's 5 us time constant to come up (15.6 uA after 12 us). Timed from gq, the same ramp gives 19.7 uA at 1.0 us and 20.0 uA at 3 us, against 20.16 uA settled.
 - The line sits near 0.47 V on the QVCO's PMOS diode, so the output has no cascode. At tt the line moves 2.1 uA/V with vdd, against 2.5 uA/V with the output at l=4 and 1.6 uA/V with the old cascoded output (scratch operating points at 1.80 and 1.85 V).
 
 Every figure below is from the model bench on commit 9130006 (model, extracted QVCO core and bank). The relock figures are the bench's 125 C runs.
