@@ -2,7 +2,7 @@
 
 The bias noise deck of the model bench (`bench/model/bias.sp`) ran `op` and `noise` after its start-up transient. Its enable was a pulse that starts at 0 V, and both analyses take a source at its time-zero value, so the noise was taken on the power-down state. The QVCO line carried 1.4 pA and the deck read 2.6e-32 A2/Hz at tt, which is leakage shot noise. Every parameter file of the model bench carried that figure. The tt file kept in `tests/cases/model/measured_tt_27.params` gives a jitter of 0.245 ps with jitter_bias_ps = 0.000 (model, extracted QVCO core and bank). That is the failing case.
 
-The same deck with its enable held low (a scratch copy, tt, 27 C) reads the line at 1.39 pA and the noise at 2.61e-32 A2/Hz at 1 MHz, the value in the measured tt files of `tests/cases/model`. Its log is kept as `tests/cases/params/bias_off.log`.
+The same deck with its enable held low (a scratch copy, tt, 27 C, old block) reads the line at 1.39 pA and the noise at 2.61e-32 A2/Hz at 1 MHz, the value in the measured tt files of `tests/cases/model`. On the new block that copy reads 1.55 pA, and its log is kept as `tests/cases/params/bias_off.log`, which the measurement must refuse.
 
 ## Measurement fix
 
@@ -27,20 +27,20 @@ The QVCO output now has a leg of its own (`ip/bias.spice`, QVCO LINE):
 - The pulse was first timed from the enable itself. A scratch run at tt with the enable tied to a supply that ramps over 1 us then ended the pulse before the core started at 1.4 V, and the line took the filter's 5 us time constant to come up (15.6 uA after 12 us). Timed from gq, the same ramp gives 19.7 uA at 1.0 us and 20.0 uA at 3 us, against 20.16 uA settled.
 - The line sits near 0.47 V on the QVCO's PMOS diode, so the output has no cascode. At tt the line moves 2.1 uA/V with vdd, against 2.5 uA/V with the output at l=4 and 1.6 uA/V with the old cascoded output (scratch operating points at 1.80 and 1.85 V).
 
-Every figure below is from the model bench on commit 9130006 (model, extracted QVCO core and bank). The relock figures are the bench's 125 C runs.
+Every figure below is from the model bench on commit 88c606c (model, extracted QVCO core and bank). The relock figures are the bench's 125 C runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 0.315 | 0.283 | 0.377 |
-| jitter_bias_ps | 0.197 | 0.141 | 0.316 |
+| jitter_ps | 0.315 | 0.283 | 0.378 |
+| jitter_bias_ps | 0.197 | 0.142 | 0.317 |
 | jitter_qvco_ps | 0.072 | 0.059 | 0.108 |
 | bias_line_ua | 20.16 | 20.86 | 20.61 |
-| bias_settle_s | 61 ns | 110 ns | 49 ns |
-| cold_start_us | 16.85 | 17.42 | 18.74 |
-| relock_ns at 125 C | 300 | 296 | 254 |
-| supply_jitter_pp_ps | 2.165 | 1.574 | 8.231 |
+| bias_settle_s | 68 ns | 109 ns | 49 ns |
+| cold_start_us | 16.85 | 17.17 | 18.74 |
+| relock_ns at 125 C | 300 | 292 | 254 |
+| supply_jitter_pp_ps | 2.186 | 1.496 | 8.156 |
 
-Random jitter here is an estimate from simulated sensitivities and device noise, not a noisy simulation. `doc/plots/phase_noise_tt.png` is made from the tt parameter file of that run by `make plot-noise NOISE_PARAMS=FILE NOISE_RUN="the model bench at tt on 9130006"`.
+Random jitter here is an estimate from simulated sensitivities and device noise, not a noisy simulation. `doc/plots/phase_noise_tt.png` is made from the tt parameter file of that run by `make plot-noise NOISE_PARAMS=FILE NOISE_RUN="the model bench at tt on 88c606c"`.
 
 ## What remains
 
@@ -50,21 +50,21 @@ The bench loads the line with the diode and its wire but not the tails' gates, s
 
 ## Costs
 
-bias_op through signoff (schematic), before on 7d4347a and after on 9130006, with the QVCO line now loaded by a diode of the QVCO's own size (w=2 l=0.5, w=4 before):
+bias_op through signoff (schematic), before on 7d4347a and after on c798951, with the QVCO line now loaded by a diode of the QVCO's own size (w=2 l=0.5, w=4 before):
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| i_vco_ua | 20.36 | 20.19 | 21.12 | 20.83 | 20.79 | 20.60 |
-| v_line | | 0.470 V | | 0.466 V | | 0.504 V |
-| t_start_ns | 73.5 | 66.8 | 77.4 | 111.0 | 65.7 | 47.7 |
-| t_settled_ns (within 1 %) | | 175.8 | | 153.0 | | 126.1 |
-| power_mw | 0.468 | 0.614 | 0.424 | 0.567 | 0.542 | 0.699 |
+| i_vco_ua | 20.36 | 20.15 | 21.12 | 20.84 | 20.79 | 20.58 |
+| v_line | | 0.470 V | | 0.466 V | | 0.505 V |
+| t_start_ns | 73.5 | 66.8 | 77.4 | 111.1 | 65.7 | 47.7 |
+| t_settled_ns (within 1 %) | | 179.1 | | 154.1 | | 126.9 |
+| power_mw | 0.468 | 0.617 | 0.424 | 0.569 | 0.542 | 0.703 |
 | i_vco_off_pa | 1.38 | 1.55 | 117.7 | 204.4 | 0.79 | 0.81 |
 | i_vdd_off_na | 0.93 | 0.95 | 15.0 | 15.1 | 0.27 | 0.29 |
 
-The start at ss, 111 ns, still leaves the ctrl's START wait of 320 ns more than twice the bias start plus the QVCO's 36.5 ns. In the ss parameter file of the model bench, a bias_settle_s from 60 to 150 ns gives a cold start of 15.5 to 17.4 us with no trend, because the settle moves the QVCO's start phase against the reference. The supply pushing at tt went from -11.3 to -12.3 MHz/V, which moved supply_jitter at tt from 1.99 to 2.17 ps.
+The start at ss, 111 ns, still leaves the ctrl's START wait of 320 ns more than twice the bias start plus the QVCO's 36.5 ns. In the ss parameter file of the model bench, a bias_settle_s from 60 to 150 ns gives a cold start of 15.5 to 17.4 us with no trend, because the settle moves the QVCO's start phase against the reference. The supply pushing at tt went from -11.3 to -12.4 MHz/V, which moved supply_jitter at tt from 1.99 to 2.19 ps.
 
-The benches whose blocks take the line read as before, through signoff with the block of 9130006 (oxide on 9708457, vctrl_leak on abdc1d3, qvco_start on 3473d7f, whose search was mended in `qvco-start-search-kick.md`), extracted QVCO core and bank:
+The benches whose blocks take the line read as before, through signoff on c798951 (qvco_start with its search mended in `qvco-start-search-kick.md`), extracted QVCO core and bank:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
