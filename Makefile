@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/boxqlock.toml
 
 BENCHES = loop model bank spur logic qvco qvco_seq qvco_start bank_caps outbuf_drive outbuf_slope divider_speed \
-          refpath_edges detector_gain filter_preset fll_deadzone bias_op vctrl_leak oxide outbuf_iq
+          refpath_edges detector_gain filter_preset fll_deadzone bias_op vctrl_leak oxide outbuf_iq vctrl_window
 
 .PHONY: all test check signoff pending clean $(BENCHES)
 
