@@ -97,5 +97,21 @@ expect "garbled model output" 1 "not a line" --table "$step" --ref "v(ref)" --ou
 expect "missing model output" 1 "can't open" --table "$step" --ref "v(ref)" --out "v(out)" --level 0.9 --model tests/cases/no_such_file.steps
 expect "run with no step" 1 "no phase step" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --model "$steps".same
 
+# The 60 ps table against a 30 ps target, with a QVCO said to run 2 ps a cycle
+# slow: the drift alone would end ten cycles at 50 ps, the run ends at 30 ps,
+# so the loop took 20 ps, half of the model's 30 to -10 ps.
+share=$(mktemp)
+trap 'rm -f "$table" "$wander" "$step" "$steps" "$steps".* "$share" "$share".*' EXIT
+awk 'BEGIN { for (k = 0; k <= 10; k++) printf "step %d %.4f\n", k, 30 - 4 * k }' > "$share"
+awk 'BEGIN { for (k = 0; k <= 10; k++) printf "step %d %.4f\n", k, -30 + 4 * k }' > "$share".flipped
+slow=$(awk 'BEGIN { printf "%.9e", 32 / (8e-9 + 2e-12) }')
+expect "loop share, half of the model" 0 "loop_share = 0\.(49[5-9][0-9]*|5|50[0-4][0-9]*)$" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --free "$slow" --ratio 32 --share "$share"
+expect "loop share, drift" 0 "drift_ps = (2|2\.00[0-9]*|1\.99[5-9][0-9]*)$" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --free "$slow" --ratio 32 --share "$share"
+expect "loop share, model from the opposite error" 1 "starts at" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --free "$slow" --ratio 32 --share "$share".flipped
+expect "loop share without the free-running frequency" 1 "needs --free" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --ratio 32 --share "$share"
+expect "loop share, garbled frequency" 1 "takes a number" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --free 4.0GHz --ratio 32 --share "$share"
+expect "loop share, garbled model output" 1 "not a line" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --free "$slow" --ratio 32 --share tests/cases/garbled.steps
+expect "loop share, missing model output" 1 "can't open" --table "$table" --ref "v(ref)" --out "v(out)" --level 0.9 --target 30 --free "$slow" --ratio 32 --share tests/cases/no_such_file.steps
+
 echo "loopmeas: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -225,6 +225,63 @@ void test_steps() {
     check(throws([] { wave::read_steps("tests/cases/garbled.steps"); }, "not a line"), "garbled case file fails");
 }
 
+void test_loop_share() {
+    std::vector<double> reference, output;
+    // 40 ps late against a 150 ps target, with the QVCO free-running 9.2 ps a
+    // cycle fast and the loop taking 2 ps a cycle more: 20 ps of own correction.
+    auto ramp = [](double drift) {
+        return [drift](double t) { return 190 * ps + drift * (t - 1 * ns) / (8 * ns); };
+    };
+    synthetic(ramp(-11.2 * ps), reference, output);
+    auto track = wave::track_phase(reference, output);
+    double fast = 32 / (8 * ns - 9.2 * ps);
+    // The model takes the same 40 ps to 0 in ten cycles.
+    std::vector<double> model;
+    for (int k = 0; k <= 10; ++k) model.push_back((40 - 4 * k) * ps);
+
+    auto share = wave::loop_share(track, 150 * ps, fast, 32, 10, model);
+    check(near(share.error_first * 1e12, 40, 0.01), "share: first error");
+    check(near(share.drift * 1e12, -9.2, 0.01), "share: drift of a fast QVCO");
+    check(near(share.drift_only * 1e12, -52, 0.1), "share: last error from the drift alone");
+    check(near(share.loop * 1e12, -20, 0.1), "share: the loop's own correction");
+    check(near(share.model * 1e12, -40, 1e-6), "share: the model's correction");
+    check(near(share.share, 0.5, 0.005), "share: half of the model");
+
+    // Twice the loop's correction reads twice the share.
+    synthetic(ramp(-13.2 * ps), reference, output);
+    check(near(wave::loop_share(wave::track_phase(reference, output), 150 * ps, fast, 32, 10, model).share, 1.0, 0.005),
+          "share: twice the correction reads 1");
+
+    // A loop that pushes the error on reads a negative share.
+    synthetic(ramp(-7.2 * ps), reference, output);
+    check(near(wave::loop_share(wave::track_phase(reference, output), 150 * ps, fast, 32, 10, model).share, -0.5, 0.005),
+          "share: a loop working with the error reads -0.5");
+
+    // The drift taken with its sign swapped (a slow QVCO) leaves no such share.
+    double slow = 32 / (8 * ns + 9.2 * ps);
+    check(near(wave::loop_share(track, 150 * ps, slow, 32, 10, model).share, 5.1, 0.01), "share: a swapped drift reads 5.1");
+
+    // The same case early, in both directions: 40 ps early, QVCO 9.2 ps a cycle slow.
+    synthetic([](double t) { return 110 * ps + 11.2 * ps * (t - 1 * ns) / (8 * ns); }, reference, output);
+    std::vector<double> early;
+    for (double error : model) early.push_back(-error);
+    auto mirrored = wave::loop_share(wave::track_phase(reference, output), 150 * ps, slow, 32, 10, early);
+    check(near(mirrored.error_first * 1e12, -40, 0.01) && near(mirrored.share, 0.5, 0.005), "share: early start, slow QVCO");
+
+    check(throws([&] { wave::loop_share(track, 150 * ps, fast, 32, 10, early); }, "starts at"),
+          "share: a model started from the opposite error fails");
+    std::vector<double> flat(11, 40 * ps);
+    check(throws([&] { wave::loop_share(track, 150 * ps, fast, 32, 10, flat); }, "no share"), "share: a model that holds still fails");
+    std::vector<double> away;
+    for (int k = 0; k <= 10; ++k) away.push_back((40 + 4 * k) * ps);
+    check(throws([&] { wave::loop_share(track, 150 * ps, fast, 32, 10, away); }, "no share"), "share: a model that runs away fails");
+    check(throws([&] { wave::loop_share(track, 150 * ps, fast, 32, 10, std::vector<double>(model.begin(), model.begin() + 10)); },
+                 "cycles of the step"),
+          "share: a model shorter than the run fails");
+    check(throws([&] { wave::loop_share(track, 150 * ps, 125e6, 32, 10, model); }, "far from"), "share: a reference frequency for the QVCO fails");
+    check(throws([&] { wave::loop_share(track, 150 * ps, fast, 32, 60, model); }, "reference edges"), "share: too few reference edges fail");
+}
+
 }  // namespace
 
 int main() {
@@ -234,6 +291,7 @@ int main() {
     test_power();
     test_tables();
     test_steps();
+    test_loop_share();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -12,7 +12,8 @@ namespace {
 void usage() {
     std::fprintf(stderr,
                  "usage: loopmeas --table FILE --ref COLUMN --out COLUMN --level VOLTS [--cycles N]\n"
-                 "                [--supply VCOLUMN,ICOLUMN] [--target PS] [--model STEPFILE] [--prefix NAME]\n");
+                 "                [--supply VCOLUMN,ICOLUMN] [--target PS] [--model STEPFILE] [--prefix NAME]\n"
+                 "                [--target PS --free HZ --ratio N --share STEPFILE]\n");
 }
 
 double number(const std::string& text, const std::string& option) {
@@ -65,6 +66,18 @@ int main(int argc, char** argv) {
             say("error_first_ps", first * 1e12);
             say("error_last_ps", last * 1e12);
             say("correction_ok", std::fabs(last) < std::fabs(first) ? 1 : 0);
+        }
+        if (option.count("share")) {
+            for (const char* needed : {"target", "free", "ratio"})
+                if (!option.count(needed)) throw wave::MeasureError(std::string("--share needs --") + needed);
+            double ratio = number(option["ratio"], "--ratio");
+            auto share = wave::loop_share(track, number(option["target"], "--target") * 1e-12, number(option["free"], "--free"),
+                                          static_cast<int>(ratio), cycles, wave::read_steps(option["share"]));
+            say("drift_ps", share.drift * 1e12);
+            say("drift_only_last_ps", share.drift_only * 1e12);
+            say("loop_correction_ps", share.loop * 1e12);
+            say("model_correction_ps", share.model * 1e12);
+            say("loop_share", share.share);
         }
         if (option.count("model")) {
             std::vector<double> errors;

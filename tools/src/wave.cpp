@@ -211,4 +211,41 @@ double step_disagreement(const std::vector<double>& model, const std::vector<dou
     return worst / step;
 }
 
+LoopShare loop_share(const PhaseTrack& track, double target, double free_hz, int ratio, int cycles,
+                     const std::vector<double>& model) {
+    if (cycles < 1) throw MeasureError("at least one cycle is needed");
+    size_t last = static_cast<size_t>(cycles);
+    if (track.delay.size() <= last)
+        throw MeasureError("only " + std::to_string(track.delay.size()) + " reference edges with an output edge after them; " +
+                           std::to_string(last + 1) + " are needed");
+    if (model.size() <= last)
+        throw MeasureError("the model gives " + std::to_string(model.size()) + " cycles of the step response, " +
+                           std::to_string(last + 1) + " are needed");
+    if (ratio < 1) throw MeasureError("the division ratio must be positive");
+    double reference_period = (track.reference[last] - track.reference.front()) / static_cast<double>(cycles);
+    // A free-running frequency more than 5 % off N fref is a wrong column or unit, not a QVCO near lock.
+    double locked = ratio / reference_period;
+    if (!(std::fabs(free_hz / locked - 1) < 0.05))
+        throw MeasureError("a free-running frequency of " + std::to_string(free_hz) + " Hz lies far from " +
+                           std::to_string(locked) + " Hz");
+
+    LoopShare share{};
+    share.error_first = wrap(track.delay.front() - target, track.period.front());
+    share.error_last = share.error_first + track.delay[last] - track.delay.front();
+    share.drift = ratio / free_hz - reference_period;
+    share.drift_only = share.error_first + cycles * share.drift;
+    share.loop = share.error_last - share.drift_only;
+
+    // The model must start from the run's own first error, so that both answer the same step.
+    if (std::fabs(wrap(model.front() - share.error_first, track.period.front())) > 1e-12)
+        throw MeasureError("the model's step starts at " + std::to_string(model.front() * 1e12) + " ps, the run at " +
+                           std::to_string(share.error_first * 1e12) + " ps");
+    share.model = model[last] - model.front();
+    if (!(std::fabs(share.model) >= 1e-12) || share.model * share.error_first > 0)
+        throw MeasureError("the model corrects a step of " + std::to_string(share.error_first * 1e12) + " ps by " +
+                           std::to_string(share.model * 1e12) + " ps, so no share of it can be judged");
+    share.share = share.loop / share.model;
+    return share;
+}
+
 }  // namespace wave

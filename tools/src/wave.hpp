@@ -73,4 +73,22 @@ std::vector<double> read_steps(const std::string& path);
 // run's cycles, as a share of the run's initial step.
 double step_disagreement(const std::vector<double>& model, const std::vector<double>& run, double period);
 
+// The loop's own share of a run's correction over its first `cycles` reference
+// cycles. The free-running drift (ratio/free_hz less the reference period, a
+// cycle) alone would carry the first error to first + cycles * drift; what the
+// run's last error lies away from that is the loop's. The model's step response
+// from the same first error gives the correction the loop should make.
+struct LoopShare {
+    double error_first;  // signed, against the target delay
+    double error_last;   // unwrapped from the first
+    double drift;        // a reference cycle
+    double drift_only;   // last error from the drift alone
+    double loop;         // error_last - drift_only
+    double model;        // the model's error change over the same cycles
+    double share;        // loop / model, positive when the loop opposes the error
+};
+
+LoopShare loop_share(const PhaseTrack& track, double target, double free_hz, int ratio, int cycles,
+                     const std::vector<double>& model);
+
 }  // namespace wave
