@@ -47,9 +47,11 @@ vref_src ref_src 0 pulse(0 {vdd} 1 50p 50p {4n-50p} 8n)
 rref ref_src ref 200
 
 * CONTROL LEVELS
-* Levels through 1 kohm. The sampler and its pump are on from the start, so
-* their bias has settled when the first reference edge comes. With the
-* reference held low they do nothing.
+* Levels through 1 kohm. The sampler is on from the start and the pump from
+* 0.1 ns, so their bias has settled when the first reference edge comes. With
+* the reference held low they do nothing. With the pump enabled in the
+* operating point, gmin and source stepping failed at ff with the drawn blocks
+* extracted, while every start with it off converged in source stepping.
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -74,7 +76,8 @@ ron_bias on_src bias_en 1k
 ron_vco on_src vco_en 1k
 ron_div on_src div_en 1k
 ron_ss on_src ss_en 1k
-ron_pump on_src pump_en 1k
+vpump pump_src 0 pulse(0 {vdd} 0.1n 0.1n 0.1n 1 2)
+ron_pump pump_src pump_en 1k
 roff_fll off_src fll_en 1k
 roff_clear off_src fll_clear 1k
 roff_preset off_src preset 1k
@@ -135,32 +138,37 @@ let t_stop = @vtime_stop[dc]
 let t_window = t_on - 3n
 
 * QVCO START, REFERENCE HELD LOW
+* The free-running frequency is read on the taps over ten periods in the last 3 ns
+* before ton. A run with tstop at ton ends there, for the bench to correct vlock.
 stop when time > $&t_on
 run
 meas tran supply find v(vdd) at=$&t_window
 let half = supply/2
 let tap_diff = v(xtop.ti_p) - v(xtop.ti_n)
-meas tran pre_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=0 td=$&t_window rise=9
+meas tran pre_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=0 td=$&t_window rise=11
 meas tran pre_last when v(i)=$&half rise=9 td=$&t_window
 meas tran pre_vctrl avg v(vctrl) from=$&t_window to=$&t_on
+let per = pre_period/10
+let pre_frequency = 1/per
+print pre_frequency pre_vctrl
 
+if t_stop > t_on
 * FIRST REFERENCE EDGE
 * Aim the reference at an I edge far enough ahead that the reference edge
 * still lies 0.3 ns in the future, extrapolated at the measured period.
-let per = pre_period/8
-let aim = pre_last + per*ceil((t_on + t_target + t_offset + 0.3n - pre_last)/per)
-let edge = aim - t_target - t_offset - 25p
-let pre_frequency = 1/per
-print pre_frequency pre_vctrl edge
-alter @vref_src[pulse] = [ 0 $&supply $&edge 50p 50p 3.95n 8n ]
-delete all
+  let aim = pre_last + per*ceil((t_on + t_target + t_offset + 0.3n - pre_last)/per)
+  let edge = aim - t_target - t_offset - 25p
+  print edge
+  alter @vref_src[pulse] = [ 0 $&supply $&edge 50p 50p 3.95n 8n ]
+  delete all
 
 * TEN CYCLES IN LOCK
-stop when time > $&t_stop
-resume
-set wr_singlescale
-set wr_vecnames
-wrdata loop_transistor.table v(ref) v(i) v(vctrl) v(vdd) i(vdd)
+  stop when time > $&t_stop
+  resume
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_transistor.table v(ref) v(i) v(vctrl) v(vdd) i(vdd)
+end
 
 * TIME POINTS AND ITERATIONS, FOR THE BENCH'S COST
 rusage tranpoints accept rejected traniter trantime

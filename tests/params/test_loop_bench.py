@@ -70,5 +70,49 @@ class StartLevels(unittest.TestCase):
             loop_bench.start_levels({"tank_ip": 0.6, "tap_ip": 0.5, "tap_in": 0.5})
 
 
+class FakeRunner:
+    """Hands back one log for the free-running start and records what was started."""
+
+    def __init__(self, log):
+        self.log, self.started = log, []
+
+    def start(self, deck, name, params):
+        self.started.append((deck, name, params))
+        return type("Job", (), {"name": name, "log": Path("/nowhere") / f"{name}.log"})()
+
+    def finish(self, job):
+        return self.log
+
+
+class CorrectedLock(unittest.TestCase):
+    FITTED = {"code": 13, "vlock": 0.8135, "drift": 0.0005, "kvco": 71.2e6,
+              "slow": dict(StartLevels.SLOW, tank_qp=0.52, tank_qn=0.54, tap_qp=0.5, tap_qn=0.5)}
+
+    def corrected(self, free_hz):
+        runner = FakeRunner(f"pre_frequency = {free_hz:.9e}\npre_vctrl = 8.2e-01\n")
+        return loop_bench.corrected_lock(runner, self.FITTED, 1.18e-9), runner
+
+    def test_fast_qvco_starts_lower(self):
+        vlock, runner = self.corrected(4.0046e9)
+        self.assertAlmostEqual(vlock, 0.813 - 4.6 / 71.2, places=6)
+        deck, name, params = runner.started[0]
+        self.assertEqual(name, "transistor_free")
+        self.assertAlmostEqual(params["vlock"], 0.813)
+        self.assertEqual(params["tstop"], loop_bench.TRANSISTOR_ON)
+
+    def test_slow_qvco_starts_higher(self):
+        vlock, _ = self.corrected(3.9977e9)
+        self.assertAlmostEqual(vlock, 0.813 + 2.3 / 71.2, places=6)
+
+    def test_missing_frequency_fails(self):
+        runner = FakeRunner("pre_vctrl = 8.2e-01\n")
+        with self.assertRaises(loop_bench.BenchError):
+            loop_bench.corrected_lock(runner, self.FITTED, 1.18e-9)
+
+    def test_start_outside_the_range_fails(self):
+        with self.assertRaises(loop_bench.BenchError):
+            self.corrected(4.04e9)
+
+
 if __name__ == "__main__":
     unittest.main()
