@@ -25,3 +25,19 @@ The pair inputs are no longer held. Their operating point lies within 3 to 15 mV
 ## Again with the drawn blocks extracted
 
 With the QVCO core and the bank simulated from their merged extraction, the transistor run at ff (code 25, fitted lock at 1.064 V) again found no operating point: gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point. The loop bench had not finished after its 25 minutes, in the whole run of 5e19e80 and in the CI run of 2866226, with the transistor run at more than 12 CPU minutes, against 6.5 in the CI run of dd7a1c4. Its settling run had finished (start error 77.5 ps, hold 0.87 ps, agreement 9.9 %). The cause is not found. The new nodes of the drawn core (the varactors' p-well vvb and the three gate taps) and about 1,000 parasitic capacitors are the changes since the last converged run. lock_start, lock, the transistor counts and the correction at ff stand open in `signoff/pending`.
+
+## The pump off in the operating point
+
+We ran the operating point of that ff deck (the bench's `transistor.sp` of the failing run, code 25, vlock 1.061 V) by hand with signoff's header and `.spiceinit`, each copy to 30 ps (`/work/runs/wt_transistor/free/ff`, scratch):
+
+| Copy | Operating point |
+|---|---|
+| as the bench wrote it | gmin and source stepping failed, transient operating point |
+| `gminsteps=40 srcsteps=40` | failed the same way |
+| `itl1=400` | failed the same way |
+| buffers' gain-control nodes not held | converged in source stepping |
+| vlock 0.95 V | converged in source stepping |
+| sampling pump disabled | converged in source stepping |
+| sampling pump enabled 0.1 ns after the operating point, vlock 0.97, 1.02, 1.061 and 1.10 V | converged in source stepping, all four |
+
+Small changes of the start with the pump on (the buffers' nodes free, vlock 0.95 V) converged too, so the failing start is a point on a knife edge, and more gmin or source steps or iterations did not move it off. The fit decks, whose pump is off, converged at every corner in every run we have. The transistor deck now enables the pump from a source that rises at 0.1 ns, so the operating point is solved with the pump off as in the fit, and the pump has 5 ns to settle before the first reference edge.
