@@ -16,7 +16,7 @@ boxqlock closed loop on transistors, started at the lock voltage
 * first reference edge is placed offset earlier than that against the QVCO.
 .param vlock=0.85
 .param code=32
-.param ton=5n
+.param ton=20n
 .param target=700p
 .param offset=30p
 .param tstop={ton+81.5n}
@@ -135,20 +135,20 @@ let t_on = @vtime_on[dc]
 let t_target = @vtime_target[dc]
 let t_offset = @vtime_offset[dc]
 let t_stop = @vtime_stop[dc]
-let t_window = t_on - 3n
+let t_window = t_on - 5.5n
 
 * QVCO START, REFERENCE HELD LOW
-* The free-running frequency is read on the taps over ten periods in the last 3 ns
-* before ton. A run with tstop at ton ends there, for the bench to correct vlock.
+* The free-running frequency is read on the taps over twenty periods in the last
+* 5.5 ns before ton. A run with tstop at ton ends there, for the bench to correct vlock.
 stop when time > $&t_on
 run
 meas tran supply find v(vdd) at=$&t_window
 let half = supply/2
 let tap_diff = v(xtop.ti_p) - v(xtop.ti_n)
-meas tran pre_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=0 td=$&t_window rise=11
+meas tran pre_period trig tap_diff val=0 td=$&t_window rise=1 targ tap_diff val=0 td=$&t_window rise=21
 meas tran pre_last when v(i)=$&half rise=9 td=$&t_window
 meas tran pre_vctrl avg v(vctrl) from=$&t_window to=$&t_on
-let per = pre_period/10
+let per = pre_period/20
 let pre_frequency = 1/per
 print pre_frequency pre_vctrl
 

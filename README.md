@@ -109,7 +109,7 @@ The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`
 
 The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 70 to 100 ps from lock, and lasts 420 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
 
-The transistor run (`bench/loop_transistor.sp`) is the whole top level with the tanks, taps and the buffers' gain-control nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. A first run of the same deck up to 5 ns at the fitted lock voltage reads the QVCO's free-running frequency, and the ten-cycle run starts at the lock voltage moved by that offset over the fitted Kvco. The sampler is on from the start and the pump from 0.1 ns, after the operating point, with the reference held low. After 5 ns the deck's control block reads the free-running frequency again (`transistor_free_offset_mhz`), places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
+The transistor run (`bench/loop_transistor.sp`) is the whole top level with the tanks, taps and the buffers' gain-control nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. A first run of the same deck up to 20 ns at the fitted lock voltage reads the QVCO's free-running frequency, and the ten-cycle run starts at the lock voltage moved by that offset over the fitted Kvco. The sampler is on from the start and the pump from 0.1 ns, after the operating point, with the reference held low. After 20 ns the deck's control block reads the free-running frequency again over the last 5.5 ns (`transistor_free_offset_mhz`), places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
 
 The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO period. Trapezoidal steps slow a transistor tank by about 21 MHz there, against 5 MHz at the 5 ps of the block benches, and the fit and the transistor run share that error, so the transistor run starts at the lock voltage of its own numerics (`doc/notes/loop-cpu.md`).
 
