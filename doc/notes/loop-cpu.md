@@ -69,3 +69,15 @@ The whole sign-off run on a clean clone of dd7a1c4 took 25.3 minutes of wall tim
 ## With the drawn blocks extracted
 
 The CI run of 2866226 on a clean clone, with the QVCO core and the bank from their merged extraction, the oxide bench, qvco_start at 125 C and the drawn blocks' own configurations added, took 39.5 minutes of wall time and 223.9 CPU minutes on 8 cores, against 30 and 180. The loop bench took 24.8 CPU minutes at tt and 23.1 at ss, and at ff it reached its 25-minute limit while its transistor run was still looking for an operating point (doc/notes/loop-ff-operating-point.md). The budget is open in `signoff/pending` as ci_budget.
+
+## The free-running start
+
+The transistor run now holds its reference low for 20 ns instead of 5 ns, and a run of the same deck up to 20 ns goes before it to correct vctrl (`loop-transistor-free-offset.md`). The loop bench with `BENCH_JOBS=3`, one corner at a time on the machine shared with other work (load about 5 on 8 cores), extracted core and bank:
+
+| Corner | Run folder | Wall (min) | CPU (min) | Transistor runs, CPU (min) | Longest transistor run (min) |
+|---|---|---|---|---|---|
+| tt | `/work/runs/wt_transistor/loop20_tt` | 6.7 | 12.4 | 5.4 | 4.3 |
+| ss | `/work/runs/wt_transistor/loop20_ss` | 6.1 | 10.9 | 4.9 | 3.8 |
+| ff | `/work/runs/wt_transistor/loop20_ff` | 9.2 | 15.7 | 7.4 | 5.8 |
+
+The wall time is the bands, the fit pair, the free-running start and the ten-cycle run in series. With the reference held low for 5 ns the same bench took 5.3, 4.7 and 6.8 minutes (`loop_tt`, `loop_ss`, `loop_ff`).

@@ -41,3 +41,5 @@ We ran the operating point of that ff deck (the bench's `transistor.sp` of the f
 | sampling pump enabled 0.1 ns after the operating point, vlock 0.97, 1.02, 1.061 and 1.10 V | converged in source stepping, all four |
 
 Small changes of the start with the pump on (the buffers' nodes free, vlock 0.95 V) converged too, so the failing start is a point on a knife edge, and more gmin or source steps or iterations did not move it off. The fit decks, whose pump is off, converged at every corner in every run we have. The transistor deck now enables the pump from a source that rises at 0.1 ns, so the operating point is solved with the pump off as in the fit, and the pump has 5 ns to settle before the first reference edge.
+
+In the loop bench at ff with the drawn blocks extracted (`/work/runs/wt_transistor/loop20_ff`, code 25), the free-running start and the ten-cycle run both found their operating point in source stepping, and the bench ended in 9.2 minutes with every transistor row met (`loop-transistor-free-offset.md`). At tt and ss the operating point converges in true gmin stepping as before.
