@@ -43,9 +43,21 @@ To check the drift that the share assumes, we ran each corner's transistor deck 
 | ss | -0.15 MHz | -0.29 MHz | +0.21 MHz | +39.9, +40.0 | +42.5 |
 | ff | +0.50 MHz | +1.85 MHz | +2.55 MHz | +47.5, +4.1 | +37.4 |
 
-At ff the QVCO sped up by 2 MHz after the first edge, with the buffer's delay steady to 0.5 ps from 5 ns on, so the pre-edge reading left out some 33 ps of drift over the ten cycles, and the share of 1.04 at ff was not the loop's alone. Most of the rise comes within 20 ns (1.9 MHz at 17 to 21 ns), and about 0.6 MHz follows over the next 60 ns.
+At ff the QVCO sped up by 2 MHz after the first edge, with the buffer's delay steady to 0.5 ps from 5 ns on, so the pre-edge reading left out some 33 ps of drift over the ten cycles, and the share of 1.04 at ff was not the loop's alone. Most of the rise comes within 20 ns (+1.85 MHz between 13 and 21 ns), and about 0.7 MHz follows over the next 60 ns.
 
-ton is now 20 ns, with the free-running frequency read over the 5.5 ns before it. The first 5.5 ns of the run carry vctrl's start kick and the fast part of the rise, and the part that remains is about 0.6 MHz at ff and 0.3 MHz at tt, some 6 to 12 ps over ten cycles without the loop. That slow rise is the varactor taps' recovery and would need faster taps in the drawn core.
+ton is now 20 ns, with the free-running frequency read over the 5.5 ns before it. The first 20 ns carry vctrl's start kick and the fast part of the rise.
+
+## What the pre-edge drift leaves out
+
+The same check on the decks of the bench runs below, with the pump never enabled (`/work/runs/wt_transistor/dead20`, scratch):
+
+| Corner | Taps, 21 to 29 ns | 93 to 101 ns | Error first, last with the pump dead (ps) | Drift alone from the pre-edge reading (ps) | Left out (ps) |
+|---|---|---|---|---|---|
+| tt | -0.12 MHz | +0.15 MHz | +46.1, +45.7 | +51.0 | -5.3 |
+| ss | +0.08 MHz | +0.45 MHz | +41.9, +37.1 | +44.1 | -7.0 |
+| ff | +0.40 MHz | +1.07 MHz | +47.8, +33.4 | +44.6 | -11.2 |
+
+The QVCO still speeds up by 0.3 to 0.7 MHz over the ten cycles, with vctrl settled and the buffer's delay steady. We did not isolate the cause. The varactor taps vb1 and vvb recover by 2 to 6 mV over the same time, but a higher gate or well level adds varactor capacitance and would slow the QVCO. Without the loop this rise moves the error by 5 to 11 ps that the share counts as the loop's, so with the error starting late the share reads high. Taken whole off the loop's correction, it leaves shares of 0.91, 0.82 and 0.79 at tt, ss and ff for the runs below. Inside the loop the integral path takes out part of the rise, so the truth lies between those figures and the bench's.
 
 ## Results with ton at 20 ns
 
@@ -54,6 +66,7 @@ Loop bench with `BENCH_JOBS=3`, one corner at a time, extracted core and bank, t
 | Corner | Run folder | Offset before the first edge | Error first, last (ps) | Drift (ps a cycle) | Loop's own (ps) | Model (ps) | Share | Power | Wall, CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | `loop20_tt` | -0.181 MHz | +46.1, -2.0 | +0.35 | -51.6 | -50.7 | 1.02 | 34.17 mW | 6.7, 12.4 |
+| ss | `loop20_ss` | -0.076 MHz | +42.1, -1.8 | +0.15 | -45.4 | -46.9 | 0.97 | 31.30 mW | 6.1, 10.9 |
 | ff | `loop20_ff` | +0.014 MHz | +48.2, -5.5 | -0.04 | -53.3 | -53.6 | 0.995 | 38.09 mW | 9.2, 15.7 |
 
-The run folders are under `/work/runs/wt_transistor/`. Every corner counted 32 edges in each of its ten cycles, and `transistor_correction_ok` is 1.
+The run folders are under `/work/runs/wt_transistor/`. Every corner counted 32 edges in each of its ten cycles, and `transistor_correction_ok` is 1. The power row holds at tt only.
