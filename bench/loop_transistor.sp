@@ -51,7 +51,7 @@ rref ref_src ref 200
 * 0.1 ns, so their bias has settled when the first reference edge comes. With
 * the reference held low they do nothing. With the pump enabled in the
 * operating point, gmin and source stepping failed at ff with the drawn blocks
-* extracted, while every start with it off converged in source stepping.
+* extracted, while each ff start tried with it off converged.
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
