@@ -42,9 +42,13 @@ build/test_model: build/model/test_model.o build/model/libboxqlock_model.a $(MOD
 build/model/test_model.o: tests/model/test_model.cpp $(MODEL_HEADERS) $(MODEL_VDIR)/libVctrl.a
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-# The program must refuse a garbled parameter file and a missing one.
+# The program must refuse a garbled parameter file and a missing one, and a
+# straight tuning law without its lock voltage or without a step.
 test-model: build/test_model build/boxqlock_model
 	./build/test_model tests/cases/model
 	! ./build/boxqlock_model --params tests/cases/model/bad_number.params
 	! ./build/boxqlock_model --params tests/cases/model/no_such_file.params
 	./build/boxqlock_model --nominal tt --step 20 --cycles 2 | grep -q '^step 2 '
+	./build/boxqlock_model --nominal tt --step 20 --cycles 2 --kvco 60e6 --vlock 0.9 | grep -q '^step 2 '
+	! ./build/boxqlock_model --nominal tt --step 20 --cycles 2 --kvco 60e6
+	! ./build/boxqlock_model --nominal tt --kvco 60e6 --vlock 0.9

@@ -456,8 +456,9 @@ Settling relock(const Params& p, unsigned seed, double standby_s) {
     return judge(edges, from, p.fref_hz);
 }
 
-std::vector<double> phase_step(const Params& p, double step_ps, int cycles) {
-    Band band = nominal_band(p);
+namespace {
+
+std::vector<double> step_on_band(const Params& p, const Band& band, double step_ps, int cycles) {
     Loop loop(p, 1);
     CtrlOutputs drive;
     drive.vco_en = drive.div_en = drive.ss_en = true;
@@ -491,6 +492,32 @@ std::vector<double> phase_step(const Params& p, double step_ps, int cycles) {
         previous = error;
     }
     return errors;
+}
+
+}  // namespace
+
+std::vector<double> phase_step(const Params& p, double step_ps, int cycles) {
+    return step_on_band(p, nominal_band(p), step_ps, cycles);
+}
+
+std::vector<double> phase_step(const Params& p, double step_ps, int cycles, double v_lock, double kvco) {
+    if (!(kvco > 0) || !std::isfinite(kvco))
+        throw std::runtime_error("step: Kvco must be positive, not " + std::to_string(kvco));
+    if (!(v_lock > 0 && v_lock < p.vdd_v))
+        throw std::runtime_error("step: the lock voltage " + std::to_string(v_lock) + " V lies outside the supply");
+
+    // Every code gets the same straight line over the whole supply, so the
+    // loop's own table and its 1/f^2 interpolation in code play no part.
+    Params straight = p;
+    auto f = [&](double volts) { return p.f_target() + kvco * (volts - v_lock); };
+    if (!(f(0) > 0)) throw std::runtime_error("step: the straight tuning reaches 0 Hz inside the supply");
+    straight.vctrl_grid_v = {0.0, p.vdd_v};
+    straight.f_code = {{0, {f(0), f(p.vdd_v)}}, {63, {f(0), f(p.vdd_v)}}};
+
+    Band band;
+    band.v_lock = v_lock;
+    band.kvco = kvco;
+    return step_on_band(straight, band, step_ps, cycles);
 }
 
 }  // namespace boxqlock

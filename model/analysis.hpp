@@ -84,6 +84,10 @@ Settling relock(const Params& p, unsigned seed, double standby_s = 100e-6);
 // against its settled value at each reference edge after a step of step_ps.
 std::vector<double> phase_step(const Params& p, double step_ps, int cycles);
 
+// The same on a QVCO of straight tuning, N fref + kvco (vctrl - v_lock), such
+// as the loop bench's fit gives to its settling run.
+std::vector<double> phase_step(const Params& p, double step_ps, int cycles, double v_lock, double kvco);
+
 Band nominal_band(const Params& p);                    // usable band whose lock voltage is nearest vmid
 int nearest_code(const Params& p, double shift_hz);    // code whose f at vmid is nearest N fref
 

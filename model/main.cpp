@@ -15,7 +15,7 @@ namespace {
 
 int usage() {
     std::cerr << "usage: boxqlock_model (--params FILE | --nominal CORNER) [--noise-table FILE]\n"
-                 "       boxqlock_model (--params FILE | --nominal CORNER) --step PS --cycles K\n";
+                 "       boxqlock_model (--params FILE | --nominal CORNER) --step PS --cycles K [--kvco HZ_PER_V --vlock V]\n";
     return 2;
 }
 
@@ -41,7 +41,7 @@ void write_noise_table(const std::string& path, const Jitter& jitter) {
 
 int main(int argc, char** argv) {
     std::string params_path, nominal, noise_path;
-    double step_ps = NAN;
+    double step_ps = NAN, kvco = NAN, v_lock = NAN;
     int cycles = -1;
     for (int k = 1; k < argc; ++k) {
         std::string arg = argv[k];
@@ -53,6 +53,8 @@ int main(int argc, char** argv) {
             else if (arg == "--noise-table") noise_path = value;
             else if (arg == "--step") step_ps = std::stod(value);
             else if (arg == "--cycles") cycles = std::stoi(value);
+            else if (arg == "--kvco") kvco = std::stod(value);
+            else if (arg == "--vlock") v_lock = std::stod(value);
             else return usage();
         } catch (const std::exception&) {
             return usage();
@@ -60,13 +62,15 @@ int main(int argc, char** argv) {
     }
     if (params_path.empty() == nominal.empty()) return usage();
     if (std::isnan(step_ps) != (cycles < 0)) return usage();
+    // A straight tuning law takes both its slope and its lock voltage, and only for a step
+    if (std::isnan(kvco) != std::isnan(v_lock) || (cycles < 0 && !std::isnan(kvco))) return usage();
 
     try {
         Params p = params_path.empty() ? nominal_params(nominal) : read_params(params_path);
 
         // PHASE STEP
         if (cycles >= 0) {
-            auto errors = phase_step(p, step_ps, cycles);
+            auto errors = std::isnan(kvco) ? phase_step(p, step_ps, cycles) : phase_step(p, step_ps, cycles, v_lock, kvco);
             for (int k = 0; k <= cycles; ++k) std::printf("step %d %.4f\n", k, errors[k]);
             return 0;
         }

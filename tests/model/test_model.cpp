@@ -310,6 +310,57 @@ void test_step_window() {
     }
 }
 
+// PHASE STEP ON A STRAIGHT TUNING LAW
+// The loop bench's settling run has a QVCO of one Kvco through its lock
+// voltage, and the model's step must run on that QVCO rather than its own band.
+void test_step_straight() {
+    Params p = good();
+    p.c2_f = 0.05e-12;
+    for (double kvco : {100e6, 25e6}) {
+        double ratio = 1 - 2 * kPi * kvco * p.r_ohm * 60e-15;
+        for (double step : {20.0, -20.0}) {
+            auto errors = phase_step(p, step, 8, 0.62, kvco);
+            bool ok = near(errors[0], step, 0.02);
+            std::string detail;
+            for (int k = 1; k <= 6; ++k) {
+                double measured = errors[k] / errors[k - 1];
+                ok = ok && near(measured, ratio, 0.02);
+                detail += number(measured) + " ";
+            }
+            check(ok, "straight tuning at " + number(kvco * 1e-6) + " MHz/V: step of " + number(step) +
+                          " ps decays by " + number(ratio) + " a cycle", detail);
+        }
+    }
+
+    // On the band's own slope and lock voltage the measured ss file gives its own step
+    Params ss = read_params(cases + "/measured_ss.params");
+    Band band = nominal_band(ss);
+    auto own = phase_step(ss, 80.0, 12);
+    auto straight = phase_step(ss, 80.0, 12, band.v_lock, band.kvco);
+    double worst = 0;
+    for (int k = 0; k <= 12; ++k) worst = std::max(worst, std::fabs(own[k] - straight[k]));
+    check(worst < 0.5, "straight tuning on the ss band's own Kvco repeats its step",
+          number(worst) + " ps apart at worst, code " + std::to_string(band.code) + ", " +
+              number(band.kvco * 1e-6) + " MHz/V at " + number(band.v_lock) + " V");
+
+    // and on twice that Kvco it moves further in its first cycle
+    auto faster = phase_step(ss, 80.0, 2, band.v_lock, 2 * band.kvco);
+    check(80.0 - faster[1] > 1.5 * (80.0 - own[1]), "straight tuning at twice the ss band's Kvco corrects faster",
+          number(80.0 - own[1]) + " ps against " + number(80.0 - faster[1]) + " ps in the first cycle");
+
+    const std::pair<double, double> bad[] = {{0.85, 0.0}, {0.85, -50e6}, {0.85, NAN}, {0.0, 50e6},
+                                             {1.8, 50e6}, {-0.2, 50e6}, {NAN, 50e6}};
+    for (auto [v_lock, kvco] : bad) {
+        std::string name = "straight tuning of " + number(kvco) + " Hz/V at " + number(v_lock) + " V fails";
+        try {
+            phase_step(p, 20.0, 4, v_lock, kvco);
+            check(false, name, "accepted");
+        } catch (const std::runtime_error& error) {
+            check(true, name, error.what());
+        }
+    }
+}
+
 // HELPER SIGN
 // With vctrl held, a VCO 100 MHz slow must give only up pulses once the first
 // edges have passed, and a fast one only down pulses; released, vctrl moves the same way.
@@ -486,7 +537,8 @@ int main(int argc, char** argv) {
     cases = argv[1];
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
-        {"worst", test_worst}, {"step", test_step}, {"step window", test_step_window}, {"helper", test_helper},
+        {"worst", test_worst}, {"step", test_step}, {"step window", test_step_window},
+        {"step straight", test_step_straight}, {"helper", test_helper},
         {"helper flag", test_helper_flag}, {"noise", test_noise},
         {"supply", test_supply}, {"measured", test_measured},
     };

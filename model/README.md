@@ -65,6 +65,7 @@ Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to 
 | cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds, each a different div32 phase at ACQUIRE; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 5 us). A note gives how many runs locked on a neighbour of the code nearest N fref at vmid, and how much further from N fref it was |
 | relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule with lock held 4 us, worst of 16 seeds, each a different restart phase |
 | `--step PS --cycles K` | ctrl outputs overridden (QVCO, divider and sampling pump on, helper off, band nearest vmid), settled for 4000 cycles, I crossing moved PS later; one line `step k error_ps` a reference edge |
+| `--step PS --cycles K --kvco HZ_PER_V --vlock V` | the same on a QVCO tuned N fref + Kvco (vctrl - V) over the whole supply in place of the measured bands, as the loop bench's fitted QVCO in its settling run |
 
 A run that does not lock or settle prints no figure for its row and a `note:` with the ctrl's status register. The program still exits with 0, so that the corner's other rows are judged, and the sign-off reports the row without a figure as unmeasured. A parameter file that can't be read, or any other error, exits with 1.
 
@@ -78,4 +79,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, on the file's band and on straight tuning laws of 25 and 100 MHz/V, the straight law on the ss file's own band against that band's step, and its refusal of a Kvco or lock voltage that is not positive or lies outside the supply, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the worst picks in both orders, and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
