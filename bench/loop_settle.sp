@@ -4,11 +4,13 @@ boxqlock settling from a phase step, fitted behavioural QVCO and dividers
 .include ../ip/sspd.spice
 .include ../ip/sspump.spice
 .include ../ip/loopfilter.spice
+.include ../ip/fll.spice
 .include ../ip/bias.spice
 .include behav/vco_div.spice
 .include behav/boxqlock_settle.spice
 
-* QVCO fit at this corner, and the start phase in VCO cycles
+* QVCO fit at this corner, the start phase in VCO cycles and the side of the
+* kit capacitor that stands for the QVCO's control input
 .param f0=4e9
 .param kv=45e6
 .param k2=0
@@ -16,6 +18,7 @@ boxqlock settling from a phase step, fitted behavioural QVCO and dividers
 .param vcm=0.95
 .param d4=0.3
 .param ph0=0
+.param wvar=15
 .param vlock=0.85
 .param tref=4.1n
 .param tstop=600n
@@ -48,7 +51,7 @@ rb5 off_src b5 1k
 * IP
 xtop ref i ib q qb b0 b1 b2 b3 b4 b5 bias_en vco_en div_en ss_en pump_en fll_en fll_clear preset
 + up_seen dn_seen seq_ok div32 clk vctrl vdd 0 boxqlock_settle f0={f0} kv={kv} k2={k2} amp={amp} vcm={vcm}
-+ ph0={ph0} d4={d4}
++ ph0={ph0} d4={d4} wvar={wvar}
 
 * OUTPUT LOADS
 cl_i i 0 100f

@@ -70,5 +70,53 @@ class StartLevels(unittest.TestCase):
             loop_bench.start_levels({"tank_ip": 0.6, "tap_ip": 0.5, "tap_in": 0.5})
 
 
+class VaractorLoad(unittest.TestCase):
+    # A kit MIM of 2.0 fF/um2 and 0.76 fF/um of edge at this corner
+    AREA, EDGE = 2.0e-15, 0.76e-15
+
+    def squares(self, area=AREA, edge=EDGE):
+        return area * 100 + edge * 10, area * 400 + edge * 20
+
+    def test_side_for_a_known_capacitance(self):
+        c10, c20 = self.squares()
+        for side in (6.0, 15.0, 24.0):
+            capacitance = self.AREA * side ** 2 + self.EDGE * side
+            self.assertAlmostEqual(loop_bench.mim_side(capacitance, c10, c20), side, places=9)
+
+    def test_denser_kit_gives_a_smaller_square(self):
+        loose, dense = self.squares(), self.squares(area=2.2e-15)
+        self.assertLess(loop_bench.mim_side(0.45e-12, *dense), loop_bench.mim_side(0.45e-12, *loose))
+
+    def test_garbled_squares_fail(self):
+        c10, c20 = self.squares()
+        for args in ((0.45e-12, c20, c10), (0.45e-12, c10, 2 * c10), (0.0, c10, c20), (-0.1e-12, c10, c20),
+                     (float("nan"), c10, c20)):
+            with self.assertRaises(loop_bench.BenchError):
+                loop_bench.mim_side(*args)
+
+    class Runner:
+        def __init__(self, log):
+            self.log, self.params = log, None
+
+        def run(self, deck, name, params):
+            self.deck, self.params = deck, params
+            return self.log
+
+    def test_reads_the_deck_at_the_fit_point(self):
+        c10, c20 = self.squares()
+        capacitance = self.AREA * 15.0 ** 2 + self.EDGE * 15.0
+        runner = self.Runner(f"c_var_1m = 5.5e-13\nc_var = {capacitance!r}\nc_mim10 = {c10!r}\nc_mim20 = {c20!r}\n")
+        found, side = loop_bench.varactor_load(runner, 37, 0.93)
+        self.assertEqual(found, capacitance)
+        self.assertAlmostEqual(side, 15.0, places=9)
+        self.assertEqual(runner.params, dict(vload=0.93, bit0=1, bit1=0, bit2=1, bit3=0, bit4=0, bit5=1))
+        self.assertEqual(runner.deck, loop_bench.VARACTOR_DECK)
+
+    def test_missing_figure_fails(self):
+        runner = self.Runner("c_var = 4.5e-13\nc_mim10 = 2.1e-13\n")
+        with self.assertRaises(loop_bench.spicerun.SpiceError):
+            loop_bench.varactor_load(runner, 20, 0.9)
+
+
 if __name__ == "__main__":
     unittest.main()
