@@ -107,7 +107,7 @@ The top level simulates each drawn block from `build/merged/CELL.spice`, which `
 
 The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. Both cores start from a short charge kick across their taps, Q a quarter period after I, as in the QVCO benches, and the period is read on the taps over twelve cycles up to 11 ns. Two points run at once at the code that the block measurement's bands pick: vmid, and the lock voltage that the bands' Kvco predicts. They give the fitted Kvco and lock voltage. Only when that lock voltage lies more than 0.3 V from vmid does a second pair run at the nearest code. The fit starts as soon as the bands are measured, and both runs below start as soon as it ends, beside the rest of the block measurements.
 
-The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 70 to 100 ps from lock, and lasts 420 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path and the disabled helper as transistors. The behavioural QVCO draws nothing from vctrl, so a kit MIM capacitor stands there for the QVCO's control input. `bench/behav/varactor_load.sp` measures that input's capacitance at 1 GHz, as the model's filter bench reads C2, at the fit's code and lock voltage, together with two kit MIM squares from which the bench sizes the capacitor at the corner. The first reference edge comes at 50 ns, once the output buffer's delay has settled. The run starts with the CML crossing about 80 ps from the sampling instant and follows the first edge for 410 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
 
 The transistor run (`bench/loop_transistor.sp`) is the whole top level started at the fitted lock voltage, with the tanks, taps and the buffers' gain-control nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. The sampler and pump are on from the start with the reference held low. After 5 ns the deck's control block places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
 
@@ -122,7 +122,7 @@ The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO p
 | `transistor_correction_ok` | transistor | 1 when the error against the settling run's delay is smaller at the last reference edge than at the first |
 | `agreement_pct` | settling and model | see below |
 
-`agreement_pct` compares the model with transistors on a phase step. The model runs its phase-step response (`build/boxqlock_model --params FILE --step PS --cycles K`) from PS, the settling run's signed error at its first reference edge, for as many cycles as the run has. The run's error at each reference edge is the delay to the next I edge minus the settled delay, which is the mean over the last eleven edges. `agreement_pct` is the largest difference between the two trajectories over the whole settling run, as a percentage of the run's error at its first edge.
+`agreement_pct` compares the model with transistors on a phase step. The model runs its phase-step response (`build/boxqlock_model --params FILE --step PS --cycles K --kvco KV --vlock V`) from PS, the settling run's signed error at its first reference edge, for as many cycles as the run has, on the fit's Kvco and lock voltage, so that both loops tune the same QVCO. The run's error at each reference edge is the delay to the next I edge minus the settled delay, which is the mean over the last eleven edges. `agreement_pct` is the largest difference between the two trajectories over the whole settling run, as a percentage of the run's error at its first edge.
 
 ## Layout of the tree
 
