@@ -26,9 +26,32 @@ In the whole sign-off run of dd7a1c4, with all three, agreement read 6.5, 32.5 a
 
 As a probe, and not as a fix, the ss detector table was scaled by 1.5, 2 and 3 with the three-point grid: agreement read 29.4, 21.9 and 30.4 %.
 
-## Remaining cause, not found
+## First cycles at ss
 
 At ss the settling run moves 19.4, 14.2 and 11.6 ps in its first three cycles, and the model 2.9, 5.4 and 6.6 ps. The run's first pulses lift vctrl by 90 to 110 mV on C2 within a nanosecond, more than the detector table's largest charge (45 fC at ss) gives. The CML drive of the detector bench matches the loop's at ss (0.15 V a side, 1.48 V common mode, read in a fit run), so the amplitude is not the cause. The hold nodes' state at the first samples and the pump's output against a moving vctrl are left to test.
+
+## Two different loops
+
+The settling run's behavioural QVCO drew nothing from vctrl, and its top level had no helper, so its vctrl carried about 0.21 pF against the C2 that the model's filter bench measures with the QVCO and helper on the node. The model also stepped on its own band nearest vmid, while the settling run tuned the fit's QVCO (at tt 71.2 MHz/V, above the model's highest band).
+
+The settling top now carries the disabled helper, as the top level does, and a kit MIM capacitor for the QVCO's control input. `bench/behav/varactor_load.sp` measures that input at 1 GHz, as the filter bench reads C2, at the fit's code and lock voltage, and measures two kit MIM squares from which the bench sizes the capacitor at the corner. The model's step runs on the fit's straight tuning law (`--kvco` and `--vlock`). With the extracted core, the input reads 0.471 pF at tt (code 13, 0.813 V), 0.521 pF at ss (code 5, 0.748 V) and 0.355 pF at ff (code 25, 1.064 V), against a whole-node C2 of 0.668, 0.710 and 0.656 pF in the model's files (model bench runs in `/work/runs/wt_settle/model_CORNER`). At 1 MHz the same input reads about 20 % more than at 1 GHz (0.558 against 0.454 pF at tt, code 32, 0.85 V), and both the model and the settling run take the 1 GHz value. The settling top's own vctrl admittance was not measured, since an ac run of the behavioural top found no operating point.
+
+## Output buffer at the start
+
+This is the cause that the first cycles at ss left open. The settling run's errors are read at `i`, the output of the transistor buffer, whose delay was still settling when the first reference edge came at 10.1 ns. The behavioural QVCO's phase follows from vctrl alone, so the buffer's delay can be read against it. From 10 to 40 ns it rises from 158.5 to 167.9 ps at tt and falls from 219.9 to 198.3 ps at ss, and moves by less than 0.8 ps after 40 ns. At ss the run therefore read its first three cycles as 17.2, 13.0 and 12.0 ps, where the QVCO itself moved 3.7, 8.0 and 10.4 ps, close to the model's 3.3, 6.4 and 8.0 ps on the same start. The start error was read 22 ps high there. At tt the drift runs the other way, so the run seemed not to move at all in its first cycle. The transistor run met the same drift and now starts from the fit's slow nodes (`loop-transistor-buffer-drift.md`).
+
+The settling run now holds its reference low until 50.1 ns and follows the first edge for 410 ns, so the run lasts 460 ns. That costs about 9 % more time points (46 633 against 42 633 at tt).
+
+## Attempts after the drawn blocks
+
+Attempts 4 and 5 ran the loop bench's fit and settling run alone from a scratch script on the model bench's parameter files (extracted QVCO core and bank, every other block from its schematic), in `/work/runs/wt_settle/scratch/CORNER_b`, `ss_a` and `CORNER_c`. Each line gives agreement_pct with the model on the fit's law, and in brackets on its own band nearest vmid.
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| 4: varactor load and helper on vctrl, model on the fit's Kvco and lock voltage, first edge at 10.1 ns | 13.5 % (10.4 %) | 27.7 % (31.1 %) | not run |
+| 5: as 4, first edge at 50.1 ns | 4.8 % (4.0 %) | 9.0 % (5.4 %) | 7.3 % (8.8 %) |
+
+In attempt 5 start_error_ps reads 81.9, 80.1 and 80.9 ps and hold_ps 0.61, 0.56 and 0.78 ps at tt, ss and ff. At ss the model on the fit's law still runs a little ahead of the run, by up to 7.2 ps at the eighth edge, and undershoots to -8.3 ps where the run reaches -4.1 ps. A larger C2 in the model alone does not close that gap (0.77 and 0.90 pF move the eighth edge by 0.7 and 2.4 ps), so the rest more likely lies in the detector and pump against a moving vctrl than in the filter. It was not traced further.
 
 ## Also seen
 
