@@ -53,6 +53,8 @@ Attempts 4 and 5 ran the loop bench's fit and settling run alone from a scratch 
 
 In attempt 5 start_error_ps reads 81.9, 80.1 and 80.9 ps and hold_ps 0.61, 0.56 and 0.78 ps at tt, ss and ff. At ss the model on the fit's law still runs a little ahead of the run, by up to 7.2 ps at the eighth edge, and undershoots to -8.3 ps where the run reaches -4.1 ps. A larger C2 in the model alone does not close that gap (0.77 and 0.90 pF move the eighth edge by 0.7 and 2.4 ps), so the rest more likely lies in the detector and pump against a moving vctrl than in the filter. It was not traced further.
 
+The loop bench itself at cc1448a (extracted QVCO core and bank, `/work/runs/wt_settle/loop_CORNER`) reads agreement_pct 4.83 % at tt and 8.98 % at ss, start_error_ps 81.9 and 80.1 ps and hold_ps 0.61 and 0.56 ps, and its settling run takes 5.0 and 4.1 CPU minutes beside the transistor run. At ff the settling run printed 7.32 %, 80.9 ps and 0.78 ps after 5.7 minutes of transient analysis, but the bench then ran into its 25-minute limit while the transistor run was still searching for its operating point, so the ff rows have no figure in that run.
+
 ## Also seen
 
 A late step of more than about 23 ps starts short in the model (-23.3 ps for any such step with the loop bench's tt file, -30 ps for a 40 ps step with tests/cases/model/measured_tt_27.params). The loop bench's starts are early at every corner, so its figures do not use this case. It stays as a listed miss in tests/model.
