@@ -340,3 +340,91 @@ Findings 21 to 24 came from one more reading of the revised plan.
      - serious
      - Tanks 0.8 deg, buffer path 0.6 deg, outputs 1.0 deg one sigma.
      - ``qvco`` bench: rows iq_error and iq_error_out over 16 samples.
+
+Review of the loop on the drawn blocks
+--------------------------------------
+
+The loop with the QVCO core and the bank drawn and extracted was read as a
+whole: the noise, filter and fit decks, the settling and transistor runs, the
+model's parameter files and a whole sign-off run on a clean clone. Findings
+31 and 32 of the same reading are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The bias noise deck took its operating point with the bias off (a
+       pulsed enable is at 0 V at time zero), so the 20 uA QVCO line carried
+       1.4 pA and the model's bias term read 0.000 ps. With the bias on, the
+       same block gave 0.88 ps of the 1.5 ps jitter at tt.
+     - serious
+     - The deck holds the enable high for its operating point, and the
+       measurement refuses a line outside 10 to 40 uA. The model takes the
+       line's noise as a spectrum from 10 kHz to 100 MHz, flicker included.
+       The QVCO line has a leg of its own in the bias block with a 30 kHz
+       low-pass (res_high_po and MIM) on its output gate, shorted by a
+       start pulse.
+     - ``model`` bench: jitter_ps, jitter_bias_ps and bias_line_ua at every
+       corner; the switched-off line's log in ``tests/params`` must fail;
+       the bias spectrum's closed forms in ``tests/model``. The bias term
+       still exceeds the QVCO's own, which stands in ``signoff/pending``.
+   * - 26
+     - The ten-cycle transistor run started at the fit's lock voltage, where
+       the QVCO ran 4.6 MHz (tt) and 5.8 MHz (ss) above N fref, so the drift
+       alone made most of the correction that transistor_correction_ok
+       judged. At ff its operating point failed and the bench timed out.
+     - serious
+     - The bench first runs the transistor deck with the reference held low
+       to 20 ns, reads the QVCO's own free-running frequency over the 5.5 ns
+       before the first edge, and moves the start voltage by that offset
+       over the fitted Kvco. The first edge comes at 20 ns, when the
+       frequency holds. The sampling pump is enabled after the operating
+       point, which then converges at ff.
+     - ``loop`` bench at every corner: transistor_free_offset_mhz, own row
+       transistor_loop_share (the loop's own correction beside the drift
+       measured before the first edge, at least half the model's), rows
+       transistor_count_min, transistor_count_max and
+       transistor_correction_ok; the share's known answers in
+       ``tests/test_wave.cpp`` and ``tests/test_loopmeas.sh``.
+   * - 28
+     - Loop bandwidth 2.36 MHz at ss on code 6, which locks at 1.10 V on the
+       flat top of the varactor curve (26 MHz/V). Kvco spans 26 to 67 MHz/V
+       over the usable bands, which uses up the loop gain's whole window.
+     - serious
+     - A lock-voltage window. The ``vctrl_window`` comparator trips at vmid
+       + 0.18 (vdd - vmid) and 0.60 vmid, and the control logic steps the
+       band when the sampling loop's first exact lock window finds vctrl
+       outside it. The model judges every band that reaches N fref within
+       the window widened by 20 mV, at both ends and on every grid segment.
+     - ``model`` bench rows loop_bw and phase_margin at every corner; own
+       rows window_high_error and window_low_error (``vctrl_window``
+       bench); logic cases with a lock outside, at and just inside each
+       edge; the pump's tail fault, caught by loop_bw at ff.
+   * - 29
+     - The logic's cases run only on the plan's first-cut bands, never on
+       the measured ones (12.5 to 18 MHz steps, the carry at 31/32, the
+       extracted shift).
+     - moderate
+     - The logic bench runs its cold-start and search cases on the measured
+       parameter files of every corner as well, kept as test inputs.
+     - Not built yet; stands in ``signoff/pending``.
+   * - 30
+     - CI was red on a clean clone. A whole run took 65.5 minutes and 372
+       CPU minutes on 8 cores, with about 24 ngspice processes on 8 cores,
+       and the bank, model and loop benches ran past their limits. The loop
+       bench repeated the model bench's block measurements.
+     - critical
+     - ``make check`` runs the drawn blocks' configurations first and the
+       top level with three quarters of the cores as benches
+       (``SIGNOFF_JOBS``), and the loop and model benches run two decks
+       each (``BENCH_JOBS``). The loop bench measures only what its phase
+       step needs, and the model bench's run at 125 C no noise.
+     - ``.ci/run`` prints the run's wall and CPU time;
+       ``doc/bench_results.md`` records each bench's wall time in that run.

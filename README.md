@@ -107,7 +107,7 @@ The top level simulates each drawn block from `build/merged/CELL.spice`, which `
 
 The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. Both cores start from a short charge kick across their taps, Q a quarter period after I, as in the QVCO benches, and the period is read on the taps over twelve cycles up to 11 ns. Two points run at once at the code that the block measurement's bands pick: vmid, and the lock voltage that the bands' Kvco predicts. They give the fitted Kvco and lock voltage. Only when that lock voltage lies more than 0.3 V from vmid does a second pair run at the nearest code. The fit starts as soon as the bands are measured, and both runs below start as soon as it ends, beside the rest of the block measurements.
 
-The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path as transistors. It starts with the CML crossing about 80 ps from the sampling instant, some 70 to 100 ps from lock, and lasts 420 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
+The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path and the disabled helper as transistors. The behavioural QVCO draws nothing from vctrl, so a kit MIM capacitor stands there for the QVCO's control input. `bench/behav/varactor_load.sp` measures that input's capacitance at 1 GHz, as the model's filter bench reads C2, at the fit's code and lock voltage, together with two kit MIM squares from which the bench sizes the capacitor at the corner. The first reference edge comes at 50 ns, once the output buffer's delay has settled. The run starts with the CML crossing about 80 ps from the sampling instant and follows the first edge for 410 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
 
 The transistor run (`bench/loop_transistor.sp`) is the whole top level with the tanks, taps and the buffers' gain-control nodes at the levels that the fit point nearer lock settled to, both sides of each pair at their common mean. A first run of the same deck up to 20 ns at the fitted lock voltage reads the QVCO's free-running frequency, and the ten-cycle run starts at the lock voltage moved by that offset over the fitted Kvco. The sampler is on from the start and the pump from 0.1 ns, after the operating point, with the reference held low. After 20 ns the deck's control block reads the free-running frequency again over the last 5.5 ns (`transistor_free_offset_mhz`), places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. A 1 Tohm shunt on every node (`rshunt`) lets the operating point converge at ff, and draws under 13 nA in all.
 
@@ -123,7 +123,7 @@ The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO p
 | `transistor_loop_share` | transistor and model | the run's error at the last reference edge less the first error carried on by the free-running drift measured before the first edge, as a share of the model's correction of the same first error over the same ten cycles |
 | `agreement_pct` | settling and model | see below |
 
-`agreement_pct` compares the model with transistors on a phase step. The model runs its phase-step response (`build/boxqlock_model --params FILE --step PS --cycles K`) from PS, the settling run's signed error at its first reference edge, for as many cycles as the run has. The run's error at each reference edge is the delay to the next I edge minus the settled delay, which is the mean over the last eleven edges. `agreement_pct` is the largest difference between the two trajectories over the whole settling run, as a percentage of the run's error at its first edge.
+`agreement_pct` compares the model with transistors on a phase step. The model runs its phase-step response (`build/boxqlock_model --params FILE --step PS --cycles K --kvco KV --vlock V`) from PS, the settling run's signed error at its first reference edge, for as many cycles as the run has, on the fit's Kvco and lock voltage, so that both loops tune the same QVCO. The run's error at each reference edge is the delay to the next I edge minus the settled delay, which is the mean over the last eleven edges. `agreement_pct` is the largest difference between the two trajectories over the whole settling run, as a percentage of the run's error at its first edge.
 
 ## Layout of the tree
 
