@@ -348,7 +348,7 @@ The loop with the QVCO core and the bank drawn and extracted was read as a
 whole: the noise, filter and fit decks, the settling and transistor runs, the
 model's parameter files and a whole sign-off run on a clean clone. Findings
 31 and 32 of the same reading are not built yet and stand in
-``signoff/pending``.
+``signoff/pending`` with finding 29.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +393,22 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
        transistor_count_min, transistor_count_max and
        transistor_correction_ok; the share's known answers in
        ``tests/test_wave.cpp`` and ``tests/test_loopmeas.sh``.
+   * - 27
+     - The agreement row compared two loops. The settling run's vctrl had
+       no varactor load and no helper (C2 0.21 pF against 0.48 pF in the
+       filter bench at tt), and the model stepped on its own band while the
+       settling run used the fit's code and Kvco (71.2 MHz/V at tt). ss read
+       36.9 %.
+     - serious
+     - The settling top carries the disabled helper and a kit MIM sized to
+       the QVCO's control-input capacitance, measured at the corner at the
+       fit's code and lock voltage. The model's step runs on the fit's Kvco
+       and lock voltage. The first reference edge waits to 50 ns, after the
+       output buffer's delay has settled, whose drift had read as 13 to 17
+       ps a cycle of correction at ss.
+     - ``loop`` bench row agreement at every corner; the straight-law step
+       tests in ``tests/model``; the varactor-load sizing tests in
+       ``tests/params``.
    * - 28
      - Loop bandwidth 2.36 MHz at ss on code 6, which locks at 1.10 V on the
        flat top of the varactor curve (26 MHz/V). Kvco spans 26 to 67 MHz/V
