@@ -10,7 +10,10 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
      clk 62.5 MHz        fll <-- div32 <-- divider <-- outbuf I --> I, Ib          |
                    |   up_seen, dn_seen    (div4 to refpath)  ^                     |
                    v       +--------------> vctrl <-----------+---------------------+
-                  ctrl (SystemVerilog) <-- seq_ok (outbuf Q)    |
+                  ctrl (SystemVerilog) <-- seq_ok (outbuf Q)    |         |
+                   ^                                            |         v
+                   +---- vctrl_high, vctrl_low <----------------|--- vctrl_window (window on vctrl,
+                                                                |    vmid + 0.18 (vdd - vmid) and 0.60 vmid)
      bank[5:0], enables, preset, standby, lock     qvco: core + 2 banks + 2 coils --> outbuf Q --> Q, Qb
 ```
 
@@ -64,7 +67,9 @@ Other figures of that run: the model's bands have Kvco from 50.4 to 67.1 MHz/V a
 
 ## Commands
 
-The tests, from a clean clone: builds the model, the logic and the measurement tools, runs their unit tests, prints `signoff/pending`, then runs the whole sign-off, whose verdict ends the log, and prints the run's time. `.ci/run` installs what it needs and calls this.
+The tests, from a clean clone: builds the model, the logic and the measurement tools, runs their unit tests, prints `signoff/pending`, then runs the whole sign-off, whose verdicts end the log, and prints the run's time. `.ci/run` installs what it needs, calls this and prints the run's wall and CPU time.
+
+The drawn blocks' configurations are short and run first, on every core. The top level then runs three quarters of the cores' worth of benches at once (`SIGNOFF_JOBS`), and the loop and model benches each run two decks at once (`BENCH_JOBS`), so the simulations that run together stay near the number of cores. Both can be set on the command line.
 
     make check
 
@@ -73,7 +78,7 @@ One bench at one corner, printing its figures:
     make loop CORNER=tt
     make BENCH CORNER=ss
 
-`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, `oxide`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
+`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, `oxide`, `vctrl_window`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 
@@ -89,7 +94,7 @@ The project needs the `signoff` command (with ngspice and the sky130A kit under 
 
 ## Drawn blocks
 
-The QVCO core and the bank are drawn by `layout/qvco_core.tcl` and `layout/bank.tcl`, short Magic Tcl scripts that place the kit's device generators and wire them with explicit paths. `make layout` builds `build/layout/CELL.gds` and `.mag` from them; neither is committed. Each has a configuration of kind analog, `signoff/qvco_core.toml` and `signoff/bank.toml`, which runs DRC in the kit's KLayout deck and Magic's full rules, LVS against `ip/CELL.spice`, a capacitance-only extraction, and one row on the drawn block alone: `core_start` (the extracted core with its coils and kit MIMs standing for the bank at the corner's lowest band, startup_gain at least 2) and `bank_steps` (every code's differential capacitance at 4 GHz, dnl_lsb at most 0.5). `make check` runs both beside the top level's sign-off.
+The QVCO core and the bank are drawn by `layout/qvco_core.tcl` and `layout/bank.tcl`, short Magic Tcl scripts that place the kit's device generators and wire them with explicit paths. `make layout` builds `build/layout/CELL.gds` and `.mag` from them; neither is committed. Each has a configuration of kind analog, `signoff/qvco_core.toml` and `signoff/bank.toml`, which runs DRC in the kit's KLayout deck and Magic's full rules, LVS against `ip/CELL.spice`, a capacitance-only extraction, and one row on the drawn block alone: `core_start` (the extracted core with its coils and kit MIMs standing for the bank at the corner's lowest band, startup_gain at least 2) and `bank_steps` (every code's differential capacitance at 4 GHz, dnl_lsb at most 0.5). `make check` runs both ahead of the top level's sign-off.
 
 | Block | Size | Drawing |
 |---|---|---|
@@ -103,7 +108,7 @@ The top level simulates each drawn block from `build/merged/CELL.spice`, which `
 
 ## Closed-loop bench
 
-`tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. With `--mode loop` (bench `loop`) it makes the same measurements and then closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
+`tools/loop_bench` is the script behind two command benches. With `--mode model` (bench `model`) it measures every block at the corner through `tools/model_params.py`, writes the model's parameter file and passes on what `build/boxqlock_model --params FILE` prints. signoff runs that bench again at 125 C for the relock row alone, and that run leaves out the noise and the supply and bias sensitivities. With `--mode loop` (bench `loop`) it measures what the model's phase step needs (the bands, the detector, the filter and the leakage) and closes the loop on transistors in the two runs that the specification allows. The decks are plain ngspice decks in `bench/`, and `tools/spicerun.py` runs them with the `.param` values of the corner and the fit. Run by hand, a deck needs the kit's models and the corner's `vdd` and `coil_q` ahead of it, as signoff supplies them.
 
 The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`, with the sampling pump and the helper disabled. vctrl and C1 start at the fit voltage and then float on the filter's own capacitors, so the QVCO sees the loop's own vctrl node, pumps, buffers and dividers. Both cores start from a short charge kick across their taps, Q a quarter period after I, as in the QVCO benches, and the period is read on the taps over twelve cycles up to 11 ns. Two points run at once at the code that the block measurement's bands pick: vmid, and the lock voltage that the bands' Kvco predicts. They give the fitted Kvco and lock voltage. Only when that lock voltage lies more than 0.3 V from vmid does a second pair run at the nearest code. The fit starts as soon as the bands are measured, and both runs below start as soon as it ends, beside the rest of the block measurements.
 
