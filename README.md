@@ -1,6 +1,6 @@
 # boxqlock
 
-boxqlock is a 4.000 GHz quadrature clock IP for SKY130 at 1.8 V. It gives I, Ib, Q and Qb to the samplers of a four-lane serial receiver. An integer-N sub-sampling PLL holds a direct bulk-coupled complementary LC QVCO against a 125 MHz reference at N = 32. A PFD-and-pump helper with a dead zone brings the frequency in and then drops out.
+boxqlock is a 4.000 GHz quadrature clock IP for SKY130 at 1.8 V. It gives I, Ib, Q and Qb to the samplers of a four-lane serial receiver. An integer-N sub-sampling PLL holds a direct bulk-coupled complementary LC QVCO against a 125 MHz reference at N = 32. A PFD-and-pump helper with a dead zone brings the frequency in and then drops out. A window comparator on vctrl keeps the loop off the flat top of the varactor curve, because the control logic steps the band when the sampling loop settles outside the window (`doc/logic.md`).
 
 ```
 ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
