@@ -19,9 +19,9 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `make check` on a clean clone of commit 2866226 (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
+Every figure below comes from the whole sign-off run of `make check` by `.ci/run` on a clean clone of commit 971611b with an empty HOME (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
 
-That run ended SIGNOFF FAIL: at ff the loop bench had not finished after its 25 minutes, where its whole transistor run found no operating point with the drawn blocks extracted and was still running (`doc/notes/loop-ff-operating-point.md`), so its rows had no figure there. `signoff/pending` now lists them. The drawn blocks' own configurations both ended SIGNOFF PASS. The CI run took 39.5 minutes and 223.9 CPU minutes on 8 cores, over the project's budget of 30 and 180.
+That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff but the four rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`. The drawn blocks' own configurations both ended SIGNOFF PASS. The three planted faults of the top level were caught (below). The CI run took 21.0 minutes of wall time and 115.8 CPU minutes on 8 cores, within the project's budget of 30 and 180, and the longest bench against its limit was the loop bench at ff, 10.8 of its 25 minutes (`doc/bench_results.md` gives every bench's time).
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -31,35 +31,37 @@ That run ended SIGNOFF FAIL: at ff the loop bench had not finished after its 25 
 | iq_error, 16 samples at tt | within 3 deg | -2.17 to -0.28 | | | extracted, `qvco`, at the tanks |
 | iq_sigma (own), 16 samples at tt | at most 1 deg | 0.64 | | | extracted, `qvco` |
 | iq_error_out (own), 16 samples at tt | within 3 deg | -2.81 to +1.40 | | | extracted, `qvco`, at i and q |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.251 ps | | | model estimate, extracted, `model` |
-| supply_jitter (stretch) | at most 3 ps | 1.99 ps | 2.25 | 7.47 (missed) | model, extracted, `model` |
-| ref_spur | at most -40 dBc | -79.5 | -82.6 | -72.5 | extracted, `spur` |
-| loop_bw, worst band | 3 to 8 MHz | 6.23 | 2.36 (missed) | 7.00 | model, extracted, `model` |
-| phase_margin, worst band | at least 50 deg | 53.9 | 51.4 | 52.2 | model, extracted, `model` |
-| fll_margin (own), the helper's loop | at least 45 deg | 60.2 | 58.2 | 46.4 | model, extracted, `model` |
-| cold_start | at most 20 us | 17.1 | 16.7 | 18.4 | model with the Verilated ctrl, extracted, `model` |
-| relock, at 125 C | at most 1000 ns | 282 | 318 | 254 | model, extracted, `model` at 125 C |
-| power, in lock | at most 36 mW at tt | 34.25 mW | | | extracted, `loop`, whole transistor loop |
-| lock_start | at least 50 ps | 71.6 ps | 98.7 | no figure (bench time-out) | extracted, `loop`, settling run |
-| lock_tt and lock | at most 2 ps | 0.62 ps | 0.58 | no figure (bench time-out) | extracted, `loop`, settling run |
-| agreement | at most 20 % | 8.6 % | 36.9 (missed) | no figure (bench time-out) | model against the settling run, extracted, `loop` |
-| transistor_count_min, _max (own) | 32 and 32 | 32 and 32 | 32 and 32 | no figure (bench time-out) | extracted, `loop`, whole transistor loop |
-| transistor_correction_ok (own) | 1 | 1 (+46.5 to -40.1 ps) | 0 (+41.9 to -52.7, missed) | no figure (bench time-out) | extracted, `loop`, whole transistor loop |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 25 | | | RTL around the model, `logic` |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.316 ps | 0.285 | 0.360 | model estimate, extracted, `model` (bias term 0.198, 0.142 and 0.249 ps) |
+| supply_jitter (stretch) | at most 3 ps | 2.19 ps | 1.28 | 5.46 (missed) | model, extracted, `model` |
+| ref_spur | at most -40 dBc | -79.5 | -82.6 | -72.3 | extracted, `spur` |
+| loop_bw, every band and lock voltage in the window | 3 to 8 MHz | 6.28 | 5.75 | 7.00 | model, extracted, `model` |
+| phase_margin, every band and lock voltage in the window | at least 50 deg | 53.25 | 50.66 | 51.80 | model, extracted, `model` |
+| fll_margin (own), the helper's loop | at least 45 deg | 60.0 | 66.0 | 54.0 | model, extracted, `model` |
+| cold_start | at most 20 us | 16.85 | 17.17 | 18.74 | model with the Verilated ctrl, extracted, `model` |
+| relock, at 125 C | at most 1000 ns | 300 | 292 | 254 | model, extracted, `model` at 125 C |
+| power, in lock | at most 36 mW at tt | 34.23 mW | | | extracted, `loop`, whole transistor loop |
+| lock_start | at least 50 ps | 82.1 ps | 80.4 | 80.7 | extracted, `loop`, settling run |
+| lock_tt and lock | at most 2 ps | 0.61 ps | 0.57 | 0.84 | extracted, `loop`, settling run |
+| agreement | at most 20 % | 4.3 % | 8.5 | 6.9 | model against the settling run on the fitted Kvco, extracted, `loop` |
+| transistor_count_min, _max (own) | 32 and 32 | 32 and 32 | 32 and 32 | 32 and 32 | extracted, `loop`, whole transistor loop |
+| transistor_correction_ok (own) | 1 | 1 | 1 | 1 | extracted, `loop`, whole transistor loop |
+| transistor_loop_share (own) | at least 0.5 | 0.98 | 0.90 | 0.89 | extracted, `loop`, whole transistor loop against the model |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 31 | | | RTL around the model, `logic` |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, `logic` |
 | setup_slack, hold_slack, route_violations, derate | | not built | | | |
+| window_high_error, window_low_error (own) | within 20 mV | -2.6 and -0.2 | +5.5 and +5.8 | +3.3 and +3.9 | schematic, `vctrl_window` |
 | oxide_peak_v (own) | at most 1.95 V | 1.816 | 1.725 | 1.905 | extracted, `oxide` |
-| body_forward_bias (own), at 125 C | at most 0.35 V | 0.190 | 0.164 | 0.241 | extracted, `qvco_start` at 125 C |
-| standby_leak (own), at 125 C | at most 5 nA | 3.93 | 3.85 | 4.51 | extracted, `vctrl_leak` |
+| body_forward_bias (own), at 125 C | at most 0.35 V | 0.189 | 0.164 | 0.240 | extracted, `qvco_start` at 125 C |
+| standby_leak (own), at 125 C | at most 5 nA | 3.94 | 3.85 | 4.51 | extracted, `vctrl_leak` |
 | detector_charge (own) | within 15 % | -0.9 % | -8.3 % | +10.7 % | schematic, `detector_gain` |
-| startup_gain_ss (own) | at least 2 | | 2.49 | | extracted, `qvco_start` |
+| startup_gain_ss (own) | at least 2 | | 2.48 | | extracted, `qvco_start` |
 | toggle_swing (own) | at most 0.25 V | 0.06 | 0.10 | 0.05 | schematic, `outbuf_drive` |
 | slope_regulation (own) | at most 15 % | 5.5 | 12.8 | 11.9 | schematic, `outbuf_slope` |
 | sequence_from_lag, _lead (own) | 1 | 1 and 1 | | | extracted, `qvco_seq` at tt (ss and ff run outside CI and were not run again on the drawn blocks) |
 | core_startup (qvco_core) | at least 2 | 3.08 | 2.54 | 3.79 | extracted core alone, `core_start` in `signoff/qvco_core.toml` |
 | bank_steps (bank) | dnl_lsb at most 0.5 | 0.047 | 0.027 | 0.134 | extracted bank alone, `bank_steps` in `signoff/bank.toml` |
 
-Other figures of that run: the model's bands have Kvco from 50.4 to 67.1 MHz/V at tt at their lock voltages (26.0 to 67.3 at ss); the fit of the transistor QVCO reads code 13 with Kvco 71.2 MHz/V and a lock voltage of 0.81 V at tt. The logic fault is caught by logic_bench and the buffer's coupling fault by toggle_swing; the pump's tail fault can't be judged while loop_bw misses at ss, and the bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The plots below come from an earlier run's `bank` folders, and from a `loop` run at tt outside CI on an earlier commit, with 5 ps steps, both on the schematic.
+Other figures of that run: within the window the model's bands have Kvco from 50.2 to 68.0 MHz/V at tt, 51.2 to 68.3 at ss and 55.3 to 69.1 at ff. The fit of the transistor QVCO reads code 13 with Kvco 71.4 MHz/V and a lock voltage of 0.81 V at tt, and the whole transistor loop then starts 0.17 MHz below N fref (0.06 MHz below at ss, 0.28 MHz above at ff). The phase margin at ss has 0.66 deg to spare, at the steepest step of the varactor curve (`doc/notes/loop-bandwidth-window.md`). The logic fault is caught by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at ss) and the pump's tail fault by loop_bw (9.38 MHz at ff), and the bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The tuning and lock plots below come from an earlier run's `bank` folders, and from a `loop` run at tt outside CI on an earlier commit, with 5 ps steps, both on the schematic. The phase noise plot comes from the `model` bench at tt on the extracted blocks at commit 88c606c, whose bias block is the present one.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)

@@ -2,6 +2,29 @@
 
 These are block figures from the schematic that the README's results table does not carry, and the sweeps that run outside CI. Each line names the bench and the corner or crossing that made it. Figures of the sign-off rows themselves are in the README, from the whole sign-off run.
 
+## Bench times in the CI run
+
+The CI run of 971611b (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1258 s of wall time and 115.8 CPU minutes. `make check` ran the drawn blocks' configurations first (qvco_core 58 s, bank 15 s) and then the top level with 6 benches at once and two decks a bench in the loop and model benches, in 1160 s, of which the rows took 967 s and the planted faults 193 s. The table gives each bench's wall time in seconds at each point that a row needs, read from the first and last file times of its run folder, against the bench's limit (25 minutes for `loop`, 10 for `model`, 12 for `bank`, 3 for `logic` and signoff's 30 minutes for every deck). Every bench finished within half of its limit, the loop bench at ff with the least room (648 s of 750).
+
+| Bench | Wall time (s) | Limit (min) |
+|---|---|---|
+| loop | tt 488, ss 470, ff 648 | 25 |
+| model | tt 82, ss 86, ff 154; at 125 C tt 84, ss 94, ff 102 | 10 |
+| bank | tt 171, ss 174, ff 170 | 12 |
+| qvco | 16 samples at tt, 20 to 37 each | 30 |
+| qvco_start | ss 122; at 125 C tt 100, ss 92, ff 103 | 30 |
+| qvco_seq | tt 117 | 30 |
+| spur | tt 78, ss 88, ff 96 | 30 |
+| outbuf_slope | tt 87, ss 81, ff 93 | 30 |
+| outbuf_drive | tt 55, ss 39, ff 51 | 30 |
+| oxide | tt 68, ss 65, ff 71 | 30 |
+| detector_gain | tt 26, ss 24, ff 22 | 30 |
+| vctrl_leak | at 125 C tt 4, ss 4, ff 3 | 30 |
+| vctrl_window | tt 4, ss 3, ff 4 | 30 |
+| logic | 2 | 3 |
+
+The planted faults reran their rows at every corner: the pump's tail fault the `model` bench in 187 s, the buffer's coupling fault `outbuf_drive` in 102 s and the logic fault the `logic` bench in 16 s. The loop bench's own log gives 14.1, 13.2 and 19.1 CPU minutes at tt, ss and ff.
+
 ## Crossings of the ranges
 
 `make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). Every figure below is from one `make crossings` run on the schematic at commit d127a27, with the sampler's dummy switches, the pump's 30 uA tails, the output buffer's w=4 l=0.5 bias diode, 2 kohm degeneration and peak-detector slope regulation, and the QVCO core's wide coupling resistors.
