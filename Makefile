@@ -41,11 +41,11 @@ pending:
 
 # Build, unit tests, the open items, then the sign-off runs. The drawn blocks' configurations are
 # short and run first, one after the other, on every core. The top level then runs SIGNOFF_JOBS
-# benches at once, and the loop and model benches run BENCH_JOBS decks each, so that the
-# simulations running at once stay near the number of cores. Every verdict is printed again at
+# benches at once (three quarters of the cores, two at least), and the loop and model benches run
+# BENCH_JOBS decks each, so that the simulations running at once stay near the number of cores. Every verdict is printed again at
 # the end with the run's wall time.
 CORES := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 3 / 4 > 2 ? $(CORES) * 3 / 4 : 2 )))
 BENCH_JOBS ?= 2
 export BENCH_JOBS
 DRAWN_CONFIGS = $(wildcard signoff/qvco_core.toml signoff/bank.toml)

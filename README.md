@@ -71,7 +71,7 @@ Other figures of that run: within the window the model's bands have Kvco from 50
 
 The tests, from a clean clone: builds the model, the logic and the measurement tools, runs their unit tests, prints `signoff/pending`, then runs the whole sign-off, whose verdicts end the log, and prints the run's time. `.ci/run` installs what it needs, calls this and prints the run's wall and CPU time.
 
-The drawn blocks' configurations are short and run first, on every core. The top level then runs three quarters of the cores' worth of benches at once (`SIGNOFF_JOBS`), and the loop and model benches each run two decks at once (`BENCH_JOBS`), so the simulations that run together stay near the number of cores. Both can be set on the command line.
+The drawn blocks' configurations are short and run first, on every core. The top level then runs as many benches at once as three quarters of the cores, two at least (`SIGNOFF_JOBS`), and the loop and model benches each run two decks at once (`BENCH_JOBS`), so the simulations that run together stay near the number of cores. Both can be set on the command line.
 
     make check
 

@@ -13,10 +13,10 @@ A whole `.ci/run` of 55cfa4d on a clean clone with an empty HOME took 65.5 minut
 
 ## Fix
 
-- `make check` runs the drawn blocks' configurations first, one after the other on every core (about a minute), and then the top level with `SIGNOFF_JOBS` benches at once, three quarters of the cores, and `BENCH_JOBS` decks a bench in the loop and model benches, two by default.
+- `make check` runs the drawn blocks' configurations first, one after the other on every core (about a minute), and then the top level with `SIGNOFF_JOBS` benches at once, three quarters of the cores and two at least, and `BENCH_JOBS` decks a bench in the loop and model benches, two by default.
 - `tools/model_params.py` measures by scope. The loop bench's phase step takes the bands, the detector, the filter and the leakage, and the model bench's run at another temperature than the corner's own (signoff's folder CORNER_temp_T) leaves out the noise and the supply and bias sensitivities. The model reads a parameter file without its helper and start-up group or its noise group and refuses any analysis that needs the missing one. At tt the 125 C run's block measurements fell from 138 to 80 s of ngspice CPU time.
 - The transistor run's operating point at ff converges with the pump enabled after it (`loop-ff-operating-point.md`).
 
 ## Result
 
-The CI run of 971611b took 21.0 minutes of wall time and 115.8 CPU minutes on 8 cores and ended SIGNOFF OPEN, with only the logic flow's four rows open. Every bench finished within half of its limit, the loop bench at ff with the least room, 10.8 of its 25 minutes (`doc/bench_results.md`). On a machine with 2 cores the same work needs about 60 minutes at full load, inside CI's 120.
+The CI run of 971611b took 21.0 minutes of wall time and 115.8 CPU minutes on 8 cores and ended SIGNOFF OPEN, with only the logic flow's four rows open. Every bench finished within half of its limit, the loop bench at ff with the least room, 10.8 of its 25 minutes (`doc/bench_results.md`). On 2 cores `make check` runs two benches at once, and the same 115.8 CPU minutes would need about an hour of wall time, inside CI's 120; that was estimated, not run.
