@@ -76,6 +76,8 @@ Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to 
 
 A run that does not lock or settle prints no figure for its row and a `note:` with the ctrl's status register. The program still exits with 0, so that the corner's other rows are judged, and the sign-off reports the row without a figure as unmeasured. A parameter file that can't be read, or any other error, exits with 1.
 
+A parameter file may leave out two groups whole. The loop bench's file for the phase step has neither the helper and start-up times (the fll_ keys, bias_settle_s, qvco_settle_s) nor the noise and supply sensitivities, and the model bench's file at 125 C, which only the relock row reads, has no noise group. Without the noise group the program prints no jitter or supply jitter and says so in a note. Without the start-up group it can run only the phase step, and a cold start or relock refuses the file. A group that is there in part is refused by the parser.
+
 ## Bench interface
 
 The `Loop` class in `model/loop.hpp` offers stimulus hooks (standby, reference removed, div_clk stopped, QVCO dead, wrong sequence for the next starts, band shift, vctrl forced, count offset, register access) and observers (time, lock, bank, vctrl, phase and frequency error, the ctrl's outputs, status and version). A count offset is modelled as a frequency shift of one count's worth (31.25 MHz for a 128-cycle window unless given), so the QVCO itself moves and the helper sees it as well. A register read takes two clk cycles of simulated time because reg_rdata is registered.
