@@ -23,6 +23,8 @@ The CI run of 971611b (`.ci/run` on a clean clone with an empty HOME, 8 cores) t
 | vctrl_window | tt 4, ss 3, ff 4 | 30 |
 | logic | 2 | 3 |
 
+A second CI run, of d92337e, whose changes since 971611b are in documents and in `make check`'s least number of benches at once (two, which 8 cores don't reach), gave every figure of the rows unchanged and took 1316 s and 124.0 CPU minutes. Its loop bench took 535, 517 and 680 s at tt, ss and ff, so the ff bench keeps less than a tenth of its half limit in hand on a loaded machine.
+
 The planted faults reran their rows at every corner: the pump's tail fault the `model` bench in 187 s, the buffer's coupling fault `outbuf_drive` in 102 s and the logic fault the `logic` bench in 16 s. The loop bench's own log gives 14.1, 13.2 and 19.1 CPU minutes at tt, ss and ff.
 
 ## Crossings of the ranges
