@@ -27,3 +27,19 @@ plot-noise: build/boxqlock_model
 	./build/boxqlock_model --params $(NOISE_PARAMS) --noise-table build/plots/noise_tt.txt > build/plots/model_tt.txt
 	$(PLOT_PYTHON) tools/plots.py noise --table build/plots/noise_tt.txt --run "$(NOISE_RUN)" \
 	    --out doc/plots/phase_noise_tt.png
+
+# DATASHEET
+# The electrical table of doc/datasheet.md, from a whole sign-off run. RUN names the run at the
+# table's head, e.g. make datasheet-table RUN="the CI run of abc1234".
+REPORT = build/signoff/boxqlock/report.json
+
+.PHONY: datasheet-table test-datasheet
+
+datasheet-table:
+	@test -n "$(RUN)" || { echo "datasheet-table: RUN must name the run of $(REPORT)"; exit 1; }
+	python3 tools/datasheet_table.py $(REPORT) --run "$(RUN)" --doc doc/datasheet.md
+
+test: test-datasheet
+
+test-datasheet:
+	python3 -m unittest discover -s tests/datasheet -p 'test_*.py'
