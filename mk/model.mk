@@ -42,8 +42,9 @@ build/test_model: build/model/test_model.o build/model/libboxqlock_model.a $(MOD
 build/model/test_model.o: tests/model/test_model.cpp $(MODEL_HEADERS) $(MODEL_VDIR)/libVctrl.a
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-# The program must refuse a garbled parameter file and a missing one, and a
-# straight tuning law without its lock voltage or without a step.
+# The program must refuse a garbled parameter file and a missing one, a
+# straight tuning law without its lock voltage or without a step, and a supply
+# table from a file without the noise group.
 test-model: build/test_model build/boxqlock_model
 	./build/test_model tests/cases/model
 	! ./build/boxqlock_model --params tests/cases/model/bad_number.params
@@ -52,3 +53,9 @@ test-model: build/test_model build/boxqlock_model
 	./build/boxqlock_model --nominal tt --step 20 --cycles 2 --kvco 60e6 --vlock 0.9 | grep -q '^step 2 '
 	! ./build/boxqlock_model --nominal tt --step 20 --cycles 2 --kvco 60e6
 	! ./build/boxqlock_model --nominal tt --kvco 60e6 --vlock 0.9
+	./build/boxqlock_model --nominal tt --supply-table build/model/supply_tt.txt | grep -q '^supply_jitter_pp_ps = '
+	test $$(grep -c '^[0-9]' build/model/supply_tt.txt) -eq 136
+	grep -Ev '^(pushing_hz_per_v|isf_rms|qmax_c|tank_noise_a2_hz|flicker_corner_hz|pump_noise_a2_hz|sampler_noise_v2|det_slope_v_rad|bias_noise_f_hz|bias_noise_a2_hz|bias_line_a|bias_sens_hz_per_a|ref_pn_dbc_hz) ' \
+	    tests/cases/model/measured_tt_27.params > build/model/no_noise.params
+	./build/boxqlock_model --params build/model/no_noise.params 2>&1 | grep -q '^note: no jitter or supply jitter'
+	! ./build/boxqlock_model --params build/model/no_noise.params --supply-table build/model/supply_none.txt

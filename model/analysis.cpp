@@ -382,19 +382,27 @@ Jitter integrate_jitter(const Params& p, const Band& band, double f_low, double 
     return result;
 }
 
-double supply_jitter_pp(const Params& p, const Band& band, double volts, double f_low, double f_high,
-                        int points_per_decade) {
+std::vector<SupplyPoint> supply_jitter_sweep(const Params& p, const Band& band, double volts, double f_low,
+                                             double f_high, int points_per_decade) {
     need(p.has_noise, "noise and supply sensitivities", "the supply jitter");
     double kd = detector_gain(p);
     double f0 = p.f_target();
     int count = int(std::ceil(std::log10(f_high / f_low) * points_per_decade));
-    double worst = 0;
+    std::vector<SupplyPoint> sweep;
     for (int k = 0; k <= count; ++k) {
-        double f = f_low * std::pow(f_high / f_low, double(k) / count);
+        double f = count > 0 ? f_low * std::pow(f_high / f_low, double(k) / count) : f_low;
         double deviation = std::fabs(p.pushing_hz_per_v) * volts / f;   // rad, free running, either sign of pushing
         double closed = deviation * std::abs(1.0 / (1.0 + open_loop(p, kd, band.kvco, f)));
-        worst = std::max(worst, 2 * closed / (2 * kPi * f0));
+        sweep.push_back({f, 2 * closed / (2 * kPi * f0)});
     }
+    return sweep;
+}
+
+double supply_jitter_pp(const Params& p, const Band& band, double volts, double f_low, double f_high,
+                        int points_per_decade) {
+    double worst = 0;
+    for (const auto& point : supply_jitter_sweep(p, band, volts, f_low, f_high, points_per_decade))
+        worst = std::max(worst, point.pp);
     return worst;
 }
 

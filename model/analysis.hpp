@@ -73,7 +73,14 @@ struct Jitter {
 Jitter integrate_jitter(const Params& p, const Band& band, double f_low = 10e3, double f_high = 100e6,
                         int points_per_decade = 200);
 
-// Peak-to-peak timing from a supply tone of amplitude volts, worst over the sweep.
+// Peak-to-peak timing from a supply tone of amplitude volts at each ripple
+// frequency of the sweep, and the worst of them.
+struct SupplyPoint {
+    double f = 0;       // Hz, ripple
+    double pp = 0;      // s, peak to peak
+};
+std::vector<SupplyPoint> supply_jitter_sweep(const Params& p, const Band& band, double volts = 10e-3,
+                                             double f_low = 100e3, double f_high = 50e6, int points_per_decade = 50);
 double supply_jitter_pp(const Params& p, const Band& band, double volts = 10e-3, double f_low = 100e3,
                         double f_high = 50e6, int points_per_decade = 50);
 

@@ -15,7 +15,7 @@ using namespace boxqlock;
 namespace {
 
 int usage() {
-    std::cerr << "usage: boxqlock_model (--params FILE | --nominal CORNER) [--noise-table FILE]\n"
+    std::cerr << "usage: boxqlock_model (--params FILE | --nominal CORNER) [--noise-table FILE] [--supply-table FILE]\n"
                  "       boxqlock_model (--params FILE | --nominal CORNER) --step PS --cycles K [--kvco HZ_PER_V --vlock V]\n";
     return 2;
 }
@@ -38,10 +38,22 @@ void write_noise_table(const std::string& path, const Jitter& jitter) {
     if (!out) throw std::runtime_error(path + ": write failed");
 }
 
+void write_supply_table(const std::string& path, const Band& band, const std::vector<SupplyPoint>& sweep) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error(path + ": cannot write");
+    char head[160];
+    std::snprintf(head, sizeof head, "# code %d at %.3f V, %.1f MHz/V, the worst point of the settling range\n",
+                  band.code, band.v_lock, band.kvco * 1e-6);
+    out << "# supply-induced jitter from 10 mV of ripple, peak to peak; written by boxqlock_model\n" << head;
+    out << "# ripple_hz jitter_pp_ps\n";
+    for (const auto& point : sweep) out << point.f << " " << point.pp * 1e12 << "\n";
+    if (!out) throw std::runtime_error(path + ": write failed");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string params_path, nominal, noise_path;
+    std::string params_path, nominal, noise_path, supply_path;
     double step_ps = NAN, kvco = NAN, v_lock = NAN;
     int cycles = -1;
     for (int k = 1; k < argc; ++k) {
@@ -52,6 +64,7 @@ int main(int argc, char** argv) {
             if (arg == "--params") params_path = value;
             else if (arg == "--nominal") nominal = value;
             else if (arg == "--noise-table") noise_path = value;
+            else if (arg == "--supply-table") supply_path = value;
             else if (arg == "--step") step_ps = std::stod(value);
             else if (arg == "--cycles") cycles = std::stoi(value);
             else if (arg == "--kvco") kvco = std::stod(value);
@@ -141,9 +154,23 @@ int main(int argc, char** argv) {
                             " dBc/Hz at 125 MHz) is an assumption");
 
             double supply = 0;
-            for (const auto& loop : loops) supply = std::max(supply, supply_jitter_pp(p, loop.band));
+            std::vector<SupplyPoint> worst_sweep;
+            const Band* worst_band = nullptr;
+            for (const auto& loop : loops) {
+                auto sweep = supply_jitter_sweep(p, loop.band);
+                for (const auto& point : sweep) {
+                    if (!worst_band || point.pp > supply) {
+                        supply = point.pp;
+                        worst_band = &loop.band;
+                        worst_sweep = sweep;
+                    }
+                }
+            }
             figure("supply_jitter_pp_ps", supply * 1e12);
+            if (!supply_path.empty() && worst_band) write_supply_table(supply_path, *worst_band, worst_sweep);
         } else {
+            if (!noise_path.empty() || !supply_path.empty())
+                throw std::runtime_error("the parameter file has no noise or supply sensitivities, so no table can be written");
             notes.push_back("no jitter or supply jitter: the parameter file has no noise or supply sensitivities");
         }
 

@@ -653,6 +653,19 @@ void test_supply() {
     double sweep = supply_jitter_pp(p, band, 10e-3, 1e6, 2e6);
     check(near(sweep, hand, 1e-4), "a sweep keeps its worst tone", number(sweep * 1e12) + " ps");
 
+    // The sweep's table, from 1 to 2 MHz: 16 steps of 1/50 decade, falling as 1 / f
+    auto table = supply_jitter_sweep(p, band, 10e-3, 1e6, 2e6);
+    bool rising = true;
+    for (std::size_t k = 1; k < table.size(); ++k) rising = rising && table[k].f > table[k - 1].f;
+    check(table.size() == 17 && rising && near(table.front().f, 1e6, 1e-9) && near(table.back().f, 2e6, 1e-9),
+          "supply table spans 1 to 2 MHz in rising order", std::to_string(table.size()) + " points");
+    check(near(table.front().pp, hand, 1e-4) && near(table.back().pp, hand / 2, 1e-4),
+          "supply table falls as 1 / f with the loop opened",
+          number(table.front().pp * 1e12) + " to " + number(table.back().pp * 1e12) + " ps");
+    double table_worst = 0;
+    for (const auto& point : table) table_worst = std::max(table_worst, point.pp);
+    check(table_worst == sweep, "supply figure is the table's worst point", number(table_worst * 1e12) + " ps");
+
     // With the loop closed, a tone well inside the bandwidth is suppressed by |1 + L|
     Params closed = nominal_params("tt");
     closed.pushing_hz_per_v = 20e6;

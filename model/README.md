@@ -63,7 +63,7 @@ The bias term is the noise current of the QVCO's bias line, which the QVCO mirro
 
 Jitter is sqrt(2 * integral of L from 10 kHz to 100 MHz) / (2 pi N fref), integrated on 200 points a decade. It is an estimate from simulated sensitivities and device noise, and the reference floor is an assumption. The QVCO term uses one tank's noise and takes no credit for the coupling of the two cores.
 
-Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to peak, the worst over 100 kHz to 50 MHz. The 10 mV is taken as the tone's amplitude.
+Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to peak, the worst over 100 kHz to 50 MHz. The 10 mV is taken as the tone's amplitude. `--supply-table FILE` writes the sweep (ripple frequency, peak-to-peak jitter) at the point of the settling range that gives the figure, as `--noise-table FILE` writes the phase noise by source at the point of the worst jitter. A file without the noise group refuses both.
 
 ## Event analyses
 
@@ -88,4 +88,4 @@ A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong m
 
 ## Build and tests
 
-`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them, and a bias spectrum that is missing, short of 100 MHz, out of order, garbled, of unequal length or with a zero point, or has no line current), the optional groups (a file for the phase step alone, with no helper, start-up or noise group, steps as the whole file does; a file without noise refuses the jitter and the supply jitter, one without the start-up group refuses a cold start and a relock; a group in part is refused), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, on the file's band and on straight tuning laws of 25 and 100 MHz/V, the straight law on the ss file's own band against that band's step, and its refusal of a Kvco or lock voltage that is not positive or lies outside the supply, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the bias term against its closed forms with the loop opened (a flat spectrum and a 1/f one, and four times the density doubling the jitter), a flat spectrum of many points against the former single white point with the loop closed, the refusal to extrapolate the bias spectrum, the worst picks in both orders, the settling range on a band whose slope falls on the flat top (judged at 0.49, 0.7375, 0.9455 and 1.041 V with 44.4, 66.7, 44.4 and 44.4 MHz/V at 1.8 V, a band that reaches N fref only above the range left out, a range outside the grid and an inverted range refused), the window step on the measured ss file (a lock 60 mV above the window steps the code down, 10 mV inside the upper edge it stays, 40 mV below the window it steps up, each ending inside the window), and the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds, whose bias noise was taken with the bias off and stands as a flat spectrum at that reading; the ss file with the drawn blocks extracted serves the window step alone) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
+`make build/boxqlock_model` Verilates rtl/ctrl.sv into build/model/vctrl. `make test-model` runs build/test_model on tests/cases/model. It checks the parser against garbled and missing files (a missing or negative flag threshold among them, and a bias spectrum that is missing, short of 100 MHz, out of order, garbled, of unequal length or with a zero point, or has no line current), the optional groups (a file for the phase step alone, with no helper, start-up or noise group, steps as the whole file does; a file without noise refuses the jitter and the supply jitter, one without the start-up group refuses a cold start and a relock; a group in part is refused), the filter against its closed form, the unity-gain frequency and margin against hand arithmetic, a proportional phase step's decay ratio 1 - 2 pi Kvco R K_q in both signs, on the file's band and on straight tuning laws of 25 and 100 MHz/V, the straight law on the ss file's own band against that band's step, and its refusal of a Kvco or lock voltage that is not positive or lies outside the supply, the helper's sign, the helper's flags for fixed pulses on both sides of unequal up and down thresholds, K_d from the fit on sine tables with a second harmonic of either sign and lock on either side of zero (5 and 10 uA/rad), and its refusal of a gapped, empty or four-point table, the ISF noise formula, the bias term against its closed forms with the loop opened (a flat spectrum and a 1/f one, and four times the density doubling the jitter), a flat spectrum of many points against the former single white point with the loop closed, the refusal to extrapolate the bias spectrum, the worst picks in both orders, the settling range on a band whose slope falls on the flat top (judged at 0.49, 0.7375, 0.9455 and 1.041 V with 44.4, 66.7, 44.4 and 44.4 MHz/V at 1.8 V, a band that reaches N fref only above the range left out, a range outside the grid and an inverted range refused), the window step on the measured ss file (a lock 60 mV above the window steps the code down, 10 mV inside the upper edge it stays, 40 mV below the window it steps up, each ending inside the window), the supply figure for one tone (10 mV at 1 MHz and 20 MHz/V with the loop opened gives 15.92 ps peak to peak, half that at 2 MHz, and the closed loop divides a 100 kHz tone by |1 + L|), and the sweep's table from 1 to 2 MHz (17 points in rising order, from 15.92 to 7.96 ps, its worst point the figure). It also runs the cold starts and relocks of the measured files in tests/cases/model (copies of the `model` bench's files at tt, 27 C and 125 C, and an older 27 C file, each with its flag thresholds, whose bias noise was taken with the bias off and stands as a flat spectrum at that reading; the ss file with the drawn blocks extracted serves the window step alone) against 20 us and 1000 ns. The 125 C file's relock (1094 ns, with the detector gain of that file) is a listed miss. The test takes about 6 CPU seconds.
