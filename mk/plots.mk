@@ -1,32 +1,33 @@
 # PLOTS
-# The PNGs in doc/plots/ come from the runs that `make plot-runs` leaves in build/signoff/
-# (the bank bench at three corners, the loop bench at tt) and from the model's noise table.
-# NOISE_PARAMS may name the parameter file of another run at tt, and NOISE_RUN is printed on the plot.
+# The PNGs in doc/plots/ come from the run folders of a whole sign-off run (make check leaves them
+# in build/signoff/boxqlock/spec): the bank bench at three corners, the loop bench's settling run
+# at tt, and the model's noise and supply tables from the model bench's parameter files.
+# PLOT_LABEL names that run in every title, e.g. make plots PLOT_LABEL="CI run of abc1234".
 PLOT_PYTHON = /usr/bin/python3
-RUNS = build/signoff
-NOISE_PARAMS = $(RUNS)/sim.loop.tt/spec/loop/tt/model.params
-NOISE_RUN = the loop bench at tt
+SPEC_RUN = build/signoff/boxqlock/spec
+PLOT_CORNERS = tt ss ff
 
-.PHONY: plots plot-runs plot-noise
+.PHONY: plots plot-tables
 
-plot-runs: all
-	$(MAKE) --no-print-directory bank CORNER=tt
-	$(MAKE) --no-print-directory bank CORNER=ss
-	$(MAKE) --no-print-directory bank CORNER=ff
-	$(MAKE) --no-print-directory loop CORNER=tt
+plot-tables: build/boxqlock_model
+	@mkdir -p build/plots
+	@for corner in $(PLOT_CORNERS); do \
+	    ./build/boxqlock_model --params $(SPEC_RUN)/model/$$corner/model.params \
+	        --noise-table build/plots/noise_$$corner.txt --supply-table build/plots/supply_$$corner.txt \
+	        > build/plots/model_$$corner.txt || exit 1; \
+	done
 
-plots: build/boxqlock_model plot-noise
-	@mkdir -p build/plots doc/plots
-	$(PLOT_PYTHON) tools/plots.py tuning --run tt $(RUNS)/sim.bank.tt/spec/bank/tt \
-	    --run ss $(RUNS)/sim.bank.ss/spec/bank/ss --run ff $(RUNS)/sim.bank.ff/spec/bank/ff --out doc/plots/tuning.png
-	$(PLOT_PYTHON) tools/plots.py lock --table $(RUNS)/sim.loop.tt/spec/loop/tt/settle/loop_settle.table \
-	    --out doc/plots/lock_tt.png
-
-plot-noise: build/boxqlock_model
-	@mkdir -p build/plots doc/plots
-	./build/boxqlock_model --params $(NOISE_PARAMS) --noise-table build/plots/noise_tt.txt > build/plots/model_tt.txt
-	$(PLOT_PYTHON) tools/plots.py noise --table build/plots/noise_tt.txt --run "$(NOISE_RUN)" \
-	    --out doc/plots/phase_noise_tt.png
+plots: plot-tables
+	@test -n "$(PLOT_LABEL)" || { echo "plots: PLOT_LABEL must name the run in $(SPEC_RUN)"; exit 1; }
+	$(PLOT_PYTHON) tools/plots.py tuning --run tt $(SPEC_RUN)/bank/tt --run ss $(SPEC_RUN)/bank/ss \
+	    --run ff $(SPEC_RUN)/bank/ff --label "$(PLOT_LABEL), bank bench at tt, ss and ff" --out doc/plots/tuning.png
+	$(PLOT_PYTHON) tools/plots.py lock --table $(SPEC_RUN)/loop/tt/settle/loop_settle.table \
+	    --label "$(PLOT_LABEL), loop bench at tt" --out doc/plots/lock_tt.png
+	$(PLOT_PYTHON) tools/plots.py noise --table build/plots/noise_tt.txt \
+	    --run "$(PLOT_LABEL), model bench's parameter file at tt" --out doc/plots/phase_noise_tt.png
+	$(PLOT_PYTHON) tools/plots.py supply --run tt build/plots/supply_tt.txt --run ss build/plots/supply_ss.txt \
+	    --run ff build/plots/supply_ff.txt --label "$(PLOT_LABEL), model bench's parameter files" \
+	    --out doc/plots/supply_jitter.png
 
 # DATASHEET
 # The electrical table of doc/datasheet.md, from a whole sign-off run. RUN names the run at the

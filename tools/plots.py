@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 FOOTER = "made by tools/plots.py from {source}"
+SUPPLY_LIMIT_PS = 3.0
 
 
 def table(path, columns):
@@ -36,7 +37,7 @@ def finish(figure, out, source):
 
 
 # TUNING CURVES
-def tuning(runs, out):
+def tuning(runs, out, label):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner, folder in runs:
         bands = table(Path(folder) / "bands.txt", 3)
@@ -46,7 +47,7 @@ def tuning(runs, out):
     axes.axhspan(3.90, 4.10, color="green", alpha=0.1, label="3.90 to 4.10 GHz")
     axes.set_xlabel("bank code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("QVCO bands, bank bench, schematic")
+    axes.set_title(f"QVCO bands, bank bench, extracted QVCO and bank\n{label}", fontsize=10)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     finish(figure, out, "the bank bench's bands.txt")
@@ -59,7 +60,7 @@ def crossings(time, wave, level):
     return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
 
 
-def lock(path, vdd, out):
+def lock(path, vdd, out, label):
     data = table(path, 4)
     time, ref, out_i, vctrl = data.T
     edges = crossings(time, ref, vdd / 2)
@@ -79,7 +80,7 @@ def lock(path, vdd, out):
     error = (delay - settled + period / 2) % period - period / 2
     upper.plot(edge_times * 1e9, error * 1e12, marker=".")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title("Settling run of the loop bench, tt")
+    upper.set_title(f"Settling run of the loop bench, tt\n{label}", fontsize=10)
     upper.grid(alpha=0.3)
     lower.plot(time * 1e9, vctrl)
     lower.set_xlabel("time (ns)")
@@ -101,11 +102,31 @@ def noise(path, out, run):
         axes.semilogx(data[:, 0], data[:, column], label=name, linewidth=2.0 if name == "total" else 1.0)
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise by source, model estimate, tt")
+    axes.set_title(f"Phase noise by source, model estimate, tt\n{run}", fontsize=10)
     axes.set_ylim(-180, -80)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
-    finish(figure, out, f"the model's noise table of {run}, an estimate from device noise")
+    finish(figure, out, "the model's noise table, an estimate from simulated sensitivities and device noise")
+
+
+# SUPPLY-INDUCED JITTER
+def supply(runs, out, label):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner, path in runs:
+        lines = Path(path).read_text().splitlines()
+        where = next((line[2:] for line in lines if line.startswith("# code ")), None)
+        if where is None:
+            sys.exit(f"plots: {path} does not say which band it is")
+        data = table(path, 2)
+        worst = data[:, 1].max()
+        axes.semilogx(data[:, 0], data[:, 1], label=f"{corner}, worst {worst:.2f} ps, {where.split(',')[0]}")
+    axes.axhline(SUPPLY_LIMIT_PS, color="red", linestyle="--", linewidth=1, label=f"{SUPPLY_LIMIT_PS:g} ps (stretch)")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("jitter, peak to peak (ps)")
+    axes.set_title(f"Supply-induced jitter from 10 mV of ripple, model\n{label}", fontsize=10)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    finish(figure, out, "the model's supply table, from the QVCO's measured supply pushing")
 
 
 def main():
@@ -113,20 +134,28 @@ def main():
     sub = parser.add_subparsers(dest="plot", required=True)
     one = sub.add_parser("tuning")
     one.add_argument("--run", nargs=2, action="append", metavar=("CORNER", "FOLDER"), required=True)
+    one.add_argument("--label", required=True, help="the run that made the folders, printed in the title")
     one.add_argument("--out", required=True)
     one = sub.add_parser("lock")
     one.add_argument("--table", required=True)
     one.add_argument("--vdd", type=float, default=1.8)
+    one.add_argument("--label", required=True, help="the run that made the table, printed in the title")
+    one.add_argument("--out", required=True)
+    one = sub.add_parser("supply")
+    one.add_argument("--run", nargs=2, action="append", metavar=("CORNER", "TABLE"), required=True)
+    one.add_argument("--label", required=True, help="the run whose parameter files made the tables")
     one.add_argument("--out", required=True)
     one = sub.add_parser("noise")
     one.add_argument("--table", required=True)
-    one.add_argument("--run", required=True, help="the run whose parameter file made the table, named in the footer")
+    one.add_argument("--run", required=True, help="the run whose parameter file made the table, printed in the title")
     one.add_argument("--out", required=True)
     args = parser.parse_args()
     if args.plot == "tuning":
-        tuning(args.run, args.out)
+        tuning(args.run, args.out, args.label)
     elif args.plot == "lock":
-        lock(args.table, args.vdd, args.out)
+        lock(args.table, args.vdd, args.out, args.label)
+    elif args.plot == "supply":
+        supply(args.run, args.out, args.label)
     else:
         noise(args.table, args.out, args.run)
 
