@@ -214,12 +214,12 @@ def table_row(row, values, statuses, sources, all_corners):
             cells.append("missing")
     bench = row["figure"].split(".")[0]
     source = sources.get(bench, "not built")
-    return [name, limit_text(row)] + cells + [status_text(row, statuses.get(row["name"]), figures, corners),
+    return [name, row.get("about", "").replace("|", "/"), limit_text(row)] + cells + [status_text(row, statuses.get(row["name"]), figures, corners),
                                             f"{source}, `{bench}`"]
 
 
 def markdown(rows, values, statuses, sources, corners, run, verdict):
-    header = ["Row", "Limit", "tt", "ss", "ff", "Status", "Source and bench"]
+    header = ["Row", "Meaning", "Limit", "tt", "ss", "ff", "Status", "Source and bench"]
     lines = [BEGIN, "", f"Figures from {run}, which ended SIGNOFF {verdict}.", ""]
     for own, title in ((False, "Specification rows"), (True, "Own rows")):
         chosen = [row for row in rows if row["own"] == own]

@@ -59,30 +59,30 @@ class KnownTable(unittest.TestCase):
 
     def test_corners_in_order(self):
         self.assertEqual(row(self.table, "range_low"),
-                         "| range_low | at most 3.9 GHz | 3.434 | 3.266 | 3.616 | met | extracted, `bank` |")
+                         "| range_low | lowest frequency reached | at most 3.9 GHz | 3.434 | 3.266 | 3.616 | met | extracted, `bank` |")
 
     def test_temperature_and_model(self):
         self.assertEqual(row(self.table, "relock"),
-                         "| relock, 125 C | at most 1000 ns | 300 | 292 | 254 | met | model, extracted, `model` |")
+                         "| relock, 125 C |  | at most 1000 ns | 300 | 292 | 254 | met | model, extracted, `model` |")
 
     def test_drawn_cell_through_an_include(self):
         self.assertEqual(row(self.table, "standby_leak (own)"),
-                         "| standby_leak (own), 125 C | at most 5 nA | 3.935 | 3.847 | 4.514 | met | extracted, `leak` |")
+                         "| standby_leak (own), 125 C |  | at most 5 nA | 3.935 | 3.847 | 4.514 | met | extracted, `leak` |")
 
     def test_schematic_and_negative_figure(self):
         self.assertTrue(row(self.table, "window_high_error (own)").startswith(
-            "| window_high_error (own) | within ±20 mV | -2.565 |"))
+            "| window_high_error (own) |  | within ±20 mV | -2.565 |"))
         self.assertTrue(row(self.table, "window_high_error (own)").endswith("| schematic, `window` |"))
 
     def test_samples_span(self):
         self.assertEqual(row(self.table, "iq_error"),
-                         "| iq_error, 4 samples | within ±3 deg | -2.166 to 1.25 |  |  | met | extracted, `qvco` |")
+                         "| iq_error, 4 samples |  | within ±3 deg | -2.166 to 1.25 |  |  | met | extracted, `qvco` |")
 
     def test_statistic(self):
-        self.assertIn("| iq_sigma (own), sigma of 4 samples | at most 1 deg | 0.6419 |", self.table)
+        self.assertIn("| iq_sigma (own), sigma of 4 samples |  | at most 1 deg | 0.6419 |", self.table)
 
     def test_rtl_bench(self):
-        self.assertEqual(row(self.table, "logic_bench"), "| logic_bench | at most 0 | 0 |  |  | met | RTL, `logic` |")
+        self.assertEqual(row(self.table, "logic_bench"), "| logic_bench |  | at most 0 | 0 |  |  | met | RTL, `logic` |")
 
     def test_every_row_kept(self):
         for name in ("range_low", "band_overlap", "iq_error", "relock", "supply_jitter", "logic_bench",
@@ -95,7 +95,7 @@ class Missing(unittest.TestCase):
     def test_row_without_bench(self):
         status, table, _ = run(CASES / "run" / "report.json")
         self.assertEqual(row(table, "setup_slack"),
-                         "| setup_slack | at least 0 ns | missing |  |  | open | not built, `flow` |")
+                         "| setup_slack |  | at least 0 ns | missing |  |  | open | not built, `flow` |")
 
     def test_one_corner_missing(self):
         status, table, _ = run(CASES / "run" / "report.json")
@@ -106,7 +106,7 @@ class Missing(unittest.TestCase):
                                          if not line.startswith("band_overlap,"))) as report:
             status, table, _ = run(report)
         self.assertEqual(status, 0)
-        self.assertIn("| band_overlap | at least 0.3 | missing | missing | missing | met |", table)
+        self.assertIn("| band_overlap |  | at least 0.3 | missing | missing | missing | met |", table)
 
     def test_stretch_row_missing_a_corner(self):
         with Copy(lambda text: text.replace("supply_jitter,ss,1.284,ps,schematic\n", "")) as report:

@@ -24,6 +24,7 @@ name = "range_low"
 figure = "bank.f_low_ghz"
 max = 3.90
 unit = "GHz"
+about = "lowest frequency reached"
 
 [[spec]]
 name = "band_overlap"

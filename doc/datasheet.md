@@ -1,0 +1,261 @@
+# boxqlock datasheet
+
+boxqlock is a 4.000 GHz quadrature clock for SKY130 at 1.8 V, made for the I/Q samplers of a four-lane serial receiver. It takes a 125 MHz CMOS reference and drives I, Ib, Q and Qb rail to rail, with Q lagging I by 90 degrees. An integer-N sub-sampling PLL (N = 32) holds a direct bulk-coupled complementary LC QVCO with a 64-code switched MIM bank. A PFD-and-pump helper pulls the frequency in after the band search and then drops out. The IP is delivered as the analog macro `boxqlock` (ip/boxqlock.spice, with the QVCO core and bank drawn) and its control logic `ctrl` (rtl/ctrl.sv), which runs on the 62.5 MHz clock that the macro derives from the reference. The two tank coils stay outside the drawn cells as pi models with a Q of 10 to 12.
+
+## Block diagram
+
+```
+                 boxqlock (analog macro)                                         ctrl (rtl/ctrl.sv)
+  ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
+                     |   \                  ^                     |
+                     |    ref_fll           | cml (I)             v
+                     |      \               |                 loopfilter <--- preset
+                     |       fll <-- div32 <-- divider <-- outbuf I --> i, ib
+                     |       | up_seen,   |                   ^
+                     |       | dn_seen    |                   |
+                     |       v            |          qvco: core, 2 banks, 2 coils <--- b0..b5
+                     |      vctrl <-------+-------------------+          |
+                     |        \                                          v
+                     |         vctrl_window --> vctrl_high, vctrl_low   outbuf Q --> q, qb, seq_ok
+                     v
+                    clk 62.5 MHz ------------------------------------------> clk, div_clk (div32)
+                                   status: up_seen, dn_seen, seq_ok, vctrl_high, vctrl_low -->
+                                   <-- enables, fll_clear, preset, bank[5:0]          lock, registers
+```
+
+The sampler reads the I buffer's CML output at every reference edge, and the pump corrects vctrl by a pulse of four VCO periods that the divider's div4 output times. The bias block feeds every leaf and stays on whenever bias_en is high.
+
+## Pins
+
+Every digital pin is 1.8 V CMOS, driven or received by sky130_fd_sc_hd cells or by the IP's own inverters.
+
+**Analog macro (`boxqlock`)**
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| ref | in | CMOS, 125 MHz | reference; the benches drive it with 50 ps edges through 200 ohm |
+| i, ib, q, qb | out | CMOS, 4.000 GHz | quadrature outputs, each loaded by 100 fF in every bench; while disabled i and q rest low and ib and qb high |
+| b0 to b5 | in | CMOS | bank code from ctrl's bank[5:0], b0 the least significant bit; code 0 is the highest band |
+| bias_en | in | CMOS | bias block on; driven by the SoC, high whenever the IP is in use and through standby |
+| vco_en | in | CMOS | QVCO, both output buffers and the vctrl window comparator on |
+| div_en | in | CMOS | divider on |
+| ss_en | in | CMOS | sampling edge and pump pulse of refpath on |
+| pump_en | in | CMOS | sampling pump on; tied to ss_en in use, apart only so that a bench can hold the pump off |
+| fll_en, fll_clear | in | CMOS | helper on, and its activity flags cleared |
+| preset | in | CMOS | vctrl and C1 switched to vmid (about 0.85 V) |
+| up_seen, dn_seen | out | CMOS | helper pulse beyond its dead zone since the last clear |
+| seq_ok | out | CMOS | high when Q lags I; low while the buffers are off |
+| vctrl_high, vctrl_low | out | CMOS | vctrl above or below the lock-voltage window |
+| div32 | out | CMOS, 125 MHz in lock | divided I output, to ctrl's div_clk |
+| clk | out | CMOS, 62.5 MHz | reference divided by 2, to ctrl's clk; stops when the reference stops |
+| vctrl | analog | 0 to vdd | control voltage on the loop filter, for observation only; any load adds to the filter |
+| vdd, vss | supply | 1.8 V ±5 % | one supply for every block |
+
+**Control logic (`ctrl`)**
+
+| Port | Direction | Connects to | Function |
+|---|---|---|---|
+| clk | in | macro clk | the logic's clock, 62.5 MHz |
+| rst_n | in | SoC | asynchronous, active low; the div_clk side has its own release synchroniser, the clk side needs a release synchronous to clk |
+| div_clk | in | macro div32 | counted by the frequency counter, asynchronous to clk |
+| up_seen, dn_seen, seq_ok, vctrl_high, vctrl_low | in | macro | synchronised by two clk flops |
+| standby | in | SoC | standby request, synchronised by two clk flops |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | SoC | register port on clk; a write takes effect at the clk edge that samples reg_we |
+| reg_rdata[7:0] | out | SoC | registered, so it shows the register addressed at the previous clk edge |
+| bank[5:0] | out | macro b5 to b0 | bank code |
+| vco_en, div_en, ss_en, fll_en, fll_clear, preset | out | macro | enables, flag clear and the vctrl preset (ss_en also to pump_en) |
+| lock | out | SoC | lock indication |
+
+Note that the register port and every action of ctrl need the reference, because clk is made from it.
+
+## Operation
+
+### Modes
+
+| Mode (state) | vco_en, div_en | ss_en | fll_en | preset | lock | i, q |
+|---|---|---|---|---|---|---|
+| START (1) | high | low | low | high | low | running at the code's free-running frequency with vctrl at vmid |
+| SEARCH (2) | high | low | low | high | low | running, the code changing |
+| ACQUIRE, helper (3) | high | low | high | low | low | running, pulled toward 4.000 GHz |
+| ACQUIRE, sampling (4) | high | high | low | low | low | within the sampling loop's capture |
+| LOCKED (5) | high | high | low | low | high | 4.000 GHz, locked |
+| STANDBY (6) | low | low | low | low | low | stopped; bank code and vctrl held |
+| RESUME (7) | high | low | low | low | low | running on the held code and vctrl |
+| POWERDOWN (8) | low | low | low | low | low | stopped |
+| FAIL (9) | kept, high on every path to it | low | low | high | low | running, unlocked, with vctrl at vmid |
+| RESTART (10) | div_en only | low | low | as before | low | stopped for 128 ns |
+| WINDOW STEP (11) | high | low | low | high | low | running on the stepped code |
+
+The state number is bits 3:0 of the status register. Between reset and the first transition ctrl is in IDLE (0) with every output low.
+
+### Start-up
+
+After reset the run enable bit is set, so ctrl leaves IDLE at once unless standby is asserted. bias_en must be high before rst_n is released, because the START wait also covers the bias start.
+
+| Step | Ends when | Duration |
+|---|---|---|
+| START | StartWait of 20 clk cycles has passed and seq_ok is high | 320 ns; a wrong sequence turns the QVCO off for 8 clk cycles (RESTART) and starts again, and the third wrong start ends in FAIL |
+| SEARCH | six bank decisions made by counting div_clk, four on 64-cycle windows and two on 256-cycle windows, each after 8 reference cycles of settling | 6.5 us at least, more when a count sits next to its target and is read again |
+| ACQUIRE, helper | the helper's flags stay clear for one lock window; a helper held at a rail steps the code toward it, at most twice | set by the pull-in; FAIL 16.4 us after the last flagged window, or at a third rail |
+| ACQUIRE, sampling | two consecutive lock windows read exactly on target; a lock voltage outside the window steps the code (WINDOW STEP, 384 ns of preset, then the helper again), at most twice | 2.05 us at least with the default 128-cycle lock window; FAIL after three hand-overs back to the helper |
+| LOCKED | loss of lock or standby | |
+
+The cold start, from reset to the last reference edge outside 20 ps of the settled phase, is 16.85 us at tt, 17.17 us at ss and 18.74 us at ff (model with the Verilated ctrl, worst of 40 starts, `model` bench on the extracted QVCO and bank, CI run of d92337e). The lock output rose 18.7 us, 14.8 us and 17.9 us after reset in the logic bench's cold-start cases on the model's nominal tt, ss and ff sets.
+
+### Standby and resume
+
+Standby from LOCKED keeps the bank code and vctrl. The pumps and lock go low at the first clk edge after the synchronised request, and vco_en and div_en one clk cycle later. The bias stays on, and vctrl floats on the filter's capacitors with less than 5 nA of leakage (row standby_leak). On release ctrl enters RESUME, turns the QVCO, buffers and divider on, waits ResumeWait (6 clk cycles, 96 ns), checks seq_ok and then enables the sampling pump alone, without the helper. Lock is asserted after two exact lock windows.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Phase within 20 ps after 100 us of standby at 125 C (row relock) | 300 ns | 292 ns | 254 ns | model, worst of 16 restart phases, `model` bench at 125 C, CI run of d92337e |
+| Lock asserted after 20 us of standby | 2.28 us | | | logic bench case standby_in_locked_and_resume, nominal tt set |
+
+Standby asserted in any other state is a plain power-down (POWERDOWN, every output low, preset released). Its release goes through IDLE and START to a full cold start. The logic bench's cases for standby in START, RESTART, SEARCH, both ACQUIRE steps and FAIL locked again 16.3 to 18.6 us after the release.
+
+### Loss of lock
+
+In LOCKED every lock window is checked against its target and the running count of div_clk against the reference is kept. A window off by more than the lock tolerance (register 5), a running count outside it, or a window without an answer from the counter drops lock and returns to the helper step. The logic bench shows lock falling 0.5 us after div_clk stops, and 8.2 us after vctrl is forced to 1.30 V with the QVCO 10 MHz fast, after which lock stays low. A drift of vctrl out of the window while LOCKED does not drop lock.
+
+### Leaving FAIL
+
+FAIL holds lock low, keeps the QVCO and divider running, presets vctrl to vmid and reports the cause in bits 6:4 of the status register.
+
+| Cause | Meaning |
+|---|---|
+| 1 | search ended at code 0 or 63 more than 3 fine counts (23 MHz) from 4.000 GHz |
+| 2 | acquire timeout, or three failed hand-overs from the sampling step back to the helper |
+| 3 | three wrong sequences in a row |
+| 4 | no divider clock, or an implausible count, during the search |
+| 5 | a rail with no code step left |
+
+ctrl stays in FAIL until one of the following, each of which leads to a full cold start through START:
+
+- standby asserted and released (logic bench case standby_in_fail: locked again 18.6 us after the release);
+- the start bit (register 0 bit 0) written;
+- the run enable bit (register 0 bit 2) cleared, which goes to IDLE, and set again.
+
+Only the first is a case of the logic bench. The other two, and FAIL holding for 30 us with no action, were shown by a scratch run of the model around the Verilated ctrl after three wrong sequences (source and logs in /work/runs/wt_sheet/scenarios, commit 4984f20). The start bit locked 18.85 us after the write on the nominal tt set and 15.25, 11.55 and 16.55 us after it on the `model` bench's parameter files at tt, ss and ff of the CI run of d92337e. Clearing and setting the run enable locked 19.70 us after the second write on the nominal set and 18.00, 15.90 and 18.00 us on those files.
+
+### Reference lost and restored
+
+The reference clocks both the sampler and ctrl. When it stops, the pumps stop pulsing, ctrl stops in its present state, and a watchdog on div_clk drops lock within 15 div_clk cycles. The logic bench's case reference_removed shows lock falling 0.2 us after the reference stops and staying low for the 5 us that the case watches.
+
+No bench case restores the reference. The same scratch run of the model removed the reference in lock for 0.5, 10 and 100 us, with seeds 1 to 3, on the nominal tt set and the CI run's tt, ss and ff parameter files. In all 36 runs the lock output rose again 0.1 to 0.2 us after the return, fell 1.0 to 1.1 us after it, when the lock window that spans the gap was judged as a loss of lock, and rose for good 4.2 to 8.3 us after the return, on the code that was locked before. The lock output must therefore be qualified for about 1.1 us after the reference returns (doc/notes/logic-reference-return.md).
+
+## Registers
+
+Eight registers of 8 bits, on clk.
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0 | control | 0 | 0 | write, reads 0 | start: a write of 1 starts again from START, from any state while run enable is set and standby is low |
+| | | 1 | 0 | read/write | manual band: START skips the search and uses register 1 |
+| | | 2 | 1 | read/write | run enable; 0 holds ctrl in IDLE with every output low |
+| | | 3 | 1 | read/write | code steps allowed in ACQUIRE; when clear, a rail ends in FAIL and a lock voltage outside the window is kept |
+| | | 4 | 0 | read | vctrl_high, synchronised |
+| | | 5 | 0 | read | vctrl_low, synchronised |
+| | | 7:6 | 0 | read | window steps taken |
+| 1 | manual band | 5:0 | 0x20 | read/write | code used with manual band |
+| 2 | status | 3:0 | 0 | read | state |
+| | | 6:4 | 0 | read | fail cause |
+| | | 7 | 0 | read | lock, as on the lock output |
+| 3 | last count | 7:0 | 0x00 | read | rising edges of div_clk in the last lock window, low 8 bits; 0 when the window had no answer (128 in lock with the default window) |
+| 4 | lock window | 7:0 | 0x10 | read/write | lock window in units of 8 reference cycles; values under 4 act as 4 |
+| 5 | lock tolerance | 7:0 | 0x02 | read/write | allowed error of a lock window and of the running count, in div32 periods |
+| 6 | search result | 5:0 | 0 | read | code found by the search |
+| | | 7:6 | 0 | read | rail steps taken in ACQUIRE |
+| 7 | version | 7:0 | 0x10 | read | constant |
+
+Bits 0 to 3 of register 0 are written together, so a start is written as 0x0d to keep run enable and code steps set (0x01 would also clear run enable and leave ctrl in IDLE). reg_rdata resets to 0x00 and then follows the addressed register, so a read of register 0 just after reset returns 0x0c.
+
+## Electrical characteristics
+
+The corners are those of the specification: tt (1.80 V, 27 C, coil Q 11), ss (1.71 V, 125 C, resistors and capacitors high, coil Q 10) and ff (1.89 V, -40 C, resistors and capacitors low, coil Q 12). Rows at 125 C run at that temperature with the corner's other settings. "extracted" marks a bench that simulates the drawn QVCO core and bank from their extraction (capacitance only, fingers merged) with the other blocks as schematics. "model" marks the C++ loop model, whose parameters the `model` bench measures from the blocks at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor of -150 dBc/Hz is an assumption. The loop rows come from the two runs that replace the closed transistor loop (README, closed-loop bench). An empty cell is a corner at which the row is not set, and "missing" is a figure that the run did not give. A row marked open is listed in signoff/pending.
+
+The table is generated by `make datasheet-table RUN="..."` (tools/datasheet_table.py) from a whole sign-off run's report.json and spec/values.csv and from every row of signoff/boxqlock.limits.toml and signoff/boxqlock.toml.
+
+<!-- BEGIN electrical table: generated by tools/datasheet_table.py, do not edit by hand -->
+
+Figures from the CI run of d92337e (`.ci/run` on a clean clone), which ended SIGNOFF OPEN.
+
+**Specification rows**
+
+| Row | Meaning | Limit | tt | ss | ff | Status | Source and bench |
+|---|---|---|---|---|---|---|---|
+| range_low | lowest frequency reached, highest bank code at the low end of the control range | at most 3.9 GHz | 3.434 | 3.266 | 3.616 | met | extracted, `bank` |
+| range_high | highest frequency reached, bank code 0 at the high end of the control range | at least 4.1 GHz | 4.21 | 4.111 | 4.321 | met | extracted, `bank` |
+| band_overlap | least overlap of adjacent bands, as a fraction of a band's varactor range | at least 0.3 | 0.3657 | 0.5458 | 0.7209 | met | extracted, `bank` |
+| iq_error, 16 samples | I/Q phase error from 90 degrees, every mismatch sample | within ±3 deg | -2.166 to -0.2776 |  |  | met | extracted, `qvco` |
+| jitter | rms jitter integrated from 10 kHz to 100 MHz, an estimate from device noise | at most 1.5 ps | 0.316 |  |  | met | model, extracted, `model` |
+| ref_spur | reference spur, detector and pump bench with the oscillator's gain | at most -40 dBc | -79.51 | -82.59 | -72.3 | met | extracted, `spur` |
+| loop_bw | loop bandwidth, open-loop unity-gain frequency | 3 to 8 MHz | 6.278 | 5.749 | 7.003 | met | model, extracted, `model` |
+| phase_margin |  | at least 50 deg | 53.25 | 50.66 | 51.8 | met | model, extracted, `model` |
+| cold_start | cold start including band search, to within 20 ps of the settled phase | at most 20 us | 16.85 | 17.17 | 18.74 | met | model, extracted, `model` |
+| relock, 125 C | relock to within 20 ps after 100 us of standby at 125 C, with the pump's measured leakage | at most 1000 ns | 300 | 292 | 254 | met | model, extracted, `model` |
+| supply_jitter | peak-to-peak jitter from 10 mV of supply ripple swept from 100 kHz to 50 MHz | at most 3 ps | 2.193 | 1.284 | 5.458 | missed (stretch) | model, extracted, `model` |
+| power | supply power of every analog block, in lock | at most 36 mW | 34.23 |  |  | met | extracted, `loop` |
+| lock_start | phase error with which the closed-loop run starts | at least 50 ps | 82.08 | 80.37 | 80.67 | met | extracted, `loop` |
+| lock_tt | drift of the oscillator phase against the reference over the last ten reference cycles | at most 2 ps | 0.6081 |  |  | met | extracted, `loop` |
+| lock | drift of the oscillator phase against the reference over the last ten reference cycles | at most 2 ps | 0.6081 | 0.5673 | 0.8401 | met | extracted, `loop` |
+| agreement | largest difference between model and transistors on the phase-step response | at most 20 % | 4.322 | 8.544 | 6.949 | met | extracted, `loop` |
+| logic_bench | failed checks of the self-checking bench closed around the model | at most 0 | 0 |  |  | met | RTL, `logic` |
+| logic_cases | cases run, a calibration that can't succeed among them | at least 6 | 31 |  |  | met | RTL, `logic` |
+| logic_reset | outputs left unknown after reset | at most 0 | 0 |  |  | met | RTL, `logic` |
+| setup_slack | worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | missing |  |  | open | not built, `flow` |
+| hold_slack | worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | missing |  |  | open | not built, `flow` |
+| route_violations | violations left by the router | at most 0 | missing |  |  | open | not built, `flow` |
+| derate | on-chip variation derate applied in the flow's timing | at least 5 % | missing |  |  | open | not built, `flow` |
+
+**Own rows**
+
+| Row | Meaning | Limit | tt | ss | ff | Status | Source and bench |
+|---|---|---|---|---|---|---|---|
+| transistor_count_min (own) | fewest VCO edges in one reference cycle over the ten cycles of the whole transistor loop, counted in windows half a VCO period from the settled delay | at least 32 | 32 | 32 | 32 | met | extracted, `loop` |
+| transistor_count_max (own) | most VCO edges in one reference cycle over the ten cycles of the whole transistor loop, counted in windows half a VCO period from the settled delay | at most 32 | 32 | 32 | 32 | met | extracted, `loop` |
+| transistor_correction_ok (own) | 1 when the whole transistor loop ends its ten cycles nearer the settled phase than it started, a correction of the right sign | at least 1 | 1 | 1 | 1 | met | extracted, `loop` |
+| transistor_loop_share (own) | the whole transistor loop's own correction over its ten cycles (the error at the last reference edge less what the free-running drift measured before the first edge gives alone), as a share of the model's correction of the same first error; negative when the loop drives the error on | at least 0.5 | 0.9801 | 0.9047 | 0.8894 | met | extracted, `loop` |
+| standby_leak (own), 125 C | total current into vctrl in standby from both pumps, the preset switch and the QVCO, over 0.40 to 1.30 V | at most 5 nA | 3.935 | 3.847 | 4.514 | met | extracted, `vctrl_leak` |
+| window_high_error (own) | upper trip point of the vctrl window comparator against the model's edge, 0.85 + 0.18 (vdd - 0.85) V; the model widens the settling range by 20 mV | within ±20 mV | -2.565 | 5.503 | 3.332 | met | schematic, `vctrl_window` |
+| window_low_error (own) | lower trip point of the vctrl window comparator against the model's edge, 0.51 V; the model widens the settling range by 20 mV | within ±20 mV | -0.2026 | 5.829 | 3.924 | met | schematic, `vctrl_window` |
+| fll_margin (own) | phase margin of the helper's own loop (N = 32 on the same filter), from its measured current | at least 45 deg | 60.03 | 65.97 | 53.97 | met | model, extracted, `model` |
+| detector_charge (own) | charge per radian of the sampler and pump against its design value, which centres the loop near 5 MHz | within ±15 % | -0.9078 | -8.292 | 10.69 | met | schematic, `detector_gain` |
+| startup_gain_ss (own) | small-signal loop gain of the QVCO at the lowest band that ss uses | at least 2 |  | 2.482 |  | met | extracted, `qvco_start` |
+| sequence_from_lag (own) | seq_ok of the Q buffer after a start kicked into Q lagging I (1 = Q lags I) | at least 1 | 1 |  |  | met | extracted, `qvco_seq` |
+| sequence_from_lead (own) | seq_ok of the Q buffer after a start kicked into Q leading I (1 = Q lags I) | at least 1 | 1 |  |  | met | extracted, `qvco_seq` |
+| slope_regulation (own) | largest change of the detector slope for tap swings of 0.45 and 0.9 V against 0.65 V | at most 15 % | 5.513 | 12.78 | 11.94 | met | schematic, `outbuf_slope` |
+| toggle_swing (own) | smallest tap swing a side at which the CMOS outputs toggle rail to rail with a duty cycle within 45 to 55 % | at most 0.25 V | 0.06 | 0.1 | 0.05 | met | schematic, `outbuf_drive` |
+| iq_error_out (own), 16 samples | I/Q phase error at the CMOS outputs i and q, every mismatch sample | within ±3 deg | -2.809 to 1.402 |  |  | met | extracted, `qvco` |
+| iq_sigma (own), sigma of 16 samples | standard deviation of the I/Q error at the tanks over the mismatch samples | at most 1 deg | 0.6419 |  |  | met | extracted, `qvco` |
+| oxide_peak_v (own) | largest gate to drain, source or body voltage of any MOS device in the QVCO core and both banks, settled, at bank codes 0 and 63 and vctrl 1.30 V, with the bias block | at most 1.95 V | 1.816 | 1.725 | 1.905 | met | extracted, `oxide` |
+| body_forward_bias (own), 125 C | peak source to body forward bias of the coupled NMOS during start-up and at full swing, with vbb from the bias block | at most 0.35 V | 0.1894 | 0.1641 | 0.2402 | met | extracted, `qvco_start` |
+
+<!-- END electrical table -->
+
+Other figures of the same run: within the settling range the model's bands have Kvco from 50.2 to 68.0 MHz/V at tt, 51.2 to 68.3 at ss and 55.3 to 69.1 at ff. The jitter at tt splits into 0.072 ps from the QVCO, 0.067 ps from the pump, 0.045 ps from the sampler, 0.022 ps from the loop filter's resistor, 0.198 ps from the bias line and 0.221 ps from the assumed reference floor (model estimate, `model` bench at tt).
+
+## Plots
+
+Each plot is made by `make plots PLOT_LABEL="..."` (tools/plots.py) from the run folders of a whole sign-off run, and its title names the run.
+
+![Tuning curves](plots/tuning.png)
+
+The bands at both ends of the control range, 0.40 and 1.30 V, at tt, ss and ff (`bank` bench on the extracted QVCO and bank, CI run of d92337e).
+
+![Lock transient](plots/lock_tt.png)
+
+The settling run at tt, with the behavioural QVCO and dividers fitted to the transistor QVCO and every other block of the I path as transistors. The run starts 82 ps from the settled phase (`loop` bench, CI run of d92337e).
+
+![Phase noise by source](plots/phase_noise_tt.png)
+
+Phase noise by source at the point of the settling range with the worst jitter at tt (model estimate, the `model` bench's parameter file at tt, CI run of d92337e).
+
+![Supply-induced jitter](plots/supply_jitter.png)
+
+Peak-to-peak jitter from 10 mV of supply ripple against the ripple frequency, at the point of the settling range that gives the row's figure (model, the `model` bench's parameter files, CI run of d92337e). The peak lies between 2 and 5 MHz, near the loop bandwidth, where the loop no longer removes the QVCO's supply pushing. At ff it exceeds the 3 ps of the stretch row from about 0.6 to 13 MHz.
+
+![QVCO core layout](plots/layout_qvco_core.png)
+
+![Bank layout](plots/layout_bank.png)
+
+The drawn QVCO core (931.9 x 190.9 um) and bank (149.8 x 138.3 um), rendered by `make layout-plots` from the GDS that layout/qvco_core.tcl and layout/bank.tcl draw at d92337e.
