@@ -1,6 +1,6 @@
 # boxqlock
 
-boxqlock is a 4.000 GHz quadrature clock IP for SKY130 at 1.8 V. It gives I, Ib, Q and Qb to the samplers of a four-lane serial receiver. An integer-N sub-sampling PLL holds a direct bulk-coupled complementary LC QVCO against a 125 MHz reference at N = 32. A PFD-and-pump helper with a dead zone brings the frequency in and then drops out. A window comparator on vctrl keeps the loop off the flat top of the varactor curve, because the control logic steps the band when the sampling loop settles outside the window (`doc/logic.md`).
+boxqlock is a 4.000 GHz quadrature clock IP for SKY130 at 1.8 V. It gives I, Ib, Q and Qb to the samplers of a four-lane serial receiver. An integer-N sub-sampling PLL holds a direct bulk-coupled complementary LC QVCO against a 125 MHz reference at N = 32. A PFD-and-pump helper with a dead zone brings the frequency in and then drops out. A window comparator on vctrl keeps the loop off the flat top of the varactor curve, because the control logic steps the band when the sampling loop settles outside the window (`doc/logic.md`). The datasheet, `doc/datasheet.md`, gives its pins, modes, start-up and standby timing, registers and the electrical table at every corner.
 
 ```
 ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
@@ -18,10 +18,6 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 ```
 
 ## Results
-
-Every figure below comes from the whole sign-off run of `make check` by `.ci/run` on a clean clone of commit 971611b with an empty HOME (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
-
-That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff but the four rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`. The drawn blocks' own configurations both ended SIGNOFF PASS. The three planted faults of the top level were caught (below). The CI run took 21.0 minutes of wall time and 115.8 CPU minutes on 8 cores, within the project's budget of 30 and 180, and the longest bench against its limit was the loop bench at ff, 10.8 of its 25 minutes (`doc/bench_results.md` gives every bench's time).
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -61,11 +57,16 @@ That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and
 | core_startup (qvco_core) | at least 2 | 3.08 | 2.54 | 3.79 | extracted core alone, `core_start` in `signoff/qvco_core.toml` |
 | bank_steps (bank) | dnl_lsb at most 0.5 | 0.047 | 0.027 | 0.134 | extracted bank alone, `bank_steps` in `signoff/bank.toml` |
 
-Other figures of that run: within the window the model's bands have Kvco from 50.2 to 68.0 MHz/V at tt, 51.2 to 68.3 at ss and 55.3 to 69.1 at ff. The fit of the transistor QVCO reads code 13 with Kvco 71.4 MHz/V and a lock voltage of 0.81 V at tt, and the whole transistor loop then starts 0.17 MHz below N fref (0.06 MHz below at ss, 0.28 MHz above at ff). The phase margin at ss has 0.66 deg to spare, at the steepest step of the varactor curve (`doc/notes/loop-bandwidth-window.md`). The logic fault is caught by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at ss) and the pump's tail fault by loop_bw (9.38 MHz at ff), and the bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The tuning and lock plots below come from an earlier run's `bank` folders, and from a `loop` run at tt outside CI on an earlier commit, with 5 ps steps, both on the schematic. The phase noise plot comes from the `model` bench at tt on the extracted blocks at commit 88c606c, whose bias block is the present one.
+Every figure in the table comes from the whole sign-off run of `make check` by `.ci/run` on a clean clone of commit 971611b with an empty HOME (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). `signoff/pending` lists every row that is missed, with its reason.
+
+That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff but the four rows of the logic's OpenROAD flow, which is not built yet and stands in `signoff/pending`. The drawn blocks' own configurations both ended SIGNOFF PASS. The three planted faults of the top level were caught (below). The CI run took 21.0 minutes of wall time and 115.8 CPU minutes on 8 cores, within the project's budget of 30 and 180, and the longest bench against its limit was the loop bench at ff, 10.8 of its 25 minutes (`doc/bench_results.md` gives every bench's time).
+
+Other figures of that run: within the window the model's bands have Kvco from 50.2 to 68.0 MHz/V at tt, 51.2 to 68.3 at ss and 55.3 to 69.1 at ff. The fit of the transistor QVCO reads code 13 with Kvco 71.4 MHz/V and a lock voltage of 0.81 V at tt, and the whole transistor loop then starts 0.17 MHz below N fref (0.06 MHz below at ss, 0.28 MHz above at ff). The phase margin at ss has 0.66 deg to spare, at the steepest step of the varactor curve (`doc/notes/loop-bandwidth-window.md`). The logic fault is caught by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at ss) and the pump's tail fault by loop_bw (9.38 MHz at ff), and the bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The plots below come from the CI run of d92337e, whose figures equal those of the table (`make plots`): the tuning curves from the `bank` bench at tt, ss and ff and the lock transient from the `loop` bench's settling run at tt, both with the drawn blocks extracted, and the phase noise by source at tt and the supply-induced jitter against ripple frequency from the model on the `model` bench's parameter files.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)
 ![Phase noise by source](doc/plots/phase_noise_tt.png)
+![Supply-induced jitter](doc/plots/supply_jitter.png)
 
 ## Commands
 
@@ -88,7 +89,8 @@ Runs outside CI, whose results are recorded in `doc/bench_results.md`:
     make layout-plots       # doc/plots/layout_*.png from the GDS (needs PYTHON_EXE with the klayout module)
     make crossings          # each block's shortest bench at the crossings of the ranges (bench/crossings.toml)
     make sequence_corners   # qvco_seq at ss and ff
-    make plot-runs plots    # the runs behind doc/plots/, then the plots (needs python3-matplotlib)
+    make plots PLOT_LABEL="CI run of abc1234"         # doc/plots/ from the whole sign-off run in build/signoff/boxqlock (needs python3-matplotlib)
+    make datasheet-table RUN="the CI run of abc1234"  # the electrical table of doc/datasheet.md from the same run
 
 ## Sign-off
 

@@ -5,25 +5,21 @@ boxqlock is a 4.000 GHz quadrature clock for SKY130 at 1.8 V, made for the I/Q s
 ## Block diagram
 
 ```
-                 boxqlock (analog macro)                                         ctrl (rtl/ctrl.sv)
-  ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
-                     |   \                  ^                     |
-                     |    ref_fll           | cml (I)             v
-                     |      \               |                 loopfilter <--- preset
-                     |       fll <-- div32 <-- divider <-- outbuf I --> i, ib
-                     |       | up_seen,   |                   ^
-                     |       | dn_seen    |                   |
-                     |       v            |          qvco: core, 2 banks, 2 coils <--- b0..b5
-                     |      vctrl <-------+-------------------+          |
-                     |        \                                          v
-                     |         vctrl_window --> vctrl_high, vctrl_low   outbuf Q --> q, qb, seq_ok
-                     v
-                    clk 62.5 MHz ------------------------------------------> clk, div_clk (div32)
-                                   status: up_seen, dn_seen, seq_ok, vctrl_high, vctrl_low -->
-                                   <-- enables, fll_clear, preset, bank[5:0]          lock, registers
+ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
+                   |  \                   ^                     |
+                   |   ref_fll            | cml (I, linear)     v
+                   |     \                |                 loopfilter (R, C1, C2, preset)
+     clk 62.5 MHz        fll <-- div32 <-- divider <-- outbuf I --> I, Ib          |
+                   |   up_seen, dn_seen    (div4 to refpath)  ^                     |
+                   v       +--------------> vctrl <-----------+---------------------+
+                  ctrl (SystemVerilog) <-- seq_ok (outbuf Q)    |         |
+                   ^                                            |         v
+                   +---- vctrl_high, vctrl_low <----------------|--- vctrl_window (window on vctrl,
+                                                                |    vmid + 0.18 (vdd - vmid) and 0.60 vmid)
+     bank[5:0], enables, preset, standby, lock     qvco: core + 2 banks + 2 coils --> outbuf Q --> Q, Qb
 ```
 
-The sampler reads the I buffer's CML output at every reference edge, and the pump corrects vctrl by a pulse of four VCO periods that the divider's div4 output times. The bias block feeds every leaf and stays on whenever bias_en is high.
+Everything but ctrl is the analog macro. The sampler reads the I buffer's CML output at every reference edge, and the pump corrects vctrl by a pulse of four VCO periods that the divider's div4 output times. The Q side carries a dummy sampler, pump and divider, so both cores see equal loads. The bias block feeds every leaf and stays on whenever bias_en is high.
 
 ## Pins
 
@@ -33,22 +29,22 @@ Every digital pin is 1.8 V CMOS, driven or received by sky130_fd_sc_hd cells or 
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| ref | in | CMOS, 125 MHz | reference; the benches drive it with 50 ps edges through 200 ohm |
-| i, ib, q, qb | out | CMOS, 4.000 GHz | quadrature outputs, each loaded by 100 fF in every bench; while disabled i and q rest low and ib and qb high |
-| b0 to b5 | in | CMOS | bank code from ctrl's bank[5:0], b0 the least significant bit; code 0 is the highest band |
-| bias_en | in | CMOS | bias block on; driven by the SoC, high whenever the IP is in use and through standby |
+| ref | in | CMOS, 125 MHz | reference, driven in the benches with 50 ps edges through 200 ohm |
+| i, ib, q, qb | out | CMOS, 4.000 GHz | quadrature outputs, each loaded by 100 fF in every bench. While disabled, i and q rest low and ib and qb high |
+| b0 to b5 | in | CMOS | bank code from ctrl's bank[5:0] with b0 the least significant bit. Code 0 is the highest band |
+| bias_en | in | CMOS | bias block on, driven by the SoC and high whenever the IP is in use, standby included |
 | vco_en | in | CMOS | QVCO, both output buffers and the vctrl window comparator on |
 | div_en | in | CMOS | divider on |
 | ss_en | in | CMOS | sampling edge and pump pulse of refpath on |
-| pump_en | in | CMOS | sampling pump on; tied to ss_en in use, apart only so that a bench can hold the pump off |
+| pump_en | in | CMOS | sampling pump on, tied to ss_en in use (a separate pin so that a bench can hold the pump off) |
 | fll_en, fll_clear | in | CMOS | helper on, and its activity flags cleared |
 | preset | in | CMOS | vctrl and C1 switched to vmid (about 0.85 V) |
 | up_seen, dn_seen | out | CMOS | helper pulse beyond its dead zone since the last clear |
-| seq_ok | out | CMOS | high when Q lags I; low while the buffers are off |
+| seq_ok | out | CMOS | high when Q lags I, low while the buffers are off |
 | vctrl_high, vctrl_low | out | CMOS | vctrl above or below the lock-voltage window |
 | div32 | out | CMOS, 125 MHz in lock | divided I output, to ctrl's div_clk |
-| clk | out | CMOS, 62.5 MHz | reference divided by 2, to ctrl's clk; stops when the reference stops |
-| vctrl | analog | 0 to vdd | control voltage on the loop filter, for observation only; any load adds to the filter |
+| clk | out | CMOS, 62.5 MHz | reference divided by 2, to ctrl's clk. It stops when the reference stops |
+| vctrl | analog | 0 to vdd | control voltage on the loop filter, for observation only, because any load adds to the filter |
 | vdd, vss | supply | 1.8 V ±5 % | one supply for every block |
 
 **Control logic (`ctrl`)**
@@ -56,11 +52,11 @@ Every digital pin is 1.8 V CMOS, driven or received by sky130_fd_sc_hd cells or 
 | Port | Direction | Connects to | Function |
 |---|---|---|---|
 | clk | in | macro clk | the logic's clock, 62.5 MHz |
-| rst_n | in | SoC | asynchronous, active low; the div_clk side has its own release synchroniser, the clk side needs a release synchronous to clk |
+| rst_n | in | SoC | asynchronous and active low. The div_clk side has its own release synchroniser, and the clk side needs a release synchronous to clk |
 | div_clk | in | macro div32 | counted by the frequency counter, asynchronous to clk |
 | up_seen, dn_seen, seq_ok, vctrl_high, vctrl_low | in | macro | synchronised by two clk flops |
 | standby | in | SoC | standby request, synchronised by two clk flops |
-| reg_addr[2:0], reg_wdata[7:0], reg_we | in | SoC | register port on clk; a write takes effect at the clk edge that samples reg_we |
+| reg_addr[2:0], reg_wdata[7:0], reg_we | in | SoC | register port on clk. A write takes effect at the clk edge that samples reg_we |
 | reg_rdata[7:0] | out | SoC | registered, so it shows the register addressed at the previous clk edge |
 | bank[5:0] | out | macro b5 to b0 | bank code |
 | vco_en, div_en, ss_en, fll_en, fll_clear, preset | out | macro | enables, flag clear and the vctrl preset (ss_en also to pump_en) |
@@ -79,7 +75,7 @@ Note that the register port and every action of ctrl need the reference, because
 | ACQUIRE, helper (3) | high | low | high | low | low | running, pulled toward 4.000 GHz |
 | ACQUIRE, sampling (4) | high | high | low | low | low | within the sampling loop's capture |
 | LOCKED (5) | high | high | low | low | high | 4.000 GHz, locked |
-| STANDBY (6) | low | low | low | low | low | stopped; bank code and vctrl held |
+| STANDBY (6) | low | low | low | low | low | stopped, with the bank code and vctrl held |
 | RESUME (7) | high | low | low | low | low | running on the held code and vctrl |
 | POWERDOWN (8) | low | low | low | low | low | stopped |
 | FAIL (9) | kept, high on every path to it | low | low | high | low | running, unlocked, with vctrl at vmid |
@@ -94,10 +90,10 @@ After reset the run enable bit is set, so ctrl leaves IDLE at once unless standb
 
 | Step | Ends when | Duration |
 |---|---|---|
-| START | StartWait of 20 clk cycles has passed and seq_ok is high | 320 ns; a wrong sequence turns the QVCO off for 8 clk cycles (RESTART) and starts again, and the third wrong start ends in FAIL |
+| START | StartWait of 20 clk cycles has passed and seq_ok is high | 320 ns. A wrong sequence turns the QVCO off for 8 clk cycles (RESTART) and starts again, and the third wrong start ends in FAIL |
 | SEARCH | six bank decisions made by counting div_clk, four on 64-cycle windows and two on 256-cycle windows, each after 8 reference cycles of settling | 6.5 us at least, more when a count sits next to its target and is read again |
-| ACQUIRE, helper | the helper's flags stay clear for one lock window; a helper held at a rail steps the code toward it, at most twice | set by the pull-in; FAIL 16.4 us after the last flagged window, or at a third rail |
-| ACQUIRE, sampling | two consecutive lock windows read exactly on target; a lock voltage outside the window steps the code (WINDOW STEP, 384 ns of preset, then the helper again), at most twice | 2.05 us at least with the default 128-cycle lock window; FAIL after three hand-overs back to the helper |
+| ACQUIRE, helper | the helper's flags stay clear for one lock window. A helper held at a rail steps the code toward it, at most twice | set by the pull-in, with FAIL 16.4 us after the last flagged window or at a third rail |
+| ACQUIRE, sampling | two consecutive lock windows read exactly on target. A lock voltage outside the window steps the code (WINDOW STEP, 384 ns of preset, then the helper again), at most twice | 2.05 us at least with the default 128-cycle lock window, and FAIL after three hand-overs back to the helper |
 | LOCKED | loss of lock or standby | |
 
 The cold start, from reset to the last reference edge outside 20 ps of the settled phase, is 16.85 us at tt, 17.17 us at ss and 18.74 us at ff (model with the Verilated ctrl, worst of 40 starts, `model` bench on the extracted QVCO and bank, CI run of d92337e). The lock output rose 18.7 us, 14.8 us and 17.9 us after reset in the logic bench's cold-start cases on the model's nominal tt, ss and ff sets.
@@ -131,11 +127,11 @@ FAIL holds lock low, keeps the QVCO and divider running, presets vctrl to vmid a
 
 ctrl stays in FAIL until one of the following, each of which leads to a full cold start through START:
 
-- standby asserted and released (logic bench case standby_in_fail: locked again 18.6 us after the release);
-- the start bit (register 0 bit 0) written;
-- the run enable bit (register 0 bit 2) cleared, which goes to IDLE, and set again.
+- standby asserted and released (logic bench case standby_in_fail, locked again 18.6 us after the release)
+- the start bit (register 0 bit 0) written
+- the run enable bit (register 0 bit 2) cleared, which goes to IDLE, and set again
 
-Only the first is a case of the logic bench. The other two, and FAIL holding for 30 us with no action, were shown by a scratch run of the model around the Verilated ctrl after three wrong sequences (source and logs in /work/runs/wt_sheet/scenarios, commit 4984f20). The start bit locked 18.85 us after the write on the nominal tt set and 15.25, 11.55 and 16.55 us after it on the `model` bench's parameter files at tt, ss and ff of the CI run of d92337e. Clearing and setting the run enable locked 19.70 us after the second write on the nominal set and 18.00, 15.90 and 18.00 us on those files.
+Only the first is a case of the logic bench. The other two, and FAIL holding for 30 us with no action, were shown by a scratch run of the model around the Verilated ctrl after three wrong sequences (source and logs in /work/runs/wt_sheet/scenarios, with rtl/ctrl.sv and the loop model as at d92337e). The start bit locked 18.85 us after the write on the nominal tt set and 15.25, 11.55 and 16.55 us after it on the `model` bench's parameter files at tt, ss and ff of the CI run of d92337e. Clearing and setting the run enable locked 19.70 us after the second write on the nominal set and 18.00, 15.90 and 18.00 us on those files.
 
 ### Reference lost and restored
 
@@ -151,8 +147,8 @@ Eight registers of 8 bits, on clk.
 |---|---|---|---|---|---|
 | 0 | control | 0 | 0 | write, reads 0 | start: a write of 1 starts again from START, from any state while run enable is set and standby is low |
 | | | 1 | 0 | read/write | manual band: START skips the search and uses register 1 |
-| | | 2 | 1 | read/write | run enable; 0 holds ctrl in IDLE with every output low |
-| | | 3 | 1 | read/write | code steps allowed in ACQUIRE; when clear, a rail ends in FAIL and a lock voltage outside the window is kept |
+| | | 2 | 1 | read/write | run enable. A 0 holds ctrl in IDLE with every output low |
+| | | 3 | 1 | read/write | code steps allowed in ACQUIRE. When clear, a rail ends in FAIL and a lock voltage outside the window is kept |
 | | | 4 | 0 | read | vctrl_high, synchronised |
 | | | 5 | 0 | read | vctrl_low, synchronised |
 | | | 7:6 | 0 | read | window steps taken |
@@ -160,8 +156,8 @@ Eight registers of 8 bits, on clk.
 | 2 | status | 3:0 | 0 | read | state |
 | | | 6:4 | 0 | read | fail cause |
 | | | 7 | 0 | read | lock, as on the lock output |
-| 3 | last count | 7:0 | 0x00 | read | rising edges of div_clk in the last lock window, low 8 bits; 0 when the window had no answer (128 in lock with the default window) |
-| 4 | lock window | 7:0 | 0x10 | read/write | lock window in units of 8 reference cycles; values under 4 act as 4 |
+| 3 | last count | 7:0 | 0x00 | read | rising edges of div_clk in the last lock window, low 8 bits (128 in lock with the default window, 0 when the window had no answer) |
+| 4 | lock window | 7:0 | 0x10 | read/write | lock window in units of 8 reference cycles, where values under 4 act as 4 |
 | 5 | lock tolerance | 7:0 | 0x02 | read/write | allowed error of a lock window and of the running count, in div32 periods |
 | 6 | search result | 5:0 | 0 | read | code found by the search |
 | | | 7:6 | 0 | read | rail steps taken in ACQUIRE |

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The logic bench's case `reference_removed` shows lock falling 0.2 us after the reference stops, and no bench case brings the reference back. We ran that case on in the loop model around the Verilated ctrl (a scratch program outside the benches, source and logs in /work/runs/wt_sheet/scenarios, commit 4984f20), with gaps of 0.5, 10 and 100 us and seeds 1 to 3, on the nominal tt set and on the `model` bench's parameter files of the CI run of d92337e at tt, ss and ff.
+The logic bench's case `reference_removed` shows lock falling 0.2 us after the reference stops, and no bench case brings the reference back. A scratch program outside the benches repeated that case in the loop model around the Verilated ctrl and then restored the reference (source and logs in /work/runs/wt_sheet/scenarios, with rtl/ctrl.sv and the loop model as at d92337e), with gaps of 0.5, 10 and 100 us and seeds 1 to 3, on the nominal tt set and on the `model` bench's parameter files of the CI run of d92337e at tt, ss and ff.
 
 In all 36 runs lock rose again 0.1 to 0.2 us after the reference returned, fell 1.0 to 1.1 us after the return, and rose for good 4.2 to 8.3 us after the return on the code that was locked before. For 0.8 to 1.0 us the lock output was high while the ctrl was about to judge the loop as unlocked.
 
