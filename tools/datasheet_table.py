@@ -161,6 +161,7 @@ def limit_text(row):
 def condition_text(row):
     parts = []
     for key, value in row.get("at", {}).items():
+        value = " and ".join(str(one) for one in value) if isinstance(value, list) else str(value)
         parts.append(f"{value} C" if key == "temp" else f"{key} {value}")
     if row.get("statistic"):
         parts.append(f"{row['statistic']} of {row['samples']} samples")

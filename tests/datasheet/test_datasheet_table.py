@@ -90,6 +90,21 @@ class KnownTable(unittest.TestCase):
             row(self.table, name)
 
 
+# CONDITIONS
+class Conditions(unittest.TestCase):
+    def test_lists_and_statistics(self):
+        row = {"name": "spur_worst_lock", "at": {"temp": [-40, 125], "vlock": [0.5, 1.2]}, "samples": 16,
+               "statistic": "mean"}
+        self.assertEqual(datasheet_table.condition_text(row), "-40 and 125 C, vlock 0.5 and 1.2, mean of 16 samples")
+
+    def test_limits(self):
+        self.assertEqual(datasheet_table.limit_text({"name": "a", "min": -3, "max": 3, "unit": "deg"}), "within ±3 deg")
+        self.assertEqual(datasheet_table.limit_text({"name": "b", "min": 3, "max": 8, "unit": "MHz"}), "3 to 8 MHz")
+        self.assertEqual(datasheet_table.limit_text({"name": "c", "max": -40, "unit": "dBc"}), "at most -40 dBc")
+        with self.assertRaises(datasheet_table.TableError):
+            datasheet_table.limit_text({"name": "d"})
+
+
 # MISSING FIGURES
 class Missing(unittest.TestCase):
     def test_row_without_bench(self):
