@@ -53,9 +53,11 @@ def load_config(path, root):
 
 
 def spice_instances(path, root, seen):
-    """Subcircuit names that a deck and the files it includes instantiate."""
-    if path in seen or not path.is_file():
+    """Subcircuit names that a deck and the project's files that it includes instantiate."""
+    if path in seen or root not in path.parents:
         return set()
+    if not path.is_file():
+        raise TableError(f"no {path}, which a bench reads")
     seen.add(path)
     lines = []
     for line in path.read_text(errors="replace").splitlines():
@@ -68,7 +70,7 @@ def spice_instances(path, root, seen):
         fields = line.split(";")[0].split()
         if not fields:
             continue
-        if fields[0].lower() == ".include" and len(fields) > 1:
+        if fields[0].lower() in (".include", ".inc") and len(fields) > 1:
             names |= spice_instances((path.parent / fields[1].strip("'\"")).resolve(), root, seen)
         elif fields[0][0] in "xX":
             plain = [field for field in fields[1:] if "=" not in field]
@@ -79,6 +81,7 @@ def spice_instances(path, root, seen):
 
 def bench_sources(config, root):
     """The source of each bench's figures: model, extracted, schematic or RTL."""
+    root = root.resolve()
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("extracted")}
     sources = {}
     for bench in config.get("bench", []):

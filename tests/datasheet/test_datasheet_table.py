@@ -13,8 +13,8 @@ import datasheet_table  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
 
-def run(report, doc=None):
-    argv = [str(report), "--run", "case run", "--root", str(CASES), "--config", "config.toml"]
+def run(report, doc=None, config="config.toml"):
+    argv = [str(report), "--run", "case run", "--root", str(CASES), "--config", config]
     if doc:
         argv += ["--doc", str(doc)]
     out, err = io.StringIO(), io.StringIO()
@@ -180,6 +180,11 @@ class Refused(unittest.TestCase):
 
     def test_row_without_spec(self):
         self.refused("stray", "spur_worst_lock")
+
+    def test_missing_deck(self):
+        status, out, err = run(CASES / "run" / "report.json", config="config_missing_deck.toml")
+        self.assertEqual(status, 1)
+        self.assertIn("no_such_deck.sp", err)
 
 
 # WRITING THE DOCUMENT
