@@ -30,15 +30,16 @@ plots: plot-tables
 	    --out doc/plots/supply_jitter.png
 
 # DATASHEET
-# The electrical table of doc/datasheet.md, from a whole sign-off run. RUN names the run at the
-# table's head, e.g. make datasheet-table RUN="the CI run of abc1234".
+# The electrical table of doc/datasheet.md, from a whole sign-off run of the top level and the
+# drawn blocks. RUN names the run at the table's head, e.g. make datasheet-table RUN="the CI run of abc1234".
 REPORT = build/signoff/boxqlock/report.json
 
 .PHONY: datasheet-table test-datasheet
 
 datasheet-table:
 	@test -n "$(RUN)" || { echo "datasheet-table: RUN must name the run of $(REPORT)"; exit 1; }
-	python3 tools/datasheet_table.py $(REPORT) --run "$(RUN)" --doc doc/datasheet.md
+	python3 tools/datasheet_table.py $(REPORT) --run "$(RUN)" --doc doc/datasheet.md \
+	    $(foreach config,$(DRAWN_CONFIGS),--block build/signoff/$(basename $(notdir $(config)))/report.json $(config))
 
 test: test-datasheet
 

@@ -38,8 +38,10 @@ def load_config(path, root):
     if isinstance(included, str):
         included = [included]
     rows, corners = [], []
+    kind = config.get("kind")
     for name in included:
         limits = read_toml(root / name)
+        kind = kind or limits.get("kind")
         corners += [corner["name"] for corner in limits.get("corner", [])]
         rows += [dict(spec, own=False) for spec in limits.get("spec", [])]
     corners += [corner["name"] for corner in config.get("corner", [])]
@@ -49,7 +51,7 @@ def load_config(path, root):
     for row in rows:
         if "name" not in row or "figure" not in row:
             raise TableError(f"{path}: a [[spec]] row without a name or figure")
-    return config, rows, corners
+    return dict(config, kind=kind), rows, corners
 
 
 def spice_instances(path, root, seen):
@@ -83,6 +85,9 @@ def bench_sources(config, root):
     """The source of each bench's figures: model, extracted, schematic or RTL."""
     root = root.resolve()
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("extracted")}
+    # A configuration of kind analog simulates its own cells from their layout
+    if config.get("kind") == "analog":
+        drawn |= set(config.get("library", {}).get("cells", [])) | {cell["name"] for cell in config.get("cell", [])}
     sources = {}
     for bench in config.get("bench", []):
         name = bench["name"]
@@ -222,17 +227,32 @@ def table_row(row, values, statuses, sources, all_corners):
                                             f"{source}, `{bench}`"]
 
 
-def markdown(rows, values, statuses, sources, corners, run, verdict):
+def section(config_path, report_path, root):
+    """One configuration's rows with the figures of its run."""
+    config, rows, corners = load_config(root / config_path, root)
+    verdict, statuses = load_report(report_path)
+    values = load_values(Path(report_path).parent / "spec" / "values.csv")
+    stray = sorted(set(values) - {row["name"] for row in rows})
+    if stray:
+        raise TableError(f"values.csv has rows that no [[spec]] names: {', '.join(stray)}")
+    sources = bench_sources(config, root)
+    return {"config": config_path, "verdict": verdict,
+            "rows": [(row, table_row(row, values, statuses, sources, corners)) for row in rows]}
+
+
+def markdown(top, blocks, run):
     header = ["Row", "Meaning", "Limit", "tt", "ss", "ff", "Status", "Source and bench"]
-    lines = [BEGIN, "", f"Figures from {run}, which ended SIGNOFF {verdict}.", ""]
-    for own, title in ((False, "Specification rows"), (True, "Own rows")):
-        chosen = [row for row in rows if row["own"] == own]
-        if not chosen:
-            continue
-        lines += [f"**{title}**", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-        for row in chosen:
-            lines.append("| " + " | ".join(table_row(row, values, statuses, sources, corners)) + " |")
-        lines.append("")
+    rule = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines = [BEGIN, "", f"Figures from {run}, which ended SIGNOFF {top['verdict']}.", ""]
+    groups = [("Specification rows", [cells for row, cells in top["rows"] if not row["own"]]),
+              ("Own rows", [cells for row, cells in top["rows"] if row["own"]])]
+    for block in blocks:
+        name = Path(block["config"]).stem
+        groups.append((f"Drawn block {name}, alone ({block['config']}, SIGNOFF {block['verdict']})",
+                       [cells for row, cells in block["rows"]]))
+    for title, chosen in groups:
+        if chosen:
+            lines += [f"**{title}**", ""] + rule + ["| " + " | ".join(cells) + " |" for cells in chosen] + [""]
     lines.append(END)
     return "\n".join(lines)
 
@@ -251,22 +271,20 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/boxqlock.toml")
     parser.add_argument("--root", default=".")
     parser.add_argument("--doc", help="write the table between the markers of this file, else print it")
+    parser.add_argument("--block", nargs=2, action="append", default=[], metavar=("REPORT", "CONFIG"),
+                        help="a drawn block's report.json from the same run and its configuration")
     args = parser.parse_args(argv)
 
     try:
         root = Path(args.root)
-        config, rows, corners = load_config(root / args.config, root)
-        verdict, statuses = load_report(args.report)
-        values = load_values(Path(args.report).parent / "spec" / "values.csv")
-        known = {row["name"] for row in rows}
-        stray = sorted(set(values) - known)
-        if stray:
-            raise TableError(f"values.csv has rows that no [[spec]] names: {', '.join(stray)}")
-        table = markdown(rows, values, statuses, bench_sources(config, root), corners, args.run, verdict)
+        top = section(args.config, args.report, root)
+        blocks = [section(config, report, root) for report, config in args.block]
+        table = markdown(top, blocks, args.run)
+        count = len(top["rows"]) + sum(len(block["rows"]) for block in blocks)
         if args.doc:
             path = Path(args.doc)
             path.write_text(replace_between(path.read_text(), table))
-            print(f"datasheet_table: wrote {len(rows)} rows into {path}")
+            print(f"datasheet_table: wrote {count} rows into {path}")
         else:
             print(table)
     except TableError as error:

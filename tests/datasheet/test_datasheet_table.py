@@ -13,8 +13,10 @@ import datasheet_table  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
 
-def run(report, doc=None, config="config.toml"):
+def run(report, doc=None, config="config.toml", blocks=()):
     argv = [str(report), "--run", "case run", "--root", str(CASES), "--config", config]
+    for block_report, block_config in blocks:
+        argv += ["--block", str(block_report), block_config]
     if doc:
         argv += ["--doc", str(doc)]
     out, err = io.StringIO(), io.StringIO()
@@ -103,6 +105,23 @@ class Conditions(unittest.TestCase):
         self.assertEqual(datasheet_table.limit_text({"name": "c", "max": -40, "unit": "dBc"}), "at most -40 dBc")
         with self.assertRaises(datasheet_table.TableError):
             datasheet_table.limit_text({"name": "d"})
+
+
+# DRAWN BLOCKS
+class Blocks(unittest.TestCase):
+    def test_block_after_the_top_level(self):
+        status, table, _ = run(CASES / "run" / "report.json", blocks=[(CASES / "block_run" / "report.json", "block.toml")])
+        self.assertEqual(status, 0)
+        self.assertIn("**Drawn block block, alone (block.toml, SIGNOFF PASS)**", table)
+        self.assertEqual(row(table, "core_startup"), "| core_startup | loop gain of the extracted core | at least 2 | "
+                         "3.081 | 2.539 | 3.785 | met | extracted, `core_start` |")
+        self.assertLess(table.index("| iq_sigma (own)"), table.index("| core_startup"))
+        self.assertEqual(table.count("case run"), 1)
+
+    def test_garbled_block_report(self):
+        status, out, err = run(CASES / "run" / "report.json", blocks=[(CASES / "garbled" / "report.json", "block.toml")])
+        self.assertEqual(status, 1)
+        self.assertIn("is not JSON", err)
 
 
 # MISSING FIGURES
