@@ -143,8 +143,8 @@ The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO p
 | `rtl/` | `ctrl.sv`, the control logic (`doc/logic.md` describes it) |
 | `model/` | the C++ event-driven loop model around the Verilated ctrl (`model/README.md` gives its equations) |
 | `bench/` | ngspice decks of the block benches and the loop runs; `bench/model/` holds the block measurements for the model, `bench/behav/` the settling run's top level, `bench/logic/` the logic's self-checking bench, `bench/crossings.toml` the crossings |
-| `tools/` | `loop_bench` (the `loop` and `model` benches), `model_params.py` and `spicerun.py` (block measurements and the deck runner), `loopmeas` (C++ measurement of crossings, phase, drift, power and the model comparison), `plots.py` |
+| `tools/` | `loop_bench` (the `loop` and `model` benches), `model_params.py` and `spicerun.py` (block measurements and the deck runner), `loopmeas` (C++ measurement of crossings, phase, drift, power and the model comparison), `plots.py`, `datasheet_table.py` (the datasheet's electrical table from a run's report) |
 | `tests/` | unit tests of every measurement and of the model, the logic's reset test, the planted faults in `tests/faults/`, and their inputs in `tests/cases/` |
-| `doc/` | the design review table, the block bench results, the plots and the notes on design failures |
+| `doc/` | the datasheet, the design review table, the block bench results, the plots and the notes on design failures |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `mk/` | each part's make rules, included by the Makefile |
