@@ -107,6 +107,8 @@ Standby from LOCKED keeps the bank code and vctrl. The pumps and lock go low at 
 | Phase within 20 ps after 100 us of standby at 125 C (row relock) | 300 ns | 292 ns | 254 ns | model, worst of 16 restart phases, `model` bench at 125 C, CI run of d92337e |
 | Lock asserted after 20 us of standby | 2.28 us | | | logic bench case standby_in_locked_and_resume, nominal tt set |
 
+The supply current in STANDBY and POWERDOWN, where the bias block alone stays on, has not been simulated on the whole macro.
+
 Standby asserted in any other state is a plain power-down (POWERDOWN, every output low, preset released). Its release goes through IDLE and START to a full cold start. The logic bench's cases for standby in START, RESTART, SEARCH, both ACQUIRE steps and FAIL locked again 16.3 to 18.6 us after the release.
 
 ### Loss of lock
