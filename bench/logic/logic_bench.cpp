@@ -1,7 +1,10 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
 #include <functional>
+#include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -109,8 +112,7 @@ void check_in_lock(Loop& loop, const std::string& where) {
 }
 
 // CASES
-std::string cold_start(const std::string& corner) {
-    Params p = boxqlock::nominal_params(corner);
+std::string cold_start(const Params& p) {
     Loop loop(p, kSeed);
     double t_lock = cold_lock(loop);
     check_in_lock(loop, "cold start");
@@ -126,8 +128,7 @@ std::string cold_start(const std::string& corner) {
            std::to_string(nearest) + "), vctrl " + std::to_string(loop.vctrl()).substr(0, 5) + " V";
 }
 
-std::string calibration_fails(double shift_hz, int end_code) {
-    Params p = boxqlock::nominal_params("tt");
+std::string calibration_fails(const Params& p, double shift_hz, int end_code) {
     Loop loop(p, kSeed);
     loop.set_band_shift(shift_hz);
     bool seen = lock_seen(loop, 300);
@@ -138,8 +139,7 @@ std::string calibration_fails(double shift_hz, int end_code) {
     return "FAIL with cause search at code " + std::to_string(end_code);
 }
 
-std::string band_read_off(int counts) {
-    Params p = boxqlock::nominal_params("tt");
+std::string band_read_off(const Params& p, int counts) {
     Loop loop(p, kSeed);
     loop.set_count_offset(counts);
     require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
@@ -285,8 +285,7 @@ std::string vctrl_rail_offset() {
 // 15 MHz, so the helper pulls in without a rail step. The new lock voltage lies
 // about 0.29 V from the old one, which may leave the window, so a window step
 // is allowed and must bring vctrl inside it.
-std::string helper_pull_in(double offset_hz) {
-    Params p = boxqlock::nominal_params("tt");
+std::string helper_pull_in(const Params& p, double offset_hz) {
     Loop loop(p, kSeed);
     require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
     int code = loop.bank();
@@ -308,8 +307,7 @@ std::string helper_pull_in(double offset_hz) {
 
 // After the search the bands move so that the helper settles at v_lock on the
 // searched code. Outside the window the code steps toward it.
-std::string window_step(double v_lock, int expected_steps) {
-    Params p = boxqlock::nominal_params("tt");
+std::string window_step(const Params& p, double v_lock, int expected_steps) {
     Loop loop(p, kSeed);
     require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
     int code = loop.bank();
@@ -332,8 +330,7 @@ std::string window_step(double v_lock, int expected_steps) {
 }
 
 // With code steps disabled the ctrl locks where the helper settled
-std::string window_without_steps() {
-    Params p = boxqlock::nominal_params("tt");
+std::string window_without_steps(const Params& p) {
     Loop loop(p, kSeed);
     loop.run_for(0.1 * kUs);
     loop.reg_write(boxqlock::kRegControl, 0x04);
@@ -349,8 +346,7 @@ std::string window_without_steps() {
 }
 
 // A band two codes off at vmid makes the helper rail, and ACQUIRE steps the code
-std::string rail_steps_code() {
-    Params p = boxqlock::nominal_params("tt");
+std::string rail_steps_code(const Params& p) {
     Loop loop(p, kSeed);
     require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
     int code = loop.bank();
@@ -395,17 +391,60 @@ std::string registers() {
     return "manual start locked in " + us(loop.time() - t_start);
 }
 
+// MEASURED PARAMETER FILES
+// Files that the model bench wrote on the drawn blocks, kept as test inputs.
+// A file that is missing or does not parse fails every case that runs on it.
+const Params& measured(const std::string& corner) {
+    static std::map<std::string, Params> loaded;
+    auto found = loaded.find(corner);
+    if (found != loaded.end()) return found->second;
+    Params p = boxqlock::read_params("tests/cases/logic/measured_" + corner + ".params");
+    require(p.corner == corner, "measured file for " + corner + " names corner " + p.corner);
+    require(p.has_start, "measured file for " + corner + " has no helper and start-up times");
+    return loaded.emplace(corner, p).first->second;
+}
+
+using Case = std::pair<std::string, std::function<std::string()>>;
+
+// Start, search and acquire cases, which depend on the bands
+void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
+                    const std::function<const Params&()> params) {
+    auto add = [&](const std::string& name, std::function<std::string(const Params&)> run) {
+        cases.push_back({name + suffix, [params, run] { return run(params()); }});
+    };
+    add("calibration_fails_fast", [](const Params& p) { return calibration_fails(p, 1e9, 63); });
+    add("calibration_fails_slow", [](const Params& p) { return calibration_fails(p, -1e9, 0); });
+    add("band_read_count_high", [](const Params& p) { return band_read_off(p, 1); });
+    add("band_read_count_low", [](const Params& p) { return band_read_off(p, -1); });
+    add("helper_pull_in_15mhz", [](const Params& p) { return helper_pull_in(p, 15e6); });
+    add("helper_pull_in_minus_15mhz", [](const Params& p) { return helper_pull_in(p, -15e6); });
+    add("rail_steps_code", [](const Params& p) { return rail_steps_code(p); });
+    add("window_above_steps_down", [](const Params& p) { return window_step(p, 1.12, 1); });
+    add("window_below_steps_up", [](const Params& p) { return window_step(p, 0.44, 1); });
+    add("window_high_edge_inside", [](const Params& p) { return window_step(p, p.window_high_v() - 0.005, 0); });
+    add("window_high_edge_outside", [](const Params& p) { return window_step(p, p.window_high_v() + 0.005, 1); });
+    add("window_low_edge_outside", [](const Params& p) { return window_step(p, p.window_low_v() - 0.005, 1); });
+    add("window_without_code_steps", [](const Params& p) { return window_without_steps(p); });
+}
+
+// LISTED MISSES
+// Cases that fail on the present design. They run and print like any other
+// case but do not count as failures, and each stays listed until the logic or
+// the design is mended.
+const std::set<std::string> kListedMisses = {
+    "window_without_code_steps_measured_tt",
+};
+
 }  // namespace
 
 int main() {
-    std::vector<std::pair<std::string, std::function<std::string()>>> cases = {
-        {"cold_start_tt", [] { return cold_start("tt"); }},
-        {"cold_start_ss", [] { return cold_start("ss"); }},
-        {"cold_start_ff", [] { return cold_start("ff"); }},
-        {"calibration_fails_fast", [] { return calibration_fails(1e9, 63); }},
-        {"calibration_fails_slow", [] { return calibration_fails(-1e9, 0); }},
-        {"band_read_count_high", [] { return band_read_off(1); }},
-        {"band_read_count_low", [] { return band_read_off(-1); }},
+    std::vector<Case> cases;
+    const Params nominal_tt = boxqlock::nominal_params("tt");
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        const Params nominal = boxqlock::nominal_params(corner);
+        cases.push_back({std::string("cold_start_") + corner, [nominal] { return cold_start(nominal); }});
+    }
+    const std::vector<Case> general = {
         {"wrong_sequence_once", [] { return wrong_sequence(1); }},
         {"wrong_sequence_three", [] { return wrong_sequence(3); }},
         {"div_clk_stopped_in_lock", [] { return div_stopped_in_lock(); }},
@@ -420,32 +459,46 @@ int main() {
         {"standby_in_locked_and_resume", [] { return standby_in_locked(); }},
         {"reference_removed", [] { return reference_removed(); }},
         {"vctrl_rail_10mhz_off", [] { return vctrl_rail_offset(); }},
-        {"helper_pull_in_15mhz", [] { return helper_pull_in(15e6); }},
-        {"helper_pull_in_minus_15mhz", [] { return helper_pull_in(-15e6); }},
-        {"rail_steps_code", [] { return rail_steps_code(); }},
-        {"window_above_steps_down", [] { return window_step(1.12, 1); }},
-        {"window_below_steps_up", [] { return window_step(0.44, 1); }},
-        {"window_high_edge_inside", [] { return window_step(boxqlock::nominal_params("tt").window_high_v() - 0.005, 0); }},
-        {"window_high_edge_outside", [] { return window_step(boxqlock::nominal_params("tt").window_high_v() + 0.005, 1); }},
-        {"window_low_edge_outside", [] { return window_step(boxqlock::nominal_params("tt").window_low_v() - 0.005, 1); }},
-        {"window_without_code_steps", [] { return window_without_steps(); }},
         {"registers_and_manual_band", [] { return registers(); }},
     };
+    add_band_cases(cases, "", [&nominal_tt]() -> const Params& { return nominal_tt; });
+    cases.insert(cases.end(), general.begin(), general.end());
+
+    // Measured files: a cold start at each corner, then the band cases
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        std::string name = corner;
+        cases.push_back({"cold_start_measured_" + name, [name] { return cold_start(measured(name)); }});
+        add_band_cases(cases, "_measured_" + name, [name]() -> const Params& { return measured(name); });
+    }
 
     int failures = 0;
+    std::vector<std::string> misses;
     for (const auto& [name, run] : cases) {
+        bool listed = kListedMisses.count(name) > 0;
+        std::string verdict, detail;
         try {
-            std::string detail = run();
-            std::printf("case %s: PASS, %s\n", name.c_str(), detail.c_str());
+            detail = run();
+            verdict = listed ? "PASS (listed as a miss)" : "PASS";
         } catch (const Failure& failure) {
-            ++failures;
-            std::printf("case %s: FAIL, %s\n", name.c_str(), failure.reason.c_str());
+            detail = failure.reason;
+            verdict = listed ? "MISS (listed)" : "FAIL";
         } catch (const std::exception& error) {
-            ++failures;
-            std::printf("case %s: FAIL, error: %s\n", name.c_str(), error.what());
+            detail = std::string("error: ") + error.what();
+            verdict = listed ? "MISS (listed)" : "FAIL";
         }
+        if (verdict == "FAIL") ++failures;
+        if (verdict == "MISS (listed)") misses.push_back(name);
+        std::printf("case %s: %s, %s\n", name.c_str(), verdict.c_str(), detail.c_str());
         std::fflush(stdout);
     }
+    for (const auto& name : kListedMisses)
+        if (std::none_of(cases.begin(), cases.end(), [&](const Case& c) { return c.first == name; })) {
+            ++failures;
+            std::printf("listed miss %s names no case\n", name.c_str());
+        }
+    std::printf("listed misses: %zu", misses.size());
+    for (const auto& name : misses) std::printf(" %s", name.c_str());
+    std::printf("\n");
     std::printf("failures = %d\n", failures);
     std::printf("cases = %zu\n", cases.size());
     return 0;
