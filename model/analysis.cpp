@@ -449,19 +449,32 @@ void record(Loop& loop, std::vector<Edge>& edges) {
     });
 }
 
-// Run until lock has been high for hold_s, or the limit.
-bool run_to_lock(Loop& loop, double hold_s, double limit_s) {
+// Run until lock has been high for hold_s, or the limit. rose is when it last rose.
+bool run_to_lock(Loop& loop, double hold_s, double limit_s, double* rose = nullptr) {
     double step = 0.25e-6, lock_since = -1;
     while (loop.time() < limit_s) {
         loop.run_for(step);
         if (loop.lock()) {
             if (lock_since < 0) lock_since = loop.time();
-            if (loop.time() - lock_since >= hold_s) return true;
+            if (loop.time() - lock_since >= hold_s) {
+                if (rose) *rose = lock_since;
+                return true;
+            }
         } else {
             lock_since = -1;
         }
     }
     return false;
+}
+
+Settling no_lock(Loop& loop, double limit_s) {
+    Settling result;
+    int status = loop.status();
+    char why[96];
+    std::snprintf(why, sizeof why, "no lock within %.0f us (bank %d, status register 0x%02x)", limit_s * 1e6,
+                  loop.bank(), status);
+    result.why = why;
+    return result;
 }
 
 }  // namespace
@@ -473,17 +486,31 @@ Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limi
     std::vector<Edge> edges;
     record(loop, edges);
     // Hold lock long enough for a slow loop to settle inside the judged edges
-    if (!run_to_lock(loop, kHoldCold, limit_s)) {
-        Settling result;
-        int status = loop.status();
-        char why[96];
-        std::snprintf(why, sizeof why, "no lock within %.0f us (bank %d, status register 0x%02x)", limit_s * 1e6,
-                      loop.bank(), status);
-        result.why = why;
-        return result;
-    }
+    double rose = 0;
+    if (!run_to_lock(loop, kHoldCold, limit_s, &rose)) return no_lock(loop, limit_s);
     Settling result = judge(edges, 0.0, p.fref_hz);
     result.code = loop.bank();
+    result.lock_s = rose;
+    return result;
+}
+
+Settling cold_start_moved(const Params& p, double v_settle, unsigned seed, double limit_s) {
+    need(p.has_start, "helper and start-up times", "a cold start");
+    Loop loop(p, seed);
+    std::vector<Edge> edges;
+    record(loop, edges);
+
+    // The search ends where the helper is first enabled
+    const double clk_period = 2 / p.fref_hz;
+    while (!loop.outputs().fll_en && loop.time() < limit_s) loop.run_for(clk_period);
+    if (!loop.outputs().fll_en) return no_lock(loop, limit_s);
+    loop.set_band_shift(p.f_target() - p.frequency(loop.bank(), v_settle));
+
+    double rose = 0;
+    if (!run_to_lock(loop, kHoldCold, limit_s, &rose)) return no_lock(loop, limit_s);
+    Settling result = judge(edges, 0.0, p.fref_hz);
+    result.code = loop.bank();
+    result.lock_s = rose;
     return result;
 }
 

@@ -84,10 +84,15 @@ struct Settling {
     double error_ps = 0;     // settled crossing error
     std::string why;         // when not settled
     int code = -1;           // bank in use at lock
+    double lock_s = 0;       // when lock rose for the last time, on the same reference
 };
 
 // Cold start from reset with every band shifted by shift_hz.
 Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limit_s = 40e-6);
+
+// Cold start whose bands move once the search has ended, by as much as puts the
+// sampling loop's lock voltage on the searched code at v_settle.
+Settling cold_start_moved(const Params& p, double v_settle, unsigned seed, double limit_s = 40e-6);
 
 // Lock, standby for standby_s, release, and time the return to within 20 ps.
 Settling relock(const Params& p, unsigned seed, double standby_s = 100e-6);

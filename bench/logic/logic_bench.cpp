@@ -329,6 +329,27 @@ std::string window_step(const Params& p, double v_lock, int expected_steps) {
            " after ACQUIRE on code " + std::to_string(loop.bank()) + " at " + volts(loop.vctrl());
 }
 
+// The bands move once the search has ended, so that the loop would settle 50 mV
+// outside a window edge on the searched code. A window step must bring vctrl
+// inside, and lock must still come within the cold-start limit.
+std::string start_outside_window(const Params& p, bool above) {
+    Loop loop(p, kSeed);
+    require(run_to_state(loop, kAcqHelper, 1000), "search did not end");
+    int code = loop.bank();
+    double v_lock = above ? p.window_high_v() + 0.05 : p.window_low_v() - 0.05;
+    loop.set_band_shift(p.f_target() - p.frequency(code, v_lock));
+    double t_lock = cold_lock(loop);
+    int rail_steps = (loop.reg_read(boxqlock::kRegSearchResult) >> 6) & 3;
+    require(rail_steps == 0, "a rail step");
+    require(window_steps_of(loop) >= 1, "no window step");
+    require(in_window(loop), "lock at " + volts(loop.vctrl()) + ", outside the window");
+    check_in_lock(loop, "after the window step");
+    std::string detail = "code " + std::to_string(code) + " to " + std::to_string(loop.bank()) + ", lock at " +
+                         us(t_lock) + ", vctrl " + volts(loop.vctrl());
+    require(t_lock < kColdStartLimit, detail);
+    return detail;
+}
+
 // With code steps disabled the ctrl locks where the helper settled
 std::string window_without_steps(const Params& p) {
     Loop loop(p, kSeed);
@@ -433,6 +454,9 @@ void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
 // the design is mended.
 const std::set<std::string> kListedMisses = {
     "window_without_code_steps_measured_tt",
+    "start_below_window_measured_tt",
+    "start_above_window_measured_ff",
+    "start_below_window_measured_ff",
 };
 
 }  // namespace
@@ -469,6 +493,10 @@ int main() {
         std::string name = corner;
         cases.push_back({"cold_start_measured_" + name, [name] { return cold_start(measured(name)); }});
         add_band_cases(cases, "_measured_" + name, [name]() -> const Params& { return measured(name); });
+        cases.push_back({"start_above_window_measured_" + name,
+                         [name] { return start_outside_window(measured(name), true); }});
+        cases.push_back({"start_below_window_measured_" + name,
+                         [name] { return start_outside_window(measured(name), false); }});
     }
 
     int failures = 0;
