@@ -678,12 +678,7 @@ module ctrl #(
               dn_run_d = '0;
               slip_d   = '0;
             end
-            if (clear_run_d >= clear_windows && window_step) begin
-              window_steps_d = window_steps_q + 1'b1;
-              code_d         = high_s ? code_q - 1'b1 : code_q + 1'b1;
-              clear_run_d    = '0;
-              acq_timer_d    = '0;
-            end else if (clear_run_d >= clear_windows) begin
+            if (clear_run_d >= clear_windows) begin
               state_d    = StAcqSample;
               fll_en_d   = 1'b0;
               ss_en_d    = 1'b1;
@@ -724,9 +719,12 @@ module ctrl #(
             // where the helper's dead zone left it up to some 50 mV off. Outside
             // the window the code steps toward it and the helper starts again
             // from vmid.
-            state_d        = StAcqHelper;
+            state_d        = StWindowStep;
             window_steps_d = window_steps_q + 1'b1;
             code_d         = high_s ? code_q - 1'b1 : code_q + 1'b1;
+            ss_en_d        = 1'b0;
+            preset_d       = 1'b1;
+            timer_d        = 11'(PresetWait - 1);
           end else if (lock_exact) begin
             exact_d = exact_q + 1'b1;
             if (exact_q == 2'd1) begin
