@@ -24,7 +24,6 @@ module ctrl #(
   parameter int unsigned MaxSteps      = 2,
   parameter int unsigned WindowSteps   = 2,    // code steps that bring vctrl into the window
   parameter int unsigned PresetWait    = 24,   // 384 ns of preset after a window step
-  parameter int unsigned PinWindows    = 12,   // flag windows with vctrl held outside the window, 3 us
   parameter int unsigned MaxHandovers  = 3,
   parameter int unsigned AcqTimeout    = 1024, // 16.4 us from the last helper flag
   parameter int unsigned MaxStarts     = 3,
@@ -390,7 +389,6 @@ module ctrl #(
   logic [1:0]    window_steps_q, window_steps_d;
   logic [1:0]    handovers_q, handovers_d;
   logic [6:0]    up_run_q, up_run_d, dn_run_q, dn_run_d;
-  logic [3:0]    pin_run_q, pin_run_d;   // flagged windows with vctrl outside the window on the flags' side
   logic [7:0]    slip_q, slip_d;     // signed counts of div_clk against the reference in a flag run
   logic [5:0]    clear_run_q, clear_run_d;
   logic          up_acc_q, up_acc_d, dn_acc_q, dn_acc_d;
@@ -466,7 +464,6 @@ module ctrl #(
     handovers_d   = handovers_q;
     up_run_d      = up_run_q;
     dn_run_d      = dn_run_q;
-    pin_run_d     = pin_run_q;
     slip_d        = slip_q;
     clear_run_d   = clear_run_q;
     up_acc_d      = up_acc_q;
@@ -654,7 +651,6 @@ module ctrl #(
             up_run_d    = up_only ? up_run_q + 1'b1 : '0;
             dn_run_d    = dn_only ? dn_run_q + 1'b1 : '0;
             if (up_run_d <= 7'd1 && dn_run_d <= 7'd1) slip_d = '0;
-            pin_run_d   = ((up_only && high_s) || (dn_only && low_s)) ? pin_run_q + 1'b1 : '0;
 
             // A helper at a rail flags one way while div_clk keeps slipping the
             // same way. On a pull-in the slip goes against the flags instead.
@@ -672,22 +668,11 @@ module ctrl #(
                 steps_d = steps_q + 1'b1;
                 code_d  = up_only ? code_q - 1'b1 : code_q + 1'b1;
               end
-            end else if (pin_run_d == 4'(PinWindows) && window_step) begin
-              // The helper holds vctrl outside the window while it removes a phase
-              // error with the little frequency left at that end of the band. The
-              // code steps toward the window, which speeds up that pull-in.
-              pin_run_d      = '0;
-              up_run_d       = '0;
-              dn_run_d       = '0;
-              slip_d         = '0;
-              window_steps_d = window_steps_q + 1'b1;
-              code_d         = high_s ? code_q - 1'b1 : code_q + 1'b1;
             end
           end else begin
             // At a rail the phase error wraps once a div32 period of slip, which
             // can leave one window without flags. A run ends on the second.
             clear_run_d = clear_run_q + 1'b1;
-            pin_run_d   = '0;
             if (clear_run_d >= 6'd2) begin
               up_run_d = '0;
               dn_run_d = '0;
@@ -843,7 +828,6 @@ module ctrl #(
       timer_d     = 11'(FlagWindow - 1);
       up_run_d    = '0;
       dn_run_d    = '0;
-      pin_run_d   = '0;
       slip_d      = '0;
       up_acc_d    = 1'b0;
       dn_acc_d    = 1'b0;
@@ -921,7 +905,6 @@ module ctrl #(
       handovers_q   <= '0;
       up_run_q      <= '0;
       dn_run_q      <= '0;
-      pin_run_q     <= '0;
       slip_q        <= '0;
       clear_run_q   <= '0;
       up_acc_q      <= 1'b0;
@@ -956,7 +939,6 @@ module ctrl #(
       handovers_q   <= handovers_d;
       up_run_q      <= up_run_d;
       dn_run_q      <= dn_run_d;
-      pin_run_q     <= pin_run_d;
       slip_q        <= slip_d;
       clear_run_q   <= clear_run_d;
       up_acc_q      <= up_acc_d;
