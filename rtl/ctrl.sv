@@ -382,6 +382,8 @@ module ctrl #(
   logic          refine_q, refine_d;
   logic          long_q, long_d;                // fine decision on two windows
   logic [12:0]   first_count_q, first_count_d;
+  logic [13:0]   pair_error_q, pair_error_d;    // fine read of the code tried at bit 1
+  logic          pair_fast_q, pair_fast_d;
   logic [5:0]    result_q, result_d;
   logic [1:0]    starts_q, starts_d;
   logic          resume_path_q, resume_path_d;
@@ -416,6 +418,12 @@ module ctrl #(
   logic        fine_unsure;
   assign fine_sum      = {1'b0, first_count_q} + {1'b0, win_count_q};
   assign fine_unsure   = search_fine && !long_q && (win_count_q == 13'(FineTarget - 1));
+  // Distance of a fine read from 4.000 GHz in counts of a two-window read (3.9 MHz)
+  logic signed [13:0] fine_offset;
+  logic [13:0]        fine_error;
+  assign fine_offset   = long_q ? $signed(fine_sum) - $signed(14'(2 * FineTarget)) :
+                                  ($signed({1'b0, win_count_q}) - $signed(14'(FineTarget))) <<< 1;
+  assign fine_error    = fine_offset < 0 ? 14'(-fine_offset) : 14'(fine_offset);
   assign too_fast      = !search_fine ? (win_count_q >= 13'(CoarseTarget)) :
                          long_q       ? (fine_sum >= 14'(2 * FineTarget - 1)) :
                                         (win_count_q >= 13'(FineTarget));
@@ -456,6 +464,8 @@ module ctrl #(
     refine_d      = refine_q;
     long_d        = long_q;
     first_count_d = first_count_q;
+    pair_error_d  = pair_error_q;
+    pair_fast_d   = pair_fast_q;
     result_d      = result_q;
     starts_d      = starts_q;
     resume_path_d = resume_path_q;
@@ -584,6 +594,18 @@ module ctrl #(
                 refine_d = 1'b0;
                 long_d   = 1'b0;
                 if (!too_fast) code_d[bit_q] = 1'b0;
+                if (bit_q == 3'd1) begin
+                  pair_error_d = fine_error;
+                  pair_fast_d  = too_fast;
+                end
+
+                // The codes tried at bits 1 and 0 are neighbours. When they lie on
+                // either side of 4.000 GHz the nearer one is taken, whatever the band step.
+                if (bit_q == 3'd0 && too_fast != pair_fast_q && pair_error_q < fine_error) begin
+                  code_d = pair_fast_q ? code_q - 1'b1 : code_q + 1'b1;
+                end else if (bit_q == 3'd0 && too_fast != pair_fast_q && fine_error < pair_error_q) begin
+                  code_d = code_q;
+                end
                 if (bit_q == 3'd0) begin
                   if (code_d == 6'd0 || code_d == 6'd63) begin
                     phase_d  = PhVerify;
@@ -897,6 +919,8 @@ module ctrl #(
       refine_q      <= 1'b0;
       long_q        <= 1'b0;
       first_count_q <= '0;
+      pair_error_q  <= '0;
+      pair_fast_q   <= 1'b0;
       result_q      <= '0;
       starts_q      <= '0;
       resume_path_q <= 1'b0;
@@ -931,6 +955,8 @@ module ctrl #(
       refine_q      <= refine_d;
       long_q        <= long_d;
       first_count_q <= first_count_d;
+      pair_error_q  <= pair_error_d;
+      pair_fast_q   <= pair_fast_d;
       result_q      <= result_d;
       starts_q      <= starts_d;
       resume_path_q <= resume_path_d;
