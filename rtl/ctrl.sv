@@ -417,18 +417,13 @@ module ctrl #(
   logic [13:0] fine_sum;
   logic        fine_unsure;
   assign fine_sum      = {1'b0, first_count_q} + {1'b0, win_count_q};
-  logic pair_close;
-  assign fine_unsure   = search_fine && !long_q && (win_count_q == 13'(FineTarget - 1) || pair_close);
+  assign fine_unsure   = search_fine && !long_q && (win_count_q == 13'(FineTarget - 1));
   // Distance of a fine read from 4.000 GHz in counts of a two-window read (3.9 MHz)
   logic signed [13:0] fine_offset;
   logic [13:0]        fine_error;
   assign fine_offset   = long_q ? $signed(fine_sum) - $signed(14'(2 * FineTarget)) :
                                   ($signed({1'b0, win_count_q}) - $signed(14'(FineTarget))) <<< 1;
   assign fine_error    = fine_offset < 0 ? 14'(-fine_offset) : 14'(fine_offset);
-
-  // A straddle read within a count of equally far is read on a second window
-  assign pair_close    = bit_q == 3'd0 && too_fast != pair_fast_q &&
-                         (fine_error > pair_error_q ? fine_error - pair_error_q : pair_error_q - fine_error) <= 14'd2;
   assign too_fast      = !search_fine ? (win_count_q >= 13'(CoarseTarget)) :
                          long_q       ? (fine_sum >= 14'(2 * FineTarget - 1)) :
                                         (win_count_q >= 13'(FineTarget));
