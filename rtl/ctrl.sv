@@ -417,7 +417,7 @@ module ctrl #(
   logic [13:0] fine_sum;
   logic        fine_unsure;
   assign fine_sum      = {1'b0, first_count_q} + {1'b0, win_count_q};
-  assign fine_unsure   = search_fine && !long_q && (win_count_q == 13'(FineTarget - 1) || bit_q < 3'd2);
+  assign fine_unsure   = search_fine && !long_q && (win_count_q == 13'(FineTarget - 1));
   // Distance of a fine read from 4.000 GHz in counts of a two-window read (3.9 MHz)
   logic signed [13:0] fine_offset;
   logic [13:0]        fine_error;
