@@ -748,8 +748,11 @@ module ctrl #(
             preset_d       = 1'b1;
             timer_d        = 11'(PresetWait - 1);
           end else if (lock_exact) begin
+            // Outside the window Kvco is low and the sampling loop pulls in slowly,
+            // while a window still reads exact with a few VCO cycles slipped. Lock
+            // then waits for a third exact window.
             exact_d = exact_q + 1'b1;
-            if (exact_q == 2'd1) begin
+            if (exact_q == ((high_s || low_s) ? 2'd2 : 2'd1)) begin
               state_d = StLocked;
               lock_d  = 1'b1;
               drift_d = '0;

@@ -453,7 +453,6 @@ void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
 // case but do not count as failures, and each stays listed until the logic or
 // the design is mended.
 const std::set<std::string> kListedMisses = {
-    "window_without_code_steps_measured_tt",
     "start_below_window_measured_tt",
     "start_above_window_measured_ff",
     "start_below_window_measured_ff",
