@@ -600,11 +600,12 @@ module ctrl #(
                 end
 
                 // The codes tried at bits 1 and 0 are neighbours. When they lie on
-                // either side of 4.000 GHz the nearer one is taken, whatever the band step.
-                if (bit_q == 3'd0 && too_fast != pair_fast_q && pair_error_q < fine_error) begin
-                  code_d = pair_fast_q ? code_q - 1'b1 : code_q + 1'b1;
-                end else if (bit_q == 3'd0 && too_fast != pair_fast_q && fine_error < pair_error_q) begin
-                  code_d = code_q;
+                // either side of 4.000 GHz the one read nearer is taken, since the
+                // fixed threshold sits at half a band step for one step size only.
+                // A tie keeps the threshold's choice.
+                if (bit_q == 3'd0 && too_fast != pair_fast_q && pair_error_q != fine_error) begin
+                  if (fine_error < pair_error_q) code_d = code_q;
+                  else                           code_d = pair_fast_q ? code_q - 1'b1 : code_q + 1'b1;
                 end
                 if (bit_q == 3'd0) begin
                   if (code_d == 6'd0 || code_d == 6'd63) begin
