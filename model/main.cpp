@@ -16,7 +16,8 @@ namespace {
 
 int usage() {
     std::cerr << "usage: boxqlock_model (--params FILE | --nominal CORNER) [--noise-table FILE]\n"
-                 "       boxqlock_model (--params FILE | --nominal CORNER) --step PS --cycles K [--kvco HZ_PER_V --vlock V]\n";
+                 "       boxqlock_model (--params FILE | --nominal CORNER) --step PS --cycles K [--kvco HZ_PER_V --vlock V]\n"
+                 "       boxqlock_model (--params FILE | --nominal CORNER) --outside-window V\n";
     return 2;
 }
 
@@ -42,7 +43,7 @@ void write_noise_table(const std::string& path, const Jitter& jitter) {
 
 int main(int argc, char** argv) {
     std::string params_path, nominal, noise_path;
-    double step_ps = NAN, kvco = NAN, v_lock = NAN;
+    double step_ps = NAN, kvco = NAN, v_lock = NAN, outside = NAN;
     int cycles = -1;
     for (int k = 1; k < argc; ++k) {
         std::string arg = argv[k];
@@ -56,6 +57,7 @@ int main(int argc, char** argv) {
             else if (arg == "--cycles") cycles = std::stoi(value);
             else if (arg == "--kvco") kvco = std::stod(value);
             else if (arg == "--vlock") v_lock = std::stod(value);
+            else if (arg == "--outside-window") outside = std::stod(value);
             else return usage();
         } catch (const std::exception&) {
             return usage();
@@ -65,6 +67,7 @@ int main(int argc, char** argv) {
     if (std::isnan(step_ps) != (cycles < 0)) return usage();
     // A straight tuning law takes both its slope and its lock voltage, and only for a step
     if (std::isnan(kvco) != std::isnan(v_lock) || (cycles < 0 && !std::isnan(kvco))) return usage();
+    if (!std::isnan(outside) && (cycles >= 0 || !(outside > 0))) return usage();
 
     try {
         Params p = params_path.empty() ? nominal_params(nominal) : read_params(params_path);
@@ -73,6 +76,25 @@ int main(int argc, char** argv) {
         if (cycles >= 0) {
             auto errors = std::isnan(kvco) ? phase_step(p, step_ps, cycles) : phase_step(p, step_ps, cycles, v_lock, kvco);
             for (int k = 0; k <= cycles; ++k) std::printf("step %d %.4f\n", k, errors[k]);
+            return 0;
+        }
+
+        // COLD STARTS OUTSIDE THE WINDOW
+        // The bands move once the search ends, so that the loop would settle the
+        // given voltage outside either edge of the window, eight start phases each.
+        if (!std::isnan(outside)) {
+            for (bool above : {true, false}) {
+                double v = above ? p.window_high_v() + outside : p.window_low_v() - outside;
+                for (unsigned seed = 1; seed <= 8; ++seed) {
+                    Settling run = cold_start_moved(p, v, seed);
+                    if (run.settled)
+                        std::printf("start %s the window at %.3f V, seed %u: settled %.2f us, lock %.2f us, code %d\n",
+                                    above ? "above" : "below", v, seed, run.time_s * 1e6, run.lock_s * 1e6, run.code);
+                    else
+                        std::printf("start %s the window at %.3f V, seed %u: %s\n", above ? "above" : "below", v,
+                                    seed, run.why.c_str());
+                }
+            }
             return 0;
         }
 

@@ -429,7 +429,7 @@ using Case = std::pair<std::string, std::function<std::string()>>;
 
 // Start, search and acquire cases, which depend on the bands
 void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
-                    const std::function<const Params&()> params) {
+                    std::function<const Params&()> params) {
     auto add = [&](const std::string& name, std::function<std::string(const Params&)> run) {
         cases.push_back({name + suffix, [params, run] { return run(params()); }});
     };
@@ -450,8 +450,8 @@ void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
 
 // LISTED MISSES
 // Cases that fail on the present design. They run and print like any other
-// case but do not count as failures, and each stays listed until the logic or
-// the design is mended.
+// case but do not count as failures. One that passes while listed counts as a
+// failure, so that the list is kept exact.
 const std::set<std::string> kListedMisses = {
     "start_below_window_measured_tt",
     "start_above_window_measured_ff",
@@ -502,20 +502,21 @@ int main() {
     std::vector<std::string> misses;
     for (const auto& [name, run] : cases) {
         bool listed = kListedMisses.count(name) > 0;
-        std::string verdict, detail;
+        bool passed = false;
+        std::string detail;
         try {
             detail = run();
-            verdict = listed ? "PASS (listed as a miss)" : "PASS";
+            passed = true;
         } catch (const Failure& failure) {
             detail = failure.reason;
-            verdict = listed ? "MISS (listed)" : "FAIL";
         } catch (const std::exception& error) {
             detail = std::string("error: ") + error.what();
-            verdict = listed ? "MISS (listed)" : "FAIL";
         }
-        if (verdict == "FAIL") ++failures;
-        if (verdict == "MISS (listed)") misses.push_back(name);
-        std::printf("case %s: %s, %s\n", name.c_str(), verdict.c_str(), detail.c_str());
+        const char* verdict = passed ? (listed ? "PASS while listed as a miss" : "PASS")
+                                     : (listed ? "MISS (listed)" : "FAIL");
+        if (passed == listed) ++failures;
+        if (listed && !passed) misses.push_back(name);
+        std::printf("case %s: %s, %s\n", name.c_str(), verdict, detail.c_str());
         std::fflush(stdout);
     }
     for (const auto& name : kListedMisses)

@@ -360,6 +360,33 @@ void test_window_step() {
     }
 }
 
+// COLD START WITH THE BANDS MOVED AFTER THE SEARCH
+// Settling at vmid leaves the code of a plain cold start. Outside an edge the
+// code steps one toward the window, and lock rises after the phase settles.
+void test_moved_start() {
+    Params p = read_params(cases + "/measured_ss_extracted.params");
+    const unsigned seed = 2;
+    Settling plain = cold_start(p, 0, seed);
+    Settling centre = cold_start_moved(p, kWindowVmid, seed);
+    check(plain.settled && centre.settled && centre.code == plain.code, "bands moved to settle at vmid keep the code",
+          "code " + std::to_string(centre.code) + " against " + std::to_string(plain.code));
+    struct Case {
+        const char* name;
+        double v_settle;
+        int step;
+    };
+    for (Case run : {Case{"above the window", p.window_high_v() + 0.05, -1},
+                     Case{"below the window", p.window_low_v() - 0.05, +1}}) {
+        Settling moved = cold_start_moved(p, run.v_settle, seed);
+        check(moved.settled && moved.code == plain.code + run.step && moved.time_s > plain.time_s &&
+                  moved.lock_s > moved.time_s && moved.lock_s < moved.time_s + 5e-6,
+              std::string("bands moved after the search to settle ") + run.name,
+              moved.settled ? "code " + std::to_string(moved.code) + ", settled " + number(moved.time_s * 1e6) +
+                                  " us, lock " + number(moved.lock_s * 1e6) + " us"
+                            : moved.why);
+    }
+}
+
 // PHASE STEP: one proportional kick a cycle, ratio 1 - 2 pi Kvco R K_q
 void test_step() {
     Params p = good();
@@ -720,6 +747,7 @@ void test_groups() {
         {"supply jitter without noise", [&] { supply_jitter_pp(relock_file, band); }},
         {"cold start without start group", [&] { cold_start(step, 0, 1); }},
         {"relock without start group", [&] { relock(step, 1); }},
+        {"moved cold start without start group", [&] { cold_start_moved(step, 0.85, 1); }},
     };
     for (const auto& refusal : refusals) {
         try {
@@ -750,6 +778,7 @@ int main(int argc, char** argv) {
     std::vector<std::pair<const char*, std::function<void()>>> groups = {
         {"files", test_files}, {"detector", test_detector}, {"filter", test_filter}, {"crossover", test_crossover},
         {"worst", test_worst}, {"settling bands", test_settling_bands}, {"window step", test_window_step},
+        {"moved start", test_moved_start},
         {"step", test_step}, {"step window", test_step_window},
         {"step straight", test_step_straight}, {"helper", test_helper},
         {"helper flag", test_helper_flag}, {"noise", test_noise}, {"bias noise", test_bias_noise},
