@@ -10,7 +10,7 @@ ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts d
 | START | 1 | vco_en, div_en, preset | StartWait (20 clk, 320 ns) has passed; seq_ok then decides |
 | SEARCH | 2 | vco_en, div_en, preset | six decisions done |
 | ACQUIRE, helper | 3 | vco_en, div_en, fll_en | the helper's flags stay clear for one lock window |
-| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target, or one with vctrl outside the window |
+| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target (three outside the window), or one with vctrl outside the window while a window step is left |
 | LOCKED | 5 | vco_en, div_en, ss_en, lock | loss of lock or standby |
 | STANDBY | 6 | all off, bank and vctrl kept | standby released |
 | RESUME | 7 | vco_en, div_en | ResumeWait (6 clk, 96 ns) has passed; seq_ok then decides |
@@ -71,13 +71,13 @@ Search windows add the level of div_clk sampled by clk at each request, which pl
 | Helper slip | 32 | 64 | 62.5 | (summed over a run) |
 | Lock (register 4 = 16) | 128 | 256 | 15.6 | exactly 256 |
 
-Too fast means a higher code. The midpoint between the two codes around 4.000 GHz lies half a band step below it, near 3.9933 GHz, where a fine window reads 511.15 on average. A count is within one of the true value, so a read of 512 or more is taken as fast and 510 or less as slow. A read of 511 can come from either side of the midpoint, so the window runs on for a second 256 cycles and the sum of both is compared with 1023 (fast at 3.9941 GHz on average). The search then ends on the code nearest 4.000 GHz at vmid, or on its neighbour when the two are within about 4 MHz of equally far, which is within one fine count. A result of code 0 or 63 is read again on a fine window and ends in FAIL when it is more than three counts (23 MHz) off 4.000 GHz. A search count that is not between half and one and a half times its window, or that has no answer, ends in FAIL with cause clock.
+Too fast means a higher code. The midpoint between the two codes around 4.000 GHz lies half a band step below it, near 3.9933 GHz, where a fine window reads 511.15 on average. A count is within one of the true value, so a read of 512 or more is taken as fast and 510 or less as slow. A read of 511 can come from either side of the midpoint, so the window runs on for a second 256 cycles and the sum of both is compared with 1023 (fast at 3.9941 GHz on average). The codes tried for bits 1 and 0 are neighbours. When one reads fast and the other slow, they lie on either side of 4.000 GHz and the search takes the one whose read is nearer 512 (1024 on a summed read, a single read counted twice), so that the choice does not depend on the band step. A tie keeps the threshold's choice. The search then ends on the code nearest 4.000 GHz at vmid, or on its neighbour when the two are within about 2 MHz of equally far, where a read's count error decides. A result of code 0 or 63 is read again on a fine window and ends in FAIL when it is more than three counts (23 MHz) off 4.000 GHz. A search count that is not between half and one and a half times its window, or that has no answer, ends in FAIL with cause clock.
 
 We chose the longer fine window over timing div_clk edges in clk cycles, because a period measured with 16 ns steps resolves less than a count of div_clk in the same time. The search takes 6 to 11 us in the model (four coarse windows, two fine ones, a fine re-read when a coarse count sits next to its target, and a second fine window after a read of 511).
 
 ## Lock and loss of lock
 
-- LOCKED needs two consecutive lock windows exactly on target with the sampling loop alone.
+- LOCKED needs two consecutive lock windows exactly on target with the sampling loop alone, or three with vctrl outside the window. A window reads exact while fewer than 32 VCO cycles slip in it, and outside the window Kvco is low enough that the sampling loop may still be pulling in over the first two.
 - A window off by more than the lock tolerance (register 5, in div32 periods) is a loss of lock and returns to the helper step.
 - The running count of div_clk against the reference over all LOCKED windows must stay within the same tolerance, so a cycle slip every few windows also drops lock.
 - A window with no answer is a loss of lock, so a stopped div_clk never reads as lock.
@@ -100,7 +100,7 @@ Fail causes are 1 search at code 0 or 63, 2 acquire timeout or hand-overs, 3 thr
 
 ## Verification
 
-The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 31 cases and then the Icarus reset test. The model's nominal tt, ss and ff parameter sets are used, not parameters measured at those corners, with seed 1 for every case. Every result below is from the model with these sets.
+The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 79 cases and then the Icarus reset test, with seed 1 for every case. 31 cases run on the model's nominal tt, ss and ff parameter sets. The start, search and window cases run again on the files that the `model` bench measured at tt, ss and ff in the CI run of d92337e, with the QVCO core and bank extracted (tests/cases/logic). The results below are from the model with the nominal sets.
 
 | Case | Result (logic bench, model) |
 |---|---|
@@ -123,13 +123,35 @@ The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Ve
 | Lock at 1.10 V with code steps disabled | no step, lock on the searched code above the window, register 0 shows vctrl_high |
 | Registers, manual band | reset values, writes, lock in 4.7 us from a manual band |
 
-The bench gives failures = 0 of cases = 31. A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us, and the window cases 20 us from ACQUIRE. A window case passes when the code moved by the expected window steps, with no rail step, and lock holds with vctrl inside the window.
+A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us, and the window cases 20 us from ACQUIRE. A window case passes when the code moved by the expected window steps, with no rail step, and lock holds with vctrl inside the window.
+
+On the measured files the same cases give the results below (logic bench at commit f6858d6, run /work/runs/wt_logic/logic_final.log, model with extracted QVCO core and bank).
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| Cold start | lock at 16.6 us on code 13, the nearest | 13.3 us on code 5, the nearest | 18.0 us on code 25, the nearest |
+| Bands shifted by +1 GHz and by -1 GHz | FAIL with cause search at code 63 and at 0 | the same | the same |
+| Band read one count high, one count low | lock at 24.8 us on code 14 and at 26.8 us on code 12 | 23.4 us on code 5 and 18.9 us on code 4 | 27.8 us on code 25 and 23.5 us on code 23 |
+| Helper pull-in from +15 MHz and from -15 MHz | no rail step, lock 6.3 and 7.2 us after ACQUIRE | 4.0 and 7.0 us | 5.5 and 14.4 us |
+| Bands moved by 2.5 codes at ACQUIRE | code 13 to 11, lock at 21.2 us | code 5 to 3, 34.5 us | code 25 to 23, 23.3 us |
+| Lock at 1.12 V and at 0.44 V | one window step each, lock 8.8 and 10.8 us after ACQUIRE | 9.3 and 8.0 us | 12.6 and 14.7 us |
+| Lock 5 mV inside the upper edge | no step, lock 4.7 us after ACQUIRE | 4.5 us | 6.0 us |
+| Lock 5 mV outside the upper and the lower edge | one window step each, lock 7.2 and 10.6 us after ACQUIRE | 7.0 and 9.0 us | 8.5 and 11.4 us |
+| Lock at 1.10 V with code steps disabled | no step, lock at 1.101 V | at 1.085 V | at 1.117 V |
+| Bands moved after the search to 50 mV above the window | lock at 18.8 us on code 12 | 16.6 us on code 4 | 24.1 us on code 24, listed miss |
+| Bands moved after the search to 50 mV below the window | lock at 23.5 us on code 14, listed miss | 18.9 us on code 6 | 26.4 us on code 26, listed miss |
+
+The last two rows ask for lock within the cold-start row's 20 us of reset after one window step (doc/notes/logic-window-step-start.md). A case that fails on the present design stays in the bench as a listed miss. It runs and prints as MISS and does not count in failures, and a listed case that passes counts as a failure, so that the list stays exact. The bench gives failures = 0 of cases = 79, with three listed misses, and takes about 1.5 s.
+
+The case with code steps disabled first failed on the tt file, since lock rose with the QVCO still 0.22 MHz off (doc/notes/logic-lock-outside-window.md). Lock outside the window now waits for a third exact window.
 
 The helper pull-in cases were written for the rail rule alone and asked for no code step at all. A move of 15 MHz puts the lock voltage about 0.29 V from where the search left it, outside the window, so they now ask for no rail step and allow one window step that brings vctrl inside.
 
 Beyond the bench, with the ctrl before the lock-voltage window, the rail rule was run in the model on 100 start phases at each corner with the bands moved by +15, -15 and 0 MHz at ACQUIRE. No run stepped the code. Moves of 25 MHz and more, where the band starts to run out of range, stepped it.
 
 The reset test starts from unknown register contents and reports no unknown output after reset, with clocks idle or running, and in a read of every register. A copy of ctrl with the reset of fll_en_q removed gives reset_unknown_outputs = 1. The planted fault tests/faults/logic_no_running_count.patch makes the case with vctrl at 1.30 V fail (failures = 1).
+
+Beyond the bench, `build/boxqlock_model --params FILE --outside-window V` runs eight cold starts on each side of the window with the bands moved after the search, and prints when each settles and when lock rises.
 
 ## Measured parameter files
 
