@@ -73,7 +73,7 @@ Search windows add the level of div_clk sampled by clk at each request, which pl
 
 Too fast means a higher code. The midpoint between the two codes around 4.000 GHz lies half a band step below it, near 3.9933 GHz, where a fine window reads 511.15 on average. A count is within one of the true value, so a read of 512 or more is taken as fast and 510 or less as slow. A read of 511 can come from either side of the midpoint, so the window runs on for a second 256 cycles and the sum of both is compared with 1023 (fast at 3.9941 GHz on average). The codes tried for bits 1 and 0 are neighbours. When one reads fast and the other slow, they lie on either side of 4.000 GHz and the search takes the one whose read is nearer 512 (1024 on a summed read, a single read counted twice), so that the choice does not depend on the band step. A tie keeps the threshold's choice. The search then ends on the code nearest 4.000 GHz at vmid, or on its neighbour when the two are within about 2 MHz of equally far, where a read's count error decides. A result of code 0 or 63 is read again on a fine window and ends in FAIL when it is more than three counts (23 MHz) off 4.000 GHz. A search count that is not between half and one and a half times its window, or that has no answer, ends in FAIL with cause clock.
 
-We chose the longer fine window over timing div_clk edges in clk cycles, because a period measured with 16 ns steps resolves less than a count of div_clk in the same time. The search takes 6 to 11 us in the model (four coarse windows, two fine ones, a fine re-read when a coarse count sits next to its target, and a second fine window after a read of 511).
+We chose the longer fine window over timing div_clk edges in clk cycles, because a period measured with 16 ns steps resolves less than a count of div_clk in the same time. The search takes 6 to 11 us in the model with the nominal sets and 7.5 to 13.8 us on the measured files of d92337e (four coarse windows, two fine ones, a fine re-read when a coarse count sits next to its target, and a second fine window after a read of 511).
 
 ## Lock and loss of lock
 
@@ -155,7 +155,15 @@ Beyond the bench, `build/boxqlock_model --params FILE --outside-window V` runs e
 
 ## Measured parameter files
 
-The model was also run on the files that the `model` bench measured at tt, kept in tests/cases/model. Their flag thresholds come from a later run of the same helper deck at the same corner and temperature. The results below are from the model with rtl/ctrl.sv unchanged.
+The `model` bench at commit f6858d6, on the drawn QVCO core and bank extracted and with BENCH_JOBS=1 (runs /work/runs/wt_logic/model_CORNER), reads the start rows below. The block measurements match those of the CI run of d92337e, whose files are the logic bench's.
+
+| Corner | cold_start_us | relock_ns at 125 C | Cold starts on a neighbour |
+|---|---|---|---|
+| tt | 16.85 | 300 | 0 of 40 |
+| ss | 17.17 | 292 | 4 of 40, at most 1.77 MHz further (8 of 40 before the comparison of the last two codes) |
+| ff | 18.74 | 254 | 1 of 40, 1.64 MHz further |
+
+Earlier, the model was also run on the files that the `model` bench measured at tt, kept in tests/cases/model. Their flag thresholds come from a later run of the same helper deck at the same corner and temperature. The results below are from the model with rtl/ctrl.sv unchanged.
 
 | File | cold_start_us | relock_ns | Cold starts on a neighbour |
 |---|---|---|---|
