@@ -39,4 +39,4 @@ Run folders are under /work/runs/wt_logic. The cold-start row read 16.85, 17.17 
 
 ## Where this leaves the row
 
-The ctrl as kept, with the search's comparison of its last two codes and the third exact window outside the window, gives the same figures as the table under Seen (run /work/runs/wt_logic/outside_final, commit a7698eb). The row is out of reach with the present helper and search. The best figure was 19.38 us at ss (attempt 2) and 21.23 and 24.26 us at tt and ff (attempt 3), all over 20 us at tt and ff. Meeting it needs the search and both acquisitions inside 20 us together. The first acquisition near a band end is limited by the few MHz of tuning left there, and a divider that starts in phase with ref_fll at each hand-over to the helper would remove most of it. The divider and the helper are outside the logic, and that change was not tried.
+The ctrl as kept, with the search's comparison of its last two codes and the third exact window outside the window, gives the same figures as the table under Seen (run /work/runs/wt_logic/outside_final, commit c8bb021). The row is out of reach with the present helper and search. The best figure was 19.38 us at ss (attempt 2) and 21.23 and 24.26 us at tt and ff (attempt 3), all over 20 us at tt and ff. Meeting it needs the search and both acquisitions inside 20 us together. The first acquisition near a band end is limited by the few MHz of tuning left there, and a divider that starts in phase with ref_fll at each hand-over to the helper would remove most of it. The divider and the helper are outside the logic, and that change was not tried.
