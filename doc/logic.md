@@ -125,7 +125,7 @@ The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Ve
 
 A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us, and the window cases 20 us from ACQUIRE. A window case passes when the code moved by the expected window steps, with no rail step, and lock holds with vctrl inside the window.
 
-On the measured files the same cases give the results below (logic bench at commit f6858d6, run /work/runs/wt_logic/logic_final.log, model with extracted QVCO core and bank).
+On the measured files the same cases give the results below (logic bench at commit c8bb021, run /work/runs/wt_logic/logic_final.log, model with extracted QVCO core and bank).
 
 | Case | tt | ss | ff |
 |---|---|---|---|
