@@ -72,7 +72,7 @@ Supply jitter is 2 * |pushing| * 10 mV / f_m * |1 - H| / (2 pi N fref), peak to 
 | cold_start_us | from time 0 (reset released at 36 ns), five band shifts spanning one code step (-1/2 to +1/2 of the LSB at the nominal band) times eight seeds, each a different div32 phase at ACQUIRE; the time after which every reference edge stays within 20 ps of the settled phase (mean of the last 100 edges, lock held 5 us). A note gives how many runs locked on a neighbour of the code nearest N fref at vmid, and how much further from N fref it was |
 | relock_ns | after a cold lock, 100 us of standby, then standby released; the same 20 ps rule with lock held 4 us, worst of 16 seeds, each a different restart phase |
 | `--step PS --cycles K` | ctrl outputs overridden (QVCO, divider and sampling pump on, helper off, band nearest vmid), settled for 4000 cycles, I crossing moved PS later; one line `step k error_ps` a reference edge |
-| `--outside-window V` | cold starts whose bands move once the search ends (the helper's first enable), so that the sampling loop would settle V outside either edge of the window on the searched code, eight seeds a side; one line a start with the time it settles by the cold-start rule and the time lock last rose, read every 0.25 us. No row reads it |
+| `--outside-window V` | cold starts whose bands move once the search ends (the helper's first enable), so that the sampling loop would settle V outside either edge of the window on the searched code, eight seeds a side. It prints one line a start with the time it settles by the cold-start rule and the time lock last rose, read every 0.25 us. No row reads it |
 | `--step PS --cycles K --kvco HZ_PER_V --vlock V` | the same on a QVCO tuned N fref + Kvco (vctrl - V) over the whole supply in place of the measured bands, as the loop bench's fitted QVCO in its settling run |
 
 A run that does not lock or settle prints no figure for its row and a `note:` with the ctrl's status register. The program still exits with 0, so that the corner's other rows are judged, and the sign-off reports the row without a figure as unmeasured. A parameter file that can't be read, or any other error, exits with 1.
