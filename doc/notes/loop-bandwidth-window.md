@@ -54,7 +54,7 @@ The phase margin at ss has 0.73 deg to spare. It is set by the steepest step of 
 
 The search leaves the lock voltage near vmid, and in the model's cold starts (five band shifts over one code step, eight seeds each, files of the runs above) it lay between 0.725 and 0.948 V at tt, 0.727 and 0.927 V at ss and 0.766 and 0.938 V at ff. That is 73 mV or more inside the upper edge and over 200 mV inside the lower one, so no cold start took a window step and cold_start kept its figures.
 
-A start that does need a step acquires twice. With the bands moved after the search so that the loop would settle 50 mV outside an edge, lock rose 18.3 to 27.1 us after reset at tt, 16.6 to 21.0 us at ss and 19.4 to 25.9 us at ff (model, four seeds a case, scratch runs on the same files). Such a start is over the 20 us of the cold-start row. It needs the bands to move by some 10 MHz or more between the search and the lock, or a search that ends a code off, which the cold-start row does not cover.
+A start that does need a step acquires twice. With the bands moved after the search so that the loop would settle 50 mV outside an edge, lock rose 18.3 to 27.1 us after reset at tt, 16.6 to 21.0 us at ss and 19.4 to 25.9 us at ff (model, four seeds a case, scratch runs on the same files). Such a start is over the 20 us of the cold-start row. It needs the bands to move by some 10 MHz or more between the search and the lock, or a search that ends a code off, which the cold-start row does not cover. The logic bench now runs that case on the measured files, and the three attempts at it are in `logic-window-step-start.md`.
 
 ## First placement of the check
 
