@@ -109,7 +109,9 @@ module ctrl #(
   logic                  beat_q;
   logic                  beat_meta_q, beat_sync_q, beat_last_q;
   logic [3:0]            alive_timer_q;
-  logic                  alive_q;
+  logic                  ref_lost_q;       // held until the clk domain has taken it
+  logic                  lost_ack_q;
+  logic                  lost_ack_meta_q, lost_ack_sync_q;
 
   // Reset release synchroniser
   always_ff @(posedge div_clk or negedge rst_n) begin
@@ -149,24 +151,31 @@ module ctrl #(
 
   // Reference watchdog. clk is made from the reference, so a lost reference stops
   // every clk-domain check. div_clk keeps running and drops lock here instead.
+  // The loss is held after the heartbeat returns, until the clk domain has
+  // cleared lock_q and acknowledged it, so lock cannot rise on a stale state.
   always_ff @(posedge div_clk or negedge div_rst_n_q) begin
     if (!div_rst_n_q) begin
-      beat_meta_q   <= 1'b0;
-      beat_sync_q   <= 1'b0;
-      beat_last_q   <= 1'b0;
-      alive_timer_q <= '0;
-      alive_q       <= 1'b0;
+      beat_meta_q     <= 1'b0;
+      beat_sync_q     <= 1'b0;
+      beat_last_q     <= 1'b0;
+      alive_timer_q   <= '0;
+      ref_lost_q      <= 1'b0;
+      lost_ack_meta_q <= 1'b0;
+      lost_ack_sync_q <= 1'b0;
     end else begin
-      beat_meta_q <= beat_q;
-      beat_sync_q <= beat_meta_q;
-      beat_last_q <= beat_sync_q;
+      beat_meta_q     <= beat_q;
+      beat_sync_q     <= beat_meta_q;
+      beat_last_q     <= beat_sync_q;
+      lost_ack_meta_q <= lost_ack_q;
+      lost_ack_sync_q <= lost_ack_meta_q;
       if (beat_sync_q != beat_last_q) begin
         alive_timer_q <= '0;
-        alive_q       <= 1'b1;
+        if (lost_ack_sync_q) ref_lost_q <= 1'b0;
       end else if (alive_timer_q == 4'(AliveTimeout)) begin
-        alive_q <= 1'b0;
+        ref_lost_q <= 1'b1;
       end else begin
         alive_timer_q <= alive_timer_q + 1'b1;
+        if (lost_ack_sync_q) ref_lost_q <= 1'b0;
       end
     end
   end
@@ -189,6 +198,24 @@ module ctrl #(
   end
 
   assign {low_s, high_s, ack_s, dn_s, up_s, seq_ok_s, standby_s} = in_sync_q;
+
+  // Reference loss, acknowledged at the level so that a second loss is never missed
+  logic lost_meta_q, lost_sync_q;
+  logic ref_back;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lost_meta_q <= 1'b0;
+      lost_sync_q <= 1'b0;
+      lost_ack_q  <= 1'b0;
+    end else begin
+      lost_meta_q <= ref_lost_q;
+      lost_sync_q <= lost_meta_q;
+      lost_ack_q  <= lost_sync_q;
+    end
+  end
+
+  assign ref_back = lost_sync_q && !lost_ack_q;
 
   //////////////////////
   // SNAPSHOT HANDSHAKE
@@ -909,6 +936,23 @@ module ctrl #(
       fll_en_d = 1'b0;
       lock_d   = 1'b0;
       win_stop = 1'b1;
+    end else if (ref_back && (state_q == StLocked || state_q == StAcqSample)) begin
+      // The running window spans the gap and is discarded, as one that overlaps
+      // standby is, together with any decision taken on it in this cycle. The
+      // sampling loop stays on, and RESUME restarts the lock windows.
+      state_d        = StResume;
+      fail_d         = fail_q;
+      code_d         = code_q;
+      window_steps_d = window_steps_q;
+      handovers_d    = handovers_q;
+      ss_en_d        = 1'b1;
+      fll_en_d       = 1'b0;
+      preset_d       = 1'b0;
+      lock_d         = 1'b0;
+      timer_d        = 11'(ResumeWait - 1);
+      starts_d       = '0;
+      resume_path_d  = 1'b1;
+      win_stop       = 1'b1;
     end
   end
 
@@ -1021,6 +1065,6 @@ module ctrl #(
   assign fll_en    = fll_en_q;
   assign fll_clear = fll_clear_q;
   assign preset    = preset_q;
-  assign lock      = lock_q && alive_q;
+  assign lock      = lock_q && !ref_lost_q;
 
 endmodule
