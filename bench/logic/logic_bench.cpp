@@ -258,6 +258,77 @@ std::string reference_removed() {
     return "lock fell " + us(t_fall) + " after removal";
 }
 
+// The reference is removed in lock and restored. Lock must stay low until two
+// lock windows after RESUME have been read, with lock polled every nanosecond
+// so that a short pulse is seen, and the sampling loop must relock on its own
+// code without the helper.
+std::string reference_return(const Params& p, double gap_s) {
+    constexpr double kStep = 1e-9;
+    constexpr double kResume = 6 * 16e-9;
+    constexpr double kRelockLimit = 4e-6;   // two lock windows, the resume wait and one window to spare
+    Loop loop(p, kSeed);
+    cold_lock(loop);
+    loop.run_for(1 * kUs);
+    int code = loop.bank();
+    double v_before = loop.vctrl();
+    loop.set_reference(false);
+    loop.run_for(gap_s);
+    require(!loop.lock(), "lock high at the end of a " + us(gap_s) + " gap");
+    loop.set_reference(true);
+    double t_on = loop.time();
+
+    double quiet = kResume + 2 * kWindow;
+    bool helper = false;
+    while (loop.time() - t_on < quiet) {
+        loop.run_for(kStep);
+        require(!loop.lock(), "lock high " + us(loop.time() - t_on) + " after the return, before two lock windows");
+        helper = helper || loop.outputs().fll_en;
+    }
+    require(run_until(loop, [&] {
+                helper = helper || loop.outputs().fll_en;
+                return loop.lock();
+            }, int((kRelockLimit - quiet) / kPoll)),
+            "no lock within " + us(kRelockLimit) + " of the return");
+    double t_relock = loop.time() - t_on;
+    require(!helper, "the helper ran after the return");
+    require(loop.bank() == code, "code " + std::to_string(code) + " to " + std::to_string(loop.bank()));
+    check_in_lock(loop, "after the return");
+    return "relock " + us(t_relock) + " after the return on code " + std::to_string(code) + ", vctrl " +
+           volts(v_before) + " before and " + volts(loop.vctrl()) + " after";
+}
+
+// FAIL after three wrong starts holds until the start bit or the run enable
+std::string leave_fail(const Params& p, bool by_start_bit) {
+    Loop loop(p, kSeed);
+    loop.force_wrong_sequence(3);
+    require(run_until(loop, [&] { return state_of(loop) == kFail; }, 100), "FAIL not reached within 10 us");
+    require(!lock_seen(loop, 50), "lock rose in FAIL");
+    require(state_of(loop) == kFail && cause_of(loop) == kSequence, "FAIL left without an action");
+    boxqlock::CtrlOutputs out = loop.outputs();
+    require(out.vco_en && out.div_en && out.preset && !out.ss_en && !out.fll_en, "FAIL outputs wrong");
+
+    double t_action = 0;
+    if (by_start_bit) {
+        loop.reg_write(boxqlock::kRegControl, 0x0d);
+        t_action = loop.time();
+    } else {
+        loop.reg_write(boxqlock::kRegControl, 0x08);
+        loop.run_for(1 * kUs);
+        out = loop.outputs();
+        require(state_of(loop) == kIdle, "run enable cleared gave state " + std::to_string(state_of(loop)));
+        require(!out.vco_en && !out.div_en && !out.ss_en && !out.fll_en && !out.preset && !out.lock,
+                "IDLE left an output high");
+        loop.reg_write(boxqlock::kRegControl, 0x0c);
+        t_action = loop.time();
+    }
+    require(run_until(loop, [&] { return loop.lock(); }, 400), "no lock within 40 us of the write");
+    double t_lock = loop.time() - t_action;
+    require(cause_of(loop) == kNone, "fail cause " + std::to_string(cause_of(loop)) + " kept in lock");
+    check_in_lock(loop, "after leaving FAIL");
+    require(t_lock < kColdStartLimit, "lock " + us(t_lock) + " after the write");
+    return "lock " + us(t_lock) + " after the write, code " + std::to_string(loop.bank());
+}
+
 // vctrl held at a rail with the QVCO 10 MHz fast: cycle slips every few windows
 std::string vctrl_rail_offset() {
     Params p = boxqlock::nominal_params("tt");
@@ -448,6 +519,18 @@ void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
     add("window_without_code_steps", [](const Params& p) { return window_without_steps(p); });
 }
 
+// Cases that hold on every parameter set, nominal and measured
+void add_set_cases(std::vector<Case>& cases, const std::string& suffix,
+                   std::function<const Params&()> params) {
+    auto add = [&](const std::string& name, std::function<std::string(const Params&)> run) {
+        cases.push_back({name + suffix, [params, run] { return run(params()); }});
+    };
+    add("reference_return_0u5", [](const Params& p) { return reference_return(p, 0.5 * kUs); });
+    add("reference_return_100u", [](const Params& p) { return reference_return(p, 100 * kUs); });
+    add("fail_left_by_start_bit", [](const Params& p) { return leave_fail(p, true); });
+    add("fail_left_by_run_enable", [](const Params& p) { return leave_fail(p, false); });
+}
+
 // LISTED MISSES
 // Cases that fail on the present design. They run and print like any other
 // case but do not count as failures. One that passes while listed counts as a
@@ -456,6 +539,7 @@ const std::set<std::string> kListedMisses = {
     "start_below_window_measured_tt",
     "start_above_window_measured_ff",
     "start_below_window_measured_ff",
+    "fail_left_by_start_bit_ss",
 };
 
 }  // namespace
@@ -466,6 +550,10 @@ int main() {
     for (const char* corner : {"tt", "ss", "ff"}) {
         const Params nominal = boxqlock::nominal_params(corner);
         cases.push_back({std::string("cold_start_") + corner, [nominal] { return cold_start(nominal); }});
+    }
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        const Params nominal = boxqlock::nominal_params(corner);
+        add_set_cases(cases, std::string("_") + corner, [nominal]() -> const Params& { return nominal; });
     }
     const std::vector<Case> general = {
         {"wrong_sequence_once", [] { return wrong_sequence(1); }},
@@ -492,6 +580,7 @@ int main() {
         std::string name = corner;
         cases.push_back({"cold_start_measured_" + name, [name] { return cold_start(measured(name)); }});
         add_band_cases(cases, "_measured_" + name, [name]() -> const Params& { return measured(name); });
+        add_set_cases(cases, "_measured_" + name, [name]() -> const Params& { return measured(name); });
         cases.push_back({"start_above_window_measured_" + name,
                          [name] { return start_outside_window(measured(name), true); }});
         cases.push_back({"start_below_window_measured_" + name,
