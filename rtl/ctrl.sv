@@ -928,14 +928,24 @@ module ctrl #(
       lock_d   = 1'b0;
       win_stop = 1'b1;
     end else if (start_pulse) begin
-      state_d  = StStart;
-      timer_d  = 11'(StartWait - 1);
-      starts_d = '0;
-      fail_d   = FailNone;
-      ss_en_d  = 1'b0;
-      fll_en_d = 1'b0;
-      lock_d   = 1'b0;
-      win_stop = 1'b1;
+      // A QVCO running in the wrong sequence is turned off first, as FAIL keeps
+      // it after the third wrong start, and START would only read it again.
+      if (vco_en_q && !seq_ok_s) begin
+        state_d  = StRestart;
+        timer_d  = 11'(RestartOff - 1);
+        vco_en_d = 1'b0;
+        div_en_d = 1'b1;
+      end else begin
+        state_d  = StStart;
+        timer_d  = 11'(StartWait - 1);
+      end
+      starts_d      = '0;
+      resume_path_d = 1'b0;
+      fail_d        = FailNone;
+      ss_en_d       = 1'b0;
+      fll_en_d      = 1'b0;
+      lock_d        = 1'b0;
+      win_stop      = 1'b1;
     end else if (ref_back && (state_q == StLocked || state_q == StAcqSample)) begin
       // The running window spans the gap and is discarded, as one that overlaps
       // standby is, together with any decision taken on it in this cycle. The

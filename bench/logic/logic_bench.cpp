@@ -539,7 +539,6 @@ const std::set<std::string> kListedMisses = {
     "start_below_window_measured_tt",
     "start_above_window_measured_ff",
     "start_below_window_measured_ff",
-    "fail_left_by_start_bit_ss",
 };
 
 }  // namespace
