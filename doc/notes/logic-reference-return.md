@@ -2,14 +2,39 @@
 
 ## Seen
 
-The logic bench's case `reference_removed` shows lock falling 0.2 us after the reference stops, and no bench case brings the reference back. A scratch program outside the benches repeated that case in the loop model around the Verilated ctrl and then restored the reference (source and logs in /work/runs/wt_sheet/scenarios, with rtl/ctrl.sv and the loop model as at d92337e), with gaps of 0.5, 10 and 100 us and seeds 1 to 3, on the nominal tt set and on the `model` bench's parameter files of the CI run of d92337e at tt, ss and ff.
+The logic bench's case `reference_removed` shows lock falling 0.2 us after the reference stops, and no bench case brought the reference back. A scratch program outside the benches repeated that case in the loop model around the Verilated ctrl and then restored the reference (source and logs in /work/runs/wt_sheet/scenarios, with rtl/ctrl.sv and the loop model as at d92337e), with gaps of 0.5, 10 and 100 us and seeds 1 to 3, on the nominal tt set and on the `model` bench's parameter files of the CI run of d92337e at tt, ss and ff.
 
 In all 36 runs lock rose again 0.1 to 0.2 us after the reference returned, fell 1.0 to 1.1 us after the return, and rose for good 4.2 to 8.3 us after the return on the code that was locked before. For 0.8 to 1.0 us the lock output was high while the ctrl was about to judge the loop as unlocked.
 
 ## Cause
 
-clk is made from the reference, so the ctrl stops in LOCKED with lock_q set. Only the div_clk watchdog drops the lock output, and it releases it as soon as the heartbeat from clk is back. The lock window that was running when the reference stopped is judged after the return, its count spans the gap, and the ctrl takes it as a loss of lock. The helper step then throws vctrl to a rail on its first pulses, as after any loss of lock, and pulls in again. The sampling loop alone had already settled, to within 0.3 ps at tt 0.1 us after the return.
+clk is made from the reference, so the ctrl stops in LOCKED with lock_q set. Only the div_clk watchdog dropped the lock output, and it released it as soon as the heartbeat from clk was back. The lock window that was running when the reference stopped was then judged after the return. Its count spans the gap, and the ctrl took it as a loss of lock. The helper step then threw vctrl to a rail on its first pulses, as after any loss of lock, and pulled in again. The sampling loop alone had already settled, to within 0.3 ps at tt 0.1 us after the return.
 
 ## Fix
 
-Not made yet, since the fix belongs to the control logic. We propose that the watchdog's loss of the heartbeat be carried into the clk domain as a sticky flag that clears lock_q and discards the running window, as a window that overlaps standby is discarded, so that lock stays low until two exact lock windows have been counted after the return. The logic bench should get a case with the reference removed and restored that fails on any lock pulse before those two windows. Until then the datasheet states the behaviour as the runs show it.
+The watchdog's loss of the heartbeat is now a sticky flag (ref_lost_q) in the div_clk domain. It gates the lock output and stays set after the heartbeat returns, until the clk domain has seen it through a two-flop synchroniser and answered with an acknowledge, which is synchronised back. The handshake is by level, so a second loss while the acknowledge is still high is held and not lost.
+
+When the flag reaches the clk domain in LOCKED or in the sampling step, the ctrl clears lock_q, discards the running window as it does on standby, and enters RESUME with the sampling pump left on. Any decision that the stale window gave in the same cycle (a hand-over, a window step, a fail) is dropped. After ResumeWait and a seq_ok check the sampling step counts fresh lock windows, so lock rises only after two exact windows (three outside the vctrl window). If the sampling loop did not hold through the gap, those windows read off and the ordinary hand-over to the helper follows.
+
+lock_q is cleared at the clk edge that raises the acknowledge, and the flag is cleared two div_clk edges after that edge at the earliest, so the lock output has no pulse in between.
+
+The search and the helper step are not changed. A gap in either is judged by their own windows as before (a search window across a gap ends in FAIL with cause clock). A gap shorter than the watchdog's 15 div_clk cycles (120 ns) does not set the flag, and the running lock window judges it.
+
+## Result
+
+The logic bench has the cases reference_return_0u5 and reference_return_100u on the nominal tt, ss and ff sets and on the measured files. Each locks, removes the reference for 0.5 or 100 us and restores it. The case polls lock every nanosecond and fails if lock is high before the resume wait and two lock windows (2.14 us), if fll_en rises, if the code changes, or if lock does not come within 4 us of the return.
+
+| Set | Relock after the return | Code | vctrl before and after |
+|---|---|---|---|
+| nominal tt | 2.345 and 2.344 us | 26 kept | 0.792 V and 0.792 V |
+| nominal ss | 2.345 and 2.344 us | 14 kept | 0.788 V and 0.788 V |
+| nominal ff | 2.345 and 2.344 us | 39 kept | 0.910 V and 0.910 V |
+| measured tt | 2.345 and 2.344 us | 13 kept | 0.763 V and 0.763 V |
+| measured ss | 2.345 and 2.344 us | 5 kept | 0.777 V and 0.777 V |
+| measured ff | 2.345 and 2.344 us | 25 kept | 0.933 V and 0.933 V |
+
+The figures are from the model with the Verilated ctrl, logic bench at commit 275b9a2 (run /work/runs/wt_refret/logic_tt, `signoff sim` of the `logic` bench). With the ctrl before the fix the same twelve cases fail, with lock high 21 to 33 ns after the return (/work/runs/wt_refret/before).
+
+The scratch program of the first section, run again on the fixed ctrl with the nominal tt, ss and ff sets and the measured files (/work/runs/wt_refret/scenarios, 54 runs), gives one rise of lock in every run and no fall. Lock rose 2.3 us after the return in 53 runs, on the code locked before. In one run (measured ss, seed 1, 0.5 us gap) it rose at 3.3 us, one lock window later, with the sampling pump on and the helper off throughout, so one of the first windows after RESUME did not read exact. The div32 phase against clk is new after the gap, as it is after standby. The same run polled every nanosecond instead of every 0.1 us relocks at 2.27 us, since the model's steps end at the poll times.
+
+The model bench's cold_start and relock rows on the measured files are unchanged (`build/boxqlock_model --params tests/cases/logic/measured_CORNER.params`, before and after in /work/runs/wt_refret). The planted fault logic_no_running_count still applies and gives failures = 1.
