@@ -25,4 +25,4 @@ The case passes at 17.0 us and came off the listed misses (logic bench at commit
 | measured ss | 18.3 us | 17.9 us | 18.4 us | 14.8 us |
 | measured ff | 19.3 us | 19.7 us | 20.1 us (1 of 10) | 18.4 us |
 
-After the fix the worst exit by the start bit lies within 0.8 us of the worst cold start of the same set, and a single seed moves either way by up to 3.6 us, since the restart gives the QVCO a new start phase. One seed on the measured ff file still locks 20.1 us after the write, 0.1 us past the 20 us. That is the spread of the cold start itself, which reaches 19.6 us at ss on these seeds and is the specification's row, not this exit. The bench's cases run seed 1 only.
+After the fix the worst exit by the start bit lies within 0.8 us of the worst cold start of the same set, while a single seed moves by up to 6.5 us either way against its own cold start, since the restart gives the QVCO a new start phase. One seed on the measured ff file still locks 20.1 us after the write, 0.1 us past the 20 us. That is the spread of the cold start itself, which reaches 19.6 us at ss on these seeds and is the specification's row, not this exit. The bench's cases run seed 1 only.
