@@ -11,9 +11,9 @@ ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts d
 | SEARCH | 2 | vco_en, div_en, preset | six decisions done |
 | ACQUIRE, helper | 3 | vco_en, div_en, fll_en | the helper's flags stay clear for one lock window |
 | ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target (three outside the window), or one with vctrl outside the window while a window step is left |
-| LOCKED | 5 | vco_en, div_en, ss_en, lock | loss of lock or standby |
+| LOCKED | 5 | vco_en, div_en, ss_en, lock | loss of lock, standby, or the reference's return |
 | STANDBY | 6 | all off, bank and vctrl kept | standby released |
-| RESUME | 7 | vco_en, div_en | ResumeWait (6 clk, 96 ns) has passed; seq_ok then decides |
+| RESUME | 7 | vco_en, div_en (and ss_en after the reference's return) | ResumeWait (6 clk, 96 ns) has passed; seq_ok then decides |
 | POWERDOWN | 8 | all off | standby released, then START |
 | FAIL | 9 | vco_en, div_en, preset | start bit, standby or run enable |
 | RESTART | 10 | div_en | RestartOff (8 clk), then START or RESUME again |
@@ -32,6 +32,8 @@ A helper at a rail flags one way while div_clk keeps slipping the same way, beca
 The acquire timer (1024 clk, 16.4 us) restarts at every flagged window, and three failed hand-overs from the sampling step back to the helper also end in FAIL. A helper count window without an answer adds nothing to the slip.
 
 Standby from LOCKED drops ss_en and fll_en first and vco_en and div_en one clk cycle later. RESUME enables the sampling pump alone after the QVCO's wait and goes straight to the lock windows. Standby in any other state is a plain power-down that comes back through START.
+
+The start bit restarts the ctrl from any state through START. When the QVCO is enabled and seq_ok is low, as in FAIL after three wrong sequences, it goes through RESTART first, so that START does not spend its wait on a QVCO known to be in the wrong sequence (doc/notes/logic-fail-start-bit.md).
 
 ## Lock-voltage window
 
@@ -81,7 +83,8 @@ We chose the longer fine window over timing div_clk edges in clk cycles, because
 - A window off by more than the lock tolerance (register 5, in div32 periods) is a loss of lock and returns to the helper step.
 - The running count of div_clk against the reference over all LOCKED windows must stay within the same tolerance, so a cycle slip every few windows also drops lock.
 - A window with no answer is a loss of lock, so a stopped div_clk never reads as lock.
-- clk stops with the reference. A watchdog in the div_clk domain then drops lock within 15 div_clk cycles.
+- clk stops with the reference. A watchdog in the div_clk domain then drops lock within 15 div_clk cycles (120 ns) and holds it low in a sticky flag until the clk domain has acknowledged the loss through synchronisers both ways.
+- When the reference returns in LOCKED or in the sampling step, the acknowledge clears lock_q and discards the running window, whose count spans the gap. The ctrl enters RESUME with the sampling pump left on, so lock rises again after two fresh exact windows on the same code, and the helper runs only if those windows read off. A gap shorter than the watchdog's timeout is judged by the running window (doc/notes/logic-reference-return.md).
 
 ## Registers
 
@@ -100,7 +103,7 @@ Fail causes are 1 search at code 0 or 63, 2 acquire timeout or hand-overs, 3 thr
 
 ## Verification
 
-The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 79 cases and then the Icarus reset test, with seed 1 for every case. 31 cases run on the model's nominal tt, ss and ff parameter sets. The start, search and window cases run again on the files that the `model` bench measured at tt, ss and ff in the CI run of d92337e, with the QVCO core and bank extracted (tests/cases/logic). The results below are from the model with the nominal sets.
+The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Verilated ctrl, runs 103 cases and then the Icarus reset test, with seed 1 for every case. 43 cases run on the model's nominal tt, ss and ff parameter sets. The start, search and window cases, the reference's return and the exits from FAIL run again on the files that the `model` bench measured at tt, ss and ff in the CI run of d92337e, with the QVCO core and bank extracted (tests/cases/logic). The results below are from the model with the nominal sets.
 
 | Case | Result (logic bench, model) |
 |---|---|
@@ -114,6 +117,9 @@ The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Ve
 | Standby in START, RESTART, SEARCH, both ACQUIRE steps, FAIL | power-down, lock again through START within 18.6 us of release |
 | Standby from LOCKED, 20 us, RESUME | relock 2.3 us after release, code kept |
 | Reference removed | lock falls within 0.2 us |
+| Reference removed in lock for 0.5 us and for 100 us, then restored, tt, ss and ff | lock low until 2.34 us after the return, then lock on the code kept, helper off, vctrl unchanged to 1 mV |
+| FAIL after three wrong sequences, left by the start bit, tt, ss and ff | lock 18.5, 17.0 and 15.9 us after the write |
+| FAIL after three wrong sequences, left by clearing and setting the run enable, tt, ss and ff | IDLE with every output low, then lock 18.6, 14.7 and 14.3 us after the second write |
 | vctrl at 1.30 V with the QVCO 10 MHz fast | lock falls 8.2 us later and stays low |
 | Helper pull-in from +15 MHz and from -15 MHz | no rail step; the lock voltage leaves the window and one window step brings it to 0.784 and 0.797 V, lock 12.4 us and 10.1 us after ACQUIRE |
 | Bands moved by 2.5 codes at ACQUIRE | one rail step and one window step, lock at 30.1 us on code 24 |
@@ -122,6 +128,8 @@ The `logic` bench (bench/logic/run_logic.sh) builds the loop model around the Ve
 | Lock 5 mV outside the upper and the lower edge | one window step each, lock 12.1 us and 12.4 us after ACQUIRE at 0.744 and 0.785 V |
 | Lock at 1.10 V with code steps disabled | no step, lock on the searched code above the window, register 0 shows vctrl_high |
 | Registers, manual band | reset values, writes, lock in 4.7 us from a manual band |
+
+A reference case fails on lock seen high (polled every nanosecond) before the resume wait and two lock windows have passed (2.14 us), on fll_en, on a code change, or without lock within 4 us of the return. A FAIL exit case asks for lock within the cold-start row's 20 us of the write, because both exits lead to a full cold start.
 
 A cold start case passes when the code is the nearest or its neighbour is less than one fine count (7.8 MHz) further from 4.000 GHz at vmid, and when lock comes within 20 us. The off-nominal cases (a band read off, a rail) have 40 us, and the window cases 20 us from ACQUIRE. A window case passes when the code moved by the expected window steps, with no rail step, and lock holds with vctrl inside the window.
 
@@ -140,8 +148,11 @@ On the measured files the same cases give the results below (logic bench at comm
 | Lock at 1.10 V with code steps disabled | no step, lock at 1.101 V | at 1.085 V | at 1.117 V |
 | Bands moved after the search to 50 mV above the window | lock at 18.8 us on code 12 | 16.6 us on code 4 | 24.1 us on code 24, listed miss |
 | Bands moved after the search to 50 mV below the window | lock at 23.5 us on code 14, listed miss | 18.9 us on code 6 | 26.4 us on code 26, listed miss |
+| Reference removed for 0.5 us and for 100 us, then restored | lock 2.34 us after the return on code 13 | 2.34 us on code 5 | 2.34 us on code 25 |
+| FAIL left by the start bit | lock 14.9 us after the write | 17.6 us | 16.2 us |
+| FAIL left by the run enable | lock 16.8 us after the second write | 14.8 us | 16.9 us |
 
-The last two rows ask for lock within the cold-start row's 20 us of reset after one window step (doc/notes/logic-window-step-start.md). A case that fails on the present design stays in the bench as a listed miss. It runs and prints as MISS and does not count in failures, and a listed case that passes counts as a failure, so that the list stays exact. The bench gives failures = 0 of cases = 79, with three listed misses, and takes about 1.5 s.
+The last three rows come from the logic bench at commit 275b9a2 (run /work/runs/wt_refret/logic_tt), where every other row gave the same figures. The two rows before them ask for lock within the cold-start row's 20 us of reset after one window step (doc/notes/logic-window-step-start.md). A case that fails on the present design stays in the bench as a listed miss. It runs and prints as MISS and does not count in failures, and a listed case that passes counts as a failure, so that the list stays exact. The bench gives failures = 0 of cases = 103, with three listed misses, and takes about 2.3 s of CPU time (8 s of wall time in `signoff sim` on a loaded machine, with the build).
 
 The case with code steps disabled first failed on the tt file, since lock rose with the QVCO still 0.22 MHz off (doc/notes/logic-lock-outside-window.md). Lock outside the window now waits for a third exact window.
 
