@@ -76,7 +76,7 @@ Note that the register port and every action of ctrl need the reference, because
 | ACQUIRE, sampling (4) | high | high | low | low | low | within the sampling loop's capture |
 | LOCKED (5) | high | high | low | low | high | 4.000 GHz, locked |
 | STANDBY (6) | low | low | low | low | low | stopped, with the bank code and vctrl held |
-| RESUME (7) | high | low | low | low | low | running on the held code and vctrl |
+| RESUME (7) | high | low (high after the reference returns) | low | low | low | running on the held code and vctrl |
 | POWERDOWN (8) | low | low | low | low | low | stopped |
 | FAIL (9) | kept, high on every path to it | low | low | high | low | running, unlocked, with vctrl at vmid |
 | RESTART (10) | div_en only | low | low | as before | low | stopped for 128 ns |
@@ -129,17 +129,32 @@ FAIL holds lock low, keeps the QVCO and divider running, presets vctrl to vmid a
 
 ctrl stays in FAIL until one of the following, each of which leads to a full cold start through START:
 
-- standby asserted and released (logic bench case standby_in_fail, locked again 18.6 us after the release)
-- the start bit (register 0 bit 0) written
-- the run enable bit (register 0 bit 2) cleared, which goes to IDLE, and set again
+- standby asserted and released
+- the start bit (register 0 bit 0) written. When FAIL holds a QVCO in the wrong sequence (cause 3), the start bit turns it off for 8 clk cycles (RESTART) before START
+- the run enable bit (register 0 bit 2) cleared, which goes to IDLE with every output low, and set again
 
-Only the first is a case of the logic bench. The other two, and FAIL holding for 30 us with no action, were shown by a scratch run of the model around the Verilated ctrl after three wrong sequences (source and logs in /work/runs/wt_sheet/scenarios, with rtl/ctrl.sv and the loop model as at d92337e). The start bit locked 18.85 us after the write on the nominal tt set and 15.25, 11.55 and 16.55 us after it on the `model` bench's parameter files at tt, ss and ff of the CI run of d92337e. Clearing and setting the run enable locked 19.70 us after the second write on the nominal set and 18.00, 15.90 and 18.00 us on those files.
+Each exit is a case of the logic bench (model with the Verilated ctrl, commit 275b9a2, run /work/runs/wt_refret/logic_tt). The start bit and run enable cases enter FAIL by three wrong sequences, check that FAIL holds for 5 us with lock low, and run on the model's nominal sets and on the `model` bench's parameter files of the CI run of d92337e.
+
+| Exit | Lock after the action, nominal tt, ss, ff | Measured files tt, ss, ff |
+|---|---|---|
+| standby asserted and released | 18.6 us, nominal tt only | |
+| start bit written | 18.5, 17.0, 15.9 us | 14.9, 17.6, 16.2 us |
+| run enable cleared and set | 18.6, 14.7, 14.3 us | 16.8, 14.8, 16.9 us |
+
+Each case runs one seed. Over ten seeds a scratch run found the exit by the start bit within 0.8 us of the worst cold start of the same set, with one seed on the measured ff file at 20.1 us (doc/notes/logic-fail-start-bit.md).
 
 ### Reference lost and restored
 
-The reference clocks both the sampler and ctrl. When it stops, the pumps stop pulsing, ctrl stops in its present state, and a watchdog on div_clk drops lock within 15 div_clk cycles. The logic bench's case reference_removed shows lock falling 0.2 us after the reference stops and staying low for the 5 us that the case watches.
+The reference clocks both the sampler and ctrl. When it stops, the pumps stop pulsing, ctrl stops in its present state, and a watchdog on div_clk drops lock within 15 div_clk cycles (120 ns). The watchdog holds lock low after the reference returns, until ctrl has seen the loss.
 
-No bench case restores the reference. The same scratch run of the model removed the reference in lock for 0.5, 10 and 100 us, with seeds 1 to 3, on the nominal tt set and the CI run's tt, ss and ff parameter files. In all 36 runs the lock output rose again 0.1 to 0.2 us after the return, fell 1.0 to 1.1 us after it, when the lock window that spans the gap was judged as a loss of lock, and rose for good 4.2 to 8.3 us after the return, on the code that was locked before. The lock output must therefore be qualified for about 1.1 us after the reference returns (doc/notes/logic-reference-return.md).
+When the reference returns in LOCKED or in the sampling step, ctrl discards the lock window that spans the gap and enters RESUME with the sampling pump still on. Lock is asserted again after two exact lock windows on the code that was locked before, without the helper. If vctrl moved so far in the gap that those windows read off, ctrl returns to the helper step as on any loss of lock. In a scratch run on the nominal sets with vctrl forced in the gap, a move of 0.15 V either way still relocked 2.3 us after the return without the helper, while a move of 0.45 V took 7.4 to 15.5 us, through the helper in five of six runs and on the neighbouring code in two. A gap in the search or the helper step is judged by that step's own windows. In a scratch run on the nominal sets (seed 1, gaps of 0.5 and 10 us) a gap in the search ended in FAIL with cause 4, which the start bit leaves, and a gap in the helper step locked 5.8 to 9.8 us after the return on the same code.
+
+| Figure | Nominal tt, ss, ff | Measured files tt, ss, ff | Source |
+|---|---|---|---|
+| Lock falls after the reference stops | 0.2 us, tt | | logic bench case reference_removed |
+| Lock asserted after a gap of 0.5 us or 100 us in lock | 2.34 us after the return, every set | 2.34 us, every set | logic bench cases reference_return_0u5 and reference_return_100u |
+
+The return cases fail on lock high at any nanosecond before 2.14 us after the return, and lock did not rise early on any set (model with the Verilated ctrl, commit 275b9a2, run /work/runs/wt_refret/logic_tt). In a scratch run of 54 returns over gaps of 0.5, 10 and 100 us and three seeds, lock rose once in every run, 2.3 us after the return, and 3.3 us in one run where one of the first windows did not read exact (doc/notes/logic-reference-return.md). A reference gap shorter than 120 ns does not reach the watchdog and is judged by the running lock window.
 
 ## Registers
 

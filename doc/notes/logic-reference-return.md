@@ -18,7 +18,9 @@ When the flag reaches the clk domain in LOCKED or in the sampling step, the ctrl
 
 lock_q is cleared at the clk edge that raises the acknowledge, and the flag is cleared two div_clk edges after that edge at the earliest, so the lock output has no pulse in between.
 
-The search and the helper step are not changed. A gap in either is judged by their own windows as before (a search window across a gap ends in FAIL with cause clock). A gap shorter than the watchdog's 15 div_clk cycles (120 ns) does not set the flag, and the running lock window judges it.
+The search and the helper step are not changed, and a gap in either is judged by their own windows as before. A scratch run on the nominal sets (seed 1, gaps of 0.5 and 10 us, /work/runs/wt_refret/scenarios/gap_in_steps.txt) shows a gap in the search ending in FAIL with cause clock, and a gap in the helper step locking 5.8 to 9.8 us after the return on the same code. The same run with the gap in the sampling step relocks at 2.3 us.
+
+With vctrl forced 0.15 V off in a 2 us gap in lock and released before the return, the sampling loop pulled in alone and lock rose 2.29 to 2.32 us after the return on the nominal sets. A move of 0.45 V took 7.4 to 15.5 us, through the helper in five of six runs and on the neighbouring code in two (/work/runs/wt_refret/scenarios/gap_drift.txt). A gap shorter than the watchdog's 15 div_clk cycles (120 ns) does not set the flag, and the running lock window judges it.
 
 ## Result
 
