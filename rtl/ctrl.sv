@@ -199,7 +199,7 @@ module ctrl #(
 
   assign {low_s, high_s, ack_s, dn_s, up_s, seq_ok_s, standby_s} = in_sync_q;
 
-  // Reference loss, acknowledged at the level so that a second loss is never missed
+  // Reference loss, acknowledged by level
   logic lost_meta_q, lost_sync_q;
   logic ref_back;
 
@@ -834,6 +834,7 @@ module ctrl #(
               starts_d = starts_q + 1'b1;
               state_d  = StRestart;
               vco_en_d = 1'b0;
+              ss_en_d  = 1'b0;
               timer_d  = 11'(RestartOff - 1);
             end
           end else begin

@@ -12,9 +12,9 @@ clk is made from the reference, so the ctrl stops in LOCKED with lock_q set. Onl
 
 ## Fix
 
-The watchdog's loss of the heartbeat is now a sticky flag (ref_lost_q) in the div_clk domain. It gates the lock output and stays set after the heartbeat returns, until the clk domain has seen it through a two-flop synchroniser and answered with an acknowledge, which is synchronised back. The handshake is by level, so a second loss while the acknowledge is still high is held and not lost.
+The watchdog's loss of the heartbeat is now a sticky flag (ref_lost_q) in the div_clk domain. It gates the lock output and stays set after the heartbeat returns, until the clk domain has seen it through a two-flop synchroniser and answered with an acknowledge, which is synchronised back. The handshake is by level. A second loss that starts before it has ended falls in RESUME, where no window runs.
 
-When the flag reaches the clk domain in LOCKED or in the sampling step, the ctrl clears lock_q, discards the running window as it does on standby, and enters RESUME with the sampling pump left on. Any decision that the stale window gave in the same cycle (a hand-over, a window step, a fail) is dropped. After ResumeWait and a seq_ok check the sampling step counts fresh lock windows, so lock rises only after two exact windows (three outside the vctrl window). If the sampling loop did not hold through the gap, those windows read off and the ordinary hand-over to the helper follows.
+When the flag reaches the clk domain in LOCKED or in the sampling step, the ctrl clears lock_q, discards the running window as it does on standby, and enters RESUME with the sampling pump left on (it is turned off if RESUME then restarts the QVCO on a wrong sequence). Any decision that the stale window gave in the same cycle (a hand-over, a window step, a fail) is dropped. After ResumeWait and a seq_ok check the sampling step counts fresh lock windows, so lock rises only after two exact windows (three outside the vctrl window). If the sampling loop did not hold through the gap, those windows read off and the ordinary hand-over to the helper follows.
 
 lock_q is cleared at the clk edge that raises the acknowledge, and the flag is cleared two div_clk edges after that edge at the earliest, so the lock output has no pulse in between.
 
