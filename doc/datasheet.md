@@ -133,7 +133,7 @@ ctrl stays in FAIL until one of the following, each of which leads to a full col
 - the start bit (register 0 bit 0) written. When FAIL holds a QVCO in the wrong sequence (cause 3), the start bit turns it off for 8 clk cycles (RESTART) before START
 - the run enable bit (register 0 bit 2) cleared, which goes to IDLE with every output low, and set again
 
-Each exit is a case of the logic bench (model with the Verilated ctrl, commit 275b9a2, run /work/runs/wt_refret/logic_tt). The start bit and run enable cases enter FAIL by three wrong sequences, check that FAIL holds for 5 us with lock low, and run on the model's nominal sets and on the `model` bench's parameter files of the CI run of d92337e.
+Each exit is a case of the logic bench (model with the Verilated ctrl, commit 20a081f, run /work/runs/wt_refret/logic_tt_final). The start bit and run enable cases enter FAIL by three wrong sequences, check that FAIL holds for 5 us with lock low, and run on the model's nominal sets and on the `model` bench's parameter files of the CI run of d92337e.
 
 | Exit | Lock after the action, nominal tt, ss, ff | Measured files tt, ss, ff |
 |---|---|---|
@@ -154,7 +154,7 @@ When the reference returns in LOCKED or in the sampling step, ctrl discards the 
 | Lock falls after the reference stops | 0.2 us, tt | | logic bench case reference_removed |
 | Lock asserted after a gap of 0.5 us or 100 us in lock | 2.34 us after the return, every set | 2.34 us, every set | logic bench cases reference_return_0u5 and reference_return_100u |
 
-The return cases fail on lock high at any nanosecond before 2.14 us after the return, and lock did not rise early on any set (model with the Verilated ctrl, commit 275b9a2, run /work/runs/wt_refret/logic_tt). In a scratch run of 54 returns over gaps of 0.5, 10 and 100 us and three seeds, lock rose once in every run, 2.3 us after the return, and 3.3 us in one run where one of the first windows did not read exact (doc/notes/logic-reference-return.md). A reference gap shorter than 120 ns does not reach the watchdog and is judged by the running lock window.
+The return cases fail on lock high at any nanosecond before 2.14 us after the return, and lock did not rise early on any set (model with the Verilated ctrl, commit 20a081f, run /work/runs/wt_refret/logic_tt_final). In a scratch run of 54 returns over gaps of 0.5, 10 and 100 us and three seeds, lock rose once in every run, 2.3 us after the return, and 3.3 us in one run where one of the first windows did not read exact (doc/notes/logic-reference-return.md). A reference gap shorter than 120 ns does not reach the watchdog and is judged by the running lock window.
 
 ## Registers
 

@@ -14,7 +14,7 @@ The start bit now goes through RESTART first (QVCO off for RestartOff, 128 ns) w
 
 ## Result
 
-The case passes at 17.0 us and came off the listed misses (logic bench at commit 275b9a2, run /work/runs/wt_refret/logic_tt). A scratch run of the same exit on seeds 1 to 10 for each of the six parameter sets, with cold starts from reset on the same seeds beside it, gave the worst times below (model with the Verilated ctrl, /work/runs/wt_refret/fail_seeds_before.txt and fail_seeds_after.txt).
+With the fix the case passes at 17.0 us and is off the listed misses (logic bench at commit 20a081f, run /work/runs/wt_refret/logic_tt_final). A scratch run of the same exit on seeds 1 to 10 for each of the six parameter sets, with cold starts from reset on the same seeds beside it, gave the worst times below (model with the Verilated ctrl, commits 58bbd32 and 20a081f, program and logs in /work/runs/wt_refret/fail_seeds.cpp, fail_seeds_before.txt and fail_seeds_after.txt).
 
 | Set | Cold start, worst of 10 | Start bit before | Start bit after | Run enable |
 |---|---|---|---|---|

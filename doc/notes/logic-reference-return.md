@@ -35,8 +35,8 @@ The logic bench has the cases reference_return_0u5 and reference_return_100u on 
 | measured ss | 2.345 and 2.344 us | 5 kept | 0.777 V and 0.777 V |
 | measured ff | 2.345 and 2.344 us | 25 kept | 0.933 V and 0.933 V |
 
-The figures are from the model with the Verilated ctrl, logic bench at commit 275b9a2 (run /work/runs/wt_refret/logic_tt, `signoff sim` of the `logic` bench). With the ctrl before the fix the same twelve cases fail, with lock high 21 to 33 ns after the return (/work/runs/wt_refret/before).
+The figures are from the model with the Verilated ctrl, logic bench at commit 20a081f (run /work/runs/wt_refret/logic_tt_final, `signoff sim` of the `logic` bench). With the ctrl before the fix the same twelve cases fail, with lock high 21 to 33 ns after the return (/work/runs/wt_refret/before).
 
-The scratch program of the first section, run again on the fixed ctrl with the nominal tt, ss and ff sets and the measured files (/work/runs/wt_refret/scenarios, 54 runs), gives one rise of lock in every run and no fall. Lock rose 2.3 us after the return in 53 runs, on the code locked before. In one run (measured ss, seed 1, 0.5 us gap) it rose at 3.3 us, one lock window later, with the sampling pump on and the helper off throughout, so one of the first windows after RESUME did not read exact. The div32 phase against clk is new after the gap, as it is after standby. The same run polled every nanosecond instead of every 0.1 us relocks at 2.27 us, since the model's steps end at the poll times.
+The scratch program of the first section, run again on the fixed ctrl of commit 20a081f with the nominal tt, ss and ff sets and the measured files (/work/runs/wt_refret/scenarios, 54 runs, where the other scratch runs of this note also are), gives one rise of lock in every run and no fall. Lock rose 2.3 us after the return in 53 runs, on the code locked before. In one run (measured ss, seed 1, 0.5 us gap) it rose at 3.3 us, one lock window later, with the sampling pump on and the helper off throughout, so one of the first windows after RESUME did not read exact. The div32 phase against clk is new after the gap, as it is after standby. The same run polled every nanosecond instead of every 0.1 us relocks at 2.27 us, since the model's steps end at the poll times.
 
 The model bench's cold_start and relock rows on the measured files are unchanged (`build/boxqlock_model --params tests/cases/logic/measured_CORNER.params`, before and after in /work/runs/wt_refret). The planted fault logic_no_running_count still applies and gives failures = 1.
