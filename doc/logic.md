@@ -10,7 +10,7 @@ ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts d
 | START | 1 | vco_en, div_en, preset | StartWait (20 clk, 320 ns) has passed; seq_ok then decides |
 | SEARCH | 2 | vco_en, div_en, preset | six decisions done |
 | ACQUIRE, helper | 3 | vco_en, div_en, fll_en | the helper's flags stay clear for one lock window |
-| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target (three outside the window), or one with vctrl outside the window while a window step is left |
+| ACQUIRE, sampling | 4 | vco_en, div_en, ss_en | two lock windows read exactly on target (three outside the window), or one with vctrl outside the window while a window step is left, or the reference's return |
 | LOCKED | 5 | vco_en, div_en, ss_en, lock | loss of lock, standby, or the reference's return |
 | STANDBY | 6 | all off, bank and vctrl kept | standby released |
 | RESUME | 7 | vco_en, div_en (and ss_en after the reference's return) | ResumeWait (6 clk, 96 ns) has passed; seq_ok then decides |
@@ -84,7 +84,7 @@ We chose the longer fine window over timing div_clk edges in clk cycles, because
 - The running count of div_clk against the reference over all LOCKED windows must stay within the same tolerance, so a cycle slip every few windows also drops lock.
 - A window with no answer is a loss of lock, so a stopped div_clk never reads as lock.
 - clk stops with the reference. A watchdog in the div_clk domain then drops lock within 15 div_clk cycles (120 ns) and holds it low in a sticky flag until the clk domain has acknowledged the loss through synchronisers both ways.
-- When the reference returns in LOCKED or in the sampling step, the acknowledge clears lock_q and discards the running window, whose count spans the gap. The ctrl enters RESUME with the sampling pump left on, so lock rises again after two fresh exact windows on the same code, and the helper runs only if those windows read off. A gap shorter than the watchdog's timeout is judged by the running window (doc/notes/logic-reference-return.md).
+- When the reference returns in LOCKED or in the sampling step, the ctrl clears lock_q as it acknowledges the flag and discards the running window, whose count spans the gap. The ctrl enters RESUME with the sampling pump left on, so lock rises again after two fresh exact windows on the same code, and the helper runs only if those windows read off. A gap shorter than the watchdog's timeout is judged by the running window (doc/notes/logic-reference-return.md).
 
 ## Registers
 
