@@ -428,9 +428,18 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
        the measured ones (12.5 to 18 MHz steps, the carry at 31/32, the
        extracted shift).
      - moderate
-     - The logic bench runs its cold-start and search cases on the measured
-       parameter files of every corner as well, kept as test inputs.
-     - Not built yet; stands in ``signoff/pending``.
+     - The logic bench runs its start, search and window cases on the
+       ``model`` bench's parameter files of tt, ss and ff as well
+       (``tests/cases/logic/measured_*.params``, from the CI run of d92337e).
+       One case failed there: with code steps off, the loop locked at 1.10 V
+       on code 13 while the QVCO was still 0.4 MHz below N fref, because a
+       lock window reads exact while fewer than 32 cycles slip in it on the
+       flat top of the varactor curve. A lock outside the vctrl window now
+       waits for a third exact window.
+     - ``logic`` bench on the measured files of every corner
+       (window_without_code_steps_measured_tt among them). Three cases with
+       the bands moved after the search stay listed misses
+       (window_step_start in ``signoff/pending``).
    * - 30
      - CI was red on a clean clone. A whole run took 65.5 minutes and 372
        CPU minutes on 8 cores, with about 24 ngspice processes on 8 cores,
