@@ -1,0 +1,9 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design ctrl
+create_clock -name clk -period 16.0000 [get_ports {clk}]
+set_clock_groups -name group1 -asynchronous \
+ -group [get_clocks {clk}]\
+ -group [get_clocks {div_clk}]
+set_timing_derate -early 0.9500
