@@ -175,11 +175,25 @@ module ctrl #(
   // INPUT SYNCHRONISERS
   //////////////////////
 
-  logic [6:0] in_meta_q, in_sync_q;
-  logic       standby_s, seq_ok_s, up_s, dn_s, ack_s, high_s, low_s;
+  // Reset release synchroniser. rst_n comes free of clk, so the clk domain leaves
+  // reset on the second clk edge after its release.
+  logic clk_rst_meta_q, clk_rst_n_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      clk_rst_meta_q <= 1'b0;
+      clk_rst_n_q    <= 1'b0;
+    end else begin
+      clk_rst_meta_q <= 1'b1;
+      clk_rst_n_q    <= clk_rst_meta_q;
+    end
+  end
+
+  logic [6:0] in_meta_q, in_sync_q;
+  logic       standby_s, seq_ok_s, up_s, dn_s, ack_s, high_s, low_s;
+
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) begin
       in_meta_q <= '0;
       in_sync_q <= '0;
     end else begin
@@ -203,8 +217,8 @@ module ctrl #(
 
   // A request made while the last one is still unanswered is not issued, because
   // a second toggle would cancel the first and read a stale count. It times out.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) begin
       req_q        <= 1'b0;
       snap_busy_q  <= 1'b0;
       snap_stale_q <= 1'b0;
@@ -264,8 +278,8 @@ module ctrl #(
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) begin
       win_run_q     <= 1'b0;
       win_repeat_q  <= 1'b0;
       win_first_q   <= 1'b0;
@@ -328,8 +342,8 @@ module ctrl #(
   logic [7:0] lock_window_q, lock_tol_q;
   logic       start_pulse;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) begin
       start_bit_q   <= 1'b0;
       manual_q      <= 1'b0;
       run_en_q      <= 1'b1;
@@ -886,8 +900,8 @@ module ctrl #(
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) begin
       state_q       <= StIdle;
       fail_q        <= FailNone;
       phase_q       <= PhSettle;
@@ -977,8 +991,8 @@ module ctrl #(
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) rdata_q <= '0;
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) rdata_q <= '0;
     else        rdata_q <= rdata_d;
   end
 

@@ -368,6 +368,7 @@ std::string rail_steps_code() {
 std::string registers() {
     Params p = boxqlock::nominal_params("tt");
     Loop loop(p, kSeed);
+    loop.run_for(0.1 * kUs);   // the clk domain leaves reset two clk edges after rst_n
     require(loop.version() == 0x10, "version register reads " + std::to_string(loop.version()));
     require(loop.reg_read(boxqlock::kRegLockWindow) == 16, "lock window reset value");
     require(loop.reg_read(boxqlock::kRegLockTolerance) == 2, "lock tolerance reset value");
