@@ -80,6 +80,11 @@ One bench at one corner, printing its figures:
     make loop CORNER=tt
     make BENCH CORNER=ss
 
+The `flow` bench takes the logic through the kit's OpenROAD flow in a temporary folder. By hand, `make flow` runs the same script without signoff, in a folder that it keeps (`doc/flow.md`):
+
+    make flow FLOW_RUN=/tmp/boxqlock-flow
+    make flow-plot FLOW_RUN=/tmp/boxqlock-flow    # doc/plots/layout_ctrl.png from the flow's own picture
+
 `BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, `oxide`, `vctrl_window`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
@@ -139,6 +144,7 @@ The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO p
 | `layout/` | the Magic Tcl scripts of the two drawn blocks |
 | `ip/` | one hand-written subcircuit a leaf, plus the hand-written levels above: `qvco.spice` (core, banks, coils) and `boxqlock.spice` (the top level) |
 | `rtl/` | `ctrl.sv`, the control logic (`doc/logic.md` describes it) |
+| `flow/` | the configuration, SDC and script that take `ctrl.sv` through the kit's OpenROAD flow (`doc/flow.md`) |
 | `model/` | the C++ event-driven loop model around the Verilated ctrl (`model/README.md` gives its equations) |
 | `bench/` | ngspice decks of the block benches and the loop runs; `bench/model/` holds the block measurements for the model, `bench/behav/` the settling run's top level, `bench/logic/` the logic's self-checking bench, `bench/crossings.toml` the crossings |
 | `tools/` | `loop_bench` (the `loop` and `model` benches), `model_params.py` and `spicerun.py` (block measurements and the deck runner), `loopmeas` (C++ measurement of crossings, phase, drift, power and the model comparison), `plots.py` |
