@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# ctrl through the kit's stock OpenROAD flow, then its figures from the flow's own reports.
-# Usage: flow/run_flow.sh [RUN_FOLDER]
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -37,8 +35,10 @@ run=$(cd "$run" && pwd)
 out=${SIGNOFF_DIR:-$run}
 mkdir -p "$out"
 
-# Yosys's abc hangs on a long TMPDIR.
+# Yosys's abc hangs on a long TMPDIR. The flow's make must not take a caller's job server or
+# flags either, because the flow's own NUM_CORES sets its threads.
 export TMPDIR=/tmp
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 # FLOW
 flow_make() {

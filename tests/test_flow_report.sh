@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Cases of tools/flow_report.py: known answers from made-up report excerpts, and inputs that must fail.
 set -u
 cd "$(dirname "$0")/.."
 passed=0
