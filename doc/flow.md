@@ -56,7 +56,7 @@ A missing report or section, a path group missing for either clock, a line that 
 
 ## Results
 
-The figures below come from `signoff sim signoff/boxqlock.toml flow --corner tt` at commit c555608, run with HOME set to an empty folder (run folder /work/runs/wt_flow/flow_bench). A run of `flow/run_flow.sh` by hand at the same settings (/work/runs/wt_flow/run4) gave the same figures and the same router iterations. The figures come from the routed layout with parasitics that the flow extracted with OpenRCX.
+The figures below come from `signoff sim signoff/boxqlock.toml flow --corner tt` at commit c555608, run with HOME set to an empty folder (run folder /work/runs/wt_flow/flow_bench). Two runs by hand at the same settings, /work/runs/wt_flow/run4 and `make flow` at commit a8e36c9 (/work/runs/wt_flow/run5), gave the same figures and the same router iterations. The figures come from the routed layout with parasitics that the flow extracted with OpenRCX.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The figures below come from `signoff sim signoff/boxqlock.toml flow --corner tt`
 
 The worst setup path runs from the lock window register through the sequencer's next-state logic to the count window's registers, 16.0 ns of arrival against 16.75 ns required at the slow corner. The fast corner's setup slack is 11.3 ns, and the worst hold slack at the slow corner is 0.295 ns. The block is 230.7 um square, with 2,500 cells (301 flops) that cover 46 % of the core. The router started from 1,376 violations and ended clean after its eighth pass, then added one antenna diode and routed again.
 
-The run took 524 s of wall time and 747 s of CPU time with NUM_CORES = 2, on the 8-core machine with a load near 9 from other work, against the bench's limit of 20 minutes. Detailed routing is about two thirds of it and the KLayout DRC 31 s. The flow was not run with more cores.
+The run took 524 s of wall time and 747 s of CPU time with NUM_CORES = 2, on the 8-core machine with a load near 9 from other work, against the bench's limit of 20 minutes. The two runs by hand took 498 s and 468 s of wall time and 714 s and 703 s of CPU time. Detailed routing is about two thirds of it and the KLayout DRC 31 s. The flow was not run with more cores.
 
 ![Routed ctrl](plots/layout_ctrl.png)
 
