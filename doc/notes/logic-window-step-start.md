@@ -10,7 +10,7 @@ A cold start whose lock voltage lands outside the vctrl window takes a window st
 | ss | 12.31 to 22.42 us | 14.44 to 24.62 us |
 | ff | 16.50 to 28.96 us | 18.70 to 31.03 us |
 
-Runs in /work/runs/wt_logic/base, commit 200edc2. The cold-start row allows 20 us. Its own 40 starts never take a window step, because the search leaves the lock voltage at least 73 mV inside the upper edge (doc/notes/loop-bandwidth-window.md). The logic bench keeps the case as start_above_window and start_below_window on each measured file (seed 1, lock within 20 us), and the tt case below the window and both ff cases are listed misses.
+Runs in /work/runs/wt_logic/base, commit 200edc2. The cold-start row allows 20 us. Its own 40 starts never take a window step, because the search leaves the lock voltage at least 73 mV inside the upper edge (doc/notes/loop-bandwidth-window.md). The logic bench keeps the case as start_above_window and start_below_window on each measured file (seed 1, lock within 20 us), and the tt case below the window and both ff cases were listed misses. The clk domain's reset synchroniser (doc/notes/ctrl-reset-release.md) moved the count windows by one or two clk edges against the reference, and the bench then read the locks at 20.95 and 19.15 us at tt (above and below), 20.82 and 23.42 us at ss and 24.14 and 26.44 us at ff (logic bench at tt, /work/runs/main_logic2/run2, commit 55b14df with the list updated), so the list now holds every case but the one below the window at tt. Which seed passes moves with that phase, and none of the six is far inside 20 us.
 
 ## Cause
 
