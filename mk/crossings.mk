@@ -1,19 +1,21 @@
 # SWEEPS OUTSIDE CI
 # Each block's shortest bench at the crossings of the specification's ranges, and the
-# two-start sequence bench at ss and ff. Logs go to build/sweeps/, two runs at a time.
+# two-start sequence bench at ss and ff. Logs go to SWEEPS, two runs at a time.
+SWEEPS ?= build/sweeps
 CROSSINGS = ss_cold ff_hot_low tt_slow_passives tt_fast_passives
-CROSSING_BENCHES = qvco_start outbuf_drive divider_speed refpath_edges detector_gain filter_preset fll_deadzone bias_op vctrl_leak
+CROSSING_BENCHES = qvco_start outbuf_drive divider_speed refpath_edges detector_gain filter_preset fll_deadzone bias_op vctrl_leak \
+                   vctrl_window oxide outbuf_iq
 
 .PHONY: crossings sequence_corners
 
 crossings: all
-	@mkdir -p build/sweeps
+	@mkdir -p $(SWEEPS)
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	    xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 -j 1 --out build/sweeps/$$0.$$1 \
-	        > build/sweeps/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"; grep -E "^$$0 $$1:" build/sweeps/$$0.$$1.log'
+	    xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 -j 1 --out $(SWEEPS)/$$0.$$1 \
+	        > $(SWEEPS)/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"; grep -E "^$$0 $$1:" $(SWEEPS)/$$0.$$1.log'
 
 sequence_corners: all
-	@mkdir -p build/sweeps
+	@mkdir -p $(SWEEPS)
 	@for corner in ss ff; do echo $$corner; done | \
-	    xargs -P 2 -n 1 sh -c '$(SIGNOFF) sim $(CONFIG) qvco_seq --corner $$0 -j 1 --out build/sweeps/qvco_seq.$$0 \
-	        > build/sweeps/qvco_seq.$$0.log 2>&1; echo "qvco_seq $$0: exit $$?"; grep -E "^qvco_seq $$0:" build/sweeps/qvco_seq.$$0.log'
+	    xargs -P 2 -n 1 sh -c '$(SIGNOFF) sim $(CONFIG) qvco_seq --corner $$0 -j 1 --out $(SWEEPS)/qvco_seq.$$0 \
+	        > $(SWEEPS)/qvco_seq.$$0.log 2>&1; echo "qvco_seq $$0: exit $$?"; grep -E "^qvco_seq $$0:" $(SWEEPS)/qvco_seq.$$0.log'
