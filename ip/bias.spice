@@ -79,15 +79,27 @@ xc4 ibias_pump nc m4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xo5 m5 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc5 ibias_fll nc m5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VMID AND VBB
-* vmid is 0.37 vdd from the divider plus 30 uA from xp4 into its 6 kohm.
-* The injected part rises at ss and falls at ff with the resistor corner and
-* temperature, which cancels the divider's 5% supply error.
+* VBB
+* vbb is tapped from 0.37 vdd plus 30 uA from xp4 into its 6 kohm. The injected part rises
+* at ss and falls at ff with the resistor corner and temperature, which cancels the divider's
+* 5% supply error at the specification's corners.
 xsm tm enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.4 kohm switch, small against xrm1
-xrm1 tm vmid vss sky130_fd_pr__res_high_po w=1 l=49 ; 16.2 kohm, with xrm2 and xrm3 a 6 kohm source for 12 pF
-xrm2 vmid vbb vss sky130_fd_pr__res_high_po w=1 l=27.6 ; 9.3 kohm
+xrm1 tm vt vss sky130_fd_pr__res_high_po w=1 l=49 ; 16.2 kohm
+xrm2 vt vbb vss sky130_fd_pr__res_high_po w=1 l=27.6 ; 9.3 kohm
 xrm3 vbb vss vss sky130_fd_pr__res_high_po w=2.85 l=1.5 ; 0.31 kohm tap, vbb near 27 mV
-xp4 vmid pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 1.5 times xp1, 30 uA
+xp4 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 1.5 times xp1, 30 uA
+
+* VMID
+* vmid is 0.057 of vdd on the gate voltage of two copies of xn1, each fed by a copy of xp1.
+* That gate voltage is the constant-gm device's own, which moves little with temperature, so
+* vmid holds at cold ss and hot ff as well. The divider that sets vbb leans on the pairing of
+* supply and temperature at the specification's corners and moved vmid by 134 mV between them.
+xrm4 tm vmid vss sky130_fd_pr__res_high_po w=1 l=153.6 ; 49.6 kohm
+xrm5 vmid vd vss sky130_fd_pr__res_high_po w=1 l=7.97 ; 3 kohm, with the diodes a 6 kohm source for the preset, as before
+xnd1 vd vd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn1
+xnd2 vd vd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn1
+xpd1 vd pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xp1, 20 uA
+xpd2 vd pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xp1, 20 uA
 
 * VBP
 * vbp = 0.278 vdd, the 0.5 V that the class-C pair wants at tt.
