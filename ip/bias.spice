@@ -109,7 +109,7 @@ xsp tp en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to vdd, holds the PMOS gate bias against vdd ripple
 
 * VREF
-* The drop is 0.18 vdd plus 4.3 uA from xc6 into 17.5 kohm, compensated as vmid.
+* The drop is 0.18 vdd plus 4.3 uA from xc6 into 17.5 kohm, compensated as vbb.
 xrv1 vdd vref vss sky130_fd_pr__res_high_po w=1 l=64.6 ; 21 kohm
 xrv2 vref tv vss sky130_fd_pr__res_high_po w=1 l=297 ; 97 kohm
 xsv tv en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, vref goes to vdd when off
