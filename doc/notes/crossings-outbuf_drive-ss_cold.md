@@ -59,3 +59,17 @@ No fix was tried here. The tables point to these changes:
 - Start the search's first step after the self-biased nodes settle, which is a change to the bench.
 
 Any of them must be rerun at tt, ss and ff for toggle_swing and the buffers' power, and at the four crossings.
+
+## With the drawn QVCO and bank
+
+`make crossings` at commits 3c59b80 and bb27aca, with the QVCO core and bank extracted and the buffer of 753fb6f (long bias mirrors, buffered flop inputs), stopped `outbuf_drive` at ss_cold again with "no tap swing in the list toggles the outputs". The buffer's bias input sits at 0.413 V with 13.7 uA, as before. The search now reads lower duties than at d127a27:
+
+| Tap swing | Duty | Rail to rail |
+|---|---|---|
+| 0.40 V | 0.02 to 0.04 | no |
+| 0.32 V | 0.28 to 0.29 | yes |
+| 0.25 V | 0.26 to 0.27 | yes |
+| 0.20 V | 0 to 0.03 | no |
+| 0.16 V and below | 0 | no |
+
+At 0.65 V taps ii again never reaches 90 % of vdd, and its duty at vdd/2 is 0.25 (t_up, t_down and t_up_next in the log), against 0.32 at d127a27. `outbuf_iq`, which drives the same buffers from ideal 0.5 V taps on an ideal 20 uA bias, reads a duty of 0.411 on i at ss_cold against 0.505 to 0.521 at the other three crossings, so the shortfall is in the buffer's CMOS chain at -40 C and not in the taps or the bias alone. No fix was tried here, and the crossing stays open.
