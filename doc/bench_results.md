@@ -29,53 +29,57 @@ The planted faults reran their rows at every corner: the pump's tail fault the `
 
 ## Crossings of the ranges
 
-`make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). Every figure below is from one `make crossings` run on the schematic at commit d127a27, with the sampler's dummy switches, the pump's 30 uA tails, the output buffer's w=4 l=0.5 bias diode, 2 kohm degeneration and peak-detector slope regulation, and the QVCO core's wide coupling resistors.
+`make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). The QVCO core and the bank are simulated from their merged extraction, as in the sign-off configuration, and every other block from its schematic.
+
+Every figure below is from one `make crossings` run at commit bb27aca (run folder `/work/runs/wt_cross/crossings_bb27aca`). That commit carries the bias block's new vmid (`doc/notes/crossings-vmid.md`) and the core, bank, buffer, pumps and bias currents of 4984f20, which are still being changed, so the figures hold for those blocks only. A first run at 3c59b80, before the vmid change, read the same figures for every bench but `bias_op` and `vctrl_window` (`crossings_3c59b80`).
 
 | Bench | ss_cold | ff_hot_low | tt, slow passives | tt, fast passives |
 |---|---|---|---|---|
-| `qvco_start`: band, start-up, loop gain | code 28, 35.4 ns, 2.21 | code 48, 12.4 ns, 2.16 | code 27, 11.9 ns, 2.53 | code 50, 11.8 ns, 2.82 |
-| `qvco_start`: tap amplitude, core current | 0.80 V, 5.64 mA | 0.77 V, 6.13 mA | 0.82 V, 6.03 mA | 0.89 V, 6.04 mA |
-| `qvco_start`: varactor oxide, body and n-well forward bias | 1.89 V, 0.234 V, 0.280 V | 1.85 V, 0.143 V, 0.135 V | 2.22 V, 0.219 V, 0.207 V | 2.17 V, 0.207 V, 0.175 V |
-| `outbuf_drive`: smallest toggling tap swing | none, run failed | 0.05 V | 0.06 V | 0.08 V |
-| `outbuf_drive`: duty, rise and fall at 0.65 V taps | not measured | 0.538, 76 and 78 ps | 0.502, 78 and 69 ps | 0.516, 78 and 69 ps |
-| `outbuf_drive`: both buffers' power | not measured | 22.4 mW | 19.6 mW | 23.2 mW |
-| `outbuf_drive`: CML output resistance, bias input, bias current | 303 ohm, 0.402 V, 13.7 uA | 248 ohm, 0.498 V, 32.5 uA | 311 ohm, 0.571 V, 16.6 uA | 237 ohm, 0.493 V, 26.5 uA |
+| `qvco_start`: band, start-up, loop gain | code 14, 27.1 ns, 2.16 | code 24, 14.4 ns, 3.15 | code 14, 15.0 ns, 2.43 | code 27, 14.4 ns, 3.56 |
+| `qvco_start`: tap amplitude, core current | 0.59 V, 3.98 mA | 1.00 V, 9.58 mA | 0.74 V, 5.18 mA | 1.07 V, 8.04 mA |
+| `qvco_start`: varactor oxide, body and n-well forward bias | 1.53 V, 0.236 V, 0.240 V | 1.72 V, 0.219 V, 0.157 V | 1.66 V, 0.207 V, 0.190 V | 1.84 V, 0.227 V, 0.196 V |
+| `oxide`: peak gate oxide voltage | 1.717 V | 1.812 V | 1.810 V | 1.897 V |
+| `outbuf_drive`: smallest toggling tap swing | not measured | 0.05 V | 0.06 V | 0.06 V |
+| `outbuf_drive`: duty, rise and fall at 0.65 V taps | not measured | 0.540, 73 and 75 ps | 0.502, 75 and 67 ps | 0.519, 75 and 66 ps |
+| `outbuf_drive`: both buffers' power | not measured | 23.3 mW | 19.9 mW | 23.8 mW |
+| `outbuf_drive`: CML output resistance, bias input, bias current | 303 ohm, 0.413 V, 13.7 uA | 248 ohm, 0.516 V, 32.6 uA | 311 ohm, 0.579 V, 16.6 uA | 236 ohm, 0.517 V, 26.5 uA |
+| `outbuf_iq`: I/Q error at i and q, i duty, delay | -0.013 deg, 0.411, 218 ps | -0.044 deg, 0.521, 149 ps | +0.023 deg, 0.515, 161 ps | +0.029 deg, 0.505, 162 ps |
 | `divider_speed`: fmax, div4 duty | 5.14 GHz, 0.44 | 7.49 GHz, 0.45 | 6.96 GHz, 0.45 | 6.96 GHz, 0.45 |
 | `refpath_edges`: pump pulse width, its error | 1.008 ns, +8.3 ps | 0.990 ns, -10.2 ps | 0.998 ns, -1.6 ps | 0.998 ns, -1.6 ps |
-| `detector_gain`: charge per radian against design, error | 57.2 against 56.2 fC, +1.9 % | 66.2 against 67.2 fC, -1.6 % | 54.0 against 54.0 fC, +0.04 % | 70.4 against 72.1 fC, -2.3 % |
+| `detector_gain`: charge per radian against design, error | 57.2 against 56.2 fC, +1.9 % | 66.2 against 67.2 fC, -1.6 % | 54.0 against 54.0 fC, +0.0 % | 70.4 against 72.1 fC, -2.3 % |
 | `detector_gain`: lock phase | -14.2 deg | -25.0 deg | -14.8 deg | -16.0 deg |
 | `filter_preset`: R, C1, zero | 14.2 kohm, 24.6 pF, 0.45 MHz | 11.9 kohm, 19.3 pF, 0.69 MHz | 14.8 kohm, 24.6 pF, 0.44 MHz | 11.1 kohm, 19.3 pF, 0.74 MHz |
 | `fll_deadzone`: dead zone, up and down current | 0.38 ns, 345 and 384 uA | 0.91 ns, 370 and 375 uA | 0.92 ns, 369 and 386 uA | 0.92 ns, 369 and 386 uA |
-| `bias_op`: QVCO bias current, vbp, vmid, start-up | 13.7 uA, 0.480 V, 0.764 V, 111 ns | 32.6 uA, 0.481 V, 0.898 V, 66 ns | 16.6 uA, 0.505 V, 0.833 V, 74 ns | 26.5 uA, 0.506 V, 0.865 V, 72 ns |
-| `bias_op`: supply current in standby | 0.04 nA | 802 nA | 0.93 nA | 0.93 nA |
-| `vctrl_leak`: worst standby leakage into vctrl | 0.04 nA | 3.21 nA | 0.04 nA | 0.04 nA |
+| `bias_op`: QVCO bias current, vbp, vmid, start-up | 13.5 uA, 0.480 V, 0.843 V, 214 ns | 31.9 uA, 0.481 V, 0.857 V, 82 ns | 16.5 uA, 0.505 V, 0.826 V, 62 ns | 26.3 uA, 0.506 V, 0.872 V, 66 ns |
+| `bias_op`: supply current in standby | 0.055 nA | 803 nA | 0.96 nA | 0.96 nA |
+| `vctrl_window`: upper and lower trip error | -5.4 and -1.8 mV | +6.4 and +6.0 mV | -18.2 and -11.8 mV | +18.4 and +15.2 mV |
+| `vctrl_window`: supply current when on | 9.2 uA | 27.2 uA | 11.5 uA | 16.0 uA |
+| `vctrl_leak`: worst standby leakage into vctrl | 0.04 nA | 5.11 nA | 0.04 nA | 0.04 nA |
 
-The divider, reference path and helper contain no kit resistors or capacitors that the passives corner moves, so their two tt columns are equal.
+The divider, reference path and helper contain no kit resistor or capacitor that the passives corner moves, so their two tt columns are equal.
 
 Against the sign-off rows, the crossings give the following:
 
-- toggle_swing (at most 0.25 V) holds at ff_hot_low and both tt crossings, and fails at ss_cold, where no swing toggles.
-- detector_charge (-15 to +15 %) holds at all four, within -2.3 to +1.9 %.
-- The QVCO's loop gain is at least 2 at all four (2.16 at ff_hot_low is the lowest), although the row startup_gain_ss is judged at ss alone.
-- standby_leak (at most 5 nA, judged at 125 C) reads 3.21 nA at ff_hot_low and 0.04 nA elsewhere.
+- window_high_error and window_low_error (within 20 mV) hold at all four, within -18.2 to +18.4 mV. Before the vmid change they read -68.4 and -48.2 mV at ss_cold and +39.0 and +30.0 mV at ff_hot_low. The rows window_high_error_ss_cold, window_low_error_ss_cold, window_high_error_ff_hot_low and window_low_error_ff_hot_low now hold those two crossings in the sign-off run.
+- standby_leak (at most 5 nA, judged at 125 C) fails at ff_hot_low with 5.11 nA, of which 3.66 nA is the extracted QVCO's and 1.29 nA the sampling pump's (`doc/notes/crossings-vctrl_leak-ff_hot_low.md`).
+- toggle_swing (at most 0.25 V) holds at ff_hot_low and both tt crossings, and fails at ss_cold, where no swing toggles (`doc/notes/crossings-outbuf_drive-ss_cold.md`).
+- detector_charge (within 15 %) holds at all four, within -2.3 to +1.9 %.
+- oxide_peak_v (at most 1.95 V) holds at all four, the highest 1.897 V at the fast passives.
+- The QVCO's loop gain is at least 2 at all four (2.16 at ss_cold is the lowest), although the row startup_gain_ss is judged at ss alone. The bodies' forward bias reaches 0.236 V at ss_cold, under the 0.35 V of body_forward_bias.
 - slope_regulation comes from `outbuf_slope`, which is not among the crossing benches, so it was not read here.
 
-`outbuf_drive` at ss_cold exited with "no tap swing in the list toggles the outputs". Every step of the search failed on duty or on rail-to-rail swing (0.40 V at a duty of 0.20 to 0.24, 0.32 V at 0.41 to 0.42, 0.25 V at 0.27), and at the nominal 0.65 V taps ii never reached 90 % of vdd, so the edge times and the power were not measured. Scratch reruns of the same deck show the duty error starting at the first self-biased inverter, whose output swings only 0.12 to 1.27 V at -40 C. The preamp ahead of it swings 0.65 V a side on the bias block's 13.7 uA. On an ideal 20 uA bias the 0.32 and 0.25 V steps pass at a duty of 0.47 to 0.49, but the first step, read 2 ns after the swing ramp, still fails, and at 0.65 V taps the 20/7 um driver still stops short of 90 % of vdd (`doc/notes/crossings-outbuf_drive-ss_cold.md`). The crossing stays open.
+`outbuf_drive` at ss_cold exited with "no tap swing in the list toggles the outputs", so its edge times and power were not measured. The 0.32 V step read a duty of 0.28 to 0.29 and the 0.25 V step 0.26 to 0.27, and at 0.65 V taps ii never reached 90 % of vdd. `outbuf_iq`, on ideal taps and an ideal 20 uA bias, reads a duty of 0.411 on i at ss_cold, so the shortfall is in the buffer's CMOS chain at -40 C. The crossing stays open with the output buffer.
 
-The bias input of the output buffer sits at 0.402 V at ss_cold, below the 0.45 V of headroom that the bias block's cascoded sink was sized for, but each buffer still draws 13.73 uA, which is what `bias_op` reads from the bias block's other outputs at that crossing, so no loss of current was seen.
-
-The varactor's peak oxide voltage during start-up reaches 2.22 V with the slow passives and 2.17 V with the fast passives at tt, above its 1.95 V rating. This is the open design-review finding on the varactor oxide, not a new fault. The bodies' forward bias is largest at ss_cold (0.234 V on the bodies, 0.280 V on the n-wells).
-
-The bias block's QVCO current spans 13.7 to 32.6 uA over the crossings, against 20 uA at tt, because the constant-gm reference sets its current by a res_high_po resistor and the device's mobility. Its supply current in standby rises to 802 nA at ff_hot_low, against 0.93 nA at tt.
+The varactor's peak oxide voltage during start-up now stays at or under 1.84 V at every crossing, against 2.22 V on the schematic of d127a27. The bias block's QVCO current spans 13.5 to 31.9 uA over the crossings, against 20 uA at tt, and its standby supply current reaches 803 nA at ff_hot_low.
 
 ## Sequence at ss and ff
 
-`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The figures below are from one run on the schematic at commit d127a27, with the wide coupling resistors.
+`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The figures below are from one run at commit 3c59b80 with the QVCO core and bank extracted (run folder `/work/runs/wt_cross/sequence_3c59b80`). The bench contains no block that changed between 3c59b80 and bb27aca.
 
-| Corner | seq_ok from a lagging start | seq_ok from a leading start | I/Q error after each |
+| Corner | seq_ok from a lagging start | seq_ok from a leading start | I/Q error at the tanks after each |
 |---|---|---|---|
-| ss | 1 | 1 | -0.005 and -0.341 deg |
-| ff | 1 | 1 | +0.015 and +0.142 deg |
+| ss | 1 | 1 | -0.895 and -1.160 deg |
+| ff | 1 | 1 | -0.092 and +0.208 deg |
 
 ## Block figures at the sign-off corners
 
