@@ -43,4 +43,16 @@ Run folders are under `/work/runs/wt_cross/`. Attempt 1 missed the upper edge at
 - vmid starts in 312 ns at tt against 357 ns, and the QVCO current, vbb, vbp and the standby current are unchanged.
 - standby_leak at 125 C reads 3.93, 3.85 and 4.51 nA at tt, ss and ff, as in the CI run of 971611b.
 
-In the loop and model benches vmid reaches vctrl only through the open preset switch (0.014 nA of the standby leakage at ff_hot_low) and the window, whose outputs no transistor run reads. The model presets to 0.85 V. The loop and model benches were not rerun for this change, so their figures and wall times are those of the CI run.
+In the loop and model benches vmid reaches vctrl only through the open preset switch (0.014 nA of the standby leakage at ff_hot_low) and the window, whose outputs no transistor run reads, and the model presets to 0.85 V. The model bench at bb27aca (runs `model_tt_bb27aca`, `model_ss_bb27aca` and `model_ff_bb27aca`, extracted QVCO and bank) reads every row as the CI run of 971611b did, to the README's rounding, except these three. A model run at tt with the bias block of 3c59b80 (`model_tt_3c59b80`) gave the CI run's figures exactly (16.848 us, 300 ns and 2.193 ps), so the change is this one's.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| cold_start (us), before and after | 16.85, 16.80 | 17.17, 17.42 | 18.74, 18.74 |
+| relock at 125 C (ns), before and after | 300, 288 | 292, 292 | 254, 254 |
+| supply_jitter (ps), before and after | 2.193, 2.179 | 1.28, 1.275 | 5.46, 5.459 |
+
+The model reads the bias block's start (62.6 against 66.8 ns at tt in `bias_op`) and the standby leakage, which includes the preset switch to vmid, and which of them moved these figures was not separated.
+
+The loop bench at tt (`loop_tt_bb27aca`) read power 34.33 mW against 34.23 mW in the CI run, and lock_start 82.08 ps, lock 0.61 ps, agreement 4.32 % and transistor_loop_share 0.98 as before. It took 468 s with two decks at once, against 488 s in the CI run, so the six added devices did not slow it. The loop bench at ss and ff was not rerun.
+
+The model bench took 160, 158 and 171 s at tt, ss and ff with two decks at once on a loaded machine, against 82 to 154 s in the CI run. The run at tt with the bias block of 3c59b80 took 155 s on the same machine, so the load accounts for the difference.
