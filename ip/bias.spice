@@ -95,7 +95,7 @@ xp4 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16
 * vmid holds at cold ss and hot ff as well. The divider that sets vbb leans on the pairing of
 * supply and temperature at the specification's corners and moved vmid by 134 mV between them.
 xrm4 tm vmid vss sky130_fd_pr__res_high_po w=1 l=153.6 ; 49.6 kohm
-xrm5 vmid vd vss sky130_fd_pr__res_high_po w=1 l=7.97 ; 3 kohm, with the diodes a 6 kohm source for the preset, as before
+xrm5 vmid vd vss sky130_fd_pr__res_high_po w=1 l=7.97 ; 3 kohm, with the diodes about 4.5 kohm for the preset
 xnd1 vd vd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn1
 xnd2 vd vd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xn1
 xpd1 vd pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xp1, 20 uA

@@ -19,7 +19,7 @@ vmid was 0.372 vdd from a resistor divider plus 1.5 times the constant-gm curren
 
 ## Fix
 
-vmid now has its own generator, and the old divider and injection only set vbb (node vt inside the block), so vbb is unchanged to within 0.1 mV at every point. The new vmid is a 49.6 kohm resistor from the switched supply and a 3 kohm resistor to the gates of two copies of xn1, each fed by a copy of xp1. The gate voltage of the constant-gm device sits near its zero-temperature-coefficient point and moves 0.73 to 0.78 V over all seven points, and 0.057 of vdd on top of it brings vmid to 0.845 V at tt. The source resistance seen by the preset is about 6 kohm, as before.
+vmid now has its own generator, and the old divider and injection only set vbb (node vt inside the block), so vbb is unchanged to within 0.1 mV at every point. The new vmid is a 49.6 kohm resistor from the switched supply and a 3 kohm resistor to the gates of two copies of xn1, each fed by a copy of xp1. The gate voltage of the constant-gm device sits near its zero-temperature-coefficient point and moves 0.73 to 0.78 V over all seven points, and a 0.057 share of vdd mixed into it brings vmid to 0.845 V at tt. The preset sees 4.5 kohm at tt, against 6.1 kohm before (a 10 uA step into vmid, scratch runs `rout_new` and `rout_old`).
 
 What is left is set by the resistor corner. The constant-gm current moves by 25 % between the slow and fast passives, which moves the gate voltage by 48 mV. A scratch fit over combinations of vdd, that gate voltage, the current times the resistor and two other diode densities found nothing realisable below about 22 mV of vmid spread either side over the seven points (scratch runs in `/work/runs/wt_cross/scratch`).
 
