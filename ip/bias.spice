@@ -90,7 +90,7 @@ xrm3 vbb vss vss sky130_fd_pr__res_high_po w=2.85 l=1.5 ; 0.31 kohm tap, vbb nea
 xp4 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; 1.5 times xp1, 30 uA
 
 * VMID
-* vmid is 0.057 of vdd on the gate voltage of two copies of xn1, each fed by a copy of xp1.
+* vmid mixes a 0.057 share of vdd into the gate voltage of two copies of xn1, each fed by a copy of xp1.
 * That gate voltage is the constant-gm device's own, which moves little with temperature, so
 * vmid holds at cold ss and hot ff as well. The divider that sets vbb leans on the pairing of
 * supply and temperature at the specification's corners and moved vmid by 134 mV between them.
