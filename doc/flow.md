@@ -67,7 +67,7 @@ The figures below come from `signoff sim signoff/boxqlock.toml flow --corner tt`
 
 The worst setup path runs from the lock window register through the sequencer's next-state logic to the count window's registers, 16.0 ns of arrival against 16.75 ns required at the slow corner. The fast corner's setup slack is 11.3 ns, and the worst hold slack at the slow corner is 0.295 ns. The block is 230.7 um square, with 2,500 cells (301 flops) that cover 46 % of the core. The router started from 1,376 violations and ended clean after its eighth pass, then added one antenna diode and routed again.
 
-The run took 524 s of wall time and 747 s of CPU time with NUM_CORES = 2, on the 8-core machine with a load near 9 from other work, against the bench's limit of 20 minutes. The two runs by hand took 498 s and 468 s of wall time and 714 s and 703 s of CPU time. Detailed routing is about two thirds of it and the KLayout DRC 31 s. The plan gave this bench 15 minutes, whose half (450 s) the flow on two cores does not keep, so the bench has 20. Two scratch runs at b441d06's flow tried to shorten it. A place density of 0.45 instead of 0.60 took 482 s (routing 219 s against 248 s), and NUM_CORES = 4 took 403 s but routed differently (setup slack 0.696 ns), because the detailed router's result depends on its thread count. Neither was kept, and NUM_CORES stays at 2 so that the figures do not depend on the machine (/work/runs/flowexp1 and flowexp2).
+The run took 524 s of wall time and 747 s of CPU time with NUM_CORES = 2, on the 8-core machine with a load near 9 from other work, against the bench's limit of 20 minutes. The two runs by hand took 498 s and 468 s of wall time and 714 s and 703 s of CPU time. Detailed routing is about two thirds of it and the KLayout DRC 31 s. The plan gave this bench 15 minutes, whose half (450 s) the flow on two cores does not keep, so the bench has 20. Two scratch runs of the flow at 2d6afa7 tried to shorten it. A place density of 0.45 instead of 0.60 took 482 s (routing 219 s against 248 s), and NUM_CORES = 4 took 403 s but routed differently (setup slack 0.696 ns), because the detailed router's result depends on its thread count. Neither was kept, and NUM_CORES stays at 2 so that the figures do not depend on the machine (/work/runs/flowexp1 and flowexp2).
 
 ![Routed ctrl](plots/layout_ctrl.png)
 
