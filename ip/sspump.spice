@@ -54,8 +54,8 @@ xgc1 g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xgc2 g2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DOWN PATH
-xpm1 a3 g1 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xpa1
-xpcm1 d1 vcp a3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpm1 a3 g1 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.5 nf=2 ad=2.44 as=4.87 pd=17.38 ps=34.76 ; 1.05 times xpa1, centres the charge per radian on its design value
+xpcm1 d1 vcp a3 vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2 ad=2.44 as=4.87 pd=17.38 ps=34.76
 xnc1 d1 vcn b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, d1 must settle within the hold time
 xnm1 b1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdc1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
@@ -63,16 +63,13 @@ xno1 b2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xnco1 od vcn b2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * UP PATH
-xpo2 a4 g2 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; copy of xpa2, sources i2
-xpco2 ou vcp a4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* When disabled a4 and da are held low, so the n-well junction leakage of the
-* floating low-Vt stacks goes to vss and not through ou and od into vctrl.
+xpo2 a4 g2 vp vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.5 nf=2 ad=2.44 as=4.87 pd=17.38 ps=34.76 ; as xpm1, sources i2
+xpco2 ou vcp a4 vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 nf=2 ad=2.44 as=4.87 pd=17.38 ps=34.76
+* When disabled a4 is held low, so the n-well junction leakage of the
+* floating low-Vt stack goes to vss and not through ou into vctrl.
 xa4c a4 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 
 * OUTPUT STEERING
-* Between pulses each output source runs into its own diode near mid-supply,
-* so neither leaves saturation and neither node moves far from vctrl, even
-* with a large held sample.
 xsun ou pon vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt, the pass gates sit near mid-supply
 xsup ou ponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.1 V drop at 50 uA and vctrl 1.3 V
 xsdn od pon vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -82,15 +79,37 @@ xsdp od ponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xmn vctrl ponb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of xsun plus xsdn
 xmp vctrl pon vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half of xsup plus xsdp
 
-* The absorbing diodes are switched at their rail ends, where the switches
-* have full gate drive and their charge stays off ou and od. When disabled
-* the diodes are off as well, so the pass gates stay the only path to vctrl.
-xua ou ou ua vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; 0.86 V at 30 uA, short to keep ou light
-xau ua ponb ue vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 60 mV at 30 uA
-xaue ue en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xda od od da vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.86 V at 30 uA, short to keep od light
-xad da pon de vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 mV at 30 uA
-xade de enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac da enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
+* IDLE PATH
+* Between pulses ou and od both run into vrep, which a follower holds at
+* vctrl, so that they meet vctrl at every pulse with no charge to share. The up
+* source feeds the down sink through vrep, and the follower carries only the
+* difference, Gm times the held sample.
+xrun ou ponb vrep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the pass gate, so the drops on ou and od cancel
+xrup ou pon vrep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdn od ponb vrep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdp od pon vrep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds vrep through the switching edges
+
+* FOLLOWER
+* Two stages, because vrep must stay within a few mV of vctrl while it
+* carries the held sample's current. The 3 kohm of a one-stage follower moves
+* ou and od with the sample, which adds charge in phase with it (17 % of the
+* pump's gain). The low-Vt pfet pair reaches both ends of the settling range.
+xft ft ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+xf1 fd vrep ft vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion at 2.5 uA
+xf2 fo vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small gate on vctrl
+xfd fd fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfm fo fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfdc fd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
+xfoc fo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
+xos vrep ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; 30 uA, the most that od can draw from vrep
+xo vrep fo vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; twelve times xfd, as the currents
+xcc fo vrep sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF Miller, the second pole on vrep's 0.2 pF
+
+* STANDBY
+* When disabled, vrep is tied to vctrl, so ou and od sit at vctrl and the
+* off pass gates see no drain voltage.
+xtn vrep enb vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, the off leakage at 125 C
+xtp vrep en vctrl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends sspump
