@@ -92,9 +92,10 @@ xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds vrep through 
 
 * FOLLOWER
 * Two stages, because vrep must stay within a few mV of vctrl while it
-* carries the held sample's current. The 3 kohm of a one-stage follower moves
-* ou and od with the sample, which adds charge in phase with it (17 % of the
-* pump's gain). The low-Vt pfet pair reaches both ends of the settling range.
+* carries the held sample's current. The output resistance of a one-stage
+* follower moves ou and od with the sample, which adds charge in phase with it
+* (17 % more charge per radian at tt). The low-Vt pfet pair reaches both ends
+* of the settling range.
 xft ft ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xf1 fd vrep ft vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion at 2.5 uA
 xf2 fo vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small gate on vctrl
