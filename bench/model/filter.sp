@@ -51,16 +51,23 @@ cw_hold_n hold_n 0 5f
 
 .control
 set num_threads=1
-* one sweep, so one operating point: 100 kHz, 1 MHz and 1 GHz are points 0, 1 and 4
+* 100 kHz, 1 MHz and 1 GHz are points 0, 1 and 4
 ac dec 1 100k 1g
 let y = 1/v(vctrl) - 1/10meg
-let c_hold = imag(1n/v(hold_p)[0])/(2*pi*100k)
 let g_low = real(y[0])
 let b_low = imag(y[0])
 let g_mid = real(y[1])
 let b_mid = imag(y[1])
 let g_high = real(y[4])
 let b_high = imag(y[4])
-print g_low b_low c_hold g_mid b_mid g_high b_high
+print g_low b_low g_mid b_mid g_high b_high
+
+* HOLD CAPACITANCE
+* A sweep of its own with no current into vctrl. The pump's idle outputs
+* follow vctrl, and the 1 A into vctrl reaches the hold nodes through the pump.
+alter Iac acmag=0
+ac dec 1 100k 1g
+let c_hold = imag(1n/v(hold_p)[0])/(2*pi*100k)
+print c_hold
 .endc
 .end
