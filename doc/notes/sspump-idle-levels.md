@@ -69,6 +69,6 @@ The rows that the pump feeds, on 59daa5e, against the CI run of 971611b:
 | phase_margin (deg) | 52.34 | 50.57 | 50.91 | 53.25, 50.66, 51.80 | the same |
 | jitter (ps) | 0.319 | 0.286 | 0.362 | 0.316, 0.285, 0.360 | the same, an estimate from device noise |
 
-Against the CI run, loop_bw rose by 3 % at tt and ff and the phase margin fell by 0.9 deg there, from the output copies' higher detector gain and the 5.3 fF on vctrl. At ss, where the margin is tightest, it fell by 0.1 deg. The model bench's other rows hold: cold_start 16.85, 17.17 and 18.73 us, relock at 125 C 292, 292 and 342 ns, fll_margin 60.0, 65.9 and 54.0 deg, and supply_jitter 2.13, 1.29 and 5.31 ps (the stretch row stays missed at ff, 5.46 ps in the CI run).
+Against the CI run, loop_bw rose by 3 % at tt and ff and the phase margin fell by 0.9 deg there, with a higher detector gain in the model's fit of the charge curve (8.08 uA/rad at tt) and the 5.3 fF on vctrl. At ss, where the margin is tightest, it fell by 0.1 deg. The model bench's other rows hold: cold_start 16.85, 17.17 and 18.73 us, relock at 125 C 292, 292 and 342 ns, fll_margin 60.0, 65.9 and 54.0 deg, and supply_jitter 2.13, 1.29 and 5.31 ps (the stretch row stays missed at ff, 5.46 ps in the CI run).
 
 All runs are in /work/runs/wt_spur. With the pump's tail fault applied to a copy of 59daa5e, the model bench at ff reads loop_bw 9.44 MHz and phase_margin 42.65 deg (fault_v6_ff), so loop_bw still catches it.
