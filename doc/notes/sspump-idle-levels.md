@@ -73,6 +73,6 @@ The rows that the pump feeds, on 59daa5e, against the CI run of 971611b:
 
 Against the CI run, loop_bw rose by 3 % at tt and ff and the phase margin fell by 0.9 deg there, with a higher detector gain in the model's fit of the charge curve (8.08 uA/rad at tt) and the 5.3 fF on vctrl. At ss, where the margin is tightest, it fell by 0.1 deg. The model bench's other rows hold: cold_start 16.85, 17.17 and 18.73 us, relock at 125 C 292, 292 and 342 ns, fll_margin 60.0, 65.9 and 54.0 deg, and supply_jitter 2.13, 1.29 and 5.31 ps (the stretch row stays missed at ff, 5.46 ps in the CI run).
 
-The loop bench at tt, on the circuit of 59daa5e before the standby clamp below (loop_v6_tt, one deck at a time), read power_mw 34.31 mW (34.23 in the CI run), lock_start 79.4 ps, lock 0.62 ps, agreement 4.0 %, 32 edges in every cycle, transistor_correction_ok 1 and transistor_loop_share 0.95. It took 13.3 CPU minutes against 14.1 in the CI run's log: block measurements 1.6, fit 1.0, settling run 5.4 and transistor run 5.3.
+The loop bench at tt, on the circuit of 59daa5e, before the tail clamp (loop_v6_tt, one deck at a time), read power_mw 34.31 mW (34.23 in the CI run), lock_start 79.4 ps, lock 0.62 ps, agreement 4.0 %, 32 edges in every cycle, transistor_correction_ok 1 and transistor_loop_share 0.95. It took 13.3 CPU minutes against 14.1 in the CI run's log: block measurements 1.6, fit 1.0, settling run 5.4 and transistor run 5.3.
 
 All runs are in /work/runs/wt_spur. With the pump's tail fault applied to a copy of 59daa5e, the model bench at ff reads loop_bw 9.44 MHz and phase_margin 42.65 deg (fault_v6_ff), so loop_bw still catches it.
