@@ -103,8 +103,6 @@ xfd fd fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xfm fo fd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfdc fd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 xfoc fo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
-* The pair's tail is held low when disabled. Left floating, it took every point
-* of a standby sweep through gmin and source stepping.
 xftc ft enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, minimum
 xos vrep ibias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 ; 65 uA, all that od can draw, with the up source off
 xo vrep fo vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 ; 26 times xfd, as the currents
