@@ -35,7 +35,7 @@ The 30 uA output source was enough near lock but not over the model's detector r
 
 ## Model benches
 
-With the pump's idle outputs following vctrl, the model's filter bench gave a hold capacitance of -0.08 fF at tt, and the model bench stopped. Its one ac sweep drives 1 A into vctrl and 1 nA into hold_p at once, and the pump carried some 10^-5 of vctrl's swing to the hold nodes, far more than the hold node's own response. The hold capacitance now comes from a sweep of its own with the current into vctrl off. On the old pump both ways give 41.2 fF at tt, and on the new pump the sweep of its own gives 41.3 fF (model_v6_tt). The follower's input and the standby switch add 5.3 fF on vctrl at tt (the filter deck's susceptance at 1 GHz, scratch runs filt_fix_old and filt_fix_new). The second sweep costs one more operating point, 7.0 s of CPU against 4.8 s for the deck at ff (scratch, lk). Driving the hold node with 1 A in the one sweep instead moved the vctrl figures by up to 0.3 %, so we kept two sweeps.
+With the pump's idle outputs following vctrl, the model's filter bench gave a hold capacitance of -0.08 fF at tt, and the model bench stopped. Its one ac sweep drives 1 A into vctrl and 1 nA into hold_p at once, and the pump carried some 10^-5 of vctrl's swing to the hold nodes, far more than the hold node's own response. The hold capacitance now comes from a sweep of its own with the current into vctrl off. On the old pump both ways give 41.2 fF at tt, and on the new pump the sweep of its own gives 41.3 fF (model_v6_tt). The follower's input and the standby switch add 5.3 fF on vctrl at tt (the filter deck's susceptance at 1 GHz, scratch runs filt_fix_old and filt_fix_new). The second sweep costs one more operating point, 7.0 s of CPU against 4.8 s for the deck at ff (scratch, lk, without signoff's .spiceinit). Driving the hold node with 1 A in the one sweep instead moved the vctrl figures by up to 0.3 %, so we kept two sweeps.
 
 The model's leakage deck at ff took 43.6 s of CPU in model_v6_ff, and we first blamed the follower's tail (ft), which floated in standby. Under signoff's settings every point of that sweep goes through gmin and source stepping with the old pump as well, and hand runs of the same deck on a loaded machine took 24 to 37 s with the old pump, with the new one and with ft clamped, in no consistent order (scratch, lk). The clamp (xftc) stays, as for the follower's other standby nodes, and changes no figure: standby_leak reads 3.89, 3.83 and 3.54 nA with it (leak_v7_CORNER on 629c275), and the model bench at tt and ff gives the rows of the table below to the last digit (model_v7_tt, model_v7_ff).
 
