@@ -8,6 +8,18 @@ xmd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, the tails ramp over about 15 ns
 
+* TAIL GATE FILTER
+* The diode's noise and the bias line's are mirrored 150 times into the tails, so the tail gates
+* sit behind a low-pass. xbf shorts its resistor while the core is off and for some 200 ns after
+* enable, so that the line's start and the kick of the tails' turn-on settle through the diode
+* and not through the filter's 1.1 us. A capacitor beside the tails' own gates would slow the
+* line's start, which moves them on the 20 uA of the bias output.
+xrf ibias tgate vss sky130_fd_pr__res_xhigh_po_0p35 l=50 ; 370 kohm, pole near 140 kHz with the tails' 3 pF of gate
+xbf ibias enb_slow tgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 kohm on, small against the diode's 7 kohm
+xpe enb_slow en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; closes the bypass at once when the core turns off
+xre enb enb_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 300 kohm, with xce a 540 ns fall after enable
+xce enb_slow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+
 * VARACTOR GATE BIAS
 * The divider is switched at its top, so the gates sit at vss while the core is off and rise
 * with the tank at enable. Held at vdd while off, they were kicked above 1.95 V by the tank's
@@ -47,7 +59,7 @@ xrg_ip pg_ip pgb vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 28 kohm, negligible
 xrg_in pg_in pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * tail
-xmt_i ct_i ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4 ; 3.0 mA, 150 x the diode with its lower vsd
+xmt_i ct_i tgate vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4 ; 3.0 mA, 150 x the diode with its lower vsd
 xst_i cs_i enb ct_i vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2 ; 10 ohm on, 30 mV of the tail headroom
 xct_i_a cs_i vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87 ; 2 pF as two 21.87 um units, 31 um is over the generator's 30 um
 xct_i_b cs_i vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
@@ -131,7 +143,7 @@ xrg_qp pg_qp pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrg_qn pg_qn pgb vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * tail
-xmt_q ct_q ibias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4
+xmt_q ct_q tgate vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=0.5 nf=68 ad=98.6 as=98.6 pd=379.4 ps=379.4
 xst_q cs_q enb ct_q vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2
 xct_q_a cs_q vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
 xct_q_b cs_q vss sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87

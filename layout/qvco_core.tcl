@@ -74,14 +74,14 @@ proc device {name args} {
 # CHANNEL
 # Each net has one metal2 track. Risers are metal3 (metal4 from MIM top plates) and end on their
 # track with a via, and a track spans only its own risers.
-set track_base 63.2 ;# keeps the top track 4.5 um under the MIM row
+set track_base 60.0 ;# keeps the top track 4.5 um under the MIM row
 set track_pitch 1.6
 set coupling_nets {px_ip bx_ip px_qp bx_qp px_in bx_in px_qn bx_qn}
 # A gap of 4 um (marked -) stands between tracks that swing against each other. Each coupling pair
 # (px and bx of one half) is driven by one tap, so it sits at the pitch, and neighbouring pairs are
 # a quarter period apart. The tank and tap tracks are nearest the MIM row, where most of their
 # risers come from.
-set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias en vbp - \
+set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias tgate enb_slow en vbp - \
     px_ip bx_ip - px_qp bx_qp - px_in bx_in - px_qn bx_qn - \
     cs bd pb pg vg1 vg2 vg3 tank_p - tank_n - tap]
 set y [expr {$track_base - $track_pitch}]
@@ -375,7 +375,7 @@ proc half {core side} {
 # Tail at the core's axis, tail mirror below its enable switch, tail capacitor in the MIM row.
 proc core {c} {
     set t [mos pfet_01v8 5 0.5 68 0 30 gate_u 20 drain_u -31 body_u -20 body_tie 1]
-    riser ibias 20 [dict get $t spine_y]
+    riser tgate 20 [dict get $t spine_y]
     riser vdd -20 [dict get $t ring_top]
 
     set e [mos pfet_01v8 5 0.15 40 0 46 source_u -31 drain_u 24 body_u -6]
@@ -429,6 +429,25 @@ proc centre {} {
     res sky130_fd_pr__res_high_po_0p69 8.5 1 -42 40 vvb vss 2.5
 }
 
+# TAIL GATE FILTER
+# In the MIM row between the two cores: the bypass and its pull-up on the left, the two resistors
+# in the middle and the delay capacitor on the right.
+proc tail_filter {} {
+    mim 30 1 1 26 162 enb_slow vss
+    res sky130_fd_pr__res_xhigh_po_0p35 50 1 -7.75 161.5 ibias tgate 4.0
+    res sky130_fd_pr__res_xhigh_po_0p35 40 1 -1.25 155 enb enb_slow 2.0
+
+    set d [mos nfet_01v8 1 0.15 1 -30 150 source_u -32.5 drain_u -25.5]
+    riser ibias -32.5 150
+    riser tgate -25.5 150
+    riser enb_slow [dict get $d spine_u] [dict get $d spine_y]
+
+    set d [mos pfet_01v8 1 0.15 1 -19 150 source_u -22.5 drain_u -15.75 body_tie -1]
+    riser vdd -22.5 150
+    riser enb_slow -15.75 150
+    riser en [dict get $d spine_u] [dict get $d spine_y]
+}
+
 # DEEP N-WELL
 # One deep n-well under the four coupled NMOS, filled with n-well except an island of p-well
 # around each device, so that every body is its own net.
@@ -476,6 +495,7 @@ foreach {c o} [list i $xc q -$xc] {
 set ox 0
 set mx 1
 centre
+tail_filter
 deep_well $xc
 
 # RISER CHECK

@@ -435,7 +435,7 @@ def bias_line(found):
 
 def bias_spectrum(table):
     """Frequencies and A^2/Hz of the line's noise current, which must cover the jitter band."""
-    frequencies, density = table["frequency"], table["inoise_spectrum"] ** 2
+    frequencies, density = table["frequency"], table["line_noise"] ** 2
     low, high = JITTER_BAND_HZ
     if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
         raise MeasureError(f"the bias noise spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
@@ -653,7 +653,7 @@ def measure(runner, corner=None, vdd=None, temp=None, coil_q=None, log=print, ba
     if "noise" in needs:
         # The noise needs the bias run, which every scope with noise starts.
         line = bias_line(bias_found)
-        noise_f, bias_noise = bias_spectrum(read_table(runner.place("bias") / "bias_noise.table", ["inoise_spectrum"],
+        noise_f, bias_noise = bias_spectrum(read_table(runner.place("bias") / "bias_noise.table", ["line_noise"],
                                                        scale="frequency"))
         found = spicerun.measures(runner.finish(jobs["pump_noise"]))
         (pump_noise,) = spicerun.require(found, ["pump_noise_a2_hz"], "pump_noise")
@@ -693,7 +693,7 @@ COMMENTS = {
     "f_code": "QVCO frequency at each grid voltage; the model interpolates 1/f^2 in code and f in vctrl",
     "det_phase_rad": "positive phase = VCO early",
     "tank_noise_a2_hz": "differential, at the carrier, coil loss from coil_q included",
-    "bias_noise_f_hz": "noise current of the QVCO's bias line, with the bias on at bias_line_a",
+    "bias_noise_f_hz": "noise of the QVCO's tail gates as a current in its bias line (dc gain), with the bias on at bias_line_a",
     "ref_pn_dbc_hz": "an assumption, not a measurement: the reference's floor at 125 MHz",
 }
 

@@ -350,7 +350,7 @@ class BiasNoise(unittest.TestCase):
             mp.bias_line({"bias_settle_s": 6e-8})
 
     def spectrum(self, name):
-        return mp.bias_spectrum(mp.read_table(CASES / name, ["inoise_spectrum"], scale="frequency"))
+        return mp.bias_spectrum(mp.read_table(CASES / name, ["line_noise"], scale="frequency"))
 
     def test_spectrum_known_answer(self):
         frequencies, density = self.spectrum("bias_noise.table")

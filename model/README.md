@@ -59,7 +59,7 @@ Phase noise by source, with H = L / (1 + L):
 | Bias | bias_noise(f) bias_sens^2 / (2 f^2) \|1 - H\|^2 |
 | Reference | 10^(ref_pn / 10) N^2 \|H\|^2 |
 
-The bias term is the noise current of the QVCO's bias line, which the QVCO mirrors into its tails, times the measured sensitivity of the frequency to that current. bias_noise(f) is the spectrum that the `model` bench measures on the line (`bias_noise_f_hz`, `bias_noise_a2_hz`), flicker included, interpolated log-log between its points. It is never extrapolated, so the file must cover 10 kHz to 100 MHz. `bias_line_a` is the line current at the operating point of that measurement, and the model prints it as `bias_line_ua`. The block measurement refuses a line outside 10 to 40 uA, which catches a bias taken while switched off. bias_sens is a DC figure, and the bench loads the line with the QVCO's diode and its wire but not the gates of the tails, so the line's own pole is not credited and the term is high at the upper offsets.
+The bias term is the noise current of the QVCO's bias line, which the QVCO mirrors into its tails, times the measured sensitivity of the frequency to that current. bias_noise(f) is the spectrum that the `model` bench measures at the QVCO's tail gates, behind the core's own filter, and refers to the line by the line's dc gain to those gates (`bias_noise_f_hz`, `bias_noise_a2_hz`), flicker included, interpolated log-log between its points. It is never extrapolated, so the file must cover 10 kHz to 100 MHz. `bias_line_a` is the line current at the operating point of that measurement, and the model prints it as `bias_line_ua`. The block measurement refuses a line outside 10 to 40 uA, which catches a bias taken while switched off. bias_sens is a DC figure, so the tail gates' filter enters through the spectrum alone.
 
 Jitter is sqrt(2 * integral of L from 10 kHz to 100 MHz) / (2 pi N fref), integrated on 200 points a decade. It is an estimate from simulated sensitivities and device noise, and the reference floor is an assumption. The QVCO term uses one tank's noise and takes no credit for the coupling of the two cores.
 
