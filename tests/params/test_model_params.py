@@ -373,6 +373,15 @@ class BiasNoise(unittest.TestCase):
         with self.assertRaises(mp.MeasureError):
             self.spectrum("nowhere.table")
 
+    def test_input_referred_spectrum_fails(self):
+        # The noise run's own input referral divides the tail gate filter out again.
+        text = (CASES / "bias_noise.table").read_text().replace("line_noise", "inoise_spectrum", 1)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "bias_noise.table"
+            path.write_text(text)
+            with self.assertRaises(mp.MeasureError):
+                mp.bias_spectrum(mp.read_table(path, ["line_noise"], scale="frequency"))
+
 
 class Writing(unittest.TestCase):
     def test_contract_format(self):
