@@ -64,7 +64,7 @@ The cold start at ff went from 18.74 to 19.60 us, with 8 of 40 starts locked on 
 
 ## Other benches on the new core
 
-Every figure below is from the extracted QVCO core and bank at a89fb54, through signoff (runs under /work/runs/wt_bias), with the figure before from the README's CI run of 971611b.
+Every figure below is from the extracted QVCO core and bank at a89fb54, through signoff (runs under /work/runs/wt_bias). The figures before are the CI run's of 971611b, except the startup gain at tt and ff, which comes from `qvco-start-search-kick.md`.
 
 | Row | tt | ss | ff | Before | Run |
 |---|---|---|---|---|---|
