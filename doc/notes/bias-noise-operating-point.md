@@ -44,7 +44,7 @@ Random jitter here is an estimate from simulated sensitivities and device noise,
 
 ## What remains
 
-The bias term still lies above the QVCO's own term. Scratch model runs on the tt parameter file with the line noise split by device put the QVCO's own diode (xmd in the drawn core) at 0.11 ps alone and the channel noise of xoq at 0.16 ps. Everything ahead of xoq, the filter resistor included, now gives 0.025 ps. Neither remaining source can be filtered in the bias block. xoq is the last device on the line, and with 0.47 V on the line there is no headroom to degenerate it. A capacitor on the line would filter both, but the line swings about 0.9 V at start-up on the 20 uA of the output, so 5 pF adds some 230 ns to the start. A low-pass between the diode and the tails' gates inside the QVCO core would take both under the QVCO's term, and the core is drawn and signed off, so that is left open.
+The bias term still lies above the QVCO's own term. Scratch model runs on the tt parameter file with the line noise split by device put the QVCO's own diode (xmd in the drawn core) at 0.11 ps alone and the channel noise of xoq at 0.16 ps. Everything ahead of xoq, the filter resistor included, now gives 0.025 ps. Neither remaining source can be filtered in the bias block. xoq is the last device on the line, and with 0.47 V on the line there is no headroom to degenerate it. A capacitor on the line would filter both, but the line swings about 0.9 V at start-up on the 20 uA of the output, so 5 pF adds some 230 ns to the start. A low-pass between the diode and the tails' gates inside the QVCO core would take both under the QVCO's term, and the core is drawn and signed off, so that is left open. That low-pass is now in the core (`bias-tail-gate-filter.md`).
 
 The bench loads the line with the diode and its wire but not the tails' gates, so the line's own pole is not credited and the bias term is high at the upper offsets.
 

@@ -29,6 +29,10 @@ The first version put a 1.8 pF MIM from tgate to vdd beside the tails' gates, fo
 - Cause: while the bias starts, the bypass is closed, so the line carries every capacitor on the tail gates. The line swings 1.3 V from vdd on the 20 uA of xoq, and 4.8 pF takes about 300 ns to slew. At ss that is over the ctrl's START wait of 320 ns.
 - Fix: the capacitor was taken out and the resistor made longer (l=50 instead of 40). The model estimate at tt with 370 kohm on 3 pF was 0.043 ps from the tt parameter file, against 0.023 ps with the capacitor, both far under the QVCO's own term.
 
+## Enable transient
+
+A scratch start run at tt (the model bench's start deck on the schematic core and bias block, 900 ns from a cold enable, not kept) shows the tail gates 22 mV low at 50 ns, from the tails' turn-on and the oscillation's start, and within 0.6 mV of their final level at 150 ns, while the bypass still holds. They then drift by 0.2 mV up to 900 ns as the bypass opens, which moves the tail current by about 0.15 % and the frequency by some 0.1 MHz at tt.
+
 ## Attempts
 
 | Attempt | Change | jitter_bias_ps tt, ss, ff | Run and commit | Source | Outcome |
