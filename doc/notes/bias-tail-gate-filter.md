@@ -20,7 +20,9 @@ At start-up the line must still settle through the diode. xbf, a small NMOS, sho
 
 The model bench's bias deck (`bench/model/bias.sp`) used to load the line with a copy of the diode and 30 fF. It now loads it with the whole QVCO (core, banks and coils), off in the start-up transient and on at the noise run's operating point, where the bypass is open. The noise is read at the tail gates and referred to the line by the line's dc gain to those gates (about 10 kohm at tt), so the filter stays in the spectrum. Referred by the noise run's own input transfer, the pole would be divided out again.
 
-The start time is read on a copy of the diode whose gate follows tgate through a controlled source, since the line current itself reaches 90 % while the tail gates are still slewing. With the old diode-only load the deck read 68, 109 and 49 ns at tt, ss and ff. With the whole QVCO, a scratch copy of the new deck on the old schematic core reads 138, 198 and 96 ns, because the 20 uA of the bias output must also move the tails' 3 pF from vdd. The figure the model used before was therefore short by about 90 ns.
+The start time is read on a copy of the diode whose gate follows tgate through a controlled source, since the line current itself reaches 90 % while the tail gates are still slewing. With the old diode-only load the deck read 68, 109 and 49 ns at tt, ss and ff. The new deck on the old extracted core (scratch copies with the model bench's own netlists of 4984f20, not kept) reads 152, 212 and 106 ns, because the 20 uA of the bias output must also move the tails' 3 pF from vdd. The figure the model used before was therefore short by 60 to 100 ns. On the new core the deck reads 167, 243 and 113 ns, so the filter and its bypass add 15, 31 and 7 ns. At ss the QVCO then starts about 265 ns after reset, inside the ctrl's START wait of 320 ns but with less than the twofold margin that the wait was sized for.
+
+The same copies give the old core's spectrum, read at the line, which credits the tail gates' own pole. In the model on the 4984f20 parameter files it gives a bias term of 0.134, 0.094 and 0.173 ps at tt, ss and ff, still above the QVCO's own.
 
 ## Failure on the way: a filter capacitor slowed the start
 
@@ -55,12 +57,10 @@ Model bench, extracted QVCO core and bank. Before: commit 4984f20 (runs r14_base
 | jitter_ref_ps | 0.221 | 0.221 | 0.215 | 0.215 | 0.239 | 0.237 |
 | bias_settle_s (ns), see above | 68 | 167 | 109 | 243 | 49 | 113 |
 | cold_start_us | 16.85 | 16.94 | 17.17 | 16.66 | 18.74 | 19.60 |
-| relock_ns at 125 C | 300 | 244 | 292 | 236 | 254 | 0.237L |
-| supply_jitter_pp_ps | 2.19 | 2.23 | 1.28 | 1.21 | 5.46 | 0.042J |
+| relock_ns at 125 C | 300 | 244 | 292 | 236 | 254 | 314 |
+| supply_jitter_pp_ps | 2.19 | 2.23 | 1.28 | 1.21 | 5.46 | 4.96 |
 
 The QVCO's own term fell too. The QVCO noise deck holds the bias block and the core's diode, and their low-frequency noise reached the tank through the tails, so it set part of the tank noise's flicker corner (18.0 MHz before and 9.4 MHz after at tt, 3.8 and 1.9 MHz at ss).
-
-The bias start in the table is the model bench's own figure. Before, it came from the diode-only load, so the rise to 167, 243 and 113 ns is mostly the tail gates that the deck now carries. At ss the QVCO then starts about 265 ns after reset, inside the ctrl's START wait of 320 ns but with less than the twofold margin that the wait was sized for.
 
 ## Cold start at ff
 
@@ -76,5 +76,8 @@ Every figure below is from the extracted QVCO core and bank at a89fb54, through 
 | startup_gain_ss (qvco_start) | 2.954 | 2.483 | 3.717 | 2.94, 2.48, 3.71 | r14_a1_qstart_tt, _ss, _ff |
 | body_forward_bias at 125 C (qvco_start) | 0.189 V | 0.159 V | 0.239 V | 0.189, 0.164, 0.240 | the same runs |
 | oxide_peak_v (oxide) | 1.817 V | 1.725 V | 1.906 V | 1.816, 1.725, 1.905 | r14_a1_oxide_tt, _ss, _ff |
+| power (loop, whole transistor loop) | 34.53 mW | | | 34.23 | r14_a1_loop_tt |
+| lock_start, lock (loop) | 81.8 ps, 0.61 ps | | | 82.1, 0.61 | r14_a1_loop_tt |
+| agreement (loop) | 4.9 % | | | 4.3 | r14_a1_loop_tt |
 
-The bias block itself did not change, so bias_op was not run again.
+The new devices carry no dc current, and no loop run was made on 4984f20, so the 0.3 mW of power against the CI run is not traced to this change. The loop bench at tt took 13.2 CPU minutes against 14.1 in the CI run. The model bench's bias deck now takes 2.2 to 4.1 s of ngspice time a corner instead of 0.4 to 0.6 s, within the scatter of the bench's 2.1 to 3.6 minutes. The bias block itself did not change, so bias_op was not run again.
