@@ -76,8 +76,10 @@ Every figure below is from the extracted QVCO core and bank at a89fb54, through 
 | startup_gain_ss (qvco_start) | 2.954 | 2.483 | 3.717 | 2.94, 2.48, 3.71 | r14_a1_qstart_tt, _ss, _ff |
 | body_forward_bias at 125 C (qvco_start) | 0.189 V | 0.159 V | 0.239 V | 0.189, 0.164, 0.240 | the same runs |
 | oxide_peak_v (oxide) | 1.817 V | 1.725 V | 1.906 V | 1.816, 1.725, 1.905 | r14_a1_oxide_tt, _ss, _ff |
-| power (loop, whole transistor loop) | 34.53 mW | | | 34.23 | r14_a1_loop_tt |
-| lock_start, lock (loop) | 81.8 ps, 0.61 ps | | | 82.1, 0.61 | r14_a1_loop_tt |
-| agreement (loop) | 4.9 % | | | 4.3 | r14_a1_loop_tt |
+| power at tt (loop, whole transistor loop) | 34.53 mW | | | 34.23 | r14_a1_loop_tt |
+| lock_start (loop) | 81.8 ps | 80.4 ps | 83.1 ps | 82.1, 80.4, 80.7 | r14_a1_loop_tt, _ss, _ff |
+| lock (loop) | 0.61 ps | 0.56 ps | 0.77 ps | 0.61, 0.57, 0.84 | the same runs |
+| agreement (loop) | 4.9 % | 9.3 % | 4.3 % | 4.3, 8.5, 6.9 | the same runs |
+| transistor_loop_share (loop) | 0.91 | 0.82 | 0.91 | 0.98, 0.90, 0.89 | the same runs |
 
-The new devices carry no dc current, and no loop run was made on 4984f20, so the 0.3 mW of power against the CI run is not traced to this change. The loop bench at tt took 13.2 CPU minutes against 14.1 in the CI run. The model bench's bias deck now takes 2.2 to 4.1 s of ngspice time a corner instead of 0.4 to 0.6 s, within the scatter of the bench's 2.1 to 3.6 minutes. The bias block itself did not change, so bias_op was not run again.
+The new devices carry no dc current, and no loop run was made on 4984f20, so the 0.3 mW of power against the CI run is not traced to this change. With one deck at a time the loop bench took 13.2, 13.1 and 19.9 CPU minutes at tt, ss and ff, against 14.1, 13.2 and 19.1 in the CI run. Its settling run, which has no QVCO core, took 6.4 CPU minutes at ff against 2.8 in an earlier run on this machine, so the machine's load decides these times more than the core's five new devices. The model bench's bias deck now takes 2.2 to 4.1 s of ngspice time a corner instead of 0.4 to 0.6 s, within the scatter of the bench's 2.1 to 3.6 minutes. The bias block itself did not change, so bias_op was not run again.
