@@ -350,7 +350,7 @@ class BiasNoise(unittest.TestCase):
             mp.bias_line({"bias_settle_s": 6e-8})
 
     def spectrum(self, name):
-        return mp.bias_spectrum(mp.read_table(CASES / name, ["inoise_spectrum"], scale="frequency"))
+        return mp.bias_spectrum(mp.read_table(CASES / name, ["line_noise"], scale="frequency"))
 
     def test_spectrum_known_answer(self):
         frequencies, density = self.spectrum("bias_noise.table")
@@ -372,6 +372,15 @@ class BiasNoise(unittest.TestCase):
     def test_missing_spectrum_fails(self):
         with self.assertRaises(mp.MeasureError):
             self.spectrum("nowhere.table")
+
+    def test_input_referred_spectrum_fails(self):
+        # The noise run's own input referral divides the tail gate filter out again.
+        text = (CASES / "bias_noise.table").read_text().replace("line_noise", "inoise_spectrum", 1)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "bias_noise.table"
+            path.write_text(text)
+            with self.assertRaises(mp.MeasureError):
+                mp.bias_spectrum(mp.read_table(path, ["line_noise"], scale="frequency"))
 
 
 class Writing(unittest.TestCase):
