@@ -81,13 +81,16 @@ set coupling_nets {px_ip bx_ip px_qp bx_qp px_in bx_in px_qn bx_qn}
 # (px and bx of one half) is driven by one tap, so it sits at the pitch, and neighbouring pairs are
 # a quarter period apart. The tank and tap tracks are nearest the MIM row, where most of their
 # risers come from.
-set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias en vbp - \
-    px_ip bx_ip - px_qp bx_qp - px_in bx_in - px_qn bx_qn - \
+# A vss shield (marked |) sits in the middle of each gap of the coupling stack.
+set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias en vbp | \
+    px_ip bx_ip | px_qp bx_qp | px_in bx_in | px_qn bx_qn | \
     cs bd pb pg vg1 vg2 vg3 tank_p - tank_n - tap]
 set y [expr {$track_base - $track_pitch}]
 set step $track_pitch
+set shield_ys {}
 foreach name $track_names {
-    if {$name eq "-"} {
+    if {$name eq "-" || $name eq "|"} {
+        if {$name eq "|"} {lappend shield_ys [expr {$y + 2.0}]}
         set step 4.0
         continue
     }
@@ -477,6 +480,25 @@ set ox 0
 set mx 1
 centre
 deep_well $xc
+
+# COUPLING SHIELDS
+# Without them each coupling pair coupled 12.8 fF to the pair beside it, a ring of four with one
+# link missing, and the extracted core read -1.16 deg of I/Q error with no mismatch. The shields
+# give every pair the same neighbours. They are tied to the vss track beyond both ends of the span.
+set coupling_xs {}
+foreach entry $risers {
+    lassign $entry net x layer
+    if {$net in $coupling_nets && $layer ne "none"} {lappend coupling_xs $x}
+}
+set shield_lo [expr {[tcl::mathfunc::min {*}$coupling_xs] - 0.5}]
+set shield_hi [expr {[tcl::mathfunc::max {*}$coupling_xs] + 0.5}]
+foreach y $shield_ys {
+    rect metal2 [expr {$shield_lo - 2.0}] [expr {$y - 0.3}] [expr {$shield_hi + 2.0}] [expr {$y + 0.3}]
+}
+foreach x [list [expr {$shield_lo - 1.7}] [expr {$shield_hi + 1.7}]] {
+    riser vss $x [tcl::mathfunc::max {*}$shield_ys]
+    foreach y $shield_ys {via23 $x $y}
+}
 
 # RISER CHECK
 # Two risers of different nets on one layer closer than 0.9 um with overlapping spans are a short.
