@@ -5,6 +5,7 @@ qvco quadrature error with its output buffers and samplers
 .include ../ip/outbuf.spice
 .include ../ip/sspd.spice
 .include ../ip/sspump.spice
+.include ../ip/divider.spice
 
 .options method=trap
 
@@ -48,6 +49,8 @@ xsq3p smp smp_b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=2
 cw_smp smp 0 10f ; wire 100 um to both samplers
 
 * QVCO AND ITS LOADS
+* The outputs carry the loads that they have in the IP: the other buffer's
+* flop, and the divider on i with its disabled dummy on q.
 xvco ti_p ti_n tq_p tq_n vctrl vbp vbb ibias en lo lo lo lo lo hi vdd 0 qvco
 cw_ti_p ti_p 0 10f ; wire 100 um to the buffer
 cw_ti_n ti_n 0 10f ; wire 100 um
@@ -60,6 +63,10 @@ Cl_i i 0 100f
 Cl_ib ib 0 100f
 Cl_q q 0 100f
 Cl_qb qb 0 100f
+xdiv i en div4 div32 vdd 0 divider
+xdivq q 0 div4q div32q vdd 0 divider
+cw_div4 div4 0 10f
+cw_div32 div32 0 20f
 xsmp_i cml_ip cml_in smp hold_ip hold_in vdd 0 sspd
 xsmp_q cml_qp cml_qn smp hold_qp hold_qn vdd 0 sspd
 

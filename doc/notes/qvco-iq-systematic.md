@@ -1,0 +1,73 @@
+# QVCO: systematic I/Q error of the drawn core and the output loads
+
+With the drawn core extracted, the qvco bench read a mean of -1.24 deg at the tanks over its 16 samples at tt, and -2.17 to -0.28 deg in the CI run of d92337e, where the schematic core reads within 0.1 deg of zero. The same bench with no mismatch (`signoff sim ... qvco --corner tt --samples 0`, extracted core) read -1.156 deg at the tanks, -1.148 deg at the taps and -1.299 deg at i and q. The schematic core with the same bench read +0.019 deg. The error is therefore a property of the drawing, not of the draw.
+
+## Cause
+
+We summed the extracted capacitance of every pair of nets and compared each pair with its images under the core's quarter-turn symmetry (i_p to q_p, q_p to i_n, i_n to q_n, q_n to i_p, and the half nets with them). For the I/Q error only the alternating sum over the four images counts, since a p against n imbalance that both cores share cancels to first order. Every large term came from the eight coupling tracks:
+
+| Pair of nets | Images (fF) | Alternating sum (fF) |
+|---|---|---|
+| bx of one pair to px of the next pair | 12.83, 12.81, 12.81, 0.26 | 12.58 |
+| px to vss | 54.33, 54.54, 64.12, 53.96 | 9.95 |
+| px_ip to ibias | 3.88 and none | 3.75 |
+| bx_qn to cs_i and cs_q | 4.27 each, 0.63 elsewhere | 3.64 each |
+
+The four coupling pairs stand in one stack, px_ip bx_ip, px_qp bx_qp, px_in bx_in and px_qn bx_qn, 4 um apart. Neighbouring pairs are a quarter period apart, so the three gaps in the stack couple each pair to the next in one direction of the ring, but the fourth link of the ring (bx_qn to px_ip) does not exist, because the stack is not closed. The two end tracks had ibias and cs as their outer neighbours instead.
+
+We checked this on copies of the nominal extracted run with the capacitors moved by hand (scratch, tt, no mismatch):
+
+| Extracted core | Tanks (deg) | Outputs (deg) |
+|---|---|---|
+| as drawn | -1.156 | -1.299 |
+| the three links between pairs moved to vss | +0.379 | +0.341 |
+| those and the end tracks' couplings to ibias and cs moved to vss | +0.369 | +0.343 |
+| every pair of nets set to the mean of its four images | -0.023 | -0.034 |
+
+## Fix in the core
+
+A vss shield (metal2, 0.6 um) now stands in the middle of each of the five gaps of the coupling stack, at y = 86.0, 91.6, 97.2, 102.8 and 108.4 um, from x = -467.4 to +467.4 um. Both ends are tied to the vss track by metal3 risers beyond the coupling span. Every coupling track then has a shield 2 um away on its outer side, and no track of one pair sees another pair. The block is 3 um wider (178,550 um2).
+
+In the new extraction the largest alternating sum is 0.91 fF (bd to vb1). px carries 140.4 to 141.8 fF and bx 134.9 to 135.8 fF, about 6 fF more than before. `signoff run signoff/qvco_core.toml` passed (DRC, LVS, extraction, core_start 2.54 at ss and 3.79 at its highest corner, as before).
+
+| Extracted core, qvco bench at tt, no mismatch | Before | With shields |
+|---|---|---|
+| Tanks | -1.156 deg | +0.015 deg |
+| Taps | -1.148 deg | +0.007 deg |
+| Outputs i and q | -1.299 deg | -0.015 deg |
+| Frequency at code 32 | 3.7707 GHz | 3.7641 GHz |
+
+The shields lower the frequency by 6.6 MHz (0.18 %).
+
+## The divider on i
+
+In the IP the I buffer clocks the divider and the Q buffer a disabled copy. The copy is trimmed for equal clk charge (`divider-input-cap.md`), but equal charge is not equal timing, and the qvco bench had neither divider. We added both to a copy of the nominal extracted run (scratch, tt, no mismatch):
+
+| Output loads | Outputs (deg) | CPU time of the run |
+|---|---|---|
+| no divider (the bench as it was) | -0.015 | 27 to 32 s |
+| divider on i, disabled copy on q (the IP) | +0.331 | 41 s |
+| divider on i, running copy on q | +0.014 | 53 s |
+
+The disabled copy delays q by 0.23 ps more than the running divider delays i. The likely reason, not checked in a separate run, is that its trim supplies the missing Miller charge through a gate that conducts from its threshold upwards, so the charge is drawn early in the rising edge of q, while the running divider's Miller charge comes after its clock gate switches, near the middle of the edge.
+
+A running copy removes the error, but it costs about the divider's own power (0.79 mW at tt, `divider_speed`), and the whole transistor runs of the loop bench would then simulate a second running divider. In the qvco deck one running divider costs about 14 s of CPU, and the loop bench at ff has too little room left under half its limit for that. The IP keeps the disabled copy, and the fix belongs in the divider's trim, which should match the timing of the clk charge and not only its total.
+
+The qvco bench now carries the divider on i and the disabled copy on q, as the IP does, so that its rows see this error. That costs about 14 s of CPU a sample.
+
+The sampler on the Q buffer is already a copy of the I sampler, with a disabled pump for the I pump's gate load. It was not changed.
+
+## Results
+
+qvco bench, 16 samples at tt, extracted core and bank, schematic buffers (`signoff sim`):
+
+| Figure | CI run of d92337e | Shields (0bf8ddb), no dividers | Shields, dividers of the IP |
+|---|---|---|---|
+| Tanks, range | -2.17 to -0.28 deg | -1.06 to +1.02 deg | -0.98 to +1.03 deg |
+| Tanks, mean (iq_mean, within 0.5 deg) | -1.24 deg | -0.10 deg | -0.10 deg |
+| Tanks, sigma (iq_sigma) | 0.64 deg | 0.68 deg | 0.68 deg |
+| Outputs, range (iq_error_out, within 3 deg) | -2.81 to +1.40 deg | -1.44 to +2.76 deg | -1.20 to +3.18 deg |
+| Outputs, mean | | +0.68 deg | +1.02 deg |
+| Outputs, sigma (iq_sigma_out, at most 1 deg) | 1.34 deg | 1.40 deg | 1.46 deg |
+
+The tanks now meet iq_mean. With the divider loads in the bench one sample (seed 2) reads +3.18 deg at the outputs, so iq_error_out is missed. The outputs' sigma is the buffers' own mismatch (`outbuf-iq-timing-mismatch.md`), and their mean of about +0.7 deg under mismatch, which the nominal run does not show, is not explained yet.
