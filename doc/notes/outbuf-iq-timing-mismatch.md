@@ -1,0 +1,53 @@
+# outbuf: timing mismatch of the CMOS path
+
+The budget gives the buffer path 0.6 deg of I/Q sigma at the outputs. With the buffer of `outbuf-iq-fourth-attempt.md` the qvco bench read 1.40 deg at i and q against 0.72 deg at the taps (16 samples at tt, extracted core, commit 0bf8ddb), so the buffers added about 1.2 deg. The bench of the buffers alone (`outbuf_iq`, ideal taps, 16 samples at tt) read 2.07 deg, with a rising-edge delay sigma of 1.02 ps at i and 1.06 ps at q, against 0.55 and 0.68 ps for the falling edges.
+
+## Where it comes from
+
+The rising out_p edge is made by the self-biased inverter's nfet, the second inverter's pfet, the third inverter's nfet and the driver's pfet. By the per-device shifts of the fourth attempt the self-biased nfet (8/0.15 um, 4.3 mV Vt sigma) gives about half of the variance. The kit's nfet_01v8 multiplies its Vt mismatch by (0.064/l + 0.992), which is 1.42 at l = 0.15 and 1.21 at l = 0.3, so length buys more than width there. The pfet mismatch has no such term.
+
+## Change
+
+- The self-biased nfet is 20/0.3 um (1.6 mV Vt sigma) and its pfet 24/0.15 um. A long nfet alone moved the duty at ss up, and the wider pfet brings it back.
+- The coupling capacitor grows from 100 to 160 fF for the larger gate, and the self-bias resistor falls from 51 to 18 kohm. With 31 kohm the first step of the toggle search at ss still read a duty of 0.39 to 0.42, because the bias node had not settled.
+
+The nfet width was set in scratch runs of the outbuf_drive deck at ss (schematic). The first step of the toggle search (0.40 V taps) is the one that limits it:
+
+| Self-biased nfet | Self-bias resistor | Duty at 0.40 V | Duty at 0.25 V | Smallest toggling swing |
+|---|---|---|---|---|
+| 8/0.15 um (former) | 51 kohm | 0.460 to 0.467 | 0.534 to 0.536 | 0.10 V |
+| 13/0.3 um | 31 kohm | 0.357 to 0.371 | 0.489 to 0.495 | none |
+| 16/0.3 um | 31 kohm | 0.391 to 0.403 | 0.519 to 0.521 | none |
+| 20/0.3 um | 31 kohm | 0.418 to 0.429 | 0.548 to 0.552 | none |
+| 16/0.3 um | 18 kohm | 0.427 to 0.439 | 0.501 to 0.504 | none |
+| 18/0.3 um | 18 kohm | 0.443 to 0.451 | 0.517 to 0.518 | none |
+| 19/0.3 um | 18 kohm | 0.449 to 0.457 | 0.525 to 0.526 | none |
+| 20/0.3 um | 18 kohm | 0.456 to 0.465 | 0.531 to 0.532 | 0.10 V |
+
+Every row has the 24/0.15 um pfet and the 160 fF capacitor. With 20/0.3 um the window is narrow. The first step at ss passes by 0.006 and the 0.25 V step is 0.018 from its upper limit.
+
+## Results
+
+All on the schematic buffer with `signoff sim`, one corner at a time. The qvco bench has the extracted core and bank, and its figures include the divider loads of the IP (`qvco-iq-systematic.md`).
+
+| Figure | Corner | Former | This change |
+|---|---|---|---|
+| outbuf_iq, 16 samples, i and q | tt | sigma 2.07 deg, mean +0.80 | sigma 1.32 deg, mean +0.47 |
+| outbuf_iq, sigma of the rising delay of i and q | tt | 1.02 and 1.06 ps | 0.70 and 0.89 ps |
+| outbuf_iq, delay from the tap | tt | 161.0 ps | 180.2 ps |
+| toggle_swing (at most 0.25 V) | tt, ss, ff | 0.06, 0.10, 0.05 V | 0.05, 0.10, 0.05 V |
+| slope_regulation (at most 15 %) | tt, ss, ff | 5.5, 12.8, 11.9 % | 5.4, 12.8, 11.9 % |
+| sequence_from_lag, sequence_from_lead (qvco_seq) | tt | 1 and 1 | 1 and 1 |
+| Both buffers' power (outbuf_drive) | tt, ss, ff | 21.43, 18.86, 24.74 mW | 22.05, 19.46, 25.42 mW |
+| Duty of ii at 0.65 V taps | tt, ss, ff | 0.510, 0.510, 0.523 | 0.504, 0.509, 0.499 |
+| Rise and fall of ii | tt | 75.1 and 66.2 ps | 74.8 and 66.5 ps |
+
+The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V). The sequence flops read correctly in outbuf_drive at tt, ss and ff.
+
+The buffer path's share is not met. On the buffers alone the sigma fell by a third, which by the same ratio puts their share in the qvco bench near 0.8 deg against 0.6 deg.
+
+## What is left
+
+- The rising edge still carries about twice the falling edge's variance. The second inverter's pfet and the third inverter's nfet come next. Each doubling of the chain costs about 0.5 mW a buffer, which the power row can't take.
+- A duty-cycle loop on the self-biased stage would take out the trip-point share of every stage, as noted in the fourth attempt.
+- Under mismatch both benches read a mean near +0.5 to +0.8 deg at the outputs where the nominal run reads zero. Over 32 samples of outbuf_iq (former buffer) the mean was +0.82 deg (standard error 0.32 deg), with the rising delay of i 0.26 ps shorter and that of q 0.29 ps longer than without mismatch, and the falling delays unchanged. Tying both flops' seq_d low moved the 16 samples by -0.007 deg on average, so the flop inputs are not the cause. We have not found it.
