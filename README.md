@@ -100,7 +100,7 @@ The QVCO core and the bank are drawn by `layout/qvco_core.tcl` and `layout/bank.
 
 | Block | Size | Drawing |
 |---|---|---|
-| qvco_core | 177,900 um2, 931.9 x 190.9 um | one half core drawn once and placed four times, mirrored, so I and Q and both sides of every pair are mirror images; each coupled NMOS in its own p-well and the varactors in p-wells held at vvb, inside deep n-well; each class-C PMOS in its own n-well |
+| qvco_core | 178,550 um2, 935.3 x 190.9 um | one half core drawn once and placed four times, mirrored, so I and Q and both sides of every pair are mirror images; vss shields between the coupling pairs of the channel; each coupled NMOS in its own p-well and the varactors in p-wells held at vvb, inside deep n-well; each class-C PMOS in its own n-well |
 | bank | 20,730 um2, 149.8 x 138.3 um | the p half mirrored into the n half; MIM units with their top plates on the tank |
 
 The top level simulates each drawn block from `build/merged/CELL.spice`, which `make merged` writes from signoff's own extraction (`signoff extract`) with every MOS device's fingers merged into one instance with nf (`tools/merge_fingers.py`). Magic extracts one kit device a finger, 567 in the core and 154 in the bank, and the bank bench on that netlist ran several times slower. signoff matches the merged netlist against the schematic again in every run. The extracted core oscillates about 9 % below its schematic, from the taps' and tanks' wiring and the MIM bottom plates (`doc/notes/qvco-core-extracted-frequency.md`), so the core's fixed tank capacitors were taken out and the bands are judged on the extracted blocks only.

@@ -59,3 +59,22 @@ No fix was tried here. The tables point to these changes:
 - Start the search's first step after the self-biased nodes settle, which is a change to the bench.
 
 Any of them must be rerun at tt, ss and ff for toggle_swing and the buffers' power, and at the four crossings.
+
+## Attempts
+
+Each attempt was run on the outbuf_drive deck that `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=outbuf_drive` generates at ss_cold, schematic buffer and bias block. The first was run by that target on commit 56c9810, the other two on copies of its deck with the buffer changed (scratch).
+
+| Attempt | 0.40 V (first step) | 0.32 V | 0.25 V | 0.65 V taps | Source |
+|---|---|---|---|---|---|
+| buffer of commit 56c9810 (self-biased nfet 20/0.3 um, pfet 24/0.15 um, 160 fF, 18 kohm) | duty 0.33 to 0.37 | outputs stuck high | outputs stuck high | ii reaches 90 %, rise 109 ps, duty 0.540 | schematic, make crossings |
+| the same with 1.0 kohm preamp loads | duty 0.37 to 0.38 | outputs stuck high | outputs stuck high | not read | schematic, scratch |
+| the same with a 6.5/0.3 um nfet in the second inverter, whose trip point then tracks the self-biased one | duty 0.00 | duty 0.56 to 0.60 | duty 0.35 to 0.40 | not read | schematic, scratch |
+
+The first attempt is the I/Q change of `outbuf-iq-timing-mismatch.md`, which is kept for the I/Q rows. It lifts ii to the rail at 0.65 V taps, so the driver shortfall is gone at -40 C, but it makes the small steps worse. Its self-biased nfet is 0.3 um long while the second inverter's devices are 0.15 um, so the two trip points part at -40 C and a tap swing of 0.32 V no longer crosses the second inverter's. The third attempt restores the tracking and the small steps toggle again, but the first step fails outright and the same buffer at ss (125 C) reads a duty of 0.437 to 0.446 there, which loses toggle_swing. The second attempt was not run at ss.
+
+The former buffer with an 18 kohm self bias read a duty of 0 from the first step on, and with 1.0 kohm preamp loads 0.20 to 0.24 at 0.40 V and 0.39 to 0.41 at 0.32 V (scratch, ss_cold).
+
+## Where this leaves the crossing
+
+The row is out of reach in the buffer alone. The bias block gives each buffer 13.7 uA at ss_cold (31 % below its design value), and every CMOS path we tried either loses the small steps there or the duty window at ss. The best reading of the first step is 0.37 to 0.38 (second attempt), against 0.45. The first step also reads the outputs 2 ns after the swing ramp, before the self-bias has settled at -40 C. What would close it is a bias current that holds near 20 uA at -40 C, or a bench whose first step reads the settled levels, together with a CMOS path whose stages share one device length.
+

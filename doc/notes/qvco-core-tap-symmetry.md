@@ -25,3 +25,5 @@ The taps now differ by 4 fF, with 199 to 201 fF each to vss and nothing between 
 ## Later change
 
 The tap tracks and their shields were taken out when the coupling capacitors moved next to the taps that drive them (see "QVCO core: frequency of the extracted core", section Changes). Each tap track now spans only its own half, the four halves are mirror images, and the long tracks are the eight coupling nets on one common span. In the extraction of that layout the taps differ by 2.0 fF (218.4 to 220.4 fF besides the c1 overlap), the px nets by 3.0 fF (134.8 to 137.8 fF) and the bx nets by 1.1 fF (129.0 to 130.1 fF), from `signoff extract` of the core with the varactor p-wells drawn.
+
+The coupling pairs on that span then coupled to each other, one pair to the next, and the extracted core read -1.16 deg of I/Q error with no mismatch. vss shields now stand between the pairs (see "QVCO: systematic I/Q error of the drawn core and the output loads").
