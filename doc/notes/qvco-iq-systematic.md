@@ -37,7 +37,20 @@ In the new extraction the largest alternating sum is 0.91 fF (bd to vb1). px car
 | Outputs i and q | -1.299 deg | -0.015 deg |
 | Frequency at code 32 | 3.7707 GHz | 3.7641 GHz |
 
-The shields lower the frequency by 6.6 MHz (0.18 %).
+The shields lower the frequency by 6.6 MHz (0.18 %). The bank bench at ss on commit 56c9810 (extracted core and bank) reads range_high 4.104 GHz against 4.111 GHz in the CI run of 971611b, 4 MHz above its limit of 4.10 GHz, with range_low 3.266 GHz and band_overlap 0.567.
+
+## Wire resistance of the coupling tracks
+
+The extraction is capacitance only, so the resistance of the coupling tracks is in no simulation. Each track carries its coupling current from the capacitor beside the driving tap to the series resistor in the driven half. From the via positions in the GDS and Magic's 0.125 ohm/sq for metal2 (0.6 um tracks), the spans are:
+
+| Net | Span (um) | Resistance (ohm) |
+|---|---|---|
+| px_ip, bx_ip | 146, 105 | 30, 22 |
+| px_qp, bx_qp | 534, 525 | 111, 109 |
+| px_in, bx_in | 874, 915 | 182, 191 |
+| px_qn, bx_qn | 486, 495 | 101, 103 |
+
+These add to the 250 ohm series resistors. Their alternating sum over the four images is 0 ohm for px and 1 ohm for bx, because the I and Q halves are mirror images, so to first order they give no I/Q error. Within each core the p and n paths differ by about 150 ohm, though, which can move the coupling phase and the start-up gain in silicon away from the extracted figures. This has not been simulated. Wider tracks for the long links would take most of it out.
 
 ## The divider on i
 
