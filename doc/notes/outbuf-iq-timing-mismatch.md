@@ -35,6 +35,7 @@ All on the schematic buffer with `signoff sim`, one corner at a time. The qvco b
 | outbuf_iq, 16 samples, i and q | tt | sigma 2.07 deg, mean +0.80 | sigma 1.32 deg, mean +0.47 |
 | outbuf_iq, sigma of the rising delay of i and q | tt | 1.02 and 1.06 ps | 0.70 and 0.89 ps |
 | outbuf_iq, delay from the tap | tt | 161.0 ps | 180.2 ps |
+| qvco, 16 samples, i and q (iq_sigma_out, at most 1 deg) | tt | sigma 1.46 deg, mean +1.02, -1.20 to +3.18 deg | sigma 1.34 deg, mean +0.84, -1.37 to +3.37 deg |
 | toggle_swing (at most 0.25 V) | tt, ss, ff | 0.06, 0.10, 0.05 V | 0.05, 0.10, 0.05 V |
 | slope_regulation (at most 15 %) | tt, ss, ff | 5.5, 12.8, 11.9 % | 5.4, 12.8, 11.9 % |
 | sequence_from_lag, sequence_from_lead (qvco_seq) | tt | 1 and 1 | 1 and 1 |
@@ -42,9 +43,11 @@ All on the schematic buffer with `signoff sim`, one corner at a time. The qvco b
 | Duty of ii at 0.65 V taps | tt, ss, ff | 0.510, 0.510, 0.523 | 0.504, 0.509, 0.499 |
 | Rise and fall of ii | tt | 75.1 and 66.2 ps | 74.8 and 66.5 ps |
 
+The qvco figures are from the extracted core and bank with the divider loads of the IP, on commits 973688b and 56c9810. The loop bench at tt on 56c9810 (extracted core and bank) read power 34.82 mW against 34.23 mW in the CI run of 971611b, within its 36 mW, and its other rows stayed met (lock_start 80.6 ps, lock 0.69 ps, agreement 8.4 %, transistor counts 32 and 32, correction_ok 1, loop share 1.07). It took 479 s of wall time with two decks at once on a loaded machine, against 488 to 535 s in the two CI runs. The model bench at ss on the same commit read jitter 0.284 ps, loop_bw 5.68 MHz, phase_margin 51.01 deg, cold_start 16.64 us and relock 318 ns, all met.
+
 The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V). The sequence flops read correctly in outbuf_drive at tt, ss and ff.
 
-The buffer path's share is not met. On the buffers alone the sigma fell by a third, which by the same ratio puts their share in the qvco bench near 0.8 deg against 0.6 deg.
+The buffer path's share is not met. On the buffers alone the sigma fell by a third. In the qvco bench the outputs' sigma fell from 1.46 to 1.34 deg, and the part that the buffers add to the taps' 0.72 deg, taken in quadrature, from about 1.27 to 1.13 deg, against 0.6 deg. Sixteen samples leave each sigma uncertain by about 18 %.
 
 ## What is left
 
