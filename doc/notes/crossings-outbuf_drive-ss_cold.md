@@ -74,6 +74,14 @@ The first attempt is the I/Q change of `outbuf-iq-timing-mismatch.md`, which is 
 
 The former buffer with an 18 kohm self bias read a duty of 0 from the first step on, and with 1.0 kohm preamp loads 0.20 to 0.24 at 0.40 V and 0.39 to 0.41 at 0.32 V (scratch, ss_cold).
 
+The other three crossings toggle with the buffer of commit 56c9810 (`signoff sim bench/crossings.toml outbuf_drive`, schematic):
+
+| Crossing | Smallest toggling swing | Duty at 0.65 V | Both buffers |
+|---|---|---|---|
+| ff_hot_low | 0.06 V | 0.524 | 24.2 mW |
+| tt_slow_passives | 0.05 V | 0.492 | 20.5 mW |
+| tt_fast_passives | 0.05 V | 0.517 | 24.5 mW |
+
 ## Where this leaves the crossing
 
 The row is out of reach in the buffer alone. The bias block gives each buffer 13.7 uA at ss_cold (31 % below its design value), and every CMOS path we tried either loses the small steps there or the duty window at ss. The best reading of the first step is 0.37 to 0.38 (second attempt), against 0.45. The first step also reads the outputs 2 ns after the swing ramp, before the self-bias has settled at -40 C. What would close it is a bias current that holds near 20 uA at -40 C, or a bench whose first step reads the settled levels, together with a CMOS path whose stages share one device length.

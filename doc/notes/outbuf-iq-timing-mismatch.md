@@ -53,4 +53,4 @@ The buffer path's share is not met. On the buffers alone the sigma fell by a thi
 
 - The rising edge still carries about twice the falling edge's variance. The second inverter's pfet and the third inverter's nfet come next. Each doubling of the chain costs about 0.5 mW a buffer, which the power row can't take.
 - A duty-cycle loop on the self-biased stage would take out the trip-point share of every stage, as noted in the fourth attempt.
-- Under mismatch both benches read a mean near +0.5 to +0.8 deg at the outputs where the nominal run reads zero. Over 32 samples of outbuf_iq (former buffer) the mean was +0.82 deg (standard error 0.32 deg), with the rising delay of i 0.26 ps shorter and that of q 0.29 ps longer than without mismatch, and the falling delays unchanged. We ran the same 16 samples again with one thing changed at a time and compared each sample with itself. None of these moved the mean by more than 0.02 deg: both flops' seq_d tied low (-0.007 deg, former buffer), a separate enable resistor for each buffer (0.000), a separate sampler clock resistor for each sampler (0.000), the I taps started on a crest and the Q taps on a zero crossing in place of the reverse (+0.017), and the reading taken at 28 to 30 ns in place of 12 to 14 ns (+0.009). So it is not the flops, the shared enable or sampler clock, the start or the settling. We have not found it.
+- Under mismatch both benches read a mean near +0.5 to +0.8 deg at the outputs where the nominal run reads zero. Over 32 samples of outbuf_iq (former buffer) the mean was +0.82 deg (standard error 0.32 deg), with the rising delay of i 0.26 ps shorter and that of q 0.29 ps longer than without mismatch, and the falling delays unchanged. We ran the same 16 samples again with one thing changed at a time and compared each sample with itself. None of these moved the mean by more than 0.02 deg: both flops' seq_d tied low (-0.007 deg, former buffer), a separate enable resistor for each buffer (0.000), a separate sampler clock resistor for each sampler (0.000), the I taps started on a crest and the Q taps on a zero crossing in place of the reverse (+0.017), and the reading taken at 28 to 30 ns in place of 12 to 14 ns (+0.009). So it is not the flops, the shared enable or sampler clock, the start or the settling. With the two buffer instances swapped in the deck, so that each buffer takes the other's mismatch draw, the mean went from +0.47 to -0.48 deg. The mean therefore follows the draws and not the I or Q position, and we take it as a property of the fixed seeds rather than of the design. A check of the simulator's agauss over 64 seeds (two instances of 20 draws each) showed no bias between the first and the second instance.
