@@ -68,7 +68,7 @@ A running copy removes the error, but it costs about the divider's own power (0.
 
 The qvco bench now carries the divider on i and the disabled copy on q, as the IP does, so that its rows see this error. That costs about 14 s of CPU a sample.
 
-The sampler on the Q buffer is already a copy of the I sampler, with a disabled pump for the I pump's gate load. It was not changed.
+The sampler on the Q buffer is already a copy of the I sampler, with a disabled pump for the I pump's gate load. The qvco bench disables both pumps. With the I pump enabled as in the IP (no pulses), the nominal run on commit 56c9810 moved by -0.006 deg at the outputs (+0.358 to +0.352 deg) and by -0.010 deg at the tanks, so the sampler loads were not changed. The flops' seq_d inputs are also equal loads (`outbuf-iq-timing-mismatch.md`).
 
 ## Results
 
