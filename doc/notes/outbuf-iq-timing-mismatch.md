@@ -45,7 +45,7 @@ All on the schematic buffer with `signoff sim`, one corner at a time. The qvco b
 
 The qvco figures are from the extracted core and bank with the divider loads of the IP, on commits 973688b and 56c9810. The loop bench at tt on 56c9810 (extracted core and bank) read power 34.82 mW against 34.23 mW in the CI run of 971611b, within its 36 mW, and its other rows stayed met (lock_start 80.6 ps, lock 0.69 ps, agreement 8.4 %, transistor counts 32 and 32, correction_ok 1, loop share 1.07). It took 479 s of wall time with two decks at once on a loaded machine, against 488 to 535 s in the two CI runs. The model bench at ss on the same commit read jitter 0.284 ps, loop_bw 5.68 MHz, phase_margin 51.01 deg, cold_start 16.64 us and relock 318 ns, all met.
 
-The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V). The sequence flops read correctly in outbuf_drive at tt, ss and ff.
+The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V). The sequence flops read correctly in outbuf_drive at tt, ss and ff, and `make sequence_corners` on commit 56c9810 gave seq_ok 1 after both starts at ss and at ff.
 
 The buffer path's share is not met. On the buffers alone the sigma fell by a third. In the qvco bench the outputs' sigma fell from 1.46 to 1.34 deg, and the part that the buffers add to the taps' 0.72 deg, taken in quadrature, from about 1.27 to 1.13 deg, against 0.6 deg. Sixteen samples leave each sigma uncertain by about 18 %.
 
