@@ -70,11 +70,11 @@ Each attempt was run on the outbuf_drive deck that `make crossings CROSSINGS=ss_
 | the same with 1.0 kohm preamp loads | duty 0.37 to 0.38 | outputs stuck high | outputs stuck high | not read | schematic, scratch |
 | the same with a 6.5/0.3 um nfet in the second inverter, whose trip point then tracks the self-biased one | duty 0.00 | duty 0.56 to 0.60 | duty 0.35 to 0.40 | not read | schematic, scratch |
 
-The first attempt is the I/Q change of `outbuf-iq-timing-mismatch.md`, which is kept for the I/Q rows. It lifts ii to the rail at 0.65 V taps, so the driver shortfall is gone at -40 C, but it makes the small steps worse. Its self-biased nfet is 0.3 um long while the second inverter's devices are 0.15 um, so the two trip points part at -40 C and a tap swing of 0.32 V no longer crosses the second inverter's. The third attempt restores the tracking and the small steps toggle again, but the first step fails outright and the same buffer at ss (125 C) reads a duty of 0.437 to 0.446 there, which loses toggle_swing. The second attempt was not run at ss.
+The first attempt is the I/Q change of `outbuf-iq-timing-mismatch.md`, which was later taken out because it slows the loop bench. It lifts ii to the rail at 0.65 V taps, so the driver shortfall is gone at -40 C, but it makes the small steps worse. Its self-biased nfet is 0.3 um long while the second inverter's devices are 0.15 um, so the two trip points part at -40 C and a tap swing of 0.32 V no longer crosses the second inverter's. The third attempt restores the tracking and the small steps toggle again, but the first step fails outright and the same buffer at ss (125 C) reads a duty of 0.437 to 0.446 there, which loses toggle_swing. The second attempt was not run at ss.
 
 The former buffer with an 18 kohm self bias read a duty of 0 from the first step on, and with 1.0 kohm preamp loads 0.20 to 0.24 at 0.40 V and 0.39 to 0.41 at 0.32 V (scratch, ss_cold).
 
-The other three crossings toggle with the buffer of commit 56c9810 (`signoff sim bench/crossings.toml outbuf_drive`, schematic):
+The other three crossings toggled with that buffer of commit 56c9810 (`signoff sim bench/crossings.toml outbuf_drive`, schematic):
 
 | Crossing | Smallest toggling swing | Duty at 0.65 V | Both buffers |
 |---|---|---|---|

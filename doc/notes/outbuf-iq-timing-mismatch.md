@@ -6,7 +6,9 @@ The budget gives the buffer path 0.6 deg of I/Q sigma at the outputs. With the b
 
 The rising out_p edge is made by the self-biased inverter's nfet, the second inverter's pfet, the third inverter's nfet and the driver's pfet. By the per-device shifts of the fourth attempt the self-biased nfet (8/0.15 um, 4.3 mV Vt sigma) gives about half of the variance. The kit's nfet_01v8 multiplies its Vt mismatch by (0.064/l + 0.992), which is 1.42 at l = 0.15 and 1.21 at l = 0.3, so length buys more than width there. The pfet mismatch has no such term.
 
-## Change
+## Attempt: a long self-biased nfet
+
+This change was made in commit 56c9810 and taken out again, because it slows the loop bench (section Loop bench below). The buffer is the former one.
 
 - The self-biased nfet is 20/0.3 um (1.6 mV Vt sigma) and its pfet 24/0.15 um. A long nfet alone moved the duty at ss up, and the wider pfet brings it back.
 - The coupling capacitor grows from 100 to 160 fF for the larger gate, and the self-bias resistor falls from 51 to 18 kohm. With 31 kohm the first step of the toggle search at ss still read a duty of 0.39 to 0.42, because the bias node had not settled.
@@ -26,11 +28,11 @@ The nfet width was set in scratch runs of the outbuf_drive deck at ss (schematic
 
 Every row has the 24/0.15 um pfet and the 160 fF capacitor. With 20/0.3 um the window is narrow. The first step at ss passes by 0.006 and the 0.25 V step is 0.018 from its upper limit.
 
-## Results
+## Results of the attempt
 
 All on the schematic buffer with `signoff sim`, one corner at a time. The qvco bench has the extracted core and bank, and its figures include the divider loads of the IP (`qvco-iq-systematic.md`).
 
-| Figure | Corner | Former | This change |
+| Figure | Corner | Former | Attempt |
 |---|---|---|---|
 | outbuf_iq, 16 samples, i and q | tt | sigma 2.07 deg, mean +0.80 | sigma 1.32 deg, mean +0.47 |
 | outbuf_iq, sigma of the rising delay of i and q | tt | 1.02 and 1.06 ps | 0.70 and 0.89 ps |
@@ -43,14 +45,29 @@ All on the schematic buffer with `signoff sim`, one corner at a time. The qvco b
 | Duty of ii at 0.65 V taps | tt, ss, ff | 0.510, 0.510, 0.523 | 0.504, 0.509, 0.499 |
 | Rise and fall of ii | tt | 75.1 and 66.2 ps | 74.8 and 66.5 ps |
 
-The qvco figures are from the extracted core and bank with the divider loads of the IP, on commits 973688b and 56c9810. The loop bench at tt on 56c9810 (extracted core and bank) read power 34.82 mW against 34.23 mW in the CI run of 971611b, within its 36 mW, and its other rows stayed met (lock_start 80.6 ps, lock 0.69 ps, agreement 8.4 %, transistor counts 32 and 32, correction_ok 1, loop share 1.07). It took 479 s of wall time with two decks at once on a loaded machine, against 488 to 535 s in the two CI runs. The model bench at ss on the same commit read jitter 0.284 ps, loop_bw 5.68 MHz, phase_margin 51.01 deg, cold_start 16.64 us and relock 318 ns, all met.
+The qvco figures are from the extracted core and bank with the divider loads of the IP, on commits 973688b and 56c9810. The loop bench at tt on 56c9810 (extracted core and bank) read power 34.82 mW against 34.23 mW in the CI run of 971611b, within its 36 mW, and its other rows stayed met (lock_start 80.6 ps, lock 0.69 ps, agreement 8.4 %, transistor counts 32 and 32, correction_ok 1, loop share 1.07). It took 479 s of wall time with two decks at once on a loaded machine, against 488 to 535 s in the two CI runs. At ff it read lock_start 81.3 ps, lock 0.83 ps, agreement 5.6 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.96, in 602 s on a lighter load, against 648 and 680 s in the CI runs. The model bench at ss on the same commit read jitter 0.284 ps, loop_bw 5.68 MHz, phase_margin 51.01 deg, cold_start 16.64 us and relock 318 ns, all met.
 
 The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V). The sequence flops read correctly in outbuf_drive at tt, ss and ff, and `make sequence_corners` on commit 56c9810 gave seq_ok 1 after both starts at ss and at ff.
 
-The buffer path's share is not met. On the buffers alone the sigma fell by a third. In the qvco bench the outputs' sigma fell from 1.46 to 1.34 deg, and the part that the buffers add to the taps' 0.72 deg, taken in quadrature, from about 1.27 to 1.13 deg, against 0.6 deg. Sixteen samples leave each sigma uncertain by about 18 %.
+## Loop bench
+
+The loop bench at tt and ff on 56c9810 read 14.8 and 19.5 CPU minutes of ngspice against 14.1 and 19.1 in the CI run, which is within the machine's scatter, so we compared the whole transistor run at tt directly. Its deck from that run was run again with each combination of core and buffer, two at a time on the same machine (`/usr/bin/time`, user seconds):
+
+| Core | Buffer | CPU time (s) |
+|---|---|---|
+| before the shields | former | 264.6, 273.6 |
+| with shields | former | 263.1 |
+| before the shields | attempt | 274.3 |
+| with shields | attempt | 278.0, 283.8 |
+
+The time steps were the same within 0.6 %, but each step cost about 4 % more with the attempt's buffer, while the shields cost nothing measurable. The loop bench at ff has too little room under half its limit for 4 % of its transistor and fit runs, so the buffer was reverted.
+
+## Where this leaves the row
+
+The buffer path's share is not met. With the attempt, on the buffers alone the sigma fell by a third. In the qvco bench the outputs' sigma fell from 1.46 to 1.34 deg, and the part that the buffers add to the taps' 0.72 deg, taken in quadrature, from about 1.27 to 1.13 deg, against 0.6 deg. Sixteen samples leave each sigma uncertain by about 18 %. With the former buffer, which the IP keeps, the qvco bench reads 1.46 deg for iq_sigma_out and -1.20 to +3.18 deg at the outputs (commit 973688b).
 
 ## What is left
 
 - The rising edge still carries about twice the falling edge's variance. The second inverter's pfet and the third inverter's nfet come next. Each doubling of the chain costs about 0.5 mW a buffer, which the power row can't take.
 - A duty-cycle loop on the self-biased stage would take out the trip-point share of every stage, as noted in the fourth attempt.
-- Under mismatch both benches read a mean near +0.5 to +0.8 deg at the outputs where the nominal run reads zero. Over 32 samples of outbuf_iq (former buffer) the mean was +0.82 deg (standard error 0.32 deg), with the rising delay of i 0.26 ps shorter and that of q 0.29 ps longer than without mismatch, and the falling delays unchanged. We ran the same 16 samples again with one thing changed at a time and compared each sample with itself. None of these moved the mean by more than 0.02 deg: both flops' seq_d tied low (-0.007 deg, former buffer), a separate enable resistor for each buffer (0.000), a separate sampler clock resistor for each sampler (0.000), the I taps started on a crest and the Q taps on a zero crossing in place of the reverse (+0.017), and the reading taken at 28 to 30 ns in place of 12 to 14 ns (+0.009). So it is not the flops, the shared enable or sampler clock, the start or the settling. With the two buffer instances swapped in the deck, so that each buffer takes the other's mismatch draw, the mean went from +0.47 to -0.48 deg. The mean therefore follows the draws and not the I or Q position, and we take it as a property of the fixed seeds rather than of the design. A check of the simulator's agauss over 64 seeds (two instances of 20 draws each) showed no bias between the first and the second instance.
+- Under mismatch both benches read a mean near +0.5 to +0.8 deg at the outputs where the nominal run reads zero. Over 32 samples of outbuf_iq (former buffer) the mean was +0.82 deg (standard error 0.32 deg), with the rising delay of i 0.26 ps shorter and that of q 0.29 ps longer than without mismatch, and the falling delays unchanged. We ran the same 16 samples again with one thing changed at a time and compared each sample with itself. None of these moved the mean by more than 0.02 deg: both flops' seq_d tied low (-0.007 deg, former buffer), and with the attempt's buffer a separate enable resistor for each buffer (0.000), a separate sampler clock resistor for each sampler (0.000), the I taps started on a crest and the Q taps on a zero crossing in place of the reverse (+0.017), and the reading taken at 28 to 30 ns in place of 12 to 14 ns (+0.009). So it is not the flops, the shared enable or sampler clock, the start or the settling. With the two buffer instances swapped in the deck, so that each buffer takes the other's mismatch draw, the mean went from +0.47 to -0.48 deg. The mean therefore follows the draws and not the I or Q position, and we take it as a property of the fixed seeds rather than of the design. A check of the simulator's agauss over 64 seeds (two instances of 20 draws each) showed no bias between the first and the second instance.
