@@ -37,7 +37,7 @@ In the new extraction the largest alternating sum is 0.91 fF (bd to vb1). px car
 | Outputs i and q | -1.299 deg | -0.015 deg |
 | Frequency at code 32 | 3.7707 GHz | 3.7641 GHz |
 
-The qvco_start bench at ss on commit 56c9810 reads startup_gain_ss 2.49 (2.48 in the CI run of 971611b) and a body forward bias of 0.159 V at 125 C. The shields lower the frequency by 6.6 MHz (0.18 %). The bank bench at ss on commit 56c9810 (extracted core and bank) reads range_high 4.104 GHz against 4.111 GHz in the CI run of 971611b, 4 MHz above its limit of 4.10 GHz, with range_low 3.266 GHz and band_overlap 0.567.
+The qvco_start bench at ss on commit 56c9810 reads startup_gain_ss 2.49 (2.48 in the CI run of 971611b) and a body forward bias of 0.159 V at 125 C. The shields lower the frequency by 6.6 MHz (0.18 %). The loop bench at tt on commit d830b0f (shields, former buffer, extracted core and bank) read power 34.22 mW, lock_start 80.6 ps, lock 0.72 ps, agreement 8.5 % (4.3 % in the CI run of 971611b), transistor counts 32 and 32, correction_ok 1 and loop share 1.04, in 385 s of wall time and 12.0 ngspice CPU minutes. The bank bench at ss on commit 56c9810 (extracted core and bank) reads range_high 4.104 GHz against 4.111 GHz in the CI run of 971611b, 4 MHz above its limit of 4.10 GHz, with range_low 3.266 GHz and band_overlap 0.567.
 
 ## Wire resistance of the coupling tracks
 
