@@ -61,7 +61,7 @@ The divider, reference path and helper contain no kit resistor or capacitor that
 Against the sign-off rows, the crossings give the following:
 
 - window_high_error and window_low_error (within 20 mV) hold at all four, within -18.2 to +18.4 mV. Before the vmid change they read -68.4 and -48.2 mV at ss_cold and +39.0 and +30.0 mV at ff_hot_low. The rows window_high_error_ss_cold, window_low_error_ss_cold, window_high_error_ff_hot_low and window_low_error_ff_hot_low now hold those two crossings in the sign-off run.
-- standby_leak (at most 5 nA, judged at 125 C) fails at ff_hot_low with 5.11 nA, of which 3.66 nA is the extracted QVCO's and 1.29 nA the sampling pump's (`doc/notes/crossings-vctrl_leak-ff_hot_low.md`).
+- standby_leak (at most 5 nA, judged at 125 C) failed at ff_hot_low with 5.11 nA, of which 3.66 nA is the extracted QVCO's and 1.29 nA the sampling pump's (`doc/notes/crossings-vctrl_leak-ff_hot_low.md`). With the sampling pump's follower on its idle outputs the same crossing reads 3.57 nA (commit 87f8c85, /work/runs/main_cross_leak).
 - toggle_swing (at most 0.25 V) holds at ff_hot_low and both tt crossings, and fails at ss_cold, where no swing toggles (`doc/notes/crossings-outbuf_drive-ss_cold.md`).
 - detector_charge (within 15 %) holds at all four, within -2.3 to +1.9 %.
 - oxide_peak_v (at most 1.95 V) holds at all four, the highest 1.897 V at the fast passives.

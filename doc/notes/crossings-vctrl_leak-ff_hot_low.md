@@ -25,3 +25,7 @@ Most of the current is the QVCO's, from the junctions that the drawn core and ba
 ## Fix
 
 None yet. The QVCO's share alone (3.66 nA) is above the 3.21 nA that the whole node read on the schematic at d127a27. The helper and the preset switch carry 0.17 nA together, and trimming them would leave no margin and hide where the current comes from. Why the helper's share rises from 0.04 to 0.18 nA at the lower supply was not traced. The QVCO's junctions on vctrl or the pump's standby path must come down, so the crossing stays open.
+
+## After the sampling pump's follower
+
+The sampling pump's idle outputs now run into a node that a follower holds at vctrl, with a standby tie of that node to vctrl (doc/notes/sspump-idle-levels.md), so its standby path no longer pulls vctrl toward the old idle levels. The same crossing then read 3.57 nA worst over 0.40 to 1.30 V (`signoff sim bench/crossings.toml vctrl_leak --corner ff_hot_low`, commit 87f8c85, QVCO core and bank extracted, /work/runs/main_cross_leak), within the 5 nA of standby_leak. The QVCO's own share was not split out again.
