@@ -455,3 +455,103 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
        971611b: 21.0 minutes and 115.8 CPU minutes on 8 cores);
        ``doc/bench_results.md`` records each bench's wall time in that run,
        every one within half of its limit.
+   * - 31
+     - I/Q at the outputs passed by the draw. On the 16 fixed-seed samples
+       (extracted core) the tanks carried a mean of -1.24 deg and the
+       outputs a sigma of 1.34 deg against the 1.0 deg that the budget
+       gives them. With no mismatch the extracted core read -1.16 deg at
+       the tanks, from 12.8 fF between neighbouring coupling pairs in one
+       open stack, a ring of four links with one missing.
+     - serious
+     - A vss shield on metal2 in every gap of the coupling stack, so that
+       each pair sees the same neighbours (no-mismatch error +0.015 deg at
+       the tanks). The qvco bench carries the IP's divider on i and its
+       disabled copy on q, which exposed +0.33 deg at the outputs from the
+       copy's timing. The buffers' own timing mismatch is still about
+       twice its 0.6 deg share.
+     - ``qvco`` bench, 16 samples at tt: own rows iq_mean (tanks, within
+       0.5 deg), iq_sigma_out (outputs, at most 1.0 deg), iq_sigma and
+       iq_error_out. iq_sigma_out and iq_error_out are missed and stand in
+       ``signoff/pending``.
+   * - 32
+     - The spur bench held vctrl at 0.85 V, where the sampling pump's idle
+       outputs sat. At the window's edges it read -59.9, -62.4 and -58.2
+       dBc at tt, ss and ff, and the lock phase moved by 8 to 18 deg over
+       the range.
+     - moderate
+     - Both idle outputs run into one node that a two-stage follower holds
+       at vctrl, with a standby tie of that node to vctrl. The output
+       copies are 1.05 times the diode side, which keeps the charge per
+       radian.
+     - ``spur`` bench at both window edges (widened by 20 mV) and at vmid,
+       every corner, row ref_spur on the worst of the three; its
+       known-answer cases in ``tests/test_detector_measure.sh``.
+
+Found during the design
+-----------------------
+
+These faults were found in the project's own runs while the review's
+findings were being mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The reference removed in lock for 0.5 to 100 us and restored. Lock
+       rose again 0.1 to 0.2 us after the return, fell about 1 us later
+       when the window that spanned the gap was read as a loss of lock,
+       and rose for good only after the helper had thrown vctrl to a rail
+       and pulled it in again, 4.2 to 8.3 us after the return.
+     - serious
+     - The watchdog's loss of the reference is held in a flag until the clk
+       domain has acknowledged it. The ctrl then clears lock, discards the
+       running window and goes to RESUME on the same code with the
+       sampling pump on, and relocks in 2.3 us.
+     - ``logic`` bench cases reference_return_0u5 and
+       reference_return_100u on every parameter set, which fail on any
+       lock before the fresh windows.
+   * - D2
+     - The start bit from FAIL after three wrong sequences locked 20.1 us
+       after the write at ss, because START read the wrong-sequence QVCO
+       again before restarting it.
+     - minor
+     - With the QVCO running and seq_ok low, the start bit goes through
+       RESTART first.
+     - ``logic`` bench cases fail_left_by_start_bit and
+       fail_left_by_run_enable on every parameter set.
+   * - D3
+     - The clk domain took the asynchronous rst_n straight on its clear
+       pins, so a release between clk edges could break recovery and
+       removal and let parts of the sequencer leave reset a cycle apart.
+     - moderate
+     - A two-flop reset release synchroniser in the clk domain, as the
+       div_clk domain had. The SDC cuts rst_n, which reaches only the
+       synchronisers.
+     - ``flow`` bench rows setup_slack and hold_slack, which time the
+       synchronisers' outputs as recovery and removal checks; the logic
+       bench's register case; the reset test.
+   * - D4
+     - vmid was 0.37 vdd plus a current that cancels its temperature only
+       because ss is hot and ff cold. At the crossings the window's trip
+       points read -68.4 mV at ss and -40 C and +39.0 mV at ff, 125 C and
+       1.71 V, against 20 mV.
+     - moderate
+     - vmid comes from its own generator on two diode copies of the bias
+       core's reference device, with a share of vdd mixed in.
+     - Own rows window_high_error and window_low_error at ss and -40 C
+       and at ff, 125 C and 1.71 V; ``make crossings``.
+   * - D5
+     - The model's bias deck loaded the QVCO line with a diode and 30 fF,
+       so its bias start (68, 109 and 49 ns) left out the tails' 3 pF of
+       gate. The true figure was 152, 212 and 106 ns.
+     - moderate
+     - The deck loads the line with the whole QVCO and reads the start on
+       a diode copy that probes the tail gates.
+     - ``model`` bench, bias_settle_s at every corner; the margin to the
+       START wait at ss stands in ``signoff/pending``.
