@@ -373,8 +373,10 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
        start pulse.
      - ``model`` bench: jitter_ps, jitter_bias_ps and bias_line_ua at every
        corner; the switched-off line's log in ``tests/params`` must fail;
-       the bias spectrum's closed forms in ``tests/model``. The bias term
-       still exceeds the QVCO's own, which stands in ``signoff/pending``.
+       the bias spectrum's closed forms in ``tests/model``. A 370 kohm
+       low-pass between the core's mirror diode and the tail gates then
+       took the bias term under the QVCO's own (0.019 against 0.055 ps at
+       tt, model estimate, model bench at a89fb54).
    * - 26
      - The ten-cycle transistor run started at the fit's lock voltage, where
        the QVCO ran 4.6 MHz (tt) and 5.8 MHz (ss) above N fref, so the drift
