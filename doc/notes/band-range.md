@@ -86,7 +86,7 @@ The bank bench's eight-cycle points scatter more than the 3 MHz that its comment
 
 ## Checks on the kept bank
 
-The benches below ran on the files of c75d763 (the kept bank, extracted, with the QVCO core as drawn), one at a time, in /work/runs/wt_band/keep and keep2, besides the attempt 2 runs above.
+The benches below ran on the files of c75d763 (the kept bank, extracted, with the QVCO core as drawn), one at a time, in /work/runs/wt_band/keep, keep2 and keep3, besides the attempt 2 runs above.
 
 | Bench | Row | Figure | CI run of d92337e |
 |---|---|---|---|
@@ -98,14 +98,18 @@ The benches below ran on the files of c75d763 (the kept bank, extracted, with th
 | qvco, 16 samples at tt | iq_error_out | -2.75 to +2.78 deg | -2.81 to +1.40 deg |
 | spur, tt | ref_spur | -79.6 dBc | -79.5 dBc |
 | loop, tt | power | 34.22 mW | 34.23 mW |
-| loop, tt | lock_start, lock | 79.8 ps, 0.74 ps | 82.1 ps, 0.61 ps |
-| loop, tt | agreement | 10.0 % | 4.3 % |
-| loop, tt | transistor counts, correction_ok, loop_share | 32 and 32, 1, 0.96 | 32 and 32, 1, 0.98 |
+| loop, tt / ss / ff | lock_start (ps) | 79.8 / 78.6 / 81.6 | 82.1 / 80.4 / 80.7 |
+| loop, tt / ss / ff | lock (ps) | 0.74 / 0.63 / 1.10 | 0.61 / 0.57 / 0.84 |
+| loop, tt / ss / ff | agreement | 10.0 / 12.2 / 6.0 % | 4.3 / 8.5 / 6.9 % |
+| loop, tt / ss / ff | transistor counts and correction_ok | 32 and 32, 1 at every corner | 32 and 32, 1 at every corner |
+| loop, tt / ss / ff | transistor_loop_share | 0.96 / 1.01 / 0.98 | 0.98 / 0.90 / 0.89 |
 | model at 125 C, tt / ss / ff | relock | 290 / 278 / 272 ns | 300 / 292 / 254 ns |
+| qvco_seq, tt | sequence_from_lag, sequence_from_lead | 1 and 1 | 1 and 1 |
+| vctrl_leak, tt at 125 C | standby_leak | 3.93 nA | 3.93 nA |
 
-The qvco bench holds the bank at code 32, which the smaller bank moves from 3.77 to 3.89 GHz at tt, so its I/Q figures now describe a tank nearer 4 GHz. Their mean at the tanks moves from -1.24 to -0.75 deg and their sigma from 0.64 to 0.79 deg. The loop bench at ss and ff, qvco_seq, vctrl_leak and the crossings were not run on the kept bank.
+The qvco bench holds the bank at code 32, which the smaller bank moves from 3.77 to 3.89 GHz at tt, so its I/Q figures now describe a tank nearer 4 GHz. Their mean at the tanks moves from -1.24 to -0.75 deg and their sigma from 0.64 to 0.79 deg. vctrl_leak at ss and ff, qvco_seq at ss and ff and the crossings were not run on the kept bank.
 
-The bank bench took 174, 159 and 166 s at tt, ss and ff (171, 174 and 170 s in the CI run). The model bench, with one deck at a time, took 146, 138 and 178 s of ngspice CPU time for its measurements (168, 159 and 233 s in the CI run on a loaded machine), and the loop bench at tt took 14.2 CPU minutes (14.1 in the CI run), so neither bench is slower.
+The bank bench took 174, 159 and 166 s at tt, ss and ff (171, 174 and 170 s in the CI run). The model bench, with one deck at a time, took 146, 138 and 178 s of ngspice CPU time for its measurements (168, 159 and 233 s in the CI run on a loaded machine), and the loop bench took 14.2, 12.0 and 18.6 CPU minutes at tt, ss and ff (15.1, 14.6 and 20.7 in the CI run), so neither bench is slower.
 
 ## Outcome
 
