@@ -84,9 +84,9 @@ The oxide peak is on the bank's on switches at code 63 in every run. The varacto
 
 The bank bench's eight-cycle points scatter more than the 3 MHz that its comments give. Against a smooth fit over the 64 codes, the band ends of the CI run deviate by up to 14.1 MHz at tt, 8.2 MHz at ss and 2.6 MHz at ff, and attempt 2 reads a step of -9.3 MHz at tt. The narrowest band at tt is then a scattered point in every run above (codes 39, 57, 60 and 57), and range_min_mhz at tt says little about the varactor. Only ff, where the points lie within 2.6 MHz of the fit, shows the cube law cleanly.
 
-## Checks on the kept bank
+## Checks on the bank of attempt 2
 
-The benches below ran on the files of c75d763 (the kept bank, extracted, with the QVCO core as drawn), one at a time, in /work/runs/wt_band/keep, keep2 and keep3, besides the attempt 2 runs above.
+The benches below ran on the files of c75d763 (the bank of attempt 2, extracted, with the QVCO core as drawn), one at a time, in /work/runs/wt_band/keep, keep2 and keep3, besides the attempt 2 runs above.
 
 | Bench | Row | Figure | CI run of d92337e |
 |---|---|---|---|
@@ -107,13 +107,13 @@ The benches below ran on the files of c75d763 (the kept bank, extracted, with th
 | qvco_seq, tt | sequence_from_lag, sequence_from_lead | 1 and 1 | 1 and 1 |
 | vctrl_leak, tt at 125 C | standby_leak | 3.93 nA | 3.93 nA |
 
-The qvco bench holds the bank at code 32, which the smaller bank moves from 3.77 to 3.89 GHz at tt, so its I/Q figures now describe a tank nearer 4 GHz. Their mean at the tanks moves from -1.24 to -0.75 deg and their sigma from 0.64 to 0.79 deg. vctrl_leak at ss and ff, qvco_seq at ss and ff and the crossings were not run on the kept bank.
+The qvco bench holds the bank at code 32, which the smaller bank moves from 3.77 to 3.89 GHz at tt, so its I/Q figures now describe a tank nearer 4 GHz. Their mean at the tanks moves from -1.24 to -0.75 deg and their sigma from 0.64 to 0.79 deg. vctrl_leak at ss and ff, qvco_seq at ss and ff and the crossings were not run on the bank of attempt 2.
 
 The bank bench took 174, 159 and 166 s at tt, ss and ff (171, 174 and 170 s in the CI run). The model bench, with one deck at a time, took 146, 138 and 178 s of ngspice CPU time for its measurements (168, 159 and 233 s in the CI run on a loaded machine), and the loop bench took 14.2, 12.0 and 18.6 CPU minutes at tt, ss and ff (15.1, 14.6 and 20.7 in the CI run), so neither bench is slower.
 
 ## Outcome
 
-Attempt 2 is kept. The bank's units are 0.89 times their former side, and the bank bench reads the narrowest band at 37.2, 31.5 and 42.3 MHz at tt, ss and ff, so the row is still missed. The cube law on the same runs puts the lowest band at 38.5, 32.7 and 42.0 MHz. `signoff run signoff/bank.toml` passed on the kept bank, with the planted fault's patch moved to the new bit table.
+Attempt 2 met every row that it was run on, but it was not taken into the product, and the bank stays as it was (units of 3.48 to 3.13 um). With the bank's units at 0.89 times their former side the bank bench reads the narrowest band at 37.2, 31.5 and 42.3 MHz at tt, ss and ff, so the row is still missed, and the cube law on the same runs puts the lowest band at 38.5, 32.7 and 42.0 MHz. Against that gain it took the cold start at ff to 19.98 us of the row's 20 (18.74 before), while the tail gate filter and the clk domain's reset synchroniser, made at the same time, move the cold start at ff by themselves (19.60 us with the filter). It also moves the fixed codes at which the model bench reads the supply and bias sensitivities (code 16, from 3.97 to 4.06 GHz), so supply_jitter read 2.81, 1.95 and 6.75 ps, and it cut the coverage margin at the bottom of ff from 284 to 113 MHz. A bank change that costs the cold start its margin waits for a search with a finer end (`logic-search-resolution.md`). `signoff run signoff/bank.toml` passed on the attempt's bank, with the planted fault's patch moved to its bit table (branch commit c75d763).
 
 The row is out of reach with the varactor and the bank alone. The span can't shrink much further, because ff needs f_low under 3.90 GHz, and every stronger varactor that meets the row moves Kvco by the same factor. On the bank of attempt 2 the row needs about 1.5 times the varactor of today (dC / C near 3.8 %), which attempt 3 shows. That design also needs:
 
