@@ -86,7 +86,7 @@ The bank bench's eight-cycle points scatter more than the 3 MHz that its comment
 
 ## Checks on the bank of attempt 2
 
-The benches below ran on the files of c75d763 (the bank of attempt 2, extracted, with the QVCO core as drawn), one at a time, in /work/runs/wt_band/keep, keep2 and keep3, besides the attempt 2 runs above.
+The benches below ran on the files of the unmerged commit c75d763 (the bank of attempt 2, extracted, with the QVCO core as drawn), one at a time, in /work/runs/wt_band/keep, keep2 and keep3, besides the attempt 2 runs above.
 
 | Bench | Row | Figure | CI run of d92337e |
 |---|---|---|---|
@@ -113,7 +113,7 @@ The bank bench took 174, 159 and 166 s at tt, ss and ff (171, 174 and 170 s in t
 
 ## Outcome
 
-Attempt 2 met every row that it was run on, but it was not taken into the product, and the bank stays as it was (units of 3.48 to 3.13 um). With the bank's units at 0.89 times their former side the bank bench reads the narrowest band at 37.2, 31.5 and 42.3 MHz at tt, ss and ff, so the row is still missed, and the cube law on the same runs puts the lowest band at 38.5, 32.7 and 42.0 MHz. Against that gain it took the cold start at ff to 19.98 us of the row's 20 (18.74 before), while the tail gate filter and the clk domain's reset synchroniser, made at the same time, move the cold start at ff by themselves (19.60 us with the filter). It also moves the fixed codes at which the model bench reads the supply and bias sensitivities (code 16, from 3.97 to 4.06 GHz), so supply_jitter read 2.81, 1.95 and 6.75 ps, and it cut the coverage margin at the bottom of ff from 284 to 113 MHz. A bank change that costs the cold start its margin waits for a search with a finer end (`logic-search-resolution.md`). `signoff run signoff/bank.toml` passed on the attempt's bank, with the planted fault's patch moved to its bit table (branch commit c75d763).
+Attempt 2 met every row that it was run on, but it was not taken into the product, and the bank stays as it was (units of 3.48 to 3.13 um). With the bank's units at 0.89 times their former side the bank bench reads the narrowest band at 37.2, 31.5 and 42.3 MHz at tt, ss and ff, so the row is still missed, and the cube law on the same runs puts the lowest band at 38.5, 32.7 and 42.0 MHz. Against that gain it took the cold start at ff to 19.98 us of the row's 20 (18.74 before), while the tail gate filter and the clk domain's reset synchroniser, made at the same time, move the cold start at ff by themselves (19.60 us with the filter). It also moves the fixed codes at which the model bench reads the supply and bias sensitivities (code 16, from 3.97 to 4.06 GHz), so supply_jitter read 2.81, 1.95 and 6.75 ps, and it cut the coverage margin at the bottom of ff from 284 to 113 MHz. A bank change that costs the cold start its margin waits for a search with a finer end (`logic-search-resolution.md`). `signoff run signoff/bank.toml` passed on the attempt's bank, with the planted fault's patch moved to its bit table (commit c75d763, not merged).
 
 The row is out of reach with the varactor and the bank alone. The span can't shrink much further, because ff needs f_low under 3.90 GHz, and every stronger varactor that meets the row moves Kvco by the same factor. On the bank of attempt 2 the row needs about 1.5 times the varactor of today (dC / C near 3.8 %), which attempt 3 shows. That design also needs:
 
