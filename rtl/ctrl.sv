@@ -217,8 +217,8 @@ module ctrl #(
   logic lost_meta_q, lost_sync_q;
   logic ref_back;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n_q) begin
+    if (!clk_rst_n_q) begin
       lost_meta_q <= 1'b0;
       lost_sync_q <= 1'b0;
       lost_ack_q  <= 1'b0;
