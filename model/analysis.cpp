@@ -485,6 +485,16 @@ Settling no_lock(Loop& loop, double limit_s) {
     return result;
 }
 
+// Lock from a cold start, judged from reset
+Settling cold_lock(const Params& p, Loop& loop, const std::vector<Edge>& edges, double limit_s) {
+    double rose = 0;
+    if (!run_to_lock(loop, kHoldCold, limit_s, &rose)) return no_lock(loop, limit_s);
+    Settling result = judge(edges, 0.0, p.fref_hz);
+    result.code = loop.bank();
+    result.lock_s = rose;
+    return result;
+}
+
 }  // namespace
 
 Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limit_s) {
@@ -494,12 +504,7 @@ Settling cold_start(const Params& p, double shift_hz, unsigned seed, double limi
     std::vector<Edge> edges;
     record(loop, edges);
     // Hold lock long enough for a slow loop to settle inside the judged edges
-    double rose = 0;
-    if (!run_to_lock(loop, kHoldCold, limit_s, &rose)) return no_lock(loop, limit_s);
-    Settling result = judge(edges, 0.0, p.fref_hz);
-    result.code = loop.bank();
-    result.lock_s = rose;
-    return result;
+    return cold_lock(p, loop, edges, limit_s);
 }
 
 Settling cold_start_moved(const Params& p, double v_settle, unsigned seed, double limit_s) {
@@ -513,13 +518,7 @@ Settling cold_start_moved(const Params& p, double v_settle, unsigned seed, doubl
     while (!loop.outputs().fll_en && loop.time() < limit_s) loop.run_for(clk_period);
     if (!loop.outputs().fll_en) return no_lock(loop, limit_s);
     loop.set_band_shift(p.f_target() - p.frequency(loop.bank(), v_settle));
-
-    double rose = 0;
-    if (!run_to_lock(loop, kHoldCold, limit_s, &rose)) return no_lock(loop, limit_s);
-    Settling result = judge(edges, 0.0, p.fref_hz);
-    result.code = loop.bank();
-    result.lock_s = rose;
-    return result;
+    return cold_lock(p, loop, edges, limit_s);
 }
 
 Settling relock(const Params& p, unsigned seed, double standby_s) {
