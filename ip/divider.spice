@@ -6,15 +6,18 @@ xenp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * CLOCK GATE
 * clk meets one NAND input whether en is high or low, so the disabled dummy on
-* the Q side loads its buffer like the running divider. The clk device sits
+* the Q side loads its buffer much like the running divider. The clk device sits
 * next to vss so that its channel stays tied to a rail in both states.
 xgnc gate_mid clk vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stacked fall into 10 fF of TSPC clock gates
 xgne ck en gate_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xgpc ck clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; rises as fast as the stacked NMOS falls
 xgpe ck en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds ck high when off
-* Only with en low does this gate form a channel, which stands in for the NAND's
-* Miller charge that a stopped ck no longer draws.
-xgcomp en clk en vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; length set for equal clk charge with en high and low at tt
+* The I/Q error counts rising edges at vdd/2, so the two copies must draw the same
+* clk charge before that point, not the same charge per cycle. The running NAND's
+* Miller charge comes after the crossing, and the disabled copy still delayed its
+* buffer more. This gate forms a channel only with en high and adds early charge
+* to the running copy, which leaves the disabled copy about 2 fF lighter per cycle.
+xgrun en_b clk en_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; length set for equal delay at i and q in the qvco bench at tt
 
 * TSPC DIVIDE BY 2
 * Triggers on the rising edge of ck, which is the falling edge of clk.
