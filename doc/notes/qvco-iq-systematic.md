@@ -64,23 +64,39 @@ In the IP the I buffer clocks the divider and the Q buffer a disabled copy. The 
 
 The disabled copy delays q by 0.23 ps more than the running divider delays i. The likely reason, not checked in a separate run, is that its trim supplies the missing Miller charge through a gate that conducts from its threshold upwards, so the charge is drawn early in the rising edge of q, while the running divider's Miller charge comes after its clock gate switches, near the middle of the edge.
 
-A running copy removes the error, but it costs about the divider's own power (0.79 mW at tt, `divider_speed`), and the whole transistor runs of the loop bench would then simulate a second running divider. In the qvco deck one running divider costs about 14 s of CPU, and the loop bench at ff has too little room left under half its limit for that. The IP keeps the disabled copy, and the fix belongs in the divider's trim, which should match the timing of the clk charge and not only its total.
+A running copy removes the error, but it costs about the divider's own power (0.79 mW at tt, `divider_speed`), and the whole transistor runs of the loop bench would then simulate a second running divider. In the qvco deck one running divider costs about 14 s of CPU, and the loop bench at ff has too little room left under half its limit for that. The IP keeps the disabled copy, and the fix is in the divider's trim (next section).
 
 The qvco bench now carries the divider on i and the disabled copy on q, as the IP does, so that its rows see this error. That costs about 14 s of CPU a sample.
 
 The sampler on the Q buffer is already a copy of the I sampler, with a disabled pump for the I pump's gate load. The qvco bench disables both pumps. With the I pump enabled as in the IP (no pulses), the nominal run on commit 56c9810 moved by -0.006 deg at the outputs (+0.358 to +0.352 deg) and by -0.010 deg at the tanks, so the sampler loads were not changed. The flops' seq_d inputs are also equal loads (`outbuf-iq-timing-mismatch.md`).
 
+## Trim of the disabled divider
+
+A timing error at vdd/2 depends only on the clk charge drawn before the crossing. We took the trim out of the disabled copy and put a trim of the same kind on the running one instead: xgrun, an nfet gate on clk with source and drain on en_b, which forms a channel only while the divider runs. It draws its charge from its threshold upwards, early in the rising edge, like the disabled copy's own early charge. Its length was set in scratch runs of the nominal qvco deck (tt, extracted core, no mismatch):
+
+| Trim | Outputs i and q (deg) |
+|---|---|
+| xgcomp 0.42/0.43 um on the disabled copy (former) | +0.336 |
+| none | +0.166 |
+| xgrun 0.42/0.7 um on the running copy | +0.033 |
+
+Taking the trim off the disabled copy removes only half of the error, so the disabled divider still loads q earlier in the edge than the running one loads i, even without it. The runs are in `/work/runs/wt_iq2/qvco_nom_base` and `scratch_div_none`, `scratch_div_r70` beside it (`run_init.log`).
+
+The two copies now draw unequal charge per cycle. divider_speed at tt reads clk_cap_ff 9.62 fF running and clk_cap_off_ff 7.54 fF disabled (8.15 and 8.14 fF before), with the divider's power unchanged at 0.793 mW (`/work/runs/wt_iq2/div_speed_tt`). The falling edges of i and q and the average load on each buffer therefore differ by about 2 fF out of about 140 fF, which no row reads. The device count is unchanged, so the loop bench simulates the same circuit size.
+
+The buffer rows on commit 8efa495 (schematic, `signoff sim`): toggle_swing 0.06, 0.10 and 0.05 V at tt, ss and ff, slope_regulation 12.8 % at ss, and sequence_from_lag and sequence_from_lead met at tt (`/work/runs/wt_iq2/div_drive_*`, `div_slope_ss`, `div_seq_tt`).
+
 ## Results
 
 qvco bench, 16 samples at tt, extracted core and bank, schematic buffers (`signoff sim`):
 
-| Figure | CI run of d92337e | Shields (0bf8ddb), no dividers | Shields, dividers of the IP |
-|---|---|---|---|
-| Tanks, range | -2.17 to -0.28 deg | -1.06 to +1.02 deg | -0.98 to +1.03 deg |
-| Tanks, mean (iq_mean, within 0.5 deg) | -1.24 deg | -0.10 deg | -0.10 deg |
-| Tanks, sigma (iq_sigma) | 0.64 deg | 0.68 deg | 0.68 deg |
-| Outputs, range (iq_error_out, within 3 deg) | -2.81 to +1.40 deg | -1.44 to +2.76 deg | -1.20 to +3.18 deg |
-| Outputs, mean | | +0.68 deg | +1.02 deg |
-| Outputs, sigma (iq_sigma_out, at most 1 deg) | 1.34 deg | 1.40 deg | 1.46 deg |
+| Figure | CI run of d92337e | Shields (0bf8ddb), no dividers | Shields, dividers of the IP | Trim on the running divider (8efa495) |
+|---|---|---|---|---|
+| Tanks, range | -2.17 to -0.28 deg | -1.06 to +1.02 deg | -0.98 to +1.03 deg | -1.16 to +1.30 deg |
+| Tanks, mean (iq_mean, within 0.5 deg) | -1.24 deg | -0.10 deg | -0.10 deg | +0.16 deg |
+| Tanks, sigma (iq_sigma) | 0.64 deg | 0.68 deg | 0.68 deg | 0.64 deg |
+| Outputs, range (iq_error_out, within 3 deg) | -2.81 to +1.40 deg | -1.44 to +2.76 deg | -1.20 to +3.18 deg | -2.77 to +2.18 deg |
+| Outputs, mean | | +0.68 deg | +1.02 deg | +0.10 deg |
+| Outputs, sigma (iq_sigma_out, at most 1 deg) | 1.34 deg | 1.40 deg | 1.46 deg | 1.61 deg |
 
-The tanks now meet iq_mean. With the divider loads in the bench one sample (seed 2) reads +3.18 deg at the outputs, so iq_error_out is missed. The outputs' sigma is the buffers' own mismatch (`outbuf-iq-timing-mismatch.md`), and their mean of about +0.7 deg under mismatch, which the nominal run does not show, is not explained yet.
+The tanks now meet iq_mean. With the divider loads of the IP and the former trim one sample (seed 2) read +3.18 deg at the outputs, so iq_error_out was missed. With the trim on the running divider every sample is within 3 deg (`/work/runs/wt_iq2/qvco_tt_16_div`). That run's base also carries the tail gates' low-pass in the core, and its tanks read differently on the same seeds, so its samples are not paired with those of the columns before it. The outputs' sigma is the buffers' own mismatch (`outbuf-iq-timing-mismatch.md`).
