@@ -146,19 +146,19 @@ xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=3
 * SELF-BIASED INVERTERS
 * Each input is biased at its own inverter's trip point, which removes the
 * inverter's DC offset. Its nfet still moves the rising out_p edge by about
-* 1.2 ps per 10 mV, because the input edge is slow. A 16/0.3 nfet halved that
-* share at tt, but it and a 16/0.15 nfet moved the duty at ss to 0.56 and 0.59,
-* outside the toggle search's limits.
+* 1.2 ps per 10 mV, because the input edge is slow, and it carries about half
+* of the buffers' I/Q variance. Larger gates slow the self-bias node, so that
+* 12.5/0.25 and 16/0.3 nfets failed the toggle search at ss.
 xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, three times the inverter gate
 xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 ; 51 kohm self bias, 5 ns
 xrf_n f_n e_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=55 ps=69 ; shared switch, 1.5 times both inverter pfets
-xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2 ; shared switch, 1.5 times both inverter nfets
+xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2 ; shared switch, wider than both inverter nfets
 xi1p_p f_p e_p sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; sized for timing sigma, not drive
-xi1n_p f_p e_p sn1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xi1n_p f_p e_p sn1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; long for a 3.1 mV Vt sigma, the former 8/0.15 drive and duty
 xi1p_n f_n e_n sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
-xi1n_n f_n e_n sn1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xi1n_n f_n e_n sn1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 * disabled, out_p rests low and out_n high
 xcl_p f_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 xcl_n f_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
