@@ -6,7 +6,7 @@ The budget gives the buffer path 0.6 deg of I/Q sigma at the outputs. With the b
 
 The rising out_p edge is made by the self-biased inverter's nfet, the second inverter's pfet, the third inverter's nfet and the driver's pfet. By the per-device shifts of the fourth attempt the self-biased nfet (8/0.15 um, 4.3 mV Vt sigma) gives about half of the variance. The kit's nfet_01v8 multiplies its Vt mismatch by (0.064/l + 0.992), which is 1.42 at l = 0.15 and 1.21 at l = 0.3, so length buys more than width there. The pfet mismatch has no such term.
 
-## Attempt: a long self-biased nfet
+## Attempt 1: a long self-biased nfet
 
 This change was made in commit 56c9810 and taken out again, because it slows the loop bench (section Loop bench below). The buffer is the former one.
 
@@ -28,7 +28,7 @@ The nfet width was set in scratch runs of the outbuf_drive deck at ss (schematic
 
 Every row has the 24/0.15 um pfet and the 160 fF capacitor. With 20/0.3 um the window is narrow. The first step at ss passes by 0.006 and the 0.25 V step is 0.018 from its upper limit.
 
-## Results of the attempt
+## Results of attempt 1
 
 All on the schematic buffer with `signoff sim`, one corner at a time. The qvco bench has the extracted core and bank, and its figures include the divider loads of the IP (`qvco-iq-systematic.md`).
 
@@ -62,9 +62,57 @@ The loop bench at tt and ff on 56c9810 read 14.8 and 19.5 CPU minutes of ngspice
 
 The time steps were the same within 0.6 %, but each step cost about 4 % more with the attempt's buffer, while the shields cost nothing measurable. The loop bench at ff has too little room under half its limit for 4 % of its transistor and fit runs, so the buffer was reverted.
 
+## Device groups
+
+We ran outbuf_iq with the kit's mismatch on one group of devices at a time, in both buffers, on seeds 1 to 8 (tt, schematic, former buffer, commit 8efa495). The chosen instances use a copy of the kit's nfet_01v8 or pfet_01v8 subcircuit with the mismatch switch fixed on, while the deck's own switch stays off, so only that group's devices have mismatch. In these runs resistors and capacitors have none. The decks and scripts are in `/work/runs/wt_iq2/groups`. Scratch decks must run with the bench's own `.spiceinit` (through SPICE_USERINIT_DIR), because without it the same nominal deck read 2.1 ps less delay from the tap and -0.03 in place of +0.03 deg.
+
+| Devices with mismatch | Sigma at i and q (deg) | Mean (deg) | Sigma of the rising delay, i and q (ps) |
+|---|---|---|---|
+| every device (the deck's switch on) | 2.18 | +0.70 | 1.17, 1.20 |
+| self-biased inverter nfets (xi1n_p, xi1n_n) | 1.61 | +0.73 | 0.95, 0.78 |
+| second inverters (xi2) | 0.60 | +0.11 | 0.25, 0.31 |
+| third inverters (xi3) | 0.50 | +0.01 | 0.31, 0.31 |
+| bias mirrors and preamp tail (xbd, xbm1, xbnd, xpt, xbsw) | 0.47 | -0.06 | 0.26, 0.21 |
+| preamp pair (xpa) | 0.34 | +0.10 | 0.17, 0.12 |
+| drivers (xi4) | 0.18 | -0.11 | 0.13, 0.04 |
+| self-biased inverter pfets (xi1p_p, xi1p_n) | 0.17 | -0.01 | 0.11, 0.12 |
+| shared switches of the self-biased inverters (xsp, xsn) | 0.02 | +0.03 | 0.01, 0.01 |
+
+The self-biased nfets alone give 55 % of the variance, and every sample with them alone has the sign of the sample with every device. Their eight samples also carry the whole mean of +0.7 deg, which is consistent with the mean being a property of these draws. The groups add up to 1.90 deg in quadrature against 2.18 deg, and the rest is in the devices outside these groups (CML stage, gain loop, flops), the passives and the interplay of the groups, which were not split further. Only the self-biased nfets are worth an attempt.
+
+In scratch runs of the same eight seeds with every device mismatched, the nfets at 8/0.2 um read 2.00 deg with a duty of i of 0.492, and at 10/0.2 um 1.82 deg with a duty of 0.511 (0.511 for the former). At 12.5/0.25 um outbuf_drive missed toggle_swing at ss (0.32 V), as the fourth attempt's 16/0.3 um did, because the larger gate slows the self-bias node.
+
+## Attempts
+
+The qvco figures are 16 samples at tt on the extracted core and bank with schematic buffers and the divider loads of the IP. Attempt 2 sits on the divider trim of commit 8efa495, whose column is the reference for them (same seeds and the same draws at the tanks within 0.01 deg).
+
+| Attempt | Change | iq_sigma_out | iq_error_out, range | Run and commit | Kept |
+|---|---|---|---|---|---|
+| reference, former trim | | 1.46 deg | -1.20 to +3.18 deg | 973688b | |
+| 1 | self-biased nfet 20/0.3 um, its pfet 24/0.15 um, coupling 160 fF, self-bias 18 kohm | 1.34 deg | -1.37 to +3.37 deg | 56c9810 | no, loop bench CPU |
+| reference, divider trim | | 1.61 deg | -2.77 to +2.18 deg | `/work/runs/wt_iq2/qvco_tt_16_div`, 8efa495 | |
+| 2 | self-biased nfets 10/0.2 um (3.1 mV Vt sigma against 4.4 mV) | 1.54 deg | -2.77 to +2.19 deg | `/work/runs/wt_iq2/att2_qvco_tt_16`, fc6d2fc | yes |
+
+Attempt 3 was not made.
+
+Attempt 2 keeps the nfets' drive, so the duty and the toggle search stay where they were. Over the same 16 samples the buffers' part (outputs less taps) fell from 1.49 to 1.41 deg, and on outbuf_iq's eight seeds from 2.18 to 1.82 deg. Its other figures (schematic, `signoff sim`, one corner at a time, runs `/work/runs/wt_iq2/att2_*`):
+
+| Figure | Corner | Reference | Attempt 2 |
+|---|---|---|---|
+| toggle_swing (at most 0.25 V) | tt, ss, ff | 0.06, 0.10, 0.05 V | 0.06, 0.08, 0.05 V |
+| slope_regulation (at most 15 %) | tt, ss, ff | 5.5, 12.8, 11.9 % | 5.5, 12.8, 11.9 % |
+| sequence_from_lag, sequence_from_lead (qvco_seq) | tt | 1 and 1 | 1 and 1 |
+| Both buffers' power (outbuf_drive) | tt, ss, ff | 21.44, 18.86, 24.75 mW | 21.48, 18.92, 24.66 mW |
+| Duty of ii at 0.65 V taps | tt, ss, ff | 0.510, 0.510, 0.523 | 0.509, 0.515, 0.507 |
+| outbuf_iq, delay from the tap | tt | 161.0 ps | 166.5 ps |
+
+The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V), on the reference and on attempt 2.
+
+The runs of attempt 2 were made on a copy of commit 8efa495 with the same two devices changed, which is the circuit of commit fc6d2fc. The loop bench at ff, run alone with two decks at once (`/work/runs/wt_iq2/att2_loop_ff`, extracted core and bank), took 544 s of wall time and 17.5 CPU minutes, against 576 s for the design before it, and read lock_start 82.7 ps, lock 1.23 ps, agreement 4.9 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.90, all met. At tt (`/work/runs/wt_iq2/att2_loop_tt`) it read power 34.76 mW, lock_start 81.0 ps, lock 0.76 ps, agreement 6.7 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.88, all met, in 454 s of wall time and 14.6 CPU minutes with another worker's benches on the machine.
+
 ## Where this leaves the row
 
-The buffer path's share is not met. With the attempt, on the buffers alone the sigma fell by a third. In the qvco bench the outputs' sigma fell from 1.46 to 1.34 deg, and the part that the buffers add to the taps' 0.72 deg, taken in quadrature, from about 1.27 to 1.13 deg, against 0.6 deg. Sixteen samples leave each sigma uncertain by about 18 %. With the former buffer, which the IP keeps, the qvco bench reads 1.46 deg for iq_sigma_out and -1.20 to +3.18 deg at the outputs (commit 973688b).
+The buffer path's share is not met. The IP now carries attempt 2 and the divider trim of `qvco-iq-systematic.md`, and the qvco bench reads 1.54 deg for iq_sigma_out and -2.77 to +2.19 deg at the outputs, so iq_error_out is met (`/work/runs/wt_iq2/att2_qvco_tt_16`). Attempt 1 read lower (1.34 deg on other draws, where the buffers' part fell from about 1.27 to 1.13 deg) but is out for the loop bench's CPU. The buffers add about 1.4 deg to the taps' 0.67 deg in quadrature, against their 0.6 deg. Sixteen samples leave each sigma uncertain by about 18 %. The analysis and two attempts on the one device group that matters leave the row out of reach with this buffer. Meeting it needs a larger self-biased nfet together with a faster self-bias node, or a duty-cycle loop (below), and either must first be shown not to slow the loop bench.
 
 ## What is left
 

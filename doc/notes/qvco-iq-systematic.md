@@ -84,7 +84,7 @@ Taking the trim off the disabled copy removes only half of the error, so the dis
 
 The two copies now draw unequal charge per cycle. divider_speed at tt reads clk_cap_ff 9.62 fF running and clk_cap_off_ff 7.54 fF disabled (8.15 and 8.14 fF before), with the divider's power unchanged at 0.793 mW (`/work/runs/wt_iq2/div_speed_tt`). The falling edges of i and q and the average load on each buffer therefore differ by about 2 fF out of about 140 fF, which no row reads. The device count is unchanged, so the loop bench simulates the same circuit size.
 
-The buffer rows on commit 8efa495 (schematic, `signoff sim`): toggle_swing 0.06, 0.10 and 0.05 V at tt, ss and ff, slope_regulation 12.8 % at ss, and sequence_from_lag and sequence_from_lead met at tt (`/work/runs/wt_iq2/div_drive_*`, `div_slope_ss`, `div_seq_tt`).
+The buffer rows on commit 8efa495 (schematic, `signoff sim`): toggle_swing 0.06, 0.10 and 0.05 V and slope_regulation 5.5, 12.8 and 11.9 % at tt, ss and ff, with sequence_from_lag and sequence_from_lead met at tt (`/work/runs/wt_iq2/div_drive_*`, `div_slope_*`, `div_seq_tt`). These equal the figures before the change.
 
 ## Results
 
@@ -99,4 +99,4 @@ qvco bench, 16 samples at tt, extracted core and bank, schematic buffers (`signo
 | Outputs, mean | | +0.68 deg | +1.02 deg | +0.10 deg |
 | Outputs, sigma (iq_sigma_out, at most 1 deg) | 1.34 deg | 1.40 deg | 1.46 deg | 1.61 deg |
 
-The tanks now meet iq_mean. With the divider loads of the IP and the former trim one sample (seed 2) read +3.18 deg at the outputs, so iq_error_out was missed. With the trim on the running divider every sample is within 3 deg (`/work/runs/wt_iq2/qvco_tt_16_div`). That run's base also carries the tail gates' low-pass in the core, and its tanks read differently on the same seeds, so its samples are not paired with those of the columns before it. The outputs' sigma is the buffers' own mismatch (`outbuf-iq-timing-mismatch.md`).
+The tanks now meet iq_mean. With the divider loads of the IP and the former trim one sample (seed 2) read +3.18 deg at the outputs, so iq_error_out was missed. With the trim on the running divider every sample is within 3 deg (`/work/runs/wt_iq2/qvco_tt_16_div`). That run's base also carries the tail gates' low-pass in the core, and its tanks read differently on the same seeds, so its samples are not paired with those of the columns before it. The outputs' sigma is the buffers' own mismatch (`outbuf-iq-timing-mismatch.md`). With that note's second attempt on top of the trim (commit fc6d2fc) the same seeds read -2.77 to +2.19 deg at the outputs with a mean of +0.11 deg and a sigma of 1.54 deg, and the tanks -1.17 to +1.30 deg with a mean of +0.16 deg and a sigma of 0.65 deg (`/work/runs/wt_iq2/att2_qvco_tt_16`).
