@@ -108,7 +108,7 @@ Attempt 2 keeps the nfets' drive, so the duty and the toggle search stay where t
 
 The planted fault on the input coupling still applies and still fails toggle_swing at ss (0.32 V), on the reference and on attempt 2.
 
-The runs of attempt 2 were made on a copy of commit 8efa495 with the same two devices changed, which is the circuit of commit fc6d2fc. The loop bench at ff, run alone with two decks at once (`/work/runs/wt_iq2/att2_loop_ff`, extracted core and bank), took 544 s of wall time and 17.5 CPU minutes, against 576 s for the design before it, and read lock_start 82.7 ps, lock 1.23 ps, agreement 4.9 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.90, all met. At tt (`/work/runs/wt_iq2/att2_loop_tt`) it read power 34.76 mW, lock_start 81.0 ps, lock 0.76 ps, agreement 6.7 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.88, all met, in 454 s of wall time and 14.6 CPU minutes with another worker's benches on the machine.
+The runs of attempt 2 were made on a copy of commit 8efa495 with the same two devices changed, which is the circuit of commit fc6d2fc. The loop bench at ff, with two decks at once and one more deck of ours (qvco_seq, then outbuf_drive) running beside it for its first minutes (`/work/runs/wt_iq2/att2_loop_ff`, extracted core and bank), took 544 s of wall time and 17.5 CPU minutes, against 576 s for the design before it, and read lock_start 82.7 ps, lock 1.23 ps, agreement 4.9 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.90, all met. At tt (`/work/runs/wt_iq2/att2_loop_tt`) it read power 34.76 mW, lock_start 81.0 ps, lock 0.76 ps, agreement 6.7 %, transistor counts 32 and 32, correction_ok 1 and loop share 0.88, all met, in 454 s of wall time and 14.6 CPU minutes.
 
 ## Where this leaves the row
 
