@@ -468,13 +468,15 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
      - A vss shield on metal2 in every gap of the coupling stack, so that
        each pair sees the same neighbours (no-mismatch error +0.015 deg at
        the tanks). The qvco bench carries the IP's divider on i and its
-       disabled copy on q, which exposed +0.33 deg at the outputs from the
-       copy's timing. The buffers' own timing mismatch is still about
-       twice its 0.6 deg share.
+       disabled copy on q, which exposed +0.34 deg at the outputs from the
+       copy's early clock charge, so the trim now sits on the running copy
+       (+0.03 deg). The self-biased inverters' nfets, which carry 55 % of
+       the buffers' timing variance, are 10/0.2 um. The buffers' own
+       mismatch is still about 1.41 deg against its 0.6 deg share.
      - ``qvco`` bench, 16 samples at tt: own rows iq_mean (tanks, within
-       0.5 deg), iq_sigma_out (outputs, at most 1.0 deg), iq_sigma and
-       iq_error_out. iq_sigma_out and iq_error_out are missed and stand in
-       ``signoff/pending``.
+       0.5 deg, +0.158), iq_sigma_out (outputs, at most 1.0 deg), iq_sigma
+       and iq_error_out (-2.77 to +2.19 deg). iq_sigma_out reads 1.54 deg
+       and stands in ``signoff/pending``.
    * - 32
      - The spur bench held vctrl at 0.85 V, where the sampling pump's idle
        outputs sat. At the window's edges it read -59.9, -62.4 and -58.2
