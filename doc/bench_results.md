@@ -4,28 +4,27 @@ These are block figures from the schematic that the README's results table does 
 
 ## Bench times in the CI run
 
-The CI run of 971611b (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1258 s of wall time and 115.8 CPU minutes. `make check` ran the drawn blocks' configurations first (qvco_core 58 s, bank 15 s) and then the top level with 6 benches at once and two decks a bench in the loop and model benches, in 1160 s, of which the rows took 967 s and the planted faults 193 s. The table gives each bench's wall time in seconds at each point that a row needs, read from the first and last file times of its run folder, against the bench's limit (25 minutes for `loop`, 10 for `model`, 12 for `bank`, 3 for `logic` and signoff's 30 minutes for every deck). Every bench finished within half of its limit, the loop bench at ff with the least room (648 s of 750).
+The CI run of f713611 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1245 s of wall time and 126.6 CPU minutes. `make check` ran the drawn blocks' configurations first (qvco_core 48 s, bank 15 s) and then the top level with 6 benches at once and two decks a bench in the loop and model benches, in 1151 s, of which the rows took 987 s and the planted faults 164 s. The table gives each bench's wall time in seconds at each point that a row needs, read from the first and last file times of its run folder, against the bench's limit (25 minutes for `loop`, 20 for `flow`, 10 for `model`, 12 for `bank`, 3 for `logic` and signoff's 30 minutes for every deck). Every bench finished within half of its limit, the loop bench at ff with the least room (572 s of 750) and the flow next (455 s of 600).
 
 | Bench | Wall time (s) | Limit (min) |
 |---|---|---|
-| loop | tt 488, ss 470, ff 648 | 25 |
-| model | tt 82, ss 86, ff 154; at 125 C tt 84, ss 94, ff 102 | 10 |
-| bank | tt 171, ss 174, ff 170 | 12 |
-| qvco | 16 samples at tt, 20 to 37 each | 30 |
-| qvco_start | ss 122; at 125 C tt 100, ss 92, ff 103 | 30 |
-| qvco_seq | tt 117 | 30 |
-| spur | tt 78, ss 88, ff 96 | 30 |
-| outbuf_slope | tt 87, ss 81, ff 93 | 30 |
-| outbuf_drive | tt 55, ss 39, ff 51 | 30 |
-| oxide | tt 68, ss 65, ff 71 | 30 |
-| detector_gain | tt 26, ss 24, ff 22 | 30 |
-| vctrl_leak | at 125 C tt 4, ss 4, ff 3 | 30 |
-| vctrl_window | tt 4, ss 3, ff 4 | 30 |
-| logic | 2 | 3 |
+| loop | tt 437, ss 416, ff 572 | 25 |
+| flow | 455 | 20 |
+| model | tt 93, ss 85, ff 143; at 125 C tt 79, ss 77, ff 64 | 10 |
+| bank | tt 170, ss 169, ff 171 | 12 |
+| qvco | 16 samples at tt, 36 to 58 each | 30 |
+| qvco_start | ss 112; at 125 C tt 81, ss 77, ff 83 | 30 |
+| qvco_seq | tt 123 | 30 |
+| spur | tt 203, ss 204, ff 213 | 30 |
+| outbuf_slope | tt 95, ss 75, ff 82 | 30 |
+| outbuf_drive | tt 39, ss 42, ff 55 | 30 |
+| oxide | tt 67, ss 59, ff 62 | 30 |
+| detector_gain | tt 20, ss 20, ff 21 | 30 |
+| vctrl_leak | at 125 C tt 3, ss 2, ff 3 | 30 |
+| vctrl_window | tt 4, ss 4, ff 3; ss at -40 C 3; ff at 125 C and 1.71 V 3 | 30 |
+| logic | 3 | 3 |
 
-A second CI run, of d92337e, whose changes since 971611b are in documents and in `make check`'s least number of benches at once (two, which 8 cores don't reach), gave every figure of the rows unchanged and took 1316 s and 124.0 CPU minutes. Its loop bench took 535, 517 and 680 s at tt, ss and ff, so the ff bench keeps less than a tenth of its half limit in hand on a loaded machine.
-
-The planted faults reran their rows at every corner: the pump's tail fault the `model` bench in 187 s, the buffer's coupling fault `outbuf_drive` in 102 s and the logic fault the `logic` bench in 16 s. The loop bench's own log gives 14.1, 13.2 and 19.1 CPU minutes at tt, ss and ff.
+The spur bench now settles three lock voltages a corner, so it takes about twice its former time. The loop bench's own log gives 12.1, 11.4 and 16.2 CPU minutes at tt, ss and ff.
 
 ## Crossings of the ranges
 
