@@ -96,7 +96,7 @@ After reset the run enable bit is set, so ctrl leaves IDLE at once unless standb
 | ACQUIRE, sampling | two consecutive lock windows read exactly on target. A lock voltage outside the window steps the code (WINDOW STEP, 384 ns of preset, then the helper again), at most twice | 2.05 us at least with the default 128-cycle lock window, and FAIL after three hand-overs back to the helper |
 | LOCKED | loss of lock or standby | |
 
-The cold start, from reset to the last reference edge outside 20 ps of the settled phase, is 16.85 us at tt, 17.17 us at ss and 18.74 us at ff (model with the Verilated ctrl, worst of 40 starts, `model` bench on the extracted QVCO and bank, CI run of d92337e). The lock output rose 18.7 us, 14.8 us and 17.9 us after reset in the logic bench's cold-start cases on the model's nominal tt, ss and ff sets.
+The cold start, from reset to the last reference edge outside 20 ps of the settled phase, is 17.44 us at tt, 16.69 us at ss and 18.45 us at ff (model with the Verilated ctrl, worst of 40 starts, `model` bench on the extracted QVCO and bank, CI run of f713611). The lock output rose 18.7 us, 14.8 us and 17.9 us after reset in the logic bench's cold-start cases on the model's nominal tt, ss and ff sets.
 
 ### Standby and resume
 
@@ -104,7 +104,7 @@ Standby from LOCKED keeps the bank code and vctrl. The pumps and lock go low at 
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Phase within 20 ps after 100 us of standby at 125 C (row relock) | 300 ns | 292 ns | 254 ns | model, worst of 16 restart phases, `model` bench at 125 C, CI run of d92337e |
+| Phase within 20 ps after 100 us of standby at 125 C (row relock) | 376 ns | 256 ns | 234 ns | model, worst of 16 restart phases, `model` bench at 125 C, CI run of f713611 |
 | Lock asserted after 20 us of standby | 2.28 us | | | logic bench case standby_in_locked_and_resume, nominal tt set |
 
 The supply current in STANDBY and POWERDOWN, where the bias block alone stays on, has not been simulated on the whole macro.
@@ -263,7 +263,7 @@ Figures from the CI run of f713611 (`.ci/run` on a clean clone with an empty HOM
 
 <!-- END electrical table -->
 
-Other figures of the same run: within the settling range the model's bands have Kvco from 50.2 to 68.0 MHz/V at tt, 51.2 to 68.3 at ss and 55.3 to 69.1 at ff. The jitter at tt splits into 0.072 ps from the QVCO, 0.067 ps from the pump, 0.045 ps from the sampler, 0.022 ps from the loop filter's resistor, 0.198 ps from the bias line and 0.221 ps from the assumed reference floor (model estimate, `model` bench at tt).
+Other figures of the same run: within the settling range the model's bands have Kvco from 50.1 to 68.1 MHz/V at tt, 50.7 to 67.5 at ss and 55.0 to 68.6 at ff. The jitter at tt splits into 0.053 ps from the QVCO, 0.068 ps from the pump, 0.046 ps from the sampler, 0.022 ps from the loop filter's resistor, 0.019 ps from the bias line and 0.226 ps from the assumed reference floor (model estimate, `model` bench at tt).
 
 ## Plots
 
@@ -271,22 +271,22 @@ Each plot is made by `make plots PLOT_LABEL="..."` (tools/plots.py) from the run
 
 ![Tuning curves](plots/tuning.png)
 
-The bands at both ends of the control range, 0.40 and 1.30 V, at tt, ss and ff (`bank` bench on the extracted QVCO and bank, CI run of d92337e).
+The bands at both ends of the control range, 0.40 and 1.30 V, at tt, ss and ff (`bank` bench on the extracted QVCO and bank, CI run of f713611).
 
 ![Lock transient](plots/lock_tt.png)
 
-The settling run at tt, with the behavioural QVCO and dividers fitted to the transistor QVCO and every other block of the I path as transistors. The run starts 82 ps from the settled phase (`loop` bench, CI run of d92337e).
+The settling run at tt, with the behavioural QVCO and dividers fitted to the transistor QVCO and every other block of the I path as transistors. The run starts 81 ps from the settled phase (`loop` bench, CI run of f713611).
 
 ![Phase noise by source](plots/phase_noise_tt.png)
 
-Phase noise by source at the point of the settling range with the worst jitter at tt (model estimate, the `model` bench's parameter file at tt, CI run of d92337e).
+Phase noise by source at the point of the settling range with the worst jitter at tt (model estimate, the `model` bench's parameter file at tt, CI run of f713611).
 
 ![Supply-induced jitter](plots/supply_jitter.png)
 
-Peak-to-peak jitter from 10 mV of supply ripple against the ripple frequency, at the point of the settling range that gives the row's figure (model, the `model` bench's parameter files, CI run of d92337e). The peak lies between 2 and 5 MHz, near the loop bandwidth, where the loop no longer removes the QVCO's supply pushing. At ff it exceeds the 3 ps of the stretch row from about 0.6 to 13 MHz.
+Peak-to-peak jitter from 10 mV of supply ripple against the ripple frequency, at the point of the settling range that gives the row's figure (model, the `model` bench's parameter files, CI run of f713611). The peak lies between 2 and 5 MHz, near the loop bandwidth, where the loop no longer removes the QVCO's supply pushing. At ff it peaks at 4.9 ps near 4.2 MHz and exceeds the 3 ps of the stretch row from about 0.7 to 13 MHz.
 
 ![QVCO core layout](plots/layout_qvco_core.png)
 
 ![Bank layout](plots/layout_bank.png)
 
-The drawn QVCO core (931.9 x 190.9 um) and bank (149.8 x 138.3 um), rendered by `make layout-plots` from the GDS that layout/qvco_core.tcl and layout/bank.tcl draw at d92337e.
+The drawn QVCO core (935.3 x 190.9 um) and bank (149.8 x 138.3 um), rendered by `make layout-plots` from the GDS that layout/qvco_core.tcl and layout/bank.tcl draw at f713611.
