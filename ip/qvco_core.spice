@@ -29,18 +29,9 @@ xce enb_slow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 * tune the top of the control range. The three taps spread the units over it.
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 0.15 kohm, 1% of the divider
 xrd1 dtop vb3 vss sky130_fd_pr__res_high_po w=0.69 l=1.55 ; 0.8 kohm, vb3 = 0.96 vdd
-xrd2 vb3 vbu vss sky130_fd_pr__res_high_po w=0.69 l=6.2 ; 3.2 kohm
-xrd3 vbu vbm vss sky130_fd_pr__res_high_po w=0.69 l=7.0 ; 3.6 kohm
-xrd4 vbm vvb vss sky130_fd_pr__res_high_po w=0.69 l=15.5 ; 8 kohm, vvb = 0.22 vdd, at vctrl's lowest 0.40 V, so the wells stay off
-
-* vb2 and vb1 sit on diodes rather than on the divider, so they move 0.22 and 0.11 V/V with vdd
-* where 0.80 and 0.62 vdd moved all of it. Their varactors hold the C-V transitions at vctrl's
-* middle, and so most of the pushing.
-xrd7 dtop vb2 vss sky130_fd_pr__res_high_po w=0.69 l=20 ; 10 kohm feed, 37 uA at tt
-xdn2 vb2 vb2 vdn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; vb2 1.43 V at tt, 1.50 at ff, 1.33 at ss
-xdn1 vdn vdn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xrd6 dtop vb1 vss sky130_fd_pr__res_high_po w=0.69 l=40 ; 20 kohm feed, 34 uA at tt
-xdv vss vss vb1 vb1 sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; vb1 1.12 V at tt, 1.22 at ff, 0.97 at ss
+xrd2 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.69 l=6.2 ; 3.2 kohm, vb2 = 0.80 vdd
+xrd3 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.69 l=7.0 ; 3.6 kohm, vb1 = 0.62 vdd
+xrd4 vb1 vvb vss sky130_fd_pr__res_high_po w=0.69 l=15.5 ; 8 kohm, vvb = 0.22 vdd, at vctrl's lowest 0.40 V, so the wells stay off
 xrd5 vvb vss vss sky130_fd_pr__res_high_po w=0.69 l=8.5 ; 4.4 kohm
 
 * PMOS GATE BIAS
