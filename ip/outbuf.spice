@@ -9,13 +9,13 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 * into triode and draws nothing while it stays on in standby. It is an nfet
 * because pb sits near 0.6 V at 20 uA, and a pfet switch with its gate at 0 V
 * would be cut off there, so the bias block's sink could not pull its current.
-xbsw pb en ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA with about 1.2 V of gate drive, long for matching
+xbsw pb en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA with about 1.2 V of gate drive
 * The preamp's delay moves by about 0.3 ps per 1 % of its tail current, so
 * the three mirror devices are long and wide for a Vt sigma under 1 mV.
-xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 ; long for matching, holds ibias near 0.55 V, above the 0.45 V that the bias block's cascoded sink needs
+xbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 ; holds ibias near 0.55 V, above the 0.45 V that the bias block's cascoded sink needs
 xboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
-xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9 ; 20 uA copy
-xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 ; reference for the nfet mirrors, the same mirror currents as 2/1 within 0.3 %
+xbm1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7 ; 20 uA copy
+xbnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; reference for the nfet mirrors, the same mirror currents as 2/1 within 0.3 %
 xbnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 
 * SWING REPLICA
@@ -139,7 +139,7 @@ xra_n vm a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 * PREAMP
 xpa_p pd_n a_p ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; 4 mV offset sigma, 0.2 ps at the nominal tap slope
 xpa_n pd_p a_n ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=165 ps=185 ; 40 times xbnd, 0.8 mA
+xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=92 ps=115 ; 40 times xbnd, 0.8 mA
 xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=3 ; 0.8 kohm, 0.64 V a side switched
 xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=3
 
@@ -149,29 +149,29 @@ xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=3
 * 1.2 ps per 10 mV, because the input edge is slow, and it carries about half
 * of the buffers' I/Q variance. Larger gates slow the self-bias node, so that
 * 12.5/0.25 and 16/0.3 nfets failed the toggle search at ss.
-xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 250 fF, about three times the inverter gate
-xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.6 ; 12 kohm self bias, so the larger gate still settles in the first toggle step at ss
-xrf_n f_n e_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.6
-xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=12.2 pd=75.5 ps=88.1 ; shared switch, 1.5 times both inverter pfets
+xcb_p pd_p e_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, three times the inverter gate
+xcb_n pd_n e_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrf_p f_p e_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 ; 51 kohm self bias, 5 ns
+xrf_n f_n e_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
+xsp sp1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=55 ps=69 ; shared switch, 1.5 times both inverter pfets
 xsn sn1 en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2 ; shared switch, wider than both inverter nfets
-xi1p_p f_p e_p sp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 ; trip point of the former stage with the 20/0.4 nfet
-xi1n_p f_p e_p sn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.4 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 ; 1.4 mV Vt sigma, the drive and duty of 10/0.2
-xi1p_n f_n e_n sp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
-xi1n_n f_n e_n sn1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.4 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+xi1p_p f_p e_p sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5 ; sized for timing sigma, not drive
+xi1n_p f_p e_p sn1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; long for a 3.1 mV Vt sigma, the former 8/0.15 drive and duty
+xi1p_n f_n e_n sp1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+xi1n_n f_n e_n sn1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 * disabled, out_p rests low and out_n high
 xcl_p f_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, static
 xcl_n f_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CMOS CHAIN
-xi2p_p h_p f_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 ; three times the area at 0.15, because a 0.3 um pfet is too weak for this trip point
-xi2n_p h_p f_p vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 ; four times the area, the former trip point at 0.84 V
-xi2p_n h_n f_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
-xi2n_n h_n f_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
-xi3p_p c_p h_p vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; the former trip point with the 9/0.3 nfet
-xi3n_p c_p h_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.2 ; twice W and L of the former 4.5/0.15
-xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2
-xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=2 ad=1.31 as=2.61 pd=9.58 ps=19.2
+xi2p_p h_p f_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; half the stage before, a steep edge
+xi2n_p h_p f_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi2p_n h_n f_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xi2n_n h_n f_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi3p_p c_p h_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; fanout of about 1.5 into the driver
+xi3n_p c_p h_p vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * DRIVERS
 xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.4 ; rail to rail at ss with the divider and flop on out_p
