@@ -476,7 +476,9 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
      - ``qvco`` bench, 16 samples at tt: own rows iq_mean (tanks, within
        0.5 deg, +0.158), iq_sigma_out (outputs, at most 1.0 deg), iq_sigma
        and iq_error_out (-2.77 to +2.19 deg). iq_sigma_out reads 1.54 deg
-       and stands in ``signoff/pending``.
+       and stands in ``signoff/pending`` with three recorded attempts on
+       the buffer (best 1.18 deg, which fails toggle_swing at ss and the
+       power row).
    * - 32
      - The spur bench held vctrl at 0.85 V, where the sampling pump's idle
        outputs sat. At the window's edges it read -59.9, -62.4 and -58.2
