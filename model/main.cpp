@@ -176,20 +176,17 @@ int main(int argc, char** argv) {
                             " dBc/Hz at 125 MHz) is an assumption");
 
             double supply = 0;
-            std::vector<SupplyPoint> worst_sweep;
             const Band* worst_band = nullptr;
             for (const auto& loop : loops) {
-                auto sweep = supply_jitter_sweep(p, loop.band);
-                for (const auto& point : sweep) {
-                    if (!worst_band || point.pp > supply) {
-                        supply = point.pp;
-                        worst_band = &loop.band;
-                        worst_sweep = sweep;
-                    }
+                double pp = supply_jitter_pp(p, loop.band);
+                if (!worst_band || pp > supply) {
+                    supply = pp;
+                    worst_band = &loop.band;
                 }
             }
             figure("supply_jitter_pp_ps", supply * 1e12);
-            if (!supply_path.empty() && worst_band) write_supply_table(supply_path, *worst_band, worst_sweep);
+            if (!supply_path.empty() && worst_band)
+                write_supply_table(supply_path, *worst_band, supply_jitter_sweep(p, *worst_band));
         } else {
             if (!noise_path.empty() || !supply_path.empty())
                 throw std::runtime_error("the parameter file has no noise or supply sensitivities, so no table can be written");
