@@ -498,13 +498,18 @@ const Params& measured(const std::string& corner) {
 }
 
 using Case = std::pair<std::string, std::function<std::string()>>;
+using SetCase = std::function<std::string(const Params&)>;
+
+// A case on one parameter set, named with the set's suffix
+void add_on_set(std::vector<Case>& cases, const std::string& name, const std::string& suffix,
+                std::function<const Params&()> params, SetCase run) {
+    cases.push_back({name + suffix, [params, run] { return run(params()); }});
+}
 
 // Start, search and acquire cases, which depend on the bands
 void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
                     std::function<const Params&()> params) {
-    auto add = [&](const std::string& name, std::function<std::string(const Params&)> run) {
-        cases.push_back({name + suffix, [params, run] { return run(params()); }});
-    };
+    auto add = [&](const std::string& name, SetCase run) { add_on_set(cases, name, suffix, params, run); };
     add("calibration_fails_fast", [](const Params& p) { return calibration_fails(p, 1e9, 63); });
     add("calibration_fails_slow", [](const Params& p) { return calibration_fails(p, -1e9, 0); });
     add("band_read_count_high", [](const Params& p) { return band_read_off(p, 1); });
@@ -523,9 +528,7 @@ void add_band_cases(std::vector<Case>& cases, const std::string& suffix,
 // Cases that hold on every parameter set, nominal and measured
 void add_set_cases(std::vector<Case>& cases, const std::string& suffix,
                    std::function<const Params&()> params) {
-    auto add = [&](const std::string& name, std::function<std::string(const Params&)> run) {
-        cases.push_back({name + suffix, [params, run] { return run(params()); }});
-    };
+    auto add = [&](const std::string& name, SetCase run) { add_on_set(cases, name, suffix, params, run); };
     add("reference_return_0u5", [](const Params& p) { return reference_return(p, 0.5 * kUs); });
     add("reference_return_100u", [](const Params& p) { return reference_return(p, 100 * kUs); });
     add("fail_left_by_start_bit", [](const Params& p) { return leave_fail(p, true); });
