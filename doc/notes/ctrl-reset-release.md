@@ -22,4 +22,4 @@ Both rows keep their margin (20 us and 1000 ns).
 
 ## The reference-loss synchroniser
 
-The clk-domain synchroniser of the reference-loss flag (lost_meta_q, lost_sync_q, lost_ack_q) was written beside this change and took rst_n straight on its clear pins, so it could still leave reset a clk edge before the rest of the domain. It now clears from clk_rst_n_q like every other clk-domain flop (commit 22ab2c9). The logic bench gave failures = 0 of 103 cases after it (/work/runs/main_logic3), and the flow bench on the same RTL read a setup slack of 0.674 ns and a hold slack of 0.121 ns (/work/runs/main_flow), as the CI run of f713611 did.
+The clk-domain synchroniser of the reference-loss flag (lost_meta_q, lost_sync_q, lost_ack_q) was added with the reference-return fix at the same time as this synchroniser and took rst_n straight on its clear pins, so it could still leave reset a clk edge before the rest of the domain. It now clears from clk_rst_n_q like every other clk-domain flop (commit 22ab2c9). The logic bench gave failures = 0 of 103 cases after it (/work/runs/main_logic3), and the flow bench on the same RTL read a setup slack of 0.674 ns and a hold slack of 0.121 ns (/work/runs/main_flow), as the CI run of f713611 did.
