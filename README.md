@@ -90,7 +90,7 @@ The `flow` bench takes the logic through the kit's OpenROAD flow in a temporary 
     make flow FLOW_RUN=/tmp/boxqlock-flow
     make flow-plot FLOW_RUN=/tmp/boxqlock-flow    # doc/plots/layout_ctrl.png from the flow's own picture
 
-`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `flow`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `detector_gain`, `vctrl_leak`, `oxide`, `vctrl_window`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
+`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `flow`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `output_edges` (at ss and -40 C), `detector_gain`, `vctrl_leak`, `oxide`, `vctrl_window`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 
