@@ -18,17 +18,14 @@ Vdd vdd 0 {vdd}
 Vaperture aperture 0 {aperture} ; read by the control block
 Vpul pulse_src 0 pulse(0 {vdd} 2.985n 30p 30p 0.97n 8n) ; 1.000 ns at half swing, every 8 ns
 
-* BIAS
-* Each pump takes one 20 uA output of the bias block at the corner. All five
-* outputs copy the same reference device at 1:1.
-xbias vdd ib1 ib2 ib3 ib4 ib5 vbp vbb vmid vref vdd 0 bias
-
 * SAMPLER AND PUMP
 * The CML stage is a 0.3 V differential sine through 300 ohm a side, its output
 * impedance at 4 GHz. Rising zero crossings of (in_p - in_n) fall at 2.000 ns
 * in every period. A positive phase moves the sampling edge later, which reads
 * as an early oscillator.
-.subckt chain vdd pulse_src ibias phase=0
+.subckt chain vdd pulse_src phase=0
+* Each pump takes the pump output of a bias block of its own at the corner, as in the IP.
+xbias vdd vdd vdd vdd ibias vdd vbp vbb vmid vref vdd 0 bias
 Vsp sp 0 sin({vcm} 0.15 4g 0 0 0)
 Vsn sn 0 sin({vcm} -0.15 4g 0 0 0)
 Rsp sp in_p 300
@@ -65,11 +62,11 @@ Vlf_vmid lf_vmid 0 0.85
 xlf lf_vctrl lf_vmid 0 vdd 0 loopfilter
 
 * PHASES
-xp1 vdd pulse_src ib1 chain phase=-40
-xp2 vdd pulse_src ib2 chain phase=-20
-xp3 vdd pulse_src ib3 chain phase=0
-xp4 vdd pulse_src ib4 chain phase=20
-xp5 vdd pulse_src ib5 chain phase=40
+xp1 vdd pulse_src chain phase=-40
+xp2 vdd pulse_src chain phase=-20
+xp3 vdd pulse_src chain phase=0
+xp4 vdd pulse_src chain phase=20
+xp5 vdd pulse_src chain phase=40
 
 .options method=trap
 .tran 2p 18.5n 0 4p

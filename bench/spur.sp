@@ -20,7 +20,7 @@ Vaperture aperture 0 {aperture} ; read by the control block
 Vpul pulse_src 0 pulse(0 {vdd} 2.985n 30p 30p 0.97n 8n) ; 1.000 ns at half swing, every 8 ns
 
 * BIAS
-xbias vdd ib_vco ib_a ib_b ib_c ib_fll vbp vbb vmid vref vdd 0 bias
+xbias vdd ib_vco vdd vdd vdd ib_fll vbp vbb vmid vref vdd 0 bias
 cw_ib_vco ib_vco 0 30f ; wire 300 um from bias
 
 * TAP LOAD
@@ -65,7 +65,9 @@ xlh4 th_qn tapload
 * As in detector_gain, a 0.3 V differential sine through 300 ohm a side stands
 * in for the CML stage. vctrl is held at the lock voltage, so the pump's
 * current repeats exactly from one period to the next.
-.subckt chain vdd pulse_src ibias phase=0
+.subckt chain vdd pulse_src phase=0
+* Each pump takes the pump output of a bias block of its own at the corner, as in the IP.
+xbias vdd vdd vdd vdd ibias vdd vbp vbb vmid vref vdd 0 bias
 Vsp sp 0 sin({vcm} 0.15 4g 0 0 0)
 Vsn sn 0 sin({vcm} -0.15 4g 0 0 0)
 Rsp sp in_p 300
@@ -107,9 +109,9 @@ xvar_z zf 0 sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 0.15 pF, the varactors of b
 cw_zf zf 0 20f ; wire 200 um, filter to the core
 xpump_z zf_hold zf_hold 0 vdd ib_fll zf vdd 0 sspump
 
-xa vdd pulse_src ib_a chain phase={phase_a}
-xb vdd pulse_src ib_b chain phase={phase_b}
-xc vdd pulse_src ib_c chain phase={phase_c}
+xa vdd pulse_src chain phase={phase_a}
+xb vdd pulse_src chain phase={phase_b}
+xc vdd pulse_src chain phase={phase_c}
 
 .options method=trap
 

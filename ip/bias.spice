@@ -68,11 +68,31 @@ xrd up ed vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kohm, with xcd the pu
 xcd ed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
 xfast enb ed vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
 
+* BUFFER LINE
+* The buffers' preamp swing is their current times a res_high_po load. A constant-gm current
+* goes as 1/(mu R^2) and fell to 13.7 uA at ss and -40 C, so the buffers take na over a
+* res_high_po instead. na, the constant-gm device's own gate voltage, moves by under 30 mV
+* over the corners, which holds the swing within a few percent.
+xbt bt na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a quarter of xn1, 5 uA
+xba bg na bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, the inputs sit near 0.75 V
+xbb bd bs bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbld bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblm bg bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbc vdd bg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the loop's dominant pole, well under the pole at bs
+xbp bs bg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5 ; 20 uA into xbr, wide to leave bg room above the pair
+xbra bs br1 vss sky130_fd_pr__res_high_po w=1 l=57 ; two segments, 37.8 kohm, 20 uA at tt
+xbrb br1 vss vss sky130_fd_pr__res_high_po w=1 l=57
+xbq gb bg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5 ; copy of xbp, its drain also near 0.75 V
+xbk gb nc bx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copies of xk1 and xn1, so the outputs mirror at 1:1
+xbn bx gb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboff bg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static only
+xbnoff gb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * OUTPUT MIRRORS
-* Every other output copies xn1 and xk1 at 1:1.
-xo2 m2 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Every output copies xn1 and xk1 at 1:1, the buffers' from the buffer line.
+xo2 m2 gb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2 ibias_obi nc m2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo3 m3 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xo3 m3 gb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc3 ibias_obq nc m3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo4 m4 na vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc4 ibias_pump nc m4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

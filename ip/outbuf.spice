@@ -139,9 +139,9 @@ xra_n vm a_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=7
 * PREAMP
 xpa_p pd_n a_p ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 ; 4 mV offset sigma, 0.2 ps at the nominal tap slope
 xpa_n pd_p a_n ps vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=92 ps=115 ; 40 times xbnd, 0.8 mA
-xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=3 ; 0.8 kohm, 0.64 V a side switched
-xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=3
+xpt ps nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=76 ps=95 ; 32 times xbnd, 0.64 mA
+xpl_p vdd pd_p vss sky130_fd_pr__res_high_po w=2 l=4.8 ; 0.98 kohm, 0.63 V a side switched, the bias line holds it over corners
+xpl_n vdd pd_n vss sky130_fd_pr__res_high_po w=2 l=4.8
 
 * SELF-BIASED INVERTERS
 * Each input is biased at its own inverter's trip point, which removes the
@@ -174,10 +174,10 @@ xi3p_n c_n h_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xi3n_n c_n h_n vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * DRIVERS
-xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.4 ; rail to rail at ss with the divider and flop on out_p
-xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 ; balances the pfet for equal edges, one finger because w=5.5 nf=2 had a negative u0 at -40 C
-xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.4
-xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xi4p_p out_p c_p vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.66 pd=28.3 ps=42.5 ; rail to rail at ss and -40 C up to 4.16 GHz with the divider and flop on out_p
+xi4n_p out_p c_p vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6 ; balances the pfet for equal edges, one finger because w=5.5 nf=2 had a negative u0 at -40 C
+xi4p_n out_n c_n vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 ad=3.77 as=5.66 pd=28.3 ps=42.5
+xi4n_n out_n c_n vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
 
 * SEQUENCE FLOP
 * TSPC on the rising edge of out_p. In either sequence seq_d changes 62 ps
