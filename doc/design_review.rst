@@ -561,3 +561,8 @@ findings were being mended.
        a diode copy that probes the tail gates.
      - ``model`` bench, bias_settle_s at every corner; the margin to the
        START wait at ss stands in ``signoff/pending``.
+   * - D6
+     - At ss, -40 C and 1.71 V no output toggled at 3.87 to 4.15 GHz.
+     - serious
+     - Buffer bias from na over res_high_po, stronger drivers.
+     - Own row output_edges_ss_cold.

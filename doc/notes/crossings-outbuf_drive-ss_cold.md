@@ -100,3 +100,7 @@ The other three crossings toggled with that buffer of commit 56c9810 (`signoff s
 
 The row is out of reach in the buffer alone. The bias block gives each buffer 13.7 uA at ss_cold (31 % below its design value), and every CMOS path we tried either loses the small steps there or the duty window at ss. The best reading of the first step is 0.37 to 0.38 (second attempt), against 0.45. The first step also reads the outputs 2 ns after the swing ramp, before the self-bias has settled at -40 C. What would close it is a bias current that holds near 20 uA at -40 C, or a bench whose first step reads the settled levels, together with a CMOS path whose stages share one device length.
 
+
+## Since
+
+The bias current and the drivers were mended later (`outbuf-ss-cold-outputs.md`), and the crossing's present figures stand in `signoff/pending`.
