@@ -30,50 +30,48 @@ The spur bench now settles three lock voltages a corner, so it takes about twice
 
 `make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). The QVCO core and the bank are simulated from their merged extraction, as in the sign-off configuration, and every other block from its schematic.
 
-Every figure below is from one `make crossings` run at commit bb27aca (run folder `/work/runs/wt_cross/crossings_bb27aca`). That commit carries the bias block's new vmid (`doc/notes/crossings-vmid.md`) and the core, bank, buffer, pumps and bias currents of 4984f20, which are still being changed, so the figures hold for those blocks only. A first run at 3c59b80, before the vmid change, read the same figures for every bench but `bias_op` and `vctrl_window` (`crossings_3c59b80`).
+Every figure below is from one `make crossings` run at commit bfa8b9b, which carries the bias block's buffer line and the output buffer of `doc/notes/outbuf-ss-cold-outputs.md` (run folder `/work/runs/cross_sweeps`).
 
 | Bench | ss_cold | ff_hot_low | tt, slow passives | tt, fast passives |
 |---|---|---|---|---|
-| `qvco_start`: band, start-up, loop gain | code 14, 27.1 ns, 2.16 | code 24, 14.4 ns, 3.15 | code 14, 15.0 ns, 2.43 | code 27, 14.4 ns, 3.56 |
-| `qvco_start`: tap amplitude, core current | 0.59 V, 3.98 mA | 1.00 V, 9.58 mA | 0.74 V, 5.18 mA | 1.07 V, 8.04 mA |
-| `qvco_start`: varactor oxide, body and n-well forward bias | 1.53 V, 0.236 V, 0.240 V | 1.72 V, 0.219 V, 0.157 V | 1.66 V, 0.207 V, 0.190 V | 1.84 V, 0.227 V, 0.196 V |
-| `oxide`: peak gate oxide voltage | 1.717 V | 1.812 V | 1.810 V | 1.897 V |
-| `outbuf_drive`: smallest toggling tap swing | not measured | 0.05 V | 0.06 V | 0.06 V |
-| `outbuf_drive`: duty, rise and fall at 0.65 V taps | not measured | 0.540, 73 and 75 ps | 0.502, 75 and 67 ps | 0.519, 75 and 66 ps |
-| `outbuf_drive`: both buffers' power | not measured | 23.3 mW | 19.9 mW | 23.8 mW |
-| `outbuf_drive`: CML output resistance, bias input, bias current | 303 ohm, 0.413 V, 13.7 uA | 248 ohm, 0.516 V, 32.6 uA | 311 ohm, 0.579 V, 16.6 uA | 236 ohm, 0.517 V, 26.5 uA |
-| `outbuf_iq`: I/Q error at i and q, i duty, delay | -0.013 deg, 0.411, 218 ps | -0.044 deg, 0.521, 149 ps | +0.023 deg, 0.515, 161 ps | +0.029 deg, 0.505, 162 ps |
+| `qvco_start`: band, start-up, loop gain | code 14, 28.4 ns, 2.17 | code 24, 15.2 ns, 3.16 | code 13, 15.6 ns, 2.45 | code 26, 14.9 ns, 3.58 |
+| `qvco_start`: tap amplitude, core current | 0.60 V, 4.06 mA | 1.01 V, 9.64 mA | 0.77 V, 5.27 mA | 1.09 V, 8.11 mA |
+| `qvco_start`: varactor oxide, body and n-well forward bias | 1.54 V, 0.222 V, 0.234 V | 1.72 V, 0.215 V, 0.151 V | 1.67 V, 0.196 V, 0.186 V | 1.85 V, 0.224 V, 0.193 V |
+| `oxide`: peak gate oxide voltage | 1.717 V | 1.812 V | 1.811 V | 1.906 V |
+| `outbuf_drive`: smallest toggling tap swing | none, first step fails | 0.06 V | 0.05 V | 0.05 V |
+| `outbuf_drive`: duty, rise and fall at 0.65 V taps | 0.461, 73 and 63 ps | 0.507, 63 and 65 ps | 0.514, 62 and 57 ps | 0.527, 62 and 57 ps |
+| `outbuf_drive`: both buffers' power | 17.8 mW | 22.1 mW | 20.4 mW | 23.5 mW |
+| `outbuf_drive`: CML output resistance, bias input, bias current | 302 ohm, 0.384 V, 18.4 uA | 248 ohm, 0.580 V, 22.4 uA | 311 ohm, 0.576 V, 17.1 uA | 237 ohm, 0.530 V, 24.3 uA |
+| `outbuf_iq`: I/Q error at i and q, i duty, delay | +0.000 deg, 0.486, 221 ps | +0.006 deg, 0.501, 163 ps | +0.027 deg, 0.525, 171 ps | -0.018 deg, 0.517, 170 ps |
 | `divider_speed`: fmax, div4 duty | 5.14 GHz, 0.44 | 7.49 GHz, 0.45 | 6.96 GHz, 0.45 | 6.96 GHz, 0.45 |
 | `refpath_edges`: pump pulse width, its error | 1.008 ns, +8.3 ps | 0.990 ns, -10.2 ps | 0.998 ns, -1.6 ps | 0.998 ns, -1.6 ps |
-| `detector_gain`: charge per radian against design, error | 57.2 against 56.2 fC, +1.9 % | 66.2 against 67.2 fC, -1.6 % | 54.0 against 54.0 fC, +0.0 % | 70.4 against 72.1 fC, -2.3 % |
-| `detector_gain`: lock phase | -14.2 deg | -25.0 deg | -14.8 deg | -16.0 deg |
+| `detector_gain`: charge per radian against design, error | 57.6 against 56.2 fC, +2.6 % | 63.0 against 67.3 fC, -6.2 % | 54.1 against 54.0 fC, +0.1 % | 69.5 against 72.1 fC, -3.6 % |
+| `detector_gain`: lock phase | -16.9 deg | -24.9 deg | -16.4 deg | -17.7 deg |
 | `filter_preset`: R, C1, zero | 14.2 kohm, 24.6 pF, 0.45 MHz | 11.9 kohm, 19.3 pF, 0.69 MHz | 14.8 kohm, 24.6 pF, 0.44 MHz | 11.1 kohm, 19.3 pF, 0.74 MHz |
 | `fll_deadzone`: dead zone, up and down current | 0.38 ns, 345 and 384 uA | 0.91 ns, 370 and 375 uA | 0.92 ns, 369 and 386 uA | 0.92 ns, 369 and 386 uA |
-| `bias_op`: QVCO bias current, vbp, vmid, start-up | 13.5 uA, 0.480 V, 0.843 V, 214 ns | 31.9 uA, 0.481 V, 0.857 V, 82 ns | 16.5 uA, 0.505 V, 0.826 V, 62 ns | 26.3 uA, 0.506 V, 0.872 V, 66 ns |
-| `bias_op`: supply current in standby | 0.055 nA | 803 nA | 0.96 nA | 0.96 nA |
+| `bias_op`: QVCO bias current, vbp, vmid, start-up | 13.5 uA, 0.480 V, 0.843 V, 234 ns | 32.0 uA, 0.481 V, 0.857 V, 90 ns | 16.5 uA, 0.505 V, 0.826 V, 75 ns | 26.2 uA, 0.506 V, 0.872 V, 78 ns |
+| `bias_op`: supply current in standby | 0.062 nA | 803 nA | 0.96 nA | 0.96 nA |
 | `vctrl_window`: upper and lower trip error | -5.4 and -1.8 mV | +6.4 and +6.0 mV | -18.2 and -11.8 mV | +18.4 and +15.2 mV |
 | `vctrl_window`: supply current when on | 9.2 uA | 27.2 uA | 11.5 uA | 16.0 uA |
-| `vctrl_leak`: worst standby leakage into vctrl | 0.04 nA | 5.11 nA | 0.04 nA | 0.04 nA |
+| `vctrl_leak`: worst standby leakage into vctrl | 0.05 nA | 3.57 nA | 0.05 nA | 0.05 nA |
 
 The divider, reference path and helper contain no kit resistor or capacitor that the passives corner moves, so their two tt columns are equal.
 
 Against the sign-off rows, the crossings give the following:
 
-- window_high_error and window_low_error (within 20 mV) hold at all four, within -18.2 to +18.4 mV. Before the vmid change they read -68.4 and -48.2 mV at ss_cold and +39.0 and +30.0 mV at ff_hot_low. The rows window_high_error_ss_cold, window_low_error_ss_cold, window_high_error_ff_hot_low and window_low_error_ff_hot_low now hold those two crossings in the sign-off run.
-- standby_leak (at most 5 nA, judged at 125 C) failed at ff_hot_low with 5.11 nA, of which 3.66 nA is the extracted QVCO's and 1.29 nA the sampling pump's (`doc/notes/crossings-vctrl_leak-ff_hot_low.md`). With the sampling pump's follower on its idle outputs the same crossing reads 3.57 nA (commit 87f8c85, /work/runs/main_cross_leak).
-- toggle_swing (at most 0.25 V) holds at ff_hot_low and both tt crossings, and fails at ss_cold, where no swing toggles (`doc/notes/crossings-outbuf_drive-ss_cold.md`).
-- detector_charge (within 15 %) holds at all four, within -2.3 to +1.9 %.
-- oxide_peak_v (at most 1.95 V) holds at all four, the highest 1.897 V at the fast passives.
-- The QVCO's loop gain is at least 2 at all four (2.16 at ss_cold is the lowest), although the row startup_gain_ss is judged at ss alone. The bodies' forward bias reaches 0.236 V at ss_cold, under the 0.35 V of body_forward_bias.
+- window_high_error and window_low_error (within 20 mV) hold at all four, within -18.2 to +18.4 mV. The rows window_high_error_ss_cold, window_low_error_ss_cold, window_high_error_ff_hot_low and window_low_error_ff_hot_low hold those two crossings in the sign-off run.
+- standby_leak (at most 5 nA, judged at 125 C) holds at all four, the highest 3.57 nA at ff_hot_low.
+- toggle_swing (at most 0.25 V) holds at ff_hot_low and both tt crossings. At ss_cold the bench stops at its first step: 0.40 V taps, read 2 ns after the swing ramp, give a duty of 0.444 to 0.455 against 0.45, while the later steps from 0.32 to 0.20 V toggle rail to rail at a duty of 0.49 to 0.54. The row output_edges_ss_cold runs the buffers on the QVCO's own taps at that crossing.
+- detector_charge (within 15 %) holds at all four, within -6.2 to +2.6 %. Each pump copy in `detector_gain` now takes the pump current of a bias block of its own, so these figures differ from earlier runs that fed some copies from the buffers' bias outputs.
+- oxide_peak_v (at most 1.95 V) holds at all four, the highest 1.906 V at the fast passives.
+- The QVCO's loop gain is at least 2 at all four (2.17 at ss_cold is the lowest), although the row startup_gain_ss is judged at ss alone. The bodies' forward bias reaches 0.234 V at ss_cold, under the 0.35 V of body_forward_bias.
 - slope_regulation comes from `outbuf_slope`, which is not among the crossing benches, so it was not read here.
 
-`outbuf_drive` at ss_cold exited with "no tap swing in the list toggles the outputs", so its edge times and power were not measured. The 0.32 V step read a duty of 0.28 to 0.29 and the 0.25 V step 0.26 to 0.27, and at 0.65 V taps ii never reached 90 % of vdd. `outbuf_iq`, on ideal taps and an ideal 20 uA bias, reads a duty of 0.411 on i at ss_cold, so the shortfall is in the buffer's CMOS chain at -40 C. The crossing stays open with the output buffer.
-
-The varactor's peak oxide voltage during start-up now stays at or under 1.84 V at every crossing, against 2.22 V on the schematic of d127a27. The bias block's QVCO current spans 13.5 to 31.9 uA over the crossings, against 20 uA at tt, and its standby supply current reaches 803 nA at ff_hot_low.
+The bias block's QVCO current spans 13.5 to 32.0 uA over the crossings, against 20 uA at tt, while its buffer line gives 17.1 to 24.3 uA. Its start-up at ss_cold reads 234 ns, and its standby supply current reaches 803 nA at ff_hot_low.
 
 ## Sequence at ss and ff
 
-`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The figures below are from one run at commit 3c59b80 with the QVCO core and bank extracted (run folder `/work/runs/wt_cross/sequence_3c59b80`). The bench contains no block that changed between 3c59b80 and bb27aca.
+`make sequence_corners` runs `qvco_seq` at ss and ff, outside CI (the rows sequence_from_lag and sequence_from_lead are judged at tt). The figures below are from one run at commit 3c59b80 with the QVCO core and bank extracted (run folder `/work/runs/wt_cross/sequence_3c59b80`). The bench contains no block that changed between 3c59b80 and bb27aca. The output buffer has changed since (commit 07fb16d), and the sequence has not been run at ss and ff on the present buffer.
 
 | Corner | seq_ok from a lagging start | seq_ok from a leading start | I/Q error at the tanks after each |
 |---|---|---|---|

@@ -78,4 +78,4 @@ slope_regulation lost 1.9 points at ff, where the buffers now get 16 % more curr
 
 ## Left open
 
-`outbuf_drive` at ss and -40 C still stops at its first step. The 0.40 V step, read 2 ns after the swing ramp while the self-bias settles, gives a duty of 0.444 to 0.455 against 0.45 (`make crossings` on 07fb16d). The steps from 0.32 to 0.20 V toggle rail to rail at a duty of 0.49 to 0.54, and at 0.65 V taps the duty is 0.461 with 73 and 63 ps edges. `signoff/pending` keeps the crossing open with these figures.
+`outbuf_drive` at ss and -40 C still stops at its first step. The 0.40 V step, read 2 ns after the swing ramp while the self-bias settles, gives a duty of 0.444 to 0.455 against 0.45 (`make crossings` on bfa8b9b, the circuits of 07fb16d). The steps from 0.32 to 0.20 V toggle rail to rail at a duty of 0.49 to 0.54, and at 0.65 V taps the duty is 0.461 with 73 and 63 ps edges. `signoff/pending` keeps the crossing open with these figures.
