@@ -4,33 +4,34 @@ These are block figures from the schematic that the README's results table does 
 
 ## Bench times in the CI run
 
-The CI run of f713611 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1245 s of wall time and 126.6 CPU minutes. `make check` ran the drawn blocks' configurations first (qvco_core 48 s, bank 15 s) and then the top level with 6 benches at once and two decks a bench in the loop and model benches, in 1151 s, of which the rows took 987 s and the planted faults 164 s. The table gives each bench's wall time in seconds at each point that a row needs, read from the first and last file times of its run folder, against the bench's limit (25 minutes for `loop`, 20 for `flow`, 10 for `model`, 12 for `bank`, 3 for `logic` and signoff's 30 minutes for every deck). Every bench finished within half of its limit, the loop bench at ff with the least room (572 s of 750) and the flow next (455 s of 600).
+The CI run of 2f65a79 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2126 s of wall time and 213.6 CPU minutes, over the budget of 30 minutes and 180 CPU minutes. `make check` ran the drawn blocks' configurations first (qvco_core 57 s, bank 22 s) and then the top level with 6 benches at once and two decks a bench in the loop and model benches, in 2006 s, of which the rows took 1606 s and the planted faults 399 s. The table gives each bench's wall time in seconds at each point that a row needs, read from the first and last file times of its run folder, against the bench's limit (25 minutes for `loop`, 20 for `flow`, 10 for `model`, 12 for `bank`, 3 for `logic` and signoff's 30 minutes for every deck). Two benches took more than half of their limit: the loop bench at ff (920 s of 750) and the flow (651 s of 600).
 
 | Bench | Wall time (s) | Limit (min) |
 |---|---|---|
-| loop | tt 437, ss 416, ff 572 | 25 |
-| flow | 455 | 20 |
-| model | tt 93, ss 85, ff 143; at 125 C tt 79, ss 77, ff 64 | 10 |
-| bank | tt 170, ss 169, ff 171 | 12 |
-| qvco | 16 samples at tt, 36 to 58 each | 30 |
-| qvco_start | ss 112; at 125 C tt 81, ss 77, ff 83 | 30 |
-| qvco_seq | tt 123 | 30 |
-| spur | tt 203, ss 204, ff 213 | 30 |
-| outbuf_slope | tt 95, ss 75, ff 82 | 30 |
-| outbuf_drive | tt 39, ss 42, ff 55 | 30 |
-| oxide | tt 67, ss 59, ff 62 | 30 |
-| detector_gain | tt 20, ss 20, ff 21 | 30 |
-| vctrl_leak | at 125 C tt 3, ss 2, ff 3 | 30 |
-| vctrl_window | tt 4, ss 4, ff 3; ss at -40 C 3; ff at 125 C and 1.71 V 3 | 30 |
+| loop | tt 712, ss 697, ff 920 | 25 |
+| flow | 651 | 20 |
+| model | tt 156, ss 160, ff 192; at 125 C tt 140, ss 153, ff 140 | 10 |
+| bank | tt 267, ss 272, ff 272 | 12 |
+| qvco | 16 samples at tt, 41 to 70 each | 30 |
+| qvco_start | ss 167; at 125 C tt 181, ss 172, ff 151 | 30 |
+| qvco_seq | tt 129 | 30 |
+| spur | tt 226, ss 229, ff 261 | 30 |
+| output_edges | ss at -40 C and 1.71 V 698 | 30 |
+| outbuf_slope | tt 121, ss 112, ff 124 | 30 |
+| outbuf_drive | tt 75, ss 63, ff 70 | 30 |
+| oxide | tt 121, ss 117, ff 115 | 30 |
+| detector_gain | tt 79, ss 90, ff 87 | 30 |
+| vctrl_leak | at 125 C tt 8, ss 85, ff 6 | 30 |
+| vctrl_window | tt 7, ss 8, ff 9; ss at -40 C 8; ff at 125 C and 1.71 V 7 | 30 |
 | logic | 3 | 3 |
 
-The spur bench now settles three lock voltages a corner, so it takes about twice its former time. The loop bench's own log gives 12.1, 11.4 and 16.2 CPU minutes at tt, ss and ff.
+The loop bench's own log gives 19.3, 18.7 and 25.2 CPU minutes at tt, ss and ff. The CI run of f713611 on the same kind of machine took 1245 s and 126.6 CPU minutes, with the loop bench at 437, 416 and 572 s, the bank bench at 165 to 171 s and the flow at 455 s. The bank bench and the flow contain no block that changed since, and took 1.6 and 1.4 times as long here, so most of the rise is the machine's. The rest comes from `output_edges` (698 s, one deck) and from `detector_gain`, whose five pump copies each take a bias block of their own (20 s a corner before). The budget remains to be recovered.
 
 ## Crossings of the ranges
 
 `make crossings` runs each block's shortest bench from `bench/crossings.toml` at four crossings of the specification's ranges: ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot_low), and tt transistors at 1.8 V and 27 C with the slow passives (res and cap high, coil_q 10) and with the fast passives (res and cap low, coil_q 12). The QVCO core and the bank are simulated from their merged extraction, as in the sign-off configuration, and every other block from its schematic.
 
-Every figure below is from one `make crossings` run at commit bfa8b9b, which carries the bias block's buffer line and the output buffer of `doc/notes/outbuf-ss-cold-outputs.md` (run folder `/work/runs/cross_sweeps`).
+Every figure below is from one `make crossings` run at commit bfa8b9b, which carries the bias block's buffer line and the output buffer of `doc/notes/outbuf-ss-cold-outputs.md` (run folder `/work/runs/cross_sweeps`). The buffer line's OTA got a resistor tail and a longer pair after that run (`doc/notes/bias-buffer-line-convergence.md`); `bias_op` at ss_cold and ff_hot_low on a4e5062 reads the same buffer and QVCO currents (18.40 and 22.39 uA for the buffers, 13.53 and 31.96 uA for the QVCO), and the other benches were not run again.
 
 | Bench | ss_cold | ff_hot_low | tt, slow passives | tt, fast passives |
 |---|---|---|---|---|
@@ -86,8 +87,8 @@ The bias block's QVCO current spans 13.5 to 32.0 uA over the crossings, against 
 | Varactor peak oxide voltage | 1.91 V | 2.02 V | 2.20 V | `qvco_start`, as above; 1.95 V is the rating (finding 17) |
 | Bands, code 63 at 0.40 V to code 0 at 1.30 V | 3.570 to 4.598 GHz | 3.364 to 4.449 GHz | 3.787 to 4.756 GHz | `bank` |
 | Lock code, its varactor range and Kvco | 31, 48.4 MHz, 56.4 MHz/V | 20, 52.0 MHz, 62.3 MHz/V | 46, 50.3 MHz, 51.1 MHz/V | `bank` |
-| Output buffers: CML amplitude, output resistance | 0.298 V, 275 ohm | 0.274 V, 330 ohm | 0.314 V, 227 ohm | `outbuf_drive` |
-| Output buffers' power | 20.8 mW | 17.8 mW | | `outbuf_drive` |
+| Output buffers' CML output resistance | 274 ohm | 330 ohm | 226 ohm | `outbuf_drive`, CI run of 2f65a79 |
+| Output buffers' power | 21.7 mW | 18.5 mW | 25.5 mW | `outbuf_drive`, CI run of 2f65a79 |
 | Helper current, dead zone | 370 uA, 0.96 ns | 371 uA, 0.61 ns | 369 uA, 0.69 ns | `fll_deadzone` |
 | Filter R, C1, C2, zero | 13.0 kohm, 21.9 pF, 0.16 pF, 0.56 MHz | 15.5 kohm, 24.6 pF, 0.18 pF, 0.42 MHz | 10.9 kohm, 19.3 pF, 0.14 pF, 0.76 MHz | `filter_preset` |
-| Bias block start-up | 73 ns | 77 ns | 66 ns | `bias_op` |
+| Bias block start-up | 75 ns | 119 ns | 54 ns | `bias_op` on a4e5062, `signoff sim` at each corner |

@@ -32,7 +32,7 @@ The bias block has a buffer line. A small OTA forces na, the gate voltage of the
 | ss, -40 C | 13.7 uA | 18.4 uA |
 | ff, 125 C, 1.71 V | 32.5 uA | 22.3 uA |
 
-These are scratch op runs of the bias block alone (schematic). The line settles to 95 % 62 to 182 ns after bias_en at ff and ss, with up to 25 % of overshoot at ff, before the QVCO has started. By design it draws about 45 uA whenever bias_en is high, standby included.
+These are scratch op runs of the bias block alone (schematic). The line settles to 95 % 62 to 182 ns after bias_en at ff and ss, with up to 25 % of overshoot at ff, before the QVCO has started. By design it draws about 45 uA whenever bias_en is high, standby included. The OTA's tail and pair were changed afterwards so that ngspice's HSPICE-compatible mode converges (`bias-buffer-line-convergence.md`), with the same currents to 0.1 %.
 
 The buffer changed in three places:
 
