@@ -193,7 +193,7 @@ foreach run_code $&near_code 16
     end
     let window = (t_at ge t_first)*(t_at lt t_last)
     let peak = vecmax(w[1,n-1]*window)
-    let trough = -vecmax(-w[1,n-1]*window)
+    let trough = vecmin(w[1,n-1]*window + (1 - window)*2*vdd_run)
     echo "code $run_code, $out: $&ups rises past 90 % and $&downs falls past 10 % in 32 cycles, $&trough to $&peak V"
   end
   if k eq 0
