@@ -4,7 +4,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG = signoff/boxqlock.toml
 
-BENCHES = loop model bank spur logic qvco qvco_seq qvco_start bank_caps outbuf_drive outbuf_slope output_edges divider_speed \
+BENCHES = loop model bank spur logic qvco qvco_seq qvco_start bank_caps outbuf_drive outbuf_slope output_edges reset_start divider_speed \
           refpath_edges detector_gain filter_preset fll_deadzone bias_op vctrl_leak oxide outbuf_iq vctrl_window
 
 .PHONY: all test check signoff pending clean $(BENCHES)
@@ -28,6 +28,7 @@ test: all
 	./build/test_wave
 	./tests/test_loopmeas.sh
 	./tests/test_bank_dnl.sh
+	./tests/test_reset_start_measure.sh
 
 # One bench at one corner, e.g. make loop CORNER=ss
 $(BENCHES): all
