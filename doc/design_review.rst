@@ -566,3 +566,10 @@ findings were being mended.
      - serious
      - Buffer bias from na over res_high_po, stronger drivers.
      - Own row output_edges_ss_cold.
+   * - D7
+     - After reset at ss, -40 C and 1.71 V, i toggled 939 ns after vco_en,
+       past the first search window.
+     - serious
+     - Bypass gate held at vdd by an inverter; buffer OTA tail raised at
+       start.
+     - Own row reset_start_ss_cold.

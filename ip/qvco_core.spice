@@ -10,15 +10,21 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 
 * TAIL GATE FILTER
 * The diode's noise and the bias line's are mirrored 150 times into the tails, so the tail gates
-* sit behind a low-pass. xbf shorts its resistor while the core is off and for some 200 ns after
+* sit behind a low-pass. xbf shorts its resistor while the core is off and for some 400 ns after
 * enable, so that the line's start and the kick of the tails' turn-on settle through the diode
 * and not through the filter's 1.1 us. A capacitor beside the tails' own gates would slow the
 * line's start, which moves them on the 20 uA of the bias output.
+* The bypass gate is held at vdd by an inverter on the timer en_slow and falls only once the
+* timer crosses its threshold. When the bias starts with the core, the line takes some 300 ns
+* at ss and -40 C to come down from vdd, and a bypass gate that decayed from the start left
+* the tail gates behind on the filter.
 xrf ibias tgate vss sky130_fd_pr__res_xhigh_po_0p35 l=50 ; 370 kohm, pole near 140 kHz with the tails' 3 pF of gate
-xbf ibias enb_slow tgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 kohm on, small against the diode's 7 kohm
-xpe enb_slow en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; closes the bypass at once when the core turns off
-xre enb enb_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 300 kohm, with xce a 540 ns fall after enable
-xce enb_slow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+xbf ibias byp tgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries the line's 20 uA while the tails' gates slew
+xbp byp en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, little crowbar current on the slow input
+xbn byp en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpe en_slow enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; closes the bypass at once when the core turns off
+xre en en_slow vss sky130_fd_pr__res_xhigh_po_0p35 l=40 ; 300 kohm, with xce the bypass opens near 0.7 RC after enable
+xce en_slow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 
 * VARACTOR GATE BIAS
 * The divider is switched at its top, so the gates sit at vss while the core is off and rise

@@ -82,7 +82,7 @@ set coupling_nets {px_ip bx_ip px_qp bx_qp px_in bx_in px_qn bx_qn}
 # a quarter period apart. The tank and tap tracks are nearest the MIM row, where most of their
 # risers come from.
 # A vss shield (marked |) sits in the middle of each gap of the coupling stack.
-set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias tgate enb_slow en vbp | \
+set track_names [list vss vdd vctrl vbb pgb vvb vb1 vb2 vb3 dtop enb ibias tgate en_slow byp en vbp | \
     px_ip bx_ip | px_qp bx_qp | px_in bx_in | px_qn bx_qn | \
     cs bd pb pg vg1 vg2 vg3 tank_p - tank_n - tap]
 set y [expr {$track_base - $track_pitch}]
@@ -433,22 +433,34 @@ proc centre {} {
 }
 
 # TAIL GATE FILTER
-# In the MIM row between the two cores: the bypass and its pull-up on the left, the two resistors
-# in the middle and the delay capacitor on the right.
+# In the MIM row between the two cores: the bypass inverter, the bypass and the timer's reset on the
+# left, the two resistors in the middle and the timer capacitor on the right. The inverter stands
+# above the small MIM row's top edge, its PMOS over its NMOS, sharing their drain riser, with
+# the supply risers on the x of the centre's own vss and vdd risers.
 proc tail_filter {} {
-    mim 30 1 1 26 162 enb_slow vss
+    mim 30 1 1 26 162 en_slow vss
     res sky130_fd_pr__res_xhigh_po_0p35 50 1 -7.75 161.5 ibias tgate 4.0
-    res sky130_fd_pr__res_xhigh_po_0p35 40 1 -1.25 155 enb enb_slow 2.0
+    res sky130_fd_pr__res_xhigh_po_0p35 40 1 -1.25 155 en en_slow 2.0
 
-    set d [mos nfet_01v8 1 0.15 1 -30 150 source_u -32.5 drain_u -25.5]
+    set d [mos nfet_01v8 0.42 1 1 -38 150 source_u -39.5 drain_u -34 body_tie -1]
+    riser vss -39.5 150
+    riser byp -34 150
+    riser en_slow [dict get $d spine_u] [dict get $d spine_y]
+
+    set d [mos pfet_01v8 0.42 1 1 -35.5 158 source_u -37 drain_u -34 body_tie -1]
+    riser vdd -37 158
+    riser byp -34 158
+    riser en_slow [dict get $d spine_u] [dict get $d spine_y]
+
+    set d [mos nfet_01v8 2 0.15 1 -30 150 source_u -32.5 drain_u -25.5]
     riser ibias -32.5 150
     riser tgate -25.5 150
-    riser enb_slow [dict get $d spine_u] [dict get $d spine_y]
+    riser byp [dict get $d spine_u] [dict get $d spine_y]
 
-    set d [mos pfet_01v8 1 0.15 1 -19 150 source_u -22.5 drain_u -15.75 body_tie -1]
-    riser vdd -22.5 150
-    riser enb_slow -15.75 150
-    riser en [dict get $d spine_u] [dict get $d spine_y]
+    set d [mos nfet_01v8 1 0.15 1 -19 150 source_u -22.5 drain_u -15.75 body_tie -1]
+    riser vss -22.5 150
+    riser en_slow -15.75 150
+    riser enb [dict get $d spine_u] [dict get $d spine_y]
 }
 
 # DEEP N-WELL

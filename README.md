@@ -91,7 +91,7 @@ The `flow` bench takes the logic through the kit's OpenROAD flow in a temporary 
     make flow FLOW_RUN=/tmp/boxqlock-flow
     make flow-plot FLOW_RUN=/tmp/boxqlock-flow    # doc/plots/layout_ctrl.png from the flow's own picture
 
-`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `flow`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `output_edges` (at ss and -40 C), `detector_gain`, `vctrl_leak`, `oxide`, `vctrl_window`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
+`BENCH` is any bench of `signoff/boxqlock.toml`: `loop`, `model`, `logic`, `flow`, `qvco`, `bank`, `spur`, `qvco_start`, `qvco_seq`, `outbuf_drive`, `outbuf_slope`, `output_edges` and `reset_start` (both at -40 C, the temperature of their rows, at any corner), `detector_gain`, `vctrl_leak`, `oxide`, `vctrl_window`, and the block benches with no row (`bank_caps`, `outbuf_iq`, `divider_speed`, `refpath_edges`, `filter_preset`, `fll_deadzone`, `bias_op`).
 
 Runs outside CI, whose results are recorded in `doc/bench_results.md`:
 
@@ -99,6 +99,7 @@ Runs outside CI, whose results are recorded in `doc/bench_results.md`:
     make layout-plots       # doc/plots/layout_*.png from the GDS (needs PYTHON_EXE with the klayout module)
     make crossings          # each block's shortest bench at the crossings of the ranges (bench/crossings.toml)
     make sequence_corners   # qvco_seq at ss and ff
+    make reset_start_corners  # reset_start at tt, ss and ff at their own temperatures and at the four crossings
     make plots PLOT_LABEL="CI run of abc1234"         # doc/plots/ from the whole sign-off run in build/signoff/boxqlock (needs python3-matplotlib)
     make datasheet-table RUN="the CI run of abc1234"  # the electrical table of doc/datasheet.md from the same run
 

@@ -40,7 +40,7 @@ Every digital pin is 1.8 V CMOS, driven or received by sky130_fd_sc_hd cells or 
 | fll_en, fll_clear | in | CMOS | helper on, and its activity flags cleared |
 | preset | in | CMOS | vctrl and C1 switched to vmid (about 0.85 V) |
 | up_seen, dn_seen | out | CMOS | helper pulse beyond its dead zone since the last clear |
-| seq_ok | out | CMOS | high when Q lags I, low while the buffers are off |
+| seq_ok | out | CMOS | high when Q lags I, low while the buffers are off; with the buffers on and the QVCO not yet running it holds its state and can be high |
 | vctrl_high, vctrl_low | out | CMOS | vctrl above or below the lock-voltage window |
 | div32 | out | CMOS, 125 MHz in lock | divided I output, to ctrl's div_clk |
 | clk | out | CMOS, 62.5 MHz | reference divided by 2, to ctrl's clk. It stops when the reference stops |
@@ -86,7 +86,7 @@ The state number is bits 3:0 of the status register. Between reset and the first
 
 ### Start-up
 
-After reset the run enable bit is set, so ctrl leaves IDLE at once unless standby is asserted. bias_en must be high before rst_n is released, because the START wait also covers the bias start.
+After reset the run enable bit is set, so ctrl leaves IDLE at once unless standby is asserted. bias_en must be high when rst_n is released and may rise just before it, because the START wait also covers the bias start. With bias_en raised 16 ns before vco_en, i toggles every tank cycle 151, 211 and 94 ns after vco_en at tt, ss and ff and 323 ns at ss, -40 C and 1.71 V, the slowest crossing, so the QVCO and the buffers run before the first search window opens 384 ns after vco_en (`reset_start`, extracted QVCO core and bank, `doc/bench_results.md`). At that crossing seq_ok is read at the end of START before the QVCO runs, and reads the flop's held state.
 
 | Step | Ends when | Duration |
 |---|---|---|

@@ -6,15 +6,16 @@ The QVCO mirrors its 20 uA bias line 150 times into the two tails, so the noise 
 
 The tail gates now have a net of their own (tgate), fed from the diode node ibias through xrf, 370 kohm of res_xhigh_po. With the tails' 3 pF of gate capacitance this gives a pole near 140 kHz, well under the loop bandwidth of 5 to 7 MHz, where the bias term is largest. The gate capacitance is to the tails' own source, so above the pole the tails' vsg does not follow vdd ripple.
 
-At start-up the line must still settle through the diode. xbf, a small NMOS, shorts xrf while the core is off and for about 200 ns after enable. Its gate enb_slow is set at once by xpe when en falls and decays through xre (300 kohm) and xce (1.8 pF) after en rises, so the bypass opens gradually once the tails are on and the kick of their drains has settled. Every new device is in the free part of the MIM row between the two cores, and the two new nets have their own tracks (`layout/qvco_core.tcl`, proc tail_filter).
+At start-up the line must still settle through the diode. xbf, an NMOS 2 um wide, shorts xrf while the core is off and for 190 to 360 ns after enable, over the corners and crossings. Its gate byp is driven by an inverter (xbp, xbn) on the timer node en_slow, which rises through xre (300 kohm, from en) into xce (1.8 pF) and is pulled to vss at once by xpe when en falls. The bypass gate therefore stays at vdd while the line comes down from vdd with the bias, and falls within 6 to 21 ns once the timer crosses the inverter's threshold. An earlier bypass, whose gate decayed from vdd from the moment of enable, left the tail gates on the filter at ss and -40 C (`qvco-reset-start.md`). Every device is in the free part of the MIM row between the two cores, and the three nets tgate, en_slow and byp have their own tracks (`layout/qvco_core.tcl`, proc tail_filter).
 
 | Device | Size | Purpose |
 |---|---|---|
 | xrf | res_xhigh_po_0p35, l=50 | filter resistor, ibias to tgate |
-| xbf | nfet_01v8 w=1 l=0.15 | bypass of xrf, about 2 kohm on |
-| xpe | pfet_01v8 w=1 l=0.15 | pulls enb_slow to vdd while the core is off |
-| xre | res_xhigh_po_0p35, l=40 | delay resistor, enb to enb_slow |
-| xce | cap_mim_m3_1 30 x 30 | delay capacitor, 1.8 pF |
+| xbf | nfet_01v8 w=2 l=0.15 | bypass of xrf |
+| xbp, xbn | pfet_01v8 and nfet_01v8 w=0.42 l=1 | inverter from en_slow to the bypass gate byp |
+| xpe | nfet_01v8 w=1 l=0.15 | resets en_slow while the core is off |
+| xre | res_xhigh_po_0p35, l=40 | timer resistor, en to en_slow |
+| xce | cap_mim_m3_1 30 x 30 | timer capacitor, 1.8 pF |
 
 ## Bias deck
 
@@ -39,8 +40,8 @@ A scratch start run at tt (the model bench's start deck on the schematic core an
 
 | Attempt | Change | jitter_bias_ps tt, ss, ff | Run and commit | Source | Outcome |
 |---|---|---|---|---|---|
-| 1 | xrf 300 kohm and a 1.8 pF MIM on tgate, bypass as now | not run on the model bench | scratch copies of the bias deck (not kept) | schematic core | dropped, the bias start reached 376 ns at ss |
-| 2 | xrf 370 kohm on the tails' own gates, bypass as now | 0.019, 0.013, 0.027 (0.198, 0.142, 0.249 before) | r14_a1_tt, r14_a1_ss, r14_a1_ff, a89fb54 | model, extracted | kept |
+| 1 | xrf 300 kohm and a 1.8 pF MIM on tgate, with the first bypass | not run on the model bench | scratch copies of the bias deck (not kept) | schematic core | dropped, the bias start reached 376 ns at ss |
+| 2 | xrf 370 kohm on the tails' own gates, with the first bypass | 0.019, 0.013, 0.027 (0.198, 0.142, 0.249 before) | r14_a1_tt, r14_a1_ss, r14_a1_ff, a89fb54 | model, extracted | kept |
 
 ## Results
 
