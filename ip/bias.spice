@@ -74,10 +74,13 @@ xfast enb ed vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
 * res_high_po instead. na, the constant-gm device's own gate voltage, moves by under 30 mV
 * over the corners, which holds the swing within a few percent.
 * bg starts from vdd, and the buffers draw nothing until it has slewed about 1.2 V down on the
-* OTA's tail current into xbc. xbtf adds to the tail during the start pulse, so the buffers are
-* biased about 200 ns after enable at ss and -40 C, within ctrl's START wait.
+* OTA's tail current into xbc. xbrf adds to the tail during the start pulse, so the buffers are
+* biased about 230 ns after enable at ss and -40 C, within ctrl's START wait. A MOSFET straight
+* on bt left a loop deck at ff without an operating point in ngspice's HSPICE mode, as the
+* MOSFET tail had, so the switch sits behind its own resistor.
 xbt bt vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.4 ; 48 kohm, about 4 uA, where a MOSFET tail kept ngspice's HSPICE mode from converging
-xbtf bt fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about three times the tail during the start pulse
+xbrf bt bf vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.2 ; 24 kohm, about three times the tail during the start pulse
+xbtf bf fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, no MOSFET sits on bt itself
 xba bg na bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for inputs near 0.75 V, and at l=1 the pair kept that mode from converging too
 xbb bd bs bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbld bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
