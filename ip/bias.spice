@@ -74,18 +74,15 @@ xfast enb ed vss vss vdd vdd fast sky130_fd_sc_hd__nor2_1
 * res_high_po instead. na, the constant-gm device's own gate voltage, moves by under 30 mV
 * over the corners, which holds the swing within a few percent.
 * bg starts from vdd, and the buffers draw nothing until it has slewed about 1.2 V down on the
-* OTA's tail current into xbc. xbrf adds to the tail during the start pulse, so the buffers are
-* biased about 230 ns after enable at ss and -40 C, within ctrl's START wait. A MOSFET straight
-* on bt left a loop deck at ff without an operating point in ngspice's HSPICE mode, as the
-* MOSFET tail had, so the switch sits behind its own resistor.
+* OTA's tail current. xbc is therefore kept to 0.5 pF, and the buffers reach 90 % of their
+* current about 300 ns after enable at ss and -40 C, within ctrl's START wait. A start boost on the
+* tail node instead left loop decks without an operating point in ngspice's HSPICE mode.
 xbt bt vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=6.4 ; 48 kohm, about 4 uA, where a MOSFET tail kept ngspice's HSPICE mode from converging
-xbrf bt bf vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.2 ; 24 kohm, about three times the tail during the start pulse
-xbtf bf fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, no MOSFET sits on bt itself
 xba bg na bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt for inputs near 0.75 V, and at l=1 the pair kept that mode from converging too
 xbb bd bs bt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbld bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xblm bg bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbc vdd bg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the loop's dominant pole, well under the pole at bs
+xbc vdd bg sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF, the loop's dominant pole, traded against the start's slew
 xbp bs bg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.3 ps=63.5 ; 20 uA into xbr, wide to leave bg room above the pair
 xbra bs br1 vss sky130_fd_pr__res_high_po w=1 l=57 ; two segments, 37.8 kohm, 20 uA at tt
 xbrb br1 vss vss sky130_fd_pr__res_high_po w=1 l=57
