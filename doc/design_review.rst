@@ -570,6 +570,6 @@ findings were being mended.
      - After reset at ss, -40 C and 1.71 V, i toggled 939 ns after vco_en,
        past the first search window.
      - serious
-     - Bypass gate held at vdd by an inverter; buffer OTA tail raised at
-       start.
+     - Bypass gate held at vdd by an inverter; buffer line's compensation
+       capacitor halved.
      - Own row reset_start_ss_cold.

@@ -81,17 +81,17 @@ The bias block's QVCO current spans 13.5 to 32.0 uA over the crossings, against 
 
 ## Start after reset
 
-`make reset_start_corners` runs `reset_start` at tt, ss and ff at their own temperatures and at the four crossings of `bench/crossings.toml`, outside CI (the row reset_start_ss_cold is judged in CI at ss and -40 C). The figures below are from one run of the same commands on the sources of the tail-gate bypass and buffer-line start fix, with the QVCO core and bank extracted (run folders under `/work/runs/rs/ext`). The figure is the time from vco_en, raised 16 ns after bias_en, to the first rise of i from which it toggles rail to rail every tank cycle. The first search window opens 384 ns after vco_en.
+`make reset_start_corners` runs `reset_start` at tt, ss and ff at their own temperatures and at the four crossings of `bench/crossings.toml`, outside CI (the row reset_start_ss_cold is judged in CI at ss and -40 C). The figures below are from one run of the same commands on the sources of commit a99a483, with the QVCO core and bank extracted (run folders under `/work/runs/rs/ext3`). The figure is the time from vco_en, raised 16 ns after bias_en, to the first rise of i from which it toggles rail to rail every tank cycle. The first search window opens 384 ns after vco_en.
 
 | Corner | i runs after vco_en | Tank at code 32 |
 |---|---|---|
-| tt, 27 C | 151.2 ns | 3.751 GHz |
-| ss, 125 C | 210.7 ns | 3.574 GHz |
-| ff, -40 C | 94.4 ns | 3.882 GHz |
-| ss, -40 C, 1.71 V | 322.8 ns | 3.599 GHz |
-| ff, 125 C, 1.71 V | 119.3 ns | 3.809 GHz |
-| tt, slow passives | 184.1 ns | 3.614 GHz |
-| tt, fast passives | 121.4 ns | 3.848 GHz |
+| tt, 27 C | 207.6 ns | 3.745 GHz |
+| ss, 125 C | 226.2 ns | 3.564 GHz |
+| ff, -40 C | 174.3 ns | 3.889 GHz |
+| ss, -40 C, 1.71 V | 330.2 ns | 3.606 GHz |
+| ff, 125 C, 1.71 V | 128.8 ns | 3.806 GHz |
+| tt, slow passives | 268.4 ns | 3.613 GHz |
+| tt, fast passives | 155.1 ns | 3.853 GHz |
 
 ## Block figures at the sign-off corners
 

@@ -86,7 +86,7 @@ The state number is bits 3:0 of the status register. Between reset and the first
 
 ### Start-up
 
-After reset the run enable bit is set, so ctrl leaves IDLE at once unless standby is asserted. bias_en must be high when rst_n is released and may rise just before it, because the START wait also covers the bias start. With bias_en raised 16 ns before vco_en, i toggles every tank cycle 151, 211 and 94 ns after vco_en at tt, ss and ff and 323 ns at ss, -40 C and 1.71 V, the slowest crossing, so the QVCO and the buffers run before the first search window opens 384 ns after vco_en (`reset_start`, extracted QVCO core and bank, `doc/bench_results.md`). At that crossing seq_ok is read at the end of START before the QVCO runs, and reads the flop's held state.
+After reset the run enable bit is set, so ctrl leaves IDLE at once unless standby is asserted. bias_en must be high when rst_n is released and may rise just before it, because the START wait also covers the bias start. With bias_en raised 16 ns before vco_en, i toggles every tank cycle 208, 226 and 174 ns after vco_en at tt, ss and ff and 330 ns at ss, -40 C and 1.71 V, the slowest crossing, so the QVCO and the buffers run before the first search window opens 384 ns after vco_en (`reset_start`, extracted QVCO core and bank, `doc/bench_results.md`). At that crossing seq_ok is read at the end of START before the QVCO runs, and reads the flop's held state.
 
 | Step | Ends when | Duration |
 |---|---|---|
@@ -290,4 +290,4 @@ Peak-to-peak jitter from 10 mV of supply ripple against the ripple frequency, at
 
 ![Bank layout](plots/layout_bank.png)
 
-The drawn QVCO core (935.3 x 190.9 um) and bank (149.8 x 138.3 um), rendered by `make layout-plots` from the GDS that layout/qvco_core.tcl and layout/bank.tcl draw at f713611.
+The drawn QVCO core (935.3 x 190.9 um) and bank (149.8 x 138.3 um), rendered by `make layout-plots` from the GDS that layout/qvco_core.tcl draws at 80b74e8 and layout/bank.tcl at f713611.

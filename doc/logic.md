@@ -19,7 +19,7 @@ ctrl (rtl/ctrl.sv) runs on clk, the 62.5 MHz half of the reference, and counts d
 | RESTART | 10 | div_en | RestartOff (8 clk), then START or RESUME again |
 | WINDOW STEP | 11 | vco_en, div_en, preset | PresetWait (24 clk, 384 ns), then ACQUIRE with the helper |
 
-START covers the bias, QVCO and buffer start when bias_en rises with it after reset. The reset_start bench has i toggling every tank cycle 94 to 211 ns after vco_en at tt, ss and ff and 323 ns at ss, -40 C and 1.71 V, within the first search window's start at 384 ns but a few nanoseconds after seq_ok is read at that crossing. RESUME covers the QVCO start alone, since the bias stays on in standby. A wrong sequence (seq_ok low) restarts the QVCO, and the third wrong start in a row ends in FAIL. The Q buffer's flop holds its state while the QVCO has not started, so a high seq_ok does not show that the QVCO runs.
+START covers the bias, QVCO and buffer start when bias_en rises with it after reset. The reset_start bench has i toggling every tank cycle 174 to 226 ns after vco_en at tt, ss and ff and 330 ns at ss, -40 C and 1.71 V, within the first search window's start at 384 ns but about 10 ns after seq_ok is read at that crossing. RESUME covers the QVCO start alone, since the bias stays on in standby. A wrong sequence (seq_ok low) restarts the QVCO, and the third wrong start in a row ends in FAIL. The Q buffer's flop holds its state while the QVCO has not started, so a high seq_ok does not show that the QVCO runs.
 
 The helper step and the sampling step swap fll_en and ss_en in the same clk cycle. The helper's flags are synchronised, collected over 32-reference-cycle flag windows and cleared with fll_clear at the end of each. The frequency counter runs back-to-back windows of the same length beside them, and their counts against 64 are summed over a run of flag windows into a slip of div_clk against the reference.
 
