@@ -25,25 +25,25 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 | range_high | at least 4.10 GHz | 4.199 | 4.101 | 4.305 | extracted, `bank` |
 | band_overlap | at least 0.30 | 0.549 | 0.516 | 0.737 | extracted, `bank` |
 | iq_error, 16 samples at tt | within 3 deg | -1.17 to +1.29 | | | extracted, `qvco`, at the tanks |
-| iq_sigma (own), 16 samples at tt | at most 1 deg | 0.64 | | | extracted, `qvco`, at the tanks |
-| iq_mean (own), 16 samples at tt | within 0.5 deg | +0.16 | | | extracted, `qvco`, at the tanks |
-| iq_error_out (own), 16 samples at tt | within 3 deg | -2.54 to +2.38 | | | extracted, `qvco`, at i and q |
-| iq_sigma_out (own), 16 samples at tt | at most 1 deg | 1.56 (missed) | | | extracted, `qvco`, at i and q |
-| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.248 ps | 0.244 | 0.260 | model estimate, extracted, `model` (bias term 0.019, 0.013 and 0.025 ps) |
-| supply_jitter (stretch) | at most 3 ps | 2.06 ps | 1.25 | 5.04 (missed) | model, extracted, `model` |
-| ref_spur, worst of three lock voltages | at most -40 dBc | -80.4 | -81.4 | -76.0 | extracted, `spur` |
-| loop_bw, every band and lock voltage in the window | 3 to 8 MHz | 6.48 | 5.68 | 7.19 | model, extracted, `model` |
-| phase_margin, every band and lock voltage in the window | at least 50 deg | 52.32 | 50.92 | 51.04 | model, extracted, `model` |
-| fll_margin (own), the helper's loop | at least 45 deg | 60.0 | 65.9 | 53.7 | model, extracted, `model` |
-| cold_start | at most 20 us | 17.14 | 17.46 | 18.47 | model with the Verilated ctrl, extracted, `model` |
-| relock, at 125 C | at most 1000 ns | 364 | 262 | 246 | model, extracted, `model` at 125 C |
+| iq_sigma (own), 16 samples at tt | at most 1 deg | 0.63 | | | extracted, `qvco`, at the tanks |
+| iq_mean (own), 16 samples at tt | within 0.5 deg | -0.12 | | | extracted, `qvco`, at the tanks |
+| iq_error_out (own), 16 samples at tt | within 3 deg | -2.92 to +2.17 | | | extracted, `qvco`, at i and q |
+| iq_sigma_out (own), 16 samples at tt | at most 1 deg | 1.50 (missed) | | | extracted, `qvco`, at i and q |
+| jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.248 ps | 0.244 | 0.259 | model estimate, extracted, `model` (bias term 0.019, 0.013 and 0.026 ps) |
+| supply_jitter (stretch) | at most 3 ps | 2.04 ps | 1.27 | 4.95 (missed) | model, extracted, `model` |
+| ref_spur, worst of three lock voltages | at most -40 dBc | -80.4 | -81.4 | -75.9 | extracted, `spur` |
+| loop_bw, every band and lock voltage in the window | 3 to 8 MHz | 6.48 | 5.68 | 7.18 | model, extracted, `model` |
+| phase_margin, every band and lock voltage in the window | at least 50 deg | 52.32 | 50.92 | 51.09 | model, extracted, `model` |
+| fll_margin (own), the helper's loop | at least 45 deg | 60.0 | 65.9 | 53.8 | model, extracted, `model` |
+| cold_start | at most 20 us | 17.17 | 17.46 | 18.60 | model with the Verilated ctrl, extracted, `model` |
+| relock, at 125 C | at most 1000 ns | 238 | 250 | 224 | model, extracted, `model` at 125 C |
 | power, in lock | at most 36 mW at tt | 35.05 mW | | | extracted, `loop`, whole transistor loop |
-| lock_start | at least 50 ps | 80.0 ps | 74.3 | 82.5 | extracted, `loop`, settling run |
-| lock_tt and lock | at most 2 ps | 0.73 ps | 0.63 | 0.75 | extracted, `loop`, settling run |
-| agreement | at most 20 % | 6.4 % | 13.3 | 5.3 | model against the settling run on the fitted Kvco, extracted, `loop` |
+| lock_start | at least 50 ps | 80.0 ps | 74.7 | 82.5 | extracted, `loop`, settling run |
+| lock_tt and lock | at most 2 ps | 0.73 ps | 0.65 | 0.74 | extracted, `loop`, settling run |
+| agreement | at most 20 % | 6.5 % | 13.6 | 5.5 | model against the settling run on the fitted Kvco, extracted, `loop` |
 | transistor_count_min, _max (own) | 32 and 32 | 32 and 32 | 32 and 32 | 32 and 32 | extracted, `loop`, whole transistor loop |
 | transistor_correction_ok (own) | 1 | 1 | 1 | 1 | extracted, `loop`, whole transistor loop |
-| transistor_loop_share (own) | at least 0.5 | 0.90 | 0.84 | 0.87 | extracted, `loop`, whole transistor loop against the model |
+| transistor_loop_share (own) | at least 0.5 | 0.89 | 0.82 | 0.86 | extracted, `loop`, whole transistor loop against the model |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 of 103 | | | RTL around the model, `logic` (five listed misses) |
 | logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus, `logic` |
 | setup_slack, hold_slack | at least 0 ns | 0.674 and 0.121 ns | | | routed logic, worst of slow and fast, `flow` |
@@ -58,15 +58,16 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 | toggle_swing (own) | at most 0.25 V | 0.05 | 0.08 | 0.05 | schematic, `outbuf_drive` |
 | slope_regulation (own) | at most 15 % | 5.4 | 13.4 | 13.8 | schematic, `outbuf_slope` |
 | output_edges_ss_cold (own), ss at -40 C and 1.71 V | 0 missed edges | | 0 | | whole top level, extracted, `output_edges` |
+| reset_start_ss_cold (own), ss at -40 C and 1.71 V | at most 384 ns | | 330.2 | | whole top level, extracted, `reset_start` (tt, ss, ff and the other crossings run outside CI, `doc/bench_results.md`) |
 | sequence_from_lag, _lead (own) | 1 | 1 and 1 | | | extracted, `qvco_seq` at tt (ss and ff run outside CI, `doc/bench_results.md`) |
 | core_startup (qvco_core) | at least 2 | 3.09 | 2.55 | 3.79 | extracted core alone, `core_start` in `signoff/qvco_core.toml` |
 | bank_steps (bank) | dnl_lsb at most 0.5 | 0.047 | 0.027 | 0.134 | extracted bank alone, `bank_steps` in `signoff/bank.toml` |
 
-Every figure in the table comes from the whole sign-off run of `make check` by `.ci/run` on a clean clone of commit 2f65a79 with an empty HOME (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). The datasheet's electrical table (`doc/datasheet.md`) is generated from the same run. `signoff/pending` lists every row that is missed, with its reason.
+Every figure in the table comes from the whole sign-off run of `make check` by `.ci/run` on a clean clone of commit 82c8dd6 with an empty HOME (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). The datasheet's electrical table (`doc/datasheet.md`) is generated from the same run. `signoff/pending` lists every row that is missed, with its reason.
 
-That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff, the logic's OpenROAD flow among them, and of the project's own rows only iq_sigma_out is missed (1.56 deg against 1.0), which stands in `signoff/pending`. The stretch row supply_jitter is printed with its figure and misses at ff. The drawn blocks' own configurations both ended SIGNOFF PASS, and the three planted faults of the top level were caught: the logic fault by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at tt) and the pump's tail fault by loop_bw (9.41 MHz at ff). The bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The CI run took 35.4 minutes of wall time and 213.6 CPU minutes on 8 cores, over the project's budget of 30 and 180, and the loop bench at ff took 920 s of its 25 minutes, more than half. The bank bench, whose blocks have not changed since, ran about 1.5 times slower than in the CI run of f713611 on the same kind of machine (267 to 272 s against 165 to 171 s), which took 20.8 minutes and 126.6 CPU minutes. On this machine the budget is not met and remains to be recovered (`doc/bench_results.md` gives every bench's time).
+That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff, the logic's OpenROAD flow among them, and of the project's own rows only iq_sigma_out is missed (1.50 deg against 1.0), which stands in `signoff/pending`. The stretch row supply_jitter is printed with its figure and misses at ff. The drawn blocks' own configurations both ended SIGNOFF PASS, and the three planted faults of the top level were caught: the logic fault by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at tt) and the pump's tail fault by loop_bw (9.39 MHz at ff). The bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The CI run took 36.2 minutes of wall time and 222.5 CPU minutes on 8 cores, over the project's budget of 30 and 180, and the loop bench at ff took 949 s of its 25 minutes, more than half. The new reset_start bench took 556 s at ss and -40 C, within half of its 30-minute limit. The earlier CI run of f713611 on the same kind of machine took 20.8 minutes and 126.6 CPU minutes, and unchanged benches have run up to 1.6 times slower since, so most of the overrun is this machine. On this machine the budget is not met and remains to be recovered (`doc/bench_results.md` gives every bench's time in the run of 2f65a79).
 
-Other figures of that run: within the window the model's bands have Kvco from 50.2 to 68.1 MHz/V at tt, 50.7 to 67.5 at ss and 54.6 to 68.8 at ff. The fit of the transistor QVCO reads code 13 with Kvco 65.1 MHz/V and a lock voltage of 0.94 V at tt (code 5, 65.9 MHz/V and 0.87 V at ss, code 24, 66.2 MHz/V and 1.00 V at ff). The transistor deck's free-running QVCO then reads 5.18, 5.36 and 3.04 MHz above N fref at that voltage, and the bench moves the whole transistor loop's start by that much on the fitted Kvco. range_high at ss has 1 MHz to spare, since the coupling shields of the QVCO core lowered its frequency by about 0.2 % (`doc/notes/qvco-iq-systematic.md`). The plots below come from the same run (`make plots`): the tuning curves from the `bank` bench at tt, ss and ff and the lock transient from the `loop` bench's settling run at tt, both with the drawn blocks extracted, and the phase noise by source at tt and the supply-induced jitter against ripple frequency from the model on the `model` bench's parameter files.
+Other figures, from the earlier CI run of 2f65a79: within the window the model's bands have Kvco from 50.2 to 68.1 MHz/V at tt, 50.7 to 67.5 at ss and 54.6 to 68.8 at ff. The fit of the transistor QVCO reads code 13 with Kvco 65.1 MHz/V and a lock voltage of 0.94 V at tt (code 5, 65.9 MHz/V and 0.87 V at ss, code 24, 66.2 MHz/V and 1.00 V at ff). The transistor deck's free-running QVCO then reads 5.18, 5.36 and 3.04 MHz above N fref at that voltage, and the bench moves the whole transistor loop's start by that much on the fitted Kvco. range_high at ss has 1 MHz to spare, since the coupling shields of the QVCO core lowered its frequency by about 0.2 % (`doc/notes/qvco-iq-systematic.md`). The plots below come from the CI run of 82c8dd6 (`make plots`): the tuning curves from the `bank` bench at tt, ss and ff and the lock transient from the `loop` bench's settling run at tt, both with the drawn blocks extracted, and the phase noise by source at tt and the supply-induced jitter against ripple frequency from the model on the `model` bench's parameter files.
 
 ![Tuning curves](doc/plots/tuning.png)
 ![Lock transient](doc/plots/lock_tt.png)

@@ -4,6 +4,8 @@ These are block figures from the schematic that the README's results table does 
 
 ## Bench times in the CI run
 
+The last CI run, of 82c8dd6, took 2171 s of wall time and 222.5 CPU minutes, with the loop bench at ff 949 s and the new reset_start bench 556 s at ss and -40 C (from its run folder's file times). The table below is from the run of 2f65a79.
+
 The CI run of 2f65a79 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2126 s of wall time and 213.6 CPU minutes, over the budget of 30 minutes and 180 CPU minutes. `make check` ran the drawn blocks' configurations first (qvco_core 57 s, bank 22 s) and then the top level with 6 benches at once and two decks a bench in the loop and model benches, in 2006 s, of which the rows took 1606 s and the planted faults 399 s. The table gives each bench's wall time in seconds at each point that a row needs, read from the first and last file times of its run folder, against the bench's limit (25 minutes for `loop`, 20 for `flow`, 10 for `model`, 12 for `bank`, 3 for `logic` and signoff's 30 minutes for every deck). Two benches took more than half of their limit: the loop bench at ff (920 s of 750) and the flow (651 s of 600).
 
 | Bench | Wall time (s) | Limit (min) |
