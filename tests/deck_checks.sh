@@ -47,3 +47,22 @@ absent() {
 run() {
     (cd "$work" && SPICE_USERINIT_DIR="$work" timeout 300 ngspice -b "$1" > "$2" 2>&1)
 }
+
+# stub_deck OUT NAME=VALUE...: the stub $STUB with each parameter's default replaced, and the bench
+# $BENCH's control block
+stub_deck() {
+    local out=$1
+    shift
+    local edits=(-e "")
+    for p in "$@"; do edits+=(-e "s/\\b${p%%=*}=[^ ]*/$p/"); done
+    { sed "${edits[@]}" "$STUB"; sed -n '/^\.control/,/^\.endc/p' "$BENCH"; echo ".end"; } > "$out"
+}
+
+# stub_run NAME NAME=VALUE...: runs that deck as NAME.sp into NAME.log and prints the exit status
+stub_run() {
+    local name=$1
+    shift
+    stub_deck "$work/$name.sp" "$@"
+    run "$name.sp" "$name.log"
+    echo $?
+}

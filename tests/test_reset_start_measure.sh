@@ -7,35 +7,17 @@ cd "$(dirname "$0")/.."
 STUB=tests/cases/reset_start/stub.sp
 BENCH=bench/reset_start.sp
 
-# DECK FROM THE STUB AND THE BENCH
-# Each NAME=VALUE replaces that parameter's default in the stub.
-deck() {
-    local out=$1
-    shift
-    local edits=(-e "")
-    for p in "$@"; do edits+=(-e "s/\\b${p%%=*}=[^ ]*/$p/"); done
-    { sed "${edits[@]}" "$STUB"; sed -n '/^\.control/,/^\.endc/p' "$BENCH"; echo ".end"; } > "$out"
-}
-
-case_run() {
-    local name=$1
-    shift
-    deck "$work/$name.sp" "$@"
-    run "$name.sp" "$name.log"
-    echo $?
-}
-
 # A RUN FROM 300 NS
 # The first rise past 90 % comes 0.0293 of a period after i starts, 7.3 ps at 4 GHz, and is
 # read at the first time step past it, at most 20 ps later.
 log=$work/late.log
-status "late" 0 "$(case_run late)"
+status "late" 0 "$(stub_run late)"
 within "late" "$log" i_run_ns 300.007 300.028
 within "late" "$log" tank_ghz 3.98 4.02
 
 # A RUN FROM 150 NS
 log=$work/early.log
-status "early" 0 "$(case_run early on_ns=150 ftank=3.5e9)"
+status "early" 0 "$(stub_run early on_ns=150 ftank=3.5e9)"
 within "early" "$log" i_run_ns 150.008 150.029
 within "early" "$log" tank_ghz 3.48 3.52
 
@@ -43,36 +25,36 @@ within "early" "$log" tank_ghz 3.48 3.52
 # i starts at 100 ns and is held low from 105.125 to 107 ns, 28 periods after it started,
 # so its run starts at the first rise after 107 ns, 107.007 ns.
 log=$work/gap.log
-status "gap" 0 "$(case_run gap on_ns=100 gap_at_ns=105.125 gap_ns=1.875)"
+status "gap" 0 "$(stub_run gap on_ns=100 gap_at_ns=105.125 gap_ns=1.875)"
 within "gap" "$log" i_run_ns 107.007 107.028
 
 # HALF RATE
 # i toggles every second tank cycle, so it never runs, and the figure is the whole 1500 ns.
 log=$work/half.log
-status "half" 0 "$(case_run half on_ns=100 rate=0.5)"
+status "half" 0 "$(stub_run half on_ns=100 rate=0.5)"
 within "half" "$log" i_run_ns 1500 1500
 grep -q "does not toggle every tank cycle" "$log"
 status "half message" 0 $?
 
 # SHORT OF THE TOP RAIL
 log=$work/short.log
-status "short" 0 "$(case_run short on_ns=100 i_hi=1.53)"
+status "short" 0 "$(stub_run short on_ns=100 i_hi=1.53)"
 within "short" "$log" i_run_ns 1500 1500
 
 # SHORT OF THE BOTTOM RAIL
 log=$work/floor.log
-status "floor" 0 "$(case_run floor on_ns=100 i_lo=0.36)"
+status "floor" 0 "$(stub_run floor on_ns=100 i_lo=0.36)"
 within "floor" "$log" i_run_ns 1500 1500
 
 # NO OUTPUT
-deck "$work/missing.sp"
+stub_deck "$work/missing.sp"
 sed -i '/^Bi /d; /^Ri /d' "$work/missing.sp"
 run missing.sp missing.log
 status "i missing" 1 $?
 absent "i missing" "$work/missing.log" i_run_ns
 
 # NO TANK
-deck "$work/notank.sp"
+stub_deck "$work/notank.sp"
 sed -i 's/^xtop top_stub/xother top_stub/' "$work/notank.sp"
 run notank.sp notank.log
 status "tank missing" 1 $?
