@@ -10,7 +10,7 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 
 * TAIL GATE FILTER
 * The diode's noise and the bias line's are mirrored 150 times into the tails, so the tail gates
-* sit behind a low-pass. xbf shorts its resistor while the core is off and for some 400 ns after
+* sit behind a low-pass. xbf shorts its resistor while the core is off and for 190 to 360 ns after
 * enable, so that the line's start and the kick of the tails' turn-on settle through the diode
 * and not through the filter's 1.1 us. A capacitor beside the tails' own gates would slow the
 * line's start, which moves them on the 20 uA of the bias output.
