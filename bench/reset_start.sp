@@ -158,7 +158,9 @@ while finished eq 0
   end
 end
 
-let tank_ghz = 1e-9/period
+if period gt 0
+  let tank_ghz = 1e-9/period
+end
 if i_run_ns lt 0
   * i does not run by the end, so the whole run is the figure, and fails the row.
   let i_run_ns = (t_final - t_en)*1e9

@@ -46,6 +46,19 @@ log=$work/floor.log
 status "floor" 0 "$(stub_run floor on_ns=100 i_lo=0.36)"
 within "floor" "$log" i_run_ns 1500 1500
 
+# NO OSCILLATION
+# A tank that never starts leaves i still, so the figure is the whole 1500 ns, with no ngspice
+# error that would void the run.
+log=$work/still.log
+stub_deck "$work/still.sp" on_ns=2000
+sed -i 's/0\.4\*sin/0*sin/' "$work/still.sp"
+run still.sp still.log
+status "still" 0 $?
+within "still" "$log" i_run_ns 1500 1500
+within "still" "$log" tank_ghz 0 0
+grep -q "^Error" "$log"
+status "still, no ngspice error" 1 $?
+
 # NO OUTPUT
 stub_deck "$work/missing.sp"
 sed -i '/^Bi /d; /^Ri /d' "$work/missing.sp"
