@@ -1,4 +1,5 @@
-"""Electrical table of the datasheet, from a sign-off run's report.json and values.csv and the configuration's rows."""
+"""Electrical table of the datasheet, from a sign-off run's report.json and values.csv, the configuration's rows,
+the project's notes on rows and its list of open items."""
 
 import argparse
 import csv
@@ -105,6 +106,34 @@ def bench_sources(config, root):
     return sources
 
 
+# NOTES AND OPEN ITEMS
+def load_notes(path):
+    """Words that the table adds to a row's meaning, one string for each row name."""
+    notes = read_toml(path)
+    for name, note in notes.items():
+        if not isinstance(note, str) or not note.strip():
+            raise TableError(f"{path}: the note on {name} is not a line of text")
+    return notes
+
+
+def load_open_rows(path):
+    """Row names that the project's own lines of the pending list hold open (keys without a colon)."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise TableError(f"no {path}")
+    held = set()
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if line[0].isspace() or len(fields) < 2:
+            raise TableError(f"{path}:{number}: not a key followed by its reason: {line.strip()!r}")
+        if ":" not in fields[0]:
+            held.add(fields[0])
+    return held
+
+
 # REPORT
 def load_report(path):
     try:
@@ -189,7 +218,7 @@ def outside(row, found):
                (row.get("max") is not None and value > row["max"]) for value in found)
 
 
-def status_text(row, item, figures, corners):
+def status_text(row, item, figures, corners, held):
     # A stretch row gates nothing and has no item, so it is read from its figures.
     if row.get("stretch"):
         if any(corner not in figures for corner in corners):
@@ -198,13 +227,19 @@ def status_text(row, item, figures, corners):
     if item is None:
         return "missing from the report"
     if item["status"] == "pass":
-        return "met"
+        # The run met it, but the project's pending list holds it open
+        return "open" if row["name"] in held else "met"
     if item.get("pending"):
         return "open"
     return "missed"
 
 
-def table_row(row, values, statuses, sources, all_corners):
+def meaning_text(row, notes):
+    words = [text for text in (row.get("about", ""), notes.get(row["name"], "")) if text]
+    return "; ".join(words).replace("|", "/")
+
+
+def table_row(row, values, statuses, sources, all_corners, notes, held):
     name = row["name"] + (" (own)" if row["own"] else "")
     condition = condition_text(row)
     if condition:
@@ -223,11 +258,11 @@ def table_row(row, values, statuses, sources, all_corners):
             cells.append("missing")
     bench = row["figure"].split(".")[0]
     source = sources.get(bench, "not built")
-    return [name, row.get("about", "").replace("|", "/"), limit_text(row)] + cells + [status_text(row, statuses.get(row["name"]), figures, corners),
-                                            f"{source}, `{bench}`"]
+    status = status_text(row, statuses.get(row["name"]), figures, corners, held)
+    return [name, meaning_text(row, notes), limit_text(row)] + cells + [status, f"{source}, `{bench}`"]
 
 
-def section(config_path, report_path, root):
+def section(config_path, report_path, root, notes, held):
     """One configuration's rows with the figures of its run."""
     config, rows, corners = load_config(root / config_path, root)
     verdict, statuses = load_report(report_path)
@@ -237,7 +272,7 @@ def section(config_path, report_path, root):
         raise TableError(f"values.csv has rows that no [[spec]] names: {', '.join(stray)}")
     sources = bench_sources(config, root)
     return {"config": config_path, "verdict": verdict,
-            "rows": [(row, table_row(row, values, statuses, sources, corners)) for row in rows]}
+            "rows": [(row, table_row(row, values, statuses, sources, corners, notes, held)) for row in rows]}
 
 
 def markdown(top, blocks, run):
@@ -270,6 +305,10 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run's name, printed at the table's head")
     parser.add_argument("--config", default="signoff/boxqlock.toml")
     parser.add_argument("--root", default=".")
+    parser.add_argument("--notes", default="doc/table_notes.toml",
+                        help="words added to rows' meanings, a TOML string for each row name (under --root)")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="the pending list; a key without a colon that names a row holds it open (under --root)")
     parser.add_argument("--doc", help="write the table between the markers of this file, else print it")
     parser.add_argument("--block", nargs=2, action="append", default=[], metavar=("REPORT", "CONFIG"),
                         help="a drawn block's report.json from the same run and its configuration")
@@ -277,8 +316,14 @@ def main(argv=None):
 
     try:
         root = Path(args.root)
-        top = section(args.config, args.report, root)
-        blocks = [section(config, report, root) for report, config in args.block]
+        notes = load_notes(root / args.notes)
+        held = load_open_rows(root / args.pending)
+        top = section(args.config, args.report, root, notes, held)
+        blocks = [section(config, report, root, notes, held) for report, config in args.block]
+        named = {row["name"] for part in [top] + blocks for row, cells in part["rows"]}
+        unknown = sorted(set(notes) - named)
+        if unknown:
+            raise TableError(f"{args.notes} has notes on rows that no [[spec]] names: {', '.join(unknown)}")
         table = markdown(top, blocks, args.run)
         count = len(top["rows"]) + sum(len(block["rows"]) for block in blocks)
         if args.doc:

@@ -13,8 +13,9 @@ import datasheet_table  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
 
-def run(report, doc=None, config="config.toml", blocks=()):
-    argv = [str(report), "--run", "case run", "--root", str(CASES), "--config", config]
+def run(report, doc=None, config="config.toml", blocks=(), notes="notes.toml", pending="pending"):
+    argv = [str(report), "--run", "case run", "--root", str(CASES), "--config", config,
+            "--notes", notes, "--pending", pending]
     for block_report, block_config in blocks:
         argv += ["--block", str(block_report), block_config]
     if doc:
@@ -61,7 +62,8 @@ class KnownTable(unittest.TestCase):
 
     def test_corners_in_order(self):
         self.assertEqual(row(self.table, "range_low"),
-                         "| range_low | lowest frequency reached | at most 3.9 GHz | 3.434 | 3.266 | 3.616 | met | extracted, `bank` |")
+                         "| range_low | lowest frequency reached; read at the bank's lowest code / both ends | at most 3.9 GHz | "
+                         "3.434 | 3.266 | 3.616 | met | extracted, `bank` |")
 
     def test_temperature_and_model(self):
         self.assertEqual(row(self.table, "relock"),
@@ -78,10 +80,19 @@ class KnownTable(unittest.TestCase):
 
     def test_samples_span(self):
         self.assertEqual(row(self.table, "iq_error"),
-                         "| iq_error, 4 samples |  | within ±3 deg | -2.166 to 1.25 |  |  | met | extracted, `qvco` |")
+                         "| iq_error, 4 samples | read at the tanks | within ±3 deg | -2.166 to 1.25 |  |  | met | extracted, `qvco` |")
 
     def test_statistic(self):
         self.assertIn("| iq_sigma (own), sigma of 4 samples |  | at most 1 deg | 0.6419 |", self.table)
+
+    def test_met_row_held_open(self):
+        self.assertTrue(row(self.table, "iq_sigma (own)").endswith("| 0.6419 |  |  | open | extracted, `qvco` |"))
+
+    def test_held_row_missed_stays_missed(self):
+        self.assertIn("| 3.332 | missed |", row(self.table, "window_high_error (own)"))
+
+    def test_unheld_met_row(self):
+        self.assertIn("| 3.935 | 3.847 | 4.514 | met |", row(self.table, "standby_leak (own)"))
 
     def test_rtl_bench(self):
         self.assertEqual(row(self.table, "logic_bench"), "| logic_bench |  | at most 0 | 0 |  |  | met | RTL, `logic` |")
@@ -199,6 +210,33 @@ class Refused(unittest.TestCase):
 
     def test_row_without_spec(self):
         self.refused("stray", "spur_worst_lock")
+
+    def refused_input(self, words, **files):
+        status, out, err = run(CASES / "run" / "report.json", **files)
+        self.assertEqual(status, 1)
+        self.assertEqual(out, "")
+        self.assertIn(words, err)
+
+    def test_missing_notes(self):
+        self.refused_input("no_such_notes.toml", notes="no_such_notes.toml")
+
+    def test_garbled_notes(self):
+        self.refused_input("notes_garbled.toml", notes="notes_garbled.toml")
+
+    def test_note_not_text(self):
+        self.refused_input("the note on range_low is not a line of text", notes="notes_number.toml")
+
+    def test_note_on_no_row(self):
+        self.refused_input("notes on rows that no [[spec]] names: spur_worst_lock", notes="notes_stray.toml")
+
+    def test_missing_pending(self):
+        self.refused_input("no_such_pending", pending="no_such_pending")
+
+    def test_pending_key_without_reason(self):
+        self.refused_input("pending_bare:2: not a key followed by its reason: 'iq_sigma'", pending="pending_bare")
+
+    def test_pending_wrapped_reason(self):
+        self.refused_input("pending_indented:3:", pending="pending_indented")
 
     def test_missing_deck(self):
         status, out, err = run(CASES / "run" / "report.json", config="config_missing_deck.toml")
