@@ -474,11 +474,11 @@ model's parameter files and a whole sign-off run on a clean clone. Findings
        the buffers' timing variance, are 10/0.2 um. The buffers' own
        mismatch is still about 1.41 deg against its 0.6 deg share.
      - ``qvco`` bench, 16 samples at tt: own rows iq_mean (tanks, within
-       0.5 deg, +0.158), iq_sigma_out (outputs, at most 1.0 deg), iq_sigma
-       and iq_error_out (-2.77 to +2.19 deg). iq_sigma_out reads 1.54 deg
-       and stands in ``signoff/pending`` with three recorded attempts on
-       the buffer (best 1.18 deg, which fails toggle_swing at ss and the
-       power row).
+       0.5 deg), iq_sigma_out (outputs, at most 1.0 deg), iq_sigma and
+       iq_error_out. In the CI run of 82c8dd6 iq_mean reads -0.12 deg and
+       iq_sigma_out 1.50 deg, which stands in ``signoff/pending`` with
+       three recorded attempts on the buffer (best 1.18 deg, which fails
+       toggle_swing at ss and the power row).
    * - 32
      - The spur bench held vctrl at 0.85 V, where the sampling pump's idle
        outputs sat. At the window's edges it read -59.9, -62.4 and -58.2
@@ -573,3 +573,16 @@ findings were being mended.
      - Bypass gate held at vdd by an inverter; buffer line's compensation
        capacitor halved.
      - Own row reset_start_ss_cold.
+   * - D8
+     - Fixed mismatch samples other than the ``qvco`` bench's 16 put i and
+       q outside ±3 deg; the tanks stayed within.
+     - moderate
+     - None yet: the buffers' timing mismatch, as for iq_sigma_out.
+     - iq_error_out held open in ``signoff/pending``.
+   * - D9
+     - The relock figures came from a model whose QVCO holds its tuning
+       curve from enable; the extracted QVCO's frequency keeps rising after
+       each enable.
+     - minor
+     - Each relock figure says so.
+     - Datasheet and README relock entries.

@@ -21,13 +21,13 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.429 | 3.265 | 3.611 | extracted, `bank` |
-| range_high | at least 4.10 GHz | 4.199 | 4.101 | 4.305 | extracted, `bank` |
-| band_overlap | at least 0.30 | 0.549 | 0.516 | 0.737 | extracted, `bank` |
-| iq_error, 16 samples at tt | within 3 deg | -1.17 to +1.29 | | | extracted, `qvco`, at the tanks |
+| range_low | at most 3.90 GHz | 3.438 | 3.265 | 3.611 | extracted, `bank` |
+| range_high | at least 4.10 GHz | 4.204 | 4.103 | 4.310 | extracted, `bank` |
+| band_overlap | at least 0.30 | 0.492 | 0.578 | 0.719 | extracted, `bank` |
+| iq_error, 16 samples at tt | within 3 deg | -1.11 to +1.10 | | | extracted, `qvco`, read at the tanks (differential crossings), not at i and q |
 | iq_sigma (own), 16 samples at tt | at most 1 deg | 0.63 | | | extracted, `qvco`, at the tanks |
 | iq_mean (own), 16 samples at tt | within 0.5 deg | -0.12 | | | extracted, `qvco`, at the tanks |
-| iq_error_out (own), 16 samples at tt | within 3 deg | -2.92 to +2.17 | | | extracted, `qvco`, at i and q |
+| iq_error_out (own), 16 samples at tt | within 3 deg | -2.92 to +2.17 (open) | | | extracted, `qvco`, at i and q; the 16 samples of the CI run lie within ±3 deg, but other mismatch samples fail it, as the sigma of 1.50 deg implies |
 | iq_sigma_out (own), 16 samples at tt | at most 1 deg | 1.50 (missed) | | | extracted, `qvco`, at i and q |
 | jitter, 10 kHz to 100 MHz | at most 1.5 ps at tt | 0.248 ps | 0.244 | 0.259 | model estimate, extracted, `model` (bias term 0.019, 0.013 and 0.026 ps) |
 | supply_jitter (stretch) | at most 3 ps | 2.04 ps | 1.27 | 4.95 (missed) | model, extracted, `model` |
@@ -36,7 +36,7 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 | phase_margin, every band and lock voltage in the window | at least 50 deg | 52.32 | 50.92 | 51.09 | model, extracted, `model` |
 | fll_margin (own), the helper's loop | at least 45 deg | 60.0 | 65.9 | 53.8 | model, extracted, `model` |
 | cold_start | at most 20 us | 17.17 | 17.46 | 18.60 | model with the Verilated ctrl, extracted, `model` |
-| relock, at 125 C | at most 1000 ns | 238 | 250 | 224 | model, extracted, `model` at 125 C |
+| relock, at 125 C | at most 1000 ns | 238 | 250 | 224 | model, extracted, `model` at 125 C; from the model, whose QVCO has no frequency rise after enable; the extracted QVCO's frequency keeps rising for longer than this after each enable, which lengthens the relock |
 | power, in lock | at most 36 mW at tt | 35.05 mW | | | extracted, `loop`, whole transistor loop |
 | lock_start | at least 50 ps | 80.0 ps | 74.7 | 82.5 | extracted, `loop`, settling run |
 | lock_tt and lock | at most 2 ps | 0.73 ps | 0.65 | 0.74 | extracted, `loop`, settling run |
@@ -50,8 +50,8 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 | route_violations, derate | 0, at least 5 % | 0 and 5.00 % | | | routed logic, `flow` |
 | window_high_error, window_low_error (own) | within 20 mV | -3.2 and -0.8 | -15.6 and -9.6 | +10.1 and +8.9 | schematic, `vctrl_window` |
 | the same at two crossings (own) | within 20 mV | | -5.4 and -1.8 at -40 C | +6.4 and +6.0 at 125 C, 1.71 V | schematic, `vctrl_window` |
-| oxide_peak_v (own) | at most 1.95 V | 1.816 | 1.725 | 1.905 | extracted, `oxide` |
-| body_forward_bias (own), at 125 C | at most 0.35 V | 0.186 | 0.154 | 0.235 | extracted, `qvco_start` at 125 C |
+| oxide_peak_v (own) | at most 1.95 V | 1.817 | 1.725 | 1.905 | extracted, `oxide` |
+| body_forward_bias (own), at 125 C | at most 0.35 V | 0.186 | 0.158 | 0.235 | extracted, `qvco_start` at 125 C |
 | standby_leak (own), at 125 C | at most 5 nA | 3.89 | 3.83 | 3.54 | extracted, `vctrl_leak` |
 | detector_charge (own) | within 15 % | -1.8 % | -11.3 % | +10.7 % | schematic, `detector_gain` |
 | startup_gain_ss (own) | at least 2 | | 2.49 | | extracted, `qvco_start` |
@@ -65,7 +65,7 @@ ref 125 MHz --> refpath --smp, pulse--> sspd --hold--> sspump --+
 
 Every figure in the table comes from the whole sign-off run of `make check` by `.ci/run` on a clean clone of commit 82c8dd6 with an empty HOME (the CI run), with the QVCO core and the bank simulated from their drawn layouts, extracted (capacitance only, fingers merged). "extracted" marks a figure from a bench that includes the drawn blocks; the other blocks are schematics. The model's figures are the C++ loop model's, with parameters that the `model` bench measures from the blocks at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise` and the QVCO's impulse sensitivity function), not from a noisy simulation, and the reference's phase noise floor (-150 dBc/Hz) is an assumption. The loop figures come from the specification's two-run form (README section below). The datasheet's electrical table (`doc/datasheet.md`) is generated from the same run. `signoff/pending` lists every row that is missed, with its reason.
 
-That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff, the logic's OpenROAD flow among them, and of the project's own rows only iq_sigma_out is missed (1.50 deg against 1.0), which stands in `signoff/pending`. The stretch row supply_jitter is printed with its figure and misses at ff. The drawn blocks' own configurations both ended SIGNOFF PASS, and the three planted faults of the top level were caught: the logic fault by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at tt) and the pump's tail fault by loop_bw (9.39 MHz at ff). The bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The CI run took 36.2 minutes of wall time and 222.5 CPU minutes on 8 cores, over the project's budget of 30 and 180, and the loop bench at ff took 949 s of its 25 minutes, more than half. The new reset_start bench took 556 s at ss and -40 C, within half of its 30-minute limit. The earlier CI run of f713611 on the same kind of machine took 20.8 minutes and 126.6 CPU minutes, and unchanged benches have run up to 1.6 times slower since, so most of the overrun is this machine. On this machine the budget is not met and remains to be recovered (`doc/bench_results.md` gives every bench's time in the run of 2f65a79).
+That run ended SIGNOFF OPEN: every row of the specification is met at tt, ss and ff, the logic's OpenROAD flow among them, and of the project's own rows only iq_sigma_out is missed (1.50 deg against 1.0), which stands in `signoff/pending`. iq_error_out is met by the run's 16 samples but stands open there too, since other mismatch samples fail it. The stretch row supply_jitter is printed with its figure and misses at ff. The drawn blocks' own configurations both ended SIGNOFF PASS, and the three planted faults of the top level were caught: the logic fault by logic_bench, the buffer's coupling fault by toggle_swing (0.32 V at tt) and the pump's tail fault by loop_bw (9.39 MHz at ff). The bank's layout fault (a bit drawn with three columns of units) is caught by LVS. The CI run took 36.2 minutes of wall time and 222.5 CPU minutes on 8 cores, over the project's budget of 30 and 180, and the loop bench at ff took 949 s of its 25 minutes, more than half. The new reset_start bench took 556 s at ss and -40 C, within half of its 30-minute limit. The earlier CI run of f713611 on the same kind of machine took 20.8 minutes and 126.6 CPU minutes, and unchanged benches have run up to 1.6 times slower since, so most of the overrun is this machine. On this machine the budget is not met and remains to be recovered (`doc/bench_results.md` gives every bench's time in the run of 2f65a79).
 
 Other figures, from the earlier CI run of 2f65a79: within the window the model's bands have Kvco from 50.2 to 68.1 MHz/V at tt, 50.7 to 67.5 at ss and 54.6 to 68.8 at ff. The fit of the transistor QVCO reads code 13 with Kvco 65.1 MHz/V and a lock voltage of 0.94 V at tt (code 5, 65.9 MHz/V and 0.87 V at ss, code 24, 66.2 MHz/V and 1.00 V at ff). The transistor deck's free-running QVCO then reads 5.18, 5.36 and 3.04 MHz above N fref at that voltage, and the bench moves the whole transistor loop's start by that much on the fitted Kvco. range_high at ss has 1 MHz to spare, since the coupling shields of the QVCO core lowered its frequency by about 0.2 % (`doc/notes/qvco-iq-systematic.md`). The plots below come from the CI run of 82c8dd6 (`make plots`): the tuning curves from the `bank` bench at tt, ss and ff and the lock transient from the `loop` bench's settling run at tt, both with the drawn blocks extracted, and the phase noise by source at tt and the supply-induced jitter against ripple frequency from the model on the `model` bench's parameter files.
 
@@ -156,8 +156,8 @@ The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO p
 | `flow/` | the configuration, SDC and script that take `ctrl.sv` through the kit's OpenROAD flow (`doc/flow.md`) |
 | `model/` | the C++ event-driven loop model around the Verilated ctrl (`model/README.md` gives its equations) |
 | `bench/` | ngspice decks of the block benches and the loop runs; `bench/model/` holds the block measurements for the model, `bench/behav/` the settling run's top level, `bench/logic/` the logic's self-checking bench, `bench/crossings.toml` the crossings |
-| `tools/` | `loop_bench` (the `loop` and `model` benches), `model_params.py` and `spicerun.py` (block measurements and the deck runner), `loopmeas` (C++ measurement of crossings, phase, drift, power and the model comparison), `plots.py`, `datasheet_table.py` (the datasheet's electrical table from a run's report) |
+| `tools/` | `loop_bench` (the `loop` and `model` benches), `model_params.py` and `spicerun.py` (block measurements and the deck runner), `loopmeas` (C++ measurement of crossings, phase, drift, power and the model comparison), `plots.py`, `datasheet_table.py` (the datasheet's electrical table from a run's report, with the words of `doc/table_notes.toml` and the rows that `signoff/pending` holds open) |
 | `tests/` | unit tests of every measurement and of the model, the logic's reset test, the planted faults in `tests/faults/`, and their inputs in `tests/cases/` |
-| `doc/` | the datasheet, the design review table, the block bench results, the plots and the notes on design failures |
+| `doc/` | the datasheet, the words that its electrical table adds to rows (`table_notes.toml`), the design review table, the block bench results, the plots and the notes on design failures |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `mk/` | each part's make rules, included by the Makefile |

@@ -85,6 +85,8 @@ The `Loop` class in `model/loop.hpp` offers stimulus hooks (standby, reference r
 
 A wrong-sequence start only sets seq_ok low. The QVCO's frequency in the wrong mode is not modelled, since the ctrl must restart it before any loop acts.
 
+After an enable the model's QVCO runs on its tuning curve at once. The extracted QVCO's frequency keeps rising after each enable, from its slow internal bias nodes, and that rise is not modelled, so relock_ns is shorter than the transistors' relock.
+
 `nominal_params("tt" | "ss" | "ff")` gives the plan's first-cut values (`--nominal CORNER`), for work before measured files exist. They are not measurements. Their flag thresholds equal the dead zone, as the plan sets a flag for any pulse past it.
 
 ## Build and tests

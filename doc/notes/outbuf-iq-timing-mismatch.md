@@ -184,6 +184,8 @@ The attempt adds 3.9 mW to both buffers at tt. The loop bench read 34.76 mW for 
 
 The buffer path's share is not met, and the row is out of reach with this buffer architecture. The IP carries attempt 2 and the divider trim of `qvco-iq-systematic.md`, and the qvco bench reads 1.54 deg for iq_sigma_out and -2.77 to +2.19 deg at the outputs, so iq_error_out is met (`/work/runs/wt_iq2/att2_qvco_tt_16`). The best recorded figure is attempt 3's 1.18 deg, which fails toggle_swing at ss and would miss the power row. With a self-bias node fast enough for the toggle search at ss the same buffer reads 2.59 deg. Attempt 1 read 1.34 deg on other draws but is out for the loop bench's CPU. Sixteen samples leave each sigma uncertain by about 18 %.
 
+That iq_error_out is met rests on those 16 samples. In the CI run of 82c8dd6 they read -2.92 to +2.17 deg with iq_sigma_out at 1.50 deg, and with a sigma of that size other mismatch samples fall outside ±3 deg, so `signoff/pending` holds iq_error_out open beside iq_sigma_out.
+
 Reaching 1.0 deg from attempt 3 needs the buffers' variance to fall by another third, which is about 1.5 times the area of attempt 3's chain again. Four times the area already costs 3.9 mW and the toggle search at ss, so area can't get there within the power row. Meeting the row needs a different buffer, for example a duty-cycle loop on the self-biased stage (below), shown first not to slow the loop bench.
 
 ## What is left
