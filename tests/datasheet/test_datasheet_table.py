@@ -187,8 +187,8 @@ class Order(unittest.TestCase):
 
 # BAD INPUT
 class Refused(unittest.TestCase):
-    def refused(self, folder, words):
-        status, out, err = run(CASES / folder / "report.json")
+    def refused(self, folder, words, **options):
+        status, out, err = run(CASES / folder / "report.json", **options)
         self.assertEqual(status, 1)
         self.assertEqual(out, "")
         self.assertIn(words, err)
@@ -211,37 +211,29 @@ class Refused(unittest.TestCase):
     def test_row_without_spec(self):
         self.refused("stray", "spur_worst_lock")
 
-    def refused_input(self, words, **files):
-        status, out, err = run(CASES / "run" / "report.json", **files)
-        self.assertEqual(status, 1)
-        self.assertEqual(out, "")
-        self.assertIn(words, err)
-
     def test_missing_notes(self):
-        self.refused_input("no_such_notes.toml", notes="no_such_notes.toml")
+        self.refused("run", "no_such_notes.toml", notes="no_such_notes.toml")
 
     def test_garbled_notes(self):
-        self.refused_input("notes_garbled.toml", notes="notes_garbled.toml")
+        self.refused("run", "notes_garbled.toml", notes="notes_garbled.toml")
 
     def test_note_not_text(self):
-        self.refused_input("the note on range_low is not a line of text", notes="notes_number.toml")
+        self.refused("run", "the note on range_low is not a line of text", notes="notes_number.toml")
 
     def test_note_on_no_row(self):
-        self.refused_input("notes on rows that no [[spec]] names: spur_worst_lock", notes="notes_stray.toml")
+        self.refused("run", "notes on rows that no [[spec]] names: spur_worst_lock", notes="notes_stray.toml")
 
     def test_missing_pending(self):
-        self.refused_input("no_such_pending", pending="no_such_pending")
+        self.refused("run", "no_such_pending", pending="no_such_pending")
 
     def test_pending_key_without_reason(self):
-        self.refused_input("pending_bare:2: not a key followed by its reason: 'iq_sigma'", pending="pending_bare")
+        self.refused("run", "pending_bare:2: not a key followed by its reason: 'iq_sigma'", pending="pending_bare")
 
     def test_pending_wrapped_reason(self):
-        self.refused_input("pending_indented:3:", pending="pending_indented")
+        self.refused("run", "pending_indented:3:", pending="pending_indented")
 
     def test_missing_deck(self):
-        status, out, err = run(CASES / "run" / "report.json", config="config_missing_deck.toml")
-        self.assertEqual(status, 1)
-        self.assertIn("no_such_deck.sp", err)
+        self.refused("run", "no_such_deck.sp", config="config_missing_deck.toml")
 
 
 # WRITING THE DOCUMENT
