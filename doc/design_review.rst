@@ -586,3 +586,9 @@ findings were being mended.
      - minor
      - Each relock figure says so.
      - Datasheet and README relock entries.
+   * - D10
+     - Since the bias block's buffer line, gmin and source stepping find
+       no operating point for the whole macro at ff without a held start.
+     - minor
+     - The README gives the held start that the transistor loop deck uses.
+     - ``loop`` bench at ff.
