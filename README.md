@@ -130,7 +130,7 @@ The QVCO fit (`bench/loop_fit.sp`) runs the whole top level, `ip/boxqlock.spice`
 
 The settling run (`bench/loop_settle.sp`, top level `bench/behav/boxqlock_settle.spice`) replaces the QVCO and the dividers by the fitted behavioural model and keeps every other block of the I path and the disabled helper as transistors. The behavioural QVCO draws nothing from vctrl, so a kit MIM capacitor stands there for the QVCO's control input. `bench/behav/varactor_load.sp` measures that input's capacitance at 1 GHz, as the model's filter bench reads C2, at the fit's code and lock voltage, together with two kit MIM squares from which the bench sizes the capacitor at the corner. The first reference edge comes at 50 ns, once the output buffer's delay has settled. The run starts with the CML crossing about 80 ps from the sampling instant and follows the first edge for 410 ns, since the filter's zero leaves a tail of a few ps that takes some 300 ns to settle at ff (`doc/notes/loop-settle-tail.md`).
 
-The transistor run (`bench/loop_transistor.sp`) is the whole top level. A first run of the same deck up to 20 ns at the fitted lock voltage reads the QVCO's free-running frequency, and the ten-cycle run starts at the lock voltage moved by that offset over the fitted Kvco. After 20 ns the deck's control block reads the free-running frequency again over the last 5.5 ns (`transistor_free_offset_mhz`), places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. In ngspice's HSPICE-compatible mode, which the kit's `spinit` sets, the whole macro's operating point at ff is found only from a held start, which is how this deck begins: vctrl and C1 at the lock voltage, and the tanks, the taps and each buffer's vg, pk, vm and cmx at their running means, the levels that the fit point nearer lock settled to (both sides of each pair at their common mean), set by `.ic`, with the sampler on, the sampling pump off until 0.1 ns and the reference held low, and `.options klu rshunt=1e12 abstol=1e-10`. The class-C gates, the tails and the buffers' pair inputs are left free, since holding them too left the ff operating point unsolved. Without the held start, or without the 1 Tohm shunt on every node (`rshunt`, under 13 nA in all), gmin and source stepping failed at ff.
+The transistor run (`bench/loop_transistor.sp`) is the whole top level. A first run of the same deck up to 20 ns at the fitted lock voltage reads the QVCO's free-running frequency, and the ten-cycle run starts at the lock voltage moved by that offset over the fitted Kvco. After 20 ns the deck's control block reads the free-running frequency again over the last 5.5 ns (`transistor_free_offset_mhz`), places the first reference edge 30 ps from the predicted lock against the running QVCO, and the run goes on for ten reference cycles and 1.5 ns. In ngspice's HSPICE-compatible mode (`ngbehavior=hsa`, as the kit's ngspice `spinit` and signoff's `.spiceinit` set it) the whole macro's operating point at ff is found only from a held start, which is how this deck begins: vctrl and C1 at the lock voltage, and the tanks, the taps and each buffer's vg, pk, vm and cmx at their running means, the levels that the fit point nearer lock settled to (both sides of each pair at their common mean), set by `.ic`, with the sampler on, the sampling pump off until 0.1 ns and the reference held low, and `.options klu rshunt=1e12 abstol=1e-10`. The class-C gates, the tails and the buffers' pair inputs are left free, since holding them too left the ff operating point unsolved. Without the held start, or without the 1 Tohm shunt on every node (`rshunt`, under 13 nA in all), gmin and source stepping failed at ff. Even from the held start the operating point there sits on a knife edge, which small changes of the start or of the circuit have tipped either way (`doc/notes/loop-ff-operating-point.md`, `doc/notes/bias-buffer-line-convergence.md`).
 
 The fit, the settling run and the transistor run step at 10 ps, 25 steps a VCO period. Trapezoidal steps slow a transistor tank by about 21 MHz there, against 5 MHz at the 5 ps of the block benches, and the fit and the transistor run share that error, so the transistor run starts at the lock voltage of its own numerics (`doc/notes/loop-cpu.md`).
 
